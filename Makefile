@@ -1,0 +1,44 @@
+CONFIG := signoff/kalsampleclock.toml
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+CORNER ?= tt
+SIGNOFF := PATH=$(abspath $(VENV))/bin:$$PATH signoff
+
+.PHONY: all venv unit signoff test pending loop bench plots clean
+
+all: test
+
+$(VENV)/ready: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
+
+venv: $(VENV)/ready
+
+unit: venv
+	$(PYTHON) -m pytest -q tests
+
+signoff: venv
+	$(SIGNOFF) run $(CONFIG)
+
+pending:
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
+
+test: unit signoff pending
+
+# one bench at one corner while designing: make bench BENCH=vco_tune CORNER=ss
+bench: venv
+	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# the locked loop at typical and its lock transient
+loop: venv
+	$(SIGNOFF) sim $(CONFIG) loop --corner tt
+	$(PYTHON) doc/plots.py lock build/signoff/kalsampleclock.sim.loop/spec/loop/tt/loop/run.raw doc/lock_transient.png
+
+plots: venv
+	$(SIGNOFF) sim $(CONFIG) vco_tune --corner tt
+	$(PYTHON) doc/plots.py tune build/signoff/kalsampleclock.sim.vco_tune/spec/vco_tune/tt doc/tuning_curves.png
+
+clean:
+	rm -rf build

@@ -1,0 +1,71 @@
+"""Ten reference cycles on transistors from lock, with a planted early and a planted late feedback edge."""
+
+import sys
+
+import numpy as np
+
+import measure
+import pllbench
+from loop import STEP, timing
+
+OFFSET = 300e-12
+CYCLES = 10
+
+
+def tuning_move(data, vdd, release):
+    """vtune at the end of the run less vtune at the pfd release."""
+    t = data["time"]
+    vtune = data["v(xpll.vtune)"]
+    return float(vtune[-1] - np.interp(release, t, vtune))
+
+
+def main():
+    env = pllbench.corner()
+    vdd = env["vdd"]
+    workdir = env["dir"]
+    band, vlock, kvco, _ = pllbench.find_lock(env, workdir)
+    reference, delay = timing(env, workdir, band, vlock)
+
+    # first comparison one ref2x period after the pfd release, then ten reference cycles
+    edge = reference[reference > 20e-9][0]
+    release_pfd = edge + 2e-9
+    stop = edge + (2 * CYCLES + 1.5) * pllbench.REF_PERIOD / 2
+    save = ["v(xpll.ref2x)", "v(xpll.fb)", "v(xpll.vtune)", "v(xpll.outp)", "v(xpll.outn)"]
+    jobs = []
+    for name, offset in (("early", -OFFSET), ("late", OFFSET)):
+        release_div = edge + pllbench.REF_PERIOD / 2 + offset - delay
+        jobs.append((workdir / name, pllbench.deck(env, name, stop, STEP, band, vlock, release_div=release_div,
+                                                   release_pfd=release_pfd, save=save)))
+    early, late = pllbench.run_all(jobs)
+
+    ratios = []
+    moves = []
+    for data in (early, late):
+        t = data["time"]
+        vco = measure.crossings(t, data["v(xpll.outp)"] - data["v(xpll.outn)"], 0.0, "rise")
+        feedback = pllbench.rising(data, "v(xpll.fb)", vdd)
+        feedback = feedback[feedback > release_pfd]
+        ratios.append(measure.divide_ratio(vco, feedback))
+        moves.append(tuning_move(data, vdd, release_pfd))
+    first_early = measure.phase_errors(pllbench.rising(early, "v(xpll.ref2x)", vdd),
+                                       pllbench.rising(early, "v(xpll.fb)", vdd))[0]
+    first_late = measure.phase_errors(pllbench.rising(late, "v(xpll.ref2x)", vdd),
+                                      pllbench.rising(late, "v(xpll.fb)", vdd))[0]
+
+    print(f"band = {band}")
+    print(f"lock_vtune_v = {vlock:.4f}")
+    print(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
+    print(f"early_error_ps = {first_early * 1e12:.1f}")
+    print(f"late_error_ps = {first_late * 1e12:.1f}")
+    print(f"early_move_mv = {moves[0] * 1e3:.3f}")
+    print(f"late_move_mv = {moves[1] * 1e3:.3f}")
+    print(f"divide_ratio = {measure.farthest(ratios, 32):.4f}")
+    print(f"right_sign = {measure.right_sign(first_early, first_late, *moves)}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (pllbench.BenchError, measure.MeasureError) as error:
+        print(f"cycles bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,145 @@
+"""Decks of the whole transistor loop, shared by the loop and cycles benches."""
+
+import os
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+import measure
+
+ROOT = Path(__file__).resolve().parents[1]
+WORKERS = 4
+REF_PERIOD = 16e-9
+REF_DELAY = 2e-9
+VCO_TARGET = 4.0e9
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def corner():
+    try:
+        return {
+            "header": os.environ["SIGNOFF_HEADER"],
+            "netlist": os.environ["SIGNOFF_NETLIST"],
+            "vdd": float(os.environ["SIGNOFF_VDD"]),
+            "dir": Path(os.environ["SIGNOFF_DIR"]),
+            "name": os.environ.get("SIGNOFF_CORNER", "?"),
+        }
+    except KeyError as missing:
+        raise BenchError(f"{missing} is not set; run through signoff") from missing
+
+
+def bits(prefix, value, width):
+    return {f"{prefix}{bit}": (value >> bit) & 1 for bit in range(width)}
+
+
+def deck(env, title, stop, step, band, vtune, *, ref=True, release_div=None, release_pfd=None,
+         enable=True, icp=2, duty=0, save=(), extra=(), behavioural=None):
+    """One run of the top level with its controls, preset filter voltage and releases."""
+    vdd = env["vdd"]
+    controls = {**bits("band", band, 4), **bits("icp", icp, 2), **bits("duty", duty, 8),
+                "en": int(enable), "hold": 0, "preset": 0}
+    lines = [title, f".include {env['header']}", f".include {env['netlist']}",
+             f".include {ROOT / 'analog' / 'pll.sp'}", f".include {ROOT / 'benches' / 'pll_behavioural.sp'}",
+             "vdd vdd 0 {vdd}"]
+
+    # logic levels from the control block
+    for name, level in controls.items():
+        lines.append(f"v{name} {name} 0 {level * vdd}")
+
+    # reference through 50 ohm, 100 ps edges
+    if ref:
+        lines.append(f"vref refsrc 0 pulse(0 {vdd} {REF_DELAY} 100p 100p {REF_PERIOD / 2 - 100e-12} {REF_PERIOD})")
+    else:
+        lines.append("vref refsrc 0 0")
+    lines.append("rref refsrc ref_in 50")
+
+    # resets from the sequencer, 50 ps edges through 200 ohm
+    for name, release in (("rstb_div", release_div), ("rstb_pfd", release_pfd)):
+        if release is None:
+            lines.append(f"v{name} {name}_src 0 0")
+        else:
+            lines.append(f"v{name} {name}_src 0 pwl(0 0 {release} 0 {release + 50e-12} {vdd})")
+        lines.append(f"r{name} {name}_src {name} 200")
+
+    lines += [
+        "xpll ref_in duty0 duty1 duty2 duty3 duty4 duty5 duty6 duty7 band0 band1 band2 band3",
+        "+ icp0 icp1 en hold preset rstb_div rstb_pfd clk_outp clk_outn ref_clk vdd 0 "
+        + ("pll" if behavioural is None else "pll_behavioural " + " ".join(f"{k}={v}" for k, v in behavioural.items())),
+        "cload_p clk_outp 0 300f",
+        "cload_n clk_outn 0 300f",
+        "cload_ref ref_clk 0 20f",
+        # preset filter, and a small imbalance to start the tank
+        f".ic v(xpll.vc)={vtune} v(xpll.vcap)={vtune} v(xpll.vtune)={vtune}",
+        f".ic v(xpll.outp)={vdd + 0.05} v(xpll.outn)={vdd - 0.05}" if behavioural is None
+        else ".ic v(xpll.x)=-1 v(xpll.y)=0",
+        *extra,
+        ".control",
+        "set filetype=binary",
+        f"save {' '.join(save)}" if save else "save all",
+        f"tran {step} {stop} 0 {step} uic",
+        f"write run.raw {' '.join(save)}" if save else "write run.raw",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def run(folder, text):
+    """Run one deck in its own folder and return its waveforms."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(text)
+    with open(folder / "run.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    logtext = (folder / "run.log").read_text(errors="replace")
+    if done.returncode != 0 or "error" in logtext.lower() and "no error" not in logtext.lower():
+        raise BenchError(f"ngspice failed in {folder}; see run.log")
+    return measure.read_raw(folder / "run.raw")
+
+
+def run_all(jobs):
+    """Run (folder, deck) pairs in a fixed pool; any failure fails the bench."""
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        return list(pool.map(lambda job: run(*job), jobs))
+
+
+def vco_frequency(data, settle=3e-9):
+    t = data["time"]
+    diff = data["v(xpll.outp)"] - data["v(xpll.outn)"]
+    keep = t > settle
+    return measure.frequency(measure.crossings(t[keep], diff[keep], 0.0, "rise"))
+
+
+def rising(data, node, vdd):
+    return measure.crossings(data["time"], data[node], vdd / 2, "rise")
+
+
+def find_lock(env, workdir):
+    """Band and vtune that lock at 4.0 GHz, as band search and acquisition would leave them."""
+    vdd = env["vdd"]
+    mid = vdd / 2
+    probe = ["v(xpll.outp)", "v(xpll.outn)"]
+
+    # every band at mid-range
+    jobs = [(workdir / f"band{band}", deck(env, f"band {band}", 8e-9, 5e-12, band, mid, ref=False, save=probe))
+            for band in range(16)]
+    mids = np.array([vco_frequency(data) for data in run_all(jobs)])
+    band = int(np.argmin(np.abs(mids - VCO_TARGET)))
+
+    # gain of that band around mid-range
+    low, high = mid - 0.1, mid + 0.1
+    jobs = [(workdir / f"gain{index}", deck(env, "gain", 8e-9, 5e-12, band, v, ref=False, save=probe))
+            for index, v in enumerate((low, high))]
+    f_low, f_high = (vco_frequency(data) for data in run_all(jobs))
+    kvco = (f_high - f_low) / (high - low)
+    if kvco <= 0:
+        raise BenchError(f"band {band}: frequency does not rise with vtune ({f_low:.4g} to {f_high:.4g} Hz)")
+    vlock = mid + (VCO_TARGET - mids[band]) / kvco
+    return band, vlock, kvco, mids

@@ -1,0 +1,84 @@
+Design review
+=============
+
+The plan was reviewed before design work by readers who had only the specification, the locked limits and the plan, and each finding was worked through as a concrete failing case. The first nine findings (R1 to R9) were fixed in the plan before any circuit was drawn. The cases C1 to C5 came from a second reading of the plan and are being run against the circuits as they are built. A finding stays open until the test or run in its last column exists and passes. Where that run is not built yet, the row in ``signoff/pending`` that stands for it is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A 40 % duty reference puts every comparison 0.8 ns off, so a 300 ps window never sees 64 in a row and duty trim never starts. A trim MSB trial would then trip loss of lock.
+     - serious
+     - Acquisition is judged by the exact feedback count after a 2 µs settle. Window lock is used only after trim, loss of lock is masked during trim, the lock wait times out into cal_fail, and trim moves both edges by equal and opposite amounts.
+     - refbuf_trim moves both edges (``refbuf_trim`` block bench, mean shift printed). The logic cases at 40 % and 60 % duty, cold lock in the model and the spur rows at both duties are pending (``logic``, ``model``, ``spur``).
+   * - R2
+     - Band search accepts band k at 3.962 GHz, which spans only ±36 MHz, so vtune rails without cal_fail. Where it locks, the VCO gain and the bandwidth fall too low at ss.
+     - serious
+     - vtune_window comparators at 0.35·VDD and 0.65·VDD step the band toward the centre twice at most, then cal_fail. Bank overlap 50 % at tt, and the VCO gain stays within 120 to 190 MHz/V inside the window.
+     - ``vco_tune`` prints the gain of every band and the overlap at every corner. The window comparators, the logic case and the bandwidth row are pending (``vtune_window``, ``logic``, ``model``).
+   * - R3
+     - Slow passives, 210 MHz/V, the PFD's sampling delay and the varactor load on vtune leave 47 to 49° of phase margin.
+     - serious
+     - Filter of 4.0 kΩ, 130 pF, 5 pF, 1.5 kΩ and 2 pF. The model carries the sampling delay, the measured vtune load and the pump tolerance.
+     - The filter is in ``lpf``. The phase margin and bandwidth rows are pending until the model is built (``model``).
+   * - R4
+     - Divider release by the untrimmed clock, a divide-by-2 without reset and floating C2 and C3 in standby give a relock of 1.9 to 2.5 µs at ss.
+     - serious
+     - A flop clocked by ref2x releases both divider resets, div2_cml has a reset state, and the pump buffer holds vc at C1's voltage in standby.
+     - div2_cml reset and the pump's hold mode are built (``div2_cml`` and ``cp`` block benches). realign, the wake bench and the relock row are pending (``realign``, ``model``).
+   * - R5
+     - A reference that stops after lock leaves the pump on one side, so vtune reaches the rail with locked still set.
+     - serious
+     - A reference watchdog in the feedback domain disables the pump, drops locked and sets ref_lost. A lock-wait time-out sets cal_fail.
+     - Logic cases, pending (``logic``).
+   * - R6
+     - An off bank switch whose node is pulled to VDD sees 1.4 to 1.7 V between gate and drain.
+     - serious
+     - Off-state nodes are pulled to vpreset, and the varactor is AC-coupled with split DC bias.
+     - ``vco_stress`` row from ``vco_tune`` at every corner, bands 0 and 15.
+   * - R7
+     - A trim step that shrinks to 40 ps at ff cannot cover the 1.6 ns that a 40/60 reference needs, and the held-phase rows would read the trim residual.
+     - serious
+     - 8-bit trim, step 10 to 25 ps, range at least ±1.8 ns at every corner. Drift is judged on rising and falling pair means.
+     - ``loop`` prints drift on pair means. The ``refbuf_trim`` block bench prints step and range at each corner. The spur bench is pending (``spur``).
+   * - R8
+     - Kit flip-flops give a reset pulse over 400 ps, and with 10 % pump mismatch the static phase error passes 40 ps.
+     - serious
+     - PFD of custom TSPC flops with an inverter-chain reset delay, pump matched within 5 %.
+     - ``pfd_cp`` prints the reset pulse and the static phase error at every corner and over 20 mismatch samples.
+   * - R9
+     - The bench list undercounted CI time (40 to 45 min against 30).
+     - minor
+     - Lean block runs per bench, the loop bench timed on a 20 ns slice before it is fixed, faults aimed at short benches.
+     - CI run with each bench's wall time recorded in the README.
+   * - C1
+     - A window flag of "up and dn both low 300 ps after ref2x" passes a 3 ns early feedback edge and fails a good lock when the reset pulse is 250 ps.
+     - serious
+     - The sampler will judge fb itself at ref2x plus a window W (fb high) and fb delayed by W (low), with W above the static error plus trim residual, for both reference halves.
+     - Not built yet (``sampler``).
+   * - C2
+     - In standby ref2x keeps setting UP while fb is stopped, so an early first fb edge after wake is read as 7.7 ns late and the loop slips a cycle.
+     - serious
+     - The PFD has a reset input (``rstb``) that holds both flops cleared. The loop benches hold it until after a ref2x edge and release the dividers so the first comparison is a clean one.
+     - ``pfd`` block bench. The wake bench with early and late first edges is pending (``realign``).
+   * - C3
+     - A band accepted at -40 °C drifts down by about 20 MHz as the die heats to 105 °C, which asks more of vtune than the window leaves.
+     - serious
+     - A fixed-band sweep from -40 to 105 °C with the coil's temperature coefficient is needed, with varactor bias compensation or more margin.
+     - Not built yet (``vco_drift``).
+   * - C4
+     - An exact feedback count of 128 can read 127 or 129 when the Gray counter changes as ref_clk samples it, so acquisition stalls and lock drops.
+     - serious
+     - The logic will judge the cumulative count over successive windows and flag only an error of more than one count.
+     - Not built yet (``logic``).
+   * - C5
+     - With 40 % overlap the lock voltages of adjacent bands can lie 0.40 V apart, wider than the 0.378 V window, so some dies have no acceptable band.
+     - serious
+     - Adjacent bands' lock voltages at 4.0 GHz must differ by less than the window width less comparator offsets, at every corner and at the MSB transition.
+     - ``vco_tune`` prints ``lock_step_max_v`` at every corner. Its own row is pending (``band_lock_step``).

@@ -1,0 +1,51 @@
+"""Plots of the datasheet, from the runs that `make loop` and `make plots` leave in build/."""
+
+import sys
+from pathlib import Path
+
+import matplotlib
+import numpy as np
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import measure  # noqa: E402
+
+
+def lock(raw, png):
+    data = measure.read_raw(raw)
+    t = data["time"]
+    vdd = float(np.max(data["v(xpll.ref2x)"]))
+    reference = measure.crossings(t, data["v(xpll.ref2x)"], vdd / 2, "rise")
+    feedback = measure.crossings(t, data["v(xpll.fb)"], vdd / 2, "rise")
+    inside, nearest = measure.nearest_edges(reference, feedback)
+
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(7, 5), dpi=90)
+    top.plot(t * 1e6, data["v(xpll.vtune)"], lw=0.8)
+    top.set_ylabel("vtune (V)")
+    bottom.plot(inside * 1e6, (inside - nearest) * 1e12, ".", ms=2)
+    bottom.set_ylabel("phase error (ps)")
+    bottom.set_xlabel("time (µs)")
+    bottom.axhline(0, color="grey", lw=0.5)
+    top.set_title("lock transient, transistor loop at tt (schematic)")
+    figure.tight_layout()
+    figure.savefig(png)
+
+
+def tune(folder, png):
+    table = np.loadtxt(Path(folder) / "tuning.csv", delimiter=",", skiprows=1)
+    figure, axis = plt.subplots(figsize=(7, 5), dpi=90)
+    for band in np.unique(table[:, 0]):
+        rows = table[table[:, 0] == band]
+        axis.plot(rows[:, 1], rows[:, 2] / 1e9, "o-", ms=3, lw=0.8)
+    axis.axhspan(3.92, 4.08, color="grey", alpha=0.2)
+    axis.set_xlabel("vtune (V)")
+    axis.set_ylabel("frequency (GHz)")
+    axis.set_title("VCO bands 0 to 15 at tt (schematic)")
+    figure.tight_layout()
+    figure.savefig(png)
+
+
+if __name__ == "__main__":
+    {"lock": lock, "tune": tune}[sys.argv[1]](sys.argv[2], sys.argv[3])
