@@ -1,0 +1,80 @@
+* tri-state pfd of two tspc flops with an rc-timed reset
+.subckt pfd ref2x fb rstb up upb dn dnb vdd vss
+
+* ref flop
+XF1 ref2x rst rstn bref vdd vss pfd_flop
+XO1 bref up upb vdd vss pfd_out
+
+* fb flop
+XF2 fb rst rstn bfb vdd vss pfd_flop
+XO2 bfb dn dnb vdd vss pfd_out
+
+* both flops set
+* taken from the inverted states so that the output stages stay out of the reset loop
+XMP1 both_s bref vdd vdd sg13_lv_pmos w=4u l=0.13u $ series pair, fast rise starts the reset
+XMP2 both bfb both_s vdd sg13_lv_pmos w=4u l=0.13u $ series pair, fast rise starts the reset
+XMN1 both bref vss vss sg13_lv_nmos w=1u l=0.13u $ fast fall ends the reset
+XMN2 both bfb vss vss sg13_lv_nmos w=1u l=0.13u $ fast fall ends the reset
+
+* reset delay
+* most of the delay sits in the rppd and mim network because its corner spread is well below that of a gate chain
+XR1 both rst vss rppd w=0.5u l=3u $ about 1.9 kohm, sets the reset pulse width
+XC1 rst vss cap_cmim w=3u l=3u $ about 14 ff plus the reset gates, sets the reset pulse width
+
+* standby reset
+XMP3 rstn rstb vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ minimum inverter, static control
+XMN3 rstn rstb vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum inverter, static control
+
+* wire
+CW1 both vss 3f
+CW2 rst vss 3f
+CW3 rstn vss 2f
+CW4 both_s vss 1f
+.ends pfd
+
+* tspc flop with d tied high; b is the inverted state
+.subckt pfd_flop clk rst rstn b vdd vss
+
+* armed node
+* a is precharged while clk is low and only floats for one clk high phase, so no keeper is needed at 125 mhz
+XMP1 a_s1 rstn vdd vdd sg13_lv_pmos w=1.5u l=0.13u $ blocks precharge in standby
+XMP2 a_s2 rst a_s1 vdd sg13_lv_pmos w=1u l=0.13u $ blocks precharge during reset
+XMP3 a clk a_s2 vdd sg13_lv_pmos w=1u l=0.13u $ precharge while clk is low
+XMN1 a rst vss vss sg13_lv_nmos w=4u l=0.13u $ fast discharge sets part of the reset delay
+XMN2 a rstn vss vss sg13_lv_nmos w=0.3u l=0.13u $ standby only, not timed
+
+* b is nand of clk and a
+XMP4 b clk vdd vdd sg13_lv_pmos w=1u l=0.13u $ restores b while clk is low
+XMP5 b a vdd vdd sg13_lv_pmos w=6u l=0.13u $ fast rise on reset
+XMN3 b clk b_s vss sg13_lv_nmos w=3u l=0.13u $ clock device on top, fast clock to output
+XMN4 b_s a vss vss sg13_lv_nmos w=3u l=0.13u $ stacked pair, fast fall on the clock edge
+
+* wire
+CW1 a vss 2f
+CW2 b vss 3f
+CW3 a_s1 vss 1f
+CW4 a_s2 vss 1f
+CW5 b_s vss 1f
+.ends pfd_flop
+
+* complementary outputs; the always-on transmission gate matches the extra inverter of the other side
+.subckt pfd_out b q qb vdd vss
+
+* q side
+XMN1 b vdd bt vss sg13_lv_nmos w=0.6u l=0.13u $ always on, delay matched to one inverter
+XMP1 b vss bt vdd sg13_lv_pmos w=1.2u l=0.13u $ always on, delay matched to one inverter
+XMP2 q bt vdd vdd sg13_lv_pmos w=3u l=0.13u $ drives the pump switch gates
+XMN3 q bt vss vss sg13_lv_nmos w=1.5u l=0.13u $ drives the pump switch gates
+
+* qb side
+XMP4 bi b vdd vdd sg13_lv_pmos w=1.5u l=0.13u $ first inverter sized like the gate load
+XMN4 bi b vss vss sg13_lv_nmos w=0.75u l=0.13u $ first inverter sized like the gate load
+XMP5 qb bi vdd vdd sg13_lv_pmos w=3u l=0.13u $ drives the pump switch gates
+XMN5 qb bi vss vss sg13_lv_nmos w=1.5u l=0.13u $ drives the pump switch gates
+
+* wire
+CW1 bt vss 2f
+CW2 bi vss 2f
+CW3 q vss 3f
+CW4 qb vss 3f
+.ends pfd_out
