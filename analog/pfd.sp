@@ -18,8 +18,8 @@ XMN2 both bfb vss vss sg13_lv_nmos w=1u l=0.13u $ fast fall ends the reset
 
 * reset delay
 * most of the delay sits in the rppd and mim network because its corner spread is well below that of a gate chain
-XR1 both rst vss rppd w=0.5u l=3u $ about 1.9 kohm, sets the reset pulse width
-XC1 rst vss cap_cmim w=3u l=3u $ about 14 ff plus the reset gates, sets the reset pulse width
+XR1 both rst vss rppd w=0.5u l=1u $ about 0.6 kohm, trims the reset pulse width
+XC1 rst vss cap_cmim w=1.2u l=1.2u $ small, the gate delays of the loop already give most of the pulse
 
 * standby reset
 XMP3 rstn rstb vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ minimum inverter, static control
@@ -43,18 +43,33 @@ XMP3 a clk a_s2 vdd sg13_lv_pmos w=1u l=0.13u $ precharge while clk is low
 XMN1 a rst vss vss sg13_lv_nmos w=4u l=0.13u $ fast discharge sets part of the reset delay
 XMN2 a rstn vss vss sg13_lv_nmos w=0.3u l=0.13u $ standby only, not timed
 
-* b is nand of clk and a
-XMP4 b clk vdd vdd sg13_lv_pmos w=1u l=0.13u $ restores b while clk is low
-XMP5 b a vdd vdd sg13_lv_pmos w=6u l=0.13u $ fast rise on reset
-XMN3 b clk b_s vss sg13_lv_nmos w=3u l=0.13u $ clock device on top, fast clock to output
-XMN4 b_s a vss vss sg13_lv_nmos w=3u l=0.13u $ stacked pair, fast fall on the clock edge
+* evaluate node, nand of clk and a
+XMP4 e clk vdd vdd sg13_lv_pmos w=1u l=0.13u $ restores e while clk is low
+XMP5 e a vdd vdd sg13_lv_pmos w=6u l=0.13u $ fast rise on reset
+XMN3 e clk e_s vss sg13_lv_nmos w=3u l=0.13u $ clock device on top, fast clock to output
+XMN4 e_s a vss vss sg13_lv_nmos w=3u l=0.13u $ stacked pair, fast fall on the clock edge
+
+* state node
+* e returns high as soon as clk falls, so the state is held here until the reset clears it
+XMP6 q e q_p vdd sg13_lv_pmos w=4u l=0.13u $ sets the state on the falling e
+XMP8 q_p rst vdd vdd sg13_lv_pmos w=3u l=0.13u $ opens in reset so mn7 clears q without a fight
+XMN5 q clk q_s vss sg13_lv_nmos w=1u l=0.13u $ clears only while clk is high
+XMN6 q_s e vss vss sg13_lv_nmos w=1u l=0.13u $ stacked with mn5
+XMN7 q rst vss vss sg13_lv_nmos w=2u l=0.13u $ clears the state in reset
+XMN8 q rstn vss vss sg13_lv_nmos w=0.3u l=0.13u $ standby only, not timed
+XMP7 b q vdd vdd sg13_lv_pmos w=2u l=0.13u $ inverted state for the outputs and the reset gate
+XMN9 b q vss vss sg13_lv_nmos w=1u l=0.13u $ inverted state for the outputs and the reset gate
 
 * wire
 CW1 a vss 2f
-CW2 b vss 3f
+CW2 e vss 2f
 CW3 a_s1 vss 1f
 CW4 a_s2 vss 1f
-CW5 b_s vss 1f
+CW5 e_s vss 1f
+CW6 q vss 2f
+CW7 q_s vss 1f
+CW9 q_p vss 1f
+CW8 b vss 3f
 .ends pfd_flop
 
 * complementary outputs; the always-on transmission gate matches the extra inverter of the other side

@@ -1,4 +1,4 @@
-"""Ten reference cycles on transistors from lock, with a planted early and a planted late feedback edge."""
+"""Ten comparison cycles of ref2x on transistors from lock, with a planted early and a planted late feedback edge."""
 
 import sys
 
@@ -23,17 +23,17 @@ def main():
     env = pllbench.corner()
     vdd = env["vdd"]
     workdir = env["dir"]
-    band, vlock, kvco, _ = pllbench.find_lock(env, workdir)
-    reference, delay = timing(env, workdir, band, vlock)
+    band, vlock, kvco = pllbench.find_lock(env, workdir, STEP)
+    reference, delay = timing(env, workdir, band, vlock, STEP)
 
-    # first comparison one ref2x period after the pfd release, then ten reference cycles
-    edge = reference[reference > 20e-9][0]
+    # first comparison on the ref2x edge after the pfd release, then ten comparison cycles
+    edge = reference[-1]
     release_pfd = edge + 2e-9
-    stop = edge + (2 * CYCLES + 1.5) * pllbench.REF_PERIOD / 2
+    stop = edge + (CYCLES + 1.5) * pllbench.REF_PERIOD / 2
     save = ["v(xpll.ref2x)", "v(xpll.fb)", "v(xpll.vtune)", "v(xpll.outp)", "v(xpll.outn)"]
     jobs = []
     for name, offset in (("early", -OFFSET), ("late", OFFSET)):
-        release_div = edge + pllbench.REF_PERIOD / 2 + offset - delay
+        release_div = reference[-2] + pllbench.REF_PERIOD + offset - delay
         jobs.append((workdir / name, pllbench.deck(env, name, stop, STEP, band, vlock, release_div=release_div,
                                                    release_pfd=release_pfd, save=save)))
     early, late = pllbench.run_all(jobs)

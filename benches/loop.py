@@ -9,9 +9,9 @@ import numpy as np
 import measure
 import pllbench
 
-TARGET_ERROR = 1.8e-9
-SETTLE = 2.2e-6
-STEP = 5e-12
+TARGET_ERROR = 1.3e-9
+SETTLE = 1.6e-6
+STEP = 10e-12
 
 
 def comparisons(data, vdd):
@@ -37,10 +37,10 @@ def supply_power(data, vdd, window):
     return -vdd * charge / (t[-1] - t[0])
 
 
-def timing(env, workdir, band, vlock, behavioural=None):
+def timing(env, workdir, band, vlock, step, behavioural=None):
     """Reference edges and the delay from divider release to the first feedback edge."""
-    release = 30e-9
-    text = pllbench.deck(env, "timing", 70e-9, STEP, band, vlock, release_div=release,
+    release = 12e-9
+    text = pllbench.deck(env, "timing", 34e-9, step, band, vlock, release_div=release,
                          save=["v(xpll.ref2x)", "v(xpll.fb)"], behavioural=behavioural)
     data = pllbench.run(workdir / "timing", text)
     reference = pllbench.rising(data, "v(xpll.ref2x)", env["vdd"])
@@ -53,6 +53,7 @@ def timing(env, workdir, band, vlock, behavioural=None):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--settle", type=float, default=SETTLE, help="run time after the first comparison, s")
+    parser.add_argument("--step", type=float, default=STEP, help="largest time step, s")
     parser.add_argument("--behavioural", type=float, metavar="MHZ_PER_V",
                         help="behavioural oscillator and dividers of this gain in place of the transistors")
     args = parser.parse_args()
@@ -65,30 +66,31 @@ def main():
         band, vlock, kvco = 0, vdd / 2, args.behavioural * 1e6
         behavioural = {"f0": pllbench.VCO_TARGET, "kvco": kvco, "v0": vlock}
     else:
-        band, vlock, kvco, _ = pllbench.find_lock(env, workdir)
-    reference, delay = timing(env, workdir, band, vlock, behavioural)
+        band, vlock, kvco = pllbench.find_lock(env, workdir, args.step)
+    reference, delay = timing(env, workdir, band, vlock, args.step, behavioural)
 
-    # release the pfd after a ref2x edge and the dividers so the first fb edge lands late
-    edge = reference[reference > 20e-9][0]
+    # the pfd leaves reset after the last ref2x edge of the timing run, and the dividers
+    # so that the first fb edge lands late on the next one
+    edge = reference[-1]
     release_pfd = edge + 2e-9
-    release_div = edge + pllbench.REF_PERIOD / 2 + TARGET_ERROR - delay
+    release_div = reference[-2] + pllbench.REF_PERIOD + TARGET_ERROR - delay
     stop = edge + args.settle
-    text = pllbench.deck(env, "loop", stop, STEP, band, vlock, release_div=release_div, release_pfd=release_pfd,
+    text = pllbench.deck(env, "loop", stop, args.step, band, vlock, release_div=release_div, release_pfd=release_pfd,
                          save=["v(xpll.ref2x)", "v(xpll.fb)", "v(xpll.vtune)", "i(vdd)"], behavioural=behavioural)
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     data = pllbench.run(workdir / "loop", text)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
 
-    errors, paired = comparisons(data, vdd)
     print(f"band = {band}")
     print(f"lock_vtune_v = {vlock:.4f}")
     print(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
+    print(f"cpu_loop_s = {cpu:.0f}")
+    print(f"power_mw = {supply_power(data, vdd, min(400e-9, stop - release_pfd)) * 1e3:.3f}")
+    errors, paired = comparisons(data, vdd)
     print(f"start_error_ps = {errors[0] * 1e12:.1f}")
     print(f"final_error_ps = {measure.final_error(paired) * 1e12:.2f}")
     print(f"drift_ps = {measure.drift(paired) * 1e12:.2f}")
-    print(f"power_mw = {supply_power(data, vdd, 400e-9) * 1e3:.3f}")
     print(f"comparisons = {errors.size}")
-    print(f"cpu_loop_s = {cpu:.0f}")
 
 
 if __name__ == "__main__":

@@ -11,6 +11,18 @@ vrst rstb 0 pwl(0 0 1.4n 0 1.45n {vdd})
 
 xdut ref2x fb rstb up upb dn dnb vdd 0 pfd
 
+* fb 3 ns late and 0.5 ns early
+vlate fbls 0 pulse(0 {vdd} 5n {tedge} {tedge} {tper/2-tedge} {tper})
+rlate fbls fbl 100
+xlate ref2x fbl rstb upl upbl dnl dnbl vdd 0 pfd
+vearly fbes 0 pulse(0 {vdd} 1.5n {tedge} {tedge} {tper/2-tedge} {tper})
+rearly fbes fbe 100
+xearly ref2x fbe rstb upe upbe dne dnbe vdd 0 pfd
+cupl upl 0 15f
+cdnl dnl 0 15f
+cupe upe 0 15f
+cdne dne 0 15f
+
 * pump switch gates
 cup up 0 15f
 cupb upb 0 15f
@@ -30,6 +42,18 @@ meas tran dnb_fall when v(dnb)=$vmid fall=3
 meas tran ref_rise when v(ref2x)=$vmid rise=3
 meas tran fb_rise when v(fb)=$vmid rise=3
 meas tran isupply avg i(vdd) from=2n to=34n
+meas tran late_up_width trig v(upl) val=$vmid rise=3 targ v(upl) val=$vmid fall=3
+meas tran late_dn_width trig v(dnl) val=$vmid rise=3 targ v(dnl) val=$vmid fall=3
+meas tran early_dn_width trig v(dne) val=$vmid rise=3 targ v(dne) val=$vmid fall=3
+meas tran early_up_width trig v(upe) val=$vmid rise=3 targ v(upe) val=$vmid fall=3
+let late_up_ns = late_up_width*1e9
+let late_dn_ps = late_dn_width*1e12
+let early_dn_ps = early_dn_width*1e12
+let early_up_ps = early_up_width*1e12
+echo "late_up_ns = $&late_up_ns"
+echo "late_dn_ps = $&late_dn_ps"
+echo "early_dn_ps = $&early_dn_ps"
+echo "early_up_ps = $&early_up_ps"
 
 let pulse = (min(up_fall, dn_fall) - max(up_rise, dn_rise))*1e12
 let ref_up = (up_rise - ref_rise)*1e12

@@ -24,4 +24,7 @@ bfb fbraw vss v = v(vdd, vss) * (0.5 + 0.5 * tanh(40 * v(x)))
 rfb fbraw fb 200
 cw_fb fb vss 15f
 cw_ref2x ref2x vss 10f
+* no output buffer here
+rclk_outp clk_outp vss 1meg
+rclk_outn clk_outn vss 1meg
 .ends pll_behavioural

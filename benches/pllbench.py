@@ -1,14 +1,14 @@
 """Decks of the whole transistor loop, shared by the loop and cycles benches."""
 
 import os
-import subprocess
-import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 import measure
+import tune
+import vco_tune
 
 ROOT = Path(__file__).resolve().parents[1]
 WORKERS = 4
@@ -82,7 +82,7 @@ def deck(env, title, stop, step, band, vtune, *, ref=True, release_div=None, rel
         ".control",
         "set filetype=binary",
         f"save {' '.join(save)}" if save else "save all",
-        f"tran {step} {stop} 0 {step} uic",
+        f"tran {step} {stop} 0 {step}",
         f"write run.raw {' '.join(save)}" if save else "write run.raw",
         "quit",
         ".endc",
@@ -95,12 +95,11 @@ def run(folder, text):
     """Run one deck in its own folder and return its waveforms."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(text)
-    with open(folder / "run.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    logtext = (folder / "run.log").read_text(errors="replace")
-    if done.returncode != 0 or "error" in logtext.lower() and "no error" not in logtext.lower():
-        raise BenchError(f"ngspice failed in {folder}; see run.log")
+    (folder / "deck.sp").write_text(text)
+    try:
+        vco_tune.run_deck(folder)
+    except RuntimeError as error:
+        raise BenchError(str(error)) from error
     return measure.read_raw(folder / "run.raw")
 
 
@@ -110,36 +109,36 @@ def run_all(jobs):
         return list(pool.map(lambda job: run(*job), jobs))
 
 
-def vco_frequency(data, settle=3e-9):
-    t = data["time"]
-    diff = data["v(xpll.outp)"] - data["v(xpll.outn)"]
-    keep = t > settle
-    return measure.frequency(measure.crossings(t[keep], diff[keep], 0.0, "rise"))
-
-
 def rising(data, node, vdd):
     return measure.crossings(data["time"], data[node], vdd / 2, "rise")
 
 
-def find_lock(env, workdir):
-    """Band and vtune that lock at 4.0 GHz, as band search and acquisition would leave them."""
+def find_lock(env, workdir, step):
+    """Band and vtune that lock at 4.0 GHz, as band search and acquisition would leave them.
+
+    The oscillator runs with its real loads at the loop's own time step, so the lock point
+    carries the same integration error as the loop run.
+    """
     vdd = env["vdd"]
     mid = vdd / 2
-    probe = ["v(xpll.outp)", "v(xpll.outn)"]
 
-    # every band at mid-range
-    jobs = [(workdir / f"band{band}", deck(env, f"band {band}", 8e-9, 5e-12, band, mid, ref=False, save=probe))
-            for band in range(16)]
-    mids = np.array([vco_frequency(data) for data in run_all(jobs)])
+    def frequencies(points):
+        folders = []
+        for band, vtune in points:
+            folder = workdir / f"vco_b{band:02d}_{vtune:.3f}"
+            vco_tune.write_deck(folder, band, vtune, env["header"], env["netlist"], [], step)
+            folders.append(folder)
+        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+            list(pool.map(vco_tune.run_deck, folders))
+        return [tune.frequency(wave["time"], vco_tune.column(wave, "v(outp)-v(outn)"), vco_tune.T_MEASURE)
+                for wave in map(vco_tune.read_wave, folders)]
+
+    mids = np.array(frequencies([(band, mid) for band in range(16)]))
     band = int(np.argmin(np.abs(mids - VCO_TARGET)))
-
-    # gain of that band around mid-range
-    low, high = mid - 0.1, mid + 0.1
-    jobs = [(workdir / f"gain{index}", deck(env, "gain", 8e-9, 5e-12, band, v, ref=False, save=probe))
-            for index, v in enumerate((low, high))]
-    f_low, f_high = (vco_frequency(data) for data in run_all(jobs))
-    kvco = (f_high - f_low) / (high - low)
-    if kvco <= 0:
-        raise BenchError(f"band {band}: frequency does not rise with vtune ({f_low:.4g} to {f_high:.4g} Hz)")
-    vlock = mid + (VCO_TARGET - mids[band]) / kvco
-    return band, vlock, kvco, mids
+    vtunes = (mid - 0.1, mid, mid + 0.1)
+    low, high = frequencies([(band, vtunes[0]), (band, vtunes[2])])
+    curve = (low, mids[band], high)
+    vlock = tune.lock_voltage(vtunes, curve, VCO_TARGET)
+    if vlock is None:
+        raise BenchError(f"band {band} does not reach 4.0 GHz within 0.1 V of mid-range")
+    return band, vlock, tune.kvco(vtunes, curve, vlock - 0.02, vlock + 0.02)

@@ -1,32 +1,15 @@
 import numpy as np
 
+import measure
+
 
 def _trace(t, v):
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.ndim != 1 or t.shape != v.shape:
-        raise ValueError("time and value must be 1-d arrays of equal length")
-    if t.size < 2:
-        raise ValueError("a trace needs at least two points")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
-        raise ValueError("trace holds nan or inf")
-    if np.any(np.diff(t) <= 0):
-        raise ValueError("time must rise strictly")
-    return t, v
+    return measure._check(t, v)
 
 
 def crossings(t, v, level=0.0, edge="rise"):
     """Times where v crosses level, linearly interpolated between samples."""
-    t, v = _trace(t, v)
-    if edge not in ("rise", "fall"):
-        raise ValueError(f"unknown edge {edge!r}")
-    d = v - level
-    if edge == "rise":
-        hit = np.nonzero((d[:-1] < 0) & (d[1:] >= 0))[0]
-    else:
-        hit = np.nonzero((d[:-1] > 0) & (d[1:] <= 0))[0]
-    frac = d[hit] / (d[hit] - d[hit + 1])
-    return t[hit] + frac * (t[hit + 1] - t[hit])
+    return measure.crossings(t, v, level, edge)
 
 
 def frequency(t, v, t_from, min_cycles=4):

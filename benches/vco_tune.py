@@ -16,7 +16,6 @@ F_LOCK = 4.0e9
 T_STOP = 6e-9
 T_MEASURE = 3e-9
 T_STEP = 4e-12
-LOAD = "60f"
 JOBS = min(4, int(os.environ.get("VCO_TUNE_JOBS", "4")))
 
 PORTS = ["outp", "outn", "lp", "ln", "tap", "vtune", "band0", "band1", "band2", "band3",
@@ -29,14 +28,20 @@ DECK = """vco_tune band {band} vtune {vtune:.4f}
 xvco {ports} vco
 xcoil lp ln tap 0 coil
 
-* load: div2_cml and cmlbuf inputs plus wiring until they are listed
-cloadp outp 0 {load}
-cloadn outn 0 {load}
+* loads: divider with its converter, and the output buffer into 300 ff
+xdiv2 outp outn en en ibias_cml0 q2p q2n vdd 0 div2_cml
+xc2c q2p q2n en ibias_cml1 clk2g vdd 0 cml2cmos
+cclk2g clk2g 0 10f
+xbuf outp outn en ibias_cml2 clk_outp clk_outn vdd 0 cmlbuf
+cbufp clk_outp 0 300f
+cbufn clk_outn 0 300f
+* wire
+cwp outp 0 20f
+cwn outn 0 20f
 
+xbias en ibias_cp ibias_vco ibias_cml0 ibias_cml1 ibias_cml2 vpreset vwin_lo vwin_hi vdd 0 bias
+cpump ibias_cp 0 1f
 vsup vdd 0 {{vdd}}
-vref vref 0 {{vdd}}
-ibias vref ibias_vco {{50u*vdd/1.2}}
-vpre vpreset 0 {{vdd/2}}
 ven en 0 {{vdd}}
 vctl vtune 0 {vtune:.6f}
 {bands}
@@ -86,12 +91,12 @@ def net_vector(net):
     return None if net == "0" else f"v({net})"
 
 
-def write_deck(folder, band, vtune, header, netlist, probes):
+def write_deck(folder, band, vtune, header, netlist, probes, step=T_STEP):
     folder.mkdir(parents=True, exist_ok=True)
     bits = "\n".join(f"vband{i} band{i} 0 {{{(band >> i) & 1}*vdd}}" for i in range(4))
     extra = "".join(f" {net_vector(n)}" for n in probes)
     deck = DECK.format(band=band, vtune=vtune, header=header, netlist=netlist,
-                       ports=" ".join(PORTS), load=LOAD, bands=bits, step=f"{T_STEP:.3g}",
+                       ports=" ".join(PORTS), bands=bits, step=f"{step:.3g}",
                        stop=f"{T_STOP:.3g}", probes=extra)
     (folder / "deck.sp").write_text(deck)
 
