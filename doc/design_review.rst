@@ -66,7 +66,7 @@ The plan was reviewed before design work by readers who had only the specificati
      - In standby ref2x keeps setting UP while fb is stopped, so an early first fb edge after wake is read as 7.7 ns late and the loop slips a cycle.
      - serious
      - The PFD has a reset input (``rstb``) that holds both flops cleared. The loop benches hold it until after a ref2x edge and release the dividers so the first comparison is a clean one.
-     - ``pfd`` block bench. The wake bench with early and late first edges is pending (``realign``).
+     - The ``pfd`` block bench releases ``rstb`` and then drives a first fb edge 0.5 ns early and 3 ns late, and prints the up and dn widths at each corner. The wake sequence through realign is pending (``realign``).
    * - C3
      - A band accepted at -40 °C drifts down by about 20 MHz as the die heats to 105 °C, which asks more of vtune than the window leaves.
      - serious
@@ -81,4 +81,4 @@ The plan was reviewed before design work by readers who had only the specificati
      - With 40 % overlap the lock voltages of adjacent bands can lie 0.40 V apart, wider than the 0.378 V window, so some dies have no acceptable band.
      - serious
      - Adjacent bands' lock voltages at 4.0 GHz must differ by less than the window width less comparator offsets, at every corner and at the MSB transition.
-     - ``vco_tune`` prints ``lock_step_max_v`` at every corner. Its own row is pending (``band_lock_step``).
+     - Row ``band_lock_step`` of the project's configuration holds ``vco_tune.lock_step_max_v`` below 0.32 V at every corner. The bank overlap is 50 % or more at every corner, so the steps are 0.23 to 0.27 V.

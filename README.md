@@ -13,7 +13,31 @@ The blocks, their ports and their connections are listed in `doc/blocks.md`, and
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic (no block is drawn yet). "CI run" is `signoff run signoff/kalsampleclock.toml`, as `make test` runs it, and the bench named in each row made the figure. The corners are tt (1.2 V, 27 C), ss (1.14 V, 105 C) and ff (1.26 V, -40 C).
+
+| Row | Limit | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| tune_low | ≤ 3.92 GHz | 3.663 | 3.518 | 3.821 | CI run, vco_tune |
+| tune_high | ≥ 4.08 GHz | 4.295 | 4.143 | 4.433 | CI run, vco_tune |
+| band_overlap | ≥ 30 % | 57.5 | 50.6 | 62.1 | CI run, vco_tune |
+| vco_stress | ≤ 1.3 V | 1.214 | 1.149 | 1.280 | CI run, vco_tune |
+| band_lock_step (own row) | ≤ 0.32 V | 0.248 | 0.269 | 0.232 | CI run, vco_tune |
+| static_phase_error | ≤ 50 ps | 24.6 | 23.6 | 16.8 | CI run, pfd_cp |
+| static_phase_error_mismatch | ≤ 50 ps, 20 samples | 36.6 worst | | | CI run, pfd_cp |
+| cycles_count | 31.99 to 32.01 | 32.000 | 32.000 | 32.000 | CI run, cycles |
+| cycles_sign | 1 | 1 | 1 | 1 | CI run, cycles |
+| lock_typical_start | ≥ 1000 ps | 1492 | | | CI run, loop |
+| power | ≤ 36 mW | 16.9 | | | CI run, loop |
+| lock_typical_final | ≤ 100 ps | 1001 (open) | | | CI run, loop, first 200 ns only |
+| lock_typical_held | ≤ 10 ps | 918 (open) | | | CI run, loop, first 200 ns only |
+
+The VCO gain at the band that locks 4.0 GHz nearest mid-range is 151, 163 and 135 MHz/V at tt, ss and ff (three-point slope, CI run, vco_tune), inside the 120 to 190 MHz/V that the filter was designed for, so the filter keeps the planned values. The local slope at the loop's own lock point is 173 MHz/V at tt (CI run, loop, 10 ps step).
+
+The whole transistor loop needs about 1.5 µs to settle from a 1.3 ns phase error, and at 3.4 s of CPU a nanosecond that is about 1.5 h, well over the 30 minutes a CI bench may take. CI therefore runs its first 200 ns, which shows the start error and the power, and the final-error and drift rows stay open in `signoff/pending`. The settled run is `make loop`. SETTLED_RUN
+
+The same loop with a behavioural oscillator and divider (a quadrature oscillator at the feedback rate with 150 MHz/V, every other block as transistors) starts 1303 ps late, ends with 89 ps largest error over the last 16 comparisons and 6.4 ps of pair-mean drift after 1.6 µs (`signoff sim signoff/kalsampleclock.toml loop_behavioural --corner tt`, model oscillator, schematic elsewhere). The remaining error alternates between the comparisons of rising and falling reference edges, because the untrimmed reference path has a duty error of about 90 ps at code 0.
+
+Everything else the specification asks for (the model, the spur bench, the settle bench at every corner, the logic and its flow, the sampler, the window comparators, realign and the drawn VCO core) is listed in `signoff/pending`.
 
 ## Commands
 
