@@ -42,8 +42,8 @@ Runs are named as follows. "Sign-off" is the full run `signoff run signoff/kalsa
 | Correction sign from early and late edges | 1 | 1 | 1 | 1 | sign-off, cycles |
 | Phase error at the first comparison | ≥ 1000 ps | 1492 | | | sign-off, loop |
 | Power of the loop with buffer | ≤ 36 mW | 16.9 | | | sign-off, loop |
-| Largest error, last 16 comparisons | ≤ 100 ps | open | | | see the README |
-| Pair-mean drift, last 8 pairs | ≤ 10 ps | open | | | see the README |
+| Largest error, last 16 comparisons | ≤ 100 ps | 89.9, open in CI | | | `make loop` (loop_full), 1.64 µs |
+| Pair-mean drift, last 8 pairs | ≤ 10 ps | 4.5, open in CI | | | `make loop` (loop_full), 1.64 µs |
 
 ### Project rows and block figures
 
