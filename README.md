@@ -41,6 +41,20 @@ The same loop with a behavioural oscillator and divider (a quadrature oscillator
 
 Everything else the specification asks for (the model, the spur bench, the settle bench at every corner, the logic and its flow, the sampler, the window comparators, realign and the drawn VCO core) is listed in `signoff/pending`.
 
+## Benches and run time
+
+Each bench writes its own decks and runs ngspice with one thread a run, in a fixed pool of at most four workers, one folder a run. The wall times below are from a whole `signoff run` at `-j 6` on 8 cores, while the settled loop ran beside it. The spec check took 29 min and the fault 9 min.
+
+| Bench | What it runs | Wall time a corner |
+|---|---|---|
+| vco_tune | 16 bands at vtune 0.30 V, VDD/2 and VDD - 0.30 V, 6 ns each, with the divider, converter, output buffer and bias as loads, 4 ps step | 4 min |
+| pfd_cp | PFD and pump with vc held at VDD/2, secant search of the input offset for zero net charge, then 20 mismatch samples at tt | 6 min, and 222 s a sample |
+| cycles | band and lock voltage from oscillator runs, a timing run, then ten comparison cycles started 300 ps early and 300 ps late, 10 ps step | 7 to 8 min |
+| loop | the same start, then the whole loop from 1.3 ns late for 200 ns, 10 ps step | 13 min, tt only |
+| fault | cycles_sign with the pump inputs swapped, at every corner | 9 min for all three |
+
+The loop and cycles benches run the loop at a 10 ps largest step (about 25 points a VCO cycle). At that step the trapezoidal rule lowers the simulated VCO frequency by about 0.5 %, so they find their band and lock voltage with oscillator runs at the same step. The tuning figures come from vco_tune at 4 ps.
+
 ## Commands
 
 The main job runs the whole transistor loop at typical from a preset band and vtune with a phase error, until it has settled, and draws its lock transient into `doc/lock_transient.png`:
