@@ -33,7 +33,7 @@ All figures are from the schematic (no block is drawn yet). "CI run" is `signoff
 
 The VCO gain at the band that locks 4.0 GHz nearest mid-range is 151, 163 and 135 MHz/V at tt, ss and ff (three-point slope, CI run, vco_tune), inside the 120 to 190 MHz/V that the filter was designed for, so the filter keeps the planned values. The local slope at the loop's own lock point is 173 MHz/V at tt (CI run, loop, 10 ps step).
 
-The whole transistor loop needs about 1.5 µs to settle from a 1.3 ns phase error, and at 3.4 s of CPU a nanosecond that is about 1.5 h, well over the 30 minutes a CI bench may take. CI therefore runs its first 200 ns, which shows the start error and the power, and the final-error and drift rows stay open in `signoff/pending`. The settled run is `make loop` (bench loop_full, 1.64 µs after the first comparison, 10 ps largest step, 4358 s of CPU for its main run). It started 1492 ps late (fb behind ref2x) and ended with 89.9 ps as the largest error over the last 16 comparisons and 4.5 ps of pair-mean drift over the last 8 pairs, at 16.9 mW. Those figures meet lock_typical_final and lock_typical_held, but they come from this run outside CI, so the rows stay open. Its lock transient is `doc/lock_transient.png` (schematic, tt). The remaining error alternates between 0 and -87 ps on the comparisons of rising and falling reference edges, because the untrimmed reference path has a duty error at code 0. The pair means still creep by about 0.6 ps a pair on the tail of the filter zero.
+The whole transistor loop needs about 1.5 µs to settle from a 1.3 ns phase error. That takes about 1.2 h of CPU (4358 s for the settled run below), well over the 30 minutes a CI bench may take. CI therefore runs its first 200 ns, which shows the start error and the power, and the final-error and drift rows stay open in `signoff/pending`. The settled run is `make loop` (bench loop_full, 1.64 µs after the first comparison, 10 ps largest step, 4358 s of CPU for its main run). It started 1492 ps late (fb behind ref2x) and ended with 89.9 ps as the largest error over the last 16 comparisons and 4.5 ps of pair-mean drift over the last 8 pairs, at 16.9 mW. Those figures meet lock_typical_final and lock_typical_held, but they come from this run outside CI, so the rows stay open. Its lock transient is `doc/lock_transient.png` (schematic, tt). The remaining error alternates between 0 and -87 ps on the comparisons of rising and falling reference edges, because the untrimmed reference path has a duty error at code 0. The pair means still creep by about 0.6 ps a pair on the tail of the filter zero.
 
 The tuning curves at tt are in `doc/tuning_curves.png` (`make plots`, schematic).
 
