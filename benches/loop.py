@@ -8,6 +8,7 @@ import numpy as np
 
 import measure
 import pllbench
+import tune
 
 TARGET_ERROR = 1.3e-9
 SETTLE = 1.6e-6
@@ -31,10 +32,8 @@ def supply_power(data, vdd, window):
     if current is None:
         raise pllbench.BenchError("supply current was not saved")
     t = data["time"]
-    keep = t > t[-1] - window
-    t, current = t[keep], current[keep]
-    charge = np.sum(0.5 * (current[1:] + current[:-1]) * np.diff(t))
-    return -vdd * charge / (t[-1] - t[0])
+    start = t[-1] - window
+    return -vdd * tune.mean_over(t, current, start)
 
 
 def timing(env, workdir, band, vlock, step, behavioural=None):

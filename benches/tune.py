@@ -24,7 +24,7 @@ def frequency(t, v, t_from, min_cycles=4):
     period = np.diff(edges)
     if np.max(period) > 1.5 * np.min(period):
         raise ValueError("crossings are not periodic")
-    return (edges.size - 1) / (edges[-1] - edges[0])
+    return measure.frequency(edges)
 
 
 def mean_over(t, v, t_from):

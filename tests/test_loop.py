@@ -1,0 +1,53 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import loop  # noqa: E402
+import measure  # noqa: E402
+import pllbench  # noqa: E402
+
+
+def clocks(errors, delay=0.3e-9, vdd=1.2, step=5e-12):
+    """ref2x a fixed delay after each reference edge, fb shifted by the given errors."""
+    count = len(errors)
+    reference = pllbench.REF_DELAY + delay + np.arange(count + 2) * pllbench.REF_PERIOD / 2
+    feedback = reference[1:count + 1] + np.asarray(errors)
+    t = np.arange(0, reference[-1] + 2e-9, step)
+
+    def pulses(edges):
+        v = np.zeros_like(t)
+        for edge in edges:
+            v[(t >= edge) & (t < edge + 1e-9)] = vdd
+        return v
+
+    return {"time": t, "v(xpll.ref2x)": pulses(reference), "v(xpll.fb)": pulses(feedback)}
+
+
+def test_comparisons_start_on_a_rising_reference_edge():
+    # the first comparison follows a falling reference edge, so it is dropped from the pairs
+    errors = [500e-12, 100e-12, 60e-12, 100e-12, 60e-12, 100e-12]
+    every, paired = loop.comparisons(clocks(errors), 1.2)
+    assert every * 1e12 == pytest.approx(np.array(errors) * 1e12, abs=3)
+    assert paired * 1e12 == pytest.approx([100, 60, 100, 60], abs=3)
+    assert measure.pair_means(paired) * 1e12 == pytest.approx([80, 80], abs=3)
+
+
+def test_comparisons_keep_the_sign_of_a_late_feedback_edge():
+    every, _ = loop.comparisons(clocks([1.3e-9, -0.2e-9, 0.4e-9]), 1.2)
+    assert every[0] > 1e-9 and every[1] < 0 < every[2]
+
+
+def test_supply_power_averages_the_last_window():
+    t = np.linspace(0, 1e-6, 1001)
+    current = np.where(t < 0.5e-6, -0.02, -0.01)
+    assert loop.supply_power({"time": t, "i(vdd)": current}, 1.2, 400e-9) == pytest.approx(12e-3)
+    assert loop.supply_power({"time": t, "i(vdd)": current}, 1.2, 1e-6) == pytest.approx(18e-3, rel=2e-3)
+
+
+def test_supply_power_needs_the_current():
+    t = np.linspace(0, 1e-6, 11)
+    with pytest.raises(pllbench.BenchError):
+        loop.supply_power({"time": t}, 1.2, 400e-9)
