@@ -19,3 +19,5 @@ Every analog block is one hand-written SPICE subcircuit in `analog/`, named as i
 | pll | see `analog/pll.sp` | top level of the loop |
 
 The bias outputs are used as follows: ibias_cp by the pump, ibias_vco by the VCO tail, ibias_cml0 by div2_cml, ibias_cml1 by cml2cmos and ibias_cml2 by cmlbuf.
+
+After rstb_div is released, div2_cml leaves reset on the first falling inp edge that comes at least about 0.9 input cycles later, and div16_tspc gives its first rising fb edge on the 16th rising clk edge, the first of which samples the release. The release is not synchronous to the VCO, so the first fb edge moves by one VCO period with the release phase. The loop benches measure this delay in a timing run and place the release so that the first comparison starts with the wanted phase error.
