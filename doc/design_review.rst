@@ -31,7 +31,7 @@ The plan was reviewed before design work by readers who had only the specificati
      - Divider release by the untrimmed clock, a divide-by-2 without reset and floating C2 and C3 in standby give a relock of 1.9 to 2.5 µs at ss.
      - serious
      - A flop clocked by ref2x releases both divider resets, div2_cml has a reset state, and the pump buffer holds vc at C1's voltage in standby.
-     - div2_cml reset and the pump's hold mode are built (``div2_cml`` and ``cp`` block benches). realign, the wake bench and the relock row are pending (``realign``, ``model``).
+     - The div2_cml reset is exercised by the ``cml2cmos`` block bench, which releases it and prints the delay to the first output edge. The pump's hold mode is built but has not been simulated yet. realign, the wake bench and the relock row are pending (``realign``, ``model``).
    * - R5
      - A reference that stops after lock leaves the pump on one side, so vtune reaches the rail with locked still set.
      - serious
