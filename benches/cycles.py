@@ -12,7 +12,7 @@ OFFSET = 300e-12
 CYCLES = 10
 
 
-def tuning_move(data, vdd, release):
+def tuning_move(data, release):
     """vtune at the end of the run less vtune at the pfd release."""
     t = data["time"]
     vtune = data["v(xpll.vtune)"]
@@ -40,17 +40,15 @@ def main():
 
     ratios = []
     moves = []
+    firsts = []
     for data in (early, late):
         t = data["time"]
         vco = measure.crossings(t, data["v(xpll.outp)"] - data["v(xpll.outn)"], 0.0, "rise")
         feedback = pllbench.rising(data, "v(xpll.fb)", vdd)
-        feedback = feedback[feedback > release_pfd]
-        ratios.append(measure.divide_ratio(vco, feedback))
-        moves.append(tuning_move(data, vdd, release_pfd))
-    first_early = measure.phase_errors(pllbench.rising(early, "v(xpll.ref2x)", vdd),
-                                       pllbench.rising(early, "v(xpll.fb)", vdd))[0]
-    first_late = measure.phase_errors(pllbench.rising(late, "v(xpll.ref2x)", vdd),
-                                      pllbench.rising(late, "v(xpll.fb)", vdd))[0]
+        firsts.append(measure.phase_errors(pllbench.rising(data, "v(xpll.ref2x)", vdd), feedback)[0])
+        ratios.append(measure.divide_ratio(vco, feedback[feedback > release_pfd]))
+        moves.append(tuning_move(data, release_pfd))
+    first_early, first_late = firsts
 
     print(f"band = {band}")
     print(f"lock_vtune_v = {vlock:.4f}")

@@ -16,7 +16,7 @@ STEP = 10e-12
 
 
 def comparisons(data, vdd):
-    """Phase errors of every comparison after the first, trimmed to whole rising-falling pairs."""
+    """Phase errors of every comparison, and the same trimmed to whole rising-falling pairs."""
     reference = pllbench.rising(data, "v(xpll.ref2x)", vdd)
     feedback = pllbench.rising(data, "v(xpll.fb)", vdd)
     inside, nearest = measure.nearest_edges(reference, feedback)

@@ -28,7 +28,6 @@ def corner():
             "netlist": os.environ["SIGNOFF_NETLIST"],
             "vdd": float(os.environ["SIGNOFF_VDD"]),
             "dir": Path(os.environ["SIGNOFF_DIR"]),
-            "name": os.environ.get("SIGNOFF_CORNER", "?"),
         }
     except KeyError as missing:
         raise BenchError(f"{missing} is not set; run through signoff") from missing
@@ -38,8 +37,8 @@ def bits(prefix, value, width):
     return {f"{prefix}{bit}": (value >> bit) & 1 for bit in range(width)}
 
 
-def deck(env, title, stop, step, band, vtune, *, ref=True, release_div=None, release_pfd=None,
-         enable=True, icp=2, duty=0, save=(), extra=(), behavioural=None):
+def deck(env, title, stop, step, band, vtune, *, release_div=None, release_pfd=None,
+         enable=True, icp=2, duty=0, save=(), behavioural=None):
     """One run of the top level with its controls, preset filter voltage and releases."""
     vdd = env["vdd"]
     controls = {**bits("band", band, 4), **bits("icp", icp, 2), **bits("duty", duty, 8),
@@ -53,10 +52,7 @@ def deck(env, title, stop, step, band, vtune, *, ref=True, release_div=None, rel
         lines.append(f"v{name} {name} 0 {level * vdd}")
 
     # reference through 50 ohm, 100 ps edges
-    if ref:
-        lines.append(f"vref refsrc 0 pulse(0 {vdd} {REF_DELAY} 100p 100p {REF_PERIOD / 2 - 100e-12} {REF_PERIOD})")
-    else:
-        lines.append("vref refsrc 0 0")
+    lines.append(f"vref refsrc 0 pulse(0 {vdd} {REF_DELAY} 100p 100p {REF_PERIOD / 2 - 100e-12} {REF_PERIOD})")
     lines.append("rref refsrc ref_in 50")
 
     # resets from the sequencer, 50 ps edges through 200 ohm
@@ -78,7 +74,6 @@ def deck(env, title, stop, step, band, vtune, *, ref=True, release_div=None, rel
         f".ic v(xpll.vc)={vtune} v(xpll.vcap)={vtune} v(xpll.vtune)={vtune}",
         f".ic v(xpll.outp)={vdd + 0.05} v(xpll.outn)={vdd - 0.05}" if behavioural is None
         else ".ic v(xpll.x)=-1 v(xpll.y)=0",
-        *extra,
         ".control",
         "set filetype=binary",
         f"save {' '.join(save)}" if save else "save all",
