@@ -1,10 +1,10 @@
-.subckt bias en ibias_cp ibias_vco ibias_cml0 ibias_cml1 ibias_cml2 vpreset vwin_lo vwin_hi vdd vss
+.subckt bias bias_en ibias_cp ibias_vco ibias_cml0 ibias_cml1 ibias_cml2 vpreset vwin_lo vwin_hi vdd vss
 
 * enable
-XMPI enb en vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ minimum inverter, static control
-XMNI enb en vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum inverter, static control
+XMPI enb bias_en vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ minimum inverter, static control
+XMNI enb bias_en vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum inverter, static control
 XMPS vdds enb vdd vdd sg13_lv_pmos w=20u l=0.13u $ about 100 ohm, under 0.5 % of the ladder
-XMPD pg en vdd vdd sg13_lv_pmos w=1u l=0.13u $ parks every mirror gate at vdd when off
+XMPD pg bias_en vdd vdd sg13_lv_pmos w=1u l=0.13u $ parks every mirror gate at vdd when off
 XMND vbn enb vss vss sg13_lv_nmos w=1u l=0.13u $ removes the amplifier tail when off
 
 * window and preset ladder, 7.5 kohm seen from vpreset

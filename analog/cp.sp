@@ -1,15 +1,12 @@
 * current-steering charge pump with replica bias and dummy buffer
-.subckt cp up upb dn dnb en icp0 icp1 ibias_cp vc vcap hold vdd vss
+.subckt cp up upb dn dnb icp0 icp1 ibias_cp vc vcap hold vdd vss
 
 * control
+* hold is the only off switch, so the dummy buffer keeps running from the bias in standby
 XMP1 holdb hold vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ minimum inverter, static control
 XMN1 holdb hold vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum inverter, static control
-XMP2 actb en vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ minimum nand, static control
-XMP3 actb holdb vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ minimum nand, static control
-XMN2 actb en act_s vss sg13_lv_nmos w=0.6u l=0.13u $ minimum nand, static control
-XMN3 act_s holdb vss vss sg13_lv_nmos w=0.6u l=0.13u $ minimum nand, static control
-XMP4 act actb vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ minimum inverter, static control
-XMN4 act actb vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum inverter, static control
+XMP4 act hold vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ minimum inverter, static control
+XMN4 act hold vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum inverter, static control
 
 * input mirror, 25 ua a unit
 XMN10 ibias_cp ibias_cp vss vss sg13_lv_nmos w=4u l=1u m=2 $ 50 ua diode, long for matching
@@ -29,7 +26,7 @@ XMP10 pd pd vdd vdd sg13_lv_pmos w=8u l=1u m=4 $ diode of the scaled current
 XMP11 vbn pd vdd vdd sg13_lv_pmos w=8u l=1u m=4 $ one to one copy
 XMP12 pd act vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ parks the diode when off
 XMN21 vbn vbn vss vss sg13_lv_nmos w=5u l=0.5u m=2 $ sink diode, two 50 ua units
-XMN22 vbn actb vss vss sg13_lv_nmos w=0.6u l=0.13u $ turns the sinks off
+XMN22 vbn hold vss vss sg13_lv_nmos w=0.6u l=0.13u $ turns the sinks off
 
 * amplifier tail bias
 XMN23 vbt ibias_cp vss vss sg13_lv_nmos w=4u l=1u m=1 $ 25 ua for the pmos tails

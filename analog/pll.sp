@@ -1,9 +1,9 @@
 * kalsampleclock loop, every block as transistors
 .subckt pll ref_in duty0 duty1 duty2 duty3 duty4 duty5 duty6 duty7 band0 band1 band2 band3
-+ icp0 icp1 en hold preset rstb_div rstb_pfd clk_outp clk_outn ref_clk vdd vss
++ icp0 icp1 bias_en en hold preset rstb_div rstb_pfd clk_outp clk_outn ref_clk vdd vss
 
 * bias
-xbias en ibias_cp ibias_vco ibias_cml0 ibias_cml1 ibias_cml2 vpreset vwin_lo vwin_hi vdd vss bias
+xbias bias_en ibias_cp ibias_vco ibias_cml0 ibias_cml1 ibias_cml2 vpreset vwin_lo vwin_hi vdd vss bias
 
 * reference path
 xref ref_in duty0 duty1 duty2 duty3 duty4 duty5 duty6 duty7 ref_t ref_clk vdd vss refbuf_trim
@@ -11,7 +11,7 @@ xdbl ref_t ref2x vdd vss doubler
 
 * detector, pump and filter
 xpfd ref2x fb rstb_pfd up upb dn dnb vdd vss pfd
-xcp up upb dn dnb en icp0 icp1 ibias_cp vc vcap hold vdd vss cp
+xcp up upb dn dnb icp0 icp1 ibias_cp vc vcap hold vdd vss cp
 xlpf vc vtune vcap hold preset vpreset vdd vss lpf
 
 * oscillator

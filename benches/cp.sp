@@ -8,14 +8,13 @@ vup up 0 0
 vupb upb 0 {vdd}
 vdn dn 0 0
 vdnb dnb 0 {vdd}
-ven en 0 {vdd}
 vicp0 icp0 0 0
 vicp1 icp1 0 {vdd}
 vhold hold 0 0
 vcap vcap 0 0.6
 vvc vc 0 0.6
 
-xdut up upb dn dnb en icp0 icp1 ibias_cp vc vcap hold vdd 0 cp
+xdut up upb dn dnb icp0 icp1 ibias_cp vc vcap hold vdd 0 cp
 
 .control
 op

@@ -4,9 +4,8 @@ import sys
 
 import numpy as np
 
-import measure
-import pllbench
-from loop import STEP, timing
+import pllbench as bench
+
 
 OFFSET = 300e-12
 CYCLES = 10
@@ -20,33 +19,33 @@ def tuning_move(data, release):
 
 
 def main():
-    env = pllbench.corner()
+    env = bench.corner()
     vdd = env["vdd"]
     workdir = env["dir"]
-    band, vlock, kvco = pllbench.find_lock(env, workdir, STEP)
-    reference, delay = timing(env, workdir, band, vlock, STEP)
+    band, vlock, kvco = bench.find_lock(env, workdir, bench.LOOP_STEP)
+    reference, delay = bench.timing(env, workdir, band, vlock, bench.LOOP_STEP)
 
     # first comparison on the ref2x edge after the pfd release, then ten comparison cycles
     edge = reference[-1]
     release_pfd = edge + 2e-9
-    stop = edge + (CYCLES + 1.5) * pllbench.REF_PERIOD / 2
+    stop = edge + (CYCLES + 1.5) * bench.REF_PERIOD / 2
     save = ["v(xpll.ref2x)", "v(xpll.fb)", "v(xpll.vtune)", "v(xpll.outp)", "v(xpll.outn)"]
     jobs = []
     for name, offset in (("early", -OFFSET), ("late", OFFSET)):
-        release_div = reference[-2] + pllbench.REF_PERIOD + offset - delay
-        jobs.append((workdir / name, pllbench.deck(env, name, stop, STEP, band, vlock, release_div=release_div,
+        release_div = reference[-2] + bench.REF_PERIOD + offset - delay
+        jobs.append((workdir / name, bench.deck(env, name, stop, bench.LOOP_STEP, band, vlock, release_div=release_div,
                                                    release_pfd=release_pfd, save=save)))
-    early, late = pllbench.run_all(jobs)
+    early, late = bench.run_all(jobs)
 
     ratios = []
     moves = []
     firsts = []
     for data in (early, late):
         t = data["time"]
-        vco = measure.crossings(t, data["v(xpll.outp)"] - data["v(xpll.outn)"], 0.0, "rise")
-        feedback = pllbench.rising(data, "v(xpll.fb)", vdd)
-        firsts.append(measure.phase_errors(pllbench.rising(data, "v(xpll.ref2x)", vdd), feedback)[0])
-        ratios.append(measure.divide_ratio(vco, feedback[feedback > release_pfd]))
+        vco = bench.crossings(t, data["v(xpll.outp)"] - data["v(xpll.outn)"], 0.0, "rise")
+        feedback = bench.rising(data, "v(xpll.fb)", vdd)
+        firsts.append(bench.phase_errors(bench.rising(data, "v(xpll.ref2x)", vdd), feedback)[0])
+        ratios.append(bench.divide_ratio(vco, feedback[feedback > release_pfd]))
         moves.append(tuning_move(data, release_pfd))
     first_early, first_late = firsts
 
@@ -57,13 +56,13 @@ def main():
     print(f"late_error_ps = {first_late * 1e12:.1f}")
     print(f"early_move_mv = {moves[0] * 1e3:.3f}")
     print(f"late_move_mv = {moves[1] * 1e3:.3f}")
-    print(f"divide_ratio = {measure.farthest(ratios, 32):.4f}")
-    print(f"right_sign = {measure.right_sign(first_early, first_late, *moves)}")
+    print(f"divide_ratio = {bench.farthest(ratios, 32):.4f}")
+    print(f"right_sign = {bench.right_sign(first_early, first_late, *moves)}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (pllbench.BenchError, measure.MeasureError) as error:
+    except (bench.BenchError, bench.MeasureError) as error:
         print(f"cycles bench failed: {error}", file=sys.stderr)
         sys.exit(1)

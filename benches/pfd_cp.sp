@@ -12,7 +12,6 @@ rfb fbs fb 100
 vrst rstb 0 pwl(0 0 1.4n 0 1.45n {vdd})
 
 * controls, icp code 2
-ven en 0 {vdd}
 vicp0 icp0 0 0
 vicp1 icp1 0 {vdd}
 vhold hold 0 0
@@ -20,7 +19,7 @@ vcap vcap 0 {vdd/2}
 vvc vc 0 {vdd/2}
 
 xpfd ref2x fb rstb up upb dn dnb vdd 0 pfd
-xcp up upb dn dnb en icp0 icp1 ibias_cp vc vcap hold vdd 0 cp
+xcp up upb dn dnb icp0 icp1 ibias_cp vc vcap hold vdd 0 cp
 
 .control
 * net charge into vc over cycles 4 and 5, in fc per cycle

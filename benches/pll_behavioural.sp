@@ -1,13 +1,13 @@
 * loop with a behavioural oscillator and divider in place of vco, coil, div2_cml, cml2cmos and div16_tspc
 .subckt pll_behavioural ref_in duty0 duty1 duty2 duty3 duty4 duty5 duty6 duty7 band0 band1 band2 band3
-+ icp0 icp1 en hold preset rstb_div rstb_pfd clk_outp clk_outn ref_clk vdd vss
++ icp0 icp1 bias_en en hold preset rstb_div rstb_pfd clk_outp clk_outn ref_clk vdd vss
 + params: f0=4e9 kvco=150e6 v0=0.6 n=32 cvar=0.8p
 
-xbias en ibias_cp ibias_vco ibias_cml0 ibias_cml1 ibias_cml2 vpreset vwin_lo vwin_hi vdd vss bias
+xbias bias_en ibias_cp ibias_vco ibias_cml0 ibias_cml1 ibias_cml2 vpreset vwin_lo vwin_hi vdd vss bias
 xref ref_in duty0 duty1 duty2 duty3 duty4 duty5 duty6 duty7 ref_t ref_clk vdd vss refbuf_trim
 xdbl ref_t ref2x vdd vss doubler
 xpfd ref2x fb rstb_pfd up upb dn dnb vdd vss pfd
-xcp up upb dn dnb en icp0 icp1 ibias_cp vc vcap hold vdd vss cp
+xcp up upb dn dnb icp0 icp1 ibias_cp vc vcap hold vdd vss cp
 xlpf vc vtune vcap hold preset vpreset vdd vss lpf
 
 * oscillator at the feedback rate: x = sin(phase), y = -cos(phase), held at x = -1 in reset

@@ -1,24 +1,411 @@
-"""Decks of the whole transistor loop, shared by the loop and cycles benches."""
+"""Decks, runs, waveforms and measurements shared by the benches."""
 
 import os
+import re
+import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-import measure
-import tune
-import vco_tune
+
+class BenchError(RuntimeError):
+    pass
+
+
+class MeasureError(ValueError):
+    pass
+
+
+# waveforms and edges
+
+def read_raw(path):
+    """Real vectors of a binary ngspice raw file, by lower-case name."""
+    with open(path, "rb") as stream:
+        data = stream.read()
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise MeasureError(f"{path}: not a binary raw file")
+    header = data[:marker].decode("ascii", "replace").splitlines()
+    fields = {}
+    names = []
+    for number, line in enumerate(header):
+        key, _, value = line.partition(":")
+        fields[key.strip().lower()] = value.strip()
+        if key.strip().lower() == "variables":
+            names = [row.split()[1].lower() for row in header[number + 1:] if row.strip()]
+    if "complex" in fields.get("flags", ""):
+        raise MeasureError(f"{path}: complex data is not read")
+    try:
+        count = int(fields["no. variables"])
+        points = int(fields["no. points"])
+    except (KeyError, ValueError) as error:
+        raise MeasureError(f"{path}: header without sizes") from error
+    if len(names) != count:
+        raise MeasureError(f"{path}: {len(names)} names for {count} variables")
+    body = np.frombuffer(data, dtype="<f8", offset=marker + len(b"Binary:\n"))
+    if body.size < count * points:
+        raise MeasureError(f"{path}: {body.size // max(count, 1)} of {points} points")
+    table = body[:count * points].reshape(points, count)
+    return {name: table[:, index].copy() for index, name in enumerate(names)}
+
+
+def _check(t, v):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
+        raise MeasureError("time and value must be equal 1-D arrays of two points or more")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise MeasureError("waveform holds NaN or infinity")
+    if np.any(np.diff(t) <= 0):
+        raise MeasureError("time does not rise")
+    return t, v
+
+
+def crossings(t, v, level=0.0, edge="rise"):
+    """Times at which v crosses level, linearly interpolated."""
+    t, v = _check(t, v)
+    above = v > level
+    if edge == "rise":
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    elif edge == "fall":
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    else:
+        raise MeasureError(f"edge must be rise or fall, not {edge!r}")
+    v0, v1 = v[index], v[index + 1]
+    return t[index] + (level - v0) / (v1 - v0) * (t[index + 1] - t[index])
+
+
+def nearest_edges(reference, feedback):
+    """Feedback edges among the reference edges, each with its nearest reference edge."""
+    reference = np.asarray(reference, dtype=float)
+    feedback = np.asarray(feedback, dtype=float)
+    if reference.size < 2 or feedback.size < 1:
+        raise MeasureError("too few edges to compare")
+    if np.any(np.diff(reference) <= 0) or np.any(np.diff(feedback) <= 0):
+        raise MeasureError("edges are not in time order")
+    inside = feedback[(feedback >= reference[0] - 0.5 * (reference[1] - reference[0]))
+                      & (feedback <= reference[-1] + 0.5 * (reference[-1] - reference[-2]))]
+    if inside.size == 0:
+        raise MeasureError("no feedback edge falls among the reference edges")
+    after = np.clip(np.searchsorted(reference, inside), 1, reference.size - 1)
+    before = after - 1
+    nearest = np.where(inside - reference[before] <= reference[after] - inside,
+                       reference[before], reference[after])
+    return inside, nearest
+
+
+def phase_errors(reference, feedback):
+    """Feedback edge minus the nearest reference edge, one value for each feedback edge.
+
+    A positive error means the feedback edge is late.  Feedback edges outside the span of
+    the reference edges are dropped.
+    """
+    inside, nearest = nearest_edges(reference, feedback)
+    return inside - nearest
+
+
+def pair_means(errors):
+    """Means of consecutive error pairs, so the alternation of a duty error cancels."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size < 2 or not np.all(np.isfinite(errors)):
+        raise MeasureError("pair means need two finite errors or more")
+    whole = errors[: errors.size // 2 * 2]
+    return whole.reshape(-1, 2).mean(axis=1)
+
+
+def drift(errors, pairs=8):
+    """Peak-to-peak of the last pair means."""
+    means = pair_means(errors)
+    if means.size < pairs:
+        raise MeasureError(f"drift needs {pairs} pairs, found {means.size}")
+    last = means[-pairs:]
+    return float(last.max() - last.min())
+
+
+def final_error(errors, count=16):
+    """Largest error magnitude over the last comparisons."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size < count or not np.all(np.isfinite(errors)):
+        raise MeasureError(f"final error needs {count} finite errors, found {errors.size}")
+    return float(np.max(np.abs(errors[-count:])))
+
+
+def edge_frequency(edges):
+    """Mean frequency of a run of same-direction edges."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 2 or np.any(np.diff(edges) <= 0):
+        raise MeasureError("frequency needs two edges or more in time order")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def divide_ratio(fast, slow):
+    """Fast edges counted in each period of the slow clock, over the slow clock's span."""
+    fast = np.asarray(fast, dtype=float)
+    slow = np.asarray(slow, dtype=float)
+    if slow.size < 2 or np.any(np.diff(slow) <= 0):
+        raise MeasureError("divide ratio needs two slow edges or more in time order")
+    if fast.size == 0 or fast[0] > slow[0] or fast[-1] < slow[-1]:
+        raise MeasureError("the fast edges do not cover the slow span")
+    count = np.count_nonzero((fast >= slow[0]) & (fast < slow[-1]))
+    return count / (slow.size - 1)
+
+
+def farthest(values, target):
+    """The value farthest from target."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise MeasureError("no finite values to pick from")
+    return float(values[np.argmax(np.abs(values - target))])
+
+
+def right_sign(early_error, late_error, early_move, late_move):
+    """1 when an early feedback edge lowers vtune and a late one raises it, and the plants were as named."""
+    figures = np.array([early_error, late_error, early_move, late_move], dtype=float)
+    if not np.all(np.isfinite(figures)):
+        raise MeasureError("sign check needs four finite figures")
+    return int(early_error < 0 < late_error and early_move < 0 < late_move)
+
+
+# oscillator figures
+
+def oscillation_frequency(t, v, t_from, min_cycles=4):
+    """Mean frequency from the rising zero crossings after t_from."""
+    t, v = _check(t, v)
+    keep = t >= t_from
+    if np.count_nonzero(keep) < 2:
+        raise ValueError("no samples after t_from")
+    edges = crossings(t[keep], v[keep], 0.0)
+    if edges.size < min_cycles + 1:
+        raise ValueError(f"only {edges.size} rising crossings, need {min_cycles + 1}")
+    period = np.diff(edges)
+    if np.max(period) > 1.5 * np.min(period):
+        raise ValueError("crossings are not periodic")
+    return edge_frequency(edges)
+
+
+def mean_over(t, v, t_from):
+    """Time average of v after t_from (trapezoidal, for uneven steps)."""
+    t, v = _check(t, v)
+    keep = t >= t_from
+    if np.count_nonzero(keep) < 2:
+        raise ValueError("no samples after t_from")
+    tk, vk = t[keep], v[keep]
+    return float(np.sum(0.5 * (vk[1:] + vk[:-1]) * np.diff(tk)) / (tk[-1] - tk[0]))
+
+
+def _finite(values, name):
+    a = np.asarray(values, dtype=float)
+    if a.size == 0:
+        raise ValueError(f"{name} is empty")
+    if not np.all(np.isfinite(a)):
+        raise ValueError(f"{name} holds nan or inf")
+    return a
+
+
+def overlaps(f_bottom, f_top):
+    """Overlap of each band with the next, in % of the lower band's span."""
+    lo = _finite(f_bottom, "f_bottom")
+    hi = _finite(f_top, "f_top")
+    if lo.shape != hi.shape or lo.ndim != 1 or lo.size < 2:
+        raise ValueError("need two or more bands with both ends")
+    span = hi[:-1] - lo[:-1]
+    if np.any(span <= 0):
+        raise ValueError("a band does not rise with vtune")
+    return (hi[:-1] - lo[1:]) / span * 100.0
+
+
+def worst_stress(devices):
+    """Largest |vgs| or |vgd|; devices maps a name to (vd, vg, vs) arrays."""
+    if not devices:
+        raise ValueError("no devices")
+    worst, where = -1.0, None
+    for name, (vd, vg, vs) in devices.items():
+        vd = _finite(vd, name)
+        vg = _finite(vg, name)
+        vs = _finite(vs, name)
+        if not (vd.shape == vg.shape == vs.shape):
+            raise ValueError(f"{name} has terminals of unequal length")
+        peak = float(max(np.max(np.abs(vg - vs)), np.max(np.abs(vg - vd))))
+        if peak > worst:
+            worst, where = peak, name
+    return worst, where
+
+
+def kvco(v_points, f_points, v_lo, v_hi):
+    """Slope between v_lo and v_hi of the parabola through three (v, f) points."""
+    v = _finite(v_points, "v_points")
+    f = _finite(f_points, "f_points")
+    if v.shape != (3,) or f.shape != (3,):
+        raise ValueError("need exactly three points")
+    if len(set(v.tolist())) != 3:
+        raise ValueError("control voltages must differ")
+    if not v_hi > v_lo:
+        raise ValueError("v_hi must exceed v_lo")
+    coeff = np.polyfit(v, f, 2)
+    return float((np.polyval(coeff, v_hi) - np.polyval(coeff, v_lo)) / (v_hi - v_lo))
+
+
+def lock_voltage(v_points, f_points, f_target):
+    """Control voltage giving f_target, linear between points; None if out of range."""
+    v = _finite(v_points, "v_points")
+    f = _finite(f_points, "f_points")
+    if v.shape != f.shape or v.size < 2:
+        raise ValueError("need two or more points of equal count")
+    order = np.argsort(v)
+    v, f = v[order], f[order]
+    if np.any(np.diff(f) <= 0):
+        raise ValueError("frequency does not rise with vtune")
+    if f_target < f[0] or f_target > f[-1]:
+        return None
+    return float(np.interp(f_target, f, v))
+
+
+def lock_step_max(lock_voltages):
+    """Largest change of lock voltage between adjacent bands that both lock."""
+    steps = [abs(b - a) for a, b in zip(lock_voltages[:-1], lock_voltages[1:])
+             if a is not None and b is not None]
+    if not steps:
+        raise ValueError("no two adjacent bands reach the target")
+    steps = _finite(steps, "lock steps")
+    return float(np.max(steps))
+
+
+# oscillator decks
+
+BANDS = range(16)
+STRESS_BANDS = (0, 15)
+F_LOCK = 4.0e9
+T_STOP = 6e-9
+T_MEASURE = 3e-9
+T_STEP = 4e-12
+
+PORTS = ["outp", "outn", "lp", "ln", "tap", "vtune", "band0", "band1", "band2", "band3",
+         "en", "ibias_vco", "vpreset", "vdd", "0"]
+
+VCO_DECK = """vco_tune band {band} vtune {vtune:.4f}
+.include {header}
+.include {netlist}
+
+xvco {ports} vco
+xcoil lp ln tap 0 coil
+
+* loads: divider with its converter, and the output buffer into 300 ff
+xdiv2 outp outn en en ibias_cml0 q2p q2n vdd 0 div2_cml
+xc2c q2p q2n en ibias_cml1 clk2g vdd 0 cml2cmos
+cclk2g clk2g 0 10f
+xbuf outp outn en ibias_cml2 clk_outp clk_outn vdd 0 cmlbuf
+cbufp clk_outp 0 300f
+cbufn clk_outn 0 300f
+* wire
+cwp outp 0 20f
+cwn outn 0 20f
+
+xbias en ibias_cp ibias_vco ibias_cml0 ibias_cml1 ibias_cml2 vpreset vwin_lo vwin_hi vdd 0 bias
+cpump ibias_cp 0 1f
+vsup vdd 0 {{vdd}}
+ven en 0 {{vdd}}
+vctl vtune 0 {vtune:.6f}
+{bands}
+
+* kick start
+.ic v(outp)={{vdd+0.05}} v(outn)={{vdd-0.05}}
+
+.tran {step} {stop} 0 {step}
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata wave.txt v(outp)-v(outn) i(vsup){probes}
+.endc
+.end
+"""
+
+
+def vco_devices(netlist):
+    """Thin-oxide MOS in the vco subcircuit as name -> (d, g, s) bench nets."""
+    text = Path(netlist).read_text().lower()
+    text = re.sub(r"\n\+", " ", text)
+    body = re.search(r"^\.subckt\s+vco\s+(.*?)$(.*?)^\.ends", text, re.M | re.S)
+    if not body:
+        raise BenchError("no vco subcircuit in the netlist")
+    ports = body.group(1).split()
+    ports = [p for p in ports if "=" not in p]
+    if len(ports) != len(PORTS):
+        raise BenchError("vco port count differs from the bench")
+    outer = dict(zip(ports, PORTS))
+    devices = {}
+    for line in body.group(2).splitlines():
+        words = line.split()
+        if len(words) < 6 or not words[0].startswith("x"):
+            continue
+        if words[5] not in ("sg13_lv_nmos", "sg13_lv_pmos"):
+            continue
+        nets = [outer.get(n, f"xvco.{n}") for n in words[1:4]]
+        devices[words[0]] = tuple(nets)
+    if not devices:
+        raise BenchError("no thin-oxide devices found in the vco")
+    return devices
+
+
+def net_vector(net):
+    return None if net == "0" else f"v({net})"
+
+
+def write_vco_deck(folder, band, vtune, header, netlist, probes, step=T_STEP):
+    folder.mkdir(parents=True, exist_ok=True)
+    bits = "\n".join(f"vband{i} band{i} 0 {{{(band >> i) & 1}*vdd}}" for i in range(4))
+    extra = "".join(f" {net_vector(n)}" for n in probes)
+    deck = VCO_DECK.format(band=band, vtune=vtune, header=header, netlist=netlist,
+                       ports=" ".join(PORTS), bands=bits, step=f"{step:.3g}",
+                       stop=f"{T_STOP:.3g}", probes=extra)
+    (folder / "deck.sp").write_text(deck)
+
+
+def run_deck(folder):
+    with open(folder / "run.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log,
+                              stderr=subprocess.STDOUT)
+    text = (folder / "run.log").read_text()
+    if done.returncode != 0:
+        raise BenchError(f"ngspice exited with {done.returncode} in {folder}")
+    bad = [line for line in text.splitlines()
+           if re.match(r"\s*(error|fatal)", line, re.I) or "timestep too small" in line.lower()]
+    if bad:
+        raise BenchError(f"ngspice reported '{bad[0].strip()}' in {folder}")
+
+
+def read_wave(folder, stop=T_STOP):
+    path = folder / "wave.txt"
+    if not path.exists():
+        raise BenchError(f"no waveform in {folder}")
+    with open(path) as f:
+        names = f.readline().split()
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if data.shape[0] < 10 or data.shape[1] != len(names):
+        raise BenchError(f"waveform in {folder} is garbled")
+    if data[-1, 0] < 0.999 * stop:
+        raise BenchError(f"run in {folder} stopped at {data[-1, 0]:.3g} s")
+    return {name: data[:, k] for k, name in enumerate(names)}
+
+
+def column(wave, vector):
+    key = vector.replace(" ", "")
+    for name, values in wave.items():
+        if name.replace(" ", "") == key:
+            return values
+    raise BenchError(f"vector {vector} missing from the waveform")
+
+
+# loop decks
 
 ROOT = Path(__file__).resolve().parents[1]
 WORKERS = 4
 REF_PERIOD = 16e-9
 REF_DELAY = 2e-9
 VCO_TARGET = 4.0e9
-
-
-class BenchError(RuntimeError):
-    pass
+LOOP_STEP = 10e-12
 
 
 def corner():
@@ -42,7 +429,7 @@ def deck(env, title, stop, step, band, vtune, *, release_div=None, release_pfd=N
     """One run of the top level with its controls, preset filter voltage and releases."""
     vdd = env["vdd"]
     controls = {**bits("band", band, 4), **bits("icp", icp, 2), **bits("duty", duty, 8),
-                "en": int(enable), "hold": 0, "preset": 0}
+                "bias_en": 1, "en": int(enable), "hold": 0, "preset": 0}
     lines = [title, f".include {env['header']}", f".include {env['netlist']}",
              f".include {ROOT / 'analog' / 'pll.sp'}", f".include {ROOT / 'benches' / 'pll_behavioural.sp'}",
              "vdd vdd 0 {vdd}"]
@@ -65,7 +452,7 @@ def deck(env, title, stop, step, band, vtune, *, release_div=None, release_pfd=N
 
     lines += [
         "xpll ref_in duty0 duty1 duty2 duty3 duty4 duty5 duty6 duty7 band0 band1 band2 band3",
-        "+ icp0 icp1 en hold preset rstb_div rstb_pfd clk_outp clk_outn ref_clk vdd 0 "
+        "+ icp0 icp1 bias_en en hold preset rstb_div rstb_pfd clk_outp clk_outn ref_clk vdd 0 "
         + ("pll" if behavioural is None else "pll_behavioural " + " ".join(f"{k}={v}" for k, v in behavioural.items())),
         "cload_p clk_outp 0 300f",
         "cload_n clk_outn 0 300f",
@@ -91,11 +478,8 @@ def run(folder, text):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(text)
-    try:
-        vco_tune.run_deck(folder)
-    except RuntimeError as error:
-        raise BenchError(str(error)) from error
-    return measure.read_raw(folder / "run.raw")
+    run_deck(folder)
+    return read_raw(folder / "run.raw")
 
 
 def run_all(jobs):
@@ -105,7 +489,7 @@ def run_all(jobs):
 
 
 def rising(data, node, vdd):
-    return measure.crossings(data["time"], data[node], vdd / 2, "rise")
+    return crossings(data["time"], data[node], vdd / 2, "rise")
 
 
 def find_lock(env, workdir, step):
@@ -121,19 +505,53 @@ def find_lock(env, workdir, step):
         folders = []
         for band, vtune in points:
             folder = workdir / f"vco_b{band:02d}_{vtune:.3f}"
-            vco_tune.write_deck(folder, band, vtune, env["header"], env["netlist"], [], step)
+            write_vco_deck(folder, band, vtune, env["header"], env["netlist"], [], step)
             folders.append(folder)
         with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-            list(pool.map(vco_tune.run_deck, folders))
-        return [tune.frequency(wave["time"], vco_tune.column(wave, "v(outp)-v(outn)"), vco_tune.T_MEASURE)
-                for wave in map(vco_tune.read_wave, folders)]
+            list(pool.map(run_deck, folders))
+        return [oscillation_frequency(wave["time"], column(wave, "v(outp)-v(outn)"), T_MEASURE)
+                for wave in map(read_wave, folders)]
 
     mids = np.array(frequencies([(band, mid) for band in range(16)]))
     band = int(np.argmin(np.abs(mids - VCO_TARGET)))
     vtunes = (mid - 0.1, mid, mid + 0.1)
     low, high = frequencies([(band, vtunes[0]), (band, vtunes[2])])
     curve = (low, mids[band], high)
-    vlock = tune.lock_voltage(vtunes, curve, VCO_TARGET)
+    vlock = lock_voltage(vtunes, curve, VCO_TARGET)
     if vlock is None:
         raise BenchError(f"band {band} does not reach 4.0 GHz within 0.1 V of mid-range")
-    return band, vlock, tune.kvco(vtunes, curve, vlock - 0.02, vlock + 0.02)
+    return band, vlock, kvco(vtunes, curve, vlock - 0.02, vlock + 0.02)
+
+
+def comparisons(data, vdd):
+    """Phase errors of every comparison, and the same trimmed to whole rising-falling pairs."""
+    reference = rising(data, "v(xpll.ref2x)", vdd)
+    feedback = rising(data, "v(xpll.fb)", vdd)
+    inside, nearest = nearest_edges(reference, feedback)
+    errors = inside - nearest
+    from_rise = ((nearest - REF_DELAY) % REF_PERIOD) < REF_PERIOD / 2
+    start = int(np.argmax(from_rise))
+    stop = errors.size if not from_rise[-1] else errors.size - 1
+    return errors, errors[start:stop]
+
+
+def supply_power(data, vdd, window):
+    current = data.get("i(vdd)", data.get("vdd#branch"))
+    if current is None:
+        raise BenchError("supply current was not saved")
+    t = data["time"]
+    start = t[-1] - window
+    return -vdd * mean_over(t, current, start)
+
+
+def timing(env, workdir, band, vlock, step, behavioural=None):
+    """Reference edges and the delay from divider release to the first feedback edge."""
+    release = 12e-9
+    text = deck(env, "timing", 34e-9, step, band, vlock, release_div=release,
+                         save=["v(xpll.ref2x)", "v(xpll.fb)"], behavioural=behavioural)
+    data = run(workdir / "timing", text)
+    reference = rising(data, "v(xpll.ref2x)", env["vdd"])
+    feedback = rising(data, "v(xpll.fb)", env["vdd"])
+    if feedback.size == 0:
+        raise BenchError("no feedback edge after the divider release")
+    return reference, feedback[0] - release

@@ -10,16 +10,16 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-import measure  # noqa: E402
+import pllbench  # noqa: E402
 
 
 def lock(raw, png):
-    data = measure.read_raw(raw)
+    data = pllbench.read_raw(raw)
     t = data["time"]
     vdd = float(np.max(data["v(xpll.ref2x)"]))
-    reference = measure.crossings(t, data["v(xpll.ref2x)"], vdd / 2, "rise")
-    feedback = measure.crossings(t, data["v(xpll.fb)"], vdd / 2, "rise")
-    inside, nearest = measure.nearest_edges(reference, feedback)
+    reference = pllbench.crossings(t, data["v(xpll.ref2x)"], vdd / 2, "rise")
+    feedback = pllbench.crossings(t, data["v(xpll.fb)"], vdd / 2, "rise")
+    inside, nearest = pllbench.nearest_edges(reference, feedback)
 
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(7, 5), dpi=90)
     top.plot(t * 1e6, data["v(xpll.vtune)"], lw=0.8)

@@ -5,8 +5,6 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-import loop  # noqa: E402
-import measure  # noqa: E402
 import pllbench  # noqa: E402
 
 
@@ -29,25 +27,25 @@ def clocks(errors, delay=0.3e-9, vdd=1.2, step=5e-12):
 def test_comparisons_start_on_a_rising_reference_edge():
     # the first comparison follows a falling reference edge, so it is dropped from the pairs
     errors = [500e-12, 100e-12, 60e-12, 100e-12, 60e-12, 100e-12]
-    every, paired = loop.comparisons(clocks(errors), 1.2)
+    every, paired = pllbench.comparisons(clocks(errors), 1.2)
     assert every * 1e12 == pytest.approx(np.array(errors) * 1e12, abs=3)
     assert paired * 1e12 == pytest.approx([100, 60, 100, 60], abs=3)
-    assert measure.pair_means(paired) * 1e12 == pytest.approx([80, 80], abs=3)
+    assert pllbench.pair_means(paired) * 1e12 == pytest.approx([80, 80], abs=3)
 
 
 def test_comparisons_keep_the_sign_of_a_late_feedback_edge():
-    every, _ = loop.comparisons(clocks([1.3e-9, -0.2e-9, 0.4e-9]), 1.2)
+    every, _ = pllbench.comparisons(clocks([1.3e-9, -0.2e-9, 0.4e-9]), 1.2)
     assert every[0] > 1e-9 and every[1] < 0 < every[2]
 
 
 def test_supply_power_averages_the_last_window():
     t = np.linspace(0, 1e-6, 1001)
     current = np.where(t < 0.5e-6, -0.02, -0.01)
-    assert loop.supply_power({"time": t, "i(vdd)": current}, 1.2, 400e-9) == pytest.approx(12e-3)
-    assert loop.supply_power({"time": t, "i(vdd)": current}, 1.2, 1e-6) == pytest.approx(18e-3, rel=2e-3)
+    assert pllbench.supply_power({"time": t, "i(vdd)": current}, 1.2, 400e-9) == pytest.approx(12e-3)
+    assert pllbench.supply_power({"time": t, "i(vdd)": current}, 1.2, 1e-6) == pytest.approx(18e-3, rel=2e-3)
 
 
 def test_supply_power_needs_the_current():
     t = np.linspace(0, 1e-6, 11)
     with pytest.raises(pllbench.BenchError):
-        loop.supply_power({"time": t}, 1.2, 400e-9)
+        pllbench.supply_power({"time": t}, 1.2, 400e-9)

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-import tune  # noqa: E402
+import pllbench  # noqa: E402
 
 
 def sine(freq, t_stop=6e-9, step=4e-12, phase=0.3):
@@ -18,20 +18,20 @@ def sine(freq, t_stop=6e-9, step=4e-12, phase=0.3):
 def test_rising_crossing_interpolated():
     t = np.array([0.0, 1.0, 2.0, 3.0])
     v = np.array([-1.0, -0.5, 1.5, 2.0])
-    assert tune.crossings(t, v) == pytest.approx([1.25])
+    assert pllbench.crossings(t, v) == pytest.approx([1.25])
 
 
 def test_falling_crossing_is_not_rising():
     t = np.array([0.0, 1.0, 2.0, 3.0])
     v = np.array([1.0, 0.5, -1.5, -2.0])
-    assert tune.crossings(t, v).size == 0
-    assert tune.crossings(t, v, edge="fall") == pytest.approx([1.25])
+    assert pllbench.crossings(t, v).size == 0
+    assert pllbench.crossings(t, v, edge="fall") == pytest.approx([1.25])
 
 
 def test_crossing_level():
     t = np.array([0.0, 1.0])
     v = np.array([0.0, 1.0])
-    assert tune.crossings(t, v, level=0.8) == pytest.approx([0.8])
+    assert pllbench.crossings(t, v, level=0.8) == pytest.approx([0.8])
 
 
 @pytest.mark.parametrize("t, v", [
@@ -43,50 +43,50 @@ def test_crossing_level():
 ])
 def test_crossings_reject_garbled_trace(t, v):
     with pytest.raises(ValueError):
-        tune.crossings(t, v)
+        pllbench.crossings(t, v)
 
 
 # frequency
 
 def test_frequency_of_known_sine():
     t, v = sine(4.0e9)
-    assert tune.frequency(t, v, 3e-9) == pytest.approx(4.0e9, rel=1e-4)
+    assert pllbench.oscillation_frequency(t, v, 3e-9) == pytest.approx(4.0e9, rel=1e-4)
 
 
 def test_frequency_not_doubled_by_both_edges():
     t, v = sine(3.7e9)
-    assert tune.frequency(t, -v, 3e-9) == pytest.approx(3.7e9, rel=1e-4)
+    assert pllbench.oscillation_frequency(t, -v, 3e-9) == pytest.approx(3.7e9, rel=1e-4)
 
 
 def test_frequency_uses_only_the_settled_part():
     t = np.arange(0.0, 6e-9, 2e-12)
     v = np.where(t < 3e-9, np.sin(2 * np.pi * 2e9 * t), np.sin(2 * np.pi * 4.2e9 * t))
-    assert tune.frequency(t, v, 3.1e-9) == pytest.approx(4.2e9, rel=1e-3)
+    assert pllbench.oscillation_frequency(t, v, 3.1e-9) == pytest.approx(4.2e9, rel=1e-3)
 
 
 def test_frequency_needs_enough_cycles():
     t, v = sine(0.5e9)
     with pytest.raises(ValueError):
-        tune.frequency(t, v, 3e-9)
+        pllbench.oscillation_frequency(t, v, 3e-9)
 
 
 def test_frequency_of_dead_oscillator_raises():
     t = np.arange(0.0, 6e-9, 4e-12)
     with pytest.raises(ValueError):
-        tune.frequency(t, 1e-3 * np.ones_like(t), 3e-9)
+        pllbench.oscillation_frequency(t, 1e-3 * np.ones_like(t), 3e-9)
 
 
 def test_frequency_rejects_nan():
     t, v = sine(4.0e9)
     v[-10] = np.nan
     with pytest.raises(ValueError):
-        tune.frequency(t, v, 3e-9)
+        pllbench.oscillation_frequency(t, v, 3e-9)
 
 
 def test_mean_over_uneven_steps():
     t = np.array([0.0, 1.0, 1.5, 3.0])
     v = np.array([9.0, 2.0, 2.0, 4.0])
-    assert tune.mean_over(t, v, 1.0) == pytest.approx((2.0 * 0.5 + 3.0 * 1.5) / 2.0)
+    assert pllbench.mean_over(t, v, 1.0) == pytest.approx((2.0 * 0.5 + 3.0 * 1.5) / 2.0)
 
 
 # overlap
@@ -94,25 +94,25 @@ def test_mean_over_uneven_steps():
 def test_overlap_known_value():
     lo = [3.70, 3.75]
     hi = [3.80, 3.85]
-    assert tune.overlaps(lo, hi) == pytest.approx([50.0])
+    assert pllbench.overlaps(lo, hi) == pytest.approx([50.0])
 
 
 def test_overlap_gap_is_negative():
     lo = [3.70, 3.85]
     hi = [3.80, 3.95]
-    assert tune.overlaps(lo, hi) == pytest.approx([-50.0])
+    assert pllbench.overlaps(lo, hi) == pytest.approx([-50.0])
 
 
 def test_overlap_swapped_ends_raise():
     with pytest.raises(ValueError):
-        tune.overlaps([3.80, 3.85], [3.70, 3.75])
+        pllbench.overlaps([3.80, 3.85], [3.70, 3.75])
 
 
 @pytest.mark.parametrize("lo, hi", [([], []), ([3.7], [3.8]), ([3.7, np.nan], [3.8, 3.9]),
                                     ([3.7, 3.8], [3.8])])
 def test_overlap_rejects_bad_input(lo, hi):
     with pytest.raises(ValueError):
-        tune.overlaps(lo, hi)
+        pllbench.overlaps(lo, hi)
 
 
 # stress
@@ -127,7 +127,7 @@ def test_worst_stress_picks_largest_in_either_order(order):
                ("large", _device([0.0, 0.0], [1.25, 1.2], [0.6, 0.6]))]
     if order:
         devices.reverse()
-    value, name = tune.worst_stress(dict(devices))
+    value, name = pllbench.worst_stress(dict(devices))
     assert value == pytest.approx(1.25)
     assert name == "large"
 
@@ -135,18 +135,18 @@ def test_worst_stress_picks_largest_in_either_order(order):
 def test_worst_stress_counts_gate_to_source_and_negative_gate():
     gs = _device([0.0], [0.0], [1.1])
     gd = _device([1.0], [-0.2], [0.0])
-    assert tune.worst_stress({"gs": gs}) == (pytest.approx(1.1), "gs")
-    assert tune.worst_stress({"gd": gd}) == (pytest.approx(1.2), "gd")
-    assert tune.worst_stress({"gs": gs, "gd": gd}) == (pytest.approx(1.2), "gd")
+    assert pllbench.worst_stress({"gs": gs}) == (pytest.approx(1.1), "gs")
+    assert pllbench.worst_stress({"gd": gd}) == (pytest.approx(1.2), "gd")
+    assert pllbench.worst_stress({"gs": gs, "gd": gd}) == (pytest.approx(1.2), "gd")
 
 
 def test_worst_stress_rejects_bad_input():
     with pytest.raises(ValueError):
-        tune.worst_stress({})
+        pllbench.worst_stress({})
     with pytest.raises(ValueError):
-        tune.worst_stress({"m": _device([], [], [])})
+        pllbench.worst_stress({"m": _device([], [], [])})
     with pytest.raises(ValueError):
-        tune.worst_stress({"m": _device([0.0], [np.nan], [0.0])})
+        pllbench.worst_stress({"m": _device([0.0], [np.nan], [0.0])})
 
 
 # gain
@@ -154,52 +154,52 @@ def test_worst_stress_rejects_bad_input():
 def test_kvco_of_a_line():
     v = [0.3, 0.6, 0.9]
     f = [3.9e9 + 150e6 * (x - 0.3) for x in v]
-    assert tune.kvco(v, f, 0.42, 0.78) == pytest.approx(150e6)
+    assert pllbench.kvco(v, f, 0.42, 0.78) == pytest.approx(150e6)
 
 
 def test_kvco_sign_follows_the_curve():
     v = [0.3, 0.6, 0.9]
     f = [4.0e9 - 120e6 * (x - 0.3) for x in v]
-    assert tune.kvco(v, f, 0.42, 0.78) == pytest.approx(-120e6)
+    assert pllbench.kvco(v, f, 0.42, 0.78) == pytest.approx(-120e6)
 
 
 def test_kvco_of_a_parabola_is_exact():
     v = [0.3, 0.6, 0.9]
     f = [1e9 * (1 + 0.1 * x + 0.05 * x * x) for x in v]
     expected = 1e9 * (0.1 * 0.5 + 0.05 * (0.7 ** 2 - 0.2 ** 2)) / 0.5
-    assert tune.kvco(v, f, 0.2, 0.7) == pytest.approx(expected)
+    assert pllbench.kvco(v, f, 0.2, 0.7) == pytest.approx(expected)
 
 
 @pytest.mark.parametrize("v, f", [([0.3, 0.6], [1.0, 2.0]), ([0.3, 0.3, 0.9], [1.0, 2.0, 3.0]),
                                   ([0.3, 0.6, 0.9], [1.0, np.nan, 3.0]), ([], [])])
 def test_kvco_rejects_bad_points(v, f):
     with pytest.raises(ValueError):
-        tune.kvco(v, f, 0.42, 0.78)
+        pllbench.kvco(v, f, 0.42, 0.78)
 
 
 # lock voltage
 
 def test_lock_voltage_interpolates():
-    assert tune.lock_voltage([0.3, 0.6, 0.9], [3.9e9, 4.0e9, 4.2e9], 4.1e9) == pytest.approx(0.75)
+    assert pllbench.lock_voltage([0.3, 0.6, 0.9], [3.9e9, 4.0e9, 4.2e9], 4.1e9) == pytest.approx(0.75)
 
 
 def test_lock_voltage_unsorted_points():
-    assert tune.lock_voltage([0.9, 0.3, 0.6], [4.2e9, 3.9e9, 4.0e9], 3.95e9) == pytest.approx(0.45)
+    assert pllbench.lock_voltage([0.9, 0.3, 0.6], [4.2e9, 3.9e9, 4.0e9], 3.95e9) == pytest.approx(0.45)
 
 
 def test_lock_voltage_out_of_reach_is_none():
-    assert tune.lock_voltage([0.3, 0.6, 0.9], [3.9e9, 3.95e9, 3.99e9], 4.0e9) is None
-    assert tune.lock_voltage([0.3, 0.6, 0.9], [4.01e9, 4.05e9, 4.1e9], 4.0e9) is None
+    assert pllbench.lock_voltage([0.3, 0.6, 0.9], [3.9e9, 3.95e9, 3.99e9], 4.0e9) is None
+    assert pllbench.lock_voltage([0.3, 0.6, 0.9], [4.01e9, 4.05e9, 4.1e9], 4.0e9) is None
 
 
 def test_lock_voltage_rejects_falling_curve():
     with pytest.raises(ValueError):
-        tune.lock_voltage([0.3, 0.6, 0.9], [4.2e9, 4.0e9, 3.9e9], 4.0e9)
+        pllbench.lock_voltage([0.3, 0.6, 0.9], [4.2e9, 4.0e9, 3.9e9], 4.0e9)
 
 
 def test_lock_voltage_rejects_nan():
     with pytest.raises(ValueError):
-        tune.lock_voltage([0.3, 0.6, 0.9], [3.9e9, np.nan, 4.2e9], 4.0e9)
+        pllbench.lock_voltage([0.3, 0.6, 0.9], [3.9e9, np.nan, 4.2e9], 4.0e9)
 
 
 @pytest.mark.parametrize("order", [0, 1])
@@ -207,15 +207,15 @@ def test_lock_step_max_in_either_order(order):
     locks = [None, 0.70, 0.45, 0.35, None]
     if order:
         locks.reverse()
-    assert tune.lock_step_max(locks) == pytest.approx(0.25)
+    assert pllbench.lock_step_max(locks) == pytest.approx(0.25)
 
 
 def test_lock_step_skips_gaps():
-    assert tune.lock_step_max([0.8, None, 0.2, 0.3]) == pytest.approx(0.1)
+    assert pllbench.lock_step_max([0.8, None, 0.2, 0.3]) == pytest.approx(0.1)
 
 
 def test_lock_step_needs_two_adjacent_locks():
     with pytest.raises(ValueError):
-        tune.lock_step_max([0.5, None, 0.4])
+        pllbench.lock_step_max([0.5, None, 0.4])
     with pytest.raises(ValueError):
-        tune.lock_step_max([])
+        pllbench.lock_step_max([])
