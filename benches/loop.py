@@ -1,4 +1,4 @@
-"""Whole transistor loop from a preset band and vtune with a phase error, run until settled."""
+"""Whole transistor loop from a preset band, vtune and trimmed duty code with a phase error, run until settled."""
 
 import argparse
 import resource
@@ -6,8 +6,8 @@ import sys
 
 import pllbench as bench
 
-TARGET_ERROR = 1.3e-9
-SETTLE = 1.6e-6
+START_ERROR = 1.15e-9
+SETTLE = 1.4e-6
 
 
 def main():
@@ -19,34 +19,20 @@ def main():
     args = parser.parse_args()
 
     env = bench.corner()
-    vdd = env["vdd"]
-    workdir = env["dir"]
-    behavioural = None
-    if args.behavioural:
-        band, vlock, kvco = 0, vdd / 2, args.behavioural * 1e6
-        behavioural = {"f0": bench.VCO_TARGET, "kvco": kvco, "v0": vlock}
-    else:
-        band, vlock, kvco = bench.find_lock(env, workdir, args.step)
-    reference, delay = bench.timing(env, workdir, band, vlock, args.step, behavioural)
-
-    # the pfd leaves reset after the last ref2x edge of the timing run, and the dividers
-    # so that the first fb edge lands late on the next one
-    edge = reference[-1]
-    release_pfd = edge + 2e-9
-    release_div = reference[-2] + bench.REF_PERIOD + TARGET_ERROR - delay
-    stop = edge + args.settle
-    text = bench.deck(env, "loop", stop, args.step, band, vlock, release_div=release_div, release_pfd=release_pfd,
-                         save=["v(xpll.ref2x)", "v(xpll.fb)", "v(xpll.vtune)", "i(vdd)"], behavioural=behavioural)
+    duty, readings = bench.trim_code(env, env["dir"], 0.5)
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    data = bench.run(workdir / "loop", text)
+    result = bench.loop_run(env, env["dir"], args.settle, start_error=START_ERROR, step=args.step, duty=duty,
+                            behavioural=args.behavioural * 1e6 if args.behavioural else None)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    errors, paired = result["errors"], result["paired"]
 
-    print(f"band = {band}")
-    print(f"lock_vtune_v = {vlock:.4f}")
-    print(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
+    print(f"duty_code = {duty}")
+    print(f"duty_residual_ps = {abs(readings[duty]) * 1e12:.1f}")
+    print(f"band = {result['band']}")
+    print(f"lock_vtune_v = {result['vlock']:.4f}")
+    print(f"kvco_mhz_per_v = {result['kvco'] / 1e6:.2f}")
     print(f"cpu_loop_s = {cpu:.0f}")
-    print(f"power_mw = {bench.supply_power(data, vdd, min(400e-9, stop - release_pfd)) * 1e3:.3f}")
-    errors, paired = bench.comparisons(data, vdd)
+    print(f"power_mw = {result['power'] * 1e3:.3f}")
     print(f"start_error_ps = {errors[0] * 1e12:.1f}")
     print(f"final_error_ps = {bench.final_error(paired) * 1e12:.2f}")
     print(f"drift_ps = {bench.drift(paired) * 1e12:.2f}")

@@ -401,7 +401,8 @@ def column(wave, vector):
 # loop decks
 
 ROOT = Path(__file__).resolve().parents[1]
-WORKERS = 4
+# two ngspice runs at a time in each bench, so that signoff run -j 4 keeps to eight cores
+WORKERS = 2
 REF_PERIOD = 16e-9
 REF_DELAY = 2e-9
 VCO_TARGET = 4.0e9
@@ -544,14 +545,133 @@ def supply_power(data, vdd, window):
     return -vdd * mean_over(t, current, start)
 
 
-def timing(env, workdir, band, vlock, step, behavioural=None):
+def timing(env, workdir, band, vlock, step, behavioural=None, duty=0):
     """Reference edges and the delay from divider release to the first feedback edge."""
     release = 12e-9
-    text = deck(env, "timing", 34e-9, step, band, vlock, release_div=release,
-                         save=["v(xpll.ref2x)", "v(xpll.fb)"], behavioural=behavioural)
+    text = deck(env, "timing", 34e-9, step, band, vlock, release_div=release, duty=duty,
+                save=["v(xpll.ref2x)", "v(xpll.fb)"], behavioural=behavioural)
     data = run(workdir / "timing", text)
     reference = rising(data, "v(xpll.ref2x)", env["vdd"])
     feedback = rising(data, "v(xpll.fb)", env["vdd"])
     if feedback.size == 0:
         raise BenchError("no feedback edge after the divider release")
     return reference, feedback[0] - release
+
+
+# duty trim on the reference path
+
+TRIM_PERIODS = 3
+
+
+def trim_deck(env, duty, code, title="trim"):
+    """refbuf_trim and doubler alone, loaded by the pfd held in reset."""
+    vdd = env["vdd"]
+    high = duty * REF_PERIOD - 100e-12
+    lines = [f"{title} duty {duty:.3f} code {code}", f".include {env['header']}", f".include {env['netlist']}",
+             "vdd vdd 0 {vdd}",
+             f"vref refsrc 0 pulse(0 {vdd} {REF_DELAY} 100p 100p {high:.4g} {REF_PERIOD})",
+             "rref refsrc ref_in 50",
+             "cpad ref_in 0 100f"]
+    for name, level in bits("duty", code, 8).items():
+        lines.append(f"v{name} {name} 0 {level * vdd}")
+    lines += [
+        "xref ref_in duty0 duty1 duty2 duty3 duty4 duty5 duty6 duty7 ref_t ref_clk vdd 0 refbuf_trim",
+        "xdbl ref_t ref2x vdd 0 doubler",
+        "xpfd ref2x 0 0 up upb dn dnb vdd 0 pfd",
+        "cload_ref ref_clk 0 20f",
+        "cw_ref2x ref2x 0 10f",
+        ".control",
+        "set filetype=binary",
+        "save v(ref_t) v(ref2x)",
+        f"tran 10p {REF_DELAY + TRIM_PERIODS * REF_PERIOD} 0 10p",
+        "write run.raw v(ref_t) v(ref2x)",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def duty_difference(data, vdd):
+    """Spacing of the last falling comparison after its rising one, less half a reference period.
+
+    Negative means the rising comparisons come early against a loop locked on the mean phase,
+    which is a short high time of the trimmed reference.
+    """
+    t = data["time"]
+    rises = crossings(t, data["v(ref_t)"], vdd / 2, "rise")
+    doubled = crossings(t, data["v(ref2x)"], vdd / 2, "rise")
+    if rises.size < 2:
+        raise MeasureError("too few trimmed reference edges")
+    start = rises[-2]
+    after = doubled[doubled > start]
+    if after.size < 2:
+        raise MeasureError("too few ref2x edges after the last full reference period")
+    return float(after[1] - after[0] - REF_PERIOD / 2)
+
+
+def trim_sign(difference):
+    """duty7 from the first reading: rising comparisons early (short high time) need duty7 = 0."""
+    if not np.isfinite(difference):
+        raise MeasureError("duty difference is not finite")
+    return 0 if difference < 0 else 1
+
+
+def trim_search(measure_code):
+    """Sign from the first reading, then the 7 magnitude bits from the top, as the logic's SAR does.
+
+    measure_code maps a code to the duty difference; the result is the code and every reading,
+    the final code's included.
+    """
+    readings = {0: measure_code(0)}
+    sign = trim_sign(readings[0])
+    code = sign << 7
+    for bit in range(6, -1, -1):
+        trial = code | (1 << bit)
+        readings[trial] = measure_code(trial)
+        if trim_sign(readings[trial]) == sign:
+            code = trial
+    if code not in readings:
+        readings[code] = measure_code(code)
+    return code, readings
+
+
+def trim_code(env, workdir, duty=0.5):
+    """Trimmed duty code of the reference path at this corner and duty, with its readings."""
+    def measure_code(code):
+        folder = Path(workdir) / f"trim_{duty:.3f}_{code:03d}"
+        return duty_difference(run(folder, trim_deck(env, duty, code)), env["vdd"])
+    return trim_search(measure_code)
+
+
+# whole loop from a preset band, vtune and duty code with a phase error
+
+def loop_run(env, workdir, settle, *, start_error=1.15e-9, step=LOOP_STEP, duty=0, behavioural=None):
+    """Run the loop from start_error late and return its comparisons and figures.
+
+    behavioural, when given, holds the kvco of the behavioural oscillator and dividers (Hz/V);
+    its f0 and v0 are the lock point found here.
+    """
+    vdd = env["vdd"]
+    workdir = Path(workdir)
+    if behavioural is None:
+        band, vlock, kvco = find_lock(env, workdir, step)
+        model = None
+    else:
+        band, vlock, kvco = 0, vdd / 2, behavioural
+        model = {"f0": VCO_TARGET, "kvco": kvco, "v0": vlock}
+    reference, delay = timing(env, workdir, band, vlock, step, model, duty)
+
+    # the pfd leaves reset after the last ref2x edge of the timing run, and the dividers
+    # so that the first fb edge lands late on the next one
+    edge = reference[-1]
+    release_pfd = edge + 2e-9
+    release_div = reference[-2] + REF_PERIOD + start_error - delay
+    stop = edge + settle
+    text = deck(env, "loop", stop, step, band, vlock, release_div=release_div, release_pfd=release_pfd,
+                duty=duty, save=["v(xpll.ref2x)", "v(xpll.fb)", "v(xpll.vtune)", "i(vdd)"], behavioural=model)
+    data = run(workdir / "loop", text)
+    errors, paired = comparisons(data, vdd)
+    return {"band": band, "vlock": vlock, "kvco": kvco, "data": data, "errors": errors, "paired": paired,
+            "release_pfd": release_pfd, "stop": stop,
+            "power": supply_power(data, vdd, min(400e-9, stop - release_pfd))}
