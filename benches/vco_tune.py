@@ -8,6 +8,16 @@ import numpy as np
 import pllbench as bench
 
 
+def terminal_voltages(wave, devices, label):
+    """Settled drain, gate and source voltages of each device, keyed by device and run."""
+    t = wave["time"]
+    settled = t >= bench.T_MEASURE
+    zero = np.zeros(np.count_nonzero(settled))
+    return {f"{name} {label}": tuple(zero if n == "0" else bench.column(wave, bench.net_vector(n))[settled]
+                                     for n in nets)
+            for name, nets in devices.items()}
+
+
 def main():
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
@@ -23,11 +33,19 @@ def main():
         for k, vtune in enumerate(vtunes):
             folder = root / f"b{band:02d}_v{k}"
             bench.write_vco_deck(folder, band, vtune, header, netlist,
-                       probes if band in bench.STRESS_BANDS else [])
+                                 probes if band in bench.STRESS_BANDS else [])
             jobs.append((band, k, folder))
 
+    # stress only, at the rails that the pump can reach while the vco runs
+    rails = []
+    for band in bench.STRESS_BANDS:
+        for vtune in (0.0, vdd):
+            folder = root / f"b{band:02d}_rail{vtune:.2f}"
+            bench.write_vco_deck(folder, band, vtune, header, netlist, probes)
+            rails.append((band, vtune, folder))
+
     with ThreadPoolExecutor(max_workers=bench.WORKERS) as pool:
-        list(pool.map(bench.run_deck, [folder for _, _, folder in jobs]))
+        list(pool.map(bench.run_deck, [folder for _, _, folder in jobs] + [folder for _, _, folder in rails]))
 
     freq = np.full((16, 3), np.nan)
     supply = []
@@ -38,12 +56,10 @@ def main():
         freq[band, k] = bench.oscillation_frequency(t, bench.column(wave, "v(outp)-v(outn)"), bench.T_MEASURE)
         supply.append(-bench.mean_over(t, bench.column(wave, "i(vsup)"), bench.T_MEASURE))
         if band in bench.STRESS_BANDS:
-            settled = t >= bench.T_MEASURE
-            zero = np.zeros(np.count_nonzero(settled))
-            for name, nets in devices.items():
-                d, g, s = (zero if n == "0" else bench.column(wave, bench.net_vector(n))[settled]
-                           for n in nets)
-                stress[f"{name} band {band} v{k}"] = (d, g, s)
+            stress.update(terminal_voltages(wave, devices, f"band {band} vtune {vtunes[k]:.2f}"))
+    rail_stress = {}
+    for band, vtune, folder in rails:
+        rail_stress.update(terminal_voltages(bench.read_wave(folder), devices, f"band {band} vtune {vtune:.2f}"))
 
     with open(root.parent / "tuning.csv", "w") as table:
         table.write("band,vtune_v,freq_hz\n")
@@ -56,7 +72,9 @@ def main():
               file=sys.stderr)
 
     overlap = bench.overlaps(freq[:, 0], freq[:, 2])
-    stress_v, stress_at = bench.worst_stress(stress)
+    range_v, range_at = bench.worst_stress(stress)
+    stress_v, stress_at = bench.worst_stress({**stress, **rail_stress})
+    print(f"worst stress inside the control range at {range_at}", file=sys.stderr)
     print(f"worst stress at {stress_at}", file=sys.stderr)
     slopes = [bench.kvco(vtunes, freq[band], 0.35 * vdd, 0.65 * vdd) for band in bench.BANDS]
     locks = [bench.lock_voltage(vtunes, freq[band], bench.F_LOCK) for band in bench.BANDS]
@@ -69,6 +87,7 @@ def main():
     print(f"f_high_ghz = {freq[15, 2] / 1e9:.4f}")
     print(f"overlap_min_pct = {np.min(overlap):.2f}")
     print(f"stress_v = {stress_v:.4f}")
+    print(f"stress_range_v = {range_v:.4f}")
     for band in bench.BANDS:
         print(f"kvco_b{band}_mhz_per_v = {slopes[band] / 1e6:.2f}")
     print(f"lock_step_max_v = {bench.lock_step_max(locks):.4f}")

@@ -4,11 +4,11 @@ Every analog block is one hand-written SPICE subcircuit in `analog/`, named as i
 
 | Block | Ports | Function |
 |---|---|---|
-| bias | en ibias_cp ibias_vco ibias_cml0 ibias_cml1 ibias_cml2 vpreset vwin_lo vwin_hi vdd vss | each `ibias_*` sources 50 µA, proportional to VDD over an rppd resistor, into the diode-connected NMOS of its load; vpreset is VDD/2, vwin_lo 0.35·VDD, vwin_hi 0.65·VDD |
-| refbuf_trim | ref_in duty0 … duty7 ref_t ref_clk vdd vss | duty7 is the sign and duty[6:0] the magnitude; a positive code delays rising edges of ref_t and advances falling edges by the same amount; ref_clk is the untrimmed buffered reference |
+| bias | bias_en ibias_cp ibias_vco ibias_cml0 ibias_cml1 ibias_cml2 vpreset vwin_lo vwin_hi vdd vss | each `ibias_*` sources 50 µA, proportional to VDD over an rppd resistor, into the diode-connected NMOS of its load; vpreset is VDD/2, vwin_lo 0.35·VDD, vwin_hi 0.65·VDD. bias_en is its own enable and stays high in standby, because the pump buffer, the preset switch and the window comparators need their bias while the VCO is off |
+| refbuf_trim | ref_in duty0 … duty7 ref_t ref_clk vdd vss | duty7 is the sign and duty[6:0] the magnitude. duty7 = 1 delays the rising edges of ref_t and advances the falling edges by the same amount (a shorter high time), and duty7 = 0 does the reverse. ref_clk is the untrimmed buffered reference |
 | doubler | ref_t ref2x vdd vss | delay-and-XOR, a rising ref2x edge for every edge of ref_t |
 | pfd | ref2x fb rstb up upb dn dnb vdd vss | tri-state PFD of custom TSPC flops; rstb low holds both flops reset |
-| cp | up upb dn dnb en icp0 icp1 ibias_cp vc vcap hold vdd vss | current-steering pump into vc; icp[1:0] scales the current by 0.5, 0.75, 1 (code 2, the default) and 1.5; hold high parks vc at vcap |
+| cp | up upb dn dnb icp0 icp1 ibias_cp vc vcap hold vdd vss | current-steering pump into vc; icp[1:0] scales the current by 0.5, 0.75, 1 (code 2, the default) and 1.5. hold is the only off switch: high turns the source and sink off and the dummy buffer parks vc at vcap |
 | lpf | vc vtune vcap hold preset vpreset vdd vss | R1 and C1 from vc to ground with C1's top plate on vcap, C2 from vc, R3 and C3 to vtune; hold opens C1, preset ties C1 to vpreset |
 | vco | outp outn lp ln tap vtune band0 … band3 en ibias_vco vpreset vdd vss | NMOS cross-coupled LC oscillator; band 0 has every bank capacitor on and is the lowest frequency; frequency rises with vtune |
 | coil | lp ln tap vss | pi model of the 1.2 nH differential coil, Q of 10 at 4 GHz |
