@@ -1,0 +1,69 @@
+module pll_fb_monitor #(
+  parameter int WATCHDOG_CYCLES = 4
+) (
+  input  logic        fb,
+  input  logic        rst_n,
+  input  logic        alarm_clear,
+  input  logic        lock_armed,
+  input  logic        ref_toggle,
+  input  logic        dn_late,
+  output logic [11:0] count_gray,
+  output logic        alarm
+);
+
+  logic        clear;
+  logic [11:0] count;
+  logic [11:0] count_next;
+  logic        toggle_sync;
+  logic        toggle_seen;
+  logic [2:0]  quiet;
+  logic        armed;
+  logic        watchdog_alarm;
+  logic        late_alarm;
+
+  // restart clears the alarms while fb is stopped
+  assign clear = !rst_n || alarm_clear;
+
+  // feedback counter, gray coded for the reference domain
+  assign count_next = count + 12'd1;
+
+  always_ff @(posedge fb or negedge rst_n)
+    if (!rst_n) begin
+      count      <= '0;
+      count_gray <= '0;
+    end else begin
+      count      <= count_next;
+      count_gray <= count_next ^ (count_next >> 1);
+    end
+
+  // reference watchdog
+  sync2 toggle_sync2 (.clk(fb), .rst_n(rst_n), .d(ref_toggle), .q(toggle_sync));
+
+  always_ff @(posedge fb or posedge clear)
+    if (clear) begin
+      toggle_seen    <= 1'b0;
+      quiet          <= '0;
+      watchdog_alarm <= 1'b0;
+    end else begin
+      toggle_seen <= toggle_sync;
+      if (toggle_sync != toggle_seen)
+        quiet <= '0;
+      else if (quiet != 3'(WATCHDOG_CYCLES))
+        quiet <= quiet + 3'd1;
+      if (quiet == 3'(WATCHDOG_CYCLES - 1) && toggle_sync == toggle_seen)
+        watchdog_alarm <= 1'b1;
+    end
+
+  // missed comparison after lock
+  sync2 armed_sync2 (.clk(fb), .rst_n(rst_n), .d(lock_armed), .q(armed));
+
+  always_ff @(negedge fb or posedge clear)
+    if (clear)
+      late_alarm <= 1'b0;
+    else if (armed && dn_late)
+      late_alarm <= 1'b1;
+
+  // dn_late acts through a gate so hold does not wait for the next fb edge
+  assign alarm = watchdog_alarm || late_alarm || (armed && dn_late);
+
+endmodule
