@@ -94,7 +94,7 @@ module pll_ctrl #(
   assign restart = ref_restart_toggle != restart_seen;
 
   pll_fb_monitor fb_monitor (
-    .fb, .rst_n, .alarm_clear, .lock_armed, .ref_toggle, .dn_late, .count_gray, .alarm
+    .fb, .rst_n, .alarm_clear, .wake, .lock_armed, .ref_toggle, .dn_late, .count_gray, .alarm
   );
 
   sync2 #(.WIDTH(12)) count_sync (.clk(ref_clk), .rst_n(ref_rst_n), .d(count_gray), .q(ref_count_gray));

@@ -4,6 +4,7 @@ module pll_fb_monitor #(
   input  logic        fb,
   input  logic        rst_n,
   input  logic        alarm_clear,
+  input  logic        wake,
   input  logic        lock_armed,
   input  logic        ref_toggle,
   input  logic        dn_late,
@@ -12,6 +13,9 @@ module pll_fb_monitor #(
 );
 
   logic        clear;
+  logic        watch_clear;
+  logic        watch_armed;
+  logic        toggle_change;
   logic [11:0] count;
   logic [11:0] count_next;
   logic        toggle_sync;
@@ -23,6 +27,9 @@ module pll_fb_monitor #(
 
   // restart clears the alarms while fb is stopped
   assign clear = !rst_n || alarm_clear;
+
+  // the divider is held in reset while wake is low, so the watch restarts with it
+  assign watch_clear = clear || !wake;
 
   // feedback counter, gray coded for the reference domain
   assign count_next = count + 12'd1;
@@ -39,20 +46,29 @@ module pll_fb_monitor #(
   // reference watchdog
   sync2 toggle_sync2 (.clk(fb), .rst_n(rst_n), .d(ref_toggle), .q(toggle_sync));
 
-  always_ff @(posedge fb or posedge clear)
-    if (clear) begin
-      toggle_seen    <= 1'b0;
-      quiet          <= '0;
-      watchdog_alarm <= 1'b0;
+  assign toggle_change = toggle_sync != toggle_seen;
+
+  // armed by the first change, because the synchroniser holds a stale value after a restart
+  always_ff @(posedge fb or posedge watch_clear)
+    if (watch_clear) begin
+      toggle_seen <= 1'b0;
+      watch_armed <= 1'b0;
+      quiet       <= '0;
     end else begin
       toggle_seen <= toggle_sync;
-      if (toggle_sync != toggle_seen)
-        quiet <= '0;
-      else if (quiet != 3'(WATCHDOG_CYCLES))
+      if (toggle_change) begin
+        watch_armed <= 1'b1;
+        quiet       <= '0;
+      end else if (watch_armed && quiet != 3'(WATCHDOG_CYCLES - 1)) begin
         quiet <= quiet + 3'd1;
-      if (quiet == 3'(WATCHDOG_CYCLES - 1) && toggle_sync == toggle_seen)
-        watchdog_alarm <= 1'b1;
+      end
     end
+
+  always_ff @(posedge fb or posedge clear)
+    if (clear)
+      watchdog_alarm <= 1'b0;
+    else if (watch_armed && !toggle_change && quiet == 3'(WATCHDOG_CYCLES - 1))
+      watchdog_alarm <= 1'b1;
 
   // missed comparison after lock
   sync2 armed_sync2 (.clk(fb), .rst_n(rst_n), .d(lock_armed), .q(armed));

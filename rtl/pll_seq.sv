@@ -91,6 +91,7 @@ module pll_seq #(
   logic [11:0] acc;
   logic [11:0] total;
   logic        window_end;
+  logic        counting;
 
   logic [2:0]  bit_index;
   logic        band_check;
@@ -129,6 +130,8 @@ module pll_seq #(
   assign delta      = 4'(count_now - count_last);
   assign total      = acc + 12'(delta);
   assign window_end = window == 8'd0;
+  assign counting   = state == S_BAND_COUNT || state == S_ACQUIRE || state == S_LOCK_WAIT
+                      || state == S_LOCKED || state == S_RELOCK;
 
   // trim readings
   assign rise_total    = rise_sum + 6'(early_r);
@@ -257,7 +260,8 @@ module pll_seq #(
 
       // counting windows, 128 cycles in band search and 64 elsewhere
       if (window_end) begin
-        last_count <= total;
+        if (counting)
+          last_count <= total;
         acc        <= '0;
         window     <= (state == S_BAND_COUNT) ? 8'd127 : 8'd63;
       end else begin

@@ -1,0 +1,386 @@
+import os
+import sys
+
+import cocotb
+import numpy as np
+from cocotb.clock import Clock
+from cocotb.simtime import get_sim_time
+from cocotb.triggers import FallingEdge, RisingEdge, Timer
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+
+from model.plant import Plant, PlantParameters, vco_frequency  # noqa: E402
+
+REF_PERIOD_NS = 16
+PCLK_PERIOD_NS = 20
+FB_PERIOD = 8e-9
+
+CONTROL, BAND, TRIM, ICP, STATUS, STATE, LOCK_SETTINGS, COUNT_LOW, COUNT_HIGH = range(9)
+LOCKED, LOST, REF_LOST, CAL_DONE, CAL_FAIL = (1 << i for i in range(5))
+S_LOCKED = 11
+S_FAIL = 18
+
+
+def bands_from(frequency_of_band8, step=42.13e6):
+    return frequency_of_band8 + (np.arange(16) - 8) * step
+
+
+class Bench:
+    def __init__(self, dut, parameters=None, reference=True):
+        self.dut = dut
+        self.plant = Plant(parameters)
+        self.reference = reference
+        self.origin = 0
+        self.misses = []
+        self.hold_rises = []
+        self.band_log = []
+        self.watch_locked = False
+        self.early_locked = 0
+
+    def miss(self, text):
+        self.misses.append(text)
+
+    def check(self, condition, text):
+        if not condition:
+            self.miss(text)
+
+    def now(self):
+        return (get_sim_time("ps") - self.origin) * 1e-12
+
+    async def start(self):
+        dut = self.dut
+        for name in ("ref_clk", "fb", "early_r", "early_f", "inwin", "dn_late", "win_lo", "win_hi",
+                     "psel", "penable", "pwrite", "paddr", "pwdata"):
+            getattr(dut, name).value = 0
+        dut.rst_n.value = 0
+        Clock(dut.pclk, PCLK_PERIOD_NS, unit="ns").start()
+        await Timer(1, "ns")
+        self.origin = get_sim_time("ps")
+        if self.reference:
+            cocotb.start_soon(self.drive())
+        cocotb.start_soon(self.watch_hold())
+        await Timer(100, "ns")
+        dut.rst_n.value = 1
+
+    def controls(self):
+        dut = self.dut
+        return dict(en=int(dut.en.value), hold=int(dut.hold.value), preset=int(dut.preset.value),
+                    wake=int(dut.wake.value), band=int(dut.band.value), duty=int(dut.duty.value),
+                    win_en=int(dut.win_en.value))
+
+    async def drive(self):
+        plant = self.plant
+        while True:
+            if plant.next_time() == float("inf"):
+                # nothing moves until the logic changes a control
+                await Timer(REF_PERIOD_NS, "ns")
+                plant.t = self.now()
+                for name, value in plant.apply_controls(self.controls()).items():
+                    getattr(self.dut, name).value = value
+                continue
+            delay = round(plant.next_time() * 1e12) - (get_sim_time("ps") - self.origin)
+            if delay > 0:
+                await Timer(delay, "ps")
+            controls = self.controls()
+            if not self.band_log or self.band_log[-1][1:] != (controls["band"], controls["preset"]):
+                self.band_log.append((plant.t, controls["band"], controls["preset"]))
+            for name, value in plant.step(controls).items():
+                getattr(self.dut, name).value = value
+            if self.watch_locked and int(self.dut.locked.value) and plant.inwin_run < 64:
+                self.early_locked += 1
+
+    async def watch_hold(self):
+        while True:
+            await RisingEdge(self.dut.hold)
+            self.hold_rises.append(self.now())
+
+    # bus
+
+    async def read(self, address):
+        dut = self.dut
+        await RisingEdge(dut.pclk)
+        dut.psel.value = 1
+        dut.pwrite.value = 0
+        dut.paddr.value = address
+        await RisingEdge(dut.pclk)
+        dut.penable.value = 1
+        await FallingEdge(dut.pclk)
+        value = int(dut.prdata.value)
+        await RisingEdge(dut.pclk)
+        dut.psel.value = 0
+        dut.penable.value = 0
+        return value
+
+    async def write(self, address, value):
+        dut = self.dut
+        await RisingEdge(dut.pclk)
+        dut.psel.value = 1
+        dut.pwrite.value = 1
+        dut.paddr.value = address
+        dut.pwdata.value = value
+        await RisingEdge(dut.pclk)
+        dut.penable.value = 1
+        await RisingEdge(dut.pclk)
+        dut.psel.value = 0
+        dut.penable.value = 0
+        dut.pwrite.value = 0
+
+    async def count(self):
+        low = await self.read(COUNT_LOW)
+        high = await self.read(COUNT_HIGH)
+        return high << 8 | low
+
+    # waits, limited by count
+
+    async def wait_us(self, microseconds):
+        await Timer(round(microseconds * 1000), "ns")
+
+    async def wait_until(self, condition, limit_us, step_ns=160):
+        for _ in range(round(limit_us * 1000 / step_ns)):
+            if condition():
+                return True
+            await Timer(step_ns, "ns")
+        return condition()
+
+    def state(self):
+        return int(self.dut.seq.state.value)
+
+    async def cold_lock(self, limit_us=60):
+        locked = await self.wait_until(lambda: int(self.dut.locked.value) == 1, limit_us)
+        self.check(locked, f"not locked {limit_us} us after reset (state {self.state()})")
+        return locked
+
+    async def settled(self, limit_us=60):
+        return await self.wait_until(lambda: self.state() in (S_LOCKED, S_FAIL), limit_us)
+
+    def comparisons_since(self, time):
+        return [error for t, _, error in self.plant.errors if t >= time]
+
+
+def finish(bench):
+    assert not bench.misses, "; ".join(bench.misses)
+
+
+# cold lock at three reference duty cycles
+
+async def cold_lock_case(dut, duty, sign):
+    bench = Bench(dut, PlantParameters(ref_duty=duty))
+    await bench.start()
+    if await bench.cold_lock():
+        await bench.wait_us(1)
+        code = int(dut.duty.value)
+        status = await bench.read(STATUS)
+        bench.check(status & (LOCKED | CAL_DONE) == LOCKED | CAL_DONE and not status & (LOST | REF_LOST | CAL_FAIL),
+                    f"status {status:#04x}")
+        if sign is None:
+            bench.check(code & 0x7F <= 4, f"trim code {code:#04x} on a 50 % reference")
+        else:
+            bench.check(code >> 7 == sign, f"trim sign {code >> 7}, expected {sign}")
+            bench.check(code & 0x7F >= 64, f"trim magnitude {code & 0x7F} too small")
+        errors = bench.comparisons_since(bench.plant.t - 0.5e-6)
+        worst = max(abs(e) for e in errors)
+        bench.check(worst < bench.plant.p.window, f"largest phase error {worst * 1e12:.0f} ps after lock")
+        register = await bench.read(TRIM)
+        bench.check(register == code, f"trim register {register:#04x}, port {code:#04x}")
+        count = await bench.count()
+        bench.check(abs(count - 128) <= 1, f"locked count {count}")
+    finish(bench)
+
+
+@cocotb.test()
+async def cold_50(dut):
+    await cold_lock_case(dut, 0.5, None)
+
+
+@cocotb.test()
+async def cold_40(dut):
+    await cold_lock_case(dut, 0.4, 0)
+
+
+@cocotb.test()
+async def cold_60(dut):
+    await cold_lock_case(dut, 0.6, 1)
+
+
+# band search and window check
+
+@cocotb.test()
+async def window_restep(dut):
+    bench = Bench(dut, PlantParameters(band_frequency=bands_from(4.002e9)))
+    await bench.start()
+    if await bench.cold_lock():
+        closed = [band for _, band, preset in bench.band_log if not preset]
+        bench.check(len(set(closed)) >= 2, f"no window re-step, closed-loop bands {sorted(set(closed))}")
+        bench.check(int(dut.band.value) == 8, f"locked at band {int(dut.band.value)}, expected 8")
+        vtune = bench.plant.v2 / bench.plant.p.vdd
+        bench.check(0.35 < vtune < 0.65, f"vtune {vtune:.2f} VDD outside the window")
+    finish(bench)
+
+
+async def failure_case(dut, bands, expect_count=None):
+    bench = Bench(dut, PlantParameters(band_frequency=bands))
+    await bench.start()
+    settled = await bench.settled()
+    bench.check(settled, f"neither locked nor failed, state {bench.state()}")
+    await bench.wait_us(1)
+    status = await bench.read(STATUS)
+    bench.check(status & CAL_FAIL, f"cal_fail not set, status {status:#04x}")
+    bench.check(not status & LOCKED and int(dut.locked.value) == 0, "locked set")
+    bench.check(int(dut.hold.value) == 1 and int(dut.preset.value) == 1,
+                f"hold {int(dut.hold.value)} preset {int(dut.preset.value)} after failure")
+    if expect_count is not None:
+        count = await bench.count()
+        expected = expect_count(bench)
+        bench.check(abs(count - expected) <= 1, f"count {count} over the bus, plant {expected:.1f}")
+    finish(bench)
+
+
+@cocotb.test()
+async def no_band(dut):
+    await failure_case(dut, np.linspace(4.10e9, 4.73e9, 16))
+
+
+@cocotb.test()
+async def band15_slow(dut):
+    await failure_case(dut, np.linspace(3.30e9, 3.93e9, 16))
+
+
+@cocotb.test()
+async def count_read(dut):
+    def band15_count(bench):
+        p = bench.plant.p
+        return vco_frequency(p, 15, p.vdd / 2) / p.divider * 128 / p.ref_frequency
+
+    await failure_case(dut, np.linspace(3.25e9, 3.88e9, 16), band15_count)
+
+
+# reference loss
+
+@cocotb.test()
+async def ref_stop_locked(dut):
+    bench = Bench(dut)
+    await bench.start()
+    if await bench.cold_lock():
+        await bench.wait_us(1)
+        plant = bench.plant
+        stop = plant.t + 3e-9
+        plant.stop_reference(stop)
+        v1 = plant.v1
+        await bench.wait_us(2)
+        missing = plant.first_missing_edge
+        rises = [t for t in bench.hold_rises if t >= stop - 1e-9]
+        if not rises:
+            bench.miss("hold never rose")
+        else:
+            dut._log.info("hold %.2f ns after the missed edge, C1 moved %.2f mV",
+                          (rises[0] - missing) * 1e9, (plant.v1 - v1) * 1e3)
+            bench.check(rises[0] - missing <= FB_PERIOD,
+                        f"hold {(rises[0] - missing) * 1e9:.1f} ns after the missed ref2x edge")
+        bench.check(int(dut.hold.value) == 1, "hold released")
+        bench.check(int(dut.locked.value) == 0, "locked pin still 1")
+        bench.check(abs(plant.v1 - v1) < 5e-3 and abs(plant.v2 - v1) < 5e-3,
+                    f"vtune moved {(plant.v2 - v1) * 1e3:.1f} mV, C1 {(plant.v1 - v1) * 1e3:.1f} mV")
+        bench.check(plant.running, "oscillator stopped")
+        status = await bench.read(STATUS)
+        bench.check(status & REF_LOST and not status & LOCKED, f"status {status:#04x}")
+    finish(bench)
+
+
+async def enter_standby(bench):
+    await bench.write(CONTROL, 0x03)
+    entered = await bench.wait_until(lambda: int(bench.dut.en.value) == 0, 2)
+    bench.check(entered, "en still high after the standby write")
+
+
+@cocotb.test()
+async def ref_stop_standby(dut):
+    bench = Bench(dut)
+    await bench.start()
+    if await bench.cold_lock():
+        await enter_standby(bench)
+        await bench.wait_us(5)
+        bench.plant.stop_reference(bench.plant.t + 3e-9)
+        await bench.wait_us(3)
+        status = await bench.read(STATUS)
+        bench.check(status & REF_LOST and not status & LOCKED, f"status {status:#04x}")
+        bench.check(int(dut.locked.value) == 0, "locked pin set")
+        band = await bench.read(BAND)
+        bench.check(band == int(dut.band.value), f"band register {band} unreadable")
+    finish(bench)
+
+
+@cocotb.test()
+async def ref_stop_wake(dut):
+    bench = Bench(dut)
+    await bench.start()
+    if await bench.cold_lock():
+        await enter_standby(bench)
+        await bench.wait_us(5)
+        await bench.write(CONTROL, 0x01)
+        woke = await bench.wait_until(lambda: int(dut.en.value) == 1, 2, step_ns=4)
+        bench.check(woke, "en never rose")
+        await Timer(3 * REF_PERIOD_NS, "ns")
+        bench.check(int(dut.wake.value) == 0, "wake already high when the reference stopped")
+        bench.plant.stop_reference(bench.plant.t + 3e-9)
+        await bench.wait_us(3)
+        status = await bench.read(STATUS)
+        bench.check(status & REF_LOST and not status & LOCKED, f"status {status:#04x}")
+        bench.check(int(dut.locked.value) == 0, "locked pin set")
+    finish(bench)
+
+
+@cocotb.test()
+async def no_ref_reset(dut):
+    bench = Bench(dut, reference=False)
+    await bench.start()
+    await bench.wait_us(2)
+    expected = {CONTROL: 0x01, BAND: 0x08, TRIM: 0x00, ICP: 0x02, STATUS: 0x00, STATE: 0x00,
+                LOCK_SETTINGS: 0x24, COUNT_LOW: 0x00, COUNT_HIGH: 0x00}
+    for address, value in expected.items():
+        read = await bench.read(address)
+        bench.check(read == value, f"register {address} reads {read:#04x}, reset value {value:#04x}")
+    pins = dict(bias_en=0, en=0, hold=1, preset=1, wake=0, locked=0, win_en=0)
+    for name, value in pins.items():
+        bench.check(int(getattr(dut, name).value) == value, f"{name} is not {value}")
+    finish(bench)
+
+
+# standby and wake
+
+async def standby_case(dut, offset):
+    bench = Bench(dut)
+    await bench.start()
+    if await bench.cold_lock():
+        await bench.wait_us(1)
+        band, duty = int(dut.band.value), int(dut.duty.value)
+        bench.watch_locked = True
+        await enter_standby(bench)
+        bench.check(int(dut.locked.value) == 0, "locked through standby entry")
+        await bench.wait_us(100)
+        bench.check(int(dut.bias_en.value) == 1 and int(dut.hold.value) == 1, "bias or hold dropped in standby")
+        bench.plant.p.wake_offset = offset
+        await bench.write(CONTROL, 0x01)
+        relocked = await bench.wait_until(lambda: int(dut.locked.value) == 1, 10)
+        bench.check(relocked, f"no relock within 10 us (state {bench.state()})")
+        if relocked:
+            release = bench.plant.releases[-1]
+            first = [e for e in bench.comparisons_since(release) if np.isfinite(e)][0]
+            bench.check(abs(abs(first) - abs(offset)) < 0.1e-9, f"first comparison {first * 1e12:.0f} ps after wake")
+            dut._log.info("relock %.2f us after release, first error %.0f ps",
+                          (bench.now() - release) * 1e6, first * 1e12)
+        bench.check(bench.early_locked == 0, "locked before 64 in-window comparisons after wake")
+        bench.check((int(dut.band.value), int(dut.duty.value)) == (band, duty), "codes changed over standby")
+        status = await bench.read(STATUS)
+        bench.check(not status & LOST, f"lost set, status {status:#04x}")
+        bench.check(await bench.read(BAND) == band and await bench.read(TRIM) == duty, "codes read back wrong")
+    finish(bench)
+
+
+@cocotb.test()
+async def wake_late(dut):
+    await standby_case(dut, 0.3e-9)
+
+
+@cocotb.test()
+async def wake_early(dut):
+    await standby_case(dut, -0.3e-9)
