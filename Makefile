@@ -42,3 +42,12 @@ plots: venv
 
 clean:
 	rm -rf build
+
+# pll_ctrl: synthesis without latches, the plant's tests and the logic bench
+logic: venv
+	mkdir -p build/logic
+	TMPDIR=/tmp yosys -q -l build/logic/synth.log -p "read_slang rtl/*.sv; synth -top pll_ctrl; select -assert-none t:\$$dlatch t:\$$_DLATCH*"
+	$(PYTHON) -m pytest -q tests/test_plant.py
+	PATH=$(abspath $(VENV))/bin:$$PATH python3 tb/run_logic.py
+
+.PHONY: logic

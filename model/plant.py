@@ -13,6 +13,7 @@ def default_bands():
 
 @dataclass
 class PlantParameters:
+    # tt values in SI units; band frequencies at vtune = VDD/2
     vdd: float = 1.2
     band_frequency: np.ndarray = field(default_factory=default_bands)
     kvco: float = 150e6
@@ -27,6 +28,7 @@ class PlantParameters:
     ref_frequency: float = 62.5e6
     ref_duty: float = 0.5
     doubler_delay: float = 1.5e-9
+    # change of the high time per trim code, half of it on each edge
     trim_step: float = 15e-12
     window: float = 100e-12
     static_offset: float = 25e-12
@@ -67,6 +69,7 @@ class Plant:
         self.v1 = p.vdd / 2
         self.v2 = p.vdd / 2
         self.phase = 0.0
+        self.target = 0.0
         self.fb = 0
         self.running = False
         self.released = False
@@ -175,12 +178,8 @@ class Plant:
     def next_fb_edge(self):
         if not (self.running and self.released):
             return math.inf, None
-        if self.phase < 0:
-            target = 0.0
-        else:
-            target = math.floor(self.phase * 2 + 1e-9) / 2 + 0.5
         rate = self.frequency() / self.p.divider
-        return self.t + (target - self.phase) / rate, target
+        return self.t + max(self.target - self.phase, 0.0) / rate, self.target
 
     # sampler
 
@@ -233,10 +232,11 @@ class Plant:
         queue_time = self.queue[0][0] if self.queue else math.inf
         if fb_time == queue_time == math.inf:
             return changes
-        if fb_time < queue_time:
+        if fb_time <= queue_time:
             self.integrate(fb_time - self.t)
             self.t = fb_time
             self.phase = target
+            self.target = target + 0.5
             changes.update(self.fb_edge(target))
         else:
             time, _, kind, data = heapq.heappop(self.queue)
@@ -296,3 +296,4 @@ class Plant:
         # the first rising fb edge comes one fb period later, plus the realignment error
         rate = self.frequency() / self.p.divider
         self.phase = -1.0 - self.p.wake_offset * rate
+        self.target = 0.0

@@ -421,7 +421,7 @@ module pll_seq #(
               if (trim_sign_read) begin
                 // rising comparisons early: lengthen the high time
                 trim_sign_read <= 1'b0;
-                          bit_index      <= 3'd6;
+                bit_index      <= 3'd6;
                 duty           <= {!(rise_total > fall_total), 7'b1000000};
                 timer          <= 10'(TRIM_SETTLE_CYCLES - 1);
                 state          <= S_TRIM_SETTLE;

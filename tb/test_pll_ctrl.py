@@ -158,7 +158,8 @@ class Bench:
 
 
 def finish(bench):
-    assert not bench.misses, "; ".join(bench.misses)
+    if bench.misses:
+        raise AssertionError("; ".join(bench.misses))
 
 
 # cold lock at three reference duty cycles

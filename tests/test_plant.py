@@ -1,0 +1,117 @@
+import numpy as np
+import pytest
+
+from model.plant import Plant, PlantParameters, trim_shift, vco_frequency
+
+HELD = dict(en=1, hold=1, preset=0, wake=1, band=8, duty=0, win_en=0)
+CLOSED = dict(en=1, hold=0, preset=0, wake=1, band=8, duty=0, win_en=0)
+
+
+def exact_bands(frequency=4.0e9):
+    return frequency + (np.arange(16) - 8) * 42e6
+
+
+def run(plant, until, controls):
+    outputs = []
+    while plant.next_time() < until:
+        outputs.append((plant.t, plant.step(controls)))
+    return outputs
+
+
+def test_frequency_of_band_and_vtune():
+    p = PlantParameters()
+    assert vco_frequency(p, 8, 0.6) == pytest.approx(3.650e9 + 8 * 0.632e9 / 15)
+    assert vco_frequency(p, 8, 0.7) - vco_frequency(p, 8, 0.6) == pytest.approx(15e6)
+    assert vco_frequency(p, 15, 1.2) == vco_frequency(p, 15, 0.9)
+    assert vco_frequency(p, 0, 0.0) == vco_frequency(p, 0, 0.3)
+
+
+def test_band_outside_the_bank_fails():
+    with pytest.raises(ValueError):
+        vco_frequency(PlantParameters(), 16, 0.6)
+
+
+def test_trim_polarity():
+    p = PlantParameters()
+    assert trim_shift(p, 0x80 | 40) == pytest.approx(300e-12)
+    assert trim_shift(p, 40) == pytest.approx(-300e-12)
+    assert trim_shift(p, 0x80) == 0
+
+
+@pytest.mark.parametrize("duty, early_rise, early_fall", [(0.4, 1, 0), (0.6, 0, 1)])
+def test_early_sign_at_zero_mean_phase(duty, early_rise, early_fall):
+    # release on a rising comparison puts the fb edges midway between the ref2x edges
+    offset = (duty - 0.5) * 8e-9
+    p = PlantParameters(ref_duty=duty, band_frequency=exact_bands(), wake_offset=offset, static_offset=0.0)
+    plant = Plant(p)
+    run(plant, 1e-6, HELD)
+    assert plant.outputs["early_r"] == early_rise
+    assert plant.outputs["early_f"] == early_fall
+    errors = [(side, error) for _, side, error in plant.errors[-8:]]
+    rise = np.mean([e for s, e in errors if s == "r"])
+    fall = np.mean([e for s, e in errors if s == "f"])
+    assert rise + fall == pytest.approx(0, abs=1e-12)
+    assert abs(rise) == pytest.approx(abs(offset), abs=1e-12)
+    assert plant.outputs["inwin"] == 0
+
+
+@pytest.mark.parametrize("frequency, counts", [(4.0e9, {256}), (4.1e9, {262, 263})])
+def test_count_over_128_reference_cycles(frequency, counts):
+    plant = Plant(PlantParameters(band_frequency=exact_bands(frequency)))
+    run(plant, 100.5e-9, HELD)
+    start = plant.fb_rises
+    run(plant, 100.5e-9 + 128 * 16e-9, HELD)
+    assert plant.fb_rises - start in counts
+
+
+def test_loop_settles_at_the_static_offset():
+    p = PlantParameters()
+    plant = Plant(p)
+    run(plant, 0.5e-6, dict(CLOSED, hold=1, preset=1))
+    run(plant, 4.5e-6, CLOSED)
+    last = [error for _, _, error in plant.errors[-16:]]
+    assert np.allclose(last, p.static_offset, atol=3e-12)
+    assert plant.v2 == pytest.approx(0.6 + (4.0e9 - vco_frequency(p, 8, 0.6)) / p.kvco, abs=2e-3)
+    assert plant.outputs["inwin"] == 1
+
+
+def test_hold_freezes_and_preset_restores_vtune():
+    plant = Plant(PlantParameters())
+    plant.v1 = plant.v2 = 0.8
+    run(plant, 1e-6, HELD)
+    assert plant.v2 == pytest.approx(0.8)
+    run(plant, 2e-6, dict(HELD, preset=1))
+    assert plant.v2 == pytest.approx(0.6, abs=1e-3)
+
+
+def test_stopped_reference_gives_dn_late():
+    plant = Plant(PlantParameters())
+    run(plant, 0.5e-6, dict(CLOSED, hold=1, preset=1))
+    run(plant, 4.5e-6, CLOSED)
+    assert plant.outputs["dn_late"] == 0
+    plant.stop_reference(plant.t + 1e-9)
+    late = None
+    while late is None:
+        if plant.step(CLOSED).get("dn_late") == 1:
+            late = plant.t
+    assert 0 < late - plant.first_missing_edge < 8e-9
+    assert plant.running
+
+
+def test_standby_stops_fb():
+    plant = Plant(PlantParameters())
+    run(plant, 1e-6, HELD)
+    rises = plant.fb_rises
+    run(plant, 2e-6, dict(HELD, en=0, wake=0))
+    assert plant.fb_rises == rises
+    assert plant.outputs["fb"] == 0
+
+
+def test_window_flags():
+    plant = Plant(PlantParameters())
+    plant.v1 = plant.v2 = 0.85
+    run(plant, 0.2e-6, dict(HELD, win_en=1))
+    assert (plant.outputs["win_lo"], plant.outputs["win_hi"]) == (0, 1)
+    plant.v1 = plant.v2 = 0.35
+    run(plant, 0.4e-6, dict(HELD, win_en=1))
+    assert (plant.outputs["win_lo"], plant.outputs["win_hi"]) == (1, 0)

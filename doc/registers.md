@@ -1,0 +1,81 @@
+# pll_ctrl and its registers
+
+`pll_ctrl` (`rtl/pll_ctrl.sv`) sequences start-up, runs the band search and the duty trim, detects lock and holds the host registers. The sequencer runs on `ref_clk`, the untrimmed buffered 62.5 MHz reference, so one cycle is 16 ns. The fb counter, the reference watchdog and the reaction to `dn_late` run on `fb`. The registers run on the host's bus clock `pclk`, which must lie between 20 and 200 MHz. Every crossing goes through two-flop synchronisers: settings into the reference domain, a status snapshot out of it by request and acknowledge, and the fb count in Gray code. `rst_n` resets every domain asynchronously and is released in step with each clock.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| rst_n | in | asynchronous reset, active low |
+| ref_clk | in | untrimmed reference, clocks the sequencer |
+| fb | in | divided VCO, 125 MHz in lock |
+| early_r, early_f | in | fb was already high at the ref2x edge after the last rising (falling) ref_clk edge; valid at the rising ref_clk edge |
+| inwin | in | both of those comparisons had the fb edge within the window W of its ref2x edge |
+| dn_late | in | dn was still high at the last falling fb edge, so a ref2x edge was missed |
+| win_lo, win_hi | in | vtune below 0.35·VDD (above 0.65·VDD), valid in the ref_clk cycle after the strobe |
+| pclk, psel, penable, pwrite, paddr[3:0], pwdata[7:0] | in | APB-style bus, written and read in the access phase |
+| prdata[7:0] | out | read data, 0 while psel is low or pwrite is high |
+| bias_en | out | bias enable, stays high in standby |
+| en | out | VCO, dividers and output buffer |
+| hold | out | pump off and C1 isolated |
+| preset | out | C1 tied to vpreset |
+| wake | out | low holds the divider and PFD resets; high lets the realign flop release them on the next ref2x edge |
+| win_en | out | one-cycle strobe of the vtune window comparators |
+| band[3:0] | out | VCO band; band 0 has every bank capacitor on and is the lowest frequency |
+| duty[7:0] | out | duty trim, sign in duty[7] and magnitude in duty[6:0] |
+| icp[1:0] | out | pump current scale 0.5, 0.75, 1 and 1.5 for codes 0 to 3 |
+| locked | out | lock flag |
+
+The parameter `WAKE_WAIT_CYCLES` (13, about 200 ns) sets the VCO start time in ref_clk cycles.
+
+## Register map
+
+| Address | Name | Bits | Access | Reset | Function |
+|---|---|---|---|---|---|
+| 0x0 | control | 0 enable, 1 standby, 2 manual band, 3 manual trim, 4 restart | read/write, bit 4 write only | 0x01 | enable 0 turns everything off; a 1 written to restart starts the whole sequence again and clears the status flags |
+| 0x1 | band | 3:0 | write sets the manual band, read gives the band in use | 0x08 | |
+| 0x2 | trim | 7:0 | write sets the manual trim code, read gives the code in use | 0x00 | |
+| 0x3 | icp | 1:0 | read/write | 0x02 | pump current scale |
+| 0x4 | status | 0 locked, 1 lost, 2 ref_lost, 3 cal_done, 4 cal_fail | read only | 0x00 | lost and ref_lost stay set until restart |
+| 0x5 | state | 4:0 | read only | 0x00 | sequencer state, in the table below |
+| 0x6 | lock settings | 2:0 miss limit, 5:4 lock length | read/write | 0x24 | lost after the miss limit (1 to 7) in 16 cycles; lock after 16, 32, 64 or 128 consecutive in-window comparisons |
+| 0x7 | count low | 7:0 | read only | 0x00 | fb count of the last window; reading it captures the high byte |
+| 0x8 | count high | 3:0 | read only | 0x00 | count bits 11:8, as captured by the last read of 0x7 |
+
+Manual band and manual trim are read when the sequence reaches the band search and the trim, and skip them. The settings are synchronised bit by bit, so they must be written before a restart and left alone while the sequence runs. The status is a snapshot taken in the reference domain, with two exceptions that need no reference: ref_lost is set in the bus-clock domain, and locked reads 0 whenever ref_lost is set or the fb domain has raised its alarm. With no reference at all after reset, every register reads its reset value.
+
+## Sequence
+
+| State | Code | Outputs | Leaves when |
+|---|---|---|---|
+| off | 0 | everything off, hold and preset high | enable is high |
+| bias | 1 | bias_en, hold, preset | 125 cycles (2 µs) |
+| start | 2 | en high, wake low | WAKE_WAIT_CYCLES |
+| band settle | 3 | wake high, hold and preset high | 19 cycles (0.3 µs) |
+| band count | 4 | as band settle | 128 cycles; next band bit, or the loop closes |
+| acquire | 5 | hold and preset low | two exact counts of 128 in 64 cycles in a row, ending at least 125 cycles (2 µs) after closing, or 8 windows |
+| window strobe, window read | 6, 7 | win_en for one cycle | lo and hi read one cycle after the strobe |
+| trim settle, trim read | 8, 9 | duty trial | 13 cycles (0.2 µs), then 32 cycles of early_r and early_f |
+| lock wait | 10 | | 64 consecutive in-window comparisons, or 625 cycles (10 µs) into fail |
+| locked | 11 | locked | loss of lock, standby |
+| standby hold, standby | 12, 13 | hold high and wake low, then en low two cycles later | standby cleared |
+| wake enable | 14 | en high, hold high, wake low | WAKE_WAIT_CYCLES |
+| wake hold | 15 | hold low, PFD still in reset | 7 cycles (100 ns) |
+| wake release | 16 | wake high | 6 cycles, then the count is re-based |
+| relock | 17 | loss of lock masked | 64 consecutive in-window comparisons, or 625 cycles into lock wait with lost set |
+| fail | 18 | cal_fail, hold and preset high | restart |
+| halt | 19 | hold high | restart |
+
+The band search is binary over the four bits from band 8, with vtune at vpreset. Each trial counts fb over 128 cycles, where 256 is the target. A trial that counts 256 or more is too fast and its bit is cleared, so the search ends on the fastest band below 4.0 GHz and the window check moves it up where that band needs vtune above 0.65·VDD. A search that ends at band 15 counting below 251, or at band 0 counting above 261 (±2 %), fails, and so does any trial counting fewer than 16 (no fb). After acquisition the window comparators are read. With vtune below the window the band steps down by one, above it up by one, and acquisition repeats. A third miss, a step past band 0 or 15, or an acquisition that never saw two exact counts ends in fail.
+
+The trim first reads 32 rising and 32 falling comparisons at code 0. More rising comparisons early means the reference high time is short, and the sign is set to 0, which lengthens it (duty[7] = 1 delays rising edges of the trimmed reference and advances falling edges, a shorter high time). The magnitude is then found by successive approximation from bit 6 down. Each trial waits 13 cycles and reads 32 cycles, and a bit is kept while the side that was early at code 0 is still early more often than the other. Loss of lock is not checked during the trim.
+
+Lock needs the lock length of consecutive in-window comparisons. Each cycle gives two comparisons through inwin. In lock, a cycle with inwin low is a miss. Lock is lost when the misses in a block of 16 cycles reach the miss limit, or when the fb count since lock differs by more than one from two a cycle. Lost sets the lost flag and returns to lock wait.
+
+## Standby and wake
+
+Standby is entered from locked or relock, and a request in any other state waits for lock. hold rises first, with wake low so that the PFD holds up and dn low, and en falls two cycles later. bias_en stays high, locked clears at once, and band and trim are kept. The miss and count checks are frozen. On wake, en rises, the VCO start time passes, hold falls with the PFD still in reset, and 7 cycles later wake rises so that realign releases the dividers and the PFD on a ref2x edge. The count is re-based 6 cycles after wake. Loss of lock stays masked until 64 consecutive in-window comparisons set locked again, or until the relock time-out, which sets lost.
+
+## Reference loss
+
+After lock, `dn_late` raises hold through a gate behind the sequencer's hold flop and clears locked within one fb cycle of the missed ref2x edge, and a flop on the falling fb edge keeps it so. Before lock, the fb-domain watchdog does the same when 4 fb cycles pass without a change of a toggle from the reference domain. The watchdog is re-armed by the first change after each divider release, because its synchroniser holds a stale value while fb is stopped. Both set ref_lost through the bus-clock domain, and the sequencer halts when the reference returns. In every state, standby and wake included, ref_lost is also set when a reference-domain beat (a change every 4 cycles) is not seen for 32 pclk cycles. The beat is watched only after it has been seen once, so a part that never had a reference reads its reset values.
