@@ -19,7 +19,7 @@ unit: venv
 	$(PYTHON) -m pytest -q tests
 
 signoff: venv
-	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run -j 4 -v $(CONFIG)
 
 pending:
 	@echo "open items (signoff/pending):"
@@ -31,10 +31,10 @@ test: unit signoff pending
 bench: venv
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# the whole transistor loop at typical, run until settled (about 1.5 h of CPU), and its lock transient
+# the whole transistor loop at typical, run until settled (about 1.1 h of CPU), and its lock transient
 loop: venv
-	$(SIGNOFF) sim $(CONFIG) loop_full --corner tt
-	$(PYTHON) doc/plots.py lock build/signoff/kalsampleclock.sim.loop_full/spec/loop_full/tt/loop/run.raw doc/lock_transient.png
+	$(SIGNOFF) sim $(CONFIG) loop --corner tt
+	$(PYTHON) doc/plots.py lock build/signoff/kalsampleclock.sim.loop/spec/loop/tt/loop/run.raw doc/lock_transient.png
 
 plots: venv
 	$(SIGNOFF) sim $(CONFIG) vco_tune --corner tt

@@ -493,6 +493,15 @@ def rising(data, node, vdd):
     return crossings(data["time"], data[node], vdd / 2, "rise")
 
 
+def band_search(frequency_at):
+    """Highest band whose frequency at mid-range stays below the target, bit by bit from the top."""
+    band = 0
+    for bit in (8, 4, 2, 1):
+        if frequency_at(band | bit) < VCO_TARGET:
+            band |= bit
+    return band
+
+
 def find_lock(env, workdir, step):
     """Band and vtune that lock at 4.0 GHz, as band search and acquisition would leave them.
 
@@ -513,8 +522,19 @@ def find_lock(env, workdir, step):
         return [oscillation_frequency(wave["time"], column(wave, "v(outp)-v(outn)"), T_MEASURE)
                 for wave in map(read_wave, folders)]
 
-    mids = np.array(frequencies([(band, mid) for band in range(16)]))
-    band = int(np.argmin(np.abs(mids - VCO_TARGET)))
+    # binary search at mid-range as the logic does, then the nearer of the band found and the next
+    measured = {}
+
+    def at_mid(band):
+        if band not in measured:
+            measured[band] = frequencies([(band, mid)])[0]
+        return measured[band]
+
+    band = band_search(at_mid)
+    if band < 15:
+        at_mid(band + 1)
+    band = min(measured, key=lambda b: abs(measured[b] - VCO_TARGET))
+    mids = measured
     vtunes = (mid - 0.1, mid, mid + 0.1)
     low, high = frequencies([(band, vtunes[0]), (band, vtunes[2])])
     curve = (low, mids[band], high)

@@ -65,3 +65,10 @@ def test_trim_search_of_the_wrong_polarity_runs_to_full_scale():
     code, readings = pllbench.trim_search(reversed_path)
     assert code & 0x7F == 0x7F
     assert abs(readings[code]) > 400e-12
+
+
+@pytest.mark.parametrize("start, expected", [(3.66e9, 8), (3.70e9, 7), (4.01e9, 0), (3.5e9, 12), (3.3e9, 15)])
+def test_band_search_finds_the_highest_band_below_the_target(start, expected):
+    def frequency_at(band):
+        return start + band * 0.04e9
+    assert pllbench.band_search(frequency_at) == expected
