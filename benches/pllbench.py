@@ -695,3 +695,38 @@ def loop_run(env, workdir, settle, *, start_error=1.15e-9, step=LOOP_STEP, duty=
     return {"band": band, "vlock": vlock, "kvco": kvco, "data": data, "errors": errors, "paired": paired,
             "release_pfd": release_pfd, "stop": stop,
             "power": supply_power(data, vdd, min(400e-9, stop - release_pfd))}
+
+
+# reference lost in lock
+
+def loss_reaction(data, vdd):
+    """Times from the first missed ref2x edge to dn_late and hold, and the moves of vcap and vtune."""
+    t = data["time"]
+    reference = rising(data, "v(ref2x)", vdd)
+    feedback = rising(data, "v(fb)", vdd)
+    if reference.size < 2 or feedback.size < 2:
+        raise MeasureError("too few edges")
+    missed = reference[-1] + REF_PERIOD / 2
+    late = rising(data, "v(dn_late)", vdd)
+    hold = rising(data, "v(hold)", vdd)
+    late = late[late > missed]
+    hold = hold[hold > missed]
+    if late.size == 0 or hold.size == 0:
+        raise MeasureError("dn_late or hold never rose after the missed reference edge")
+    before = np.interp(missed, t, data["v(vcap)"])
+    vcap_move = data["v(vcap)"][-1] - before
+    vtune_move = data["v(vtune)"][-1] - np.interp(missed, t, data["v(vtune)"])
+    return late[0] - missed, hold[0] - missed, vcap_move, vtune_move
+
+
+def aligned_feedback(data, vdd, release):
+    """The pfd release 3 ns after the last ref2x edge before release, and the first fb edge on the
+    mean phase of the ref2x edges that follow it."""
+    reference = rising(data, "v(ref2x)", vdd)
+    settled = reference[(reference > release - 2 * REF_PERIOD) & (reference < release)]
+    if settled.size < 4:
+        raise MeasureError("too few ref2x edges before the release")
+    half = REF_PERIOD / 2
+    mean = np.mean(settled - half * np.round((settled - settled[0]) / half))
+    last = mean + half * np.round((settled[-1] - mean) / half)
+    return last + 3e-9, last + half

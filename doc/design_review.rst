@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had only the specification, the locked limits and the plan, and each finding was worked through as a concrete failing case. The first nine findings (R1 to R9) were fixed in the plan before any circuit was drawn. The cases C1 to C5 came from a second reading of the plan and are being run against the circuits as they are built. A finding stays open until the test or run in its last column exists and passes. Where that run is not built yet, the row in ``signoff/pending`` that stands for it is named.
+The plan was reviewed before design work by readers who had only the specification, the locked limits and the plan, and each finding was worked through as a concrete failing case. The first nine findings (R1 to R9) were fixed in the plan before any circuit was drawn. The cases C1 to C5 came from a second reading of the plan and are being run against the circuits as they are built. D1 to D9 came from reading the first transistor loop against the parts still to come, hunting faults between blocks in mode changes and at limits. A finding stays open until the test or run in its last column exists and passes. Where that run is not built yet, the row in ``signoff/pending`` that stands for it is named.
 
 .. list-table::
    :header-rows: 1
@@ -82,3 +82,48 @@ The plan was reviewed before design work by readers who had only the specificati
      - serious
      - Adjacent bands' lock voltages at 4.0 GHz must differ by less than the window width less comparator offsets, at every corner and at the MSB transition.
      - Row ``band_lock_step`` of the project's configuration holds ``vco_tune.lock_step_max_v`` below 0.32 V at every corner. The bank overlap is 50 % or more at every corner, so the steps are 0.23 to 0.27 V.
+   * - D1
+     - One ``en`` switched the bias together with the VCO, dividers and buffer, so standby starved the pump's hold buffer. vc, C2 and C3 floated for 100 µs at 105 °C, the preset switch leaked C1 toward 0 V, and at wake the bias needed 75 to 165 ns and the VCO tail about 50 ns more, so a release at 100 ns counted div2_cml's free-running oscillation.
+     - serious
+     - The bias has its own ``bias_en``, high in standby. ``hold`` is the pump's only off switch, and the pump has no ``en``. The wake wait is set from the wake bench at ss.
+     - ``bias`` and ``cp`` netlists, and every bench drives ``bias_en``. The standby droop at 105 °C through the real hold path is simulated by the ``model`` bench for the relock row. The ``wake`` bench runs the release at ss and ff.
+   * - D2
+     - Loss of lock tripped on every standby and wake, because comparisons miss while the ±0.3 ns realignment decays and the cumulative count falls 12 500 short after 100 µs of standby.
+     - serious
+     - Miss and count checks freeze in standby, the count is re-based at the realign release, and loss is masked until 64 in-window comparisons or the relock time-out.
+     - Logic cases ``wake_late`` and ``wake_early`` (100 µs standby, wake at +0.3 and −0.3 ns, lost never set) in the ``logic`` bench.
+   * - D3
+     - The sign of the duty trim was undefined between circuit, registers and logic. An ordinary sign-magnitude SAR trims a 40 % reference the wrong way to full scale and ends in cal_fail.
+     - serious
+     - duty7 = 1 delays rising edges of ref_t and advances falling edges, stated in ``doc/blocks.md`` and the register map. The logic takes the sign from its first reading in that sense.
+     - Project row ``trim_sign`` of the ``trim`` bench at every corner: the transistor reference path at 40 % and 60 % duty with the first-reading sign and the SAR's first step shrinks the rising-falling difference. Logic cases ``cold_40`` and ``cold_60``, and the logic fault that swaps the trim sign.
+   * - D4
+     - The top varactor group exceeded 1.3 V with vtune near 0 V and the VCO running (1.37 to 1.47 V at ff).
+     - serious
+     - The VCO starts only after preset has brought vcap above 0.3·VDD, and reference loss and failure raise hold. The varactor bias must keep every oxide under 1.3 V for vtune from 0 to VDD.
+     - ``vco_tune`` reads ``vco_stress`` at vtune = 0 and VDD as well, bands 0 and 15, at every corner. See ``signoff/pending`` for the state of the varactor fix.
+   * - D5
+     - hold parks the pump's source bias, and the replica loop needs about 27 ns at ss, so the first comparisons after wake carry sink current alone.
+     - minor
+     - hold is released with the PFD still in reset, 100 ns before realign releases the PFD and dividers.
+     - Wake order in ``pll_ctrl`` (logic cases ``wake_late`` and ``wake_early``), the ``wake`` bench, and the model's relock.
+   * - D6
+     - The whole transistor loop costs 2.5 s of CPU a simulated nanosecond, so a settled run is about an hour of CPU.
+     - serious
+     - The settled run stays in CI at tt, started first on a core of its own, 1.4 µs from a 1.15 ns error with the duty code preset to the value the SAR finds on the reference path.
+     - Rows ``lock_typical_start``, ``lock_typical_final``, ``lock_typical_held`` and ``power`` of the ``loop`` bench. The CI wall and CPU times are in the README.
+   * - D7
+     - When the reference stops at lock, dn stays high and C1 loses 19 to 27 mV before a 4-cycle watchdog reacts, and hold and locked are outputs of the stopped ref_clk domain.
+     - serious
+     - After lock, dn sampled on the falling fb edge (``dn_late``) raises hold through a gate after the sequencer's hold flop, clears locked and sets ref_lost. The watchdog stays for the states before lock.
+     - Logic case ``ref_stop_locked`` (hold within one fb cycle). The ``ref_loss`` bench runs the transistor reference path, PFD, pump, filter and sampler with the hold gate, stops the reference in lock and prints the delay to hold and the move of C1.
+   * - D8
+     - A reference lost in standby or during wake was never reported, and the status read locked.
+     - serious
+     - Registers run on the bus clock with synchronisers, and a ref_clk toggle watched there raises ref_lost in every state.
+     - Logic cases ``ref_stop_standby`` and ``ref_stop_wake``.
+   * - D9
+     - locked read 1 through standby and for about 1.1 µs after wake while the phase error was still up to 0.3 ns.
+     - serious
+     - Standby clears locked and keeps the codes, and 64 in-window comparisons after the release set it again.
+     - Logic cases ``wake_late`` and ``wake_early`` check that locked is 0 from standby entry until 64 in-window comparisons after wake.
