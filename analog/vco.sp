@@ -41,58 +41,63 @@ xoff gate enb vss vss sg13_lv_nmos w=1u l=0.13u
 cwe enb vss 2f
 
 * varactor bias ladder
-* about 20 ua; taps at 0.95, 0.80 and 0.64 of vdd
-xrl3 vdd vb2 vss rppd w=0.5u l=5.77u
-xrl2 vb2 vb1 vss rppd w=0.5u l=17.3u
-xrl1 vb1 vb0 vss rppd w=0.5u l=18.5u
-xrl0 vb0 vss vss rppd w=0.5u l=73.8u
+* about 20 ua; taps at 0.885, 0.66 and 0.52 of vdd
+xrl3 vdd vb2 vss rppd w=0.5u l=13.27u
+xrl2 vb2 vb1 vss rppd w=0.5u l=25.96u
+xrl1 vb1 vb0 vss rppd w=0.5u l=16.15u
+xrl0 vb0 vss vss rppd w=0.5u l=59.99u
 * ladder noise filter
 xcb0 vb0 vss cap_cmim w=18u l=18u
 xcb1 vb1 vss cap_cmim w=18u l=18u
 xcb2 vb2 vss cap_cmim w=18u l=18u
 
 * split-bias varactors
-* three groups staggered in bias flatten the gain over the window. the
-* coupling caps sit near 2.5 times the varactor maximum, which divides the
-* swing on the gates and keeps the top group under the stress limit
+* three groups staggered in bias flatten the gain over the window. with
+* vtune at ground a gate peaks at its tap plus its coupled swing, which must
+* stay under 1.3 v at ff. the top group therefore has a varactor larger than
+* its coupling cap, so its swing is small and its tap can sit high enough to
+* hold the gain up to the top of the window
 
 * group 0
+* coupling cap several times the varactor, for tuning range
 xcv0p outp vg0p cap_cmim w=13.1u l=13.1u
 xcv0n outn vg0n cap_cmim w=13.1u l=13.1u
 * 20 kohm bias feed, far above the coupling cap reactance
 xrv0p vg0p vb0 vss rppd w=0.5u l=38u
 xrv0n vg0n vb0 vss rppd w=0.5u l=38u
-* lowest group, largest share of the low end
-xv0p vtune vg0p vtune vss sg13_lv_nmos w=11u l=0.5u ng=5 rfmode=1
-xv0n vtune vg0n vtune vss sg13_lv_nmos w=11u l=0.5u ng=5 rfmode=1
+* lowest group, holds the gain at the bottom of the window
+xv0p vtune vg0p vtune vss sg13_lv_nmos w=10u l=0.5u ng=5 rfmode=1
+xv0n vtune vg0n vtune vss sg13_lv_nmos w=10u l=0.5u ng=5 rfmode=1
 * wire
 cwv0p vg0p vss 3f
 * wire
 cwv0n vg0n vss 3f
 
 * group 1
+* coupling cap several times the varactor, for tuning range
 xcv1p outp vg1p cap_cmim w=13.1u l=13.1u
 xcv1n outn vg1n cap_cmim w=13.1u l=13.1u
 * 20 kohm bias feed, far above the coupling cap reactance
 xrv1p vg1p vb1 vss rppd w=0.5u l=38u
 xrv1n vg1n vb1 vss rppd w=0.5u l=38u
-* middle group kept small to flatten the peak
-xv1p vtune vg1p vtune vss sg13_lv_nmos w=6.6u l=0.5u ng=3 rfmode=1
-xv1n vtune vg1n vtune vss sg13_lv_nmos w=6.6u l=0.5u ng=3 rfmode=1
+* middle group fills the gap below the top group
+xv1p vtune vg1p vtune vss sg13_lv_nmos w=8.8u l=0.5u ng=4 rfmode=1
+xv1n vtune vg1n vtune vss sg13_lv_nmos w=8.8u l=0.5u ng=4 rfmode=1
 * wire
 cwv1p vg1p vss 3f
 * wire
 cwv1n vg1n vss 3f
 
 * group 2
-xcv2p outp vg2p cap_cmim w=13.1u l=13.1u
-xcv2n outn vg2n cap_cmim w=13.1u l=13.1u
+* small coupling cap, about 0.16 v of gate swing at ff
+xcv2p outp vg2p cap_cmim w=10.5u l=10.5u
+xcv2n outn vg2n cap_cmim w=10.5u l=10.5u
 * 20 kohm bias feed, far above the coupling cap reactance
 xrv2p vg2p vb2 vss rppd w=0.5u l=38u
 xrv2n vg2n vb2 vss rppd w=0.5u l=38u
-* long channel moves the top group up in vtune
-xv2p vtune vg2p vtune vss sg13_lv_nmos w=8u l=1u ng=4 rfmode=1
-xv2n vtune vg2n vtune vss sg13_lv_nmos w=8u l=1u ng=4 rfmode=1
+* long channel moves the top group up in vtune, wide to outweigh its coupling cap
+xv2p vtune vg2p vtune vss sg13_lv_nmos w=16u l=1u ng=8 rfmode=1
+xv2n vtune vg2n vtune vss sg13_lv_nmos w=16u l=1u ng=8 rfmode=1
 * wire
 cwv2p vg2p vss 3f
 * wire
