@@ -36,9 +36,15 @@ loop: venv
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt
 	$(PYTHON) doc/plots.py lock build/signoff/kalsampleclock.sim.loop/spec/loop/tt/loop/run.raw doc/lock_transient.png
 
+# each sim clears the bench's run folder, so every corner's table is copied out first
+TUNE_RUNS := build/signoff/kalsampleclock.sim.vco_tune/spec/vco_tune
+
 plots: venv
-	$(SIGNOFF) sim $(CONFIG) vco_tune --corner tt
-	$(PYTHON) doc/plots.py tune build/signoff/kalsampleclock.sim.vco_tune/spec/vco_tune/tt doc/tuning_curves.png
+	for corner in tt ss ff; do \
+		$(SIGNOFF) sim $(CONFIG) vco_tune --corner $$corner || exit 1; \
+		mkdir -p build/tuning/$$corner && cp $(TUNE_RUNS)/$$corner/tuning.csv build/tuning/$$corner/ || exit 1; \
+	done
+	$(PYTHON) doc/plots.py tune_corners doc/tuning_curves.png build/tuning/tt build/tuning/ss build/tuning/ff
 
 clean:
 	rm -rf build

@@ -47,5 +47,25 @@ def tune(folder, png):
     figure.savefig(png)
 
 
+def tune_corners(png, *folders):
+    """One panel a corner; each folder is a vco_tune run folder named after its corner."""
+    figure, axes = plt.subplots(1, len(folders), sharey=True, figsize=(4 * len(folders), 4.5), dpi=90)
+    for axis, folder in zip(np.atleast_1d(axes), folders):
+        table = np.loadtxt(Path(folder) / "tuning.csv", delimiter=",", skiprows=1)
+        for band in np.unique(table[:, 0]):
+            rows = table[table[:, 0] == band]
+            axis.plot(rows[:, 1], rows[:, 2] / 1e9, "o-", ms=3, lw=0.8)
+        axis.axhspan(3.92, 4.08, color="grey", alpha=0.2)
+        axis.set_xlabel("vtune (V)")
+        axis.set_title(f"{Path(folder).name} (schematic)")
+    np.atleast_1d(axes)[0].set_ylabel("frequency (GHz)")
+    figure.suptitle("VCO bands 0 to 15")
+    figure.tight_layout()
+    figure.savefig(png)
+
+
 if __name__ == "__main__":
-    {"lock": lock, "tune": tune}[sys.argv[1]](sys.argv[2], sys.argv[3])
+    if sys.argv[1] == "tune_corners":
+        tune_corners(sys.argv[2], *sys.argv[3:])
+    else:
+        {"lock": lock, "tune": tune}[sys.argv[1]](sys.argv[2], sys.argv[3])
