@@ -1,6 +1,8 @@
 """Wake from standby on transistors: oscillator start, pump restart and the realigned first comparison."""
 
+import re
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -13,8 +15,22 @@ AFTER_FIRST = 12e-9
 ENVELOPE = 2e-9
 C1, C2, C3 = 130e-12, 5e-12, 2.8e-12
 
-SAVE = ["v(xpll.outp)", "v(xpll.outn)", "v(xpll.ref2x)", "v(xpll.fb)", "v(xpll.vc)", "v(xpll.vcap)",
-        "v(xpll.vtune)", "v(xpll.xcp.vbp)", "v(rstb_div)", "v(rstb_pfd)", "v(xpll.up)", "v(xpll.dn)"]
+INNER = ["outp", "outn", "vc", "vcap", "vtune", "xcp.vbp", "up", "dn"]
+LOADS = {"clk_outp": "300f", "clk_outn": "300f", "ref_clk": "20f"}
+
+
+def pll_ports(path=bench.ROOT / "analog" / "pll.sp"):
+    """Port names of the pll subcircuit, in order."""
+    text = re.sub(r"\n\+", " ", Path(path).read_text())
+    found = re.search(r"^\.subckt\s+pll\s+(.*)$", text, re.M | re.I)
+    if not found:
+        raise bench.BenchError(f"no pll subcircuit in {path}")
+    return [word for word in found.group(1).split() if "=" not in word]
+
+
+def probe(ports, net):
+    """A pll net as seen from the bench: its own name when it is a port, else the inner name."""
+    return net if net in ports else f"xpll.{net}"
 
 
 def step_source(name, vdd, level_at_zero, changes):
@@ -28,17 +44,18 @@ def step_source(name, vdd, level_at_zero, changes):
     return [f"v{name} {name}_src 0 pwl({' '.join(points)})", f"r{name} {name}_src {name} 200"]
 
 
-def wake_deck(env, band, vlock, stop, step):
+def wake_deck(env, band, vlock, stop, step, ports):
     vdd = env["vdd"]
     wake_up = HOLD_DOWN + PUMP_WAIT
     lines = ["wake from standby", f".include {env['header']}", f".include {env['netlist']}",
              f".include {bench.ROOT / 'analog' / 'pll.sp'}", "vdd vdd 0 {vdd}"]
 
-    # static controls: trim code 0, pump code 2, bias on throughout
+    # static controls: trim code 0, pump code 2, bias on throughout, window comparators idle
     static = {**bench.bits("band", band, 4), **bench.bits("icp", 2, 2), **bench.bits("duty", 0, 8),
-              "bias_en": 1, "preset": 0}
+              "bias_en": 1, "preset": 0, "win_en": 0}
     for name, level in static.items():
-        lines.append(f"v{name} {name} 0 {level * vdd}")
+        if name in ports:
+            lines.append(f"v{name} {name} 0 {level * vdd}")
 
     # sequencer: en up, hold down after the oscillator start, wake after the pump's replica loop
     lines += step_source("en", vdd, 0, [EN_UP])
@@ -50,22 +67,26 @@ def wake_deck(env, band, vlock, stop, step):
                  f"{bench.REF_PERIOD / 2 - 100e-12} {bench.REF_PERIOD})")
     lines.append("rref refsrc ref_in 50")
 
+    # the pll's outputs carry their loads, logic inputs about 5 fF
+    driven = set(static) | {"en", "hold", "ref_in", "rstb_div", "rstb_pfd", "vdd", "vss"}
+    nets = ["0" if port == "vss" else port for port in ports]
+    lines.append("xpll " + " ".join(nets) + " pll")
+    for port in ports:
+        if port not in driven:
+            lines.append(f"cload_{port} {port} 0 {LOADS.get(port, '5f')}")
+    lines.append(f"xrealign {probe(ports, 'ref2x')} wake rstb_div rstb_pfd vdd 0 realign")
+
+    save = " ".join(f"v({probe(ports, net)})" for net in INNER + ["ref2x", "fb"]) + " v(rstb_div) v(rstb_pfd)"
     lines += [
-        "xpll ref_in duty0 duty1 duty2 duty3 duty4 duty5 duty6 duty7 band0 band1 band2 band3",
-        "+ icp0 icp1 bias_en en hold preset rstb_div rstb_pfd clk_outp clk_outn ref_clk vdd 0 pll",
-        "xrealign xpll.ref2x wake rstb_div rstb_pfd vdd 0 realign",
-        "cload_p clk_outp 0 300f",
-        "cload_n clk_outn 0 300f",
-        "cload_ref ref_clk 0 20f",
         # filter held at the lock voltage through standby
         f".ic v(xpll.vc)={vlock} v(xpll.vcap)={vlock} v(xpll.vtune)={vlock}",
         # the noiseless tank is started by a 0.1 fC kick as en rises, about its thermal noise charge
         f"ikick xpll.outn xpll.outp pwl(0 0 {EN_UP} 0 {EN_UP + 10e-12} 2u {EN_UP + 60e-12} 2u {EN_UP + 70e-12} 0)",
         ".control",
         "set filetype=binary",
-        f"save {' '.join(SAVE)}",
+        f"save {save}",
         f"tran {step} {stop} 0 {step}",
-        f"write run.raw {' '.join(SAVE)}",
+        f"write run.raw {save}",
         "quit",
         ".endc",
         ".end",
@@ -137,18 +158,22 @@ def main():
     # the release lands on the first or second ref2x edge after wake, then 8.1 to 8.7 ns to fb
     wake_up = HOLD_DOWN + PUMP_WAIT
     stop = wake_up + 2 * bench.REF_PERIOD + AFTER_FIRST
-    data = bench.run(workdir / "wake", wake_deck(env, band, vlock, stop, step))
+    ports = pll_ports()
+    data = bench.run(workdir / "wake", wake_deck(env, band, vlock, stop, step, ports))
     t = data["time"]
 
-    tank = data["v(xpll.outp)"] - data["v(xpll.outn)"]
+    def wave(net):
+        return data[f"v({probe(ports, net)})"]
+
+    tank = wave("outp") - wave("outn")
     vco_start, amplitude = start_time(t, tank, EN_UP)
 
     release = bench.crossings(t, data["v(rstb_div)"], vdd / 2, "rise")
     release_pfd = bench.crossings(t, data["v(rstb_pfd)"], vdd / 2, "rise")
     if release.size != 1 or release_pfd.size != 1:
         raise bench.BenchError("realign did not release exactly once")
-    reference = bench.rising(data, "v(xpll.ref2x)", vdd)
-    feedback = bench.rising(data, "v(xpll.fb)", vdd)
+    reference = bench.crossings(t, wave("ref2x"), vdd / 2, "rise")
+    feedback = bench.crossings(t, wave("fb"), vdd / 2, "rise")
     feedback = feedback[feedback > release[0]]
     if feedback.size == 0:
         raise bench.BenchError("no fb edge after the release")
@@ -158,14 +183,14 @@ def main():
     from_rise = ((nearest - bench.REF_DELAY) % bench.REF_PERIOD) < bench.REF_PERIOD / 2
 
     # pump restart while the pfd is held in reset
-    recovery = settle_time(t, data["v(xpll.xcp.vbp)"], HOLD_DOWN, release[0], 5e-3)
+    recovery = settle_time(t, wave("xcp.vbp"), HOLD_DOWN, release[0], 5e-3)
     last = (t >= release[0] - bench.REF_PERIOD) & (t <= release[0])
-    ripple = float(np.ptp(data["v(xpll.xcp.vbp)"][last]))
-    charge = (C1 * (np.interp(release[0], t, data["v(xpll.vcap)"]) - np.interp(HOLD_DOWN, t, data["v(xpll.vcap)"]))
-              + C2 * (np.interp(release[0], t, data["v(xpll.vc)"]) - np.interp(HOLD_DOWN, t, data["v(xpll.vc)"]))
-              + C3 * (np.interp(release[0], t, data["v(xpll.vtune)"]) - np.interp(HOLD_DOWN, t, data["v(xpll.vtune)"])))
-    up_pulses = bench.crossings(t, data["v(xpll.up)"], vdd / 2, "rise")
-    dn_pulses = bench.crossings(t, data["v(xpll.dn)"], vdd / 2, "rise")
+    ripple = float(np.ptp(wave("xcp.vbp")[last]))
+    charge = (C1 * (np.interp(release[0], t, wave("vcap")) - np.interp(HOLD_DOWN, t, wave("vcap")))
+              + C2 * (np.interp(release[0], t, wave("vc")) - np.interp(HOLD_DOWN, t, wave("vc")))
+              + C3 * (np.interp(release[0], t, wave("vtune")) - np.interp(HOLD_DOWN, t, wave("vtune"))))
+    up_pulses = bench.crossings(t, wave("up"), vdd / 2, "rise")
+    dn_pulses = bench.crossings(t, wave("dn"), vdd / 2, "rise")
 
     print(f"band = {band}")
     print(f"lock_vtune_v = {vlock:.4f}")
