@@ -6,8 +6,8 @@ import sys
 
 import pllbench as bench
 
-START_ERROR = 1.15e-9
-SETTLE = 1.4e-6
+START_ERROR = 1.0e-9
+SETTLE = 1.3e-6
 
 
 def main():

@@ -22,7 +22,7 @@ xpfd ref2x fb rstb up upb dn dnb vdd 0 pfd
 xcp up upb dn dnb icp0 icp1 ibias_cp vc vcap hold vdd 0 cp
 
 .control
-* net charge into vc over cycles 4 and 5, in fc per cycle, at vc of 0.35, 0.5 and 0.65 vdd.
+* net charge into vc over cycles 3 and 4, in fc per cycle, at vc of 0.35, 0.5 and 0.65 vdd.
 * the step is capped at 20 ps and shrinks on the edges by truncation error.
 set worst = 0
 foreach vcf 0.5 0.35 0.65
@@ -32,15 +32,15 @@ foreach vcf 0.5 0.35 0.65
 
   alterparam toff = $t1
   reset
-  tran 2p 42n 0 20p
-  meas tran q integ i(vvc) from=25n to=41n
+  tran 2p 34n 0 20p
+  meas tran q integ i(vvc) from=17n to=33n
   let q = q*0.5e15
   set q1 = $&q
 
   alterparam toff = $t2
   reset
-  tran 2p 42n 0 20p
-  meas tran q integ i(vvc) from=25n to=41n
+  tran 2p 34n 0 20p
+  meas tran q integ i(vvc) from=17n to=33n
   let q = q*0.5e15
   set q2 = $&q
 
@@ -56,8 +56,8 @@ foreach vcf 0.5 0.35 0.65
     set t2 = $&t3
     alterparam toff = $t2
     reset
-    tran 2p 42n 0 20p
-    meas tran q integ i(vvc) from=25n to=41n
+    tran 2p 34n 0 20p
+    meas tran q integ i(vvc) from=17n to=33n
     let q = q*0.5e15
     set q2 = $&q
   end
@@ -71,13 +71,13 @@ foreach vcf 0.5 0.35 0.65
   if $vcf = 0.5
     let vmid = v(vdd)[0]/2
     set vmid = $&vmid
-    meas tran up_rise when v(up)=$vmid rise=4
-    meas tran dn_rise when v(dn)=$vmid rise=4
-    meas tran up_fall when v(up)=$vmid fall=4
-    meas tran dn_fall when v(dn)=$vmid fall=4
+    meas tran up_rise when v(up)=$vmid rise=3
+    meas tran dn_rise when v(dn)=$vmid rise=3
+    meas tran up_fall when v(up)=$vmid fall=3
+    meas tran dn_fall when v(dn)=$vmid fall=3
     let pulse = (min(up_fall, dn_fall) - max(up_rise, dn_rise))*1e12
     set pulse = $&pulse
-    meas tran isupply avg i(vdd) from=25n to=41n
+    meas tran isupply avg i(vdd) from=17n to=33n
     let supply = -isupply*1e3
     set supply = $&supply
     set mid_error = $&err

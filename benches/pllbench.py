@@ -656,6 +656,15 @@ def trim_search(measure_code):
     return code, readings
 
 
+def first_step_shrinks(readings):
+    """1 when the SAR's first trial, with the sign of the first reading, shrinks the duty difference."""
+    first = readings[0]
+    trial = (trim_sign(first) << 7) | (1 << 6)
+    if trial not in readings:
+        raise MeasureError("the SAR's first trial was not read")
+    return int(abs(readings[trial]) < abs(first))
+
+
 def trim_code(env, workdir, duty=0.5):
     """Trimmed duty code of the reference path at this corner and duty, with its readings."""
     def measure_code(code):

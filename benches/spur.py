@@ -163,6 +163,7 @@ def main():
     print(f"trim_residual_ps = {abs(readings[code]) * 1e12:.2f}")
     print(f"untrimmed_ps = {abs(readings[0]) * 1e12:.1f}")
     print(f"trim_step_ps = {step_ps:.2f}")
+    print(f"trim_sign_right = {bench.first_step_shrinks(readings)}")
     print(f"trim_range_ps = {step_ps * 127:.0f}")
     print(f"last_errors_ps = {abs(errors[-1]) * 1e12:.1f}")
     print(f"pair_mean_ps = {abs(bench.pair_means(paired)[-1]) * 1e12:.1f}")

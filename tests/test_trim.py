@@ -72,3 +72,20 @@ def test_band_search_finds_the_highest_band_below_the_target(start, expected):
     def frequency_at(band):
         return start + band * 0.04e9
     assert pllbench.band_search(frequency_at) == expected
+
+
+def test_first_step_shrinks_with_the_right_polarity():
+    _, readings = pllbench.trim_search(linear_path(-1.7e-9))
+    assert pllbench.first_step_shrinks(readings) == 1
+
+
+def test_first_step_grows_with_the_wrong_polarity():
+    def reversed_path(code):
+        return linear_path(-1.7e-9)(code ^ 0x80)
+    _, readings = pllbench.trim_search(reversed_path)
+    assert pllbench.first_step_shrinks(readings) == 0
+
+
+def test_first_step_needs_the_first_trial():
+    with pytest.raises(pllbench.MeasureError):
+        pllbench.first_step_shrinks({0: -1.7e-9})
