@@ -3,11 +3,12 @@
 import argparse
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import pllbench as bench
 
 START_ERROR = 1.0e-9
-SETTLE = 1.3e-6
+SETTLE = 1.35e-6
 
 
 def main():
@@ -19,10 +20,18 @@ def main():
     args = parser.parse_args()
 
     env = bench.corner()
-    duty, readings = bench.trim_code(env, env["dir"], 0.5)
+
+    # lock point and trimmed duty code side by side, one ngspice run each at a time
+    bench.WORKERS = 1
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        trimming = pool.submit(bench.trim_code, env, env["dir"], 0.5)
+        locking = None if args.behavioural else pool.submit(bench.find_lock, env, env["dir"], args.step)
+        duty, readings = trimming.result()
+        lock = locking.result() if locking else None
+
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     result = bench.loop_run(env, env["dir"], args.settle, start_error=START_ERROR, step=args.step, duty=duty,
-                            behavioural=args.behavioural * 1e6 if args.behavioural else None)
+                            behavioural=args.behavioural * 1e6 if args.behavioural else None, lock=lock)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     errors, paired = result["errors"], result["paired"]
 

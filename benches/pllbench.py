@@ -401,7 +401,7 @@ def column(wave, vector):
 # loop decks
 
 ROOT = Path(__file__).resolve().parents[1]
-# two ngspice runs at a time in each bench, so that signoff run -j 4 keeps to eight cores
+# two ngspice runs at a time in each bench, so that signoff run -j 3 leaves the loop run a core of its own
 WORKERS = 2
 REF_PERIOD = 16e-9
 REF_DELAY = 2e-9
@@ -675,16 +675,17 @@ def trim_code(env, workdir, duty=0.5):
 
 # whole loop from a preset band, vtune and duty code with a phase error
 
-def loop_run(env, workdir, settle, *, start_error=1.15e-9, step=LOOP_STEP, duty=0, behavioural=None):
+def loop_run(env, workdir, settle, *, start_error=1.15e-9, step=LOOP_STEP, duty=0, behavioural=None, lock=None):
     """Run the loop from start_error late and return its comparisons and figures.
 
     behavioural, when given, holds the kvco of the behavioural oscillator and dividers (Hz/V);
-    its f0 and v0 are the lock point found here.
+    its f0 and v0 are the lock point found here. lock, when given, is the band, vtune and kvco
+    that find_lock has already found.
     """
     vdd = env["vdd"]
     workdir = Path(workdir)
     if behavioural is None:
-        band, vlock, kvco = find_lock(env, workdir, step)
+        band, vlock, kvco = lock if lock is not None else find_lock(env, workdir, step)
         model = None
     else:
         band, vlock, kvco = 0, vdd / 2, behavioural
