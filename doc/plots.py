@@ -1,5 +1,6 @@
 """Plots of the datasheet, from the runs that `make loop` and `make plots` leave in build/."""
 
+import json
 import sys
 from pathlib import Path
 
@@ -47,5 +48,30 @@ def tune(folder, png):
     figure.savefig(png)
 
 
+def phase_noise(table, png):
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+    from model import noise
+
+    data = json.loads(Path(table).read_text())
+    f = np.array(data["f"])
+    figure, axis = plt.subplots(figsize=(7, 4.5), dpi=80)
+    total = np.zeros_like(f)
+    for name, density in sorted(data["parts"].items()):
+        density = np.array(density)
+        total += density
+        label = f"{name.replace('timing_', '')}, {noise.jitter(f, density) * 1e15:.0f} fs"
+        axis.semilogx(f, 10 * np.log10(density / 2), lw=0.9, label=label)
+    axis.semilogx(f, 10 * np.log10(total / 2), "k", lw=1.5, label=f"total, {data['jitter_fs']:.0f} fs rms")
+    axis.axvspan(10e3, 20e6, color="grey", alpha=0.08)
+    axis.set_xlabel("offset from 4.0 GHz (Hz)")
+    axis.set_ylabel("phase noise (dBc/Hz)")
+    axis.set_ylim(-190, -60)
+    axis.legend(fontsize=7, ncol=2, title="jitter 10 kHz to 20 MHz", title_fontsize=7)
+    axis.set_title(f"output phase noise by source at {data['corner']}, model estimate from device noise (schematic)",
+                   fontsize=9)
+    figure.tight_layout()
+    figure.savefig(png)
+
+
 if __name__ == "__main__":
-    {"lock": lock, "tune": tune}[sys.argv[1]](sys.argv[2], sys.argv[3])
+    {"lock": lock, "tune": tune, "noise": phase_noise}[sys.argv[1]](sys.argv[2], sys.argv[3])

@@ -1,0 +1,798 @@
+"""Block runs for the phase-domain model, the model's figures, and its comparison with loop runs."""
+
+import argparse
+import json
+import os
+import resource
+import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+import pllbench as bench
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from model import loop, noise, sequence  # noqa: E402
+
+FILTER = {"r1": 4.0e3, "c1": 130e-12, "c2": 5e-12, "r3": 1.5e3, "c3": 2e-12}
+FREF = 125e6
+N = 32
+F_OUT = 4.0e9
+ICP_CODE = 2
+KICKS = 20
+KICK_CHARGE = 50e-15
+KICK_WIDTH = 4e-12
+KICK_SPACING = 3
+ISF_STEP = 2.5e-12
+VCO_STEP = 4e-12
+START_STEP = 10e-12
+NOISE_PHASES = 8
+REALIGN = 0.3e-9
+STANDBY = 100e-6
+COIL_SERIES = 2 * (1.51 + 0.5)
+COIL_HENRY = 1.2e-9
+WORKERS = int(os.environ.get("MODEL_WORKERS", "2"))
+
+# switching stages in each edge path and the wire load of its output node
+EDGE_PATHS = {
+    "reference": {"stages": 6, "node": "ref_t", "farad": 10e-15},
+    "doubler": {"stages": 5, "node": "ref2x", "farad": 10e-15},
+    "pfd": {"stages": 4, "node": "up", "farad": 5e-15},
+    "div2_cml": {"stages": 3, "node": "clk2g", "farad": 10e-15},
+    "div16_tspc": {"stages": 3, "node": "fb", "farad": 15e-15},
+}
+
+
+LIMIT = threading.BoundedSemaphore(WORKERS)
+
+
+def run_text(folder, text):
+    """Run one deck in its own folder, at most WORKERS at once."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "deck.sp").write_text(text)
+    with LIMIT:
+        bench.run_deck(folder)
+    return folder
+
+
+def run(folder, text):
+    return bench.read_raw(run_text(folder, text) / "run.raw")
+
+
+# oscillator runs
+
+VCO_DECK = """{title}
+.include {header}
+.include {netlist}
+
+xvco outp outn lp ln tap vtune band0 band1 band2 band3 en ibias_vco vpreset vdd 0 vco
+xcoil lp ln tap 0 coil
+
+* next stages: divider chain and output buffer
+xdiv2 outp outn en en ibias_cml0 q2p q2n vdd 0 div2_cml
+xc2c q2p q2n en ibias_cml1 clk2g vdd 0 cml2cmos
+xdiv16 clk2g en fb vdd 0 div16_tspc
+cw_clk2g clk2g 0 10f
+cw_fb fb 0 15f
+xbuf outp outn en ibias_cml2 clk_outp clk_outn vdd 0 cmlbuf
+cbufp clk_outp 0 300f
+cbufn clk_outn 0 300f
+cwp outp 0 20f
+cwn outn 0 20f
+
+xbias bias_en ibias_cp ibias_vco ibias_cml0 ibias_cml1 ibias_cml2 vpreset vwin_lo vwin_hi vdd 0 bias
+cpump ibias_cp 0 1f
+vsup vdd 0 {{vdd}}
+vbias bias_en 0 {{vdd}}
+{enable}
+vctl vtune 0 {vtune}
+{bands}
+{extra}
+.ic v(outp)={{vdd+0.05}} v(outn)={{vdd-0.05}}
+.control
+set num_threads=1
+set filetype=binary
+save {save}
+tran {step} {stop} 0 {step}
+write run.raw {save}
+quit
+.endc
+.end
+"""
+
+
+def band_sources(band):
+    return "\n".join(f"vband{i} band{i} 0 {{{(band >> i) & 1}*vdd}}" for i in range(4))
+
+
+def vco_deck(env, title, band, vtune, stop, step, save, extra="", enable=None):
+    return VCO_DECK.format(title=title, header=env["header"], netlist=env["netlist"], band=band,
+                           vtune=vtune, bands=band_sources(band), extra=extra, step=f"{step:.3g}",
+                           stop=f"{stop:.4g}", save=" ".join(save),
+                           enable=enable or "ven en 0 {vdd}")
+
+
+def vco_frequency(env, folder, band, vtune):
+    data = run(folder, vco_deck(env, f"vco band {band}", band, f"{vtune:.5f}", bench.T_STOP,
+                                      VCO_STEP, ["v(outp)", "v(outn)"]))
+    return bench.oscillation_frequency(data["time"], data["v(outp)"] - data["v(outn)"], bench.T_MEASURE)
+
+
+def kick_times(period, start):
+    """Kicks a whole number of cycles apart plus a fraction, so their phases sweep one cycle."""
+    spacing = (KICK_SPACING + 1 / KICKS) * period
+    return start + np.arange(KICKS) * spacing
+
+
+def kick_source(times):
+    points = ["0 0"]
+    level = KICK_CHARGE / KICK_WIDTH
+    for t in times:
+        points += [f"{t:.6e} 0", f"{t + 1e-12:.6e} {level:.6e}", f"{t + KICK_WIDTH - 1e-12:.6e} {level:.6e}",
+                   f"{t + KICK_WIDTH:.6e} 0"]
+    # current from outn to outp puts the charge on outp
+    return "ikick outn outp pwl(" + " ".join(points) + ")"
+
+
+def sensitivity(t, diff, times, period):
+    """Phase shift per injected charge at each kick, with the kick's phase after the rising crossing.
+
+    Crossing times are compared with a straight line fitted on each side of a kick, so a
+    steady frequency offset of the integration cancels.
+    """
+    rising = bench.crossings(t, diff, 0.0, "rise")
+    falling = bench.crossings(t, diff, 0.0, "fall")
+    edges = np.sort(np.concatenate([rising, falling]))
+    phases, shifts = [], []
+    for kick in times:
+        before = edges[(edges < kick) & (edges > kick - 2.5 * period)]
+        after = edges[(edges > kick + period) & (edges < kick + KICK_SPACING * period)]
+        if before.size < 3 or after.size < 3:
+            raise bench.MeasureError(f"too few crossings around the kick at {kick:.3e} s")
+        index_before = np.round((before - before[0]) / (period / 2))
+        index_after = np.round((after - before[0]) / (period / 2))
+        line_before = np.polyfit(index_before, before, 1)
+        line_after = np.polyfit(index_after, after, 1)
+        middle = (kick - before[0]) / (period / 2)
+        delay = np.polyval(line_after, middle) - np.polyval(line_before, middle)
+        shifts.append(-2 * np.pi * delay / period / KICK_CHARGE)
+        last = rising[rising <= kick][-1]
+        phases.append(2 * np.pi * ((kick + KICK_WIDTH / 2 - last) / period % 1.0))
+    return np.array(phases), np.array(shifts)
+
+
+def fourier_fit(phases, values, harmonics=4):
+    columns = [np.ones_like(phases)]
+    for k in range(1, harmonics + 1):
+        columns += [np.cos(k * phases), np.sin(k * phases)]
+    coeff, *_ = np.linalg.lstsq(np.array(columns).T, values, rcond=None)
+
+    def at(theta):
+        theta = np.asarray(theta, dtype=float)
+        result = coeff[0] * np.ones_like(theta)
+        for k in range(1, harmonics + 1):
+            result = result + coeff[2 * k - 1] * np.cos(k * theta) + coeff[2 * k] * np.sin(k * theta)
+        return result
+    return at
+
+
+def slew(t, v, level, edge):
+    """Slope at each crossing of level, V/s, from the two samples around it."""
+    above = v > level
+    index = np.nonzero(~above[:-1] & above[1:])[0] if edge == "rise" else np.nonzero(above[:-1] & ~above[1:])[0]
+    if index.size == 0:
+        raise bench.MeasureError("no crossing to take a slew from")
+    return np.abs((v[index + 1] - v[index]) / (t[index + 1] - t[index]))
+
+
+NOISE_DECK = """vco noise at the cycle's bias points
+.include {header}
+.include {netlist}
+.param vp=1.2 vn=1.2
+* the coil is left out because it shorts the forced tank at dc; its loss is added in the model
+xvco outp outn lp ln tap vtune band0 band1 band2 band3 en ibias_vco vpreset vdd 0 vco
+rlp lp 0 1g
+rln ln 0 1g
+rtp tap vdd 1
+xbias en ibias_cp ibias_vco ibias_cml0 ibias_cml1 ibias_cml2 vpreset vwin_lo vwin_hi vdd 0 bias
+rcml0 ibias_cml0 0 1k
+rcml1 ibias_cml1 0 1k
+rcml2 ibias_cml2 0 1k
+cpump ibias_cp 0 1f
+vsup vdd 0 {{vdd}}
+ven en 0 {{vdd}}
+vctl vtune 0 {vtune:.5f} ac 1
+{bands}
+vfp fp 0 {{vp}}
+vfn fn 0 {{vn}}
+vsp fp outp 0
+vsn fn outn 0
+hp xp 0 vsp 1
+hn xn 0 vsn 1
+.control
+set num_threads=1
+{sweeps}
+quit
+.endc
+.end
+"""
+
+
+def noise_deck(env, band, vtune, points):
+    sweeps = []
+    for k, (vp, vn) in enumerate(points):
+        sweeps += [f"alterparam vp = {vp:.5f}", f"alterparam vn = {vn:.5f}", "reset",
+                   "noise v(xp,xn) vctl dec 10 1k 20g", "setplot noise1" if k == 0 else f"setplot noise{2 * k + 1}",
+                   f"wrdata phase{k}.txt onoise_spectrum", "setplot const"]
+    return NOISE_DECK.format(header=env["header"], netlist=env["netlist"], vtune=vtune,
+                             bands=band_sources(band), sweeps="\n".join(sweeps))
+
+
+def read_spectrum(path):
+    path = Path(path)
+    if not path.exists():
+        raise bench.BenchError(f"no noise spectrum in {path.parent}")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[0] < 10 or data.shape[1] < 2 or not np.all(np.isfinite(data[:, 1])):
+        raise bench.BenchError(f"noise spectrum {path} is garbled")
+    return data[:, 0], data[:, 1] ** 2
+
+
+LOAD_DECK = """vtune load
+.include {header}
+.include {netlist}
+xvco outp outn lp ln tap vtune band0 band1 band2 band3 en ibias_vco vpreset vdd 0 vco
+xcoil lp ln tap 0 coil
+xbias en ibias_cp ibias_vco ibias_cml0 ibias_cml1 ibias_cml2 vpreset vwin_lo vwin_hi vdd 0 bias
+rcml0 ibias_cml0 0 1k
+rcml1 ibias_cml1 0 1k
+rcml2 ibias_cml2 0 1k
+cpump ibias_cp 0 1f
+vsup vdd 0 {{vdd}}
+ven en 0 {{vdd}}
+vctl vtune 0 {vtune:.5f} ac 1
+{bands}
+.control
+set num_threads=1
+ac lin 1 2meg 2meg
+let cload = imag(-i(vctl)) / (2 * pi * 2e6)
+echo "cload = $&cload"
+quit
+.endc
+.end
+"""
+
+
+# pump runs
+
+PUMP_DECK = """pump current and reset pulse at vc = vdd/2
+.include {header}
+.include {netlist}
+.param toff=0
+vdd vdd 0 {{vdd}}
+xbias bias_en ibias_cp ibias_vco ibias_cml0 ibias_cml1 ibias_cml2 vpreset vwin_lo vwin_hi vdd 0 bias
+vbias bias_en 0 {{vdd}}
+rcml0 ibias_cml0 0 1k
+rcml1 ibias_cml1 0 1k
+rcml2 ibias_cml2 0 1k
+rvco ibias_vco 0 1k
+vref refs 0 pulse(0 {{vdd}} 2n 50p 50p 3.95n 8n)
+vfb fbs 0 pulse(0 {{vdd}} {{2n+toff}} 50p 50p 3.95n 8n)
+rref refs ref2x 100
+rfb fbs fb 100
+vrst rstb 0 pwl(0 0 1.4n 0 1.45n {{vdd}})
+vicp0 icp0 0 0
+vicp1 icp1 0 {{vdd}}
+vhold hold 0 0
+vcap vcap 0 {{vdd/2}}
+vvc vc 0 {{vdd/2}}
+xpfd ref2x fb rstb up upb dn dnb vdd 0 pfd
+xcp up upb dn dnb icp0 icp1 ibias_cp vc vcap hold vdd 0 cp
+.control
+set num_threads=1
+alterparam toff = {offset}
+reset
+tran 2p 34n 0 5p
+meas tran qplus integ i(vvc) from=17n to=33n
+meas tran dn_rise when v(dn)={vmid} rise=4
+meas tran dn_fall when v(dn)={vmid} fall=4
+let pulse = dn_fall - dn_rise
+set pulse = $&pulse
+set qplus = $&qplus
+alterparam toff = -{offset}
+reset
+tran 2p 34n 0 5p
+meas tran qminus integ i(vvc) from=17n to=33n
+let icp = ($qplus - qminus) / 2 / (2 * {offset})
+echo "icp = $&icp"
+echo "reset_pulse = $pulse"
+quit
+.endc
+.end
+"""
+
+PUMP_NOISE_DECK = """pump noise with both sources on
+.include {header}
+.include {netlist}
+vdd vdd 0 {{vdd}}
+xbias bias_en ibias_cp ibias_vco ibias_cml0 ibias_cml1 ibias_cml2 vpreset vwin_lo vwin_hi vdd 0 bias
+vbias bias_en 0 {{vdd}}
+rcml0 ibias_cml0 0 1k
+rcml1 ibias_cml1 0 1k
+rcml2 ibias_cml2 0 1k
+rvco ibias_vco 0 1k
+vup up 0 {{vdd}}
+vupb upb 0 0
+vdn dn 0 {{vdd}}
+vdnb dnb 0 0
+vicp0 icp0 0 0
+vicp1 icp1 0 {{vdd}}
+vhold hold 0 0
+vcap vcap 0 {{vdd/2}} ac 1
+vvc vcf 0 {{vdd/2}}
+vsense vcf vc 0
+hout x 0 vsense 1
+xcp up upb dn dnb icp0 icp1 ibias_cp vc vcap hold vdd 0 cp
+.control
+set num_threads=1
+noise v(x) vcap dec 10 1k 1g
+setplot noise1
+wrdata pump.txt onoise_spectrum
+quit
+.endc
+.end
+"""
+
+
+def echoed(folder, name):
+    for line in (Path(folder) / "run.log").read_text().splitlines():
+        words = line.replace("=", " = ").split()
+        if len(words) >= 3 and words[0] == name and words[1] == "=":
+            return float(words[2])
+    raise bench.BenchError(f"{name} was not printed in {folder}")
+
+
+# reference path edges
+
+EDGE_DECK = """reference path, doubler and detector edges
+.include {header}
+.include {netlist}
+vdd vdd 0 {{vdd}}
+vref refsrc 0 pulse(0 {{vdd}} 2n 100p 100p 7.9n 16n)
+rref refsrc ref_in 50
+{duty}
+xref ref_in duty0 duty1 duty2 duty3 duty4 duty5 duty6 duty7 ref_t ref_clk vdd 0 refbuf_trim
+cref_clk ref_clk 0 20f
+xdbl ref_t ref2x vdd 0 doubler
+cw_ref2x ref2x 0 10f
+vfb fbs 0 pulse(0 {{vdd}} 4n 50p 50p 3.95n 8n)
+rfb fbs fb 200
+cw_fb fb 0 15f
+vrst rstb 0 {{vdd}}
+xpfd ref2x fb rstb up upb dn dnb vdd 0 pfd
+cw_up up 0 20f
+cw_dn dn 0 20f
+.control
+set num_threads=1
+set filetype=binary
+save v(ref_t) v(ref2x) v(up) v(dn)
+tran 2p 28n 0 5p
+write run.raw v(ref_t) v(ref2x) v(up) v(dn)
+quit
+.endc
+.end
+"""
+
+
+# standby droop
+
+STANDBY_DECK = """filter droop in standby
+.include {header}
+.include {netlist}
+vdd vdd 0 {{vdd}}
+xbias bias_en ibias_cp ibias_vco ibias_cml0 ibias_cml1 ibias_cml2 vpreset vwin_lo vwin_hi vdd 0 bias
+vbias bias_en 0 {{vdd}}
+rcml0 ibias_cml0 0 1k
+rcml1 ibias_cml1 0 1k
+rcml2 ibias_cml2 0 1k
+rvco ibias_vco 0 1k
+* the pfd is held in reset, so up and dn are low
+vup up 0 0
+vupb upb 0 {{vdd}}
+vdn dn 0 0
+vdnb dnb 0 {{vdd}}
+vicp0 icp0 0 0
+vicp1 icp1 0 {{vdd}}
+vhold hold 0 {{vdd}}
+vpre preset 0 0
+xcp up upb dn dnb icp0 icp1 ibias_cp vc vcap hold vdd 0 cp
+xlpf vc vtune vcap hold preset vpreset vdd 0 lpf
+* varactor gate leakage on vtune is left with the vco, which is off in standby
+cvar vtune 0 0.8p
+.ic v(vc)={vlock:.5f} v(vcap)={vlock:.5f} v(vtune)={vlock:.5f}
+.control
+set num_threads=1
+set filetype=binary
+save v(vcap) v(vc) v(vtune)
+tran 10n {stop} 0 50n
+write run.raw v(vcap) v(vc) v(vtune)
+quit
+.endc
+.end
+"""
+
+
+# the block runs
+
+class Corner:
+    """Everything the model takes from the corner's block runs."""
+
+    def __init__(self, env, workdir):
+        self.env = env
+        self.vdd = env["vdd"]
+        self.workdir = Path(workdir)
+        self.frequencies = {}
+        self.curves = {}
+
+    def frequency(self, band, vtune):
+        key = (band, round(vtune, 4))
+        if key not in self.frequencies:
+            folder = self.workdir / f"vco_b{band:02d}_{vtune:.4f}"
+            self.frequencies[key] = vco_frequency(self.env, folder, band, vtune)
+        return self.frequencies[key]
+
+    def curve(self, band):
+        """Three points around vpreset and the lock voltage of a band."""
+        if band not in self.curves:
+            mid = self.vdd / 2
+            points = (mid - 0.1, mid, mid + 0.1)
+            with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+                freqs = list(pool.map(lambda v: self.frequency(band, v), points))
+            self.curves[band] = (points, freqs, bench.lock_voltage(points, freqs, F_OUT))
+        return self.curves[band]
+
+    def oscillator(self):
+        """Band search on the measured bands, then the lock point, its gain and the window's lowest gain."""
+        mid = self.vdd / 2
+        self.band, self.trials = sequence.band_search(lambda band: self.frequency(band, mid))
+        points, freqs, vlock = self.curve(self.band)
+        low, high = (edge * self.vdd for edge in sequence.WINDOW)
+        step = 0
+        while (vlock is None or not low <= vlock <= high) and step < sequence.RESTEPS:
+            self.band += 1 if vlock is None or vlock > high else -1
+            points, freqs, vlock = self.curve(self.band)
+            step += 1
+        if vlock is None:
+            raise bench.BenchError(f"band {self.band} does not reach 4.0 GHz within 0.1 V of vpreset")
+        self.vlock = vlock
+        self.kvco = bench.kvco(points, freqs, vlock - 0.02, vlock + 0.02)
+        window = np.linspace(low, high, 7)
+        slopes = [bench.kvco(points, freqs, v - 0.02, v + 0.02) for v in window]
+        self.kvco_low = min(slopes)
+        self.kvco_high = max(slopes)
+
+    def pump(self):
+        offset = 0.5e-9
+        folder = run_text(self.workdir / "pump", PUMP_DECK.format(header=self.env["header"], netlist=self.env["netlist"],
+                                                                 vdd=self.vdd, vmid=self.vdd / 2, offset=offset))
+        self.icp = echoed(folder, "icp")
+        self.reset_pulse = echoed(folder, "reset_pulse")
+        if not (50e-6 < self.icp < 5e-3) or not (0 < self.reset_pulse < 2e-9):
+            raise bench.BenchError(f"pump run gave {self.icp} A and a {self.reset_pulse} s reset pulse")
+        folder = run_text(self.workdir / "pump_noise", PUMP_NOISE_DECK.format(header=self.env["header"],
+                                                                            netlist=self.env["netlist"], vdd=self.vdd))
+        self.pump_f, self.pump_density = read_spectrum(folder / "pump.txt")
+
+    def edges(self):
+        duty = "\n".join(f"vduty{i} duty{i} 0 0" for i in range(8))
+        data = run(self.workdir / "edges", EDGE_DECK.format(header=self.env["header"],
+                                                                 netlist=self.env["netlist"], duty=duty))
+        t = data["time"]
+        keep = t > 10e-9
+        self.slews = {}
+        for node in ("ref_t", "ref2x", "up"):
+            v = data[f"v({node})"][keep]
+            self.slews[node] = float(np.median(slew(t[keep], v, self.vdd / 2, "rise")))
+
+    def kicks(self):
+        """Impulse sensitivity from kicks on the lock point, and the waveform of one clean cycle."""
+        period = 1 / F_OUT
+        start = 3.5e-9
+        times = kick_times(period, start)
+        stop = times[-1] + (KICK_SPACING + 1) * period
+        save = ["v(outp)", "v(outn)", "v(clk2g)", "v(fb)"]
+        data = run(self.workdir / "isf", vco_deck(self.env, "impulse sensitivity", self.band,
+                                                        f"{self.vlock:.5f}", stop, ISF_STEP, save,
+                                                        extra=kick_source(times)))
+        t = data["time"]
+        diff = data["v(outp)"] - data["v(outn)"]
+        clean = bench.crossings(t, diff, 0.0, "rise")
+        clean = clean[(clean > 2e-9) & (clean < start)]
+        period = float(np.mean(np.diff(clean)))
+        self.isf_phases, self.isf = sensitivity(t, diff, times, period)
+
+        # one cycle before the first kick
+        rising = bench.crossings(t, diff, 0.0, "rise")
+        first = rising[(rising > start - 2 * period) & (rising < start - period)][0]
+        theta = 2 * np.pi * (np.arange(NOISE_PHASES) + 0.5) / NOISE_PHASES
+        at = first + theta / (2 * np.pi) * period
+        self.bias_points = list(zip(np.interp(at, t, data["v(outp)"]), np.interp(at, t, data["v(outn)"])))
+        self.noise_phases = theta
+        self.amplitude = float(np.max(np.abs(diff[(t > first) & (t < first + period)])))
+        clk = data["v(clk2g)"][t > 2e-9]
+        self.slews["clk2g"] = float(np.median(slew(t[t > 2e-9], clk, self.vdd / 2, "rise")))
+        fb = data["v(fb)"][t > 2e-9]
+        self.slews["fb"] = float(np.median(slew(t[t > 2e-9], fb, self.vdd / 2, "rise")))
+
+    def load(self):
+        """Small-signal vtune load at the lock voltage with the tank at rest, at 2 MHz."""
+        folder = run_text(self.workdir / "load", LOAD_DECK.format(header=self.env["header"], netlist=self.env["netlist"],
+                                                                 vtune=self.vlock, bands=band_sources(self.band)))
+        self.cload = echoed(folder, "cload")
+        if not 0 < self.cload < 20e-12:
+            raise bench.BenchError(f"vtune load of {self.cload:.3e} F is not plausible")
+
+    def start(self):
+        """VCO start from en with the bias running, to 90 % of its settled amplitude."""
+        stop, rise = 150e-9, 1e-9
+        # a kick of sqrt(kT C) on the tank stands in for the thermal noise that starts it
+        seed = np.sqrt(noise.BOLTZMANN * (self.temp + 273.15) * 1.3e-12)
+        extra = (f"ikick outn outp pwl(0 0 {rise + 0.1e-9:.3e} 0 {rise + 0.101e-9:.3e} {seed / 4e-12:.4e} "
+                 f"{rise + 0.104e-9:.3e} {seed / 4e-12:.4e} {rise + 0.105e-9:.3e} 0)\n.ic v(outp)={{vdd}} v(outn)={{vdd}}")
+        text = vco_deck(self.env, "vco start", self.band, f"{self.vlock:.5f}", stop, START_STEP,
+                        ["v(outp)", "v(outn)"], extra=extra,
+                        enable=f"ven en 0 pwl(0 0 {rise:.3e} 0 {rise + 50e-12:.3e} {{vdd}})")
+        text = text.replace(".ic v(outp)={vdd+0.05} v(outn)={vdd-0.05}\n", "")
+        data = run(self.workdir / "start", text)
+        t = data["time"]
+        diff = np.abs(data["v(outp)"] - data["v(outn)"])
+        settled = np.max(diff[t > stop - 5e-9])
+        if settled < 0.1:
+            raise bench.BenchError("the vco did not start")
+        self.vco_start = float(t[np.nonzero(diff > 0.9 * settled)[0][0]] - rise)
+
+    def vco_noise(self):
+        folder = run_text(self.workdir / "vco_noise", noise_deck(self.env, self.band, self.vlock, self.bias_points))
+        spectra = [read_spectrum(folder / f"phase{k}.txt") for k in range(NOISE_PHASES)]
+        self.vco_f = spectra[0][0]
+        # the sensed difference is twice the differential current
+        self.vco_density = np.array([density / 4 for _, density in spectra])
+
+    def standby(self):
+        data = run(self.workdir / "standby", STANDBY_DECK.format(header=self.env["header"],
+                                                                       netlist=self.env["netlist"],
+                                                                       vdd=self.vdd, vlock=self.vlock,
+                                                                       stop=f"{STANDBY:.3e}"))
+        t = data["time"]
+        if t[-1] < 0.999 * STANDBY:
+            raise bench.BenchError("standby run stopped early")
+        self.droop = float(data["v(vcap)"][0] - data["v(vcap)"][-1])
+        self.droop_vtune = float(data["v(vtune)"][0] - data["v(vtune)"][-1])
+
+
+def measure(env, workdir, full=True):
+    """Block runs of the corner, two at a time; the settling comparison needs only the loop's parameters."""
+    corner = Corner(env, workdir)
+    corner.temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
+
+    def side():
+        corner.pump()
+        if full:
+            corner.edges()
+
+    def after():
+        corner.load()
+        if full:
+            corner.kicks()
+            corner.vco_noise()
+            corner.standby()
+
+    for group in ((corner.oscillator, side), (after, corner.start if full else None)):
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            jobs = [pool.submit(job) for job in group if job is not None]
+            for job in jobs:
+                job.result()
+    return corner
+
+
+# the model on the measured corner
+
+def filter_of(corner):
+    return {**FILTER, "cload": corner.cload}
+
+
+def edge_sigma(corner, name):
+    path = EDGE_PATHS[name]
+    kt = noise.BOLTZMANN * (corner.temp + 273.15)
+    return np.sqrt(path["stages"] * 2 * kt / path["farad"]) / corner.slews[path["node"]]
+
+
+def noise_sources(corner, f, fref, doubled=True):
+    """Densities of every source on the grid f for a comparison rate fref."""
+    kt = noise.BOLTZMANN * (corner.temp + 273.15)
+    timing = {name: noise.sampled_timing(edge_sigma(corner, name), fref) * np.ones_like(f)
+              for name in EDGE_PATHS if doubled or name != "doubler"}
+    # the pump is on for the reset pulse alone: white noise scales with that share of the
+    # period, slow noise with its square because it is sampled in every pulse alike
+    on_time = corner.reset_pulse * fref
+    band = (corner.pump_f >= 1e6) & (corner.pump_f <= 100e6)
+    pump_white = float(np.min(corner.pump_density[band]))
+    pump_all = np.exp(np.interp(np.log(f), np.log(corner.pump_f), np.log(corner.pump_density)))
+    pump = pump_white * on_time + np.clip(pump_all - pump_white, 0, None) * on_time ** 2
+
+    # vco: thermal part at the top of the noise sweep, flicker as the excess below it
+    sense = fourier_fit(corner.isf_phases, corner.isf)(corner.noise_phases)
+    coil = 4 * kt * COIL_SERIES / (2 * np.pi * F_OUT * COIL_HENRY) ** 2
+    top = corner.vco_f > 0.5 * F_OUT
+    white = np.array([np.mean(d[top]) for d in corner.vco_density]) + coil
+
+    def flicker(x):
+        return np.array([np.interp(np.log(x), np.log(corner.vco_f), d) for d in corner.vco_density]) + coil - white
+
+    sources = {f"timing_{name}": ("timing", density) for name, density in timing.items()}
+    sources.update({
+        "pump": ("pump", pump),
+        "r1": ("r1", noise.thermal(FILTER["r1"], corner.temp + 273.15) * np.ones_like(f)),
+        "r3": ("r3", noise.thermal(FILTER["r3"], corner.temp + 273.15) * np.ones_like(f)),
+        "vco": ("vco", noise.vco_phase_noise(f, sense, white, flicker)),
+    })
+    return sources
+
+
+def phase_noise(corner, fref=FREF, n=N, doubled=True):
+    f = np.logspace(3, np.log10(min(fref / 2, 60e6)), 300)
+    sources = noise_sources(corner, f, fref, doubled)
+    return f, noise.output_noise(f, corner.icp, corner.kvco, n, fref, filter_of(corner), F_OUT, sources)
+
+
+def doubler_gain(corner, at=100e3):
+    def in_band(fref, n, doubled):
+        f, parts = phase_noise(corner, fref, n, doubled)
+        total = sum(parts.values())
+        return np.exp(np.interp(np.log(at), np.log(f), np.log(total)))
+    return 10 * np.log10(in_band(FREF / 2, 2 * N, False) / in_band(FREF, N, True))
+
+
+def figures(corner):
+    filt = filter_of(corner)
+    out = {}
+    out["bandwidth_mhz"] = loop.bandwidth(corner.icp, corner.kvco, N, FREF, filt) / 1e6
+    margins = [loop.phase_margin(corner.icp, k, N, FREF, filt)
+               for k in (corner.kvco, corner.kvco_low, corner.kvco_high)]
+    out["phase_margin_deg"] = min(margins)
+    f, parts = phase_noise(corner)
+    total = sum(parts.values())
+    out["jitter_fs"] = noise.jitter(f, total) * 1e15
+    for name, density in parts.items():
+        out[f"jitter_{name}_fs"] = noise.jitter(f, density) * 1e15
+    out["doubler_gain_db"] = doubler_gain(corner)
+
+    mid = corner.vdd / 2
+    total_time, band, steps = sequence.cold_lock(
+        lambda b: corner.frequency(b, mid), lambda b: corner.curve(b)[2] if b in corner.curves else None,
+        corner.vdd, corner.icp, corner.kvco, FREF, filt, mid)
+    out["cold_lock_us"] = total_time * 1e6
+    for name, value in steps.items():
+        out[f"cold_{name}_us"] = value * 1e6
+    out["relock_us"] = sequence.relock(corner.vco_start, corner.droop, REALIGN, corner.icp, corner.kvco_low,
+                                       FREF, filt, held=corner.droop_vtune) * 1e6
+    return out, (f, parts)
+
+
+def parameters(corner):
+    lean = {
+        "band": corner.band,
+        "lock_vtune_v": corner.vlock,
+        "kvco_mhz_per_v": corner.kvco / 1e6,
+        "vtune_load_pf": corner.cload * 1e12,
+        "icp_ua": corner.icp * 1e6,
+    }
+    if not hasattr(corner, "isf"):
+        return lean
+    return {
+        "band": corner.band,
+        "lock_vtune_v": corner.vlock,
+        "kvco_mhz_per_v": corner.kvco / 1e6,
+        "kvco_window_low_mhz_per_v": corner.kvco_low / 1e6,
+        "kvco_window_high_mhz_per_v": corner.kvco_high / 1e6,
+        "vtune_load_pf": corner.cload * 1e12,
+        "icp_ua": corner.icp * 1e6,
+        "reset_pulse_ps": corner.reset_pulse * 1e12,
+        "vco_start_ns": corner.vco_start * 1e9,
+        "droop_mv": corner.droop * 1e3,
+        "droop_vtune_mv": corner.droop_vtune * 1e3,
+        "isf_peak_rad_per_fc": float(np.max(np.abs(corner.isf))) * 1e-15,
+    }
+
+
+# comparison with a loop run
+
+def step_error(errors, paired, icp, kvco, filt, fref=FREF):
+    """rms difference of the model's and the run's pair-mean errors, as a share of the start error.
+
+    The model starts from the run's first error and settles to the run's own static offset,
+    the mean of its last eight pair means, which the linear model does not hold.
+    """
+    errors = np.asarray(errors, dtype=float)
+    paired = np.asarray(paired, dtype=float)
+    if errors.size < 4 or paired.size < 16 or not np.all(np.isfinite(errors)):
+        raise bench.MeasureError("too few comparisons to compare with the model")
+    start = next((k for k in range(errors.size - paired.size + 1)
+                  if np.array_equal(errors[k:k + paired.size], paired)), None)
+    if start is None:
+        raise bench.MeasureError("the paired errors are not a run of the comparisons")
+    offset = float(np.mean(bench.pair_means(paired)[-8:]))
+    model = offset + loop.comparisons(errors[0] - offset, errors.size, icp, kvco, N, fref, filt)
+    difference = bench.pair_means(model[start:start + paired.size]) - bench.pair_means(paired)
+    return float(np.sqrt(np.mean(difference ** 2)) / abs(errors[0]) * 100)
+
+
+def behavioural_loop(env, corner, workdir, settle, target=1.2e-9):
+    """The loop with the behavioural oscillator and dividers fitted at this corner, from a late start."""
+    fit = {"f0": F_OUT, "kvco": corner.kvco, "v0": corner.vlock, "cvar": corner.cload}
+    vlock = corner.vlock
+    reference, delay = bench.timing(env, workdir, 0, vlock, bench.LOOP_STEP, fit)
+    edge = reference[-1]
+    release_pfd = edge + 2e-9
+    release_div = reference[-2] + bench.REF_PERIOD + target - delay
+    text = bench.deck(env, "settle", edge + settle, bench.LOOP_STEP, 0, vlock, release_div=release_div,
+                      release_pfd=release_pfd, save=["v(xpll.ref2x)", "v(xpll.fb)", "v(xpll.vtune)"],
+                      behavioural=fit)
+    text = text.replace(".control\n", ".control\nset num_threads=1\n", 1)
+    return run(workdir / "settle", text)
+
+
+def report(values):
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--mode", choices=("model", "settle", "loop"), default="model")
+    parser.add_argument("--settle", type=float, default=1.6e-6, help="loop run time after the first comparison, s")
+    args = parser.parse_args()
+
+    env = bench.corner()
+    workdir = env["dir"] / "model"
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    corner = measure(env, workdir, full=args.mode == "model")
+    report(parameters(corner))
+    filt = filter_of(corner)
+
+    if args.mode == "model":
+        out, (f, parts) = figures(corner)
+        report(out)
+        with open(env["dir"] / "phase_noise.json", "w") as stream:
+            json.dump({"f": f.tolist(), "parts": {k: v.tolist() for k, v in parts.items()},
+                       "jitter_fs": out["jitter_fs"], "corner": os.environ.get("SIGNOFF_CORNER", "")}, stream)
+    elif args.mode == "settle":
+        data = behavioural_loop(env, corner, env["dir"], args.settle)
+        errors, paired = bench.comparisons(data, env["vdd"])
+        report({
+            "start_error_ps": errors[0] * 1e12,
+            "final_error_ps": bench.final_error(paired) * 1e12,
+            "drift_ps": bench.drift(paired) * 1e12,
+            "step_error_pct": step_error(errors, paired, corner.icp, corner.kvco, filt),
+            "comparisons": errors.size,
+        })
+    else:
+        if not hasattr(bench, "loop_run"):
+            raise bench.BenchError("the whole transistor loop run is not available in pllbench")
+        errors = bench.loop_run(env, env["dir"], settle=args.settle)
+        paired = errors[1] if isinstance(errors, tuple) else errors
+        every = errors[0] if isinstance(errors, tuple) else errors
+        report({"step_error_pct": step_error(every, paired, corner.icp, corner.kvco, filt)})
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    print(f"cpu_s = {cpu:.0f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (bench.BenchError, bench.MeasureError, ValueError, OSError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,92 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
+import model_bench  # noqa: E402
+import pllbench  # noqa: E402
+from model import loop  # noqa: E402
+
+FILTER = {"r1": 4e3, "c1": 130e-12, "c2": 5e-12, "r3": 1.5e3, "c3": 2e-12, "cload": 0.8e-12}
+
+
+def test_kicks_recover_a_known_sensitivity():
+    period = 250e-12
+    times = model_bench.kick_times(period, 3e-9)
+    t = np.arange(0, times[-1] + 4 * period, 0.5e-12)
+    sensitivity = lambda theta: 2e12 * np.cos(theta) - 0.5e12  # noqa: E731
+    phase = 2 * np.pi * t / period
+    for kick in times:
+        theta = np.interp(kick + model_bench.KICK_WIDTH / 2, t, phase) % (2 * np.pi)
+        phase = phase + np.where(t > kick, sensitivity(theta) * model_bench.KICK_CHARGE, 0.0)
+    phases, shifts = model_bench.sensitivity(t, np.sin(phase), times, period)
+    assert shifts == pytest.approx(sensitivity(phases), abs=0.05e12)
+    assert np.ptp(phases) > 4
+
+
+def test_kicks_need_crossings_around_them():
+    t = np.arange(0, 5e-9, 1e-12)
+    with pytest.raises(pllbench.MeasureError):
+        model_bench.sensitivity(t, np.sin(2 * np.pi * t / 250e-12), [4.9e-9], 250e-12)
+
+
+def test_slew_of_a_ramp():
+    t = np.linspace(0, 1e-9, 1001)
+    v = np.clip((t - 0.2e-9) * 2e10, 0, 1.2)
+    assert model_bench.slew(t, v, 0.6, "rise")[0] == pytest.approx(2e10, rel=1e-6)
+    with pytest.raises(pllbench.MeasureError):
+        model_bench.slew(t, v, 0.6, "fall")
+
+
+def test_echoed_figures_are_read_and_a_missing_one_fails(tmp_path):
+    (tmp_path / "run.log").write_text("noise\nicp = 3.95e-04\nreset_pulse=2.4e-10\n")
+    assert model_bench.echoed(tmp_path, "icp") == pytest.approx(3.95e-4)
+    assert model_bench.echoed(tmp_path, "reset_pulse") == pytest.approx(2.4e-10)
+    with pytest.raises(pllbench.BenchError):
+        model_bench.echoed(tmp_path, "cload")
+
+
+def test_spectrum_squares_the_density_and_refuses_garble(tmp_path):
+    f = np.logspace(3, 9, 20)
+    np.savetxt(tmp_path / "good.txt", np.column_stack([f, np.full_like(f, 2e-9)]))
+    frequency, density = model_bench.read_spectrum(tmp_path / "good.txt")
+    assert density == pytest.approx(np.full_like(f, 4e-18))
+    (tmp_path / "short.txt").write_text("1e3 1e-9\n")
+    with pytest.raises(pllbench.BenchError):
+        model_bench.read_spectrum(tmp_path / "short.txt")
+    with pytest.raises(pllbench.BenchError):
+        model_bench.read_spectrum(tmp_path / "missing.txt")
+
+
+def model_run(start, count, offset=0.0):
+    return offset + loop.comparisons(start - offset, count, 400e-6, 150e6, 32, 125e6, FILTER)
+
+
+def test_step_error_is_nil_for_the_model_itself():
+    errors = model_run(1.2e-9, 800, offset=-40e-12)
+    assert model_bench.step_error(errors, errors[1:799], 400e-6, 150e6, FILTER) < 0.01
+
+
+def test_step_error_of_a_known_departure():
+    errors = model_run(1.2e-9, 800)
+    run = errors.copy()
+    run[2:42] += 60e-12
+    expected = 60e-12 * np.sqrt(20 / 400) / 1.2e-9 * 100
+    assert model_bench.step_error(run, run, 400e-6, 150e6, FILTER) == pytest.approx(expected, rel=0.02)
+
+
+def test_step_error_sees_a_loop_of_half_the_gain():
+    slow = 0.0 + loop.comparisons(1.2e-9, 200, 200e-6, 150e6, 32, 125e6, FILTER)
+    assert model_bench.step_error(slow, slow, 400e-6, 150e6, FILTER) > 5
+
+
+def test_step_error_refuses_short_or_foreign_pairs():
+    errors = model_run(1.2e-9, 200)
+    with pytest.raises(pllbench.MeasureError):
+        model_bench.step_error(errors[:3], errors[:2], 400e-6, 150e6, FILTER)
+    with pytest.raises(pllbench.MeasureError):
+        model_bench.step_error(errors, errors[1:41] + 1e-12, 400e-6, 150e6, FILTER)
