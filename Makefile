@@ -19,7 +19,7 @@ unit: venv
 	$(PYTHON) -m pytest -q tests
 
 signoff: venv
-	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run -j 4 -v $(CONFIG)
 
 pending:
 	@echo "open items (signoff/pending):"
@@ -31,10 +31,10 @@ test: unit signoff pending
 bench: venv
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# the whole transistor loop at typical, run until settled (about 1.5 h of CPU), and its lock transient
+# the whole transistor loop at typical, run until settled (about 1.1 h of CPU), and its lock transient
 loop: venv
-	$(SIGNOFF) sim $(CONFIG) loop_full --corner tt
-	$(PYTHON) doc/plots.py lock build/signoff/kalsampleclock.sim.loop_full/spec/loop_full/tt/loop/run.raw doc/lock_transient.png
+	$(SIGNOFF) sim $(CONFIG) loop --corner tt
+	$(PYTHON) doc/plots.py lock build/signoff/kalsampleclock.sim.loop/spec/loop/tt/loop/run.raw doc/lock_transient.png
 
 plots: venv
 	$(SIGNOFF) sim $(CONFIG) vco_tune --corner tt
@@ -42,3 +42,12 @@ plots: venv
 
 clean:
 	rm -rf build
+
+# pll_ctrl: synthesis without latches, the plant's tests and the logic bench
+logic: venv
+	mkdir -p build/logic
+	TMPDIR=/tmp yosys -q -l build/logic/synth.log -p "read_slang rtl/*.sv; synth -top pll_ctrl; select -assert-none t:\$$dlatch t:\$$_DLATCH*"
+	$(PYTHON) -m pytest -q tests/test_plant.py
+	PATH=$(abspath $(VENV))/bin:$$PATH python3 tb/run_logic.py
+
+.PHONY: logic
