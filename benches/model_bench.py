@@ -30,6 +30,7 @@ VCO_STEP = 4e-12
 START_STEP = 10e-12
 NOISE_PHASES = 8
 REALIGN = 0.3e-9
+START_ERROR = 1.2e-9
 STANDBY = 100e-6
 COIL_SERIES = 2 * (1.51 + 0.5)
 COIL_HENRY = 1.2e-9
@@ -584,8 +585,8 @@ def measure(env, workdir, full=True):
             corner.edges()
 
     def after():
-        corner.load()
         if full:
+            corner.load()
             corner.kicks()
             corner.vco_noise()
             corner.standby()
@@ -683,29 +684,16 @@ def figures(corner):
 
 
 def parameters(corner):
-    lean = {
-        "band": corner.band,
-        "lock_vtune_v": corner.vlock,
-        "kvco_mhz_per_v": corner.kvco / 1e6,
-        "vtune_load_pf": corner.cload * 1e12,
-        "icp_ua": corner.icp * 1e6,
+    names = {
+        "band": ("band", 1), "lock_vtune_v": ("vlock", 1), "kvco_mhz_per_v": ("kvco", 1e-6),
+        "kvco_window_low_mhz_per_v": ("kvco_low", 1e-6), "kvco_window_high_mhz_per_v": ("kvco_high", 1e-6),
+        "vtune_load_pf": ("cload", 1e12), "icp_ua": ("icp", 1e6), "reset_pulse_ps": ("reset_pulse", 1e12),
+        "vco_start_ns": ("vco_start", 1e9), "droop_mv": ("droop", 1e3), "droop_vtune_mv": ("droop_vtune", 1e3),
     }
-    if not hasattr(corner, "isf"):
-        return lean
-    return {
-        "band": corner.band,
-        "lock_vtune_v": corner.vlock,
-        "kvco_mhz_per_v": corner.kvco / 1e6,
-        "kvco_window_low_mhz_per_v": corner.kvco_low / 1e6,
-        "kvco_window_high_mhz_per_v": corner.kvco_high / 1e6,
-        "vtune_load_pf": corner.cload * 1e12,
-        "icp_ua": corner.icp * 1e6,
-        "reset_pulse_ps": corner.reset_pulse * 1e12,
-        "vco_start_ns": corner.vco_start * 1e9,
-        "droop_mv": corner.droop * 1e3,
-        "droop_vtune_mv": corner.droop_vtune * 1e3,
-        "isf_peak_rad_per_fc": float(np.max(np.abs(corner.isf))) * 1e-15,
-    }
+    values = {name: getattr(corner, key) * scale for name, (key, scale) in names.items() if hasattr(corner, key)}
+    if hasattr(corner, "isf"):
+        values["isf_peak_rad_per_fc"] = float(np.max(np.abs(corner.isf))) * 1e-15
+    return values
 
 
 # comparison with a loop run
@@ -730,21 +718,6 @@ def step_error(errors, paired, icp, kvco, filt, fref=FREF):
     return float(np.sqrt(np.mean(difference ** 2)) / abs(errors[0]) * 100)
 
 
-def behavioural_loop(env, corner, workdir, settle, target=1.2e-9):
-    """The loop with the behavioural oscillator and dividers fitted at this corner, from a late start."""
-    fit = {"f0": F_OUT, "kvco": corner.kvco, "v0": corner.vlock, "cvar": corner.cload}
-    vlock = corner.vlock
-    reference, delay = bench.timing(env, workdir, 0, vlock, bench.LOOP_STEP, fit)
-    edge = reference[-1]
-    release_pfd = edge + 2e-9
-    release_div = reference[-2] + bench.REF_PERIOD + target - delay
-    text = bench.deck(env, "settle", edge + settle, bench.LOOP_STEP, 0, vlock, release_div=release_div,
-                      release_pfd=release_pfd, save=["v(xpll.ref2x)", "v(xpll.fb)", "v(xpll.vtune)"],
-                      behavioural=fit)
-    text = text.replace(".control\n", ".control\nset num_threads=1\n", 1)
-    return run(workdir / "settle", text)
-
-
 def report(values):
     for name, value in values.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
@@ -759,9 +732,13 @@ def main():
     env = bench.corner()
     workdir = env["dir"] / "model"
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    corner = measure(env, workdir, full=args.mode == "model")
-    report(parameters(corner))
-    filt = filter_of(corner)
+    if args.mode == "loop":
+        corner = Corner(env, workdir)
+        corner.pump()
+    else:
+        corner = measure(env, workdir, full=args.mode == "model")
+        report(parameters(corner))
+    filt = filter_of(corner) if args.mode != "loop" else None
 
     if args.mode == "model":
         out, (f, parts) = figures(corner)
@@ -769,23 +746,31 @@ def main():
         with open(env["dir"] / "phase_noise.json", "w") as stream:
             json.dump({"f": f.tolist(), "parts": {k: v.tolist() for k, v in parts.items()},
                        "jitter_fs": out["jitter_fs"], "corner": os.environ.get("SIGNOFF_CORNER", "")}, stream)
-    elif args.mode == "settle":
-        data = behavioural_loop(env, corner, env["dir"], args.settle)
-        errors, paired = bench.comparisons(data, env["vdd"])
-        report({
+    else:
+        # the duty code is preset to its trimmed value, so the pair means carry no duty error
+        code, _ = bench.trim_code(env, env["dir"] / "trim")
+        if args.mode == "settle":
+            # the behavioural oscillator keeps its own 0.8 pf varactor load
+            result = bench.loop_run(env, env["dir"], args.settle, start_error=START_ERROR, duty=code,
+                                    behavioural=corner.kvco)
+            filt = {**FILTER, "cload": 0.8e-12}
+        else:
+            result = bench.loop_run(env, env["dir"], args.settle, start_error=START_ERROR, duty=code)
+            corner.band, corner.vlock = result["band"], result["vlock"]
+            corner.load()
+            filt = filter_of(corner)
+        errors, paired = result["errors"], result["paired"]
+        values = {
+            "duty_code": code,
             "start_error_ps": errors[0] * 1e12,
             "final_error_ps": bench.final_error(paired) * 1e12,
             "drift_ps": bench.drift(paired) * 1e12,
-            "step_error_pct": step_error(errors, paired, corner.icp, corner.kvco, filt),
+            "step_error_pct": step_error(errors, paired, corner.icp, result["kvco"], filt),
             "comparisons": errors.size,
-        })
-    else:
-        if not hasattr(bench, "loop_run"):
-            raise bench.BenchError("the whole transistor loop run is not available in pllbench")
-        errors = bench.loop_run(env, env["dir"], settle=args.settle)
-        paired = errors[1] if isinstance(errors, tuple) else errors
-        every = errors[0] if isinstance(errors, tuple) else errors
-        report({"step_error_pct": step_error(every, paired, corner.icp, corner.kvco, filt)})
+        }
+        if args.mode == "loop":
+            values["power_mw"] = result["power"] * 1e3
+        report(values)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     print(f"cpu_s = {cpu:.0f}")
 
