@@ -738,7 +738,6 @@ def main():
     else:
         corner = measure(env, workdir, full=args.mode == "model")
         report(parameters(corner))
-    filt = filter_of(corner) if args.mode != "loop" else None
 
     if args.mode == "model":
         out, (f, parts) = figures(corner)
