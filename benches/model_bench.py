@@ -30,7 +30,8 @@ VCO_STEP = 4e-12
 START_STEP = 10e-12
 NOISE_PHASES = 8
 REALIGN = 0.3e-9
-START_ERROR = 1.2e-9
+START_ERROR = 1.08e-9
+SETTLE = 1.35e-6
 STANDBY = 100e-6
 COIL_SERIES = 2 * (1.51 + 0.5)
 COIL_HENRY = 1.2e-9
@@ -562,6 +563,13 @@ class Corner:
         # the sensed difference is twice the differential current
         self.vco_density = np.array([density / 4 for _, density in spectra])
 
+    def trim(self):
+        """Trimmed duty code of the reference path, by the logic's search on the transistor path."""
+        def measure_code(code):
+            folder = self.workdir.parent / "trim" / f"trim_{code:03d}"
+            return bench.duty_difference(run(folder, bench.trim_deck(self.env, 0.5, code)), self.vdd)
+        self.duty_code, _ = bench.trim_search(measure_code)
+
     def standby(self):
         data = run(self.workdir / "standby", STANDBY_DECK.format(header=self.env["header"],
                                                                        netlist=self.env["netlist"],
@@ -591,8 +599,8 @@ def measure(env, workdir, full=True):
             corner.vco_noise()
             corner.standby()
 
-    for group in ((corner.oscillator, side), (after, corner.start if full else None)):
-        with ThreadPoolExecutor(max_workers=2) as pool:
+    for group in ((corner.oscillator, side, None if full else corner.trim), (after, corner.start if full else None)):
+        with ThreadPoolExecutor(max_workers=3) as pool:
             jobs = [pool.submit(job) for job in group if job is not None]
             for job in jobs:
                 job.result()
@@ -726,7 +734,7 @@ def report(values):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--mode", choices=("model", "settle", "loop"), default="model")
-    parser.add_argument("--settle", type=float, default=1.6e-6, help="loop run time after the first comparison, s")
+    parser.add_argument("--settle", type=float, default=SETTLE, help="loop run time after the first comparison, s")
     args = parser.parse_args()
 
     env = bench.corner()
@@ -747,7 +755,9 @@ def main():
                        "jitter_fs": out["jitter_fs"], "corner": os.environ.get("SIGNOFF_CORNER", "")}, stream)
     else:
         # the duty code is preset to its trimmed value, so the pair means carry no duty error
-        code, _ = bench.trim_code(env, env["dir"] / "trim")
+        if args.mode == "loop":
+            corner.trim()
+        code = corner.duty_code
         if args.mode == "settle":
             # the behavioural oscillator keeps its own 0.8 pf varactor load
             result = bench.loop_run(env, env["dir"], args.settle, start_error=START_ERROR, duty=code,
