@@ -32,6 +32,7 @@ NOISE_PHASES = 8
 REALIGN = 0.3e-9
 START_ERROR = 1.03e-9
 SETTLE = 1.2e-6
+BEHAVIOURAL_STEP = 40e-12
 STANDBY = 100e-6
 COIL_SERIES = 2 * (1.51 + 0.5)
 COIL_HENRY = 1.2e-9
@@ -759,27 +760,36 @@ def main():
             corner.trim()
         code = corner.duty_code
         if args.mode == "settle":
-            # the behavioural oscillator keeps its own 0.8 pf varactor load
+            # the behavioural oscillator runs at the fb rate, so a larger step serves, and it
+            # keeps its own 0.8 pf varactor load
             result = bench.loop_run(env, env["dir"], args.settle, start_error=START_ERROR, duty=code,
-                                    behavioural=corner.kvco)
+                                    behavioural=corner.kvco, step=BEHAVIOURAL_STEP)
             filt = {**FILTER, "cload": 0.8e-12}
         else:
             result = bench.loop_run(env, env["dir"], args.settle, start_error=START_ERROR, duty=code)
-            corner.band, corner.vlock = result["band"], result["vlock"]
-            corner.load()
-            filt = filter_of(corner)
         errors, paired = result["errors"], result["paired"]
         values = {
             "duty_code": code,
             "start_error_ps": errors[0] * 1e12,
             "final_error_ps": bench.final_error(paired) * 1e12,
             "drift_ps": bench.drift(paired) * 1e12,
-            "step_error_pct": step_error(errors, paired, corner.icp, result["kvco"], filt),
             "comparisons": errors.size,
         }
         if args.mode == "loop":
             values["power_mw"] = result["power"] * 1e3
         report(values)
+        sys.stdout.flush()
+
+        # the transistor figures stand on their own; a failed comparison leaves step_error_pct
+        # unprinted, so its row reads as not measured
+        try:
+            if args.mode == "loop":
+                corner.band, corner.vlock = result["band"], result["vlock"]
+                corner.load()
+                filt = filter_of(corner)
+            report({"step_error_pct": step_error(errors, paired, corner.icp, result["kvco"], filt)})
+        except (bench.BenchError, bench.MeasureError, ValueError) as error:
+            print(f"model comparison failed: {error}", file=sys.stderr)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     print(f"cpu_s = {cpu:.0f}")
 
