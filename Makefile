@@ -19,7 +19,7 @@ unit: venv
 	$(PYTHON) -m pytest -q tests
 
 signoff: venv
-	$(SIGNOFF) run -j 3 -v $(CONFIG)
+	$(SIGNOFF) run -j 4 -v $(CONFIG)
 
 pending:
 	@echo "open items (signoff/pending):"

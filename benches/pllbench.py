@@ -401,7 +401,7 @@ def column(wave, vector):
 # loop decks
 
 ROOT = Path(__file__).resolve().parents[1]
-# two ngspice runs at a time in each bench, so that signoff run -j 3 leaves the loop run a core of its own
+# two ngspice runs at a time in each bench, so that signoff run -j 4 keeps to eight cores
 WORKERS = 2
 REF_PERIOD = 16e-9
 REF_DELAY = 2e-9

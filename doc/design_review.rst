@@ -100,8 +100,8 @@ The plan was reviewed before design work by readers who had only the specificati
    * - D4
      - The top varactor group exceeded 1.3 V with vtune near 0 V and the VCO running (1.37 to 1.47 V at ff).
      - serious
-     - The VCO starts only after preset has brought vcap above 0.3·VDD, and reference loss and failure raise hold. The varactor bias must keep every oxide under 1.3 V for vtune from 0 to VDD.
-     - ``vco_tune`` reads ``vco_stress`` at vtune = 0 and VDD as well, bands 0 and 15, at every corner. See ``signoff/pending`` for the state of the varactor fix.
+     - The VCO starts only after preset has brought vcap above 0.3·VDD, and reference loss and failure raise hold. The varactor taps now sit at 0.52, 0.66 and 0.885 of VDD, and the top group has a larger varactor behind a smaller coupling cap, so its gate swing is about half (``doc/failures``, varactor stress).
+     - ``vco_tune`` reads ``vco_stress`` at vtune = 0 and VDD as well, bands 0 and 15, at every corner.
    * - D5
      - hold parks the pump's source bias, and the replica loop needs about 27 ns at ss, so the first comparisons after wake carry sink current alone.
      - minor
