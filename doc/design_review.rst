@@ -16,27 +16,27 @@ The plan was reviewed before design work by readers who had only the specificati
      - A 40 % duty reference puts every comparison 0.8 ns off, so a 300 ps window never sees 64 in a row and duty trim never starts. A trim MSB trial would then trip loss of lock.
      - serious
      - Acquisition is judged by the exact feedback count after a 2 µs settle. Window lock is used only after trim, loss of lock is masked during trim, the lock wait times out into cal_fail, and trim moves both edges by equal and opposite amounts.
-     - refbuf_trim moves both edges (``refbuf_trim`` block bench, mean shift printed). The logic cases at 40 % and 60 % duty, cold lock in the model and the spur rows at both duties are pending (``logic``, ``model``, ``spur``).
+     - refbuf_trim moves both edges (``refbuf_trim`` block bench, mean shift printed). Logic cases ``cold_40`` and ``cold_60`` reach locked, the ``model`` bench gives cold lock, and the ``spur`` rows run at 40 % and 60 % duty with the code that the SAR finds.
    * - R2
      - Band search accepts band k at 3.962 GHz, which spans only ±36 MHz, so vtune rails without cal_fail. Where it locks, the VCO gain and the bandwidth fall too low at ss.
      - serious
      - vtune_window comparators at 0.35·VDD and 0.65·VDD step the band toward the centre twice at most, then cal_fail. Bank overlap 50 % at tt, and the VCO gain stays within 120 to 190 MHz/V inside the window.
-     - ``vco_tune`` prints the gain of every band and the overlap at every corner. The window comparators, the logic case and the bandwidth row are pending (``vtune_window``, ``logic``, ``model``).
+     - ``vco_tune`` prints the gain of every band and the overlap at every corner. The ``vtune_window`` block bench prints the trip points at every corner, logic case ``window_restep`` takes band k+1 at 4.002 GHz through the re-step, and the bandwidth and phase-margin rows of the ``model`` bench run at every corner, the margin at the lock point and at both window ends (there the gain is extrapolated from three oscillator runs within 0.1 V of mid-range).
    * - R3
      - Slow passives, 210 MHz/V, the PFD's sampling delay and the varactor load on vtune leave 47 to 49° of phase margin.
      - serious
      - Filter of 4.0 kΩ, 130 pF, 5 pF, 1.5 kΩ and 2 pF. The model carries the sampling delay, the measured vtune load and the pump tolerance.
-     - The filter is in ``lpf``. The phase margin and bandwidth rows are pending until the model is built (``model``).
+     - The filter is in ``lpf``. The phase margin and bandwidth rows of the ``model`` bench at every corner, and its unit test on a loop of known margin.
    * - R4
      - Divider release by the untrimmed clock, a divide-by-2 without reset and floating C2 and C3 in standby give a relock of 1.9 to 2.5 µs at ss.
      - serious
      - A flop clocked by ref2x releases both divider resets, div2_cml has a reset state, and the pump buffer holds vc at C1's voltage in standby.
-     - The div2_cml reset is exercised by the ``cml2cmos`` block bench, which releases it and prints the delay to the first output edge. The pump's hold mode is built but has not been simulated yet. realign, the wake bench and the relock row are pending (``realign``, ``model``).
+     - The div2_cml reset is exercised by the ``cml2cmos`` block bench. realign is built and the ``wake`` bench runs the release at ss and ff. The first fb edge lands 804 ps late at ss and 272 ps at ff, outside the ±0.3 ns budget at ss, which stays in ``signoff/pending`` (``realign``). The relock row of the ``model`` bench takes the standby droop through the real hold path.
    * - R5
      - A reference that stops after lock leaves the pump on one side, so vtune reaches the rail with locked still set.
      - serious
      - A reference watchdog in the feedback domain disables the pump, drops locked and sets ref_lost. A lock-wait time-out sets cal_fail.
-     - Logic cases, pending (``logic``).
+     - Logic cases ``ref_stop_locked``, ``band15_slow``, ``no_band`` and ``no_ref_reset``, and the reset test for unknown outputs.
    * - R6
      - An off bank switch whose node is pulled to VDD sees 1.4 to 1.7 V between gate and drain.
      - serious
@@ -46,7 +46,7 @@ The plan was reviewed before design work by readers who had only the specificati
      - A trim step that shrinks to 40 ps at ff cannot cover the 1.6 ns that a 40/60 reference needs, and the held-phase rows would read the trim residual.
      - serious
      - 8-bit trim, step 10 to 25 ps, range at least ±1.8 ns at every corner. Drift is judged on rising and falling pair means.
-     - ``loop`` prints drift on pair means. The ``refbuf_trim`` block bench prints step and range at each corner. The spur bench is pending (``spur``).
+     - ``loop`` and ``settle`` print drift on pair means. The ``spur`` bench prints trim step and range at every corner and both duties.
    * - R8
      - Kit flip-flops give a reset pulse over 400 ps, and with 10 % pump mismatch the static phase error passes 40 ps.
      - serious
@@ -61,12 +61,12 @@ The plan was reviewed before design work by readers who had only the specificati
      - A window flag of "up and dn both low 300 ps after ref2x" passes a 3 ns early feedback edge and fails a good lock when the reset pulse is 250 ps.
      - serious
      - The sampler will judge fb itself at ref2x plus a window W (fb high) and fb delayed by W (low), with W above the static error plus trim residual, for both reference halves.
-     - Not built yet (``sampler``).
+     - The ``sampler`` block bench gives the decisions for early, late and in-window fb edges and the window W at every corner.
    * - C2
      - In standby ref2x keeps setting UP while fb is stopped, so an early first fb edge after wake is read as 7.7 ns late and the loop slips a cycle.
      - serious
      - The PFD has a reset input (``rstb``) that holds both flops cleared. The loop benches hold it until after a ref2x edge and release the dividers so the first comparison is a clean one.
-     - The ``pfd`` block bench releases ``rstb`` and then drives a first fb edge 0.5 ns early and 3 ns late, and prints the up and dn widths at each corner. The wake sequence through realign is pending (``realign``).
+     - The ``pfd`` block bench releases ``rstb`` and then drives a first fb edge 0.5 ns early and 3 ns late, and prints the up and dn widths at each corner. The ``realign`` block bench and the ``wake`` bench run the release through realign.
    * - C3
      - A band accepted at -40 °C drifts down by about 20 MHz as the die heats to 105 °C, which asks more of vtune than the window leaves.
      - serious
@@ -76,7 +76,7 @@ The plan was reviewed before design work by readers who had only the specificati
      - An exact feedback count of 128 can read 127 or 129 when the Gray counter changes as ref_clk samples it, so acquisition stalls and lock drops.
      - serious
      - The logic will judge the cumulative count over successive windows and flag only an error of more than one count.
-     - Not built yet (``logic``).
+     - ``pll_ctrl`` sums the per-cycle count differences into the window totals, so a Gray count sampled mid-change moves one window by a count and the next back. Logic case ``count_read`` reads the count at ±1.
    * - C5
      - With 40 % overlap the lock voltages of adjacent bands can lie 0.40 V apart, wider than the 0.378 V window, so some dies have no acceptable band.
      - serious
