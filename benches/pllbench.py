@@ -656,21 +656,33 @@ def trim_search(measure_code):
     return code, readings
 
 
+def one_step_code(readings):
+    """The code one trim step from zero with the sign of the first reading."""
+    return (trim_sign(readings[0]) << 7) | 1
+
+
 def first_step_shrinks(readings):
-    """1 when the SAR's first trial, with the sign of the first reading, shrinks the duty difference."""
-    first = readings[0]
-    trial = (trim_sign(first) << 7) | (1 << 6)
-    if trial not in readings:
-        raise MeasureError("the SAR's first trial was not read")
-    return int(abs(readings[trial]) < abs(first))
+    """1 when one trim step, with the sign of the first reading, shrinks the duty difference."""
+    step = one_step_code(readings)
+    if step not in readings:
+        raise MeasureError("the code one step from zero was not read")
+    return int(abs(readings[step]) < abs(readings[0]))
 
 
 def trim_code(env, workdir, duty=0.5):
-    """Trimmed duty code of the reference path at this corner and duty, with its readings."""
+    """Trimmed duty code of the reference path at this corner and duty, with its readings.
+
+    The readings also hold the code one step from zero with the first reading's sign, which
+    checks the trim polarity.
+    """
     def measure_code(code):
         folder = Path(workdir) / f"trim_{duty:.3f}_{code:03d}"
         return duty_difference(run(folder, trim_deck(env, duty, code)), env["vdd"])
-    return trim_search(measure_code)
+    code, readings = trim_search(measure_code)
+    step = one_step_code(readings)
+    if step not in readings:
+        readings[step] = measure_code(step)
+    return code, readings
 
 
 # whole loop from a preset band, vtune and duty code with a phase error

@@ -75,7 +75,10 @@ def test_band_search_finds_the_highest_band_below_the_target(start, expected):
 
 
 def test_first_step_shrinks_with_the_right_polarity():
-    _, readings = pllbench.trim_search(linear_path(-1.7e-9))
+    path = linear_path(1.5e-9, step=48e-12)
+    _, readings = pllbench.trim_search(path)
+    readings[pllbench.one_step_code(readings)] = path(pllbench.one_step_code(readings))
+    assert pllbench.one_step_code(readings) == 129
     assert pllbench.first_step_shrinks(readings) == 1
 
 
@@ -83,9 +86,10 @@ def test_first_step_grows_with_the_wrong_polarity():
     def reversed_path(code):
         return linear_path(-1.7e-9)(code ^ 0x80)
     _, readings = pllbench.trim_search(reversed_path)
+    readings[pllbench.one_step_code(readings)] = reversed_path(pllbench.one_step_code(readings))
     assert pllbench.first_step_shrinks(readings) == 0
 
 
-def test_first_step_needs_the_first_trial():
+def test_first_step_needs_its_reading():
     with pytest.raises(pllbench.MeasureError):
         pllbench.first_step_shrinks({0: -1.7e-9})
