@@ -15,13 +15,72 @@ The blocks, their ports and their connections are listed in `doc/blocks.md`, and
 
 ## Results
 
-@RESULTS@
+All figures are from the schematic, or from the model with parameters that the same run measures on the schematic, as the Source column says. No block is drawn yet. "CI run" is the clean-clone run of `.ci/run` on commit b36396d (`make test`, that is `signoff run -j 4 -v signoff/kalsampleclock.toml`), and the bench named in each row made the figure. The corners are tt (1.2 V, 27 C), ss (1.14 V, 105 C, worst-case passives) and ff (1.26 V, -40 C, best-case passives).
+
+| Row | Limit | tt | ss | ff | Source, bench |
+|---|---|---|---|---|---|
+| lock_typical_start | ≥ 1000 ps | 1275 | | | schematic, loop |
+| lock_typical_final | ≤ 100 ps | 63.9 | | | schematic, loop |
+| lock_typical_held | ≤ 10 ps | 9.48 | | | schematic, loop |
+| agreement_typical | ≤ 20 % | 4.46 | | | model against schematic, loop |
+| power | ≤ 36 mW | 16.85 | | | schematic, loop |
+| static_phase_error | ≤ 50 ps | 22.1 | 24.2 | 18.5 | schematic, pfd_cp |
+| static_phase_error_mismatch | ≤ 50 ps, 20 samples | 38.5 worst | | | schematic, pfd_cp |
+| tune_low | ≤ 3.92 GHz | 3.662 | 3.516 | 3.821 | schematic, vco_tune |
+| tune_high | ≥ 4.08 GHz | 4.291 | 4.137 | 4.433 | schematic, vco_tune |
+| band_overlap | ≥ 30 % | 57.1 | 49.8 | 62.3 | schematic, vco_tune |
+| vco_stress, vtune 0 to VDD | ≤ 1.3 V | 1.213 | 1.149 | 1.278 | schematic, vco_tune |
+| jitter, 10 kHz to 20 MHz | ≤ 1500 fs (stretch 1200) | 280 | 365 | 181 | model, estimate from device noise, model |
+| doubler_gain (stretch) | ≥ 2 dB | 2.36 | 2.40 | 2.52 | model, model |
+| spur_125m, 40 / 60 % duty | ≤ -45 dBc | -83.8 / -82.2 | -81.5 / -88.2 | -80.1 / -82.8 | schematic with the corner's VCO gain, spur |
+| spur_62m5, 40 / 60 % duty | ≤ -40 dBc | -69.1 / -74.4 | -62.1 / -62.1 | -63.1 / -63.2 | schematic with the corner's VCO gain, spur |
+| bandwidth | 1.2 to 2.8 MHz | 2.30 | 1.86 | 1.75 | model, model |
+| phase_margin | ≥ 50° | 57.2 | 59.3 | 54.9 | model, model |
+| cold_lock | ≤ 40 µs | 19.6 | 19.6 | 19.6 | model, model |
+| relock (stretch 0.5 µs) | ≤ 2 µs | 1.63 | 1.56 | 1.72 | model, model |
+| lock_start | ≥ 1000 ps | 1101 | 1107 | 1105 | schematic, behavioural oscillator and dividers, settle |
+| lock_final | ≤ 100 ps | 58.6 | 80.3 | 49.3 | as above, settle |
+| lock_held | ≤ 10 ps | 14.6 (open) | 6.8 | 15.3 (open) | as above, settle |
+| agreement | ≤ 20 % | 2.5 | 4.9 | 3.4 | model against the settle run |
+| cycles_count | 31.99 to 32.01 | 32.000 | 32.000 | 32.000 | schematic, cycles |
+| cycles_sign | 1 | 1 | 1 | 1 | schematic, cycles |
+| logic_cases, logic_failures, logic_reset_unknown | ≥ 6, 0, 0 | 13, 0, 0 | | | RTL, logic |
+| band_lock_step (own row) | ≤ 0.32 V | 0.252 | 0.278 | 0.237 | schematic, vco_tune |
+| trim_sign (own row), 40 / 60 % duty | 1 | 1 / 1 | 1 / 1, see below | 1 / 1 | schematic, spur |
+| ref_loss_hold (own row) | ≤ 8 ns | 4.59 | 4.86 | 4.42 | schematic, ref_loss |
+| ref_loss_droop (own row) | ≤ 3 mV | 1.18 | 0.71 | 1.93 | schematic, ref_loss |
+
+The flow rows wait for the OpenROAD flow of `pll_ctrl`. Every row that is not met, and every part not built yet, is listed with its reason and best figure in `signoff/pending`, which CI prints.
+
+The trim_sign row first read the SAR's first trial (magnitude 64) and failed at ss and 60 % duty in the CI run, because at ss that trial overshoots past zero by more than the untrimmed difference. The row now reads one trim step from zero with the first reading's sign, as the design review's case states, and `signoff sim signoff/kalsampleclock.toml spur --corner ss --at ref_duty=0.6` gives 1 there. The whole CI was not run again after that change.
+
+The VCO gain at the band that locks 4.0 GHz nearest mid-range is 150, 162 and 135 MHz/V at tt, ss and ff (three-point slope at a 4 ps step, vco_tune). At the 10 ps step of the loop runs the lock point moves, and the loop benches measure 143, 213 and 166 MHz/V there (cycles). The model's parabola through three oscillator runs gives 187 MHz/V at the tt lock point, and 99 and 261 MHz/V when it is extrapolated to the two ends of the vtune window. The phase margin row takes the worst of the three.
+
+The jitter is an estimate from device noise and simulated sensitivities, since ngspice devices are silent in transient. At tt the pump gives 247 fs of the 280 fs, the VCO 91 fs, R1 64 fs and R3 43 fs (model). Its phase noise by source is `doc/phase_noise.png`.
+
+The whole transistor loop at tt runs inside CI: the duty code is preset to the value that the SAR finds on the reference path alone (code 2 at tt), the run starts about 1.1 ns late and lasts 1.35 µs after the first comparison. It started 1275 ps late and ended with 63.9 ps as the largest error over the last 16 comparisons and 9.48 ps of pair-mean drift over the last 8 pairs, at 16.85 mW. The model's phase-step response follows its pair means within 4.46 % of the start error (rms), with the pump current and vtune load that the same run measures. Its lock transient is `doc/lock_transient.png`. The same loop with a behavioural oscillator and dividers settles more slowly (lock_held above), which stays open.
+
+The tuning curves at the three corners are in `doc/tuning_curves.png` (vco_tune of the CI run).
 
 ## Benches and run time
 
 Each bench writes its own decks and runs ngspice with one thread a run, at most two runs at a time, one folder a run. `make test` runs `signoff run -j 4`, so at most eight ngspice processes run together, and the loop run, which signoff starts first, keeps a core to itself.
 
-@BENCHES@
+| Bench | What it runs | Wall time a corner in the CI run |
+|---|---|---|
+| loop | pump and duty-code runs, band search and lock voltage from oscillator runs at the loop's 10 ps step, a timing run, then the whole transistor loop 1.35 µs from about 1.1 ns late, and the model's step response; tt only | 83 min, 4919 s of CPU |
+| pfd_cp | PFD and pump with vc held at 0.35, 0.5 and 0.65 of VDD, secant search of the input offset for zero net charge, step free between edges up to 20 ps; 20 mismatch samples at tt | 1 min, and 11 min for the 20 samples |
+| vco_tune | 16 bands at vtune 0.30 V, VDD/2 and VDD − 0.30 V, and bands 0 and 15 at vtune 0 and VDD for stress, 6 ns each at a 4 ps step, with the divider, converter, output buffer and bias as loads | 5 to 6 min |
+| model | oscillator, pump, noise, impulse-sensitivity, standby-droop and load runs, then the model | 5 to 6 min, about 10 min of CPU |
+| spur | lock point and trim SAR at the row's reference duty, then the trimmed reference path, PFD, pump and filter with a behavioural oscillator of the corner's gain in steady lock | 8 to 9 min a duty |
+| settle | the model's runs, then the loop with a behavioural oscillator and dividers 1.35 µs from about 1.1 ns at a 40 ps step | 15 min, about 18 min of CPU |
+| cycles | lock point, a timing run, then ten comparison cycles started 300 ps early and 300 ps late | 8 to 9 min |
+| ref_loss | reference path, PFD, pump, filter and sampler with the hold gate, reference stopped in lock | 13 to 14 min |
+| logic | cocotb cases and the reset test on Icarus | 1 min, no corner |
+
+The whole CI run took @CIWALL@ of wall time and @CICPU@ of CPU (user plus system time of `.ci/run`), on 8 cores. The spec check took 84 min, bounded by the loop run, and the three faults @FAULTS@. The CPU total is over the 300 minutes that would let CI land on a machine with fewer cores: the loop run alone is 82 minutes, and the settle, spur, fault and sampled runs make up most of the rest.
+
+The loop, cycles and spur benches run the loop at a 10 ps largest step (about 25 points a VCO cycle). At that step the trapezoidal rule lowers the simulated VCO frequency by about 0.5 %, so they find their band and lock voltage with oscillator runs at the same step. The tuning figures come from vco_tune at 4 ps.
 
 ## Commands
 

@@ -1,6 +1,8 @@
 # kalsampleclock datasheet
 
-kalsampleclock is a 4.0 GHz integer-N charge-pump PLL for an ADC sampling clock on IHP SG13G2 at 1.2 V. A 62.5 MHz reference is doubled to a 125 MHz comparison rate, and the loop divides by 32. Every figure below names the run that made it and whether it comes from the schematic, the model or an extracted layout. No block is drawn yet, so no figure is extracted, and the model is not built yet. The corners are tt (1.2 V, 27 C), ss (1.14 V, 105 C, slow devices, worst-case resistors and capacitors) and ff (1.26 V, -40 C, fast devices, best-case resistors and capacitors).
+kalsampleclock is a 4.0 GHz integer-N charge-pump PLL for an ADC sampling clock on IHP SG13G2 at 1.2 V. A 62.5 MHz reference is trimmed for duty cycle and doubled to a 125 MHz comparison rate, and the loop divides by 32. The control logic `pll_ctrl` searches the VCO band, trims the reference duty cycle, detects lock and loss of reference, and sequences standby and wake.
+
+Every figure below names its corner, its source and the run that made it. "Schematic" figures come from ngspice on the hand-written netlists with junction areas and estimated wire loads. "Model" figures come from the phase-domain model in `model/`, whose parameters the same run measures on the schematic at that corner. No block is drawn yet, so no figure is extracted. The corners are tt (1.2 V, 27 C), ss (1.14 V, 105 C, slow devices, worst-case resistors and capacitors) and ff (1.26 V, -40 C, fast devices, best-case resistors and capacitors).
 
 ## Operating conditions
 
@@ -8,75 +10,104 @@ kalsampleclock is a 4.0 GHz integer-N charge-pump PLL for an ADC sampling clock 
 |---|---|
 | Supply | 1.14 to 1.26 V |
 | Temperature | -40 to 105 C |
-| Reference | 62.5 MHz, CMOS levels |
+| Reference | 62.5 MHz, CMOS levels, 40 to 60 % duty |
 | Comparison frequency | 125 MHz (doubled reference) |
 | Output | 4.0 GHz differential CML into 300 fF a side |
 | Divide ratio | 32 (CML divide-by-2, TSPC divide-by-16) |
+| Register bus | APB-style on pclk, 20 to 200 MHz, 8-bit data, 4-bit address (`doc/registers.md`) |
 
 ## Loop
 
 | Parameter | Value |
 |---|---|
 | Pump current | 400 µA at code 2, scaled by 0.5, 0.75, 1 and 1.5 |
-| R1, C1 | 4.0 kΩ (rppd and the hold switch), 130 pF cap_cmim |
+| R1, C1 | 4.0 kΩ rppd, 130 pF cap_cmim |
 | C2 | 5 pF cap_cmim |
 | R3, C3 | 1.5 kΩ rppd, 2 pF cap_cmim |
-
-The filter stays at the values of the plan. The VCO gain that the tuning bench measures at the lock band is within the range the plan assumed, as the results below show.
+| VCO bands | 16, band 0 lowest, binary cap_cmim bank |
+| Duty trim | sign and 7-bit magnitude; duty7 = 1 delays rising edges of the trimmed reference and advances falling edges |
 
 ## Results
 
-Runs are named as follows. "Sign-off" is the full run `signoff run signoff/kalsampleclock.toml` of this tree, which CI repeats. "Block bench X" is `signoff sim signoff/kalsampleclock.toml X --corner C`, run once at each corner while the block was designed. All figures are schematic.
+"CI run" is the clean-clone run of `.ci/run` on commit b36396d (`signoff run -j 4 -v signoff/kalsampleclock.toml`), and the bench named in each row made the figure. "Block bench X" is `signoff sim signoff/kalsampleclock.toml X --corner C`, run at each corner while the block was designed.
 
 ### Specification rows
 
-| Row | Limit | tt | ss | ff | Run |
-|---|---|---|---|---|---|
-| Lowest frequency, band 0 at vtune 0.30 V | ≤ 3.92 GHz | 3.663 | 3.518 | 3.821 | sign-off, vco_tune |
-| Highest frequency, band 15 at VDD − 0.30 V | ≥ 4.08 GHz | 4.295 | 4.143 | 4.433 | sign-off, vco_tune |
-| Smallest adjacent band overlap | ≥ 30 % | 57.5 | 50.6 | 62.1 | sign-off, vco_tune |
-| Largest thin-oxide stress in the VCO | ≤ 1.3 V | 1.214 | 1.149 | 1.280 | sign-off, vco_tune |
-| Static phase error, no trim | ≤ 50 ps | 24.6 | 23.6 | 16.8 | sign-off, pfd_cp |
-| Static phase error, 20 mismatch samples | ≤ 50 ps | 36.6 worst, 8.9 best | | | sign-off, pfd_cp |
-| VCO periods per feedback period | 31.99 to 32.01 | 32.000 | 32.000 | 32.000 | sign-off, cycles |
-| Correction sign from early and late edges | 1 | 1 | 1 | 1 | sign-off, cycles |
-| Phase error at the first comparison | ≥ 1000 ps | 1492 | | | sign-off, loop |
-| Power of the loop with buffer | ≤ 36 mW | 16.9 | | | sign-off, loop |
-| Largest error, last 16 comparisons | ≤ 100 ps | 89.9, open in CI | | | `make loop` (loop_full), 1.64 µs |
-| Pair-mean drift, last 8 pairs | ≤ 10 ps | 4.5, open in CI | | | `make loop` (loop_full), 1.64 µs |
+| Row | Limit | tt | ss | ff | Source | Run |
+|---|---|---|---|---|---|---|
+| Lowest frequency, band 0 at vtune 0.30 V | ≤ 3.92 GHz | 3.662 | 3.516 | 3.821 | schematic | CI run, vco_tune |
+| Highest frequency, band 15 at VDD − 0.30 V | ≥ 4.08 GHz | 4.291 | 4.137 | 4.433 | schematic | CI run, vco_tune |
+| Smallest adjacent band overlap | ≥ 30 % | 57.1 | 49.8 | 62.3 | schematic | CI run, vco_tune |
+| Largest thin-oxide stress in the VCO, vtune from 0 to VDD | ≤ 1.3 V | 1.213 | 1.149 | 1.278 | schematic | CI run, vco_tune |
+| Integrated jitter, 10 kHz to 20 MHz (stretch 1.2 ps) | ≤ 1.5 ps | 0.280 | 0.365 | 0.181 | model, estimate from device noise | CI run, model |
+| Spur at 125 MHz, 40 / 60 % reference duty, after trim | ≤ −45 dBc | −83.8 / −82.2 | −81.5 / −88.2 | −80.1 / −82.8 | schematic with the corner's VCO gain | CI run, spur |
+| Spur at 62.5 MHz, 40 / 60 % reference duty, after trim | ≤ −40 dBc | −69.1 / −74.4 | −62.1 / −62.1 | −63.1 / −63.2 | schematic with the corner's VCO gain | CI run, spur |
+| Static phase error, no trim, worst of vc at 0.35, 0.5 and 0.65 VDD | ≤ 50 ps | 22.1 | 24.2 | 18.5 | schematic | CI run, pfd_cp |
+| Static phase error, 20 mismatch samples | ≤ 50 ps | 38.5 worst | | | schematic | CI run, pfd_cp |
+| Closed-loop bandwidth | 1.2 to 2.8 MHz | 2.30 | 1.86 | 1.75 | model | CI run, model |
+| Phase margin, worst of the lock point and the window ends | ≥ 50° | 57.2 | 59.3 | 54.9 | model | CI run, model |
+| Cold lock with band search and duty trim | ≤ 40 µs | 19.6 | 19.6 | 19.6 | model with the logic's step times | CI run, model |
+| Relock after 100 µs standby (stretch 0.5 µs) | ≤ 2 µs | 1.63 | 1.56 | 1.72 | model with the schematic's droop | CI run, model |
+| Power of the loop with buffer | ≤ 36 mW | 16.85 | | | schematic | CI run, loop |
+| Phase error at the first comparison | ≥ 1000 ps | 1275 | | | schematic | CI run, loop |
+| Largest error, last 16 comparisons | ≤ 100 ps | 63.9 | | | schematic | CI run, loop |
+| Pair-mean drift, last 8 pairs | ≤ 10 ps | 9.48 | | | schematic | CI run, loop |
+| Model against transistors, phase step | ≤ 20 % | 4.46 % | | | model and schematic | CI run, loop |
+| Phase error at the first comparison, settling run | ≥ 1000 ps | 1101 | 1107 | 1105 | schematic, behavioural VCO and dividers | CI run, settle |
+| Largest error, last 16 comparisons, settling run | ≤ 100 ps | 58.6 | 80.3 | 49.3 | as above | CI run, settle |
+| Pair-mean drift, settling run | ≤ 10 ps | 14.6, open | 6.8 | 15.3, open | as above | CI run, settle |
+| Model against the settling run | ≤ 20 % | 2.5 | 4.9 | 3.4 | model and schematic | CI run, settle |
+| VCO periods per feedback period, ten cycles | 31.99 to 32.01 | 32.000 | 32.000 | 32.000 | schematic | CI run, cycles |
+| Correction sign from early and late edges | 1 | 1 | 1 | 1 | schematic | CI run, cycles |
+| Logic cases, failures, unknown outputs after reset | ≥ 6, 0, 0 | 13, 0, 0 | | | RTL in Icarus | CI run, logic |
+
+The doubler's in-band gain at 100 kHz against the same loop at 62.5 MHz and N = 64 is 2.36, 2.40 and 2.52 dB at tt, ss and ff (model, CI run). The flow rows of `pll_ctrl` are not built yet.
 
 ### Project rows and block figures
 
 | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|
-| Lock voltage step between adjacent bands, own row ≤ 0.32 V | 0.248 V | 0.269 V | 0.232 V | sign-off, vco_tune |
-| Band locking 4.0 GHz nearest mid-range | 9 | 13 | 5 | sign-off, vco_tune |
-| VCO gain of that band, three-point slope | 151 MHz/V | 163 MHz/V | 135 MHz/V | sign-off, vco_tune |
-| PFD reset pulse, target 150 to 250 ps | 264 ps | 363 ps | 191 ps | sign-off, pfd_cp |
-| Pump current at vc = 0.6 V, code 2 | 393 µA | 361 µA | 431 µA | block bench cp |
-| Pump up/down mismatch, worst of 0.30, 0.60, VDD − 0.30 V | 0.48 % | 0.29 % | 0.94 % | block bench cp |
+| Lock voltage step between adjacent bands, own row ≤ 0.32 V | 0.252 V | 0.278 V | 0.237 V | CI run, vco_tune |
+| Trim polarity, own row = 1, 40 / 60 % duty | 1 / 1 | 1 / 0, then 1 | 1 / 1 | CI run, spur; ss at 60 % after the change described in the README |
+| Hold after a lost reference, own row ≤ 8 ns | 4.59 ns | 4.86 ns | 4.42 ns | CI run, ref_loss |
+| C1 move after a lost reference, own row ≤ 3 mV | 1.18 mV | 0.71 mV | 1.93 mV | CI run, ref_loss |
+| Band locking 4.0 GHz nearest mid-range | 9 | 13 | 5 | CI run, vco_tune |
+| VCO gain of that band, three-point slope | 150 MHz/V | 162 MHz/V | 135 MHz/V | CI run, vco_tune |
+| PFD reset pulse, target 150 to 250 ps | 265 ps | 365 ps | 193 ps | CI run, pfd_cp |
+| Pump current at vc = VDD/2, code 2 | 404 µA | 332 µA | 498 µA | CI run, model |
+| Trim step per LSB, mean of both edges | 18.9 ps | 23.8 ps | 14.7 ps | CI run, spur |
+| Trim residual after the SAR, 40 / 60 % duty | 4.5 / 5.6 ps | 11.4 / 39.7 ps | 5.0 / 7.5 ps | CI run, spur |
+| Sampler window W | 105 ps | 117 ps | 89 ps | block bench sampler |
+| Window comparator trip points, fraction of VDD | 0.349 / 0.647 | 0.348 / 0.647 | 0.349 / 0.648 | block bench vtune_window |
+| realign release after its ref2x edge | 76 ps | 105 ps | 56 ps | block bench realign |
+| First fb edge after wake against ref2x, budget ±0.3 ns | | +804 ps, open | +272 ps | wake bench |
+| VCO start after en, 10 % of final amplitude | | 96 ns | 38 ns | wake bench |
 | Bias output current, each port | 50.3 µA | 42.6 µA | 59.5 µA | block bench bias |
-| Trim step, per edge per LSB | 19.0 ps | 23.8 ps | 14.9 ps | block bench refbuf_trim |
-| Trim range, rising edge | 2.29 ns | 2.83 ns | 1.81 ns | block bench refbuf_trim |
 | Doubler delay (ref2x pulse width) | 1.40 ns | 1.94 ns | 1.03 ns | block bench doubler |
 | div2_cml output swing, differential p-p | 1016 mV | 977 mV | 997 mV | block bench div2_cml |
 | cml2cmos duty cycle | 50.8 % | 48.8 % | 52.0 % | block bench cml2cmos |
-| div16_tspc ratio, first fb edge after release | 16, clk edge 16 | 16, clk edge 16 | 16, clk edge 16 | block bench div16_tspc |
 | Output buffer swing into 300 fF, differential p-p | 811 mV | 714 mV | 863 mV | block bench cmlbuf |
+
+The bias, doubler, divider and buffer figures come from block benches run before this release's changes to the bias enable and the VCO varactors, which leave those blocks' circuits unchanged.
 
 ### Supply current at tt
 
 | Block | Current | Run |
 |---|---|---|
-| VCO | 4.24 mA | block run of vco_tune before its loads were added |
+| PFD and pump | 0.91 mA | CI run, pfd_cp |
 | div2_cml and cml2cmos | 1.77 and 0.49 mA | block benches div2_cml and cml2cmos |
 | div16_tspc | 0.27 mA | block bench div16_tspc |
 | cmlbuf | 5.75 mA | block bench cmlbuf |
-| PFD and pump | 0.91 mA | sign-off, pfd_cp |
 | bias | 0.32 mA | block bench bias |
 | refbuf_trim and doubler | 0.07 and 0.03 mA | block benches refbuf_trim and doubler |
-| Whole loop, 16.9 mW at 1.2 V | 14.1 mA | sign-off, loop |
+| Whole loop, 16.85 mW at 1.2 V | 14.0 mA | CI run, loop |
+
+## Plots
+
+- `doc/tuning_curves.png`: the 16 bands at tt, ss and ff (schematic, vco_tune of the CI run).
+- `doc/lock_transient.png`: the whole transistor loop at tt (schematic, loop of the CI run).
+- `doc/phase_noise.png`: output phase noise by source at tt with the integrated jitter (model, an estimate from device noise).
 
 ## Open items
 
-The rows that are not met yet, and the blocks and checks that are not built yet, are listed with their reasons in `signoff/pending`.
+The rows that are not met yet, and the blocks and checks that are not built yet, are listed with their reasons and best figures in `signoff/pending`.
