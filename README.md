@@ -52,7 +52,7 @@ All figures are from the schematic, or from the model with parameters that the s
 
 The flow rows wait for the OpenROAD flow of `pll_ctrl`. Every row that is not met, and every part not built yet, is listed with its reason and best figure in `signoff/pending`, which CI prints.
 
-The trim_sign row first read the SAR's first trial (magnitude 64) and failed at ss and 60 % duty in the CI run, because at ss that trial overshoots past zero by more than the untrimmed difference. The row now reads one trim step from zero with the first reading's sign, as the design review's case states, and `signoff sim signoff/kalsampleclock.toml spur --corner ss --at ref_duty=0.6` gives 1 there. The whole CI was not run again after that change.
+The trim_sign row first read the SAR's first trial (magnitude 64) and failed at ss and 60 % duty in the CI run, because at ss that trial overshoots past zero by more than the untrimmed difference. The row now reads one trim step from zero with the first reading's sign, as the design review's case states, and `signoff sim signoff/kalsampleclock.toml spur --corner ss --at ref_duty=0.6` gives 1 there. That run therefore ended SIGNOFF FAIL, on this row and on agreement_typical, which was met while `signoff/pending` still listed it as open. Both were mended after the run, and the whole CI was not run again after that.
 
 The VCO gain at the band that locks 4.0 GHz nearest mid-range is 150, 162 and 135 MHz/V at tt, ss and ff (three-point slope at a 4 ps step, vco_tune). At the 10 ps step of the loop runs the lock point moves, and the loop benches measure 143, 213 and 166 MHz/V there (cycles). The model's parabola through three oscillator runs gives 187 MHz/V at the tt lock point, and 99 and 261 MHz/V when it is extrapolated to the two ends of the vtune window. The phase margin row takes the worst of the three.
 
@@ -78,7 +78,7 @@ Each bench writes its own decks and runs ngspice with one thread a run, at most 
 | ref_loss | reference path, PFD, pump, filter and sampler with the hold gate, reference stopped in lock | 13 to 14 min |
 | logic | cocotb cases and the reset test on Icarus | 1 min, no corner |
 
-The whole CI run took @CIWALL@ of wall time and @CICPU@ of CPU (user plus system time of `.ci/run`), on 8 cores. The spec check took 84 min, bounded by the loop run, and the three faults @FAULTS@. The CPU total is over the 300 minutes that would let CI land on a machine with fewer cores: the loop run alone is 82 minutes, and the settle, spur, fault and sampled runs make up most of the rest.
+The whole CI run took 111 minutes (1:50:44) of wall time and 453 minutes (27 209 s) of CPU (user plus system time of `.ci/run`), on 8 cores. The spec check took 84 min, bounded by the loop run, and the three faults 26 min, the pump polarity fault rerunning cycles at each corner in turn. That is under the two hours that CI may take, with about 9 minutes to spare, and the CPU total is well over the 300 minutes that would let CI land on a machine with fewer cores. The loop run alone is 82 CPU minutes, and the settle, spur, fault and sampled runs make up most of the rest.
 
 The loop, cycles and spur benches run the loop at a 10 ps largest step (about 25 points a VCO cycle). At that step the trapezoidal rule lowers the simulated VCO frequency by about 0.5 %, so they find their band and lock voltage with oscillator runs at the same step. The tuning figures come from vco_tune at 4 ps.
 
