@@ -566,10 +566,7 @@ class Corner:
 
     def trim(self):
         """Trimmed duty code of the reference path, by the logic's search on the transistor path."""
-        def measure_code(code):
-            folder = self.workdir.parent / "trim" / f"trim_{code:03d}"
-            return bench.duty_difference(run(folder, bench.trim_deck(self.env, 0.5, code)), self.vdd)
-        self.duty_code, _ = bench.trim_search(measure_code)
+        self.duty_code, _ = bench.trim_code(self.env, self.workdir.parent / "trim")
 
     def standby(self):
         data = run(self.workdir / "standby", STANDBY_DECK.format(header=self.env["header"],

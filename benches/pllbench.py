@@ -669,20 +669,15 @@ def first_step_shrinks(readings):
     return int(abs(readings[step]) < abs(readings[0]))
 
 
-def trim_code(env, workdir, duty=0.5):
-    """Trimmed duty code of the reference path at this corner and duty, with its readings.
+def duty_reading(env, workdir, duty, code):
+    """Duty difference of the transistor reference path at one code, in its own run folder."""
+    folder = Path(workdir) / f"trim_{duty:.3f}_{code:03d}"
+    return duty_difference(run(folder, trim_deck(env, duty, code)), env["vdd"])
 
-    The readings also hold the code one step from zero with the first reading's sign, which
-    checks the trim polarity.
-    """
-    def measure_code(code):
-        folder = Path(workdir) / f"trim_{duty:.3f}_{code:03d}"
-        return duty_difference(run(folder, trim_deck(env, duty, code)), env["vdd"])
-    code, readings = trim_search(measure_code)
-    step = one_step_code(readings)
-    if step not in readings:
-        readings[step] = measure_code(step)
-    return code, readings
+
+def trim_code(env, workdir, duty=0.5):
+    """Trimmed duty code of the reference path at this corner and duty, with its readings."""
+    return trim_search(lambda code: duty_reading(env, workdir, duty, code))
 
 
 # whole loop from a preset band, vtune and duty code with a phase error

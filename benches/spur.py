@@ -131,6 +131,11 @@ def main():
         trimming = pool.submit(bench.trim_code, env, workdir, duty)
         band, vlock, kvco = locking.result()
         code, readings = trimming.result()
+
+    # one trim step from zero with the first reading's sign, for the polarity check
+    one_step = bench.one_step_code(readings)
+    if one_step not in readings:
+        readings[one_step] = bench.duty_reading(env, workdir, duty, one_step)
     model = {"f0": bench.VCO_TARGET, "kvco": kvco, "v0": vlock}
 
     # feedback delay from the divider release, on the behavioural oscillator at this duty
