@@ -4,7 +4,7 @@ PYTHON := $(VENV)/bin/python
 CORNER ?= tt
 SIGNOFF := PATH=$(abspath $(VENV))/bin:$$PATH signoff
 
-.PHONY: all venv unit signoff test pending loop bench plots clean
+.PHONY: all venv unit gds layout signoff test pending loop bench plots clean
 
 all: test
 
@@ -18,7 +18,21 @@ venv: $(VENV)/ready
 unit: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: venv
+# the drawn VCO core: GDS, its own sign-off, and the extracted netlist with fingers folded
+# back into devices, which both configurations simulate
+LAYOUT_PYTHON ?= $(PYTHON_EXE)
+
+gds:
+	mkdir -p build/layout
+	$(LAYOUT_PYTHON) layout/vco_core.py build/layout/vco.gds
+
+layout: venv gds
+	$(SIGNOFF) extract signoff/vco_core.toml vco -D folded=
+	$(PYTHON) layout/merge_fingers.py build/extracted/vco.spice build/layout/vco.spice
+	$(LAYOUT_PYTHON) layout/snapshot.py build/layout/vco.gds doc/vco_layout.png
+
+signoff: layout
+	$(SIGNOFF) run -j 3 -v signoff/vco_core.toml
 	$(SIGNOFF) run -j 4 -v $(CONFIG)
 
 pending:
@@ -28,7 +42,7 @@ pending:
 test: unit signoff pending
 
 # one bench at one corner while designing: make bench BENCH=vco_tune CORNER=ss
-bench: venv
+bench: layout
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # the whole transistor loop at typical, run until settled (about 1.1 h of CPU), and its lock transient

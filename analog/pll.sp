@@ -16,8 +16,8 @@ xcp up upb dn dnb icp0 icp1 ibias_cp vc vcap hold vdd vss cp
 xlpf vc vtune vcap hold preset vpreset vdd vss lpf
 
 * oscillator
-xvco outp outn lp ln tap vtune band0 band1 band2 band3 en ibias_vco vpreset vdd vss vco
-xcoil lp ln tap vss coil
+xvco outp outn vtune band0 band1 band2 band3 en ibias_vco vpreset vdd vss vco
+xcoil outp outn vdd vss coil
 
 * dividers
 xdiv2 outp outn en rstb_div ibias_cml0 q2p q2n vdd vss div2_cml
@@ -66,8 +66,8 @@ xcp up upb dn dnb icp0 icp1 ibias_cp vc vcap hold vdd vss cp
 xlpf vc vtune vcap hold preset vpreset vdd vss lpf
 
 * oscillator
-xvco outp outn lp ln tap vtune band0 band1 band2 band3 en ibias_vco vpreset vdd vss vco
-xcoil lp ln tap vss coil
+xvco outp outn vtune band0 band1 band2 band3 en ibias_vco vpreset vdd vss vco
+xcoil outp outn vdd vss coil
 
 * dividers
 xdiv2 outp outn en rstb_div ibias_cml0 q2p q2n vdd vss div2_cml

@@ -1,15 +1,4 @@
-.subckt vco outp outn lp ln tap vtune band0 band1 band2 band3 en ibias_vco vpreset vdd vss
-
-* supply and tank wiring
-* wire: centre tap feed
-rtap vdd tap 0.5
-* wire: tank to coil
-rlp outp lp 0.5
-rln outn ln 0.5
-* wire
-cwp outp vss 20f
-* wire
-cwn outn vss 20f
+.subckt vco outp outn vtune band0 band1 band2 band3 en ibias_vco vpreset vdd vss
 * centres the bands at 4 ghz
 xcf outp outn cap_cmim w=23.8u l=23.8u
 
@@ -20,14 +9,11 @@ xm2 outn outp tail vss sg13_lv_nmos w=96u l=0.13u ng=48
 
 * tail mirror
 * 80:1 from the 50 ua input gives the 4 ma tail, long channel for output resistance
+* drawn as four 40-finger devices under the pair
 xmd ibias_vco ibias_vco vss vss sg13_lv_nmos w=4u l=1u ng=2
-xmt tail gate vss vss sg13_lv_nmos w=4u l=1u ng=2 m=80
+xmt tail gate vss vss sg13_lv_nmos w=80u l=1u ng=40 m=4
 * noise filter on the tail gate
 xcg gate vss cap_cmim w=25u l=25u
-* wire
-cwt tail vss 10f
-* wire
-cwg gate vss 5f
 
 * enable
 * minimum inverter
@@ -37,8 +23,6 @@ xeinn enb en vss vss sg13_lv_nmos w=0.5u l=0.13u
 xpass gate en ibias_vco vss sg13_lv_nmos w=2u l=0.13u
 * pulls the tail gate off when en is low
 xoff gate enb vss vss sg13_lv_nmos w=1u l=0.13u
-* wire
-cwe enb vss 2f
 
 * varactor bias ladder
 * about 20 ua; taps at 0.885, 0.66 and 0.52 of vdd
@@ -68,10 +52,6 @@ xrv0n vg0n vb0 vss rppd w=0.5u l=38u
 * lowest group, holds the gain at the bottom of the window
 xv0p vtune vg0p vtune vss sg13_lv_nmos w=10u l=0.5u ng=5 rfmode=1
 xv0n vtune vg0n vtune vss sg13_lv_nmos w=10u l=0.5u ng=5 rfmode=1
-* wire
-cwv0p vg0p vss 3f
-* wire
-cwv0n vg0n vss 3f
 
 * group 1
 * coupling cap several times the varactor, for tuning range
@@ -83,10 +63,6 @@ xrv1n vg1n vb1 vss rppd w=0.5u l=38u
 * middle group fills the gap below the top group
 xv1p vtune vg1p vtune vss sg13_lv_nmos w=8.8u l=0.5u ng=4 rfmode=1
 xv1n vtune vg1n vtune vss sg13_lv_nmos w=8.8u l=0.5u ng=4 rfmode=1
-* wire
-cwv1p vg1p vss 3f
-* wire
-cwv1n vg1n vss 3f
 
 * group 2
 * small coupling cap, about 0.16 v of gate swing at ff
@@ -96,12 +72,8 @@ xcv2n outn vg2n cap_cmim w=10.5u l=10.5u
 xrv2p vg2p vb2 vss rppd w=0.5u l=38u
 xrv2n vg2n vb2 vss rppd w=0.5u l=38u
 * long channel moves the top group up in vtune, wide to outweigh its coupling cap
-xv2p vtune vg2p vtune vss sg13_lv_nmos w=16u l=1u ng=8 rfmode=1
-xv2n vtune vg2n vtune vss sg13_lv_nmos w=16u l=1u ng=8 rfmode=1
-* wire
-cwv2p vg2p vss 3f
-* wire
-cwv2n vg2n vss 3f
+xv2p vtune vg2p vtune vss sg13_lv_nmos w=24u l=1u ng=12 rfmode=1
+xv2n vtune vg2n vtune vss sg13_lv_nmos w=24u l=1u ng=12 rfmode=1
 
 * switched bank
 * band high turns a bit off. on holds the switch nodes at ground through
@@ -115,8 +87,8 @@ xgn0 on0 band0 vss vss sg13_lv_nmos w=2u l=0.13u
 * vpreset-supplied inverter, drives only the bias resistors
 xbp0 bias0 on0 vpreset vpreset sg13_lv_pmos w=0.5u l=0.13u
 xbn0 bias0 on0 vss vss sg13_lv_nmos w=0.5u l=0.13u
-* gate and bias decoupling
-xco0 on0 vss cap_cmim w=20u l=20u
+* gate and bias decoupling, the gate cap long to fit the bit's row
+xco0 on0 vss cap_cmim w=40u l=10u
 xcs0 bias0 vss cap_cmim w=8u l=8u
 * binary weighted bank caps
 xcbp0 outp sp0 cap_cmim w=6.25u l=6.25u
@@ -129,14 +101,6 @@ xdn0 sn0 on0 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 * 20 kohm off-state bias
 xrbp0 sp0 bias0 vss rppd w=0.5u l=38u
 xrbn0 sn0 bias0 vss rppd w=0.5u l=38u
-* wire
-cwo0 on0 vss 3f
-* wire
-cwb0 bias0 vss 3f
-* wire
-cwsp0 sp0 vss 3f
-* wire
-cwsn0 sn0 vss 3f
 
 * bit 1
 * drivers sized to hold the gate against the tank common mode
@@ -145,8 +109,8 @@ xgn1 on1 band1 vss vss sg13_lv_nmos w=2u l=0.13u
 * vpreset-supplied inverter, drives only the bias resistors
 xbp1 bias1 on1 vpreset vpreset sg13_lv_pmos w=0.5u l=0.13u
 xbn1 bias1 on1 vss vss sg13_lv_nmos w=0.5u l=0.13u
-* gate and bias decoupling
-xco1 on1 vss cap_cmim w=20u l=20u
+* gate and bias decoupling, the gate cap long to fit the bit's row
+xco1 on1 vss cap_cmim w=40u l=10u
 xcs1 bias1 vss cap_cmim w=8u l=8u
 * binary weighted bank caps
 xcbp1 outp sp1 cap_cmim w=12.06u l=6.25u
@@ -159,14 +123,6 @@ xdn1 sn1 on1 vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 * 20 kohm off-state bias
 xrbp1 sp1 bias1 vss rppd w=0.5u l=38u
 xrbn1 sn1 bias1 vss rppd w=0.5u l=38u
-* wire
-cwo1 on1 vss 3f
-* wire
-cwb1 bias1 vss 3f
-* wire
-cwsp1 sp1 vss 3f
-* wire
-cwsn1 sn1 vss 3f
 
 * bit 2
 * drivers sized to hold the gate against the tank common mode
@@ -175,8 +131,8 @@ xgn2 on2 band2 vss vss sg13_lv_nmos w=2u l=0.13u
 * vpreset-supplied inverter, drives only the bias resistors
 xbp2 bias2 on2 vpreset vpreset sg13_lv_pmos w=0.5u l=0.13u
 xbn2 bias2 on2 vss vss sg13_lv_nmos w=0.5u l=0.13u
-* gate and bias decoupling
-xco2 on2 vss cap_cmim w=20u l=20u
+* gate and bias decoupling, the gate cap long to fit the bit's row
+xco2 on2 vss cap_cmim w=40u l=10u
 xcs2 bias2 vss cap_cmim w=8u l=8u
 * binary weighted bank caps
 xcbp2 outp sp2 cap_cmim w=23.62u l=6.25u
@@ -189,14 +145,6 @@ xdn2 sn2 on2 vss vss sg13_lv_nmos w=8u l=0.13u ng=4
 * 20 kohm off-state bias
 xrbp2 sp2 bias2 vss rppd w=0.5u l=38u
 xrbn2 sn2 bias2 vss rppd w=0.5u l=38u
-* wire
-cwo2 on2 vss 3f
-* wire
-cwb2 bias2 vss 3f
-* wire
-cwsp2 sp2 vss 3f
-* wire
-cwsn2 sn2 vss 3f
 
 * bit 3
 * drivers sized to hold the gate against the tank common mode
@@ -205,8 +153,8 @@ xgn3 on3 band3 vss vss sg13_lv_nmos w=2u l=0.13u
 * vpreset-supplied inverter, drives only the bias resistors
 xbp3 bias3 on3 vpreset vpreset sg13_lv_pmos w=0.5u l=0.13u
 xbn3 bias3 on3 vss vss sg13_lv_nmos w=0.5u l=0.13u
-* gate and bias decoupling
-xco3 on3 vss cap_cmim w=20u l=20u
+* gate and bias decoupling, the gate cap long to fit the bit's row
+xco3 on3 vss cap_cmim w=40u l=10u
 xcs3 bias3 vss cap_cmim w=8u l=8u
 * binary weighted bank caps
 xcbp3 outp sp3 cap_cmim w=47.25u l=6.25u
@@ -219,13 +167,5 @@ xdn3 sn3 on3 vss vss sg13_lv_nmos w=16u l=0.13u ng=8
 * 20 kohm off-state bias
 xrbp3 sp3 bias3 vss rppd w=0.5u l=38u
 xrbn3 sn3 bias3 vss rppd w=0.5u l=38u
-* wire
-cwo3 on3 vss 3f
-* wire
-cwb3 bias3 vss 3f
-* wire
-cwsp3 sp3 vss 3f
-* wire
-cwsn3 sn3 vss 3f
 
 .ends vco

@@ -71,8 +71,8 @@ VCO_DECK = """{title}
 .include {header}
 .include {netlist}
 
-xvco outp outn lp ln tap vtune band0 band1 band2 band3 en ibias_vco vpreset vdd 0 vco
-xcoil lp ln tap 0 coil
+xvco outp outn vtune band0 band1 band2 band3 en ibias_vco vpreset vdd 0 vco
+xcoil outp outn vdd 0 coil
 
 * next stages: divider chain and output buffer
 xdiv2 outp outn en en ibias_cml0 q2p q2n vdd 0 div2_cml
@@ -196,10 +196,7 @@ NOISE_DECK = """vco noise at the cycle's bias points
 .include {netlist}
 .param vp=1.2 vn=1.2
 * the coil is left out because it shorts the forced tank at dc; its loss is added in the model
-xvco outp outn lp ln tap vtune band0 band1 band2 band3 en ibias_vco vpreset vdd 0 vco
-rlp lp 0 1g
-rln ln 0 1g
-rtp tap vdd 1
+xvco outp outn vtune band0 band1 band2 band3 en ibias_vco vpreset vdd 0 vco
 xbias en ibias_cp ibias_vco ibias_cml0 ibias_cml1 ibias_cml2 vpreset vwin_lo vwin_hi vdd 0 bias
 rcml0 ibias_cml0 0 1k
 rcml1 ibias_cml1 0 1k
@@ -247,8 +244,8 @@ def read_spectrum(path):
 LOAD_DECK = """vtune load
 .include {header}
 .include {netlist}
-xvco outp outn lp ln tap vtune band0 band1 band2 band3 en ibias_vco vpreset vdd 0 vco
-xcoil lp ln tap 0 coil
+xvco outp outn vtune band0 band1 band2 band3 en ibias_vco vpreset vdd 0 vco
+xcoil outp outn vdd 0 coil
 xbias en ibias_cp ibias_vco ibias_cml0 ibias_cml1 ibias_cml2 vpreset vwin_lo vwin_hi vdd 0 bias
 rcml0 ibias_cml0 0 1k
 rcml1 ibias_cml1 0 1k

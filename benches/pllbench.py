@@ -271,6 +271,12 @@ def lock_step_max(lock_voltages):
     return float(np.max(steps))
 
 
+def tuning_margin(f_low, f_high, low_limit=3.92e9, high_limit=4.08e9):
+    """Smaller of the two margins by which the bands span the required range (Hz)."""
+    margins = _finite([low_limit - f_low, f_high - high_limit], "band ends")
+    return float(min(margins))
+
+
 # oscillator decks
 
 BANDS = range(16)
@@ -280,7 +286,7 @@ T_STOP = 6e-9
 T_MEASURE = 3e-9
 T_STEP = 4e-12
 
-PORTS = ["outp", "outn", "lp", "ln", "tap", "vtune", "band0", "band1", "band2", "band3",
+PORTS = ["outp", "outn", "vtune", "band0", "band1", "band2", "band3",
          "en", "ibias_vco", "vpreset", "vdd", "0"]
 
 VCO_DECK = """vco_tune band {band} vtune {vtune:.4f}
@@ -288,7 +294,7 @@ VCO_DECK = """vco_tune band {band} vtune {vtune:.4f}
 .include {netlist}
 
 xvco {ports} vco
-xcoil lp ln tap 0 coil
+xcoil outp outn vdd 0 coil
 
 * loads: divider with its converter, and the output buffer into 300 ff
 xdiv2 outp outn en en ibias_cml0 q2p q2n vdd 0 div2_cml

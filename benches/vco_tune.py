@@ -1,3 +1,4 @@
+import argparse
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -18,11 +19,36 @@ def terminal_voltages(wave, devices, label):
             for name, nets in devices.items()}
 
 
+def range_ends(header, netlist, vdd, root):
+    """Band 0 at the bottom and band 15 at the top of the control range, the two runs
+    that bound the tuning range."""
+    ends = [(0, 0.30), (15, vdd - 0.30)]
+    folders = []
+    for band, vtune in ends:
+        folder = root / f"b{band:02d}_end"
+        bench.write_vco_deck(folder, band, vtune, header, netlist, [])
+        folders.append(folder)
+    with ThreadPoolExecutor(max_workers=bench.WORKERS) as pool:
+        list(pool.map(bench.run_deck, folders))
+    low, high = (bench.oscillation_frequency(wave["time"], bench.column(wave, "v(outp)-v(outn)"), bench.T_MEASURE)
+                 for wave in map(bench.read_wave, folders))
+    print(f"f_low_ghz = {low / 1e9:.4f}")
+    print(f"f_high_ghz = {high / 1e9:.4f}")
+    print(f"tune_margin_mhz = {bench.tuning_margin(low, high) / 1e6:.1f}")
+
+
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--range", action="store_true", help="only the two runs at the ends of the tuning range")
+    args = parser.parse_args()
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     root = Path(os.environ["SIGNOFF_DIR"]) / "vco_tune"
+
+    if args.range:
+        range_ends(header, netlist, vdd, root)
+        return
 
     vtunes = (0.30, vdd / 2, vdd - 0.30)
     devices = bench.vco_devices(netlist)
@@ -85,6 +111,7 @@ def main():
 
     print(f"f_low_ghz = {freq[0, 0] / 1e9:.4f}")
     print(f"f_high_ghz = {freq[15, 2] / 1e9:.4f}")
+    print(f"tune_margin_mhz = {bench.tuning_margin(freq[0, 0], freq[15, 2]) / 1e6:.1f}")
     print(f"overlap_min_pct = {np.min(overlap):.2f}")
     print(f"stress_v = {stress_v:.4f}")
     print(f"stress_range_v = {range_v:.4f}")

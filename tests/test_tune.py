@@ -219,3 +219,14 @@ def test_lock_step_needs_two_adjacent_locks():
         pllbench.lock_step_max([0.5, None, 0.4])
     with pytest.raises(ValueError):
         pllbench.lock_step_max([])
+
+
+def test_tuning_margin_takes_the_tighter_end():
+    assert pllbench.tuning_margin(3.70e9, 4.10e9) == pytest.approx(20e6)
+    assert pllbench.tuning_margin(3.90e9, 4.30e9) == pytest.approx(20e6)
+    assert pllbench.tuning_margin(3.95e9, 4.30e9) == pytest.approx(-30e6)
+
+
+def test_tuning_margin_refuses_a_missing_band():
+    with pytest.raises(ValueError):
+        pllbench.tuning_margin(float("nan"), 4.2e9)

@@ -10,8 +10,8 @@ Every analog block is one hand-written SPICE subcircuit in `analog/`, named as i
 | pfd | ref2x fb rstb up upb dn dnb vdd vss | tri-state PFD of custom TSPC flops; rstb low holds both flops reset |
 | cp | up upb dn dnb icp0 icp1 ibias_cp vc vcap hold vdd vss | current-steering pump into vc; icp[1:0] scales the current by 0.5, 0.75, 1 (code 2, the default) and 1.5. hold is the only off switch: high turns the source and sink off and the dummy buffer parks vc at vcap |
 | lpf | vc vtune vcap hold preset vpreset vdd vss | R1 and C1 from vc to ground with C1's top plate on vcap, C2 from vc, R3 and C3 to vtune; hold opens C1, preset ties C1 to vpreset |
-| vco | outp outn lp ln tap vtune band0 … band3 en ibias_vco vpreset vdd vss | NMOS cross-coupled LC oscillator; band 0 has every bank capacitor on and is the lowest frequency; frequency rises with vtune |
-| coil | lp ln tap vss | pi model of the 1.2 nH differential coil, Q of 10 at 4 GHz |
+| vco | outp outn vtune band0 … band3 en ibias_vco vpreset vdd vss | NMOS cross-coupled LC oscillator; band 0 has every bank capacitor on and is the lowest frequency; frequency rises with vtune. The drawn core (`layout/vco_core.py`); the loop simulates its extracted netlist |
+| coil | lp ln tap vss | pi model of the 1.2 nH differential coil, Q of 10 at 4 GHz, outside the drawn core; the loop joins lp and ln to outp and outn and the centre tap to vdd |
 | div2_cml | inp inn en rstb ibias q2p q2n vdd vss | CML divide-by-2; rstb low holds a known state |
 | cml2cmos | inp inn en ibias out vdd vss | 2 GHz CML to rail-to-rail CMOS |
 | div16_tspc | clk rstb fb vdd vss | four TSPC divide-by-2 stages with a retimed output |
