@@ -540,14 +540,34 @@ def find_lock(env, workdir, step):
     if band < 15:
         at_mid(band + 1)
     band = min(measured, key=lambda b: abs(measured[b] - VCO_TARGET))
-    mids = measured
-    vtunes = (mid - 0.1, mid, mid + 0.1)
-    low, high = frequencies([(band, vtunes[0]), (band, vtunes[2])])
-    curve = (low, mids[band], high)
+    known = {round(mid, 6): measured[band]}
+
+    def along(vtunes):
+        missing = [v for v in vtunes if round(v, 6) not in known]
+        for v, f in zip(missing, frequencies([(band, v) for v in missing])):
+            known[round(v, 6)] = f
+        return [known[round(v, 6)] for v in vtunes]
+
+    bracket = lock_bracket(along, mid)
+    if bracket is None:
+        raise BenchError(f"band {band} does not reach 4.0 GHz within 0.2 V of mid-range")
+    vtunes, curve = bracket
     vlock = lock_voltage(vtunes, curve, VCO_TARGET)
-    if vlock is None:
-        raise BenchError(f"band {band} does not reach 4.0 GHz within 0.1 V of mid-range")
     return band, vlock, kvco(vtunes, curve, vlock - 0.02, vlock + 0.02)
+
+
+def lock_bracket(frequencies_at, mid, spacing=0.1, reach=2):
+    """Three control voltages a spacing apart whose frequencies span the target: first around
+    mid-range, then moved one spacing toward the target, until the lock point lies at most
+    reach spacings from mid-range. None if it lies farther."""
+    centre = mid
+    for _ in range(reach):
+        vtunes = (centre - spacing, centre, centre + spacing)
+        curve = frequencies_at(vtunes)
+        if curve[0] <= VCO_TARGET <= curve[2]:
+            return vtunes, curve
+        centre += spacing if VCO_TARGET > curve[2] else -spacing
+    return None
 
 
 def comparisons(data, vdd):

@@ -230,3 +230,25 @@ def test_tuning_margin_takes_the_tighter_end():
 def test_tuning_margin_refuses_a_missing_band():
     with pytest.raises(ValueError):
         pllbench.tuning_margin(float("nan"), 4.2e9)
+
+
+@pytest.mark.parametrize("offset", [0.05, 0.13, -0.13, 0.19, -0.19])
+def test_lock_bracket_moves_toward_the_lock_point(offset):
+    slope = 150e6
+    asked = []
+
+    def frequencies_at(vtunes):
+        asked.extend(vtunes)
+        return [pllbench.VCO_TARGET + slope * (v - 0.6 - offset) for v in vtunes]
+
+    vtunes, curve = pllbench.lock_bracket(frequencies_at, 0.6)
+    assert vtunes[0] <= 0.6 + offset <= vtunes[2]
+    assert vtunes[1] == pytest.approx(0.6 if abs(offset) <= 0.1 else 0.6 + 0.1 * np.sign(offset))
+    assert pllbench.lock_voltage(vtunes, curve, pllbench.VCO_TARGET) == pytest.approx(0.6 + offset)
+
+
+def test_lock_bracket_gives_up_beyond_its_reach():
+    def frequencies_at(vtunes):
+        return [pllbench.VCO_TARGET + 150e6 * (v - 0.6 - 0.35) for v in vtunes]
+
+    assert pllbench.lock_bracket(frequencies_at, 0.6) is None
