@@ -739,6 +739,8 @@ def loss_reaction(data, vdd):
 def aligned_feedback(data, vdd, release):
     """The pfd release 3 ns after the last ref2x edge before release, and the first fb edge on the
     mean phase of the ref2x edges that follow it."""
+    if data["time"][-1] < release - 1e-12:
+        raise MeasureError("the record ends before the release")
     reference = rising(data, "v(ref2x)", vdd)
     settled = reference[(reference > release - 2 * REF_PERIOD) & (reference < release)]
     if settled.size < 4:

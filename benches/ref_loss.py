@@ -10,7 +10,7 @@ RELEASE = 50e-9
 LOCK_VTUNE = 0.6
 
 
-def deck(env, feedback_start=None, release=RELEASE):
+def deck(env, feedback_start=None, release=RELEASE, stop=STOP):
     """The reference runs CYCLES periods and stops; fb runs on from feedback_start, or not at all."""
     vdd = env["vdd"]
     period = bench.REF_PERIOD
@@ -57,7 +57,7 @@ def deck(env, feedback_start=None, release=RELEASE):
         ".control",
         "set filetype=binary",
         "save v(ref2x) v(fb) v(dn) v(dn_late) v(hold) v(vcap) v(vtune) v(vc)",
-        f"tran 10p {STOP} 0 10p",
+        f"tran 10p {stop:.4g} 0 10p",
         "write run.raw v(ref2x) v(fb) v(dn) v(dn_late) v(hold) v(vcap) v(vtune) v(vc)",
         "quit",
         ".endc",
@@ -68,7 +68,8 @@ def deck(env, feedback_start=None, release=RELEASE):
 
 def main():
     env = bench.corner()
-    timing = bench.run(env["dir"] / "timing", deck(env))
+    # the alignment reads ref2x edges before the release alone
+    timing = bench.run(env["dir"] / "timing", deck(env, stop=RELEASE))
     release, feedback_start = bench.aligned_feedback(timing, env["vdd"], RELEASE)
     data = bench.run(env["dir"] / "ref_loss", deck(env, feedback_start, release))
     late, hold, vcap_move, vtune_move = bench.loss_reaction(data, env["vdd"])

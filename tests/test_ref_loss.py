@@ -64,3 +64,10 @@ def test_aligned_feedback_needs_four_edges():
     t = np.arange(0, 60e-9, 5e-12)
     with pytest.raises(pllbench.MeasureError):
         pllbench.aligned_feedback({"time": t, "v(ref2x)": pulses(t, [45e-9])}, VDD, 50e-9)
+
+
+def test_aligned_feedback_needs_the_record_to_reach_the_release():
+    t = np.arange(0, 45e-9, 5e-12)
+    reference = 2.5e-9 + np.arange(6) * HALF
+    with pytest.raises(pllbench.MeasureError):
+        pllbench.aligned_feedback({"time": t, "v(ref2x)": pulses(t, reference)}, VDD, 50e-9)
