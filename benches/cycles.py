@@ -1,6 +1,7 @@
 """Ten comparison cycles of ref2x on transistors from lock, with a planted early and a planted late feedback edge."""
 
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -9,6 +10,10 @@ import pllbench as bench
 
 OFFSET = 300e-12
 CYCLES = 10
+# reference edges before this time; the last two set the releases
+EDGES_STOP = 34e-9
+# the first fb edge comes 8.2 ns (tt) and 8.7 ns (ss) after the divider release at 12 ns
+FEEDBACK_STOP = 22e-9
 
 
 def tuning_move(data, release):
@@ -23,7 +28,14 @@ def main():
     vdd = env["vdd"]
     workdir = env["dir"]
     band, vlock, kvco = bench.find_lock(env, workdir, bench.LOOP_STEP)
-    reference, delay = bench.timing(env, workdir, band, vlock, bench.LOOP_STEP)
+    # the whole loop only up to the first fb edge, the reference path alone up to the releases
+    with ThreadPoolExecutor(max_workers=bench.WORKERS) as pool:
+        timed = pool.submit(bench.timing, env, workdir, band, vlock, bench.LOOP_STEP, stop=FEEDBACK_STOP)
+        edges = pool.submit(bench.reference_edges, env, workdir, EDGES_STOP, bench.LOOP_STEP)
+        _, delay = timed.result()
+        reference = edges.result()
+    if reference.size < 2:
+        raise bench.BenchError("too few ref2x edges before the releases")
 
     # first comparison on the ref2x edge after the pfd release, then ten comparison cycles
     edge = reference[-1]

@@ -565,10 +565,10 @@ def supply_power(data, vdd, window):
     return -vdd * mean_over(t, current, start)
 
 
-def timing(env, workdir, band, vlock, step, behavioural=None, duty=0):
+def timing(env, workdir, band, vlock, step, behavioural=None, duty=0, stop=34e-9):
     """Reference edges and the delay from divider release to the first feedback edge."""
     release = 12e-9
-    text = deck(env, "timing", 34e-9, step, band, vlock, release_div=release, duty=duty,
+    text = deck(env, "timing", stop, step, band, vlock, release_div=release, duty=duty,
                 save=["v(xpll.ref2x)", "v(xpll.fb)"], behavioural=behavioural)
     data = run(workdir / "timing", text)
     reference = rising(data, "v(xpll.ref2x)", env["vdd"])
@@ -576,6 +576,47 @@ def timing(env, workdir, band, vlock, step, behavioural=None, duty=0):
     if feedback.size == 0:
         raise BenchError("no feedback edge after the divider release")
     return reference, feedback[0] - release
+
+
+def reference_deck(env, stop, step, duty=0):
+    """The loop deck's reference path alone, with the pfd held in reset and the loop's loads."""
+    vdd = env["vdd"]
+    lines = ["reference path", f".include {env['header']}", f".include {env['netlist']}",
+             "vdd vdd 0 {vdd}",
+             f"vref refsrc 0 pulse(0 {vdd} {REF_DELAY} 100p 100p {REF_PERIOD / 2 - 100e-12} {REF_PERIOD})",
+             "rref refsrc ref_in 50"]
+    for name, level in bits("duty", duty, 8).items():
+        lines.append(f"v{name} {name} 0 {level * vdd}")
+    lines += [
+        "xref ref_in duty0 duty1 duty2 duty3 duty4 duty5 duty6 duty7 ref_t ref_clk vdd 0 refbuf_trim",
+        "xdbl ref_t ref2x vdd 0 doubler",
+        "xpfd ref2x 0 0 up upb dn dnb vdd 0 pfd",
+        "cload_ref ref_clk 0 20f",
+        # wires and sampler inputs as in the pll subcircuit
+        "cw_ref2x ref2x 0 10f",
+        "cin_ref2x ref2x 0 6f",
+        "cin_ref_t ref_t 0 2f",
+        "cw_up up 0 5f",
+        "cw_dn dn 0 5f",
+        "cin_dn dn 0 1f",
+        ".control",
+        "set filetype=binary",
+        "save v(ref2x)",
+        f"tran {step} {stop} 0 {step}",
+        "write run.raw v(ref2x)",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def reference_edges(env, workdir, stop, step, duty=0):
+    """Rising ref2x edges before stop, from the reference path alone."""
+    data = run(Path(workdir) / "reference", reference_deck(env, stop, step, duty))
+    if data["time"][-1] < stop - 1e-12:
+        raise BenchError("the reference run ended early")
+    return rising(data, "v(ref2x)", env["vdd"])
 
 
 # duty trim on the reference path

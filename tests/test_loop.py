@@ -49,3 +49,40 @@ def test_supply_power_needs_the_current():
     t = np.linspace(0, 1e-6, 11)
     with pytest.raises(pllbench.BenchError):
         pllbench.supply_power({"time": t}, 1.2, 400e-9)
+
+
+ENV = {"header": "header.spice", "netlist": "cells.spice", "vdd": 1.2}
+
+
+def pll_loads(nodes):
+    """Capacitors on the given nodes inside the pll subcircuit, as (node, value) pairs."""
+    text = (pllbench.ROOT / "analog" / "pll.sp").read_text().lower()
+    body = text.split(".subckt pll ", 1)[1].split(".ends pll", 1)[0]
+    loads = []
+    for line in body.splitlines():
+        words = line.split()
+        if len(words) >= 4 and words[0].startswith("c") and words[1] in nodes:
+            loads.append((words[1], words[3]))
+    return sorted(loads)
+
+
+def test_reference_deck_keeps_the_loop_deck_source_and_duty():
+    loop = pllbench.deck(ENV, "timing", 34e-9, 10e-12, 0, 0.6, duty=5).splitlines()
+    alone = pllbench.reference_deck(ENV, 34e-9, 10e-12, duty=5).splitlines()
+    for line in loop:
+        if line.startswith(("vref ", "rref ", "vduty", "cload_ref ")):
+            assert line in alone
+
+
+def test_reference_deck_keeps_the_loads_of_the_pll_subcircuit():
+    alone = pllbench.reference_deck(ENV, 34e-9, 10e-12).lower().splitlines()
+    loads = sorted((line.split()[1], line.split()[3]) for line in alone
+                   if line.startswith("c") and line.split()[1] in ("ref_t", "ref2x", "up", "dn"))
+    assert loads == pll_loads(("ref_t", "ref2x", "up", "dn"))
+
+
+def test_reference_edges_fail_on_a_short_run(monkeypatch, tmp_path):
+    t = np.arange(0, 20e-9, 10e-12)
+    monkeypatch.setattr(pllbench, "run", lambda folder, text: {"time": t, "v(ref2x)": np.zeros_like(t)})
+    with pytest.raises(pllbench.BenchError):
+        pllbench.reference_edges(ENV, tmp_path, 34e-9, 10e-12)
