@@ -74,11 +74,20 @@ Each bench writes its own decks and runs ngspice with one thread a run, at most 
 | model | oscillator, pump, noise, impulse-sensitivity, standby-droop and load runs, then the model | 5 to 6 min, about 10 min of CPU |
 | spur | lock point and trim SAR at the row's reference duty, then the trimmed reference path, PFD, pump and filter with a behavioural oscillator of the corner's gain in steady lock | 8 to 9 min a duty |
 | settle | the model's runs, then the loop with a behavioural oscillator and dividers 1.35 µs from about 1.1 ns at a 40 ps step | 15 min, about 18 min of CPU |
-| cycles | lock point, a timing run, then ten comparison cycles started 300 ps early and 300 ps late | 8 to 9 min |
-| ref_loss | reference path, PFD, pump, filter and sampler with the hold gate, reference stopped in lock | 13 to 14 min |
+| cycles | lock point, a timing run of the loop to the first feedback edge beside a run of the reference path alone, then ten comparison cycles started 300 ps early and 300 ps late | 8 to 9 min |
+| ref_loss | reference path, PFD, pump, filter and sampler with the hold gate: a timing run to the release, then the reference stopped in lock | 13 to 14 min |
 | logic | cocotb cases and the reset test on Icarus | 1 min, no corner |
 
 The whole CI run took 111 minutes (1:50:44) of wall time and 453 minutes (27 209 s) of CPU (user plus system time of `.ci/run`), on 8 cores. The spec check took 84 min, bounded by the loop run, and the three faults 26 min, the pump polarity fault rerunning cycles at each corner in turn. That is under the two hours that CI may take, with about 9 minutes to spare, and the CPU total is well over the 300 minutes that would let CI land on a machine with fewer cores. The loop run alone is 82 CPU minutes, and the settle, spur, fault and sampled runs make up most of the rest.
+
+Since that CI run two benches simulate less, with the same figures. ref_loss ends its timing run at the release, 50 ns, instead of running the whole 220 ns window, since the alignment reads only the ref2x edges before the release; its second run is unchanged. cycles runs the whole loop in its timing run only to the first feedback edge (22 ns instead of 34 ns), and takes the ref2x edges before the releases from the reference path alone, run beside it, which gives the edges of the whole loop within 0.2 ps. Each bench was run alone with `signoff sim` at each corner, before and after (user time; other work shared the machine, and the two ten-cycle runs of cycles, whose releases move by less than 0.2 ps, took 311 to 343 s each in both sets):
+
+| Bench | CPU before, tt / ss / ff | CPU after | Wall before | Wall after |
+|---|---|---|---|---|
+| cycles | 818 / 785 / 760 s | 742 / 703 / 765 s | 7:57 / 7:42 / 7:24 | 6:49 / 6:17 / 7:05 |
+| ref_loss | 773 / 688 / 773 s | 468 / 479 / 503 s | 12:55 / 11:29 / 12:55 | 7:49 / 7:59 / 8:33 |
+
+The ref_loss timing run took 389, 333 and 388 s before and 108, 92 and 109 s after; the cycles timing run took 105, 95 and 86 s before and 61, 46 and 59 s after, with 15 to 22 s for the reference path beside it. ref_loss printed the same figures at each corner, and its second deck is unchanged. cycles printed the same band, lock voltage, gain, first errors, divide ratio and sign; its vtune moves differ by at most 8 µV, from vtune ripple read at a time that moves with the sub-picosecond change of the releases. The two ten-cycle runs of the whole loop, 123 ns each, are now 85 to 90 % of the CPU of cycles, and the lock search about 3 %. The whole CI has not been run again.
 
 The loop, cycles and spur benches run the loop at a 10 ps largest step (about 25 points a VCO cycle). At that step the trapezoidal rule lowers the simulated VCO frequency by about 0.5 %, so they find their band and lock voltage with oscillator runs at the same step. The tuning figures come from vco_tune at 4 ps.
 
