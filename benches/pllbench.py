@@ -480,13 +480,32 @@ def deck(env, title, stop, step, band, vtune, *, release_div=None, release_pfd=N
     return "\n".join(lines) + "\n"
 
 
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf])?s?", text.strip().lower())
+    if not match:
+        raise BenchError(f"not a number: {text}")
+    scale = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+    return float(match.group(1)) * scale.get(match.group(2), 1.0)
+
+
+def transient_stop(text):
+    """Stop time of a deck's one transient analysis, or None where it has none or several."""
+    stops = re.findall(r"^\s*\.?tran\s+\S+\s+(\S+)", text, re.M | re.I)
+    return spice_number(stops[0]) if len(stops) == 1 else None
+
+
 def run(folder, text):
-    """Run one deck in its own folder and return its waveforms."""
+    """Run one deck in its own folder and return its waveforms. A deck with one transient
+    analysis must reach its stop time."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(text)
     run_deck(folder)
-    return read_raw(folder / "run.raw")
+    data = read_raw(folder / "run.raw")
+    stop = transient_stop(text)
+    if stop is not None and ("time" not in data or data["time"][-1] < 0.999 * stop):
+        raise BenchError(f"run in {folder} ended before its stop time {stop:.4g} s")
+    return data
 
 
 def run_all(jobs):
@@ -537,6 +556,7 @@ def find_lock(env, workdir, step):
         return measured[band]
 
     band = band_search(at_mid)
+    at_mid(band)
     if band < 15:
         at_mid(band + 1)
     band = min(measured, key=lambda b: abs(measured[b] - VCO_TARGET))

@@ -86,3 +86,23 @@ def test_reference_edges_fail_on_a_short_run(monkeypatch, tmp_path):
     monkeypatch.setattr(pllbench, "run", lambda folder, text: {"time": t, "v(ref2x)": np.zeros_like(t)})
     with pytest.raises(pllbench.BenchError):
         pllbench.reference_edges(ENV, tmp_path, 34e-9, 10e-12)
+
+
+def test_transient_stop_reads_the_one_analysis():
+    assert pllbench.transient_stop(".tran 10p 1.35e-06 0 10p\n") == pytest.approx(1.35e-6)
+    assert pllbench.transient_stop(".control\ntran 2p 34n 0 5p\n.endc\n") == pytest.approx(34e-9)
+    assert pllbench.transient_stop("tran 2p 34n\ntran 2p 28n\n") is None
+    assert pllbench.transient_stop(".op\n") is None
+
+
+def test_transient_stop_refuses_a_garbled_time():
+    with pytest.raises(pllbench.BenchError):
+        pllbench.transient_stop(".tran 10p {tstop}\n")
+
+
+def test_run_fails_when_the_record_ends_early(tmp_path, monkeypatch):
+    monkeypatch.setattr(pllbench, "run_deck", lambda folder: None)
+    monkeypatch.setattr(pllbench, "read_raw", lambda path: {"time": np.linspace(0, 20e-9, 50)})
+    with pytest.raises(pllbench.BenchError):
+        pllbench.run(tmp_path / "short", ".tran 10p 34n 0 10p\n")
+    assert pllbench.run(tmp_path / "full", ".tran 10p 20n 0 10p\n")["time"][-1] == pytest.approx(20e-9)
