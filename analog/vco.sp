@@ -25,9 +25,9 @@ xpass gate en ibias_vco vss sg13_lv_nmos w=2u l=0.13u
 xoff gate enb vss vss sg13_lv_nmos w=1u l=0.13u
 
 * varactor bias ladder
-* about 20 ua; taps at 0.885, 0.66 and 0.52 of vdd
-xrl3 vdd vb2 vss rppd w=0.5u l=13.27u
-xrl2 vb2 vb1 vss rppd w=0.5u l=25.96u
+* about 20 ua; taps at 0.857, 0.66 and 0.52 of vdd
+xrl3 vdd vb2 vss rppd w=0.5u l=16.5u
+xrl2 vb2 vb1 vss rppd w=0.5u l=22.73u
 xrl1 vb1 vb0 vss rppd w=0.5u l=16.15u
 xrl0 vb0 vss vss rppd w=0.5u l=59.99u
 * ladder noise filter
@@ -72,8 +72,8 @@ xcv2n outn vg2n cap_cmim w=10.5u l=10.5u
 xrv2p vg2p vb2 vss rppd w=0.5u l=38u
 xrv2n vg2n vb2 vss rppd w=0.5u l=38u
 * long channel moves the top group up in vtune, wide to outweigh its coupling cap
-xv2p vtune vg2p vtune vss sg13_lv_nmos w=24u l=1u ng=12 rfmode=1
-xv2n vtune vg2n vtune vss sg13_lv_nmos w=24u l=1u ng=12 rfmode=1
+xv2p vtune vg2p vtune vss sg13_lv_nmos w=16u l=1u ng=8 rfmode=1
+xv2n vtune vg2n vtune vss sg13_lv_nmos w=16u l=1u ng=8 rfmode=1
 
 * switched bank
 * band high turns a bit off. on holds the switch nodes at ground through

@@ -29,7 +29,7 @@ def lock(raw, png):
     bottom.set_ylabel("phase error (ps)")
     bottom.set_xlabel("time (µs)")
     bottom.axhline(0, color="grey", lw=0.5)
-    top.set_title("lock transient, transistor loop at tt (schematic)")
+    top.set_title("lock transient, transistor loop at tt (extracted VCO core, other blocks schematic)")
     figure.tight_layout()
     figure.savefig(png)
 
@@ -43,7 +43,7 @@ def tune(folder, png):
     axis.axhspan(3.92, 4.08, color="grey", alpha=0.2)
     axis.set_xlabel("vtune (V)")
     axis.set_ylabel("frequency (GHz)")
-    axis.set_title("VCO bands 0 to 15 at tt (schematic)")
+    axis.set_title("VCO bands 0 to 15 at tt (extracted VCO core)")
     figure.tight_layout()
     figure.savefig(png)
 
@@ -58,7 +58,7 @@ def tune_corners(png, *folders):
             axis.plot(rows[:, 1], rows[:, 2] / 1e9, "o-", ms=3, lw=0.8)
         axis.axhspan(3.92, 4.08, color="grey", alpha=0.2)
         axis.set_xlabel("vtune (V)")
-        axis.set_title(f"{Path(folder).name} (schematic)")
+        axis.set_title(f"{Path(folder).name} (extracted VCO core)")
     np.atleast_1d(axes)[0].set_ylabel("frequency (GHz)")
     figure.suptitle("VCO bands 0 to 15")
     figure.tight_layout()
@@ -84,7 +84,7 @@ def phase_noise(table, png):
     axis.set_ylabel("phase noise (dBc/Hz)")
     axis.set_ylim(-190, -60)
     axis.legend(fontsize=7, ncol=2, title="jitter 10 kHz to 20 MHz", title_fontsize=7)
-    axis.set_title(f"output phase noise by source at {data['corner']}, model estimate from device noise (schematic)",
+    axis.set_title(f"output phase noise by source at {data['corner']}, model estimate from device noise (extracted VCO core)",
                    fontsize=9)
     figure.tight_layout()
     figure.savefig(png)

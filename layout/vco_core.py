@@ -232,7 +232,7 @@ VARACTOR_ROWS = [
     # y, cap side, w, l, ng, ladder net
     (22.0, 13.1, 10.0, 0.5, 5),
     (38.0, 13.1, 8.8, 0.5, 4),
-    (54.0, 10.5, 24.0, 1.0, 12),
+    (54.0, 10.5, 16.0, 1.0, 8),
 ]
 ladder_feed = []
 vtune_points = []
@@ -459,17 +459,17 @@ sheet.pcell("ntap1", {"w": "1u", "l": "1u"}, -79.0, CORE_Y)
 box("NWell", -79.24, CORE_Y - 0.31, inverter_p.x + inverter_p.width + 0.31, CORE_Y + 1.31)
 box("Metal1", -78.92, inverter_p.source[1], inverter_p.x + 0.23, CORE_Y + 0.2)
 stack(sheet, -78.5, CORE_Y + 0.5, "Metal1", "Metal4")
-hline("Metal4", -78.7, 83.75, 0.5)
+hline("Metal4", -78.7, 87.0, 0.5)
 vline("Metal4", -78.5, 0.5, CORE_Y + 0.5)
 stack(sheet, -71.5, 0.5, "Metal4", "Metal5")
 
 # varactor bias ladder with its filter caps
 LADDER = [
-    # left end, y, length, left net index, right net index
+    # left end, y, length
     (64.0, 1.5, 59.99),
     (66.0, 3.5, 16.15),
-    (68.0, 5.5, 25.96),
-    (70.0, 7.5, 13.27),
+    (68.0, 5.5, 22.73),
+    (70.0, 7.5, 16.5),
 ]
 heads = [resistor(left, y, length) for left, y, length in LADDER]
 box("Metal1", heads[0][0][0] - 0.23, core_rail[1], heads[0][0][0] + 0.23, heads[0][0][1])
