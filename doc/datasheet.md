@@ -77,7 +77,7 @@ The doubler's in-band gain at 100 kHz against the same loop at 62.5 MHz and N = 
 | Lock voltage step between adjacent bands, own row ≤ 0.32 V | 0.246 V | 0.252 V | 0.252 V | CI run, vco_tune, extracted VCO core |
 | Tuning range margin past 3.92 to 4.08 GHz, the VCO core's own row ≥ 0 | 197.2 MHz | 55.6 MHz | 79.8 MHz | CI run, vco_tune --range, VCO core sign-off, extracted |
 | The same two rows, current design | 0.270 V, 205.3 MHz | 0.278 V, 63.7 MHz | 0.247 V, 71.0 MHz | current design, vco_tune and the VCO core's sign-off |
-| Trim polarity, own row = 1, 40 / 60 % duty | 1 / 1 | 1 / 0, then 1 | 1 / 1 | CI run, spur; ss at 60 % after the change described in the README |
+| Trim polarity, own row = 1, 40 / 60 % duty | 1 / 1 | 1 / 1 | 1 / 1 | CI run, spur |
 | Hold after a lost reference, own row ≤ 8 ns | 4.59 ns | 4.86 ns | 4.42 ns | CI run, ref_loss |
 | C1 move after a lost reference, own row ≤ 3 mV | 1.18 mV | 0.71 mV | 1.93 mV | CI run, ref_loss |
 | Band locking 4.0 GHz nearest mid-range | 9 | 13 | 4 | CI run, vco_tune, extracted VCO core |
@@ -87,7 +87,7 @@ The doubler's in-band gain at 100 kHz against the same loop at 62.5 MHz and N = 
 | VCO core area and wiring capacitance | 39 086 µm², 787.4 fF | | | VCO core sign-off on the current design |
 | PFD reset pulse, target 150 to 250 ps | 265 ps | 365 ps | 193 ps | CI run, pfd_cp |
 | Pump current at vc = VDD/2, code 2 | 404 µA | 332 µA | 498 µA | CI run, model |
-| Trim step per LSB, mean of both edges | 18.9 ps | 23.8 ps | 14.7 ps | CI run, spur |
+| Trim step per LSB, mean of both edges | 18.8 ps | 23.7 ps | 14.7 ps | CI run, spur |
 | Trim residual after the SAR, 40 / 60 % duty | 4.5 / 5.6 ps | 11.4 / 39.7 ps | 5.0 / 7.5 ps | CI run, spur |
 | Sampler window W | 105 ps | 117 ps | 89 ps | block bench sampler |
 | Window comparator trip points, fraction of VDD | 0.349 / 0.647 | 0.348 / 0.647 | 0.349 / 0.648 | block bench vtune_window |
