@@ -71,7 +71,7 @@ On the current design (commit e987ddb, top varactor 16 µm and top ladder tap at
 | cold_lock | ≤ 40 µs | 21.7 | 19.6 | 19.6 |
 | jitter | ≤ 1500 fs | 274 | 340 | 196 |
 
-The VCO core's configuration passed there as well (DRC, LVS, its row and its fault). On the same design, settle at tt gave 14.3 ps of pair-mean drift (lock_held, open) and 2.4 % agreement, cycles at ff gave 32 and the right sign, and spur at ff and 40 % duty gave -72.8 dBc at 62.5 MHz. The model's VCO gain across the vtune window is now 159 to 200, 155 to 220 and 155 to 168 MHz/V at tt, ss and ff, against 98 to 273 and 44 to 266 MHz/V at tt and ff in the CI run. A run of the whole transistor loop at tt on this design (`signoff sim ... loop --corner tt`) was started after the CI run, and its result is recorded in `signoff/pending` under lock_typical_held.
+The VCO core's configuration passed there as well (DRC, LVS, its row and its fault). On the same design, settle at tt gave 14.3 ps of pair-mean drift (lock_held, open) and 2.4 % agreement, cycles at ff gave 32 and the right sign, and spur at ff and 40 % duty gave -72.8 dBc at 62.5 MHz. The model's VCO gain across the vtune window is now 159 to 200, 155 to 220 and 155 to 168 MHz/V at tt, ss and ff, against 98 to 273 and 44 to 266 MHz/V at tt and ff in the CI run. The whole transistor loop at tt on this design (`signoff sim signoff/kalsampleclock.toml loop --corner tt`, 4824 s of CPU) started 1279 ps late and ended with 66.4 ps as the largest error of the last 16 comparisons, 10.03 ps of pair-mean drift, still over the 10 ps limit and listed in `signoff/pending`, 4.85 % agreement with the model and 17.14 mW.
 
 The VCO gain at the band that locks 4.0 GHz nearest mid-range (three-point slope at a 4 ps step, vco_tune) is 136, 151 and 121 MHz/V at tt, ss and ff on the current design, against 144, 164 and 125 MHz/V in the CI run and 150, 162 and 135 MHz/V on the last schematic before the layout. At the 10 ps step of the loop runs the lock point moves, and the CI run's cycles bench measured 142, 230 and 145 MHz/V there. The model's parabola through three oscillator runs gives 190, 169 and 161 MHz/V at the lock points, and the phase margin row takes the worst of the lock point and the two ends of the window.
 

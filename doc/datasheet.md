@@ -59,6 +59,7 @@ Every figure below names its corner, its source and the run that made it. The VC
 | Phase error at the first comparison | ≥ 1000 ps | 1274 | | | transistors | CI run, loop |
 | Largest error, last 16 comparisons | ≤ 100 ps | 65.8 | | | transistors | CI run, loop |
 | Pair-mean drift, last 8 pairs | ≤ 10 ps | 10.96, failed | | | transistors | CI run, loop |
+| Pair-mean drift, current design | ≤ 10 ps | 10.03, open | | | transistors | current design, loop |
 | Model against transistors, phase step | ≤ 20 % | 4.14 % | | | model and transistors | CI run, loop |
 | Phase error at the first comparison, settling run | ≥ 1000 ps | 1101 | 1107 | 1105 | schematic, behavioural VCO and dividers | CI run, settle |
 | Largest error, last 16 comparisons, settling run | ≤ 100 ps | 58.6 | 76.5 | 35.3 | as above | CI run, settle |
