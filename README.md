@@ -77,7 +77,7 @@ The VCO gain at the band that locks 4.0 GHz nearest mid-range (three-point slope
 
 The jitter is an estimate from device noise and simulated sensitivities, since ngspice devices are silent in transient. At tt the pump gives 248 fs of the 274 fs, R1 65 fs, the VCO 64 fs and R3 43 fs (model on the current design). Its phase noise by source is `doc/phase_noise.png`.
 
-The whole transistor loop at tt runs inside CI: the duty code is preset to the value that the SAR finds on the reference path alone (code 2 at tt), the run starts about 1.1 ns late and lasts 1.35 µs after the first comparison. In the CI run of d7037e9, with the extracted VCO core, it started 1274 ps late and ended with 65.8 ps as the largest error over the last 16 comparisons and 10.96 ps of pair-mean drift over the last 8 pairs, over the 10 ps limit, at 17.14 mW. The model's phase-step response follows its pair means within 4.14 % of the start error (rms), with the pump current and vtune load that the same run measures. Its lock transient is `doc/lock_transient.png`. The same loop with a behavioural oscillator and dividers settles more slowly at tt (lock_held above), which stays open.
+The whole transistor loop at tt runs inside CI: the duty code is preset to the value that the SAR finds on the reference path alone (code 2 at tt), the run starts about 1.1 ns late and lasts 1.35 µs after the first comparison. In the CI run of d7037e9, with the extracted VCO core, it started 1274 ps late and ended with 65.8 ps as the largest error over the last 16 comparisons and 10.96 ps of pair-mean drift over the last 8 pairs, over the 10 ps limit, at 17.14 mW. The model's phase-step response follows its pair means within 4.14 % of the start error (rms), with the pump current and vtune load that the same run measures. `doc/lock_transient.png` shows the same run on the current design (10.03 ps of drift, above). The same loop with a behavioural oscillator and dividers settles more slowly at tt (lock_held above), which stays open.
 
 The tuning curves at the three corners are in `doc/tuning_curves.png` (vco_tune on the current design, extracted core, `signoff sim` at each corner).
 

@@ -119,7 +119,7 @@ The bias, doubler, divider and buffer figures come from block benches run before
 
 - `doc/vco_layout.png`: the drawn VCO core, written by `make layout` (`layout/snapshot.py`) from the GDS of the current design.
 - `doc/tuning_curves.png`: the 16 bands at tt, ss and ff (extracted VCO core, vco_tune on the current design, run with `signoff sim` at each corner).
-- `doc/lock_transient.png`: the whole transistor loop at tt (extracted VCO core, loop of the CI run of d7037e9).
+- `doc/lock_transient.png`: the whole transistor loop at tt (extracted VCO core, loop on the current design, run with `signoff sim`).
 - `doc/phase_noise.png`: output phase noise by source at tt with the integrated jitter (model on the current design, an estimate from device noise).
 
 ## Open items
