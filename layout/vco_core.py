@@ -46,15 +46,14 @@ class Sheet:
         self.top.shapes(self.layer(spec)).insert(
             db.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2))))
 
-    def pcell(self, kind, params, x, y, rotation=0, mirror=False):
+    def pcell(self, kind, params, x, y, rotation=0):
         cell = self.layout.create_cell(kind, "SG13_dev", params)
-        trans = db.Trans(rotation, mirror, nm(x), nm(y))
+        trans = db.Trans(rotation, False, nm(x), nm(y))
         self.top.insert(db.CellInstArray(cell.cell_index(), trans))
         return cell
 
     def label(self, metal, net, x1, y1, x2, y2):
-        self.top.shapes(self.layer(PIN[metal])).insert(
-            db.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2))))
+        self.box(PIN[metal], x1, y1, x2, y2)
         self.top.shapes(self.layer(TEXT[metal])).insert(
             db.Text(net, db.Trans(nm((x1 + x2) / 2), nm((y1 + y2) / 2))))
 
@@ -64,7 +63,9 @@ class Sheet:
 
 VIA_SIZE = {"Via1": 0.19, "Via2": 0.19, "Via3": 0.19, "Via4": 0.19, "TopVia1": 0.42}
 VIA_PITCH = {"Via1": 0.41, "Via2": 0.41, "Via3": 0.41, "Via4": 0.41, "TopVia1": 0.84}
-PAD_MARGIN = {"Metal1": 0.06, "Metal2": 0.06, "Metal3": 0.06, "Metal4": 0.06, "Metal5": 0.1, "TopMetal1": 0.42}
+# landing pad margin below and above each via
+ENCLOSURE = {"Via1": (0.06, 0.06), "Via2": (0.06, 0.06), "Via3": (0.06, 0.06), "Via4": (0.06, 0.06),
+             "TopVia1": (0.1, 0.42)}
 
 
 def stack(sheet, x, y, bottom, top, columns=1, rows=1):
@@ -73,8 +74,7 @@ def stack(sheet, x, y, bottom, top, columns=1, rows=1):
     for level in range(low, high):
         via = VIAS[level]
         size, pitch = VIA_SIZE[via], VIA_PITCH[via]
-        for metal in (METALS[level], METALS[level + 1]):
-            margin = PAD_MARGIN[metal] if not (metal == "Metal5" and via == "Via4") else 0.06
+        for metal, margin in zip((METALS[level], METALS[level + 1]), ENCLOSURE[via]):
             half_x = (columns - 1) * pitch / 2 + size / 2 + margin
             half_y = (rows - 1) * pitch / 2 + size / 2 + margin
             least = {"TopMetal1": 0.82, "Metal1": 0.145}.get(metal, 0.2)
@@ -91,11 +91,16 @@ class Mos:
     """A multi-finger MOS with its sources strapped below on Metal1, its gates joined above
     by a poly bar to Metal1, and its drains on a Metal2 bar across the fingers."""
 
+    @staticmethod
+    def span(ng, l):
+        """Width of the active area, first strip to last."""
+        return ng * (l + 0.38) + 0.3
+
     def __init__(self, sheet, kind, w, l, ng, x, y):
         self.finger = w / ng
         self.pitch = l + 0.38
-        self.width = ng * self.pitch + 0.3
-        self.x, self.y, self.ng, self.l = x, y, ng, l
+        self.width = Mos.span(ng, l)
+        self.x = x
         sheet.pcell(kind, {"w": f"{w:g}u", "l": f"{l:g}u", "ng": str(ng)}, x, y)
         strips = [x + 0.07 + k * self.pitch for k in range(ng + 1)]
         top = y + self.finger
@@ -208,7 +213,7 @@ for x in (-40.0, 40.0):
 for x in (-20.0, 20.0):
     vline("Metal3", x, tail_drain[0], pair_source_y)
     stack(sheet, x, pair_source_y, "Metal1", "Metal3")
-pair_ptap = ptap_rail(-140.0, 130.0, PAIR_Y + 3.4)
+ptap_rail(-140.0, 130.0, PAIR_Y + 3.4)
 drain_y = centre(pair[0].drain)[1]
 for side, mos in zip(SIDES, pair):
     x1, y1, x2, y2 = mos.drain
@@ -229,7 +234,7 @@ stack(sheet, -BUS_MID, PAIR_Y + 7.5, "Metal4", "TopMetal1", columns=2)
 # split-bias varactor groups: coupling cap outside the bus, varactor near the centre,
 # bias feed above; the gate reaches the cap's bottom plate through a Metal5 tab
 VARACTOR_ROWS = [
-    # y, cap side, w, l, ng, ladder net
+    # y, cap side, varactor w, l, ng
     (22.0, 13.1, 10.0, 0.5, 5),
     (38.0, 13.1, 8.8, 0.5, 4),
     (54.0, 10.5, 16.0, 1.0, 8),
@@ -240,7 +245,7 @@ LADDER_REACH = [124.42, 96.4, 96.4]
 for y, side_um, w, l, ng in VARACTOR_ROWS:
     rail = ptap_rail(-140.0, 130.0, y)
     device_y = y + 2.0
-    width = ng * (l + 0.38) + 0.3
+    width = Mos.span(ng, l)
     gate_points = []
     for side in SIDES:
         x0 = -1.5 - width if side < 0 else 1.5
@@ -292,10 +297,10 @@ for bit, y in enumerate(BANK_ROWS):
     scale = 2 ** bit
     rail = ptap_rail(-140.0, 57.0, y + 0.2)
     device_y = y + 2.5
-    width = 8 * scale * 0.51 + 0.3
+    width = Mos.span(8 * scale, 0.13)
     x_switch = -width / 2
     switch = Mos(sheet, "nmos", 16 * scale, 0.13, 8 * scale, x_switch, device_y)
-    pull_width = scale * 0.51 + 0.3
+    pull_width = Mos.span(scale, 0.13)
     pulls = [Mos(sheet, "nmos", 2 * scale, 0.13, scale, x_switch - 1.5 - pull_width, device_y),
              Mos(sheet, "nmos", 2 * scale, 0.13, scale, x_switch + width + 1.5, device_y)]
     for mos in pulls:
