@@ -527,6 +527,20 @@ def band_search(frequency_at):
     return band
 
 
+def oscillator_frequencies(header, netlist, workdir, points, step=T_STEP):
+    """Differential frequency of the oscillator with its real loads at each (band, vtune),
+    one folder a run."""
+    folders = []
+    for band, vtune in points:
+        folder = Path(workdir) / f"vco_b{band:02d}_{vtune:.3f}"
+        write_vco_deck(folder, band, vtune, header, netlist, [], step)
+        folders.append(folder)
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        list(pool.map(run_deck, folders))
+    return [oscillation_frequency(wave["time"], column(wave, "v(outp)-v(outn)"), T_MEASURE)
+            for wave in map(read_wave, folders)]
+
+
 def find_lock(env, workdir, step):
     """Band and vtune that lock at 4.0 GHz, as band search and acquisition would leave them.
 
@@ -537,15 +551,7 @@ def find_lock(env, workdir, step):
     mid = vdd / 2
 
     def frequencies(points):
-        folders = []
-        for band, vtune in points:
-            folder = workdir / f"vco_b{band:02d}_{vtune:.3f}"
-            write_vco_deck(folder, band, vtune, env["header"], env["netlist"], [], step)
-            folders.append(folder)
-        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-            list(pool.map(run_deck, folders))
-        return [oscillation_frequency(wave["time"], column(wave, "v(outp)-v(outn)"), T_MEASURE)
-                for wave in map(read_wave, folders)]
+        return oscillator_frequencies(env["header"], env["netlist"], workdir, points, step)
 
     # binary search at mid-range as the logic does, then the nearer of the band found and the next
     measured = {}
@@ -624,37 +630,42 @@ def timing(env, workdir, band, vlock, step, behavioural=None, duty=0, stop=34e-9
     return reference, feedback[0] - release
 
 
-def reference_deck(env, stop, step, duty=0):
-    """The loop deck's reference path alone, with the pfd held in reset and the loop's loads."""
+def reference_path(env, title, high, code, inputs, loads, saved, tran):
+    """refbuf_trim and doubler from the pulse source, with the pfd held in reset as their load.
+    high is the source's high time as written, inputs and loads are extra lines at the input
+    and after the doubler, saved the vectors written, tran the transient's arguments."""
     vdd = env["vdd"]
-    lines = ["reference path", f".include {env['header']}", f".include {env['netlist']}",
+    lines = [title, f".include {env['header']}", f".include {env['netlist']}",
              "vdd vdd 0 {vdd}",
-             f"vref refsrc 0 pulse(0 {vdd} {REF_DELAY} 100p 100p {REF_PERIOD / 2 - 100e-12} {REF_PERIOD})",
-             "rref refsrc ref_in 50"]
-    for name, level in bits("duty", duty, 8).items():
+             f"vref refsrc 0 pulse(0 {vdd} {REF_DELAY} 100p 100p {high} {REF_PERIOD})",
+             "rref refsrc ref_in 50"] + inputs
+    for name, level in bits("duty", code, 8).items():
         lines.append(f"v{name} {name} 0 {level * vdd}")
     lines += [
         "xref ref_in duty0 duty1 duty2 duty3 duty4 duty5 duty6 duty7 ref_t ref_clk vdd 0 refbuf_trim",
         "xdbl ref_t ref2x vdd 0 doubler",
         "xpfd ref2x 0 0 up upb dn dnb vdd 0 pfd",
         "cload_ref ref_clk 0 20f",
-        # wires and sampler inputs as in the pll subcircuit
-        "cw_ref2x ref2x 0 10f",
-        "cin_ref2x ref2x 0 6f",
-        "cin_ref_t ref_t 0 2f",
-        "cw_up up 0 5f",
-        "cw_dn dn 0 5f",
-        "cin_dn dn 0 1f",
+    ] + loads + [
         ".control",
         "set filetype=binary",
-        "save v(ref2x)",
-        f"tran {step} {stop} 0 {step}",
-        "write run.raw v(ref2x)",
+        f"save {saved}",
+        f"tran {tran}",
+        f"write run.raw {saved}",
         "quit",
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def reference_deck(env, stop, step, duty=0):
+    """The loop deck's reference path alone, with the pfd held in reset and the loop's loads."""
+    # wires and sampler inputs as in the pll subcircuit
+    loads = ["cw_ref2x ref2x 0 10f", "cin_ref2x ref2x 0 6f", "cin_ref_t ref_t 0 2f",
+             "cw_up up 0 5f", "cw_dn dn 0 5f", "cin_dn dn 0 1f"]
+    return reference_path(env, "reference path", f"{REF_PERIOD / 2 - 100e-12}", duty, [], loads,
+                          "v(ref2x)", f"{step} {stop} 0 {step}")
 
 
 def reference_edges(env, workdir, stop, step, duty=0):
@@ -672,31 +683,10 @@ TRIM_PERIODS = 3
 
 def trim_deck(env, duty, code, title="trim"):
     """refbuf_trim and doubler alone, loaded by the pfd held in reset."""
-    vdd = env["vdd"]
     high = duty * REF_PERIOD - 100e-12
-    lines = [f"{title} duty {duty:.3f} code {code}", f".include {env['header']}", f".include {env['netlist']}",
-             "vdd vdd 0 {vdd}",
-             f"vref refsrc 0 pulse(0 {vdd} {REF_DELAY} 100p 100p {high:.4g} {REF_PERIOD})",
-             "rref refsrc ref_in 50",
-             "cpad ref_in 0 100f"]
-    for name, level in bits("duty", code, 8).items():
-        lines.append(f"v{name} {name} 0 {level * vdd}")
-    lines += [
-        "xref ref_in duty0 duty1 duty2 duty3 duty4 duty5 duty6 duty7 ref_t ref_clk vdd 0 refbuf_trim",
-        "xdbl ref_t ref2x vdd 0 doubler",
-        "xpfd ref2x 0 0 up upb dn dnb vdd 0 pfd",
-        "cload_ref ref_clk 0 20f",
-        "cw_ref2x ref2x 0 10f",
-        ".control",
-        "set filetype=binary",
-        "save v(ref_t) v(ref2x)",
-        f"tran 10p {REF_DELAY + TRIM_PERIODS * REF_PERIOD} 0 10p",
-        "write run.raw v(ref_t) v(ref2x)",
-        "quit",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
+    return reference_path(env, f"{title} duty {duty:.3f} code {code}", f"{high:.4g}", code,
+                          ["cpad ref_in 0 100f"], ["cw_ref2x ref2x 0 10f"], "v(ref_t) v(ref2x)",
+                          f"10p {REF_DELAY + TRIM_PERIODS * REF_PERIOD} 0 10p")
 
 
 def duty_difference(data, vdd):

@@ -22,16 +22,7 @@ def terminal_voltages(wave, devices, label):
 def range_ends(header, netlist, vdd, root):
     """Band 0 at the bottom and band 15 at the top of the control range, the two runs
     that bound the tuning range."""
-    ends = [(0, 0.30), (15, vdd - 0.30)]
-    folders = []
-    for band, vtune in ends:
-        folder = root / f"b{band:02d}_end"
-        bench.write_vco_deck(folder, band, vtune, header, netlist, [])
-        folders.append(folder)
-    with ThreadPoolExecutor(max_workers=bench.WORKERS) as pool:
-        list(pool.map(bench.run_deck, folders))
-    low, high = (bench.oscillation_frequency(wave["time"], bench.column(wave, "v(outp)-v(outn)"), bench.T_MEASURE)
-                 for wave in map(bench.read_wave, folders))
+    low, high = bench.oscillator_frequencies(header, netlist, root, [(0, 0.30), (15, vdd - 0.30)])
     print(f"f_low_ghz = {low / 1e9:.4f}")
     print(f"f_high_ghz = {high / 1e9:.4f}")
     print(f"tune_margin_mhz = {bench.tuning_margin(low, high) / 1e6:.1f}")
