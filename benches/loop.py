@@ -7,7 +7,6 @@ from concurrent.futures import ThreadPoolExecutor
 
 import pllbench as bench
 
-START_ERROR = 1.0e-9
 SETTLE = 1.35e-6
 
 
@@ -30,7 +29,7 @@ def main():
         lock = locking.result() if locking else None
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    result = bench.loop_run(env, env["dir"], args.settle, start_error=START_ERROR, step=args.step, duty=duty,
+    result = bench.loop_run(env, env["dir"], args.settle, start_error=bench.LOOP_START_ERROR, step=args.step, duty=duty,
                             behavioural=args.behavioural * 1e6 if args.behavioural else None, lock=lock)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     errors, paired = result["errors"], result["paired"]

@@ -30,6 +30,7 @@ VCO_STEP = 4e-12
 START_STEP = 10e-12
 NOISE_PHASES = 8
 REALIGN = 0.3e-9
+# first comparison of the settling run with the behavioural oscillator
 START_ERROR = 1.10e-9
 SETTLE = 1.2e-6
 BEHAVIOURAL_STEP = 40e-12
@@ -735,9 +736,21 @@ def main():
     env = bench.corner()
     workdir = env["dir"] / "model"
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    lock = None
     if args.mode == "loop":
+        # the trim search beside the pump run and the lock search, one ngspice run each at a time
         corner = Corner(env, workdir)
-        corner.pump()
+        bench.WORKERS = 1
+
+        def pump_and_lock():
+            corner.pump()
+            return bench.find_lock(env, env["dir"], bench.LOOP_STEP)
+
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            trimming = pool.submit(corner.trim)
+            locking = pool.submit(pump_and_lock)
+            trimming.result()
+            lock = locking.result()
     else:
         corner = measure(env, workdir, full=args.mode == "model")
         report(parameters(corner))
@@ -750,8 +763,6 @@ def main():
                        "jitter_fs": out["jitter_fs"], "corner": os.environ.get("SIGNOFF_CORNER", "")}, stream)
     else:
         # the duty code is preset to its trimmed value, so the pair means carry no duty error
-        if args.mode == "loop":
-            corner.trim()
         code = corner.duty_code
         if args.mode == "settle":
             # the behavioural oscillator runs at the fb rate, so a larger step serves, and it
@@ -760,7 +771,8 @@ def main():
                                     behavioural=corner.kvco, step=BEHAVIOURAL_STEP)
             filt = {**FILTER, "cload": 0.8e-12}
         else:
-            result = bench.loop_run(env, env["dir"], args.settle, start_error=START_ERROR, duty=code)
+            result = bench.loop_run(env, env["dir"], args.settle, start_error=bench.LOOP_START_ERROR, duty=code,
+                                    lock=lock)
         errors, paired = result["errors"], result["paired"]
         values = {
             "duty_code": code,

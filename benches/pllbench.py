@@ -413,6 +413,12 @@ REF_PERIOD = 16e-9
 REF_DELAY = 2e-9
 VCO_TARGET = 4.0e9
 LOOP_STEP = 10e-12
+# first comparison of the whole transistor loop, just above the 1000 ps that the start row asks
+LOOP_START_ERROR = 1.03e-9
+# divider release to the first fb edge, about 8.2 ns at tt and 8.7 ns at ss; the aim run measures it
+AIM_DELAY = 8.4e-9
+# reference edges recorded before the aim run's plan, as in the timing run
+AIM_EDGES_STOP = 34e-9
 
 
 def corner():
@@ -432,8 +438,9 @@ def bits(prefix, value, width):
 
 
 def deck(env, title, stop, step, band, vtune, *, release_div=None, release_pfd=None,
-         enable=True, icp=2, duty=0, save=(), behavioural=None):
-    """One run of the top level with its controls, preset filter voltage and releases."""
+         enable=True, icp=2, duty=0, save=(), behavioural=None, ref_delay=REF_DELAY):
+    """One run of the top level with its controls, preset filter voltage and releases; ref_delay
+    is the reference source's first rising edge."""
     vdd = env["vdd"]
     controls = {**bits("band", band, 4), **bits("icp", icp, 2), **bits("duty", duty, 8),
                 "bias_en": 1, "en": int(enable), "hold": 0, "preset": 0}
@@ -446,7 +453,7 @@ def deck(env, title, stop, step, band, vtune, *, release_div=None, release_pfd=N
         lines.append(f"v{name} {name} 0 {level * vdd}")
 
     # reference through 50 ohm, 100 ps edges
-    lines.append(f"vref refsrc 0 pulse(0 {vdd} {REF_DELAY} 100p 100p {REF_PERIOD / 2 - 100e-12} {REF_PERIOD})")
+    lines.append(f"vref refsrc 0 pulse(0 {vdd} {ref_delay:.9g} 100p 100p {REF_PERIOD / 2 - 100e-12} {REF_PERIOD})")
     lines.append("rref refsrc ref_in 50")
 
     # resets from the sequencer, 50 ps edges through 200 ohm
@@ -596,13 +603,14 @@ def lock_bracket(frequencies_at, mid, spacing=0.1, reach=2):
     return None
 
 
-def comparisons(data, vdd):
-    """Phase errors of every comparison, and the same trimmed to whole rising-falling pairs."""
+def comparisons(data, vdd, ref_delay=REF_DELAY):
+    """Phase errors of every comparison, and the same trimmed to whole rising-falling pairs;
+    ref_delay is the reference source's first rising edge."""
     reference = rising(data, "v(xpll.ref2x)", vdd)
     feedback = rising(data, "v(xpll.fb)", vdd)
     inside, nearest = nearest_edges(reference, feedback)
     errors = inside - nearest
-    from_rise = ((nearest - REF_DELAY) % REF_PERIOD) < REF_PERIOD / 2
+    from_rise = ((nearest - ref_delay) % REF_PERIOD) < REF_PERIOD / 2
     start = int(np.argmax(from_rise))
     stop = errors.size if not from_rise[-1] else errors.size - 1
     return errors, errors[start:stop]
@@ -759,33 +767,72 @@ def trim_code(env, workdir, duty=0.5):
 
 # whole loop from a preset band, vtune and duty code with a phase error
 
+def aim_shift(data, vdd, release_div, release_pfd, start_error):
+    """Move of the reference that puts the first fb edge of the aim run start_error after the
+    ref2x edge it is compared with, the first after the pfd release."""
+    reference = rising(data, "v(xpll.ref2x)", vdd)
+    feedback = rising(data, "v(xpll.fb)", vdd)
+    feedback = feedback[feedback > release_div]
+    compared = reference[reference > release_pfd]
+    if feedback.size == 0 or compared.size == 0:
+        raise MeasureError("the aim run has no fb edge after the divider release or no ref2x edge after the pfd release")
+    if feedback[0] < release_pfd:
+        raise MeasureError("the first fb edge comes before the pfd release")
+    shift = feedback[0] - compared[0] - start_error
+    if abs(shift) > REF_PERIOD / 8:
+        raise MeasureError(f"the first fb edge misses its aim by {shift * 1e12:.0f} ps")
+    return float(shift)
+
+
+def aimed_releases(env, workdir, band, vlock, step, duty, start_error):
+    """Releases and reference delay that start the whole transistor loop start_error late.
+
+    The divider's first fb edge waits for the oscillator's phase at its release, so a delay
+    measured at another release time misses by up to a divided period. The loop deck itself is
+    run up to that edge, and the reference then moves by the miss: before the pfd acts, the
+    oscillator and dividers do not see the reference, so the fb edge stays where it was.
+    """
+    reference = reference_edges(env, workdir, AIM_EDGES_STOP, step, duty)
+    if reference.size < 2:
+        raise BenchError("too few ref2x edges before the releases")
+    release_pfd = reference[-1] + 2e-9
+    target = reference[-2] + REF_PERIOD + start_error
+    release_div = target - AIM_DELAY
+    text = deck(env, "aim", target + 2e-9, step, band, vlock, release_div=release_div, release_pfd=release_pfd,
+                duty=duty, save=["v(xpll.ref2x)", "v(xpll.fb)"])
+    shift = aim_shift(run(Path(workdir) / "aim", text), env["vdd"], release_div, release_pfd, start_error)
+    return release_div, release_pfd + shift, REF_DELAY + shift
+
+
 def loop_run(env, workdir, settle, *, start_error=1.15e-9, step=LOOP_STEP, duty=0, behavioural=None, lock=None):
     """Run the loop from start_error late and return its comparisons and figures.
 
     behavioural, when given, holds the kvco of the behavioural oscillator and dividers (Hz/V);
-    its f0 and v0 are the lock point found here. lock, when given, is the band, vtune and kvco
-    that find_lock has already found.
+    its f0 and v0 are the lock point found here, and one timing run sets the releases. The
+    transistor loop is aimed by a run of its own deck (aimed_releases). lock, when given, is the
+    band, vtune and kvco that find_lock has already found.
     """
     vdd = env["vdd"]
     workdir = Path(workdir)
     if behavioural is None:
         band, vlock, kvco = lock if lock is not None else find_lock(env, workdir, step)
         model = None
+        release_div, release_pfd, ref_delay = aimed_releases(env, workdir, band, vlock, step, duty, start_error)
     else:
         band, vlock, kvco = 0, vdd / 2, behavioural
         model = {"f0": VCO_TARGET, "kvco": kvco, "v0": vlock}
-    reference, delay = timing(env, workdir, band, vlock, step, model, duty)
-
-    # the pfd leaves reset after the last ref2x edge of the timing run, and the dividers
-    # so that the first fb edge lands late on the next one
-    edge = reference[-1]
-    release_pfd = edge + 2e-9
-    release_div = reference[-2] + REF_PERIOD + start_error - delay
-    stop = edge + settle
+        reference, delay = timing(env, workdir, band, vlock, step, model, duty)
+        # the pfd leaves reset after the last ref2x edge of the timing run, and the dividers
+        # so that the first fb edge lands late on the next one
+        release_pfd = reference[-1] + 2e-9
+        release_div = reference[-2] + REF_PERIOD + start_error - delay
+        ref_delay = REF_DELAY
+    stop = release_pfd - 2e-9 + settle
     text = deck(env, "loop", stop, step, band, vlock, release_div=release_div, release_pfd=release_pfd,
-                duty=duty, save=["v(xpll.ref2x)", "v(xpll.fb)", "v(xpll.vtune)", "i(vdd)"], behavioural=model)
+                duty=duty, save=["v(xpll.ref2x)", "v(xpll.fb)", "v(xpll.vtune)", "i(vdd)"], behavioural=model,
+                ref_delay=ref_delay)
     data = run(workdir / "loop", text)
-    errors, paired = comparisons(data, vdd)
+    errors, paired = comparisons(data, vdd, ref_delay)
     return {"band": band, "vlock": vlock, "kvco": kvco, "data": data, "errors": errors, "paired": paired,
             "release_pfd": release_pfd, "stop": stop,
             "power": supply_power(data, vdd, min(400e-9, stop - release_pfd))}

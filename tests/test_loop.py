@@ -106,3 +106,60 @@ def test_run_fails_when_the_record_ends_early(tmp_path, monkeypatch):
     with pytest.raises(pllbench.BenchError):
         pllbench.run(tmp_path / "short", ".tran 10p 34n 0 10p\n")
     assert pllbench.run(tmp_path / "full", ".tran 10p 20n 0 10p\n")["time"][-1] == pytest.approx(20e-9)
+
+
+def aim_record(feedback, vdd=1.2, step=1e-12):
+    """ref2x every 8 ns from 2.3 ns, and fb pulses at the given times."""
+    reference = 2.3e-9 + np.arange(6) * pllbench.REF_PERIOD / 2
+    t = np.arange(0, 50e-9, step)
+
+    def pulses(edges):
+        v = np.zeros_like(t)
+        for edge in edges:
+            v[(t >= edge) & (t < edge + 1e-9)] = vdd
+        return v
+
+    return {"time": t, "v(xpll.ref2x)": pulses(reference), "v(xpll.fb)": pulses(feedback)}
+
+
+def test_aim_shift_moves_the_reference_by_the_miss_either_way():
+    # pfd released at 28.3 ns, so the fb edge is compared with the ref2x edge at 34.3 ns
+    late = pllbench.aim_shift(aim_record([35.55e-9]), 1.2, 27e-9, 28.3e-9, 1.03e-9)
+    early = pllbench.aim_shift(aim_record([35.10e-9]), 1.2, 27e-9, 28.3e-9, 1.03e-9)
+    assert late * 1e12 == pytest.approx(220, abs=3)
+    assert early * 1e12 == pytest.approx(-230, abs=3)
+
+
+def test_aim_shift_skips_fb_edges_before_the_divider_release():
+    shift = pllbench.aim_shift(aim_record([20e-9, 35.55e-9]), 1.2, 27e-9, 28.3e-9, 1.03e-9)
+    assert shift * 1e12 == pytest.approx(220, abs=3)
+
+
+@pytest.mark.parametrize("feedback, release_div", [
+    ([], 27e-9),             # no fb edge at all
+    ([28.0e-9], 27e-9),      # fb before the pfd release
+    ([38.5e-9], 27e-9),      # misses by more than 2 ns
+    ([35.55e-9], 36e-9),     # fb only before the divider release
+])
+def test_aim_shift_refuses_a_missed_aim(feedback, release_div):
+    with pytest.raises(pllbench.MeasureError):
+        pllbench.aim_shift(aim_record(feedback), 1.2, release_div, 28.3e-9, 1.03e-9)
+
+
+def test_loop_deck_moves_only_the_reference_source():
+    plain = pllbench.deck(ENV, "loop", 1e-6, 10e-12, 9, 0.6, release_div=20e-9, release_pfd=30e-9).splitlines()
+    moved = pllbench.deck(ENV, "loop", 1e-6, 10e-12, 9, 0.6, release_div=20e-9, release_pfd=30e-9,
+                          ref_delay=2.25e-9).splitlines()
+    changed = [(a, b) for a, b in zip(plain, moved) if a != b]
+    assert len(plain) == len(moved) and len(changed) == 1
+    assert changed[0][0].startswith("vref ") and " 2e-09 " in changed[0][0] and " 2.25e-09 " in changed[0][1]
+
+
+def test_comparisons_classify_pairs_from_the_moved_reference():
+    # the reference moved 1.9 ns earlier: its first ref2x edge comes from a rising edge at 0.1 ns
+    errors = [500e-12, 100e-12, 60e-12, 100e-12, 60e-12, 100e-12]
+    record = clocks(errors, delay=-1.6e-9, step=1e-12)
+    _, paired = pllbench.comparisons(record, 1.2, ref_delay=pllbench.REF_DELAY - 1.9e-9)
+    assert paired * 1e12 == pytest.approx([100, 60, 100, 60], abs=3)
+    _, unmoved = pllbench.comparisons(record, 1.2)
+    assert unmoved * 1e12 == pytest.approx([500, 100, 60, 100, 60, 100], abs=3)
