@@ -71,3 +71,9 @@ logic: venv
 	PATH=$(abspath $(VENV))/bin:$$PATH python3 tb/run_logic.py
 
 .PHONY: logic
+
+# pll_ctrl through the stock OpenROAD flow, slow and fast corners in one run
+flow:
+	python3 flow/run.py
+
+.PHONY: flow

@@ -1,0 +1,14 @@
+# worst setup and hold path of every corner, on the extracted parasitics of the final report
+set report_file $::env(REPORTS_DIR)/6_corner_slack.rpt
+set report [open $report_file w]
+close $report
+
+foreach corner $::env(CORNERS) {
+  foreach {check delay} {setup max hold min} {
+    set report [open $report_file a]
+    puts $report "corner $corner $check"
+    close $report
+    report_checks -path_delay $delay -corner $corner -group_path_count 1 \
+      -format full_clock_expanded -fields {slew cap} -digits 4 >> $report_file
+  }
+}
