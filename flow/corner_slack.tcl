@@ -12,3 +12,10 @@ foreach corner $::env(CORNERS) {
       -format full_clock_expanded -fields {slew cap} -digits 4 >> $report_file
   }
 }
+
+# unclocked, unconstrained and looped paths; the heading tells an empty check from a missing one
+set check_file $::env(REPORTS_DIR)/6_check_setup.rpt
+set report [open $check_file w]
+puts $report "check_setup"
+close $report
+check_setup -verbose >> $check_file

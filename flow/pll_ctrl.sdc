@@ -20,9 +20,9 @@ set_output_delay -max 1.5 -clock pclk [get_ports {prdata[*] icp[*]}]
 set_output_delay -min 0.0 -clock pclk [get_ports {prdata[*] icp[*]}]
 
 # sampler and window flags
-# The flags move on ref2x edges. The falling-edge comparison moves as late as half a period
-# after ref_clk plus 1.8 ns of trim, 2.0 ns of doubler delay and the flop's clock-to-output,
-# and the earliest move is the 1.0 ns doubler delay less a 0.8 ns trim advance.
+# the flags move on ref2x edges, the falling-edge ones as late as half a period after ref_clk
+# plus 1.8 ns of trim, 2.0 ns of doubler delay and a clock-to-output. the earliest move is the
+# 1.0 ns doubler delay less a 0.8 ns trim advance
 set flag_inputs [get_ports {early_r early_f inwin win_lo win_hi}]
 set_input_delay -max 12.0 -clock ref_clk $flag_inputs
 set_input_delay -min 0.2 -clock ref_clk $flag_inputs
@@ -39,7 +39,7 @@ set_output_delay -max 8.0 -clock ref_clk $control_outputs
 set_output_delay -min 0.0 -clock ref_clk $control_outputs
 
 # hold and locked are judged against fb, because the fb domain must reach the pump while
-# ref_clk may be stopped; the sequencer's share comes through the ref_clk to fb bound below
+# ref_clk may be stopped. the sequencer's share comes through the ref_clk to fb bound below
 set_output_delay -max 2.0 -clock fb [get_ports {hold locked}]
 set_output_delay -min 0.0 -clock fb [get_ports {hold locked}]
 
@@ -51,9 +51,9 @@ set_max_delay 5.0 -ignore_clock_latency -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
 
 # clock domain crossings
-# Every crossing passes a two-flop synchroniser, the fb count in Gray code. Each is bounded by the
-# shorter period of its two clocks, which keeps the Gray bus within one count and the status
-# snapshot settled before its request has been synchronised.
+# every crossing passes a two-flop synchroniser, the fb count in gray code. each is bounded by
+# the shorter period of its two clocks, which keeps the gray bus within one count and the status
+# snapshot settled before its request has been synchronised
 set_max_delay 5.0 -ignore_clock_latency -from [get_clocks pclk] -to [get_clocks ref_clk]
 set_max_delay 5.0 -ignore_clock_latency -from [get_clocks ref_clk] -to [get_clocks pclk]
 set_max_delay 8.0 -ignore_clock_latency -from [get_clocks fb] -to [get_clocks ref_clk]

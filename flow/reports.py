@@ -117,3 +117,11 @@ def drv_violations(finish_text):
     if missing:
         raise ReportError(f"the final report gives no {', '.join(sorted(missing))} violation count")
     return sum(counts.values())
+
+
+def constraint_warnings(check_text):
+    """Warnings of check_setup, under the heading that the flow writes first."""
+    lines = check_text.splitlines()
+    if not lines or lines[0].strip() != "check_setup":
+        raise ReportError("the constraint check has no heading")
+    return sum(1 for line in lines[1:] if line.startswith("Warning"))

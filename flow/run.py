@@ -59,11 +59,13 @@ def figures(work):
     drc = reports.route_violations(reports.read(log_dir / "5_2_route.log"))
     antenna = reports.antenna_violations(reports.read(log_dir / "5_2_route.log"))
     drv = reports.drv_violations(reports.read(report_dir / "6_finish.rpt"))
+    warnings = reports.constraint_warnings(reports.read(report_dir / "6_check_setup.rpt"))
     print(f"worst setup at {setup_corner}, worst hold at {hold_corner}")
     print(f"route_drc_violations = {drc}")
     print(f"antenna_violations = {antenna}")
     print(f"route_violations = {drc + antenna}")
     print(f"drv_violations = {drv}")
+    print(f"constraint_warnings = {warnings}")
     print(f"setup_slack_ns = {setup:.4f}")
     print(f"hold_slack_ns = {hold:.4f}")
 

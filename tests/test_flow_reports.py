@@ -109,6 +109,13 @@ def test_unfinished_route_fails():
         reports.antenna_violations("[INFO ANT-0002] Found some net violations.\n")
 
 
+def test_constraint_warnings_are_counted_under_the_heading():
+    assert reports.constraint_warnings((CASES / "flow_check_setup.rpt").read_text()) == 2
+    assert reports.constraint_warnings("check_setup\n") == 0
+    with pytest.raises(reports.ReportError):
+        reports.constraint_warnings("Warning: There is 1 input port missing set_input_delay.\n")
+
+
 def fake_run(work, slack_text, route_log):
     report_dir = work / "reports" / "ihp-sg13g2" / "pll_ctrl" / "base"
     log_dir = work / "logs" / "ihp-sg13g2" / "pll_ctrl" / "base"
@@ -117,6 +124,7 @@ def fake_run(work, slack_text, route_log):
     (report_dir / "6_corner_slack.rpt").write_text(slack_text)
     (log_dir / "5_2_route.log").write_text(route_log)
     (report_dir / "6_finish.rpt").write_text((CASES / "flow_finish.rpt").read_text())
+    (report_dir / "6_check_setup.rpt").write_text((CASES / "flow_check_setup.rpt").read_text())
 
 
 def read_figures(work):
@@ -135,7 +143,7 @@ def test_bench_prints_the_report_figures(tmp_path):
     code, figures = read_figures(tmp_path)
     assert code == 0
     assert figures == {"route_drc_violations": 3, "antenna_violations": 1, "route_violations": 4,
-                       "drv_violations": 3, "setup_slack_ns": 0.0612, "hold_slack_ns": 0.0453}
+                       "drv_violations": 3, "constraint_warnings": 2, "setup_slack_ns": 0.0612, "hold_slack_ns": 0.0453}
 
 
 def test_bench_fails_without_reports(tmp_path):
