@@ -20,9 +20,10 @@ set_output_delay -max 1.5 -clock pclk [get_ports {prdata[*] icp[*]}]
 set_output_delay -min 0.0 -clock pclk [get_ports {prdata[*] icp[*]}]
 
 # sampler and window flags
-# the flags move on ref2x edges, the falling-edge ones as late as half a period after ref_clk
-# plus 1.8 ns of trim, 2.0 ns of doubler delay and a clock-to-output. the earliest move is the
-# 1.0 ns doubler delay less a 0.8 ns trim advance
+# the flags move on ref2x edges. at a reference duty cycle of 40 to 60 % the trimmed edges sit
+# up to 0.8 ns from the untrimmed ones, so the falling-edge flags move by 8.8 ns plus 2.0 ns of
+# doubler delay and a clock-to-output, and the rising-edge ones after 1.0 ns of doubler delay
+# less 0.8 ns
 set flag_inputs [get_ports {early_r early_f inwin win_lo win_hi}]
 set_input_delay -max 12.0 -clock ref_clk $flag_inputs
 set_input_delay -min 0.2 -clock ref_clk $flag_inputs
