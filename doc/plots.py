@@ -29,7 +29,7 @@ def lock(raw, png):
     bottom.set_ylabel("phase error (ps)")
     bottom.set_xlabel("time (µs)")
     bottom.axhline(0, color="grey", lw=0.5)
-    top.set_title("lock transient, transistor loop at tt (extracted VCO core, other blocks schematic)")
+    top.set_title("lock transient, transistor loop at tt (extracted VCO core, other blocks schematic)", fontsize=9)
     figure.tight_layout()
     figure.savefig(png)
 

@@ -35,7 +35,7 @@ def run_flow(work):
 
     # abc hangs where TMPDIR is long
     environment = dict(os.environ, TMPDIR="/tmp", NUM_CORES=str(THREADS))
-    command = ["nice", "-n", "19", "make", "-C", flow_home,
+    command = ["make", "-C", flow_home,
                f"DESIGN_CONFIG={FLOW / 'config.mk'}", f"WORK_HOME={work}",
                f"NUM_CORES={THREADS}", "finish"]
 

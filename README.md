@@ -101,7 +101,7 @@ Each bench writes its own decks and runs ngspice with one thread a run, at most 
 
 | Bench | What it runs | Wall time a corner, CI run of b36396d unless marked |
 |---|---|---|
-| loop | pump and duty-code runs, band search and lock voltage from oscillator runs at the loop's 10 ps step, a timing run, then the whole transistor loop 1.35 µs from about 1.1 ns late, and the model's step response; tt only | 83 min, 4919 s of CPU; 5158 s of CPU with the extracted core (CI run of d7037e9) |
+| loop | the duty-code search beside the pump runs and the band search and lock voltage from oscillator runs at the loop's 10 ps step, the reference path alone and an aim run of the loop deck to its first feedback edge, then the whole transistor loop 1.35 µs from 1.03 ns late, and the model's step response; tt only | 83 min, 4919 s of CPU; 5158 s of CPU with the extracted core (CI run of d7037e9) |
 | pfd_cp | PFD and pump with vc held at 0.35, 0.5 and 0.65 of VDD, secant search of the input offset for zero net charge, step free between edges up to 20 ps; 20 mismatch samples at tt | 1 min, and 11 min for the 20 samples |
 | vco_tune | 16 bands at vtune 0.30 V, VDD/2 and VDD − 0.30 V, and bands 0 and 15 at vtune 0 and VDD for stress, 6 ns each at a 4 ps step, with the divider, converter, output buffer and bias as loads | 5 to 6 min |
 | model | oscillator, pump, noise, impulse-sensitivity, standby-droop and load runs, then the model | 5 to 6 min, about 10 min of CPU |

@@ -1,6 +1,6 @@
 # pll_ctrl place and route
 
-`pll_ctrl` is placed and routed by the stock OpenROAD flow scripts (ORFS) on ihp-sg13g2 with sg13g2_stdcell. The flow reads the same SystemVerilog files as the logic testbench (every `rtl/*.sv`, top `pll_ctrl`) through Yosys's built-in slang reader, and times the slow and fast Liberty corners in one session with a 5 % derate, early and late, on cell and net delays. `flow/run.py` runs the whole flow in `build/flow/pll_ctrl` under `nice -n 19` with two threads and prints its figures. It is the `flow` bench of the project configuration and the `make flow` target.
+`pll_ctrl` is placed and routed by the stock OpenROAD flow scripts (ORFS) on ihp-sg13g2 with sg13g2_stdcell. The flow reads the same SystemVerilog files as the logic testbench (every `rtl/*.sv`, top `pll_ctrl`) through Yosys's built-in slang reader, and times the slow and fast Liberty corners in one session with a 5 % derate, early and late, on cell and net delays. `flow/run.py` runs the whole flow in `build/flow/pll_ctrl` with two threads and prints its figures. It is the `flow` bench of the project configuration and the `make flow` target.
 
 ## Clocks
 
