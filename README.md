@@ -15,71 +15,53 @@ The blocks, their ports and their connections are listed in `doc/blocks.md`, and
 
 ## Results
 
-The VCO core is drawn and every bench that contains it simulates its extracted netlist (see VCO core layout below). The other blocks are schematics, and the model takes its parameters from runs of the same blocks at the same corner, as the Source column says. The corners are tt (1.2 V, 27 C), ss (1.14 V, 105 C, worst-case passives) and ff (1.26 V, -40 C, best-case passives).
+The VCO core is drawn and every bench that contains it simulates its extracted netlist (see VCO core layout below). The other analog blocks are schematics, and the model takes its parameters from runs of the same blocks at the same corner, as the Source column says. The logic is synthesised, placed and routed (see Logic below). The corners are tt (1.2 V, 27 C), ss (1.14 V, 105 C, worst-case passives) and ff (1.26 V, -40 C, best-case passives).
 
-"CI run" is the clean-clone run of `.ci/run` on commit d7037e9 (`make test`: the VCO core's own sign-off, `signoff run -j 3 -v signoff/vco_core.toml`, then `signoff run -j 4 -v signoff/kalsampleclock.toml`), and the bench named in each row made the figure. The VCO core's sign-off passed. The main run ended SIGNOFF FAIL on four items: lock_typical_held at 10.96 ps, the bandwidth at ff (3.08 MHz), the relock at ff (2.83 µs), and the pump current fault, which cannot be caught while the bandwidth row already fails. The top varactor of that commit (24 µm) caused the two ff rows, and it was replaced after the run (see VCO core layout). The second table gives the benches that the change touches, rerun on the current design with `signoff sim` at each corner. The whole CI has not been run on it.
+"CI run" is the clean-clone run of `.ci/run` on commit 4c45a22 (`make test`: the VCO core's own sign-off, `signoff run -j 3 -v signoff/vco_core.toml`, then `signoff run -j 4 -v signoff/kalsampleclock.toml`), and the bench named in each row made the figure. The VCO core's sign-off ended SIGNOFF PASS. The main run ended SIGNOFF OPEN and `.ci/run` exited 0: every row passed except lock_held at tt on the settle bench, which `signoff/pending` lists, and the three faults were caught (the pump polarity by cycles_sign, twice the pump current by the bandwidth at every corner, 2.98 to 4.36 MHz, and the trim sign by the logic bench).
 
 | Row | Limit | tt | ss | ff | Source, bench |
 |---|---|---|---|---|---|
-| lock_typical_start | ≥ 1000 ps | 1274 | | | transistors, loop |
-| lock_typical_final | ≤ 100 ps | 65.8 | | | transistors, loop |
-| lock_typical_held | ≤ 10 ps | 10.96, failed | | | transistors, loop |
-| agreement_typical | ≤ 20 % | 4.14 | | | model against transistors, loop |
-| power | ≤ 36 mW | 17.14 | | | transistors, loop |
+| lock_typical_start | ≥ 1000 ps | 1030 |  |  | transistors, loop |
+| lock_typical_final | ≤ 100 ps | 58.9 |  |  | transistors, loop |
+| lock_typical_held | ≤ 10 ps | 8.55 |  |  | transistors, loop |
+| agreement_typical | ≤ 20 % | 3.96 |  |  | model against transistors, loop |
+| power | ≤ 36 mW | 17.14 |  |  | transistors, loop |
 | static_phase_error | ≤ 50 ps | 22.1 | 24.2 | 18.5 | schematic, pfd_cp |
-| static_phase_error_mismatch | ≤ 50 ps, 20 samples | 38.5 worst | | | schematic, pfd_cp |
-| tune_low | ≤ 3.92 GHz | 3.687 | 3.541 | 3.840 | extracted VCO core, vco_tune |
-| tune_high | ≥ 4.08 GHz | 4.277 | 4.136 | 4.414 | extracted VCO core, vco_tune |
-| band_overlap | ≥ 30 % | 59.3 | 53.9 | 63.2 | extracted VCO core, vco_tune |
-| vco_stress, vtune 0 to VDD | ≤ 1.3 V | 1.221 | 1.156 | 1.284 | extracted VCO core, vco_tune |
-| jitter, 10 kHz to 20 MHz | ≤ 1500 fs (stretch 1200) | 273 | | | model, estimate from device noise, model |
-| doubler_gain (stretch) | ≥ 2 dB | 2.33 | | | model, model |
-| spur_125m, 40 / 60 % duty | ≤ -45 dBc | -81.1 / -85.4 | -81.4 / -86.9 | -81.7 / -84.7 | schematic with the corner's VCO gain, spur |
-| spur_62m5, 40 / 60 % duty | ≤ -40 dBc | -69.4 / -74.2 | -61.4 / -61.4 | -110.1 / -90.0 | schematic with the corner's VCO gain, spur |
-| bandwidth | 1.2 to 2.8 MHz | 2.30 | 2.01 | 3.08, failed | model, model |
-| phase_margin | ≥ 50° | 56.0 | 58.0 | 51.4 | model, model |
-| cold_lock | ≤ 40 µs | 19.6 | 19.6 | 19.6 | model, model |
-| relock (stretch 0.5 µs) | ≤ 2 µs | 1.63 | 1.54 | 2.83, failed | model, model |
+| static_phase_error_mismatch | ≤ 50 ps, 20 samples | 38.5 worst |  |  | schematic, pfd_cp |
+| tune_low | ≤ 3.92 GHz | 3.697 | 3.551 | 3.849 | extracted VCO core, vco_tune |
+| tune_high | ≥ 4.08 GHz | 4.285 | 4.144 | 4.422 | extracted VCO core, vco_tune |
+| band_overlap | ≥ 30 % | 55.6 | 48.7 | 61.1 | extracted VCO core, vco_tune |
+| vco_stress, vtune 0 to VDD | ≤ 1.3 V | 1.228 | 1.157 | 1.287 | extracted VCO core, vco_tune |
+| jitter, 10 kHz to 20 MHz | ≤ 1500 fs (stretch 1200) | 274 |  |  | model, estimate from device noise, model |
+| doubler_gain (stretch) | ≥ 2 dB | 2.32 |  |  | model, model |
+| spur_125m, 40 / 60 % duty | ≤ -45 dBc | -84.0 / -85.5 | -81.7 / -89.5 | -81.2 / -84.0 | schematic with the corner's VCO gain, spur |
+| spur_62m5, 40 / 60 % duty | ≤ -40 dBc | -68.3 / -74.3 | -63.2 / -63.1 | -72.8 / -73.7 | schematic with the corner's VCO gain, spur |
+| bandwidth | 1.2 to 2.8 MHz | 2.34 | 1.68 | 2.46 | model, model |
+| phase_margin | ≥ 50° | 59.4 | 60.5 | 59.2 | model, model |
+| cold_lock | ≤ 40 µs | 21.7 | 19.6 | 19.6 | model, model |
+| relock (stretch 0.5 µs) | ≤ 2 µs | 1.32 | 1.50 | 1.20 | model, model |
 | lock_start | ≥ 1000 ps | 1101 | 1107 | 1105 | behavioural oscillator and dividers, settle |
-| lock_final | ≤ 100 ps | 58.6 | 76.5 | 35.3 | as above, settle |
-| lock_held | ≤ 10 ps | 14.5 (open) | 5.0 | 4.2 | as above, settle |
-| agreement | ≤ 20 % | 2.5 | 4.5 | 2.9 | model against the settle run |
+| lock_final | ≤ 100 ps | 58.4 | 86.5 | 37.7 | as above, settle |
+| lock_held | ≤ 10 ps | 14.3 | 8.2 | 6.0 | as above, settle |
+| agreement | ≤ 20 % | 2.4 | 5.4 | 3.1 | model against the settle run |
 | cycles_count | 31.99 to 32.01 | 32.000 | 32.000 | 32.000 | transistors, cycles |
 | cycles_sign | 1 | 1 | 1 | 1 | transistors, cycles |
-| logic_cases, logic_failures, logic_reset_unknown | ≥ 6, 0, 0 | 13, 0, 0 | | | RTL, logic |
-| band_lock_step (own row) | ≤ 0.32 V | 0.246 | 0.252 | 0.252 | extracted VCO core, vco_tune |
-| tuning_range, the VCO core's own row | ≥ 0 MHz | 197.2 | 55.6 | 79.8 | extracted VCO core, vco_tune --range |
+| logic_cases, logic_failures, logic_reset_unknown | ≥ 6, 0, 0 | 13, 0, 0 |  |  | RTL, logic |
+| flow_violations, flow_setup_slack, flow_hold_slack | 0, ≥ 0 ns, ≥ 0 ns | 0, 0.129, 0.097 |  |  | pll_ctrl routed, slow and fast corners in one run, flow |
+| band_lock_step (own row) | ≤ 0.32 V | 0.270 | 0.278 | 0.247 | extracted VCO core, vco_tune |
 | trim_sign (own row), 40 / 60 % duty | 1 | 1 / 1 | 1 / 1 | 1 / 1 | schematic, spur |
 | ref_loss_hold (own row) | ≤ 8 ns | 4.59 | 4.86 | 4.42 | schematic, ref_loss |
 | ref_loss_droop (own row) | ≤ 3 mV | 1.18 | 0.71 | 1.93 | schematic, ref_loss |
 
-"Transistors" is every block as transistors with the extracted VCO core. The jitter and doubler rows are judged at tt only by the limits. The flow rows wait for the OpenROAD flow of `pll_ctrl`. Every row that is not met, and every part not built yet, is listed with its reason and best figure in `signoff/pending`, which CI prints.
+"Transistors" is every block as transistors with the extracted VCO core. The jitter and doubler rows are judged at tt only by the limits, and the whole transistor loop runs at tt only. Every row that is not met, and every part not built yet, is listed with its reason and best figure in `signoff/pending`, which CI prints.
 
-On the current design (commit e987ddb, top varactor 16 µm and top ladder tap at 0.857 of VDD), `signoff sim signoff/kalsampleclock.toml vco_tune` and `model` at each corner, and `signoff run signoff/vco_core.toml`, gave:
+The VCO gain at the band that locks 4.0 GHz nearest mid-range (three-point slope at a 4 ps step, vco_tune) is 136, 151 and 121 MHz/V at tt, ss and ff (bands 9, 13 and 4), against 142, 157 and 128 MHz/V on the bare schematic of the same circuit (bands 8, 12 and 4). At the 10 ps step of the loop runs the lock point moves, and the cycles bench measured 173, 198 and 145 MHz/V there. The model's parabola through three oscillator runs gives 190, 169 and 161 MHz/V at its lock points, and 159 to 200, 155 to 220 and 155 to 168 MHz/V across the vtune window. The phase margin row takes the worst of the lock point and the two ends of the window.
 
-| Row | Limit | tt | ss | ff |
-|---|---|---|---|---|
-| tune_low | ≤ 3.92 GHz | 3.697 | 3.551 | 3.849 |
-| tune_high | ≥ 4.08 GHz | 4.285 | 4.144 | 4.422 |
-| band_overlap | ≥ 30 % | 55.6 | 48.7 | 61.1 |
-| vco_stress | ≤ 1.3 V | 1.228 | 1.157 | 1.287 |
-| band_lock_step | ≤ 0.32 V | 0.270 | 0.278 | 0.247 |
-| tuning_range (VCO core) | ≥ 0 MHz | 205.3 | 63.7 | 71.0 |
-| bandwidth | 1.2 to 2.8 MHz | 2.34 | 1.68 | 2.46 |
-| phase_margin | ≥ 50° | 59.4 | 60.5 | 59.2 |
-| relock | ≤ 2 µs | 1.32 | 1.50 | 1.20 |
-| cold_lock | ≤ 40 µs | 21.7 | 19.6 | 19.6 |
-| jitter | ≤ 1500 fs | 274 | 340 | 196 |
+The jitter is an estimate from device noise and simulated sensitivities, since ngspice devices are silent in transient. At tt the pump gives 248 fs of the 274 fs, R1 65 fs, the VCO 64 fs and R3 43 fs (CI run, model). Its phase noise by source is `doc/phase_noise.png`.
 
-The VCO core's configuration passed there as well (DRC, LVS, its row and its fault). On the same design, settle at tt gave 14.3 ps of pair-mean drift (lock_held, open) and 2.4 % agreement, cycles at ff gave 32 and the right sign, and spur at ff and 40 % duty gave -72.8 dBc at 62.5 MHz. The model's VCO gain across the vtune window is now 159 to 200, 155 to 220 and 155 to 168 MHz/V at tt, ss and ff, against 98 to 273 and 44 to 266 MHz/V at tt and ff in the CI run. The whole transistor loop at tt on this design (`signoff sim signoff/kalsampleclock.toml loop --corner tt`, 4824 s of CPU) started 1279 ps late and ended with 66.4 ps as the largest error of the last 16 comparisons, 10.03 ps of pair-mean drift, still over the 10 ps limit and listed in `signoff/pending`, 4.85 % agreement with the model and 17.14 mW.
+The whole transistor loop at tt runs inside CI. The duty code is preset to the value that the SAR finds on the reference path alone (code 2 at tt). An aim run of the same deck up to the first feedback edge sets the reference source so that the first comparison comes 1.03 ns late, and the run lasts 1.35 µs after it. In the CI run it started 1030 ps late and ended with 58.9 ps as the largest error over the last 16 comparisons and 8.55 ps of pair-mean drift over the last 8 pairs, at 17.14 mW (5113 s of CPU for the bench). The model's phase-step response follows its pair means within 3.96 % of the start error (rms), with the pump current and vtune load that the same run measures. `doc/lock_transient.png` shows the same run made with `signoff sim` on commit 040b9e9, with the same deck and the same figures. The same loop with a behavioural oscillator and dividers settles more slowly at tt (lock_held above), which stays open.
 
-The VCO gain at the band that locks 4.0 GHz nearest mid-range (three-point slope at a 4 ps step, vco_tune) is 136, 151 and 121 MHz/V at tt, ss and ff on the current design, against 144, 164 and 125 MHz/V in the CI run and 150, 162 and 135 MHz/V on the last schematic before the layout. At the 10 ps step of the loop runs the lock point moves, and the CI run's cycles bench measured 142, 230 and 145 MHz/V there. The model's parabola through three oscillator runs gives 190, 169 and 161 MHz/V at the lock points, and the phase margin row takes the worst of the lock point and the two ends of the window.
-
-The jitter is an estimate from device noise and simulated sensitivities, since ngspice devices are silent in transient. At tt the pump gives 248 fs of the 274 fs, R1 65 fs, the VCO 64 fs and R3 43 fs (model on the current design). Its phase noise by source is `doc/phase_noise.png`.
-
-The whole transistor loop at tt runs inside CI: the duty code is preset to the value that the SAR finds on the reference path alone (code 2 at tt), the run starts about 1.1 ns late and lasts 1.35 µs after the first comparison. In the CI run of d7037e9, with the extracted VCO core, it started 1274 ps late and ended with 65.8 ps as the largest error over the last 16 comparisons and 10.96 ps of pair-mean drift over the last 8 pairs, over the 10 ps limit, at 17.14 mW. The model's phase-step response follows its pair means within 4.14 % of the start error (rms), with the pump current and vtune load that the same run measures. `doc/lock_transient.png` shows the same run on the current design (10.03 ps of drift, above). The same loop with a behavioural oscillator and dividers settles more slowly at tt (lock_held above), which stays open.
-
-The tuning curves at the three corners are in `doc/tuning_curves.png` (vco_tune on the current design, extracted core, `signoff sim` at each corner).
+The tuning curves at the three corners are in `doc/tuning_curves.png`, drawn from the tuning tables of vco_tune in the CI run.
 
 ## VCO core layout
 
@@ -87,41 +69,37 @@ The VCO core with its switched bank is the one drawn block. `layout/vco_core.py`
 
 Its own configuration, `signoff/vco_core.toml`, holds the core alone: DRC with the kit's KLayout deck, LVS and capacitance extraction through Magic, one row on the tuning range at tt, ss and ff with the loop's loads, and a layout fault (bank bit 2's gate bar left off its driver, `tests/faults/bank_gate_open.patch`) that LVS must refuse. Magic extracts every gate finger as its own transistor, about 460 of them, which would nearly double the device count of the whole-loop run. `layout/merge_fingers.py` folds fingers that share every net and parameter back into one multi-finger device (42 in all) and keeps every wiring capacitor, and both configurations simulate that netlist (`extracted`), which signoff matches against the schematic and against Magic's capacitance.
 
-In the CI run the core of commit d7037e9 passed the kit's DRC with no violation and LVS with its 87 schematic devices and 12 ports matched. It covers 39 086 µm² (about 270 by 145 µm, most of it MIM), and its extracted wiring adds 794.8 fF, of which 70.3 fF on outp and 73.8 fF on outn, so the two tank halves differ by about 0.1 % of a side's tank capacitance. The tuning range row of its own configuration is met at every corner, 55.6 MHz past the range at ss (vco_core).
+In the CI run the core passed the kit's DRC with no violation and LVS with its 87 schematic devices and 12 ports matched. It covers 39 086 µm² (about 270 by 145 µm, most of it MIM), and its extracted wiring adds 787.4 fF, of which 70.3 fF on outp and 73.8 fF on outn, so the two tank halves differ by about 0.1 % of a side's tank capacitance. The tuning range row of its own configuration is met at every corner, 63.7 MHz past the range at ss (vco_core). Eighteen small nets of the extraction join no device and carry only wiring capacitance (the largest about 5 fF to vss, beside the varactor rows), and signoff ties each to ground through 1e15 Ω. They have not been traced to their shapes yet, and `signoff/pending` lists them.
 
-The estimated wire loads of the schematic (0.5 Ω in series with the tank and the tap, 20 fF on each tank node and a few fF on the inner nodes) are gone, and the coil now joins outp, outn and vdd directly. Against the bare schematic of the CI run's circuit (`signoff sim signoff/kalsampleclock.toml vco_tune --schematic` at each corner, run separately on commit d7037e9), the extracted core runs 43.0, 45.8 and 36.3 MHz lower at the top of band 15 at tt, ss and ff (4.320 to 4.277, 4.181 to 4.136 and 4.450 to 4.414 GHz) and 4.3, 6.1 and 0.2 MHz lower at the bottom of band 0. The wiring adds most where the tank capacitance is smallest, so the upper end moves and the lower end hardly does. The upper end at ss kept 56 MHz above 4.08 GHz in the CI run, and 64 MHz on the current design, so the bands were not recentred.
+The estimated wire loads of the schematic (0.5 Ω in series with the tank and the tap, 20 fF on each tank node and a few fF on the inner nodes) are gone, and the coil now joins outp, outn and vdd directly. Against the bare schematic of the same circuit (`signoff sim signoff/kalsampleclock.toml vco_tune --schematic` at each corner, run separately on commit 5946ca5 with the loop bench's aim already in the tree, which vco_tune does not use), the extracted core of the CI run runs 42.6, 45.6 and 35.8 MHz lower at the top of band 15 at tt, ss and ff (4.328 to 4.285, 4.189 to 4.144 and 4.458 to 4.422 GHz) and 4.4, 6.2 and 0.0 MHz lower at the bottom of band 0. The wiring adds most where the tank capacitance is smallest, so the upper end moves and the lower end hardly does. The upper end at ss keeps 64 MHz above 4.08 GHz, so the bands were not recentred.
 
-The first extraction put the top varactor group's oxide at 1.322 V at ff with vtune at ground. Growing that varactor from 16 to 24 µm met the stress row (1.284 V) and every tuning row in the CI run, but raised the gain at the top of the window so far that the model's bandwidth at ff read 3.08 MHz and its relock 2.83 µs, both over their limits. The varactor is back at 16 µm and the top ladder tap moved from 0.885 to 0.857 of VDD instead (see `doc/failures/`). Its tuning and model figures are in the second table of Results. On it the core's wiring is 787.4 fF (vco_core, run on commit e987ddb).
+The first extraction put the top varactor group's oxide at 1.322 V at ff with vtune at ground. Growing that varactor from 16 to 24 µm met the stress row (1.284 V) and every tuning row in the clean-clone CI run of commit d7037e9, but raised the gain at the top of the window so far that the model's bandwidth at ff read 3.08 MHz and its relock 2.83 µs, both over their limits. The varactor is back at 16 µm and the top ladder tap moved from 0.885 to 0.857 of VDD instead (see `doc/failures/`), which the CI run above carries.
 
-Against the last run on the schematic core (the clean-clone CI run of commit b36396d), the loop figures moved little on the current design: bandwidth 2.30, 1.86 and 1.75 MHz became 2.34, 1.68 and 2.46 MHz at tt, ss and ff, phase margin 57.2, 59.3 and 54.9° became 59.4, 60.5 and 59.2°, relock 1.63, 1.56 and 1.72 µs became 1.32, 1.50 and 1.20 µs, and jitter 280, 365 and 181 fs became 274, 340 and 196 fs (model runs of the second table). In the CI run of commit d7037e9 the whole transistor loop at tt drew 17.14 mW instead of 16.85 mW and its pair-mean drift rose from 9.48 to 10.96 ps.
+Against the last run on the schematic core (the clean-clone CI run of commit b36396d), the loop figures moved little: bandwidth 2.30, 1.86 and 1.75 MHz became 2.34, 1.68 and 2.46 MHz at tt, ss and ff, phase margin 57.2, 59.3 and 54.9° became 59.4, 60.5 and 59.2°, relock 1.63, 1.56 and 1.72 µs became 1.32, 1.50 and 1.20 µs, and jitter 280, 365 and 181 fs became 274, 340 and 196 fs. The whole transistor loop at tt drew 17.14 mW instead of 16.85 mW. Its pair-mean drift was 9.48 ps on the schematic core and 10.96 ps from a 1274 ps start in the CI run of d7037e9, and is 8.55 ps from the aimed 1030 ps start.
+
+## Logic
+
+`make flow` places and routes `pll_ctrl` with the stock OpenROAD flow scripts on ihp-sg13g2 (sg13g2_stdcell), from the same SystemVerilog that the logic testbench simulates, and the `flow` bench runs the same script inside sign-off. The constraints clock ref_clk at 62.5 MHz, fb at 125 MHz and pclk at its fastest, 200 MHz. They bound every clock crossing by the shorter of its two periods and derate cell and net delays by 5 % early and late. One session repairs and times the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners. In the CI run the 2185 cells routed with no DRC or antenna violation, and the worst slack was 0.129 ns for setup at the slow corner and 0.097 ns for hold at the fast corner (flow, 696 s of wall time and 1063 s of CPU on two threads). `doc/flow.md` gives the clocks, crossings, port delays and flow settings. The input window of the sampler and window flags holds for the trimmed reference but not under the trim search's trial codes, and `signoff/pending` lists it.
 
 ## Benches and run time
 
 Each bench writes its own decks and runs ngspice with one thread a run, at most two runs at a time, one folder a run. `make test` first builds the layout and signs off the VCO core (`signoff run -j 3`, under a minute), then runs `signoff run -j 4` on the whole design, so at most eight ngspice processes run together, and the loop run, which signoff starts first, keeps a core to itself.
 
-| Bench | What it runs | Wall time a corner, CI run of b36396d unless marked |
+| Bench | What it runs | Wall time a corner, CI run |
 |---|---|---|
-| loop | the duty-code search beside the pump runs and the band search and lock voltage from oscillator runs at the loop's 10 ps step, the reference path alone and an aim run of the loop deck to its first feedback edge, then the whole transistor loop 1.35 µs from 1.03 ns late, and the model's step response; tt only | 83 min, 4919 s of CPU; 5158 s of CPU with the extracted core (CI run of d7037e9) |
-| pfd_cp | PFD and pump with vc held at 0.35, 0.5 and 0.65 of VDD, secant search of the input offset for zero net charge, step free between edges up to 20 ps; 20 mismatch samples at tt | 1 min, and 11 min for the 20 samples |
-| vco_tune | 16 bands at vtune 0.30 V, VDD/2 and VDD − 0.30 V, and bands 0 and 15 at vtune 0 and VDD for stress, 6 ns each at a 4 ps step, with the divider, converter, output buffer and bias as loads | 5 to 6 min |
-| model | oscillator, pump, noise, impulse-sensitivity, standby-droop and load runs, then the model | 5 to 6 min, about 10 min of CPU |
-| spur | lock point and trim SAR at the row's reference duty, then the trimmed reference path, PFD, pump and filter with a behavioural oscillator of the corner's gain in steady lock | 8 to 9 min a duty |
-| settle | the model's runs, then the loop with a behavioural oscillator and dividers 1.35 µs from about 1.1 ns at a 40 ps step | 15 min, about 18 min of CPU |
-| cycles | lock point, a timing run of the loop to the first feedback edge beside a run of the reference path alone, then ten comparison cycles started 300 ps early and 300 ps late | 8 to 9 min |
-| ref_loss | reference path, PFD, pump, filter and sampler with the hold gate: a timing run to the release, then the reference stopped in lock | 13 to 14 min |
-| logic | cocotb cases and the reset test on Icarus | 1 min, no corner |
-| vco_tune --range (VCO core) | band 0 at vtune 0.30 V and band 15 at VDD − 0.30 V, as vco_tune | 30 s, all corners (CI run of d7037e9) |
+| loop | the duty-code search beside the pump runs and the band search and lock voltage from oscillator runs at the loop's 10 ps step, the reference path alone and an aim run of the loop deck to its first feedback edge, then the whole transistor loop 1.35 µs from 1.03 ns late, and the model's step response; tt only | 84 min, 5113 s of CPU |
+| pfd_cp | PFD and pump with vc held at 0.35, 0.5 and 0.65 of VDD, secant search of the input offset for zero net charge, step free between edges up to 20 ps; 20 mismatch samples at tt | 1.5 min, and 11.5 min in all with the 20 samples |
+| vco_tune | 16 bands at vtune 0.30 V, VDD/2 and VDD − 0.30 V, and bands 0 and 15 at vtune 0 and VDD for stress, 6 ns each at a 4 ps step, with the divider, converter, output buffer and bias as loads | 4.4 to 4.7 min |
+| model | oscillator, pump, noise, impulse-sensitivity, standby-droop and load runs, then the model | 6.3 to 7.5 min |
+| spur | lock point and trim SAR at the row's reference duty, then the trimmed reference path, PFD, pump and filter with a behavioural oscillator of the corner's gain in steady lock | 8.1 to 8.9 min a duty |
+| settle | the model's runs, then the loop with a behavioural oscillator and dividers 1.35 µs from about 1.1 ns at a 40 ps step | 13.2 to 13.4 min |
+| cycles | lock point, a timing run of the loop to the first feedback edge beside a run of the reference path alone, then ten comparison cycles started 300 ps early and 300 ps late | 8.5 to 9.9 min |
+| ref_loss | reference path, PFD, pump, filter and sampler with the hold gate: a timing run to the release, then the reference stopped in lock | 8.8 to 9.2 min |
+| logic | cocotb cases and the reset test on Icarus | 1.2 min, no corner |
+| flow | the stock OpenROAD flow of `pll_ctrl` on two threads | 11.6 min, no corner |
+| vco_tune --range (VCO core) | band 0 at vtune 0.30 V and band 15 at VDD − 0.30 V, as vco_tune | 29 s, all corners |
 
-The CI run of commit d7037e9 took 116 minutes (1:55:29) of wall time and 454 minutes (27 231 s) of CPU (user plus system time of `.ci/run`), on 8 cores. The VCO core's sign-off took under a minute, the main spec check 88 min, bounded by the loop run, and the three faults 26 min, the pump polarity fault rerunning cycles at each corner in turn. In its last 20 minutes other runs (vco_tune and model at single corners, at lower priority) shared the machine. That is under the two hours that CI may take by only about 4 minutes, and the CPU total is well over the 300 minutes that would let CI land on a machine with fewer cores. The loop run alone is 86 CPU minutes, and the settle, spur, fault and sampled runs make up most of the rest. The previous CI run, of commit b36396d on the schematic core, took 1:50:44 and 27 209 s.
-
-Since the CI run of b36396d two benches simulate less, with the same figures. ref_loss ends its timing run at the release, 50 ns, instead of running the whole 220 ns window, since the alignment reads only the ref2x edges before the release; its second run is unchanged. cycles runs the whole loop in its timing run only to the first feedback edge (22 ns instead of 34 ns), and takes the ref2x edges before the releases from the reference path alone, run beside it, which gives the edges of the whole loop within 0.2 ps. Each bench was run alone with `signoff sim` at each corner, before and after (user time; other work shared the machine, and the two ten-cycle runs of cycles, whose releases move by less than 0.2 ps, took 311 to 343 s each in both sets):
-
-| Bench | CPU before, tt / ss / ff | CPU after | Wall before | Wall after |
-|---|---|---|---|---|
-| cycles | 818 / 785 / 760 s | 742 / 703 / 765 s | 7:57 / 7:42 / 7:24 | 6:49 / 6:17 / 7:05 |
-| ref_loss | 773 / 688 / 773 s | 468 / 479 / 503 s | 12:55 / 11:29 / 12:55 | 7:49 / 7:59 / 8:33 |
-
-The ref_loss timing run took 389, 333 and 388 s before and 108, 92 and 109 s after; the cycles timing run took 105, 95 and 86 s before and 61, 46 and 59 s after, with 15 to 22 s for the reference path beside it. ref_loss printed the same figures at each corner, and its second deck is unchanged. cycles printed the same band, lock voltage, gain, first errors, divide ratio and sign; its vtune moves differ by at most 8 µV, from vtune ripple read at a time that moves with the sub-picosecond change of the releases. The two ten-cycle runs of the whole loop, 123 ns each, are now 85 to 90 % of the CPU of cycles, and the lock search about 3 %. The CI run of d7037e9 includes both changes.
+The CI run took 112 minutes (1:51:36) of wall time and 463 minutes (27 762 s) of CPU (user plus system time of `.ci/run`) on 8 cores. The VCO core's sign-off took under a minute, the main spec check 84.5 min, bounded by the loop run, and the three faults 25.5 min, the pump polarity fault rerunning cycles at each corner in turn. The other benches of the spec check had ended by 80 min, so the flow bench, added in this run, cost no wall time. That is under the two hours that CI may take by only 8 minutes, and the CPU total is well over the 300 minutes that would let CI land on a machine with fewer cores. The loop run alone is 85 CPU minutes. The previous clean-clone run, of commit d7037e9, took 1:55:29 and 27 231 s without the flow bench and without the pump current fault, which could not run while the bandwidth row failed.
 
 The loop, cycles and spur benches run the loop at a 10 ps largest step (about 25 points a VCO cycle). At that step the trapezoidal rule lowers the simulated VCO frequency by about 0.5 %, so they find their band and lock voltage with oscillator runs at the same step. The tuning figures come from vco_tune at 4 ps.
 
@@ -139,8 +117,8 @@ The VCO core's GDS, its extracted and folded netlist and `doc/vco_layout.png` (`
 
     make layout
 
-One bench at one corner, while designing: `make bench BENCH=vco_tune CORNER=ss`. `make plots` redraws the tuning curves at the three corners. `make logic` synthesises `pll_ctrl` with Yosys, checks that it has no latches, and runs its testbench.
+One bench at one corner, while designing: `make bench BENCH=vco_tune CORNER=ss`. `make plots` redraws the tuning curves at the three corners. `make logic` synthesises `pll_ctrl` with Yosys, checks that it has no latches, and runs its testbench. `make flow` places and routes it with the OpenROAD flow into `build/flow/`.
 
 ## Tools
 
-The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog and Yosys (with `read_slang`), Python 3 with NumPy, SciPy, matplotlib, pytest and cocotb (installed into `build/venv` by the Makefile), a Python with KLayout's `klayout` module named by `$PYTHON_EXE` for the layout, and the sign-off command `signoff`, which runs the kit's KLayout DRC deck and Magic and netgen for extraction and LVS. Sign-off holds every figure to the specification's limits at the typical, slow and fast corners. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which CI prints.
+The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog and Yosys (with `read_slang`), OpenROAD with the stock flow scripts under `$FLOW_HOME`, Python 3 with NumPy, SciPy, matplotlib, pytest and cocotb (installed into `build/venv` by the Makefile), a Python with KLayout's `klayout` module named by `$PYTHON_EXE` for the layout, and the sign-off command `signoff`, which runs the kit's KLayout DRC deck and Magic and netgen for extraction and LVS. Sign-off holds every figure to the specification's limits at the typical, slow and fast corners. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which CI prints.

@@ -29,63 +29,55 @@ Every figure below names its corner, its source and the run that made it. The VC
 
 ## Results
 
-"CI run" is the clean-clone run of `.ci/run` on commit d7037e9 (`make test`, which signs off the VCO core with `signoff/vco_core.toml` and then the whole design with `signoff run -j 4 -v signoff/kalsampleclock.toml`), and the bench named in each row made the figure. It ended SIGNOFF FAIL on lock_typical_held, on the bandwidth and relock rows at ff, and on the pump current fault, which cannot be caught while the bandwidth row fails. The top varactor of that commit caused the ff rows, and the current design replaces it; "current design" figures are `signoff sim` runs on commit e987ddb, on which the whole CI has not been run. "Block bench X" is `signoff sim signoff/kalsampleclock.toml X --corner C`, run at each corner while the block was designed.
+"CI run" is the clean-clone run of `.ci/run` on commit 4c45a22 (`make test`, which signs off the VCO core with `signoff/vco_core.toml` and then the whole design with `signoff run -j 4 -v signoff/kalsampleclock.toml`), and the bench named in each row made the figure. It ended SIGNOFF OPEN: every row passed except the settling run's pair-mean drift at tt, which `signoff/pending` lists with its records, and the three faults of the circuits and the logic were caught. "Block bench X" is `signoff sim signoff/kalsampleclock.toml X --corner C`, run at each corner while the block was designed.
 
 ### Specification rows
 
 | Row | Limit | tt | ss | ff | Source | Run |
 |---|---|---|---|---|---|---|
-| Lowest frequency, band 0 at vtune 0.30 V | ≤ 3.92 GHz | 3.687 | 3.541 | 3.840 | extracted VCO core | CI run, vco_tune |
-| Highest frequency, band 15 at VDD − 0.30 V | ≥ 4.08 GHz | 4.277 | 4.136 | 4.414 | extracted VCO core | CI run, vco_tune |
-| Smallest adjacent band overlap | ≥ 30 % | 59.3 | 53.9 | 63.2 | extracted VCO core | CI run, vco_tune |
-| Largest thin-oxide stress in the VCO, vtune from 0 to VDD | ≤ 1.3 V | 1.221 | 1.156 | 1.284 | extracted VCO core | CI run, vco_tune |
-| Lowest, highest frequency, current design | ≤ 3.92, ≥ 4.08 GHz | 3.697, 4.285 | 3.551, 4.144 | 3.849, 4.422 | extracted VCO core | current design, vco_tune |
-| Band overlap and VCO stress, current design | ≥ 30 %, ≤ 1.3 V | 55.6, 1.228 | 48.7, 1.157 | 61.1, 1.287 | extracted VCO core | current design, vco_tune |
-| Integrated jitter, 10 kHz to 20 MHz (stretch 1.2 ps) | ≤ 1.5 ps | 0.273 | | | model, estimate from device noise | CI run, model |
-| Integrated jitter, current design | ≤ 1.5 ps | 0.274 | 0.340 | 0.196 | model, estimate from device noise | current design, model |
-| Spur at 125 MHz, 40 / 60 % reference duty, after trim | ≤ −45 dBc | −81.1 / −85.4 | −81.4 / −86.9 | −81.7 / −84.7 | schematic with the corner's VCO gain | CI run, spur |
-| Spur at 62.5 MHz, 40 / 60 % reference duty, after trim | ≤ −40 dBc | −69.4 / −74.2 | −61.4 / −61.4 | −110.1 / −90.0 | schematic with the corner's VCO gain | CI run, spur |
+| Lowest frequency, band 0 at vtune 0.30 V | ≤ 3.92 GHz | 3.697 | 3.551 | 3.849 | extracted VCO core | CI run, vco_tune |
+| Highest frequency, band 15 at VDD − 0.30 V | ≥ 4.08 GHz | 4.285 | 4.144 | 4.422 | extracted VCO core | CI run, vco_tune |
+| Smallest adjacent band overlap | ≥ 30 % | 55.6 | 48.7 | 61.1 | extracted VCO core | CI run, vco_tune |
+| Largest thin-oxide stress in the VCO, vtune from 0 to VDD | ≤ 1.3 V | 1.228 | 1.157 | 1.287 | extracted VCO core | CI run, vco_tune |
+| Integrated jitter, 10 kHz to 20 MHz (stretch 1.2 ps) | ≤ 1.5 ps | 0.274 |  |  | model, estimate from device noise | CI run, model |
+| Spur at 125 MHz, 40 / 60 % reference duty, after trim | ≤ −45 dBc | −84.0 / −85.5 | −81.7 / −89.5 | −81.2 / −84.0 | schematic with the corner's VCO gain | CI run, spur |
+| Spur at 62.5 MHz, 40 / 60 % reference duty, after trim | ≤ −40 dBc | −68.3 / −74.3 | −63.2 / −63.1 | −72.8 / −73.7 | schematic with the corner's VCO gain | CI run, spur |
 | Static phase error, no trim, worst of vc at 0.35, 0.5 and 0.65 VDD | ≤ 50 ps | 22.1 | 24.2 | 18.5 | schematic | CI run, pfd_cp |
-| Static phase error, 20 mismatch samples | ≤ 50 ps | 38.5 worst | | | schematic | CI run, pfd_cp |
-| Closed-loop bandwidth | 1.2 to 2.8 MHz | 2.30 | 2.01 | 3.08, failed | model | CI run, model |
-| Closed-loop bandwidth, current design | 1.2 to 2.8 MHz | 2.34 | 1.68 | 2.46 | model | current design, model |
-| Phase margin, worst of the lock point and the window ends | ≥ 50° | 56.0 | 58.0 | 51.4 | model | CI run, model |
-| Phase margin, current design | ≥ 50° | 59.4 | 60.5 | 59.2 | model | current design, model |
-| Cold lock with band search and duty trim | ≤ 40 µs | 19.6 | 19.6 | 19.6 | model with the logic's step times | CI run, model |
-| Cold lock, current design | ≤ 40 µs | 21.7 | 19.6 | 19.6 | model with the logic's step times | current design, model |
-| Relock after 100 µs standby (stretch 0.5 µs) | ≤ 2 µs | 1.63 | 1.54 | 2.83, failed | model with the simulated droop | CI run, model |
-| Relock, current design | ≤ 2 µs | 1.32 | 1.50 | 1.20 | model with the simulated droop | current design, model |
-| Power of the loop with buffer | ≤ 36 mW | 17.14 | | | transistors | CI run, loop |
-| Phase error at the first comparison | ≥ 1000 ps | 1274 | | | transistors | CI run, loop |
-| Largest error, last 16 comparisons | ≤ 100 ps | 65.8 | | | transistors | CI run, loop |
-| Pair-mean drift, last 8 pairs | ≤ 10 ps | 10.96, failed | | | transistors | CI run, loop |
-| Pair-mean drift, current design | ≤ 10 ps | 10.03, open | | | transistors | current design, loop |
-| Model against transistors, phase step | ≤ 20 % | 4.14 % | | | model and transistors | CI run, loop |
+| Static phase error, 20 mismatch samples | ≤ 50 ps | 38.5 worst |  |  | schematic | CI run, pfd_cp |
+| Closed-loop bandwidth | 1.2 to 2.8 MHz | 2.34 | 1.68 | 2.46 | model | CI run, model |
+| Phase margin, worst of the lock point and the window ends | ≥ 50° | 59.4 | 60.5 | 59.2 | model | CI run, model |
+| Cold lock with band search and duty trim | ≤ 40 µs | 21.7 | 19.6 | 19.6 | model with the logic's step times | CI run, model |
+| Relock after 100 µs standby (stretch 0.5 µs) | ≤ 2 µs | 1.32 | 1.50 | 1.20 | model with the simulated droop | CI run, model |
+| Power of the loop with buffer | ≤ 36 mW | 17.14 |  |  | transistors | CI run, loop |
+| Phase error at the first comparison | ≥ 1000 ps | 1030 |  |  | transistors | CI run, loop |
+| Largest error, last 16 comparisons | ≤ 100 ps | 58.9 |  |  | transistors | CI run, loop |
+| Pair-mean drift, last 8 pairs | ≤ 10 ps | 8.55 |  |  | transistors | CI run, loop |
+| Model against transistors, phase step | ≤ 20 % | 3.96 % |  |  | model and transistors | CI run, loop |
 | Phase error at the first comparison, settling run | ≥ 1000 ps | 1101 | 1107 | 1105 | schematic, behavioural VCO and dividers | CI run, settle |
-| Largest error, last 16 comparisons, settling run | ≤ 100 ps | 58.6 | 76.5 | 35.3 | as above | CI run, settle |
-| Pair-mean drift, settling run | ≤ 10 ps | 14.5, open | 5.0 | 4.2 | as above | CI run, settle |
-| Model against the settling run | ≤ 20 % | 2.5 | 4.5 | 2.9 | model and schematic | CI run, settle |
+| Largest error, last 16 comparisons, settling run | ≤ 100 ps | 58.4 | 86.5 | 37.7 | as above | CI run, settle |
+| Pair-mean drift, settling run | ≤ 10 ps | 14.3 | 8.2 | 6.0 | as above | CI run, settle |
+| Model against the settling run | ≤ 20 % | 2.4 | 5.4 | 3.1 | model and schematic | CI run, settle |
 | VCO periods per feedback period, ten cycles | 31.99 to 32.01 | 32.000 | 32.000 | 32.000 | transistors | CI run, cycles |
 | Correction sign from early and late edges | 1 | 1 | 1 | 1 | transistors | CI run, cycles |
-| Logic cases, failures, unknown outputs after reset | ≥ 6, 0, 0 | 13, 0, 0 | | | RTL in Icarus | CI run, logic |
+| Logic cases, failures, unknown outputs after reset | ≥ 6, 0, 0 | 13, 0, 0 |  |  | RTL in Icarus | CI run, logic |
+| Routing violations, worst setup and hold slack, slow and fast corners with 5 % derate | 0, ≥ 0 ns, ≥ 0 ns | 0, 0.129 ns, 0.097 ns |  |  | pll_ctrl placed and routed | CI run, flow |
 
-The doubler's in-band gain at 100 kHz against the same loop at 62.5 MHz and N = 64 is 2.33 dB at tt (model, CI run), and 2.32, 2.38 and 2.39 dB at tt, ss and ff on the current design (model). The flow rows of `pll_ctrl` are not built yet.
+The doubler's in-band gain at 100 kHz against the same loop at 62.5 MHz and N = 64 is 2.32, 2.38 and 2.39 dB at tt, ss and ff (CI run, model; the stretch row reads tt). The logic's placement and routing are described in `doc/flow.md`.
 
 ### Project rows and block figures
 
 | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|
-| Lock voltage step between adjacent bands, own row ≤ 0.32 V | 0.246 V | 0.252 V | 0.252 V | CI run, vco_tune, extracted VCO core |
-| Tuning range margin past 3.92 to 4.08 GHz, the VCO core's own row ≥ 0 | 197.2 MHz | 55.6 MHz | 79.8 MHz | CI run, vco_tune --range, VCO core sign-off, extracted |
-| The same two rows, current design | 0.270 V, 205.3 MHz | 0.278 V, 63.7 MHz | 0.247 V, 71.0 MHz | current design, vco_tune and the VCO core's sign-off |
+| Lock voltage step between adjacent bands, own row ≤ 0.32 V | 0.270 V | 0.278 V | 0.247 V | CI run, vco_tune, extracted VCO core |
+| Tuning range margin past 3.92 to 4.08 GHz, the VCO core's own row ≥ 0 | 205.3 MHz | 63.7 MHz | 71.0 MHz | CI run, vco_tune --range, VCO core sign-off, extracted |
 | Trim polarity, own row = 1, 40 / 60 % duty | 1 / 1 | 1 / 1 | 1 / 1 | CI run, spur |
 | Hold after a lost reference, own row ≤ 8 ns | 4.59 ns | 4.86 ns | 4.42 ns | CI run, ref_loss |
 | C1 move after a lost reference, own row ≤ 3 mV | 1.18 mV | 0.71 mV | 1.93 mV | CI run, ref_loss |
 | Band locking 4.0 GHz nearest mid-range | 9 | 13 | 4 | CI run, vco_tune, extracted VCO core |
-| VCO gain of that band, three-point slope | 144 MHz/V | 164 MHz/V | 125 MHz/V | CI run, vco_tune, extracted VCO core |
-| The same, current design (bands 9, 13, 4) | 136 MHz/V | 151 MHz/V | 121 MHz/V | current design, vco_tune |
-| VCO gain across the vtune window, model parabola, current design | 159 to 200 MHz/V | 155 to 220 MHz/V | 155 to 168 MHz/V | current design, model |
-| VCO core area and wiring capacitance | 39 086 µm², 787.4 fF | | | VCO core sign-off on the current design |
+| VCO gain of that band, three-point slope | 136 MHz/V | 151 MHz/V | 121 MHz/V | CI run, vco_tune, extracted VCO core |
+| VCO gain at the loop's lock point, model parabola | 190 MHz/V | 169 MHz/V | 161 MHz/V | CI run, model |
+| VCO gain across the vtune window, model parabola | 159 to 200 MHz/V | 155 to 220 MHz/V | 155 to 168 MHz/V | CI run, model |
+| VCO core area and wiring capacitance | 39 086 µm², 787.4 fF | | | CI run, VCO core sign-off |
 | PFD reset pulse, target 150 to 250 ps | 265 ps | 365 ps | 193 ps | CI run, pfd_cp |
 | Pump current at vc = VDD/2, code 2 | 404 µA | 332 µA | 498 µA | CI run, model |
 | Trim step per LSB, mean of both edges | 18.8 ps | 23.7 ps | 14.7 ps | CI run, spur |
@@ -117,10 +109,10 @@ The bias, doubler, divider and buffer figures come from block benches run before
 
 ## Plots
 
-- `doc/vco_layout.png`: the drawn VCO core, written by `make layout` (`layout/snapshot.py`) from the GDS of the current design.
-- `doc/tuning_curves.png`: the 16 bands at tt, ss and ff (extracted VCO core, vco_tune on the current design, run with `signoff sim` at each corner).
-- `doc/lock_transient.png`: the whole transistor loop at tt (extracted VCO core, loop on the current design, run with `signoff sim`).
-- `doc/phase_noise.png`: output phase noise by source at tt with the integrated jitter (model on the current design, an estimate from device noise).
+- `doc/vco_layout.png`: the drawn VCO core, written by `make layout` (`layout/snapshot.py`) from the GDS of commit 4c45a22.
+- `doc/tuning_curves.png`: the 16 bands at tt, ss and ff (extracted VCO core, drawn from the tuning tables of vco_tune in the CI run).
+- `doc/lock_transient.png`: the whole transistor loop at tt (extracted VCO core, loop bench run with `signoff sim` on commit 040b9e9, whose deck and figures the CI run repeats).
+- `doc/phase_noise.png`: output phase noise by source at tt with the integrated jitter (model in the CI run, an estimate from device noise).
 
 ## Open items
 
