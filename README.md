@@ -69,7 +69,7 @@ The VCO core with its switched bank is the one drawn block. `layout/vco_core.py`
 
 Its own configuration, `signoff/vco_core.toml`, holds the core alone: DRC with the kit's KLayout deck, LVS and capacitance extraction through Magic, one row on the tuning range at tt, ss and ff with the loop's loads, and a layout fault (bank bit 2's gate bar left off its driver, `tests/faults/bank_gate_open.patch`) that LVS must refuse. Magic extracts every gate finger as its own transistor, about 460 of them, which would nearly double the device count of the whole-loop run. `layout/merge_fingers.py` folds fingers that share every net and parameter back into one multi-finger device (42 in all) and keeps every wiring capacitor, and both configurations simulate that netlist (`extracted`), which signoff matches against the schematic and against Magic's capacitance.
 
-In the CI run the core passed the kit's DRC with no violation and LVS with its 87 schematic devices and 12 ports matched. It covers 39 086 µm² (about 270 by 145 µm, most of it MIM), and its extracted wiring adds 787.4 fF, of which 70.3 fF on outp and 73.8 fF on outn, so the two tank halves differ by about 0.1 % of a side's tank capacitance. The tuning range row of its own configuration is met at every corner, 63.7 MHz past the range at ss (vco_core). Eighteen small nets of the extraction join no device and carry only wiring capacitance (the largest about 5 fF to vss, beside the varactor rows), and signoff ties each to ground through 1e15 Ω. They have not been traced to their shapes yet, and `signoff/pending` lists them.
+In the CI run the core passed the kit's DRC with no violation and LVS with its 87 schematic devices and 12 ports matched. It covers 39 086 µm² (about 270 by 145 µm, most of it MIM), and its extracted wiring adds 787.4 fF, of which 70.3 fF on outp and 73.8 fF on outn, so the two tank halves differ by about 0.1 % of a side's tank capacitance. The tuning range row of its own configuration is met at every corner, 63.7 MHz past the range at ss (vco_core). Eighteen small nets of the extraction join no device and carry only capacitance, 2.2 to 8.6 fF each, and signoff ties each to ground through 1e15 Ω. Each is the poly body of one rppd resistor (the varactor bias, bank off-state and ladder resistors), whose capacitance the extraction gives a node of its own instead of the resistor's ends. By hand that leaves out about 19 fF a side at the top of band 15, about 11 MHz, and `signoff/pending` lists it until a run with the bodies split onto their ends checks it.
 
 The estimated wire loads of the schematic (0.5 Ω in series with the tank and the tap, 20 fF on each tank node and a few fF on the inner nodes) are gone, and the coil now joins outp, outn and vdd directly. Against the bare schematic of the same circuit (`signoff sim signoff/kalsampleclock.toml vco_tune --schematic` at each corner, run separately on commit 5946ca5 with the loop bench's aim already in the tree, which vco_tune does not use), the extracted core of the CI run runs 42.6, 45.6 and 35.8 MHz lower at the top of band 15 at tt, ss and ff (4.328 to 4.285, 4.189 to 4.144 and 4.458 to 4.422 GHz) and 4.4, 6.2 and 0.0 MHz lower at the bottom of band 0. The wiring adds most where the tank capacitance is smallest, so the upper end moves and the lower end hardly does. The upper end at ss keeps 64 MHz above 4.08 GHz, so the bands were not recentred.
 
