@@ -8,13 +8,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import pllbench  # noqa: E402
 
 
-def clocks(errors, delay=0.3e-9, vdd=1.2, step=5e-12):
-    """ref2x a fixed delay after each reference edge, fb shifted by the given errors."""
-    count = len(errors)
-    reference = pllbench.REF_DELAY + delay + np.arange(count + 2) * pllbench.REF_PERIOD / 2
-    feedback = reference[1:count + 1] + np.asarray(errors)
-    t = np.arange(0, reference[-1] + 2e-9, step)
-
+def loop_record(t, reference, feedback, vdd):
+    """ref2x and fb as 1 ns pulses rising at the given edges."""
     def pulses(edges):
         v = np.zeros_like(t)
         for edge in edges:
@@ -22,6 +17,14 @@ def clocks(errors, delay=0.3e-9, vdd=1.2, step=5e-12):
         return v
 
     return {"time": t, "v(xpll.ref2x)": pulses(reference), "v(xpll.fb)": pulses(feedback)}
+
+
+def clocks(errors, delay=0.3e-9, vdd=1.2, step=5e-12):
+    """ref2x a fixed delay after each reference edge, fb shifted by the given errors."""
+    count = len(errors)
+    reference = pllbench.REF_DELAY + delay + np.arange(count + 2) * pllbench.REF_PERIOD / 2
+    feedback = reference[1:count + 1] + np.asarray(errors)
+    return loop_record(np.arange(0, reference[-1] + 2e-9, step), reference, feedback, vdd)
 
 
 def test_comparisons_start_on_a_rising_reference_edge():
@@ -111,15 +114,7 @@ def test_run_fails_when_the_record_ends_early(tmp_path, monkeypatch):
 def aim_record(feedback, vdd=1.2, step=1e-12):
     """ref2x every 8 ns from 2.3 ns, and fb pulses at the given times."""
     reference = 2.3e-9 + np.arange(6) * pllbench.REF_PERIOD / 2
-    t = np.arange(0, 50e-9, step)
-
-    def pulses(edges):
-        v = np.zeros_like(t)
-        for edge in edges:
-            v[(t >= edge) & (t < edge + 1e-9)] = vdd
-        return v
-
-    return {"time": t, "v(xpll.ref2x)": pulses(reference), "v(xpll.fb)": pulses(feedback)}
+    return loop_record(np.arange(0, 50e-9, step), reference, feedback, vdd)
 
 
 def test_aim_shift_moves_the_reference_by_the_miss_either_way():
