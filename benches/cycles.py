@@ -71,6 +71,7 @@ def main():
     print(f"divide_ratio = {bench.farthest(ratios, 32):.4f}")
     print(f"right_sign = {bench.right_sign(first_early, first_late, *moves)}")
 
+    print(f"cpu_s = {bench.children_cpu():.0f}")
 
 if __name__ == "__main__":
     try:

@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -419,6 +420,12 @@ def write_vco_deck(folder, band, vtune, header, netlist, probes, step=T_STEP):
     (folder / "deck.sp").write_text(deck)
 
 
+def children_cpu():
+    """User and system time of the finished ngspice runs of this bench, in seconds."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def run_deck(folder):
     with open(folder / "run.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log,
@@ -743,19 +750,25 @@ def reference_edges(env, workdir, stop, step, duty=0):
 
 # duty trim on the reference path
 
-TRIM_PERIODS = 3
+# the second reference period is read, and its edges reach the doubler up to 8 ns after the
+# source's, later still with the trim at full scale
+TRIM_TAIL = 10e-9
+# readings of the secant search before it falls back to halving the bracket
+TRIM_GUESSES = 4
 
 
 def trim_deck(env, duty, code, title="trim"):
     """refbuf_trim and doubler alone, loaded by the pfd held in reset."""
     high = duty * REF_PERIOD - 100e-12
+    stop = REF_DELAY + (1 + duty) * REF_PERIOD + TRIM_TAIL
     return reference_path(env, f"{title} duty {duty:.3f} code {code}", f"{high:.4g}", code,
                           ["cpad ref_in 0 100f"], ["cw_ref2x ref2x 0 10f"], "v(ref_t) v(ref2x)",
-                          f"10p {REF_DELAY + TRIM_PERIODS * REF_PERIOD} 0 10p")
+                          f"10p {stop:.4g} 0 10p")
 
 
 def duty_difference(data, vdd):
-    """Spacing of the last falling comparison after its rising one, less half a reference period.
+    """Spacing of the falling comparison of the second reference period after its rising one,
+    less half a reference period.
 
     Negative means the rising comparisons come early against a loop locked on the mean phase,
     which is a short high time of the trimmed reference.
@@ -763,12 +776,12 @@ def duty_difference(data, vdd):
     t = data["time"]
     rises = crossings(t, data["v(ref_t)"], vdd / 2, "rise")
     doubled = crossings(t, data["v(ref2x)"], vdd / 2, "rise")
-    if rises.size < 2:
-        raise MeasureError("too few trimmed reference edges")
-    start = rises[-2]
-    after = doubled[doubled > start]
+    rises = rises[rises > REF_DELAY + 0.75 * REF_PERIOD]
+    if rises.size < 1:
+        raise MeasureError("no trimmed reference edge in the second period")
+    after = doubled[doubled > rises[0]]
     if after.size < 2:
-        raise MeasureError("too few ref2x edges after the last full reference period")
+        raise MeasureError("too few ref2x edges after the second period's rising edge")
     return float(after[1] - after[0] - REF_PERIOD / 2)
 
 
@@ -779,20 +792,67 @@ def trim_sign(difference):
     return 0 if difference < 0 else 1
 
 
-def trim_search(measure_code):
-    """Sign from the first reading, then the 7 magnitude bits from the top, as the logic's SAR does.
+def monotonic(values):
+    steps = np.diff(values)
+    return bool(np.all(steps >= 0) or np.all(steps <= 0))
 
+
+def trim_search(measure_code):
+    """The code the logic's SAR reaches: the sign from the first reading, then the largest
+    magnitude whose reading keeps that sign.
+
+    A secant on the readings brackets that magnitude in about four runs against the SAR's
+    nine. The two agree wherever the difference rises or falls steadily with the magnitude. A
+    trim that folds back crosses zero twice, and the two may then end on different crossings,
+    so the SAR itself is run, on the same readings, where the search's own readings fold back.
     measure_code maps a code to the duty difference; the result is the code and every reading,
     the final code's included.
     """
     readings = {0: measure_code(0)}
     sign = trim_sign(readings[0])
-    code = sign << 7
-    for bit in range(6, -1, -1):
-        trial = code | (1 << bit)
-        readings[trial] = measure_code(trial)
-        if trim_sign(readings[trial]) == sign:
-            code = trial
+    base = sign << 7
+
+    def reading(magnitude):
+        code = base | magnitude if magnitude else 0
+        if code not in readings:
+            readings[code] = measure_code(code)
+        return readings[code]
+
+    def keeps(magnitude):
+        return trim_sign(reading(magnitude)) == sign
+
+    # secant bracket: low keeps the sign, high has lost it or lies beyond full scale
+    low, high, guesses = 0, 128, 0
+    while high - low > 1:
+        if guesses >= TRIM_GUESSES:
+            trial = (low + high) // 2
+        elif high == 128:
+            known = sorted(m for m in range(low + 1) if (base | m if m else 0) in readings)
+            if len(known) < 2:
+                trial = low + 1
+            else:
+                m1, m2 = known[-2:]
+                slope = (reading(m2) - reading(m1)) / (m2 - m1)
+                aim = m2 - reading(m2) / slope if slope and reading(m2) * slope < 0 else 127
+                trial = int(np.floor(aim))
+        else:
+            aim = low + reading(low) * (high - low) / (reading(low) - reading(high))
+            trial = int(np.floor(aim))
+        trial = min(max(trial, low + 1), high - 1)
+        guesses += 1
+        if keeps(trial):
+            low = trial
+        else:
+            high = trial
+
+    magnitudes = sorted(m for m in range(128) if (base | m if m else 0) in readings)
+    if not monotonic([reading(m) for m in magnitudes]):
+        low = 0
+        for bit in range(6, -1, -1):
+            if keeps(low | (1 << bit)):
+                low |= 1 << bit
+
+    code = base | low
     if code not in readings:
         readings[code] = measure_code(code)
     return code, readings

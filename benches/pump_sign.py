@@ -39,6 +39,7 @@ def main():
     print(f"lag_vtune_mv = {lag_moves[1] * 1e3:.2f}")
     print(f"right_sign = {bench.pump_sign(lead_moves, lag_moves, FLOOR)}")
 
+    print(f"cpu_s = {bench.children_cpu():.0f}")
 
 if __name__ == "__main__":
     try:

@@ -79,6 +79,7 @@ def main():
     print(f"vtune_move_mv = {vtune_move * 1e3:.3f}")
     print(f"c1_droop_mv = {abs(vcap_move) * 1e3:.3f}")
 
+    print(f"cpu_s = {bench.children_cpu():.0f}")
 
 if __name__ == "__main__":
     try:

@@ -182,6 +182,7 @@ def main():
         print(f"ripple_{name}_uv = {amplitude * 1e6:.2f}")
         print(f"spur_{name}_dbc = {level:.2f}")
 
+    print(f"cpu_s = {bench.children_cpu():.0f}")
 
 if __name__ == "__main__":
     try:

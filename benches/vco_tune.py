@@ -114,6 +114,7 @@ def main():
     print(f"kvco_lock_mhz_per_v = {slopes[lock_band] / 1e6:.2f}")
     print(f"supply_ma = {max(supply) * 1e3:.3f}")
 
+    print(f"cpu_s = {bench.children_cpu():.0f}")
 
 if __name__ == "__main__":
     try:
