@@ -85,7 +85,7 @@ The jitter is an estimate from device noise and simulated sensitivities, since n
 
 ### Settling runs
 
-The whole transistor loop at tt runs inside CI. The duty code is preset to the value that the SAR finds on the reference path alone (code 2 at tt). An aim run of the same deck up to the first feedback edge sets the reference source so that the first comparison comes 1.03 ns late, and the run lasts 1.35 µs after it. In the CI run it started 1030 ps late and ended with 53.9 ps as the largest error over the last 16 comparisons and 7.54 ps of pair-mean drift over the last 8 pairs, at 17.14 mW (5151 s of CPU for the bench). The model's phase-step response follows its pair means within 4.32 % of the start error (rms), with the pump current and vtune load that the same run measures. `doc/lock_transient.png` is drawn from that run, with the pump's vbp and replica drain beside vtune and the phase error.
+The whole transistor loop at tt runs inside CI. The duty code is preset to the code that the logic's SAR reaches on the reference path alone (code 2 at tt). An aim run of the same deck up to the first feedback edge sets the reference source so that the first comparison comes 1.03 ns late, and the run lasts 1.35 µs after it. In the CI run it started 1030 ps late and ended with 53.9 ps as the largest error over the last 16 comparisons and 7.54 ps of pair-mean drift over the last 8 pairs, at 17.14 mW (5151 s of CPU for the bench). The model's phase-step response follows its pair means within 4.32 % of the start error (rms), with the pump current and vtune load that the same run measures. `doc/lock_transient.png` is drawn from that run, with the pump's vbp and replica drain beside vtune and the phase error.
 
 The settle bench runs the same loop at every corner with a behavioural oscillator and dividers in place of the VCO core, coil and dividers. Its oscillator is the parabola through the lock search's three oscillator runs at the loop's 10 ps step (173, 198 and 145 MHz/V with -39, -112 and -53 MHz/V² at tt, ss and ff), loaded by the VCO's measured vtune load (0.45, 0.45 and 0.36 pF), and the loop runs at 10 ps. The tail of its pair means follows the model within 0.07, 0.06 and 0.33 ps over the last 8 pairs, once the mean difference, the static offset, is taken out (tail_error_ps), and the model's own drift there is 7.45, 7.12 and 6.76 ps.
 
@@ -131,7 +131,7 @@ Each bench writes its own decks and runs ngspice with one thread a run, at most 
 |---|---|---|---|
 | loop | the duty-code search beside the pump runs and the band search and lock voltage from oscillator runs at the loop's 10 ps step, the reference path alone and an aim run of the loop deck to its first feedback edge, then the whole transistor loop 1.35 µs from 1.03 ns late, the model's step response and the tones; tt only | 85.3 min | 5151 s |
 | settle | the duty-code search beside the pump runs and the lock search at the loop's 10 ps step, the vtune load and the filter at the lock point, then the loop with the fitted behavioural oscillator and dividers 1.35 µs from about 1.1 ns at a 10 ps step, the model's step response and the tones | 30.7 to 32.2 min | 1921 to 2003 s |
-| spur | lock point and trim SAR at the row's reference duty, then the trimmed reference path, PFD, pump and filter with a behavioural oscillator of the corner's gain in steady lock | 7.8 to 9.7 min a duty | not printed |
+| spur | lock point and duty code at the row's reference duty, then the trimmed reference path, PFD, pump and filter with a behavioural oscillator of the corner's gain in steady lock | 7.8 to 9.7 min a duty | not printed |
 | cycles | lock point, a timing run of the loop to the first feedback edge beside a run of the reference path alone, then ten comparison cycles started 300 ps early and 300 ps late | 8.3 to 9.6 min | not printed |
 | ref_loss | reference path, PFD, pump, filter and sampler with the hold gate: a timing run to the release, then the reference stopped in lock | 9.3 to 10.0 min | not printed |
 | model | oscillator, pump, noise, impulse-sensitivity, standby-droop, load and filter runs, then the model | 6.2 to 7.4 min | 618 to 679 s |
@@ -143,6 +143,10 @@ Each bench writes its own decks and runs ngspice with one thread a run, at most 
 | logic | cocotb cases and the reset test on Icarus | 58 s, no corner | |
 | flow | the stock OpenROAD flow of `pll_ctrl` on two threads | 12.2 min, no corner | |
 | vco_tune --range (VCO core) | band 0 at vtune 0.30 V and band 15 at VDD − 0.30 V, as vco_tune | 28 s for the three corners | |
+
+The loop, settle and spur benches preset the duty code that the logic's SAR reaches: the sign from the reading at code 0, then the largest magnitude whose reading keeps that sign. Each reading is a run of refbuf_trim and the doubler, with the pfd held in reset, that reads the rising and falling comparisons of the second reference period, so the run stops 10 ns after the source's falling edge in that period (34.4 to 37.6 ns for 40 to 60 % duty) in place of after three periods (50 ns). The bench brackets the code with a secant on its readings, in four or five runs against the SAR's nine, and runs the SAR itself on the same readings where they fold back. The two agree wherever the difference moves steadily with the code, as every reading of the transistor reference path has (37.9 ps a code at tt and 47.8 ps at ss for a 40 % reference). At ss and ff for 40 and 60 % and at tt for 40 %, the search read the same differences at the same codes as the CI run of 7c5ed5a to 0.1 ps and reached the same codes (39, 158, 57, 180 and 46). The spur bench at ss (`signoff sim` on the tree of 7b49302 before its CPU print) repeated every figure of that run except the trim step, which is fitted to other codes (23.85 against 23.90 ps at 40 %).
+
+The static phase error search leaves a residual of up to 2.4 fC a cycle after its fourth run (vc 0.35 VDD at tt in the CI run of 7c5ed5a), about 6 ps of offset at the pump's 0.4 fC/ps, because at a free step the charge does not move smoothly with the offset. A search of three runs a level (a Newton step on 0.5 fC/ps and one secant step, `signoff sim` at the three corners) moved the figures by up to 4.5 ps at ff and left residuals up to 5.8 fC, so the four runs stay.
 
 The wall times are from the file times of each run's folder in the CI run, and the CPU times are the benches' own cpu_s figures, which count their ngspice runs.
 
