@@ -113,6 +113,17 @@ class Plant:
         self.reference = False
         self.first_missing_edge = min(missing) if missing else None
 
+    def start_reference(self, time):
+        """The reference comes back with a rising edge at time, at an arbitrary phase to fb."""
+        if self.reference or time < self.t:
+            raise ValueError("the reference is running or the start is in the past")
+        self.stop_time = math.inf
+        self.reference = True
+        # a clock stopped high falls first so that the start is a rising edge
+        if self.outputs["ref_clk"]:
+            self.push(max(self.t, time - (1 - self.p.ref_duty) * self.period), "ref_fall", None)
+        self.push(time, "ref_rise", None)
+
     def schedule_cycle(self, start):
         p = self.p
         shift = trim_shift(p, self.controls["duty"])

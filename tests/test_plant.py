@@ -115,3 +115,44 @@ def test_window_flags():
     plant.v1 = plant.v2 = 0.35
     run(plant, 0.4e-6, dict(HELD, win_en=1))
     assert (plant.outputs["win_lo"], plant.outputs["win_hi"]) == (1, 0)
+
+
+def reference_edges(plant, until, controls):
+    edges = []
+    while plant.next_time() < until:
+        level = plant.step(controls).get("ref_clk")
+        if level is not None:
+            edges.append((plant.t, level))
+    return edges
+
+
+@pytest.mark.parametrize("stop_phase", [2e-9, 12e-9])
+def test_reference_comes_back_with_a_rising_edge(stop_phase):
+    plant = Plant(PlantParameters())
+    run(plant, 1e-6, HELD)
+    plant.stop_reference(63 * 16e-9 + stop_phase)
+    run(plant, 2e-6, HELD)
+    stopped_level = plant.outputs["ref_clk"]
+    assert stopped_level == (1 if stop_phase < 8e-9 else 0)
+    compared = len(plant.errors)
+    start = 2e-6 + 5e-9
+    plant.start_reference(start)
+    edges = reference_edges(plant, 2.1e-6, HELD)
+    rises = [t for t, level in edges if level == 1]
+    falls = [t for t, level in edges if level == 0]
+    assert rises[0] == pytest.approx(start)
+    assert np.allclose(np.diff(rises), 16e-9)
+    assert falls[-1] - rises[-1] == pytest.approx(8e-9) or rises[-1] - falls[-1] == pytest.approx(8e-9)
+    assert (edges[0][1] == 0) == (stopped_level == 1)
+    assert len(plant.errors) - compared == 2 * len(rises)
+
+
+def test_reference_start_refused_while_running_or_in_the_past():
+    plant = Plant(PlantParameters())
+    run(plant, 0.1e-6, HELD)
+    with pytest.raises(ValueError):
+        plant.start_reference(0.2e-6)
+    plant.stop_reference(0.1e-6)
+    run(plant, 0.3e-6, HELD)
+    with pytest.raises(ValueError):
+        plant.start_reference(0.2e-6)
