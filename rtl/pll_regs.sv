@@ -42,7 +42,13 @@ module pll_regs #(
   logic [5:0]  quiet;
   logic        ref_quiet;
   logic        alarm_sync;
+  logic        ref_alarm;
+  logic        restart_write;
+  logic        status_write;
   logic        ref_lost;
+  logic        ref_lost_clear;
+  logic        lost;
+  logic        lost_clear;
   logic [3:0]  count_high;
   logic [7:0]  count_low;
 
@@ -131,13 +137,39 @@ module pll_regs #(
 
   sync2 alarm_sync2 (.clk(pclk), .rst_n(rst_sync_n), .d(alarm), .q(alarm_sync));
 
+  assign ref_alarm = ref_quiet || alarm_sync;
+
+  // loss flags, write one to clear
+  // a set wins while its cause lasts, and a restart written meanwhile is kept and applied when
+  // the cause ends, because the restart itself is what ends the fb alarm some cycles later
+  assign restart_write = write && paddr == 4'h0 && pwdata[4];
+  assign status_write  = write && paddr == 4'h4;
+
   always_ff @(posedge pclk or negedge rst_sync_n)
-    if (!rst_sync_n)
-      ref_lost <= 1'b0;
-    else if (ref_quiet || alarm_sync)
+    if (!rst_sync_n) begin
+      ref_lost       <= 1'b0;
+      ref_lost_clear <= 1'b0;
+    end else if (ref_alarm) begin
       ref_lost <= 1'b1;
-    else if (write && paddr == 4'h0 && pwdata[4])
-      ref_lost <= 1'b0;
+      if (restart_write)
+        ref_lost_clear <= 1'b1;
+    end else if (ref_lost_clear || restart_write || (status_write && pwdata[2])) begin
+      ref_lost       <= 1'b0;
+      ref_lost_clear <= 1'b0;
+    end
+
+  always_ff @(posedge pclk or negedge rst_sync_n)
+    if (!rst_sync_n) begin
+      lost       <= 1'b0;
+      lost_clear <= 1'b0;
+    end else if (status_lost) begin
+      lost <= 1'b1;
+      if (restart_write)
+        lost_clear <= 1'b1;
+    end else if (lost_clear || restart_write || (status_write && pwdata[1])) begin
+      lost       <= 1'b0;
+      lost_clear <= 1'b0;
+    end
 
   assign count_low = status_count[7:0];
 
@@ -156,8 +188,8 @@ module pll_regs #(
         4'h1: prdata = {4'b0, status_band};
         4'h2: prdata = status_duty;
         4'h3: prdata = {6'b0, icp};
-        4'h4: prdata = {3'b0, status_cal_fail, status_cal_done, ref_lost,
-                        status_lost, status_locked && !ref_lost && !alarm_sync};
+        4'h4: prdata = {3'b0, status_cal_fail, status_cal_done, ref_lost, lost,
+                        status_locked && !ref_alarm};
         4'h5: prdata = {3'b0, status_state};
         4'h6: prdata = {2'b0, lock_length, 1'b0, miss_limit};
         4'h7: prdata = count_low;
