@@ -18,6 +18,7 @@ FB_PERIOD = 8e-9
 CONTROL, BAND, TRIM, ICP, STATUS, STATE, LOCK_SETTINGS, COUNT_LOW, COUNT_HIGH = range(9)
 LOCKED, LOST, REF_LOST, CAL_DONE, CAL_FAIL = (1 << i for i in range(5))
 S_LOCKED = 11
+S_HALT = 19
 S_FAIL = 18
 
 
@@ -284,6 +285,121 @@ async def ref_stop_locked(dut):
         bench.check(plant.running, "oscillator stopped")
         status = await bench.read(STATUS)
         bench.check(status & REF_LOST and not status & LOCKED, f"status {status:#04x}")
+    finish(bench)
+
+
+async def lose_reference(bench):
+    """Lock, stop the reference for 2 us and bring it back at an arbitrary phase."""
+    plant = bench.plant
+    plant.stop_reference(plant.t + 3e-9)
+    await bench.wait_us(2)
+    status = await bench.read(STATUS)
+    bench.check(status & REF_LOST and not status & LOCKED, f"status {status:#04x} with the reference stopped")
+    bench.check(int(bench.dut.regs.status_locked.value) == 1, "snapshot not frozen at locked")
+    plant.start_reference(plant.t + 5.3e-9)
+    back = await bench.wait_until(lambda: bench.state() == S_HALT, 1, step_ns=16)
+    bench.check(back, f"sequencer not halted after the reference came back (state {bench.state()})")
+    return status
+
+
+@cocotb.test()
+async def ref_back_restart(dut):
+    bench = Bench(dut)
+    await bench.start()
+    if await bench.cold_lock():
+        await bench.wait_us(1)
+        await lose_reference(bench)
+        bench.check(int(dut.fb_monitor.alarm.value) == 1, "fb alarm already clear at the restart write")
+        await bench.write(CONTROL, 0x11)
+        await Timer(300, "ns")
+        early = await bench.read(STATUS)
+        dut._log.info("status %#04x 300 ns after the restart", early)
+        relocked = await bench.wait_until(lambda: int(dut.locked.value) == 1, 60)
+        bench.check(relocked, f"no relock within 60 us of the restart (state {bench.state()})")
+        await bench.wait_us(1)
+        status = await bench.read(STATUS)
+        bench.check(status & (LOCKED | LOST | REF_LOST | CAL_DONE) == LOCKED | CAL_DONE,
+                    f"status {status:#04x} after the relock")
+    finish(bench)
+
+
+async def disable_enable(bench):
+    """Turn the part off and on without a restart; off ends the fb alarm."""
+    dut = bench.dut
+    await bench.write(CONTROL, 0x00)
+    off = await bench.wait_until(lambda: bench.state() == 0 and int(dut.fb_monitor.alarm.value) == 0, 1, step_ns=16)
+    bench.check(off, f"not off with the alarm clear (state {bench.state()})")
+    await bench.write(CONTROL, 0x01)
+    relocked = await bench.wait_until(lambda: int(dut.locked.value) == 1, 60)
+    bench.check(relocked, f"no relock within 60 us of enable (state {bench.state()})")
+    await bench.wait_us(1)
+    return relocked
+
+
+async def clear_flag(bench, flag, name):
+    """Writing zero, or one to every other status bit, leaves the flag; writing one clears it."""
+    for value in (0x00, 0xFF & ~flag):
+        await bench.write(STATUS, value)
+        status = await bench.read(STATUS)
+        bench.check(status & flag, f"{name} cleared by writing {value:#04x}, status {status:#04x}")
+    await bench.write(STATUS, flag)
+    status = await bench.read(STATUS)
+    bench.check(not status & flag, f"{name} still set after writing one, status {status:#04x}")
+    return status
+
+
+@cocotb.test()
+async def ref_lost_clear(dut):
+    bench = Bench(dut)
+    await bench.start()
+    if await bench.cold_lock():
+        await bench.wait_us(1)
+        plant = bench.plant
+        plant.stop_reference(plant.t + 3e-9)
+        await bench.wait_us(2)
+        bench.check(int(dut.regs.status_locked.value) == 1, "snapshot not frozen at locked")
+        await bench.write(STATUS, REF_LOST | LOST)
+        status = await bench.read(STATUS)
+        bench.check(status & REF_LOST and not status & LOCKED, f"status {status:#04x} with the alarm live")
+        plant.start_reference(plant.t + 5.3e-9)
+        halted = await bench.wait_until(lambda: bench.state() == S_HALT, 1, step_ns=16)
+        bench.check(halted, f"sequencer not halted after the reference came back (state {bench.state()})")
+        await bench.write(STATUS, REF_LOST | LOST)
+        status = await bench.read(STATUS)
+        bench.check(status & REF_LOST and not status & LOCKED, f"status {status:#04x} halted in alarm")
+        if await disable_enable(bench):
+            status = await bench.read(STATUS)
+            bench.check(status & (LOCKED | REF_LOST) == LOCKED | REF_LOST,
+                        f"status {status:#04x} relocked after the loss")
+            status = await clear_flag(bench, REF_LOST, "ref_lost")
+            bench.check(status & (LOCKED | CAL_DONE) == LOCKED | CAL_DONE, f"status {status:#04x} at the end")
+    finish(bench)
+
+
+@cocotb.test()
+async def lock_lost_clear(dut):
+    bench = Bench(dut)
+    await bench.start()
+    if await bench.cold_lock():
+        await bench.wait_us(1)
+        # an oscillator step of 10 MHz puts about 100 comparisons outside the window
+        bench.plant.p.band_frequency = bench.plant.p.band_frequency - 10e6
+        fell = await bench.wait_until(lambda: int(dut.locked.value) == 0, 5, step_ns=16)
+        bench.check(fell, "lock not lost after the oscillator step")
+        relocked = await bench.wait_until(lambda: int(dut.locked.value) == 1, 20)
+        bench.check(relocked, f"no relock after the oscillator step (state {bench.state()})")
+        await bench.wait_us(1)
+        await bench.write(STATUS, LOST)
+        status = await bench.read(STATUS)
+        bench.check(status & (LOCKED | LOST | REF_LOST) == LOCKED | LOST,
+                    f"status {status:#04x} while the sequencer still reports the loss")
+        if await disable_enable(bench):
+            status = await bench.read(STATUS)
+            bench.check(status & (LOCKED | LOST) == LOCKED | LOST, f"status {status:#04x} after enable")
+            bench.check(int(dut.regs.status_lost.value) == 0, "sequencer still reports the loss")
+            status = await clear_flag(bench, LOST, "lost")
+            bench.check(status & (LOCKED | CAL_DONE) == LOCKED | CAL_DONE and not status & REF_LOST,
+                        f"status {status:#04x} at the end")
     finish(bench)
 
 
