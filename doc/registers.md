@@ -36,13 +36,21 @@ The parameter `WAKE_WAIT_CYCLES` sets the VCO start time in ref_clk cycles. Its 
 | 0x1 | band | 3:0 | write sets the manual band, read gives the band in use | 0x08 | |
 | 0x2 | trim | 7:0 | write sets the manual trim code, read gives the code in use | 0x00 | |
 | 0x3 | icp | 1:0 | read/write | 0x02 | pump current scale |
-| 0x4 | status | 0 locked, 1 lost, 2 ref_lost, 3 cal_done, 4 cal_fail | read only | 0x00 | lost and ref_lost stay set until restart |
+| 0x4 | status | 0 locked, 1 lost, 2 ref_lost, 3 cal_done, 4 cal_fail | read, bits 1 and 2 write one to clear | 0x00 | lost and ref_lost stay set until a one is written to them or a restart |
 | 0x5 | state | 4:0 | read only | 0x00 | sequencer state, in the table below |
 | 0x6 | lock settings | 2:0 miss limit, 5:4 lock length | read/write | 0x24 | lost after the miss limit (1 to 7) in 16 cycles; lock after 16, 32, 64 or 128 consecutive in-window comparisons |
 | 0x7 | count low | 7:0 | read only | 0x00 | fb count of the last window; reading it captures the high byte |
 | 0x8 | count high | 3:0 | read only | 0x00 | count bits 11:8, as captured by the last read of 0x7 |
 
-Manual band and manual trim are read when the sequence reaches the band search and the trim, and skip them. The settings are synchronised bit by bit, so they must be written before a restart and left alone while the sequence runs. The status is a snapshot taken in the reference domain, with two exceptions that need no reference: ref_lost is set in the bus-clock domain, and locked reads 0 whenever ref_lost is set or the fb domain has raised its alarm. With no reference at all after reset, every register reads its reset value.
+Manual band and manual trim are read when the sequence reaches the band search and the trim, and skip them. The settings are synchronised bit by bit, so they must be written before a restart and left alone while the sequence runs. The status is a snapshot taken in the reference domain, apart from three bits that the bus-clock domain holds or masks so that they need no reference.
+
+| Bit | Reads 1 | Cleared |
+|---|---|---|
+| locked | while the sequencer is locked and the reference alarm is not live | with the sequencer's lock flag |
+| lost | from the time the sequencer reports a loss of lock | by writing one or by a restart, once the sequencer no longer reports the loss |
+| ref_lost | from the time the reference alarm is live | by writing one or by a restart, once the alarm has ended |
+
+The reference alarm is live while the reference beat is missing or the fb domain has raised its alarm. The sequencer keeps its own lost flag from a loss of lock until the sequence starts again, so a one written to lost takes effect only after a disable and enable. A set bit stays set after its cause has ended, through a disable and enable too, and writing zero to it has no effect. A one written while the cause is present is ignored. A restart written at that time is kept and clears the bit when the cause ends, because the restart itself ends the cause some cycles after the write. For ref_lost the restart clears the fb alarm, and for lost the sequencer clears its flag as it starts again. The other status bits ignore writes. With no reference at all after reset, every register reads its reset value.
 
 ## Sequence
 
@@ -80,4 +88,4 @@ Standby is entered from locked or relock, and a request in any other state waits
 
 ## Reference loss
 
-After lock, `dn_late` raises hold through a gate behind the sequencer's hold flop and clears locked within one fb cycle of the missed ref2x edge, and a flop on the falling fb edge keeps it so. Before lock, the fb-domain watchdog does the same when 4 fb cycles pass without a change of a toggle from the reference domain. The watchdog is re-armed by the first change after each divider release, because its synchroniser holds a stale value while fb is stopped. Both set ref_lost through the bus-clock domain, and the sequencer halts when the reference returns. In every state, standby and wake included, ref_lost is also set when a reference-domain beat (a change every 4 cycles) is not seen for 32 pclk cycles. The beat is watched only after it has been seen once, so a part that never had a reference reads its reset values.
+After lock, `dn_late` raises hold through a gate behind the sequencer's hold flop and clears locked within one fb cycle of the missed ref2x edge, and a flop on the falling fb edge keeps it so. Before lock, the fb-domain watchdog does the same when 4 fb cycles pass without a change of a toggle from the reference domain. The watchdog is re-armed by the first change after each divider release, because its synchroniser holds a stale value while fb is stopped. Both set ref_lost through the bus-clock domain, and the sequencer halts when the reference returns. The fb alarm and the halt last until a restart or until enable is written 0, so ref_lost cannot be cleared by writing one before then, and locked reads 0 until the part has locked again. In every state, standby and wake included, ref_lost is also set when a reference-domain beat (a change every 4 cycles) is not seen for 32 pclk cycles. The beat is watched only after it has been seen once, so a part that never had a reference reads its reset values.
