@@ -289,7 +289,7 @@ async def ref_stop_locked(dut):
 
 
 async def lose_reference(bench):
-    """Lock, stop the reference for 2 us and bring it back at an arbitrary phase."""
+    """Stop the reference for 2 us in lock and bring it back at an arbitrary phase."""
     plant = bench.plant
     plant.stop_reference(plant.t + 3e-9)
     await bench.wait_us(2)
