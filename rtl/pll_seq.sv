@@ -358,7 +358,7 @@ module pll_seq #(
             if (window_end) begin
               exact_run <= exact_next;
               windows   <= windows + 4'd1;
-              if (exact_next >= 2'd2 && elapsed + 8'd1 >= 8'(ACQUIRE_MIN_CYCLES)) begin
+              if (exact_next >= 2'd2 && elapsed >= 8'(ACQUIRE_MIN_CYCLES - 1)) begin
                 acquired <= 1'b1;
                 win_en   <= 1'b1;
                 state    <= S_WINDOW_STROBE;

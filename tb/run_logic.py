@@ -14,7 +14,7 @@ BUILD = os.path.join(ROOT, "build", "logic")
 
 CASES = [
     "cold_50", "cold_40", "cold_60",
-    "window_restep", "no_band", "band15_slow", "count_read",
+    "window_restep", "window_restep_late", "no_band", "band15_slow", "count_read",
     "ref_stop_locked", "ref_back_restart", "ref_lost_clear", "lock_lost_clear", "ref_stop_standby", "ref_stop_wake", "no_ref_reset",
     "wake_late", "wake_early",
 ]

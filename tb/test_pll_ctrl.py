@@ -9,7 +9,7 @@ from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
-from model.plant import Plant, PlantParameters, vco_frequency  # noqa: E402
+from model.plant import Plant, PlantParameters, default_bands, vco_frequency  # noqa: E402
 
 REF_PERIOD_NS = 16
 PCLK_PERIOD_NS = 20
@@ -213,6 +213,19 @@ async def window_restep(dut):
     if await bench.cold_lock():
         closed = [band for _, band, preset in bench.band_log if not preset]
         bench.check(len(set(closed)) >= 2, f"no window re-step, closed-loop bands {sorted(set(closed))}")
+        bench.check(int(dut.band.value) == 8, f"locked at band {int(dut.band.value)}, expected 8")
+        vtune = bench.plant.v2 / bench.plant.p.vdd
+        bench.check(0.35 < vtune < 0.65, f"vtune {vtune:.2f} VDD outside the window")
+    finish(bench)
+
+
+@cocotb.test()
+async def window_restep_late(dut):
+    # band 8 counts 256 once in the search, band 7 leaves vtune above the window, and band 8
+    # then needs more than four windows for two exact counts
+    bench = Bench(dut, PlantParameters(band_frequency=default_bands() + 10e6))
+    await bench.start()
+    if await bench.cold_lock():
         bench.check(int(dut.band.value) == 8, f"locked at band {int(dut.band.value)}, expected 8")
         vtune = bench.plant.v2 / bench.plant.p.vdd
         bench.check(0.35 < vtune < 0.65, f"vtune {vtune:.2f} VDD outside the window")

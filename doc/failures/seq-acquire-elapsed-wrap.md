@@ -4,4 +4,4 @@ In acquire, the sequencer counts the cycles since the loop closed in the 8-bit `
 
 This happens after a window re-step, where vtune starts at the rail. With every band 10 MHz above the plant's default (band 8 at 3.997 GHz), band 8 counted 256 once in the band search and was cleared, band 7 put vtune above the window, and band 8 again gave counts of 128 from the third window on, while elapsed had already stopped at 255. The sequencer went to fail 22 µs after reset (cocotb on Icarus, default plant with the bands shifted).
 
-The fix is to compare `elapsed >= 8'(ACQUIRE_MIN_CYCLES - 1)`, which does not wrap. On a copy of the RTL with that change the same run locked at band 8 24 µs after reset. The change is not yet in `rtl/pll_seq.sv`, and no logic case holds this band plan yet.
+The sequencer now compares `elapsed >= 8'(ACQUIRE_MIN_CYCLES - 1)`, which does not wrap. The logic case window_restep_late holds this band plan: it ended in fail (state 18, not locked 60 µs after reset) on the old comparison and locks at band 8 with vtune inside the window on the new one (logic bench, `signoff sim` at tt, 17 cases, no failure).
