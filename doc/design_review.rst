@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had only the specification, the locked limits and the plan, and each finding was worked through as a concrete failing case. The first nine findings (R1 to R9) were fixed in the plan before any circuit was drawn. The cases C1 to C5 came from a second reading of the plan and are being run against the circuits as they are built. D1 to D9 came from reading the first transistor loop against the parts still to come, hunting faults between blocks in mode changes and at limits. E2, E3, E7 and E8 came from a third reading of the signed-off design, in which the pump and filter were also simulated alone. A finding stays open until the test or run in its last column exists and passes. Where that run is not built yet, the row in ``signoff/pending`` that stands for it is named.
+The plan was reviewed before design work by readers who had only the specification, the locked limits and the plan, and each finding was worked through as a concrete failing case. The first nine findings (R1 to R9) were fixed in the plan before any circuit was drawn. The cases C1 to C5 came from a second reading of the plan and are being run against the circuits as they are built. D1 to D9 came from reading the first transistor loop against the parts still to come, hunting faults between blocks in mode changes and at limits. E2, E3, E5, E7, E8 and E12 came from a third reading of the signed-off design, in which the pump and filter were also simulated alone. The rest of that reading (E1, E4, E6, E9 to E11 and E13) is on the wake, realignment and holdover, which are not rebuilt yet. A finding stays open until the test or run in its last column exists and passes. Where that run is not built yet, the row in ``signoff/pending`` that stands for it is named.
 
 .. list-table::
    :header-rows: 1
@@ -137,6 +137,11 @@ The plan was reviewed before design work by readers who had only the specificati
      - serious
      - Centre frequency, gain and curvature from the lock search's own oscillator runs at the loop's 10 ps step, the VCO's measured vtune load, and a 10 ps step (``doc/failures``, settle behavioural fit).
      - Rows ``lock_start``, ``lock_final``, ``lock_held`` and ``agreement`` of the ``settle`` bench at three corners, which also prints ``tail_error_ps``, the tail of the pair means against the model.
+   * - E5
+     - After a reference loss and its return, a restart written by the host relocked the part, but the status read ref_lost = 1 and locked = 0 from then on, because the fb-domain alarm was still set when the restart's clear arrived and the set won.
+     - serious
+     - The register block keeps a restart written during the alarm and clears ref_lost and lost once the alarm has ended (``doc/failures``, loss flag clear).
+     - Logic case ``ref_back_restart``: loss, return, restart, then locked = 1 with ref_lost and lost clear. It failed on the old register block (status 0x04 after the relock).
    * - E7
      - The flow's input window of the sampler flags assumed they move on ref2x edges, but the sampler retimes them on the falling edge of the trimmed reference, up to 16.8 ns after ref_clk at ss over the trim range.
      - minor
@@ -147,3 +152,8 @@ The plan was reviewed before design work by readers who had only the specificati
      - minor
      - The model bench measures R1 with the switch, R3, C1, C2 and C3 on the lpf cell at the corner's lock voltage and uses them wherever the model uses the filter (``doc/failures``, hold switch in R1).
      - Rows ``bandwidth``, ``phase_margin``, ``cold_lock``, ``relock`` and ``jitter`` of the ``model`` bench, which prints the measured values, and the unit test of the filter extraction on a known network.
+   * - E12
+     - ref_lost could be cleared only by a restart, which repeats the whole cold lock, and while it was set the status read locked = 0 even after the loop had relocked.
+     - serious
+     - lost and ref_lost are write-one-to-clear in the status register, a restart clears them once the alarm has ended, and the locked bit is masked only while the alarm is live (register map, status register).
+     - Logic cases ``ref_lost_clear`` and ``lock_lost_clear``, which write zeros, other bits and the flag's own bit, during and after the alarm. Both failed on the old register block. Relocking without the host after a missed pulse needs the holdover of E6, which is not built.
