@@ -23,10 +23,20 @@ XMN20 pd act sum vss sg13_lv_nmos w=4u l=0.13u $ pump enable, cuts the scaled cu
 
 * scaled bias, 100 ua at code 2
 XMP10 pd pd vdd vdd sg13_lv_pmos w=8u l=1u m=4 $ diode of the scaled current
-XMP11 vbn pd vdd vdd sg13_lv_pmos w=8u l=1u m=4 $ one to one copy
+XMP11 sref pd vdd vdd sg13_lv_pmos w=8u l=1u m=4 $ one to one copy
 XMP12 pd act vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ parks the diode when off
-XMN21 vbn vbn vss vss sg13_lv_nmos w=5u l=0.5u m=2 $ sink diode, two 50 ua units
-XMN22 vbn hold vss vss sg13_lv_nmos w=0.6u l=0.13u $ turns the sinks off
+XMN24 sref vdd sd vss sg13_lv_nmos w=1u l=0.13u m=2 $ two pump sink switch units, always on
+XMN21 sd vbn vss vss sg13_lv_nmos w=5u l=0.5u m=2 $ sink reference, two 50 ua units
+XMN22 vbn hold vss vss sg13_lv_nmos w=0.6u l=0.13u $ turns the sinks off, overrides the sink amplifier
+
+* sink amplifier
+* sref is forced to vc so that the sink reference sees the main sink's drain voltage
+XA3 sref vc vbna ibias_cp vbt vdd vss cp_ota
+* loop-gain probe, 0 v and 0 a
+VPRB3 vbn vbna dc 0
+IPRB3 vss vbn dc 0
+XCC3 vbn vcz3 cap_cmim w=36u l=36u $ 1.9 pf miller capacitor across the sink reference, as in the replica loop
+XRZ3 vcz3 sref vss rppd w=2u l=25u $ 3.3 kohm zero resistor, as in the replica loop
 
 * amplifier tail bias
 XMN23 vbt ibias_cp vss vss sg13_lv_nmos w=4u l=1u m=1 $ 25 ua for the pmos tails
@@ -95,6 +105,9 @@ CW13 rns vss 2f
 CW14 vbt vss 3f
 CW15 vcz vss 3f
 CW16 bz vss 3f
+CW17 sref vss 5f
+CW18 sd vss 2f
+CW19 vcz3 vss 3f
 .ends cp
 
 * rail-to-rail ota, nmos and pmos pairs summed at the output

@@ -20,9 +20,10 @@ xdut up upb dn dnb icp0 icp1 ibias_cp vc vcap hold vdd 0 cp
 .control
 * loop gain by voltage and current injection at a probe in each loop (double injection, exact
 * with loading on both sides of the probe), then the margin at 0 db: the replica loop at the
-* error amplifier's output, the dummy buffer at its amplifier's input
+* error amplifier's output, the dummy buffer at its amplifier's input, the sink reference loop at
+* the sink amplifier's output
 foreach vcf 0.35 0.5 0.65
-  foreach which 1 2
+  foreach which 1 2 3
     destroy all
     alterparam vcf = $vcf
     reset
@@ -31,11 +32,18 @@ foreach vcf 0.35 0.5 0.65
       set probe = vprb
       set current = iprb
       set node = vbp
-    else
+    end
+    if $which = 2
       set loop = dummy
       set probe = vprb2
       set current = iprb2
       set node = vdum
+    end
+    if $which = 3
+      set loop = sink
+      set probe = vprb3
+      set current = iprb3
+      set node = vbn
     end
     alter v.xdut.$probe acmag=1
     ac dec 40 10k 10g
