@@ -9,7 +9,9 @@ XMP4 act hold vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ minimum inverter, static con
 XMN4 act hold vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum inverter, static control
 
 * input mirror, 25 ua a unit
-XMN10 ibias_cp ibias_cp vss vss sg13_lv_nmos w=4u l=1u m=2 $ 50 ua diode, long for matching
+XMN10 ldiode ibias_cp vss vss sg13_lv_nmos w=4u l=1u m=2 $ 50 ua reference, long for matching
+XMN9 ibias_cp vcas lsw vss sg13_lv_nmos w=16u l=0.5u $ cascode of the reference, same density as the legs' cascode
+XMN8 lsw vdd ldiode vss sg13_lv_nmos w=2u l=0.13u $ always on, one leg switch so that ldiode sits at the legs' voltage
 XMN11 leg_a ibias_cp vss vss sg13_lv_nmos w=4u l=1u m=2 $ half scale, always on
 XMN12 leg_b ibias_cp vss vss sg13_lv_nmos w=4u l=1u m=1 $ quarter scale for icp0
 XMN13 leg_c ibias_cp vss vss sg13_lv_nmos w=4u l=1u m=2 $ half scale for icp1
@@ -19,7 +21,14 @@ XMN16 sum icp1 leg_c vss sg13_lv_nmos w=2u l=0.13u $ wide switch, small drop
 XMN17 leg_e icp0 leg_d vss sg13_lv_nmos w=2u l=0.13u $ wide switch, small drop
 XMN18 sum icp1 leg_e vss sg13_lv_nmos w=2u l=0.13u $ wide switch, small drop
 XMN19 sum vdd leg_a vss sg13_lv_nmos w=2u l=0.13u $ always on, matches the switched legs
-XMN20 pd act sum vss sg13_lv_nmos w=4u l=0.13u $ pump enable, cuts the scaled current
+XMN25 lcas vcas sum vss sg13_lv_nmos w=16u l=0.5u m=2 $ cascode of the legs, so sum no longer follows pd
+XMN20 pd act lcas vss sg13_lv_nmos w=8u l=0.13u $ pump enable, cuts the scaled current, wide for the cascode's headroom
+
+* cascode bias
+* vcas is a cascode gate voltage plus 25 ua in xrc, which puts the legs near 0.25 v, below pd at ss
+XMP14 vcas vbt vdd vdd sg13_lv_pmos w=8u l=1u m=1 $ 25 ua copy of the tail diode
+XRC vcas vcasd vss rppd w=1u l=40u $ about 10 kohm
+XMN26 vcasd vcasd vss vss sg13_lv_nmos w=8u l=0.5u $ half a reference cascode at 25 ua, same density
 
 * scaled bias, 100 ua at code 2
 XMP10 pd pd vdd vdd sg13_lv_pmos w=8u l=1u m=4 $ diode of the scaled current
@@ -108,6 +117,10 @@ CW16 bz vss 3f
 CW17 sref vss 5f
 CW18 sd vss 2f
 CW19 vcz3 vss 3f
+CW20 vcas vss 5f
+CW21 lcas vss 3f
+CW22 lsw vss 2f
+CW23 ldiode vss 2f
 .ends cp
 
 * rail-to-rail ota, nmos and pmos pairs summed at the output
