@@ -18,7 +18,7 @@ Each attempt was run with the cp bench (code 2, ideal 50 µA bias) and the cp_lo
 | ss | 379.98 | 379.82 | 0.25 | 84.9 | 72.7 | 108.8 | 0.853 |
 | ff | 419.82 | 419.17 | 0.84 | 86.6 | 68.8 | 124.3 | 0.963 |
 
-2. Cascoded input legs, on top of attempt 1, in the commit that adds the cascodes. One cascode XMN25 between the switched legs and the pump enable holds the sum node at a fixed voltage instead of following pd, and the 50 µA reference XMN10 gets a cascode XMN9 of the same density and one always-on leg switch XMN8, so that its drain sits at the legs' voltage. The cascode gate vcas is a cascode gate voltage plus 25 µA in a 10 kΩ resistor, which puts the legs near 0.25 V, below pd at ss. XMN20 was widened to 8 µm for the cascode's headroom. In operating points of the cp bench deck the legs and the reference now agree within 4 mV at tt and ss and 9 mV at ff, and each leg is within 0.5 % of 50 µA. The largest remaining error is the PMOS copy XMP11, whose drain sits at vc and whose diode sits at pd (−0.8 % at ss, +0.7 % at ff). This attempt meets every pump figure at the three corners.
+2. Cascoded input legs on top of attempt 1, commit 62ff1a4. One cascode XMN25 between the switched legs and the pump enable holds the sum node at a fixed voltage instead of following pd, and the 50 µA reference XMN10 gets a cascode XMN9 of the same density and one always-on leg switch XMN8, so that its drain sits at the legs' voltage. The cascode gate vcas is a cascode gate voltage plus 25 µA in a 10 kΩ resistor, which puts the legs near 0.25 V, below pd at ss. XMN20 was widened to 8 µm for the cascode's headroom. In operating points of the cp bench deck the legs and the reference now agree within 4 mV at tt and ss and 9 mV at ff, and each leg is within 0.5 % of 50 µA. The largest remaining error is the PMOS copy XMP11, whose drain sits at vc and whose diode sits at pd (−0.8 % at ss, +0.7 % at ff). This attempt meets every pump figure at the three corners.
 
 | corner | iup µA | idn µA | mismatch % | replica margin ° | dummy margin ° | sink margin ° | supply mA |
 |---|---|---|---|---|---|---|---|
@@ -26,8 +26,8 @@ Each attempt was run with the cp bench (code 2, ideal 50 µA bias) and the cp_lo
 | ss | 396.25 | 396.08 | 0.22 | 85.2 | 73.8 | 110.0 | 0.924 |
 | ff | 405.80 | 405.14 | 0.87 | 85.8 | 69.6 | 124.7 | 0.988 |
 
-The pump current at vc 0.3 V and VDD − 0.3 V is 409 and 392 µA at tt, 404 and 384 µA at ss, and 415 and 400 µA at ff. The supply rises by 96 µA at tt (the sink amplifier and the cascode bias), about 0.12 mW against the 36 mW power limit.
+In the same cp runs the source current at vc 0.3 V and VDD − 0.3 V is 409 and 392 µA at tt, 404 and 384 µA at ss, and 415 and 400 µA at ff. The supply rises by 96 µA at tt (the sink amplifier and the cascode bias), about 0.12 mW against the 36 mW power limit. Both keep running in standby, as the dummy buffer does.
 
-The pfd_cp bench without samples gives a static phase error of 13.2, 16.0 and 17.2 ps at tt, ss and ff (12.6, 15.4 and 9.7 ps on 0dadafb, all within 50 ps). The ff figure comes from vc 0.65 VDD, where the bench's secant search ends with 4.3 fC of residual charge. Transients of the same deck at that point with the fb offset stepped from −30 to 30 ps put the zero of the net charge near −16 ps both on this attempt and on 0dadafb, so the rise at ff is the search's scatter and not the pump. In a transient of the cp bench deck with hold released at 50 ns, vbn settles within 5 mV in 16, 13 and 6 ns at tt, ss and ff (4 to 5 ns before) and vbp in 43, 55 and 32 ns as before, so the replica loop still sets the pump's restart.
+The pfd_cp bench without samples gives a static phase error of 13.2, 16.0 and 17.2 ps at tt, ss and ff (12.6, 15.4 and 9.7 ps on 0dadafb, all within 50 ps). The ff figure comes from vc 0.65 VDD, where the bench's secant search ends with 4.3 fC of residual charge. Transients of the same deck at that point with the fb offset stepped from −30 to 30 ps put the zero of the net charge near −16 ps both on this attempt and on 0dadafb, so the rise at ff is the search's scatter and not the pump. In a transient of the cp bench's circuit on 62ff1a4 with both switches steered to the dummy, vc at 0.6 V and hold released at 50 ns, vbn settles within 5 mV in 16, 13 and 6 ns at tt, ss and ff (4 to 5 ns before) and vbp in 43, 55 and 32 ns as before, so the replica loop still sets the pump's restart.
 
-The pump_current_up_corners and pump_current_down_corners rows judge ss and ff. The mismatch sample run of pfd_cp, the wake bench and the whole loop were not run on these attempts.
+The pfd_cp mismatch run on 62ff1a4 (20 samples at tt, fixed seed) gives 28.0 ps at worst, against 28.2 ps in the CI run of 7c5ed5a. The wake bench and the whole loop were not run on either attempt. The pump_current_up_corners and pump_current_down_corners rows judge ss and ff, and the cp bench meets them on 62ff1a4.
