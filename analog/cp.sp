@@ -9,7 +9,9 @@ XMP4 act hold vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ minimum inverter, static con
 XMN4 act hold vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum inverter, static control
 
 * input mirror, 25 ua a unit
-XMN10 ibias_cp ibias_cp vss vss sg13_lv_nmos w=4u l=1u m=2 $ 50 ua diode, long for matching
+XMN10 ldiode ibias_cp vss vss sg13_lv_nmos w=4u l=1u m=2 $ 50 ua reference, long for matching
+XMN9 ibias_cp vcas lsw vss sg13_lv_nmos w=16u l=0.5u $ cascode of the reference, same density as the legs' cascode
+XMN8 lsw vdd ldiode vss sg13_lv_nmos w=2u l=0.13u $ always on, one leg switch so that ldiode sits at the legs' voltage
 XMN11 leg_a ibias_cp vss vss sg13_lv_nmos w=4u l=1u m=2 $ half scale, always on
 XMN12 leg_b ibias_cp vss vss sg13_lv_nmos w=4u l=1u m=1 $ quarter scale for icp0
 XMN13 leg_c ibias_cp vss vss sg13_lv_nmos w=4u l=1u m=2 $ half scale for icp1
@@ -19,14 +21,31 @@ XMN16 sum icp1 leg_c vss sg13_lv_nmos w=2u l=0.13u $ wide switch, small drop
 XMN17 leg_e icp0 leg_d vss sg13_lv_nmos w=2u l=0.13u $ wide switch, small drop
 XMN18 sum icp1 leg_e vss sg13_lv_nmos w=2u l=0.13u $ wide switch, small drop
 XMN19 sum vdd leg_a vss sg13_lv_nmos w=2u l=0.13u $ always on, matches the switched legs
-XMN20 pd act sum vss sg13_lv_nmos w=4u l=0.13u $ pump enable, cuts the scaled current
+XMN25 lcas vcas sum vss sg13_lv_nmos w=16u l=0.5u m=2 $ cascode of the legs, so sum no longer follows pd
+XMN20 pd act lcas vss sg13_lv_nmos w=8u l=0.13u $ pump enable, cuts the scaled current, wide for the cascode's headroom
+
+* cascode bias
+* vcas is a cascode gate voltage plus 25 ua in xrc, which puts the legs near 0.25 v, below pd at ss
+XMP14 vcas vbt vdd vdd sg13_lv_pmos w=8u l=1u m=1 $ 25 ua copy of the tail diode
+XRC vcas vcasd vss rppd w=1u l=40u $ about 10 kohm
+XMN26 vcasd vcasd vss vss sg13_lv_nmos w=8u l=0.5u $ half a reference cascode at 25 ua, same density
 
 * scaled bias, 100 ua at code 2
 XMP10 pd pd vdd vdd sg13_lv_pmos w=8u l=1u m=4 $ diode of the scaled current
-XMP11 vbn pd vdd vdd sg13_lv_pmos w=8u l=1u m=4 $ one to one copy
+XMP11 sref pd vdd vdd sg13_lv_pmos w=8u l=1u m=4 $ one to one copy
 XMP12 pd act vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ parks the diode when off
-XMN21 vbn vbn vss vss sg13_lv_nmos w=5u l=0.5u m=2 $ sink diode, two 50 ua units
-XMN22 vbn hold vss vss sg13_lv_nmos w=0.6u l=0.13u $ turns the sinks off
+XMN24 sref vdd sd vss sg13_lv_nmos w=1u l=0.13u m=2 $ two pump sink switch units, always on
+XMN21 sd vbn vss vss sg13_lv_nmos w=5u l=0.5u m=2 $ sink reference, two 50 ua units
+XMN22 vbn hold vss vss sg13_lv_nmos w=0.6u l=0.13u $ turns the sinks off, overrides the sink amplifier
+
+* sink amplifier
+* sref is forced to vc so that the sink reference sees the main sink's drain voltage
+XA3 sref vc vbna ibias_cp vbt vdd vss cp_ota
+* loop-gain probe, 0 v and 0 a
+VPRB3 vbn vbna dc 0
+IPRB3 vss vbn dc 0
+XCC3 vbn vcz3 cap_cmim w=36u l=36u $ 1.9 pf miller capacitor across the sink reference, as in the replica loop
+XRZ3 vcz3 sref vss rppd w=2u l=25u $ 3.3 kohm zero resistor, as in the replica loop
 
 * amplifier tail bias
 XMN23 vbt ibias_cp vss vss sg13_lv_nmos w=4u l=1u m=1 $ 25 ua for the pmos tails
@@ -95,6 +114,13 @@ CW13 rns vss 2f
 CW14 vbt vss 3f
 CW15 vcz vss 3f
 CW16 bz vss 3f
+CW17 sref vss 5f
+CW18 sd vss 2f
+CW19 vcz3 vss 3f
+CW20 vcas vss 5f
+CW21 lcas vss 3f
+CW22 lsw vss 2f
+CW23 ldiode vss 2f
 .ends cp
 
 * rail-to-rail ota, nmos and pmos pairs summed at the output
