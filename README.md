@@ -63,13 +63,13 @@ The VCO core is drawn and every bench that contains it simulates its extracted n
 | settle_tone (own row) | ≤ -60 dBc | -73.0 | -71.2 | -71.3 | fitted behavioural oscillator and dividers, settle |
 | vbp_ripple (own row) | ≤ 1 mV | 0.61 | 0.73 | 0.84 | as above, settle |
 
-"Transistors" is every block as transistors with the extracted VCO core. The jitter and doubler rows are judged at tt only by the limits, and the whole transistor loop runs at tt only. The pump current is judged by two rows a direction, one at tt and one at ss and ff, so that the pump current fault has a row that passes without it. Every row that is not met, and every part not built yet, is listed with its reason and best figure in `signoff/pending`, which CI prints.
+"Transistors" is every block as transistors with the extracted VCO core. The jitter and doubler rows are judged at tt only by the limits, and the whole transistor loop runs at tt only. Every row that is not met, and every part not built yet, is listed with its reason and best figure in `signoff/pending`, which CI prints.
 
 The VCO gain at the band that locks 4.0 GHz nearest mid-range (three-point slope at a 4 ps step, vco_tune) is 136, 151 and 121 MHz/V at tt, ss and ff (bands 9, 13 and 4), against 142, 157 and 128 MHz/V on the bare schematic of the same circuit (bands 8, 12 and 4). At the 10 ps step of the loop runs the lock point moves, and the cycles bench measured 173, 198 and 145 MHz/V there. The model's parabola through three oscillator runs gives 190, 169 and 161 MHz/V at its lock points, and 159 to 200, 155 to 220 and 155 to 168 MHz/V across the vtune window. The phase margin row takes the worst of the lock point and the two ends of the window.
 
 ### Charge pump
 
-The pump holds two amplifier loops. The replica loop sets the source bias vbp so that the replica drain follows vc, and the dummy buffer holds the steering node at vc. Each is compensated by a Miller capacitor with a zero resistor in series (1.9 pF and 3.3 kΩ from vbp to the replica drain, 1 pF and 2 kΩ in the buffer). The cp_loop bench finds each loop's gain from two `.ac` runs, one with voltage and one with current injected at a probe of 0 V and 0 A inside the pump (double injection, which holds with loading on both sides of the probe), at vc of 0.35, 0.5 and 0.65 VDD. In the CI run the replica loop had 84.5 to 88.6° of margin and the dummy buffer 68.9 to 76.6° over those points and the three corners. Before the compensation the replica loop crossed 0 dB at 90 to 182 MHz with about 0° of margin and limit-cycled (see `doc/failures/`). The wake bench, run with `signoff sim` on commit b492272 and not in CI, shows vbp within 5 mV of its final value 60 ns after the hold release at ss and 36 ns at ff, inside the 7 ref_clk cycles that the logic waits.
+The pump holds three amplifier loops. The replica loop sets the source bias vbp so that the replica drain follows vc, the sink amplifier sets the sink bias vbn so that the sink reference's drain follows vc, and the dummy buffer holds the steering node at vc. Each is compensated by a Miller capacitor with a zero resistor in series (1.9 pF and 3.3 kΩ from vbp to the replica drain and from vbn to the sink reference's drain, 1 pF and 2 kΩ in the buffer). The input mirror's legs and its 50 µA reference sit under cascodes, so every copy in the chain works at its reference's drain voltage, which brought the current at code 2 from 361 and 430 µA at ss and ff to 396 and 406 µA (see `doc/failures/`). The cp_loop bench finds each loop's gain from two `.ac` runs, one with voltage and one with current injected at a probe of 0 V and 0 A inside the pump (double injection, which holds with loading on both sides of the probe), at vc of 0.35, 0.5 and 0.65 VDD. In the CI run the replica loop had 84.5 to 88.6° of margin and the dummy buffer 68.9 to 76.6° over those points and the three corners. Before the compensation the replica loop crossed 0 dB at 90 to 182 MHz with about 0° of margin and limit-cycled (see `doc/failures/`). The wake bench, run with `signoff sim` on commit b492272 and not in CI, shows vbp within 5 mV of its final value 60 ns after the hold release at ss and 36 ns at ff, inside the 7 ref_clk cycles that the logic waits.
 
 In the settled loop vbp moves by about 17 mV during each comparison and returns before the next (`doc/lock_transient.png`). Sampled 1 ns before each rising ref2x edge it moves by 0.58 mV over the last 64 comparisons at tt (loop_vbp_ripple) and by 0.61 to 0.84 mV in the settle runs. The static phase error fell from 22.1, 24.2 and 18.5 ps to 12.6, 15.4 and 9.7 ps at tt, ss and ff with the compensation, and the mismatch worst from 38.5 to 28.2 ps. The pump's share of the jitter rose from 248 to 295 fs at tt.
 
