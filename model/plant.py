@@ -124,6 +124,15 @@ class Plant:
             self.push(max(self.t, time - (1 - self.p.ref_duty) * self.period), "ref_fall", None)
         self.push(time, "ref_rise", None)
 
+    def drop_pulses(self, count):
+        """Remove count reference pulses from the next rising edge on; the edges after keep their phase."""
+        if count < 1 or not self.reference:
+            raise ValueError("nothing to drop")
+        rise = min(event[0] for event in self.queue if event[2] == "ref_rise")
+        self.stop_reference(rise)
+        self.start_reference(rise + count * self.period)
+        return self.first_missing_edge
+
     def schedule_cycle(self, start):
         p = self.p
         shift = trim_shift(p, self.controls["duty"])

@@ -53,6 +53,8 @@ module pll_ctrl #(
   logic [11:0] ref_count_gray;
   logic        alarm;
   logic        ref_alarm;
+  logic        returned;
+  logic        ref_returned;
   logic        lock_armed;
   logic        alarm_clear;
   logic        ref_toggle;
@@ -96,11 +98,12 @@ module pll_ctrl #(
   assign restart = ref_restart_toggle != restart_seen;
 
   pll_fb_monitor fb_monitor (
-    .fb, .rst_n, .alarm_clear, .wake, .lock_armed, .ref_toggle, .dn_late, .count_gray, .alarm
+    .fb, .rst_n, .alarm_clear, .wake, .lock_armed, .ref_toggle, .dn_late, .count_gray, .alarm, .returned
   );
 
   sync2 #(.WIDTH(12)) count_sync (.clk(ref_clk), .rst_n(ref_rst_n), .d(count_gray), .q(ref_count_gray));
   sync2 alarm_sync (.clk(ref_clk), .rst_n(ref_rst_n), .d(alarm), .q(ref_alarm));
+  sync2 returned_sync (.clk(ref_clk), .rst_n(ref_rst_n), .d(returned), .q(ref_returned));
 
   // sampler flags
   // the sampler moves them on the falling edge of the trimmed reference, which the duty code
@@ -115,7 +118,7 @@ module pll_ctrl #(
     .manual_trim(ref_manual_trim), .restart, .band_code(ref_band_code), .trim_code(ref_trim_code),
     .miss_limit(ref_miss_limit), .lock_length(ref_lock_length),
     .early_r(ref_early_r), .early_f(ref_early_f), .inwin(ref_inwin), .win_lo, .win_hi,
-    .count_gray(ref_count_gray), .alarm(ref_alarm),
+    .count_gray(ref_count_gray), .alarm(ref_alarm), .returned(ref_returned),
     .bias_en, .en, .hold(seq_hold), .preset, .wake, .win_en, .band, .duty,
     .locked(seq_locked), .lost, .cal_done, .cal_fail, .state_code, .last_count,
     .lock_armed, .alarm_clear, .ref_toggle, .ref_beat

@@ -9,7 +9,8 @@ module pll_fb_monitor #(
   input  logic        ref_toggle,
   input  logic        dn_late,
   output logic [11:0] count_gray,
-  output logic        alarm
+  output logic        alarm,
+  output logic        returned
 );
 
   logic        clear;
@@ -21,6 +22,7 @@ module pll_fb_monitor #(
   logic        toggle_sync;
   logic        toggle_seen;
   logic [2:0]  quiet;
+  logic [2:0]  clean_changes;
   logic        armed;
   logic        watchdog_alarm;
   logic        late_alarm;
@@ -64,14 +66,30 @@ module pll_fb_monitor #(
       end
     end
 
+  // reference back after four toggle changes without a gap
+  // a gap is a change interval of four fb cycles or more, one more than the longest normal
+  // interval with the synchroniser
+  always_ff @(posedge fb or posedge watch_clear)
+    if (watch_clear)
+      clean_changes <= '0;
+    else if (toggle_change) begin
+      if (clean_changes != 3'd4)
+        clean_changes <= clean_changes + 3'd1;
+    end else if (quiet >= 3'd2) begin
+      clean_changes <= '0;
+    end
+
+  assign returned = clean_changes == 3'd4;
+
   always_ff @(posedge fb or posedge clear)
     if (clear)
       watchdog_alarm <= 1'b0;
     else if (watch_armed && !toggle_change && quiet == 3'(WATCHDOG_CYCLES - 1))
       watchdog_alarm <= 1'b1;
 
-  // missed comparison after lock
-  sync2 armed_sync2 (.clk(fb), .rst_n(rst_n), .d(lock_armed), .q(armed));
+  // missed comparison in lock and relock
+  // disarmed while the divider is held, because dn_late keeps its last value while fb is stopped
+  sync2 armed_sync2 (.clk(fb), .rst_n(!watch_clear), .d(lock_armed), .q(armed));
 
   always_ff @(negedge fb or posedge clear)
     if (clear)

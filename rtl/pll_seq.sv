@@ -36,6 +36,7 @@ module pll_seq #(
   input  logic        win_hi,
   input  logic [11:0] count_gray,
   input  logic        alarm,
+  input  logic        returned,
 
   output logic        bias_en,
   output logic        en,
@@ -77,12 +78,14 @@ module pll_seq #(
     S_WAKE_RELEASE  = 5'd16,
     S_RELOCK        = 5'd17,
     S_FAIL          = 5'd18,
-    S_HALT          = 5'd19
+    S_HALT          = 5'd19,
+    S_HOLDOVER      = 5'd20
   } state_t;
 
   state_t      state;
   logic [9:0]  timer;
   logic [2:0]  beat;
+  logic        returning;
 
   logic [11:0] count_now;
   logic [11:0] count_last;
@@ -190,7 +193,7 @@ module pll_seq #(
       end
       S_WAKE_HOLD:
         d_wake = 1'b0;
-      S_HALT:
+      S_HALT, S_HOLDOVER:
         d_hold = 1'b1;
       default: ;
     endcase
@@ -213,8 +216,8 @@ module pll_seq #(
       preset      <= d_preset;
       wake        <= d_wake;
       locked      <= state == S_LOCKED;
-      lock_armed  <= state == S_LOCKED;
-      alarm_clear <= state == S_OFF || state == S_BIAS;
+      lock_armed  <= state == S_LOCKED || state == S_WAKE_RELEASE || state == S_RELOCK;
+      alarm_clear <= state == S_OFF || state == S_BIAS || state == S_WAKE_HOLD;
     end
 
   assign state_code = state;
@@ -236,6 +239,7 @@ module pll_seq #(
       lost           <= 1'b0;
       cal_done       <= 1'b0;
       cal_fail       <= 1'b0;
+      returning      <= 1'b0;
       bit_index      <= '0;
       band_check     <= 1'b0;
       elapsed        <= '0;
@@ -271,18 +275,28 @@ module pll_seq #(
 
       if (restart || !enable) begin
         state <= S_OFF;
-      end else if (alarm && state != S_OFF && state != S_BIAS && state != S_FAIL && state != S_HALT) begin
-        state <= S_HALT;
+      end else if (alarm && state != S_OFF && state != S_BIAS && state != S_FAIL && state != S_HALT
+                   && state != S_HOLDOVER && state != S_WAKE_HOLD) begin
+        // after calibration a loss is a holdover
+        // returned is read two cycles late, because its gap can reach this domain a cycle after the alarm
+        if (cal_done) begin
+          returning <= 1'b1;
+          timer     <= 10'd2;
+          state     <= S_HOLDOVER;
+        end else begin
+          state <= S_HALT;
+        end
       end else begin
         case (state)
           S_OFF: begin
-            cal_done <= 1'b0;
-            cal_fail <= 1'b0;
-            lost     <= 1'b0;
-            resteps  <= '0;
-            duty     <= '0;
-            timer    <= 10'(BIAS_CYCLES - 1);
-            state    <= S_BIAS;
+            cal_done  <= 1'b0;
+            cal_fail  <= 1'b0;
+            lost      <= 1'b0;
+            returning <= 1'b0;
+            resteps   <= '0;
+            duty      <= '0;
+            timer     <= 10'(BIAS_CYCLES - 1);
+            state     <= S_BIAS;
           end
 
           S_BIAS:
@@ -510,16 +524,29 @@ module pll_seq #(
               timer <= 10'd1;
               state <= S_STANDBY_HOLD;
             end else if (inwin && inwin_run + 8'd1 >= lock_cycles) begin
-              block  <= '0;
-              misses <= '0;
-              state  <= S_LOCKED;
+              block     <= '0;
+              misses    <= '0;
+              returning <= 1'b0;
+              state     <= S_LOCKED;
             end else if (timer == 10'd0) begin
               lost      <= 1'b1;
               inwin_run <= '0;
-              timer     <= 10'(LOCK_TIMEOUT_CYCLES - 1);
-              state     <= S_LOCK_WAIT;
+              if (returning) begin
+                timer <= 10'(PUMP_SETTLE_CYCLES - 1);
+                state <= S_WAKE_HOLD;
+              end else begin
+                timer <= 10'(LOCK_TIMEOUT_CYCLES - 1);
+                state <= S_LOCK_WAIT;
+              end
             end
           end
+
+          // holdover: pump held until the reference has run four cycles, then the wake path
+          S_HOLDOVER:
+            if (timer == 10'd0 && returned) begin
+              timer <= 10'(PUMP_SETTLE_CYCLES - 1);
+              state <= S_WAKE_HOLD;
+            end
 
           S_FAIL:
             cal_fail <= 1'b1;

@@ -16,6 +16,7 @@ CASES = [
     "cold_50", "cold_40", "cold_60",
     "window_restep", "window_restep_late", "no_band", "band15_slow", "count_read",
     "ref_stop_locked", "ref_back_restart", "ref_lost_clear", "lock_lost_clear", "ref_stop_standby", "ref_stop_wake", "no_ref_reset",
+    "holdover_one_pulse", "holdover_100_pulses", "holdover_10us", "holdover_repeated", "relock_miss",
     "wake_late", "wake_early",
 ]
 

@@ -18,7 +18,7 @@ FB_PERIOD = 8e-9
 CONTROL, BAND, TRIM, ICP, STATUS, STATE, LOCK_SETTINGS, COUNT_LOW, COUNT_HIGH = range(9)
 LOCKED, LOST, REF_LOST, CAL_DONE, CAL_FAIL = (1 << i for i in range(5))
 S_LOCKED = 11
-S_HALT = 19
+S_RELOCK = 17
 S_FAIL = 18
 
 
@@ -302,16 +302,13 @@ async def ref_stop_locked(dut):
 
 
 async def lose_reference(bench):
-    """Stop the reference for 2 us in lock and bring it back at an arbitrary phase."""
+    """Stop the reference for 2 us in lock; the caller brings it back."""
     plant = bench.plant
     plant.stop_reference(plant.t + 3e-9)
     await bench.wait_us(2)
     status = await bench.read(STATUS)
     bench.check(status & REF_LOST and not status & LOCKED, f"status {status:#04x} with the reference stopped")
     bench.check(int(bench.dut.regs.status_locked.value) == 1, "snapshot not frozen at locked")
-    plant.start_reference(plant.t + 5.3e-9)
-    back = await bench.wait_until(lambda: bench.state() == S_HALT, 1, step_ns=16)
-    bench.check(back, f"sequencer not halted after the reference came back (state {bench.state()})")
     return status
 
 
@@ -324,6 +321,9 @@ async def ref_back_restart(dut):
         await lose_reference(bench)
         bench.check(int(dut.fb_monitor.alarm.value) == 1, "fb alarm already clear at the restart write")
         await bench.write(CONTROL, 0x11)
+        bench.plant.start_reference(bench.plant.t + 5.3e-9)
+        off = await bench.wait_until(lambda: bench.state() == 0, 1, step_ns=16)
+        bench.check(off, f"restart not taken when the reference came back (state {bench.state()})")
         await Timer(300, "ns")
         early = await bench.read(STATUS)
         dut._log.info("status %#04x 300 ns after the restart", early)
@@ -375,17 +375,17 @@ async def ref_lost_clear(dut):
         status = await bench.read(STATUS)
         bench.check(status & REF_LOST and not status & LOCKED, f"status {status:#04x} with the alarm live")
         plant.start_reference(plant.t + 5.3e-9)
-        halted = await bench.wait_until(lambda: bench.state() == S_HALT, 1, step_ns=16)
-        bench.check(halted, f"sequencer not halted after the reference came back (state {bench.state()})")
-        await bench.write(STATUS, REF_LOST | LOST)
+        relocked = await bench.wait_until(lambda: int(dut.locked.value) == 1, 10)
+        bench.check(relocked, f"no relock after the reference came back (state {bench.state()})")
+        await bench.wait_us(1)
         status = await bench.read(STATUS)
-        bench.check(status & REF_LOST and not status & LOCKED, f"status {status:#04x} halted in alarm")
+        bench.check(status & (LOCKED | REF_LOST) == LOCKED | REF_LOST and not status & LOST,
+                    f"status {status:#04x} relocked after the loss")
+        status = await clear_flag(bench, REF_LOST, "ref_lost")
+        bench.check(status & (LOCKED | CAL_DONE) == LOCKED | CAL_DONE, f"status {status:#04x} at the end")
         if await disable_enable(bench):
             status = await bench.read(STATUS)
-            bench.check(status & (LOCKED | REF_LOST) == LOCKED | REF_LOST,
-                        f"status {status:#04x} relocked after the loss")
-            status = await clear_flag(bench, REF_LOST, "ref_lost")
-            bench.check(status & (LOCKED | CAL_DONE) == LOCKED | CAL_DONE, f"status {status:#04x} at the end")
+            bench.check(status & (LOCKED | LOST | REF_LOST) == LOCKED, f"status {status:#04x} after enable")
     finish(bench)
 
 
@@ -472,6 +472,100 @@ async def no_ref_reset(dut):
     pins = dict(bias_en=0, en=0, hold=1, preset=1, wake=0, locked=0, win_en=0)
     for name, value in pins.items():
         bench.check(int(getattr(dut, name).value) == value, f"{name} is not {value}")
+    finish(bench)
+
+
+# holdover
+
+async def drop_and_check(bench, pulses, wait_us):
+    """Drop reference pulses, then check hold within one fb period of the first missed edge."""
+    dut = bench.dut
+    plant = bench.plant
+    state = bench.state()
+    missing = plant.drop_pulses(pulses)
+    await bench.wait_us(wait_us)
+    rises = [t for t in bench.hold_rises if missing - 1e-9 <= t <= missing + FB_PERIOD]
+    bench.check(rises, f"no hold within one fb period of the edge missed at {missing * 1e6:.3f} us (state {state})")
+    if rises:
+        dut._log.info("%d pulses dropped in state %d, hold %.2f ns after the missed edge",
+                      pulses, state, (rises[0] - missing) * 1e9)
+    return state
+
+
+async def holdover_case(dut, drops, pause_us):
+    bench = Bench(dut)
+    await bench.start()
+    if await bench.cold_lock():
+        await bench.wait_us(1)
+        plant = bench.plant
+        states = []
+        for pulses in drops:
+            v1 = plant.v1
+            absence_us = pulses * REF_PERIOD_NS / 1000
+            if absence_us > 1:
+                states.append(await drop_and_check(bench, pulses, absence_us / 2))
+                bench.check(int(dut.hold.value) == 1 and int(dut.locked.value) == 0,
+                            f"hold {int(dut.hold.value)} locked {int(dut.locked.value)} in the absence")
+                bench.check(abs(plant.v2 - v1) < 5e-3 and plant.running,
+                            f"vtune moved {(plant.v2 - v1) * 1e3:.1f} mV in the absence")
+                await bench.wait_us(absence_us / 2 + pause_us)
+            else:
+                states.append(await drop_and_check(bench, pulses, pause_us))
+        relocked = await bench.wait_until(lambda: int(dut.locked.value) == 1, 10)
+        bench.check(relocked, f"no relock without the host (state {bench.state()})")
+        await bench.wait_us(1)
+        status = await bench.read(STATUS)
+        bench.check(status & (LOCKED | REF_LOST | CAL_DONE) == LOCKED | REF_LOST | CAL_DONE
+                    and not status & CAL_FAIL, f"status {status:#04x} after the return")
+        status = await clear_flag(bench, REF_LOST, "ref_lost")
+        bench.check(status & (LOCKED | CAL_DONE) == LOCKED | CAL_DONE, f"status {status:#04x} at the end")
+        dut._log.info("states at the drops %s", states)
+    finish(bench)
+
+
+@cocotb.test()
+async def holdover_one_pulse(dut):
+    await holdover_case(dut, [1], 2)
+
+
+@cocotb.test()
+async def holdover_100_pulses(dut):
+    await holdover_case(dut, [100], 2)
+
+
+@cocotb.test()
+async def holdover_10us(dut):
+    await holdover_case(dut, [625], 2)
+
+
+@cocotb.test()
+async def holdover_repeated(dut):
+    await holdover_case(dut, [1] * 7, 1.5)
+
+
+@cocotb.test()
+async def relock_miss(dut):
+    # a pulse missed 0.1 us into the relock after wake, and again in the relock after the return
+    bench = Bench(dut)
+    await bench.start()
+    if await bench.cold_lock():
+        await enter_standby(bench)
+        await bench.wait_us(5)
+        await bench.write(CONTROL, 0x01)
+        for path in ("wake", "return"):
+            relocking = await bench.wait_until(lambda: bench.state() == S_RELOCK, 2, step_ns=16)
+            bench.check(relocking, f"no relock on the {path} path (state {bench.state()})")
+            if not relocking:
+                break
+            await bench.wait_us(0.1)
+            state = await drop_and_check(bench, 1, 0.1)
+            bench.check(state == S_RELOCK, f"pulse dropped in state {state} on the {path} path")
+        relocked = await bench.wait_until(lambda: int(dut.locked.value) == 1, 10)
+        bench.check(relocked, f"no relock without the host (state {bench.state()})")
+        await bench.wait_us(1)
+        status = await bench.read(STATUS)
+        bench.check(status & (LOCKED | REF_LOST | CAL_DONE) == LOCKED | REF_LOST | CAL_DONE
+                    and not status & CAL_FAIL, f"status {status:#04x} after the relock")
     finish(bench)
 
 

@@ -156,3 +156,28 @@ def test_reference_start_refused_while_running_or_in_the_past():
     run(plant, 0.3e-6, HELD)
     with pytest.raises(ValueError):
         plant.start_reference(0.2e-6)
+
+
+@pytest.mark.parametrize("count", [1, 3])
+def test_dropped_pulses_keep_the_reference_phase(count):
+    plant = Plant(PlantParameters())
+    edges = reference_edges(plant, 1e-6, HELD)
+    missing = plant.drop_pulses(count)
+    edges += reference_edges(plant, 2e-6, HELD)
+    rises = [t for t, level in edges if level == 1]
+    gaps = np.diff(rises)
+    cycles = np.array(rises) / 16e-9
+    assert np.sum(np.abs(gaps - 16e-9) > 1e-12) == 1
+    assert gaps.max() == pytest.approx((count + 1) * 16e-9)
+    assert np.allclose(cycles, np.round(cycles), atol=1e-6)
+    assert missing == pytest.approx(rises[np.argmax(gaps)] + 16e-9 + 1.5e-9)
+
+
+def test_drop_refused_without_a_reference():
+    plant = Plant(PlantParameters())
+    run(plant, 0.1e-6, HELD)
+    with pytest.raises(ValueError):
+        plant.drop_pulses(0)
+    plant.stop_reference(plant.t + 1e-9)
+    with pytest.raises(ValueError):
+        plant.drop_pulses(1)
