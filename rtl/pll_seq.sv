@@ -86,6 +86,7 @@ module pll_seq #(
   logic [9:0]  timer;
   logic [2:0]  beat;
   logic        returning;
+  logic        recheck;
 
   logic [11:0] count_now;
   logic [11:0] count_last;
@@ -240,6 +241,7 @@ module pll_seq #(
       cal_done       <= 1'b0;
       cal_fail       <= 1'b0;
       returning      <= 1'b0;
+      recheck        <= 1'b0;
       bit_index      <= '0;
       band_check     <= 1'b0;
       elapsed        <= '0;
@@ -394,7 +396,15 @@ module pll_seq #(
             windows   <= '0;
             window    <= 8'd63;
             acc       <= '0;
-            if (!win_lo && !win_hi) begin
+            recheck   <= 1'b0;
+            if (recheck && (win_lo || win_hi)) begin
+              band_check <= 1'b0;
+              bit_index  <= 3'd3;
+              band       <= manual_band ? band_code : 4'b1000;
+              resteps    <= '0;
+              timer      <= 10'(BAND_SETTLE_CYCLES - 1);
+              state      <= S_BAND_SETTLE;
+            end else if (!win_lo && !win_hi) begin
               if (!acquired) begin
                 state <= S_FAIL;
               end else if (manual_trim) begin
@@ -531,9 +541,13 @@ module pll_seq #(
             end else if (timer == 10'd0) begin
               lost      <= 1'b1;
               inwin_run <= '0;
+              // after a loss, band search if vtune left the window and trim if not
               if (returning) begin
-                timer <= 10'(PUMP_SETTLE_CYCLES - 1);
-                state <= S_WAKE_HOLD;
+                returning <= 1'b0;
+                recheck   <= 1'b1;
+                acquired  <= 1'b1;
+                win_en    <= 1'b1;
+                state     <= S_WINDOW_STROBE;
               end else begin
                 timer <= 10'(LOCK_TIMEOUT_CYCLES - 1);
                 state <= S_LOCK_WAIT;

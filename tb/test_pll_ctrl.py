@@ -569,6 +569,63 @@ async def relock_miss(dut):
     finish(bench)
 
 
+async def recalibration_case(dut, change):
+    """Drop 100 pulses in lock and change the plant meanwhile so that the relock times out."""
+    bench = Bench(dut)
+    await bench.start()
+    if await bench.cold_lock():
+        await bench.wait_us(1)
+        plant = bench.plant
+        band, duty = int(dut.band.value), int(dut.duty.value)
+        loss = plant.t
+        plant.drop_pulses(100)
+        await bench.wait_us(0.8)
+        change(plant.p)
+        relocked = await bench.wait_until(lambda: int(dut.locked.value) == 1, 60)
+        bench.check(relocked, f"no relock within 60 us of the loss (state {bench.state()})")
+        await bench.wait_us(1)
+        status = await bench.read(STATUS)
+        bench.check(status & (LOCKED | LOST | REF_LOST | CAL_DONE) == LOCKED | LOST | REF_LOST | CAL_DONE
+                    and not status & CAL_FAIL, f"status {status:#04x} after the relock")
+        searched = any(t > loss and preset for t, _, preset in bench.band_log)
+        dut._log.info("band %d to %d, duty %#04x to %#04x, band search %s", band, int(dut.band.value),
+                      duty, int(dut.duty.value), searched)
+        return bench, band, duty, searched
+    finish(bench)
+    return None
+
+
+@cocotb.test()
+async def relock_band(dut):
+    # the oscillator falls 60 MHz, more than vtune can follow
+    def slower(p):
+        p.band_frequency = p.band_frequency - 60e6
+
+    result = await recalibration_case(dut, slower)
+    if result is not None:
+        bench, band, _, searched = result
+        bench.check(searched, "no band search after the relock time-out")
+        bench.check(int(dut.band.value) != band, f"still at band {band}")
+        vtune = bench.plant.v2 / bench.plant.p.vdd
+        bench.check(0.35 < vtune < 0.65, f"vtune {vtune:.2f} VDD outside the window")
+        finish(bench)
+
+
+@cocotb.test()
+async def relock_trim(dut):
+    # the reference duty falls to 40 %, so the comparisons stay out of the window
+    def duty_40(p):
+        p.ref_duty = 0.4
+
+    result = await recalibration_case(dut, duty_40)
+    if result is not None:
+        bench, band, _, searched = result
+        code = int(dut.duty.value)
+        bench.check(not searched and int(dut.band.value) == band, "band search on a trim fault")
+        bench.check(code >> 7 == 0 and code & 0x7F >= 64, f"trim code {code:#04x} for a 40 % reference")
+        finish(bench)
+
+
 # standby and wake
 
 async def standby_case(dut, offset):
