@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had only the specification, the locked limits and the plan, and each finding was worked through as a concrete failing case. The first nine findings (R1 to R9) were fixed in the plan before any circuit was drawn. The cases C1 to C5 came from a second reading of the plan and are being run against the circuits as they are built. D1 to D9 came from reading the first transistor loop against the parts still to come, hunting faults between blocks in mode changes and at limits. E2, E3, E5, E7, E8 and E12 came from a third reading of the signed-off design, in which the pump and filter were also simulated alone. The rest of that reading (E1, E4, E6, E9 to E11 and E13) is on the wake, realignment and holdover, which are not rebuilt yet. A finding stays open until the test or run in its last column exists and passes. Where that run is not built yet, the row in ``signoff/pending`` that stands for it is named.
+The plan was reviewed before design work by readers who had only the specification, the locked limits and the plan, and each finding was worked through as a concrete failing case. The first nine findings (R1 to R9) were fixed in the plan before any circuit was drawn. The cases C1 to C5 came from a second reading of the plan and are being run against the circuits as they are built. D1 to D9 came from reading the first transistor loop against the parts still to come, hunting faults between blocks in mode changes and at limits. E2, E3, E5, E6, E7, E8, E12 and E13 came from a third reading of the signed-off design, in which the pump and filter were also simulated alone. The rest of that reading (E1, E4 and E9 to E11) is on the wake and realignment, which are not rebuilt yet. A finding stays open until the test or run in its last column exists and passes. Where that run is not built yet, the row in ``signoff/pending`` that stands for it is named.
 
 .. list-table::
    :header-rows: 1
@@ -141,7 +141,12 @@ The plan was reviewed before design work by readers who had only the specificati
      - After a reference loss and its return, a restart written by the host relocked the part, but the status read ref_lost = 1 and locked = 0 from then on, because the fb-domain alarm was still set when the restart's clear arrived and the set won.
      - serious
      - The register block keeps a restart written during the alarm and clears ref_lost and lost once the alarm has ended (``doc/failures``, loss flag clear).
-     - Logic case ``ref_back_restart``: loss, return, restart, then locked = 1 with ref_lost and lost clear. It failed on the old register block (status 0x04 after the relock).
+     - Logic case ``ref_back_restart``: loss, restart written while the reference is away, return, then locked = 1 with ref_lost and lost clear. It failed on the old register block (status 0x04 after the relock).
+   * - E6
+     - One 62.5 MHz pulse missing in lock raised hold, cleared locked and set ref_lost, and the sequencer then halted until the host wrote a restart or a disable and enable.
+     - serious
+     - After cal_done every reference loss is a holdover. The pump stays held, and once the reference has run 4 consecutive cycles the sequencer joins the wake path at the hold release and relocks without the host (register map, reference loss).
+     - Logic cases ``holdover_one_pulse``, ``holdover_100_pulses`` and ``holdover_10us``: hold within one fb period of the first missed edge, then locked = 1, ref_lost = 1 until written one and cal_fail = 0. All three halted on the old sequencer (state 19).
    * - E7
      - The flow's input window of the sampler flags assumed they move on ref2x edges, but the sampler retimes them on the falling edge of the trimmed reference, up to 16.8 ns after ref_clk at ss over the trim range.
      - minor
@@ -156,4 +161,9 @@ The plan was reviewed before design work by readers who had only the specificati
      - ref_lost could be cleared only by a restart, which repeats the whole cold lock, and while it was set the status read locked = 0 even after the loop had relocked.
      - serious
      - lost and ref_lost are write-one-to-clear in the status register, a restart clears them once the alarm has ended, and the locked bit is masked only while the alarm is live (register map, status register).
-     - Logic cases ``ref_lost_clear`` and ``lock_lost_clear``, which write zeros, other bits and the flag's own bit, during and after the alarm. Both failed on the old register block. Relocking without the host after a missed pulse needs the holdover of E6, which is not built.
+     - Logic cases ``ref_lost_clear`` and ``lock_lost_clear``, which write zeros, other bits and the flag's own bit, during and after the alarm. Both failed on the old register block.
+   * - E13
+     - dn_late was armed only in locked, so a pulse missed during a relock raised no hold, and a reference missing one pulse every 1.5 µs could run the relock into its time-out, lock wait and cal_fail.
+     - serious
+     - dn_late is armed in wake release, relock and locked, and is disarmed while wake is low. A relock that times out after a loss checks the vtune window and runs the band search or the duty trim again (register map, reference loss, and ``doc/failures``, fb late gate stale).
+     - Logic cases ``relock_miss`` (a pulse missed in the relock after wake and again in the relock after the return), ``holdover_repeated`` (one pulse missing every 1.5 µs for 10.5 µs), ``relock_band`` and ``relock_trim``. Each failed on the old sequencer.

@@ -1,6 +1,6 @@
 # kalsampleclock datasheet
 
-kalsampleclock is a 4.0 GHz integer-N charge-pump PLL for an ADC sampling clock on IHP SG13G2 at 1.2 V. A 62.5 MHz reference is trimmed for duty cycle and doubled to a 125 MHz comparison rate, and the loop divides by 32. The control logic `pll_ctrl` searches the VCO band, trims the reference duty cycle, detects lock and loss of reference, and sequences standby and wake.
+kalsampleclock is a 4.0 GHz integer-N charge-pump PLL for an ADC sampling clock on IHP SG13G2 at 1.2 V. A 62.5 MHz reference is trimmed for duty cycle and doubled to a 125 MHz comparison rate, and the loop divides by 32. The control logic `pll_ctrl` searches the VCO band, trims the reference duty cycle, detects lock and loss of reference, holds the VCO over a lost reference and relocks when it returns, and sequences standby and wake.
 
 Every figure below names its corner, its source and the run that made it. The VCO core with its bank is drawn (`doc/vco_layout.png`), and every figure that involves the VCO comes from its extracted netlist ("extracted VCO core"). "Schematic" figures come from ngspice on the hand-written netlists of the other blocks with junction areas and estimated wire loads. "Transistors" is every block as transistors with the extracted VCO core. "Model" figures come from the phase-domain model in `model/`, whose parameters the same run measures on the same blocks at that corner. The corners are tt (1.2 V, 27 C), ss (1.14 V, 105 C, slow devices, worst-case resistors and capacitors) and ff (1.26 V, -40 C, fast devices, best-case resistors and capacitors).
 
