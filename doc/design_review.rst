@@ -165,5 +165,5 @@ The plan was reviewed before design work by readers who had only the specificati
    * - E13
      - dn_late was armed only in locked, so a pulse missed during a relock raised no hold, and a reference missing one pulse every 1.5 µs could run the relock into its time-out, lock wait and cal_fail.
      - serious
-     - dn_late is armed in wake release, relock and locked, and is disarmed while wake is low. A relock that times out after a loss checks the vtune window and runs the band search or the duty trim again (register map, reference loss, and ``doc/failures``, fb late gate stale).
-     - Logic cases ``relock_miss`` (a pulse missed in the relock after wake and again in the relock after the return), ``holdover_repeated`` (one pulse missing every 1.5 µs for 10.5 µs), ``relock_band`` and ``relock_trim``. Each failed on the old sequencer.
+     - dn_late is armed in wake release, relock and locked, and is disarmed while wake is low. The relock after a loss times out 625 cycles after the first return, checks the vtune window and runs the band search or the duty trim again (register map, reference loss, and ``doc/failures``, fb late gate stale and holdover relock loop).
+     - Logic cases ``relock_miss`` (a pulse missed in the relock after wake and again in the relock after the return), ``holdover_repeated`` (one pulse missing every 1.5 µs for 10.5 µs), ``relock_band``, ``relock_band_fast`` and ``relock_trim``. Each failed on the old sequencer.

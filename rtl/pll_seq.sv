@@ -86,6 +86,7 @@ module pll_seq #(
   logic [9:0]  timer;
   logic [2:0]  beat;
   logic        returning;
+  logic [9:0]  return_timer;
   logic        recheck;
 
   logic [11:0] count_now;
@@ -241,6 +242,7 @@ module pll_seq #(
       cal_done       <= 1'b0;
       cal_fail       <= 1'b0;
       returning      <= 1'b0;
+      return_timer   <= '0;
       recheck        <= 1'b0;
       bit_index      <= '0;
       band_check     <= 1'b0;
@@ -263,6 +265,8 @@ module pll_seq #(
       win_en     <= 1'b0;
       if (timer != 10'd0)
         timer <= timer - 10'd1;
+      if (return_timer != 10'd0)
+        return_timer <= return_timer - 10'd1;
 
       // counting windows, 128 cycles in band search and 64 elsewhere
       if (window_end) begin
@@ -280,8 +284,11 @@ module pll_seq #(
       end else if (alarm && state != S_OFF && state != S_BIAS && state != S_FAIL && state != S_HALT
                    && state != S_HOLDOVER && state != S_WAKE_HOLD) begin
         // after calibration a loss is a holdover
-        // returned is read two cycles late, because its gap can reach this domain a cycle after the alarm
+        // returned is read two cycles late, because its gap can reach this domain a cycle after the alarm,
+        // and the relock time-out runs from the first return so that further losses cannot defer it
         if (cal_done) begin
+          if (!returning)
+            return_timer <= 10'(LOCK_TIMEOUT_CYCLES - 1);
           returning <= 1'b1;
           timer     <= 10'd2;
           state     <= S_HOLDOVER;
@@ -538,7 +545,7 @@ module pll_seq #(
               misses    <= '0;
               returning <= 1'b0;
               state     <= S_LOCKED;
-            end else if (timer == 10'd0) begin
+            end else if (timer == 10'd0 || (returning && return_timer == 10'd0)) begin
               lost      <= 1'b1;
               inwin_run <= '0;
               // after a loss, band search if vtune left the window and trim if not

@@ -17,7 +17,7 @@ CASES = [
     "window_restep", "window_restep_late", "no_band", "band15_slow", "count_read",
     "ref_stop_locked", "ref_back_restart", "ref_lost_clear", "lock_lost_clear", "ref_stop_standby", "ref_stop_wake", "no_ref_reset",
     "holdover_one_pulse", "holdover_100_pulses", "holdover_10us", "holdover_repeated", "relock_miss",
-    "relock_band", "relock_trim",
+    "relock_band", "relock_band_fast", "relock_trim",
     "wake_late", "wake_early",
 ]
 

@@ -612,6 +612,22 @@ async def relock_band(dut):
 
 
 @cocotb.test()
+async def relock_band_fast(dut):
+    # the oscillator rises 60 MHz, so the relock keeps seeing dn_late as the phase runs ahead
+    def faster(p):
+        p.band_frequency = p.band_frequency + 60e6
+
+    result = await recalibration_case(dut, faster)
+    if result is not None:
+        bench, band, _, searched = result
+        bench.check(searched, "no band search after the relock time-out")
+        bench.check(int(dut.band.value) != band, f"still at band {band}")
+        vtune = bench.plant.v2 / bench.plant.p.vdd
+        bench.check(0.35 < vtune < 0.65, f"vtune {vtune:.2f} VDD outside the window")
+        finish(bench)
+
+
+@cocotb.test()
 async def relock_trim(dut):
     # the reference duty falls to 40 %, so the comparisons stay out of the window
     def duty_40(p):

@@ -70,7 +70,7 @@ The reference alarm is live while the reference beat is missing or the fb domain
 | wake enable | 14 | en high, hold high, wake low | WAKE_WAIT_CYCLES |
 | wake hold | 15 | hold low, PFD still in reset, fb alarm cleared | 7 cycles (100 ns) |
 | wake release | 16 | wake high | 6 cycles, then the count is re-based |
-| relock | 17 | loss of lock masked | 64 consecutive in-window comparisons, or 625 cycles with lost set, into the window check after a reference loss and into lock wait otherwise |
+| relock | 17 | loss of lock masked | 64 consecutive in-window comparisons, or 625 cycles (from the first return after a reference loss) with lost set, into the window check after a reference loss and into lock wait otherwise |
 | fail | 18 | cal_fail, hold and preset high | restart |
 | halt | 19 | hold high | restart |
 | holdover | 20 | hold high | 4 consecutive reference cycles, into wake hold |
@@ -91,7 +91,7 @@ Standby is entered from locked or relock, and a request in any other state waits
 
 A missed reference edge is caught in the fb domain, because the sequencer stops with its clock. While dn_late is armed, it raises hold through a gate behind the sequencer's hold flop and clears locked within one fb cycle of the missed ref2x edge, and a flop on the falling fb edge keeps it so. dn_late is armed in locked, wake release and relock, and it is disarmed whenever wake is low, because the sampler flop that makes it keeps its last value while fb is stopped. In every state with wake high, the fb-domain watchdog raises the same alarm when 4 fb cycles pass without a change of a toggle from the reference domain. The watchdog is re-armed by the first change after each divider release, because its synchroniser holds a stale value while fb is stopped. The alarm sets ref_lost through the bus-clock domain.
 
-After cal_done every loss is a holdover. The pump stays held and the VCO runs on near its last frequency. When the reference returns, the sequencer enters holdover and waits until the fb domain has seen 4 consecutive reference cycles, that is 4 toggle changes without an interval of 4 fb cycles or more between them. It then joins the wake path where hold falls: the fb alarm is cleared with the divider held, the pump settles for 7 cycles, realign releases the divider on a ref2x edge, and 64 consecutive in-window comparisons set locked again. A pulse missed in holdover starts the count of 4 again, and a pulse missed after the release raises hold and returns to holdover, so each missing pulse costs one relock and the host need not act. A relock that times out after a loss sets lost and strobes the window comparators. With vtune outside the window the band search starts again from band 8, and inside it the duty trim starts again from code 0, so that a reference or oscillator that moved during the absence is calibrated afresh. Each ends in lock wait, as in a cold start. ref_lost stays set until a one is written to it or a restart, and locked reads 0 from the alarm until the relock.
+After cal_done every loss is a holdover. The pump stays held and the VCO runs on near its last frequency. When the reference returns, the sequencer enters holdover and waits until the fb domain has seen 4 consecutive reference cycles, that is 4 toggle changes without an interval of 4 fb cycles or more between them. It then joins the wake path where hold falls: the fb alarm is cleared with the divider held, the pump settles for 7 cycles, realign releases the divider on a ref2x edge, and 64 consecutive in-window comparisons set locked again. A pulse missed in holdover starts the count of 4 again, and a pulse missed after the release raises hold and returns to holdover, so each missing pulse costs one relock and the host need not act. The relock after a loss has 625 cycles from the first return, however many further losses fall in it. If it times out, lost is set and the window comparators are strobed. With vtune outside the window the band search starts again from band 8, and inside it the duty trim starts again from code 0, so that a reference or oscillator that moved during the absence is calibrated afresh. Each ends in lock wait, as in a cold start. ref_lost stays set until a one is written to it or a restart, and locked reads 0 from the alarm until the relock.
 
 Before cal_done, a loss halts the sequencer when the reference returns. The fb alarm and the halt last until a restart or until enable is written 0, so ref_lost cannot be cleared by writing one before then. A restart written while the reference is away takes effect when it returns.
 
