@@ -36,6 +36,7 @@ module pll_seq #(
   input  logic        win_hi,
   input  logic [11:0] count_gray,
   input  logic        alarm,
+  input  logic        returned,
 
   output logic        bias_en,
   output logic        en,
@@ -77,12 +78,16 @@ module pll_seq #(
     S_WAKE_RELEASE  = 5'd16,
     S_RELOCK        = 5'd17,
     S_FAIL          = 5'd18,
-    S_HALT          = 5'd19
+    S_HALT          = 5'd19,
+    S_HOLDOVER      = 5'd20
   } state_t;
 
   state_t      state;
   logic [9:0]  timer;
   logic [2:0]  beat;
+  logic        returning;
+  logic [9:0]  return_timer;
+  logic        recheck;
 
   logic [11:0] count_now;
   logic [11:0] count_last;
@@ -190,7 +195,7 @@ module pll_seq #(
       end
       S_WAKE_HOLD:
         d_wake = 1'b0;
-      S_HALT:
+      S_HALT, S_HOLDOVER:
         d_hold = 1'b1;
       default: ;
     endcase
@@ -213,8 +218,8 @@ module pll_seq #(
       preset      <= d_preset;
       wake        <= d_wake;
       locked      <= state == S_LOCKED;
-      lock_armed  <= state == S_LOCKED;
-      alarm_clear <= state == S_OFF || state == S_BIAS;
+      lock_armed  <= state == S_LOCKED || state == S_WAKE_RELEASE || state == S_RELOCK;
+      alarm_clear <= state == S_OFF || state == S_BIAS || state == S_WAKE_HOLD;
     end
 
   assign state_code = state;
@@ -236,6 +241,9 @@ module pll_seq #(
       lost           <= 1'b0;
       cal_done       <= 1'b0;
       cal_fail       <= 1'b0;
+      returning      <= 1'b0;
+      return_timer   <= '0;
+      recheck        <= 1'b0;
       bit_index      <= '0;
       band_check     <= 1'b0;
       elapsed        <= '0;
@@ -257,6 +265,8 @@ module pll_seq #(
       win_en     <= 1'b0;
       if (timer != 10'd0)
         timer <= timer - 10'd1;
+      if (return_timer != 10'd0)
+        return_timer <= return_timer - 10'd1;
 
       // counting windows, 128 cycles in band search and 64 elsewhere
       if (window_end) begin
@@ -271,18 +281,31 @@ module pll_seq #(
 
       if (restart || !enable) begin
         state <= S_OFF;
-      end else if (alarm && state != S_OFF && state != S_BIAS && state != S_FAIL && state != S_HALT) begin
-        state <= S_HALT;
+      end else if (alarm && state != S_OFF && state != S_BIAS && state != S_FAIL && state != S_HALT
+                   && state != S_HOLDOVER && state != S_WAKE_HOLD) begin
+        // after calibration a loss is a holdover
+        // returned is read two cycles late, because its gap can reach this domain a cycle after the alarm,
+        // and the relock time-out runs from the first return so that further losses cannot defer it
+        if (cal_done) begin
+          if (!returning)
+            return_timer <= 10'(LOCK_TIMEOUT_CYCLES - 1);
+          returning <= 1'b1;
+          timer     <= 10'd2;
+          state     <= S_HOLDOVER;
+        end else begin
+          state <= S_HALT;
+        end
       end else begin
         case (state)
           S_OFF: begin
-            cal_done <= 1'b0;
-            cal_fail <= 1'b0;
-            lost     <= 1'b0;
-            resteps  <= '0;
-            duty     <= '0;
-            timer    <= 10'(BIAS_CYCLES - 1);
-            state    <= S_BIAS;
+            cal_done  <= 1'b0;
+            cal_fail  <= 1'b0;
+            lost      <= 1'b0;
+            returning <= 1'b0;
+            resteps   <= '0;
+            duty      <= '0;
+            timer     <= 10'(BIAS_CYCLES - 1);
+            state     <= S_BIAS;
           end
 
           S_BIAS:
@@ -380,7 +403,15 @@ module pll_seq #(
             windows   <= '0;
             window    <= 8'd63;
             acc       <= '0;
-            if (!win_lo && !win_hi) begin
+            recheck   <= 1'b0;
+            if (recheck && (win_lo || win_hi)) begin
+              band_check <= 1'b0;
+              bit_index  <= 3'd3;
+              band       <= manual_band ? band_code : 4'b1000;
+              resteps    <= '0;
+              timer      <= 10'(BAND_SETTLE_CYCLES - 1);
+              state      <= S_BAND_SETTLE;
+            end else if (!win_lo && !win_hi) begin
               if (!acquired) begin
                 state <= S_FAIL;
               end else if (manual_trim) begin
@@ -510,16 +541,33 @@ module pll_seq #(
               timer <= 10'd1;
               state <= S_STANDBY_HOLD;
             end else if (inwin && inwin_run + 8'd1 >= lock_cycles) begin
-              block  <= '0;
-              misses <= '0;
-              state  <= S_LOCKED;
-            end else if (timer == 10'd0) begin
+              block     <= '0;
+              misses    <= '0;
+              returning <= 1'b0;
+              state     <= S_LOCKED;
+            end else if (timer == 10'd0 || (returning && return_timer == 10'd0)) begin
               lost      <= 1'b1;
               inwin_run <= '0;
-              timer     <= 10'(LOCK_TIMEOUT_CYCLES - 1);
-              state     <= S_LOCK_WAIT;
+              // after a loss, band search if vtune left the window and trim if not
+              if (returning) begin
+                returning <= 1'b0;
+                recheck   <= 1'b1;
+                acquired  <= 1'b1;
+                win_en    <= 1'b1;
+                state     <= S_WINDOW_STROBE;
+              end else begin
+                timer <= 10'(LOCK_TIMEOUT_CYCLES - 1);
+                state <= S_LOCK_WAIT;
+              end
             end
           end
+
+          // holdover: pump held until the reference has run four cycles, then the wake path
+          S_HOLDOVER:
+            if (timer == 10'd0 && returned) begin
+              timer <= 10'(PUMP_SETTLE_CYCLES - 1);
+              state <= S_WAKE_HOLD;
+            end
 
           S_FAIL:
             cal_fail <= 1'b1;
