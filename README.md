@@ -17,51 +17,52 @@ The blocks, their ports and their connections are listed in `doc/blocks.md`, and
 
 The VCO core is drawn and every bench that contains it simulates its extracted netlist (see VCO core layout below). The other analog blocks are schematics, and the model takes its parameters from runs of the same blocks at the same corner, as the Source column says. The logic is synthesised, placed and routed (see Logic below). The corners are tt (1.2 V, 27 C), ss (1.14 V, 105 C, worst-case passives) and ff (1.26 V, -40 C, best-case passives).
 
-"CI run" is the clean-clone run of `.ci/run` on commit 7c5ed5a (`make test`: the VCO core's own sign-off, `signoff run -j 3 -v signoff/vco_core.toml`, then `signoff run -j 4 -v signoff/kalsampleclock.toml`), and the bench named in each row made the figure. The VCO core's sign-off ended SIGNOFF PASS. The main run ended SIGNOFF OPEN and `.ci/run` exited 0. Every row passed except the pump current at ss and ff (pump_current_up_corners and pump_current_down_corners), which `signoff/pending` lists, and the three faults were caught: the swapped pump inputs by pump_sign at every corner, twice the pump current by pump_current_up (700 µA at tt), and the trim sign by the logic bench.
+"CI run" is the clean-clone run of `.ci/run` on commit 9a84f6c (`make test`: the VCO core's own sign-off, `signoff run -j 3 -v signoff/vco_core.toml`, then `signoff run -j 4 -v signoff/kalsampleclock.toml`), and the bench named in each row made the figure. Both sign-offs ended SIGNOFF PASS and `.ci/run` exited 0. Every row passed, and the three faults were caught: the swapped pump inputs by pump_sign at every corner, three times the always-on mirror leg by pump_current_up (673 to 775 µA over the corners), and the trim sign by the logic bench. `signoff/pending` still lists the parts and design targets that are not met or not built.
 
 | Row | Limit | tt | ss | ff | Source, bench |
 |---|---|---|---|---|---|
 | lock_typical_start | ≥ 1000 ps | 1030 |  |  | transistors, loop |
-| lock_typical_final | ≤ 100 ps | 53.9 |  |  | transistors, loop |
-| lock_typical_held | ≤ 10 ps | 7.54 |  |  | transistors, loop |
-| agreement_typical | ≤ 20 % | 4.32 |  |  | model against transistors, loop |
-| power | ≤ 36 mW | 17.14 |  |  | transistors, loop |
-| static_phase_error | ≤ 50 ps | 12.6 | 15.4 | 9.7 | schematic, pfd_cp |
-| static_phase_error_mismatch | ≤ 50 ps, 20 samples | 28.2 worst |  |  | schematic, pfd_cp |
+| lock_typical_final | ≤ 100 ps | 55.0 |  |  | transistors, loop |
+| lock_typical_held | ≤ 10 ps | 7.18 |  |  | transistors, loop |
+| agreement_typical | ≤ 20 % | 4.29 |  |  | model against transistors, loop |
+| power | ≤ 36 mW | 17.26 |  |  | transistors, loop |
+| static_phase_error | ≤ 50 ps | 13.2 | 16.0 | 17.2 | schematic, pfd_cp |
+| static_phase_error_mismatch | ≤ 50 ps, 20 samples | 28.0 worst |  |  | schematic, pfd_cp |
 | tune_low | ≤ 3.92 GHz | 3.697 | 3.551 | 3.849 | extracted VCO core, vco_tune |
 | tune_high | ≥ 4.08 GHz | 4.285 | 4.144 | 4.422 | extracted VCO core, vco_tune |
 | band_overlap | ≥ 30 % | 55.6 | 48.7 | 61.1 | extracted VCO core, vco_tune |
 | vco_stress, vtune 0 to VDD | ≤ 1.3 V | 1.228 | 1.157 | 1.287 | extracted VCO core, vco_tune |
 | jitter, 10 kHz to 20 MHz | ≤ 1500 fs (stretch 1200) | 317 |  |  | model, estimate from device noise, model |
 | doubler_gain (stretch) | ≥ 2 dB | 2.55 |  |  | model, model |
-| spur_125m, 40 / 60 % duty | ≤ -45 dBc | -83.4 / -88.9 | -84.4 / -88.3 | -83.4 / -82.4 | schematic with the corner's VCO gain, spur |
-| spur_62m5, 40 / 60 % duty | ≤ -40 dBc | -67.7 / -72.6 | -63.0 / -62.9 | -72.4 / -73.3 | schematic with the corner's VCO gain, spur |
-| bandwidth | 1.2 to 2.8 MHz | 2.29 | 2.00 | 2.16 | model with the measured filter, model |
-| phase_margin | ≥ 50° | 59.5 | 57.6 | 59.7 | model with the measured filter, model |
+| spur_125m, 40 / 60 % duty | ≤ -45 dBc | -86.4 / -88.2 | -84.0 / -88.1 | -82.9 / -86.4 | schematic with the corner's VCO gain, spur |
+| spur_62m5, 40 / 60 % duty | ≤ -40 dBc | -67.3 / -72.4 | -62.2 / -62.1 | -73.0 / -73.4 | schematic with the corner's VCO gain, spur |
+| bandwidth | 1.2 to 2.8 MHz | 2.36 | 2.17 | 2.09 | model with the measured filter, model |
+| phase_margin | ≥ 50° | 59.3 | 56.6 | 59.6 | model with the measured filter, model |
 | cold_lock | ≤ 40 µs | 21.7 | 19.7 | 19.7 | model, model |
-| relock (stretch 0.5 µs) | ≤ 2 µs | 1.33 | 1.58 | 1.15 | model, model |
-| lock_start | ≥ 1000 ps | 1103 | 1109 | 1102 | fitted behavioural oscillator and dividers, settle |
-| lock_final | ≤ 100 ps | 51.0 | 76.1 | 33.2 | as above, settle |
-| lock_held | ≤ 10 ps | 7.54 | 7.20 | 7.28 | as above, settle |
-| agreement | ≤ 20 % | 2.67 | 3.33 | 2.71 | model against the settle run |
+| relock (stretch 0.5 µs) | ≤ 2 µs | 1.31 | 1.52 | 1.16 | model, model |
+| lock_start | ≥ 1000 ps | 1103 | 1119 | 1102 | fitted behavioural oscillator and dividers, settle |
+| lock_final | ≤ 100 ps | 51.3 | 73.6 | 36.5 | as above, settle |
+| lock_held | ≤ 10 ps | 7.17 | 6.43 | 8.44 | as above, settle |
+| agreement | ≤ 20 % | 2.61 | 3.21 | 3.18 | model against the settle run |
 | cycles_count | 31.99 to 32.01 | 32.000 | 32.000 | 32.000 | transistors, cycles |
 | cycles_sign | 1 | 1 | 1 | 1 | transistors, cycles |
-| logic_cases, logic_failures, logic_reset_unknown | ≥ 6, 0, 0 | 13, 0, 0 |  |  | RTL, logic |
-| flow_violations, flow_setup_slack, flow_hold_slack | 0, ≥ 0 ns, ≥ 0 ns | 0, 0.202, 0.103 |  |  | pll_ctrl routed, slow and fast corners in one run, flow |
+| logic_cases, logic_failures, logic_reset_unknown | ≥ 6, 0, 0 | 25, 0, 0 |  |  | RTL, logic |
+| flow_violations, flow_setup_slack, flow_hold_slack | 0, ≥ 0 ns, ≥ 0 ns | 0, 0.175, 0.082 |  |  | pll_ctrl routed, slow and fast corners in one run, flow |
 | band_lock_step (own row) | ≤ 0.32 V | 0.270 | 0.278 | 0.247 | extracted VCO core, vco_tune |
 | trim_sign (own row), 40 / 60 % duty | 1 | 1 / 1 | 1 / 1 | 1 / 1 | schematic, spur |
 | ref_loss_hold (own row) | ≤ 8 ns | 4.59 | 4.86 | 4.42 | schematic, ref_loss |
-| ref_loss_droop (own row) | ≤ 3 mV | 1.16 | 0.70 | 1.91 | schematic, ref_loss |
-| replica_margin (own row), worst of vc 0.35, 0.5, 0.65 VDD | ≥ 60° | 86.9 | 84.5 | 87.9 | schematic, cp_loop |
-| dummy_margin (own row), same | ≥ 60° | 70.7 | 72.6 | 68.9 | schematic, cp_loop |
+| ref_loss_droop (own row) | ≤ 3 mV | 1.42 | 0.86 | 2.31 | schematic, ref_loss |
+| replica_margin (own row), worst of vc 0.35, 0.5, 0.65 VDD | ≥ 60° | 86.8 | 85.2 | 85.8 | schematic, cp_loop |
+| dummy_margin (own row), same | ≥ 60° | 71.6 | 73.8 | 69.6 |
+| sink_margin (own row), same | ≥ 60° | 116.2 | 110.0 | 124.7 | schematic, cp_loop | schematic, cp_loop |
 | pump_sign (own row) | 1 | 1 | 1 | 1 | transistors, pump_sign |
-| pump_current_up, pump_current_up_corners (own rows) | 380 to 420 µA | 392.9 | 361.4, open | 430.5, open | schematic with an ideal 50 µA bias, cp |
-| pump_current_down, pump_current_down_corners (own rows) | 380 to 420 µA | 392.6 | 361.2, open | 429.8, open | schematic with an ideal 50 µA bias, cp |
-| pump_match (own row) | ≤ 5 % | 0.48 | 0.29 | 0.94 | schematic with an ideal 50 µA bias, cp |
-| loop_tone (own row) | ≤ -60 dBc | -63.7 |  |  | transistors, loop |
-| loop_vbp_ripple (own row) | ≤ 1 mV | 0.58 |  |  | transistors, loop |
-| settle_tone (own row) | ≤ -60 dBc | -73.0 | -71.2 | -71.3 | fitted behavioural oscillator and dividers, settle |
-| vbp_ripple (own row) | ≤ 1 mV | 0.61 | 0.73 | 0.84 | as above, settle |
+| pump_current_up (own row) | 380 to 420 µA | 400.8 | 396.2 | 405.8 | schematic with an ideal 50 µA bias, cp |
+| pump_current_down (own row) | 380 to 420 µA | 400.5 | 396.1 | 405.1 | schematic with an ideal 50 µA bias, cp |
+| pump_match (own row) | ≤ 5 % | 0.42 | 0.22 | 0.87 | schematic with an ideal 50 µA bias, cp |
+| loop_tone (own row) | ≤ -60 dBc | -64.8 |  |  | transistors, loop |
+| loop_vbp_ripple (own row) | ≤ 1 mV | 0.25 |  |  | transistors, loop |
+| settle_tone (own row) | ≤ -60 dBc | -72.8 | -70.8 | -70.5 | fitted behavioural oscillator and dividers, settle |
+| vbp_ripple (own row) | ≤ 1 mV | 0.26 | 0.33 | 0.37 | as above, settle |
 
 "Transistors" is every block as transistors with the extracted VCO core. The jitter and doubler rows are judged at tt only by the limits, and the whole transistor loop runs at tt only. Every row that is not met, and every part not built yet, is listed with its reason and best figure in `signoff/pending`, which CI prints.
 
@@ -69,25 +70,25 @@ The VCO gain at the band that locks 4.0 GHz nearest mid-range (three-point slope
 
 ### Charge pump
 
-The pump holds three amplifier loops. The replica loop sets the source bias vbp so that the replica drain follows vc, the sink amplifier sets the sink bias vbn so that the sink reference's drain follows vc, and the dummy buffer holds the steering node at vc. Each is compensated by a Miller capacitor with a zero resistor in series (1.9 pF and 3.3 kΩ from vbp to the replica drain and from vbn to the sink reference's drain, 1 pF and 2 kΩ in the buffer). The input mirror's legs and its 50 µA reference sit under cascodes, so every copy in the chain works at its reference's drain voltage, which brought the current at code 2 from 361 and 430 µA at ss and ff to 396 and 406 µA (see `doc/failures/`). The cp_loop bench finds each loop's gain from two `.ac` runs, one with voltage and one with current injected at a probe of 0 V and 0 A inside the pump (double injection, which holds with loading on both sides of the probe), at vc of 0.35, 0.5 and 0.65 VDD. In the CI run the replica loop had 84.5 to 88.6° of margin and the dummy buffer 68.9 to 76.6° over those points and the three corners. Before the compensation the replica loop crossed 0 dB at 90 to 182 MHz with about 0° of margin and limit-cycled (see `doc/failures/`). The wake bench, run with `signoff sim` on commit b492272 and not in CI, shows vbp within 5 mV of its final value 60 ns after the hold release at ss and 36 ns at ff, inside the 7 ref_clk cycles that the logic waits.
+The pump holds three amplifier loops. The replica loop sets the source bias vbp so that the replica drain follows vc, the sink amplifier sets the sink bias vbn so that the sink reference's drain follows vc, and the dummy buffer holds the steering node at vc. Each is compensated by a Miller capacitor with a zero resistor in series (1.9 pF and 3.3 kΩ from vbp to the replica drain and from vbn to the sink reference's drain, 1 pF and 2 kΩ in the buffer). The input mirror's legs and its 50 µA reference sit under cascodes, so every copy in the chain works at its reference's drain voltage, which brought the current at code 2 from 361 and 430 µA at ss and ff to 396 and 406 µA (see `doc/failures/`). The cp_loop bench finds each loop's gain from two `.ac` runs, one with voltage and one with current injected at a probe of 0 V and 0 A inside the pump (double injection, which holds with loading on both sides of the probe), at vc of 0.35, 0.5 and 0.65 VDD. In the CI run the replica loop had 85.2 to 88.9° of margin, the sink amplifier's loop 110.0 to 130.4° and the dummy buffer 69.6 to 78.0° over those points and the three corners. Before the compensation the replica loop crossed 0 dB at 90 to 182 MHz with about 0° of margin and limit-cycled (see `doc/failures/`). The wake bench, run with `signoff sim` on commit b492272 and not in CI, shows vbp within 5 mV of its final value 60 ns after the hold release at ss and 36 ns at ff, inside the 7 ref_clk cycles that the logic waits. The wake bench has not been run on the sink amplifier, whose bias vbn settled in 6 to 16 ns after the hold release in a transient of the pump alone (`signoff sim`, commit 62ff1a4).
 
-In the settled loop vbp moves by about 17 mV during each comparison and returns before the next (`doc/lock_transient.png`). Sampled 1 ns before each rising ref2x edge it moves by 0.58 mV over the last 64 comparisons at tt (loop_vbp_ripple) and by 0.61 to 0.84 mV in the settle runs. The static phase error fell from 22.1, 24.2 and 18.5 ps to 12.6, 15.4 and 9.7 ps at tt, ss and ff with the compensation, and the mismatch worst from 38.5 to 28.2 ps. The pump's share of the jitter rose from 248 to 295 fs at tt.
+In the settled loop vbp moves by about 20 mV during each comparison and returns before the next (`doc/lock_transient.png`). Sampled 1 ns before each rising ref2x edge it moves by 0.25 mV over the last 64 comparisons at tt (loop_vbp_ripple) and by 0.26 to 0.37 mV in the settle runs. The static phase error fell from 22.1, 24.2 and 18.5 ps to 12.6, 15.4 and 9.7 ps at tt, ss and ff with the compensation (CI run of 7c5ed5a), and the mismatch worst from 38.5 to 28.2 ps. With the cascoded mirror and the sink amplifier the CI run reads 13.2, 16.0 and 17.2 ps and 28.0 ps. The rise at ff is the search's own resolution at vc 0.65 VDD, where its last run leaves 4.3 fC a cycle, and a sweep of the fb offset from -30 to 30 ps there puts the zero near -16 ps on the pump before and after the change (`signoff sim`). The pump's share of the jitter rose from 248 to 295 fs at tt with the compensation.
 
-The pump_sign bench runs the pll subcircuit twice from vtune VDD/2, once with the dividers held in reset and a ref2x edge after the PFD's release, once with the reference held low and the dividers' first fb edge. vc and vtune must move the right way by more than 10 mV within 3 ns of each edge. With the cp bench's ideal 50 µA bias, the pump current at code 2 and vc 0.6 V misses 400 µA ± 5 % at ss and ff, because each copy of the mirror chain sits at another drain voltage than its diode, which `signoff/pending` lists.
+The pump_sign bench runs the pll subcircuit twice from vtune VDD/2, once with the dividers held in reset and a ref2x edge after the PFD's release, once with the reference held low and the dividers' first fb edge. vc and vtune must move the right way by more than 10 mV within 3 ns of each edge. With the cp bench's ideal 50 µA bias the pump current at code 2 and vc 0.6 V is 400.8, 396.2 and 405.8 µA at tt, ss and ff. With the bias block in the loop it is 415, 351 and 490 µA at the lock points (model), because the bias block's own 50 µA moves with the corner.
 
 ### Loop filter in the model
 
-The model bench measures the loop filter at each corner in one small-signal run of the lpf cell, with hold and preset low at the lock voltage that the bench finds. R1 includes the hold switch, which is 6.8, 15.6 and 6.2 % of R1 at the tt, ss and ff lock points and up to 13.1, 16.5 and 9.7 % across the vtune window, so the model uses the measured R1 (3.92, 4.83 and 3.48 kΩ) and the measured C1 (130.8, 143.9 and 117.7 pF), C2, R3 and C3 in place of the design values wherever it uses the filter. Against the nominal filter this moved the bandwidth at ss from 1.68 to 2.00 MHz and the phase margin from 60.5 to 57.6°.
+The model bench measures the loop filter at each corner in one small-signal run of the lpf cell, with hold and preset low at the lock voltage that the bench finds. R1 includes the hold switch, which is 6.8, 15.6 and 6.2 % of R1 at the tt, ss and ff lock points and up to 13.1, 16.5 and 9.7 % across the vtune window, so the model uses the measured R1 (3.92, 4.83 and 3.48 kΩ) and the measured C1 (130.8, 143.9 and 117.7 pF), C2, R3 and C3 in place of the design values wherever it uses the filter. Against the nominal filter this moved the bandwidth at ss from 1.68 to 2.00 MHz and the phase margin from 60.5 to 57.6° (CI run of 7c5ed5a).
 
 ### Jitter
 
-The jitter is an estimate from device noise and simulated sensitivities, since ngspice devices are silent in transient. At tt the pump gives 295 fs of the 317 fs, R1 65 fs, the VCO 65 fs and R3 43 fs (CI run, model). Its phase noise by source is `doc/phase_noise.png`.
+The jitter is an estimate from device noise and simulated sensitivities, since ngspice devices are silent in transient. At tt the pump gives 295 fs of the 317 fs, R1 64 fs, the VCO 64 fs and R3 43 fs (CI run, model). Its phase noise by source is `doc/phase_noise.png`.
 
 ### Settling runs
 
-The whole transistor loop at tt runs inside CI. The duty code is preset to the code that the logic's SAR reaches on the reference path alone (code 2 at tt). An aim run of the same deck up to the first feedback edge sets the reference source so that the first comparison comes 1.03 ns late, and the run lasts 1.35 µs after it. In the CI run it started 1030 ps late and ended with 53.9 ps as the largest error over the last 16 comparisons and 7.54 ps of pair-mean drift over the last 8 pairs, at 17.14 mW (5151 s of CPU for the bench). The model's phase-step response follows its pair means within 4.32 % of the start error (rms), with the pump current and vtune load that the same run measures. `doc/lock_transient.png` is drawn from that run, with the pump's vbp and replica drain beside vtune and the phase error.
+The whole transistor loop at tt runs inside CI. The duty code is preset to the code that the logic's SAR reaches on the reference path alone (code 2 at tt). An aim run of the same deck up to the first feedback edge sets the reference source so that the first comparison comes 1.03 ns late, and the run lasts 1.35 µs after it. In the CI run it started 1030 ps late and ended with 55.0 ps as the largest error over the last 16 comparisons and 7.18 ps of pair-mean drift over the last 8 pairs, at 17.26 mW (4448 s of CPU for the bench). The model's phase-step response follows its pair means within 4.29 % of the start error (rms), with the pump current and vtune load that the same run measures. `doc/lock_transient.png` is drawn from that run, with the pump's vbp and replica drain beside vtune and the phase error. The run does not save the sink amplifier's bias vbn, so the plot leaves it out.
 
-The settle bench runs the same loop at every corner with a behavioural oscillator and dividers in place of the VCO core, coil and dividers. Its oscillator is the parabola through the lock search's three oscillator runs at the loop's 10 ps step (173, 198 and 145 MHz/V with -39, -112 and -53 MHz/V² at tt, ss and ff), loaded by the VCO's measured vtune load (0.45, 0.45 and 0.36 pF), and the loop runs at 10 ps. The tail of its pair means follows the model within 0.07, 0.06 and 0.33 ps over the last 8 pairs, once the mean difference, the static offset, is taken out (tail_error_ps), and the model's own drift there is 7.45, 7.12 and 6.76 ps.
+The settle bench runs the same loop at every corner with a behavioural oscillator and dividers in place of the VCO core, coil and dividers. Its oscillator is the parabola through the lock search's three oscillator runs at the loop's 10 ps step (173, 198 and 145 MHz/V with -39, -112 and -53 MHz/V² at tt, ss and ff), loaded by the VCO's measured vtune load (0.45, 0.45 and 0.36 pF), and the loop runs at 10 ps. The tail of its pair means follows the model within 0.05, 0.06 and 0.58 ps over the last 8 pairs, once the mean difference, the static offset, is taken out (tail_error_ps), and the model's own drift there is 7.11, 6.33 and 7.39 ps.
 
 ### Deterministic tones
 
@@ -96,10 +97,10 @@ The loop and settle benches read the deterministic tones of the settled loop ove
 | Run | Edges | vtune | Offset | Deterministic jitter | vbp ripple |
 |---|---|---|---|---|---|
 | settle at tt, pump before compensation, 40 ps step (`signoff sim`, commit cc69080 with this measurement) | -29.5 dBc | -29.6 dBc | 9.8 MHz | 1891 fs | 31.2 mV |
-| loop at tt (CI run) | -63.7 dBc | -78.5 dBc | 5.5 MHz | 37 fs | 0.58 mV |
-| settle at tt (CI run) | -73.0 dBc | -102.4 dBc | 11.4 MHz | 13 fs | 0.61 mV |
-| settle at ss (CI run) | -71.2 dBc | -102.0 dBc | 9.4 MHz | 16 fs | 0.73 mV |
-| settle at ff (CI run) | -74.4 dBc | -71.3 dBc | 3.9 MHz | 15 fs | 0.84 mV |
+| loop at tt (CI run) | -64.8 dBc | -77.9 dBc | 4.9 MHz | 32 fs | 0.25 mV |
+| settle at tt (CI run) | -72.8 dBc | -99.3 dBc | 10.7 MHz | 13 fs | 0.26 mV |
+| settle at ss (CI run) | -70.8 dBc | -103.1 dBc | 8.3 MHz | 16 fs | 0.33 mV |
+| settle at ff (CI run) | -70.5 dBc | -98.0 dBc | 4.0 MHz | 17 fs | 0.37 mV |
 
 The first run shows the replica loop's limit cycle on both paths within 0.2 dB. The settle bench at its former 40 ps step read -36.5 dBc at 4.9 MHz on the compensated pump (`signoff sim` at tt, commit e58ce1f), a stair in the settling that the step made, and that tone is gone at 10 ps (see `doc/failures/`).
 
@@ -121,38 +122,47 @@ Against the last run on the schematic core (the clean-clone CI run of commit b36
 
 ## Logic
 
-`make flow` places and routes `pll_ctrl` with the stock OpenROAD flow scripts on ihp-sg13g2 (sg13g2_stdcell), from the same SystemVerilog that the logic testbench simulates, and the `flow` bench runs the same script inside sign-off. The constraints clock ref_clk at 62.5 MHz, fb at 125 MHz and pclk at its fastest, 200 MHz. They bound every clock crossing by the shorter of its two periods and derate cell and net delays by 5 % early and late. One session repairs and times the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners. `doc/flow.md` gives the clocks, crossings, port delays and flow settings. The sampler flags move on the falling edge of the trimmed reference, which the duty code and the corner place anywhere from the middle of the ref_clk cycle to past its end, so they pass a two-flop synchroniser in the reference domain, and the flow declares their ports asynchronous. In the CI run the design routed with no DRC or antenna violation, and the worst slack was 0.202 ns for setup at the slow corner and 0.103 ns for hold at the fast corner (flow, 734 s of wall time on two threads), and the logic bench passed its 13 cases.
+`make flow` places and routes `pll_ctrl` with the stock OpenROAD flow scripts on ihp-sg13g2 (sg13g2_stdcell), from the same SystemVerilog that the logic testbench simulates, and the `flow` bench runs the same script inside sign-off. The constraints clock ref_clk at 62.5 MHz, fb at 125 MHz and pclk at its fastest, 200 MHz. They bound every clock crossing by the shorter of its two periods and derate cell and net delays by 5 % early and late. One session repairs and times the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners. `doc/flow.md` gives the clocks, crossings, port delays and flow settings. The sampler flags move on the falling edge of the trimmed reference, which the duty code and the corner place anywhere from the middle of the ref_clk cycle to past its end, so they pass a two-flop synchroniser in the reference domain, and the flow declares their ports asynchronous. In the CI run the design routed with no DRC or antenna violation, and the worst slack was 0.175 ns for setup at the slow corner and 0.082 ns for hold at the fast corner (flow, 725 s of wall time on two threads), and the logic bench passed its 25 cases.
 
 ## Benches and run time
 
 Each bench writes its own decks and runs ngspice with one thread a run, at most two runs at a time, one folder a run. `make test` first builds the layout and signs off the VCO core (`signoff run -j 3`, under a minute), then runs `signoff run -j 4` on the whole design, so at most eight ngspice processes run together, and the loop run, which signoff starts first, keeps a core to itself.
 
-| Bench | What it runs | Wall time a corner, CI run | CPU time a corner |
+| Bench | What it runs | Wall time a corner, CI run | CPU time a corner, CI run |
 |---|---|---|---|
-| loop | the duty-code search beside the pump runs and the band search and lock voltage from oscillator runs at the loop's 10 ps step, the reference path alone and an aim run of the loop deck to its first feedback edge, then the whole transistor loop 1.35 µs from 1.03 ns late, the model's step response and the tones; tt only | 85.3 min | 5151 s |
-| settle | the duty-code search beside the pump runs and the lock search at the loop's 10 ps step, the vtune load and the filter at the lock point, then the loop with the fitted behavioural oscillator and dividers 1.35 µs from about 1.1 ns at a 10 ps step, the model's step response and the tones | 30.7 to 32.2 min | 1921 to 2003 s |
-| spur | lock point and duty code at the row's reference duty, then the trimmed reference path, PFD, pump and filter with a behavioural oscillator of the corner's gain in steady lock | 7.8 to 9.7 min a duty | not printed |
-| cycles | lock point, a timing run of the loop to the first feedback edge beside a run of the reference path alone, then ten comparison cycles started 300 ps early and 300 ps late | 8.3 to 9.6 min | not printed |
-| ref_loss | reference path, PFD, pump, filter and sampler with the hold gate: a timing run to the release, then the reference stopped in lock | 9.3 to 10.0 min | not printed |
-| model | oscillator, pump, noise, impulse-sensitivity, standby-droop, load and filter runs, then the model | 6.2 to 7.4 min | 618 to 679 s |
-| vco_tune | 16 bands at vtune 0.30 V, VDD/2 and VDD − 0.30 V, and bands 0 and 15 at vtune 0 and VDD for stress, 6 ns each at a 4 ps step, with the divider, converter, output buffer and bias as loads | 4.5 to 4.8 min | not printed |
-| pfd_cp | PFD and pump with vc held at 0.35, 0.5 and 0.65 of VDD, secant search of the input offset for zero net charge, step free between edges up to 20 ps; 20 mismatch samples at tt | 1.2 to 1.3 min, and 9.0 min for the 20 samples | not printed |
-| pump_sign | the pll subcircuit in band 8 from vtune VDD/2, twice side by side: a ref2x edge with the dividers held in reset, 11 ns, and the first fb edge with the reference held low, 12.5 ns | 45 to 63 s | not printed |
-| cp_loop | double-injection loop gain of the pump's replica loop and dummy buffer at vc of 0.35, 0.5 and 0.65 VDD | 5 s | |
-| cp | operating points of the pump at code 2 at vc 0.3 V, 0.6 V and VDD − 0.3 V, source and sink, from an ideal 50 µA bias | 2 s | |
-| logic | cocotb cases and the reset test on Icarus | 58 s, no corner | |
-| flow | the stock OpenROAD flow of `pll_ctrl` on two threads | 12.2 min, no corner | |
-| vco_tune --range (VCO core) | band 0 at vtune 0.30 V and band 15 at VDD − 0.30 V, as vco_tune | 28 s for the three corners | |
+| loop | the duty-code search beside the pump runs and the band search and lock voltage from oscillator runs at the loop's 10 ps step, the reference path alone and an aim run of the loop deck to its first feedback edge, then the whole transistor loop 1.35 µs from 1.03 ns late, the model's step response and the tones; tt only | 73.4 min | 4448 s |
+| settle | the duty-code search beside the pump runs and the lock search at the loop's 10 ps step, the vtune load and the filter at the lock point, then the loop with the fitted behavioural oscillator and dividers 1.35 µs from about 1.1 ns at a 10 ps step, the model's step response and the tones | 26.6 to 27.9 min | 1672 to 1743 s |
+| spur | lock point and duty code at the row's reference duty, then the trimmed reference path, PFD, pump and filter with a behavioural oscillator of the corner's gain in steady lock | 4.0 to 5.4 min a duty | 267 to 358 s a duty |
+| cycles | lock point, a timing run of the loop to the first feedback edge beside a run of the reference path alone, then ten comparison cycles started 300 ps early and 300 ps late | 8.1 to 9.2 min | 891 to 1014 s |
+| ref_loss | reference path, PFD, pump, filter and sampler with the hold gate: a timing run to the release, then the reference stopped in lock | 9.2 to 10.0 min | 549 to 594 s |
+| model | oscillator, pump, noise, impulse-sensitivity, standby-droop, load and filter runs, then the model | 5.3 to 6.2 min | 537 to 590 s |
+| vco_tune | 16 bands at vtune 0.30 V, VDD/2 and VDD − 0.30 V, and bands 0 and 15 at vtune 0 and VDD for stress, 6 ns each at a 4 ps step, with the divider, converter, output buffer and bias as loads | 3.6 to 4.0 min | 429 to 478 s |
+| pfd_cp | PFD and pump with vc held at 0.35, 0.5 and 0.65 of VDD, secant search of the input offset for zero net charge, step free between edges up to 20 ps; 20 mismatch samples at tt | 1.0 to 1.1 min, and 1.1 to 1.4 min a sample, 8.3 min for the 20 | one ngspice run a corner or sample, 23.7 min for the 20 samples |
+| pump_sign | the pll subcircuit in band 8 from vtune VDD/2, twice side by side: a ref2x edge with the dividers held in reset, 11 ns, and the first fb edge with the reference held low, 12.5 ns | 46 to 74 s | 86 to 138 s |
+| cp_loop | double-injection loop gain of the pump's replica loop, sink amplifier and dummy buffer at vc of 0.35, 0.5 and 0.65 VDD | 11 s | one ngspice run |
+| cp | operating points of the pump at code 2 at vc 0.3 V, 0.6 V and VDD − 0.3 V, source and sink, from an ideal 50 µA bias | 3 s | one ngspice run |
+| logic | cocotb cases and the reset test on Icarus | 2.2 min, no corner | not printed |
+| flow | the stock OpenROAD flow of `pll_ctrl` on two threads | 12.1 min, no corner | not printed (14.3 min in a `signoff sim` run of a11e352) |
+| vco_tune --range (VCO core) | band 0 at vtune 0.30 V and band 15 at VDD − 0.30 V, as vco_tune | 25 s for the three corners | |
 
 The loop, settle and spur benches preset the duty code that the logic's SAR reaches: the sign from the reading at code 0, then the largest magnitude whose reading keeps that sign. Each reading is a run of refbuf_trim and the doubler, with the pfd held in reset, that reads the rising and falling comparisons of the second reference period, so the run stops 10 ns after the source's falling edge in that period (34.4 to 37.6 ns for 40 to 60 % duty) in place of after three periods (50 ns). The bench brackets the code with a secant on its readings, in four or five runs against the SAR's nine, and runs the SAR itself on the same readings where they fold back. The two agree wherever the difference moves steadily with the code, as every reading of the transistor reference path has (37.9 ps a code at tt and 47.8 ps at ss for a 40 % reference). At ss and ff for 40 and 60 % and at tt for 40 %, the search read the same differences at the same codes as the CI run of 7c5ed5a to 0.1 ps and reached the same codes (39, 158, 57, 180 and 46). The spur bench at ss (`signoff sim` on the tree of 7b49302 before its CPU print) repeated every figure of that run except the trim step, which is fitted to other codes (23.85 against 23.90 ps at 40 %).
 
 The static phase error search leaves a residual of up to 2.4 fC a cycle after its fourth run (vc 0.35 VDD at tt in the CI run of 7c5ed5a), about 6 ps of offset at the pump's 0.4 fC/ps, because at a free step the charge does not move smoothly with the offset. A search of three runs a level (a Newton step on 0.5 fC/ps and one secant step, `signoff sim` at the three corners) moved the figures by up to 4.5 ps at ff and left residuals up to 5.8 fC, so the four runs stay.
 
-The wall times are from the file times of each run's folder in the CI run, and the CPU times are the benches' own cpu_s figures, which count their ngspice runs.
+The wall times are from the file times of each run's folder in the CI run, and the CPU times are the benches' own cpu_s figures, the user and system time of their finished ngspice runs. A deck bench (pfd_cp, cp, cp_loop) is one ngspice run, whose CPU time is close to its wall time.
 
-The CI run took 99 minutes (1:39:03) of wall time and 441 minutes (26 441 s) of CPU (user plus system time of `.ci/run`) on 8 cores. The VCO core's sign-off took under a minute, the main spec check 94.7 min (5681 s), bounded by the loop run, and the three faults 171 s. The faults rerun short benches: the pump polarity fault reruns pump_sign at each corner, the pump current fault reruns cp at tt and the trim sign fault the logic bench. The previous clean-clone run, of commit 4c45a22, took 1:51:36 and 463 CPU minutes, with 25.5 min of faults that reran cycles and the model bench.
+The CI run took 87 minutes (1:27:14) of wall time and 382 minutes (22 943 s) of CPU (user plus system time of `.ci/run`) on 8 cores. The VCO core's sign-off took under a minute, the main spec check 82.7 min (4960 s), bounded by the loop run, and the three faults 187 s. The faults rerun short benches: the pump polarity fault reruns pump_sign at each corner, the pump current fault reruns cp at each corner and the trim sign fault the logic bench. The benches' own CPU adds up to about 365 min, of which the loop and the three settle runs take 160 min and the cycles, ref_loss and flow runs another 90 min. With `signoff run -j 4` and benches that mostly run one ngspice process at a time, the load stayed between 4 and 7 on the eight cores.
 
-The settle bench now runs at the loop's 10 ps step, which took its CPU from about 1000 s to about 2000 s a corner, so the CPU total stays well over the 300 minutes that would let CI land on a machine with fewer cores, and a two-core machine would not finish within the two hours. With `signoff run -j 4` and benches that mostly run one ngspice process at a time, `uptime` read a load of 4.0 to 6.5 on the eight cores each time it was read during the run.
+CI still needs more than the 300 CPU minutes that would let it land on a machine with fewer cores, and these steps were taken towards it:
+
+| Step | CI run | CPU | Faults |
+|---|---|---|---|
+| before | 4c45a22 | 463 min | 25.5 min, rerunning cycles and the model bench |
+| faults aimed at short benches (pump_sign, cp at its own row, the logic bench) | 7c5ed5a | 441 min, with the settle bench doubled by its 10 ps step | 171 s |
+| duty code by a secant bracket on shorter runs, in four or five runs against nine | 9a84f6c | 382 min, with the pump's sink amplifier and the holdover logic added | 187 s |
+| three static phase error runs a level against four | not kept | would save about 6 min, but moved the figures by up to 4.5 ps | |
+
+The rest is held by runs whose length and step their rows need: the whole transistor loop at tt (4448 s for the bench), the settle loop at its 10 ps step (1451 to 1547 s a corner), the ten comparison cycles early and late on transistors (766 to 883 s a corner) and the reference-loss run of 220 ns (432 to 483 s a corner), times from the file times of those runs in the CI run. Those and the flow alone come to about 230 CPU min.
 
 The loop, cycles and spur benches run the loop at a 10 ps largest step (about 25 points a VCO cycle). At that step the trapezoidal rule lowers the simulated VCO frequency by about 0.5 %, so they find their band and lock voltage with oscillator runs at the same step. The tuning figures come from vco_tune at 4 ps.
 

@@ -24,13 +24,13 @@ Every figure below names its corner, its source and the run that made it. The VC
 | R1, C1 | 3.67 kΩ rppd in series with the hold switch, 3.92, 4.83 and 3.48 kΩ at the tt, ss and ff lock points; 130.8, 143.9 and 117.7 pF cap_cmim (CI run, model, measured on the lpf cell) |
 | C2 | 5 pF cap_cmim, 5.03, 5.53 and 4.53 pF (same run) |
 | R3, C3 | 1.5 kΩ rppd and 2 pF cap_cmim, 1.50, 1.66 and 1.34 kΩ and 2.02, 2.22 and 1.82 pF (same run) |
-| Pump loops | replica loop and dummy buffer, each with a Miller capacitor and a zero resistor |
+| Pump loops | replica loop, sink amplifier and dummy buffer, each with a Miller capacitor and a zero resistor; input mirror under cascodes |
 | VCO bands | 16, band 0 lowest, binary cap_cmim bank |
 | Duty trim | sign and 7-bit magnitude; duty7 = 1 delays rising edges of the trimmed reference and advances falling edges |
 
 ## Results
 
-"CI run" is the clean-clone run of `.ci/run` on commit 7c5ed5a (`make test`, which signs off the VCO core with `signoff/vco_core.toml` and then the whole design with `signoff run -j 4 -v signoff/kalsampleclock.toml`), and the bench named in each row made the figure. It ended SIGNOFF OPEN: every row passed except the pump current at ss and ff, which `signoff/pending` lists, and the three faults of the circuits and the logic were caught. "Block bench X" is `signoff sim signoff/kalsampleclock.toml X --corner C`, run at each corner while the block was designed.
+"CI run" is the clean-clone run of `.ci/run` on commit 9a84f6c (`make test`, which signs off the VCO core with `signoff/vco_core.toml` and then the whole design with `signoff run -j 4 -v signoff/kalsampleclock.toml`), and the bench named in each row made the figure. Both sign-offs ended SIGNOFF PASS: every row passed, and the three faults of the circuits and the logic were caught. The design targets and parts that are not met or not built are listed in `signoff/pending`. "Block bench X" is `signoff sim signoff/kalsampleclock.toml X --corner C`, run at each corner while the block was designed.
 
 ### Specification rows
 
@@ -41,29 +41,29 @@ Every figure below names its corner, its source and the run that made it. The VC
 | Smallest adjacent band overlap | ≥ 30 % | 55.6 | 48.7 | 61.1 | extracted VCO core | CI run, vco_tune |
 | Largest thin-oxide stress in the VCO, vtune from 0 to VDD | ≤ 1.3 V | 1.228 | 1.157 | 1.287 | extracted VCO core | CI run, vco_tune |
 | Integrated jitter, 10 kHz to 20 MHz (stretch 1.2 ps) | ≤ 1.5 ps | 0.317 |  |  | model, estimate from device noise | CI run, model |
-| Spur at 125 MHz, 40 / 60 % reference duty, after trim | ≤ −45 dBc | −83.4 / −88.9 | −84.4 / −88.3 | −83.4 / −82.4 | schematic with the corner's VCO gain | CI run, spur |
-| Spur at 62.5 MHz, 40 / 60 % reference duty, after trim | ≤ −40 dBc | −67.7 / −72.6 | −63.0 / −62.9 | −72.4 / −73.3 | schematic with the corner's VCO gain | CI run, spur |
-| Static phase error, no trim, worst of vc at 0.35, 0.5 and 0.65 VDD | ≤ 50 ps | 12.6 | 15.4 | 9.7 | schematic | CI run, pfd_cp |
-| Static phase error, 20 mismatch samples | ≤ 50 ps | 28.2 worst |  |  | schematic | CI run, pfd_cp |
-| Closed-loop bandwidth | 1.2 to 2.8 MHz | 2.29 | 2.00 | 2.16 | model with the measured filter | CI run, model |
-| Phase margin, worst of the lock point and the window ends | ≥ 50° | 59.5 | 57.6 | 59.7 | model with the measured filter | CI run, model |
+| Spur at 125 MHz, 40 / 60 % reference duty, after trim | ≤ −45 dBc | −86.4 / −88.2 | −84.0 / −88.1 | −82.9 / −86.4 | schematic with the corner's VCO gain | CI run, spur |
+| Spur at 62.5 MHz, 40 / 60 % reference duty, after trim | ≤ −40 dBc | −67.3 / −72.4 | −62.2 / −62.1 | −73.0 / −73.4 | schematic with the corner's VCO gain | CI run, spur |
+| Static phase error, no trim, worst of vc at 0.35, 0.5 and 0.65 VDD | ≤ 50 ps | 13.2 | 16.0 | 17.2 | schematic | CI run, pfd_cp |
+| Static phase error, 20 mismatch samples | ≤ 50 ps | 28.0 worst |  |  | schematic | CI run, pfd_cp |
+| Closed-loop bandwidth | 1.2 to 2.8 MHz | 2.36 | 2.17 | 2.09 | model with the measured filter | CI run, model |
+| Phase margin, worst of the lock point and the window ends | ≥ 50° | 59.3 | 56.6 | 59.6 | model with the measured filter | CI run, model |
 | Cold lock with band search and duty trim | ≤ 40 µs | 21.7 | 19.7 | 19.7 | model with the logic's step times | CI run, model |
-| Relock after 100 µs standby (stretch 0.5 µs) | ≤ 2 µs | 1.33 | 1.58 | 1.15 | model with the simulated droop | CI run, model |
-| Power of the loop with buffer | ≤ 36 mW | 17.14 |  |  | transistors | CI run, loop |
+| Relock after 100 µs standby (stretch 0.5 µs) | ≤ 2 µs | 1.31 | 1.52 | 1.16 | model with the simulated droop | CI run, model |
+| Power of the loop with buffer | ≤ 36 mW | 17.26 |  |  | transistors | CI run, loop |
 | Phase error at the first comparison | ≥ 1000 ps | 1030 |  |  | transistors | CI run, loop |
-| Largest error, last 16 comparisons | ≤ 100 ps | 53.9 |  |  | transistors | CI run, loop |
-| Pair-mean drift, last 8 pairs | ≤ 10 ps | 7.54 |  |  | transistors | CI run, loop |
-| Model against transistors, phase step | ≤ 20 % | 4.32 % |  |  | model and transistors | CI run, loop |
-| Phase error at the first comparison, settling run | ≥ 1000 ps | 1103 | 1109 | 1102 | schematic, behavioural VCO and dividers fitted to the lock search, 10 ps step | CI run, settle |
-| Largest error, last 16 comparisons, settling run | ≤ 100 ps | 51.0 | 76.1 | 33.2 | as above | CI run, settle |
-| Pair-mean drift, settling run | ≤ 10 ps | 7.54 | 7.20 | 7.28 | as above | CI run, settle |
-| Model against the settling run | ≤ 20 % | 2.67 | 3.33 | 2.71 | model and schematic | CI run, settle |
+| Largest error, last 16 comparisons | ≤ 100 ps | 55.0 |  |  | transistors | CI run, loop |
+| Pair-mean drift, last 8 pairs | ≤ 10 ps | 7.18 |  |  | transistors | CI run, loop |
+| Model against transistors, phase step | ≤ 20 % | 4.29 % |  |  | model and transistors | CI run, loop |
+| Phase error at the first comparison, settling run | ≥ 1000 ps | 1103 | 1119 | 1102 | schematic, behavioural VCO and dividers fitted to the lock search, 10 ps step | CI run, settle |
+| Largest error, last 16 comparisons, settling run | ≤ 100 ps | 51.3 | 73.6 | 36.5 | as above | CI run, settle |
+| Pair-mean drift, settling run | ≤ 10 ps | 7.17 | 6.43 | 8.44 | as above | CI run, settle |
+| Model against the settling run | ≤ 20 % | 2.61 | 3.21 | 3.18 | model and schematic | CI run, settle |
 | VCO periods per feedback period, ten cycles | 31.99 to 32.01 | 32.000 | 32.000 | 32.000 | transistors | CI run, cycles |
 | Correction sign from early and late edges | 1 | 1 | 1 | 1 | transistors | CI run, cycles |
-| Logic cases, failures, unknown outputs after reset | ≥ 6, 0, 0 | 13, 0, 0 |  |  | RTL in Icarus | CI run, logic |
-| Routing violations, worst setup and hold slack, slow and fast corners with 5 % derate | 0, ≥ 0 ns, ≥ 0 ns | 0, 0.202 ns, 0.103 ns |  |  | pll_ctrl placed and routed | CI run, flow |
+| Logic cases, failures, unknown outputs after reset | ≥ 6, 0, 0 | 25, 0, 0 |  |  | RTL in Icarus | CI run, logic |
+| Routing violations, worst setup and hold slack, slow and fast corners with 5 % derate | 0, ≥ 0 ns, ≥ 0 ns | 0, 0.175 ns, 0.082 ns |  |  | pll_ctrl placed and routed | CI run, flow |
 
-The doubler's in-band gain at 100 kHz against the same loop at 62.5 MHz and N = 64 is 2.55, 2.66 and 2.55 dB at tt, ss and ff (CI run, model; the stretch row reads tt). The logic's placement and routing are described in `doc/flow.md`.
+The doubler's in-band gain at 100 kHz against the same loop at 62.5 MHz and N = 64 is 2.55, 2.62 and 2.58 dB at tt, ss and ff (CI run, model; the stretch row reads tt). The logic's placement and routing are described in `doc/flow.md`.
 
 ### Project rows and block figures
 
@@ -73,29 +73,30 @@ The doubler's in-band gain at 100 kHz against the same loop at 62.5 MHz and N = 
 | Tuning range margin past 3.92 to 4.08 GHz, the VCO core's own row ≥ 0 | 205.3 MHz | 63.7 MHz | 71.0 MHz | CI run, vco_tune --range, VCO core sign-off, extracted |
 | Trim polarity, own row = 1, 40 / 60 % duty | 1 / 1 | 1 / 1 | 1 / 1 | CI run, spur |
 | Hold after a lost reference, own row ≤ 8 ns | 4.59 ns | 4.86 ns | 4.42 ns | CI run, ref_loss |
-| C1 move after a lost reference, own row ≤ 3 mV | 1.16 mV | 0.70 mV | 1.91 mV | CI run, ref_loss |
-| Replica loop phase margin, worst of vc 0.35, 0.5, 0.65 VDD, own row ≥ 60° | 86.9° | 84.5° | 87.9° | CI run, cp_loop |
-| Dummy buffer phase margin, same points, own row ≥ 60° | 70.7° | 72.6° | 68.9° | CI run, cp_loop |
+| C1 move after a lost reference, own row ≤ 3 mV | 1.42 mV | 0.86 mV | 2.31 mV | CI run, ref_loss |
+| Replica loop phase margin, worst of vc 0.35, 0.5, 0.65 VDD, own row ≥ 60° | 86.8° | 85.2° | 85.8° | CI run, cp_loop |
+| Dummy buffer phase margin, same points, own row ≥ 60° | 71.6° | 73.8° | 69.6° | CI run, cp_loop |
+| Sink amplifier loop phase margin, same points, own row ≥ 60° | 116.2° | 110.0° | 124.7° | CI run, cp_loop |
 | Pump sign at the loop level, own row = 1 | 1 | 1 | 1 | CI run, pump_sign |
-| Pump source / sink current, code 2, vc 0.6 V, ideal 50 µA bias, own rows 380 to 420 µA | 392.9 / 392.6 µA | 361.4 / 361.2 µA, open | 430.5 / 429.8 µA, open | CI run, cp |
-| Pump source-sink match over vc 0.3 V to VDD − 0.3 V, own row ≤ 5 % | 0.48 % | 0.29 % | 0.94 % | CI run, cp |
-| Largest deterministic tone of the settled whole transistor loop, own row ≤ −60 dBc | −63.7 dBc at 5.5 MHz, 37 fs deterministic | | | CI run, loop |
-| Largest deterministic tone of the settle run, own row ≤ −60 dBc | −73.0 dBc at 11.4 MHz, 13 fs | −71.2 dBc at 9.4 MHz, 16 fs | −71.3 dBc at 3.9 MHz, 15 fs | CI run, settle |
-| vbp sampled once a comparison, peak to peak, own rows ≤ 1 mV | 0.58 mV (loop), 0.61 mV (settle) | 0.73 mV (settle) | 0.84 mV (settle) | CI run, loop and settle |
+| Pump source / sink current, code 2, vc 0.6 V, ideal 50 µA bias, own rows 380 to 420 µA | 400.8 / 400.5 µA | 396.2 / 396.1 µA | 405.8 / 405.1 µA | CI run, cp |
+| Pump source-sink match over vc 0.3 V to VDD − 0.3 V, own row ≤ 5 % | 0.42 % | 0.22 % | 0.87 % | CI run, cp |
+| Largest deterministic tone of the settled whole transistor loop, own row ≤ −60 dBc | −64.8 dBc at 4.9 MHz, 32 fs deterministic | | | CI run, loop |
+| Largest deterministic tone of the settle run, own row ≤ −60 dBc | −72.8 dBc at 10.7 MHz, 13 fs | −70.8 dBc at 8.3 MHz, 16 fs | −70.5 dBc at 4.0 MHz, 17 fs | CI run, settle |
+| vbp sampled once a comparison, peak to peak, own rows ≤ 1 mV | 0.25 mV (loop), 0.26 mV (settle) | 0.33 mV (settle) | 0.37 mV (settle) | CI run, loop and settle |
 | Band locking 4.0 GHz nearest mid-range | 9 | 13 | 4 | CI run, vco_tune, extracted VCO core |
 | VCO gain of that band, three-point slope | 136 MHz/V | 151 MHz/V | 121 MHz/V | CI run, vco_tune, extracted VCO core |
 | VCO gain at the loop's lock point, model parabola | 190 MHz/V | 169 MHz/V | 161 MHz/V | CI run, model |
 | VCO gain across the vtune window, model parabola | 159 to 200 MHz/V | 155 to 220 MHz/V | 155 to 168 MHz/V | CI run, model |
 | VCO core area and wiring capacitance | 39 086 µm², 787.4 fF | | | CI run, VCO core sign-off |
-| PFD reset pulse, target 150 to 250 ps | 265 ps | 365 ps | 193 ps | CI run, pfd_cp |
-| Pump current at the lock point, code 2, with the bias block | 404 µA | 325 µA | 506 µA | CI run, model |
+| PFD reset pulse, target 150 to 250 ps | 267 ps | 367 ps | 194 ps | CI run, pfd_cp |
+| Pump current at the lock point, code 2, with the bias block | 415 µA | 351 µA | 490 µA | CI run, model |
 | Trim step per LSB, mean of both edges | 18.8 ps | 23.7 ps | 14.7 ps | CI run, spur |
-| Trim residual after the SAR, 40 / 60 % duty | 4.5 / 5.6 ps | 11.4 / 39.7 ps | 5.0 / 7.5 ps | CI run, spur |
+| Trim residual at the code the SAR reaches, 40 / 60 % duty | 4.5 / 5.6 ps | 11.4 / 39.7 ps | 5.0 / 7.5 ps | CI run, spur |
 | Sampler window W | 105 ps | 117 ps | 89 ps | block bench sampler |
 | Window comparator trip points, fraction of VDD | 0.349 / 0.647 | 0.348 / 0.647 | 0.349 / 0.648 | block bench vtune_window |
 | realign release after its ref2x edge | 76 ps | 105 ps | 56 ps | block bench realign |
 | First fb edge after wake against ref2x, budget ±0.3 ns | | +921 ps, open | +209 ps | wake bench, commit b492272 |
-| Pump bias within 5 mV after the hold release at wake | | 60 ns | 36 ns | wake bench, commit b492272 |
+| Pump bias within 5 mV after the hold release at wake | | 60 ns | 36 ns | wake bench, commit b492272, before the sink amplifier |
 | VCO start after en, 10 % of final amplitude | | 96 ns | 38 ns | wake bench |
 | Bias output current, each port | 50.3 µA | 42.6 µA | 59.5 µA | block bench bias |
 | Doubler delay (ref2x pulse width) | 1.40 ns | 1.94 ns | 1.03 ns | block bench doubler |
@@ -109,19 +110,19 @@ The bias, doubler, divider and buffer figures come from block benches run before
 
 | Block | Current | Run |
 |---|---|---|
-| PFD and pump | 0.91 mA | CI run, pfd_cp |
+| PFD and pump | 1.01 mA | CI run, pfd_cp |
 | div2_cml and cml2cmos | 1.77 and 0.49 mA | block benches div2_cml and cml2cmos |
 | div16_tspc | 0.27 mA | block bench div16_tspc |
 | cmlbuf | 5.75 mA | block bench cmlbuf |
 | bias | 0.32 mA | block bench bias |
 | refbuf_trim and doubler | 0.07 and 0.03 mA | block benches refbuf_trim and doubler |
-| Whole loop, 17.14 mW at 1.2 V | 14.3 mA | CI run, loop |
+| Whole loop, 17.26 mW at 1.2 V | 14.4 mA | CI run, loop |
 
 ## Plots
 
 - `doc/vco_layout.png`: the drawn VCO core, written by `make layout` (`layout/snapshot.py`) from the GDS of commit 4c45a22.
 - `doc/tuning_curves.png`: the 16 bands at tt, ss and ff (extracted VCO core, drawn from the tuning tables of vco_tune in the clean-clone CI run of commit 4c45a22, whose tuning figures the CI run repeats).
-- `doc/lock_transient.png`: the whole transistor loop at tt with the pump's vbp and replica drain (extracted VCO core, loop bench in the CI run).
+- `doc/lock_transient.png`: the whole transistor loop at tt with the pump's vbp and replica drain (extracted VCO core, loop bench in the CI run; the run does not save the sink amplifier's bias).
 - `doc/phase_noise.png`: output phase noise by source at tt with the integrated jitter (model in the CI run, an estimate from device noise).
 
 ## Open items

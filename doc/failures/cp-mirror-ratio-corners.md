@@ -30,4 +30,4 @@ In the same cp runs the source current at vc 0.3 V and VDD − 0.3 V is 409 and 
 
 The pfd_cp bench without samples gives a static phase error of 13.2, 16.0 and 17.2 ps at tt, ss and ff (12.6, 15.4 and 9.7 ps on 0dadafb, all within 50 ps). The ff figure comes from vc 0.65 VDD, where the bench's secant search ends with 4.3 fC of residual charge. Transients of the same deck at that point with the fb offset stepped from −30 to 30 ps put the zero of the net charge near −16 ps both on this attempt and on 0dadafb, so the rise at ff is the search's scatter and not the pump. In a transient of the cp bench's circuit on 62ff1a4 with both switches steered to the dummy, vc at 0.6 V and hold released at 50 ns, vbn settles within 5 mV in 16, 13 and 6 ns at tt, ss and ff (4 to 5 ns before) and vbp in 43, 55 and 32 ns as before, so the replica loop still sets the pump's restart.
 
-The pfd_cp mismatch run on 62ff1a4 (20 samples at tt, fixed seed) gives 28.0 ps at worst, against 28.2 ps in the CI run of 7c5ed5a. The wake bench and the whole loop were not run on either attempt. The pump_current_up_corners and pump_current_down_corners rows judge ss and ff, and the cp bench meets them on 62ff1a4.
+The pfd_cp mismatch run on 62ff1a4 (20 samples at tt, fixed seed) gives 28.0 ps at worst, against 28.2 ps in the CI run of 7c5ed5a. The settle bench at ss and ff and the model bench at ss and ff were run on the merged tree with `signoff sim` before it went to CI, and met their rows (lock_held 6.43 and 8.44 ps, phase margin 56.6 and 59.6°). Attempt 2 is the design now. pump_current_up and pump_current_down judge all three corners, and the clean-clone CI run of 9a84f6c met them (400.8, 396.2 and 405.8 µA source) with every other row. The wake bench has not been run on it.
