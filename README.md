@@ -70,7 +70,7 @@ The VCO gain at the band that locks 4.0 GHz nearest mid-range (three-point slope
 
 ### Charge pump
 
-The pump holds three amplifier loops. The replica loop sets the source bias vbp so that the replica drain follows vc, the sink amplifier sets the sink bias vbn so that the sink reference's drain follows vc, and the dummy buffer holds the steering node at vc. Each is compensated by a Miller capacitor with a zero resistor in series (1.9 pF and 3.3 kΩ from vbp to the replica drain and from vbn to the sink reference's drain, 1 pF and 2 kΩ in the buffer). The input mirror's legs and its 50 µA reference sit under cascodes, so every copy in the chain works at its reference's drain voltage, which brought the current at code 2 from 361 and 430 µA at ss and ff to 396 and 406 µA (see `doc/failures/`). The cp_loop bench finds each loop's gain from two `.ac` runs, one with voltage and one with current injected at a probe of 0 V and 0 A inside the pump (double injection, which holds with loading on both sides of the probe), at vc of 0.35, 0.5 and 0.65 VDD. In the CI run the replica loop had 85.2 to 88.9° of margin, the sink amplifier's loop 110.0 to 130.4° and the dummy buffer 69.6 to 78.0° over those points and the three corners. Before the compensation the replica loop crossed 0 dB at 90 to 182 MHz with about 0° of margin and limit-cycled (see `doc/failures/`). The wake bench, run with `signoff sim` on commit b492272 and not in CI, shows vbp within 5 mV of its final value 60 ns after the hold release at ss and 36 ns at ff, inside the 7 ref_clk cycles that the logic waits. The wake bench has not been run on the sink amplifier, whose bias vbn settled in 6 to 16 ns after the hold release in a transient of the pump alone (`signoff sim`, commit 62ff1a4).
+The pump holds three amplifier loops. The replica loop sets the source bias vbp so that the replica drain follows vc, the sink amplifier sets the sink bias vbn so that the sink reference's drain follows vc, and the dummy buffer holds the steering node at vc. Each is compensated by a Miller capacitor with a zero resistor in series (1.9 pF and 3.3 kΩ from vbp to the replica drain and from vbn to the sink reference's drain, 1 pF and 2 kΩ in the buffer). The input mirror's legs and its 50 µA reference sit under cascodes, so every copy in the chain works at its reference's drain voltage, which brought the current at code 2 from 361 and 430 µA at ss and ff to 396 and 406 µA (see `doc/failures/`). The cp_loop bench finds each loop's gain from two `.ac` runs, one with voltage and one with current injected at a probe of 0 V and 0 A inside the pump (double injection, which holds with loading on both sides of the probe), at vc of 0.35, 0.5 and 0.65 VDD. In the CI run the replica loop had 85.2 to 88.9° of margin, the sink amplifier's loop 110.0 to 130.4° and the dummy buffer 69.6 to 78.0° over those points and the three corners. Before the compensation the replica loop crossed 0 dB at 90 to 182 MHz with about 0° of margin and limit-cycled (see `doc/failures/`). The wake bench, run with `signoff sim` on commit d15973b and not in CI, shows vbp within 5 mV of its final value 56 ns after the hold release at ss and 32 ns at ff, inside the 7 ref_clk cycles that the logic waits, and the sink amplifier's bias vbn settled in 6 to 16 ns in a transient of the pump alone (`signoff sim`, commit 62ff1a4).
 
 In the settled loop vbp moves by about 20 mV during each comparison and returns before the next (`doc/lock_transient.png`). Sampled 1 ns before each rising ref2x edge it moves by 0.25 mV over the last 64 comparisons at tt (loop_vbp_ripple) and by 0.26 to 0.37 mV in the settle runs. The static phase error fell from 22.1, 24.2 and 18.5 ps to 12.6, 15.4 and 9.7 ps at tt, ss and ff with the compensation (CI run of 7c5ed5a), and the mismatch worst from 38.5 to 28.2 ps. With the cascoded mirror and the sink amplifier the CI run reads 13.2, 16.0 and 17.2 ps and 28.0 ps. The rise at ff is the search's own resolution at vc 0.65 VDD, where its last run leaves 4.3 fC a cycle, and a sweep of the fb offset from -30 to 30 ps there puts the zero near -16 ps on the pump before and after the change (`signoff sim`). The pump's share of the jitter rose from 248 to 295 fs at tt with the compensation.
 

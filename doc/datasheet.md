@@ -95,9 +95,9 @@ The doubler's in-band gain at 100 kHz against the same loop at 62.5 MHz and N = 
 | Sampler window W | 105 ps | 117 ps | 89 ps | block bench sampler |
 | Window comparator trip points, fraction of VDD | 0.349 / 0.647 | 0.348 / 0.647 | 0.349 / 0.648 | block bench vtune_window |
 | realign release after its ref2x edge | 76 ps | 105 ps | 56 ps | block bench realign |
-| First fb edge after wake against ref2x, budget ±0.3 ns | | +921 ps, open | +209 ps | wake bench, commit b492272 |
-| Pump bias within 5 mV after the hold release at wake | | 60 ns | 36 ns | wake bench, commit b492272, before the sink amplifier |
-| VCO start after en, 10 % of final amplitude | | 96 ns | 38 ns | wake bench |
+| First fb edge after wake against ref2x, budget ±0.3 ns | | +922 ps, open | +209 ps | wake bench, commit d15973b |
+| Pump bias within 5 mV after the hold release at wake | | 56 ns | 32 ns | wake bench, commit d15973b |
+| VCO start after en, 10 % of final amplitude | | 90 ns | 36 ns | wake bench, commit d15973b |
 | Bias output current, each port | 50.3 µA | 42.6 µA | 59.5 µA | block bench bias |
 | Doubler delay (ref2x pulse width) | 1.40 ns | 1.94 ns | 1.03 ns | block bench doubler |
 | div2_cml output swing, differential p-p | 1016 mV | 977 mV | 997 mV | block bench div2_cml |
