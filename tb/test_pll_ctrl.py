@@ -595,13 +595,12 @@ async def recalibration_case(dut, change):
     return None
 
 
-@cocotb.test()
-async def relock_band(dut):
-    # the oscillator falls 60 MHz, more than vtune can follow
-    def slower(p):
-        p.band_frequency = p.band_frequency - 60e6
+async def band_shift_case(dut, shift):
+    """Recalibration after a loss in which every band moves by shift, past what vtune can follow."""
+    def shifted(p):
+        p.band_frequency = p.band_frequency + shift
 
-    result = await recalibration_case(dut, slower)
+    result = await recalibration_case(dut, shifted)
     if result is not None:
         bench, band, _, searched = result
         bench.check(searched, "no band search after the relock time-out")
@@ -609,22 +608,18 @@ async def relock_band(dut):
         vtune = bench.plant.v2 / bench.plant.p.vdd
         bench.check(0.35 < vtune < 0.65, f"vtune {vtune:.2f} VDD outside the window")
         finish(bench)
+
+
+@cocotb.test()
+async def relock_band(dut):
+    # the oscillator falls 60 MHz
+    await band_shift_case(dut, -60e6)
 
 
 @cocotb.test()
 async def relock_band_fast(dut):
     # the oscillator rises 60 MHz, so the relock keeps seeing dn_late as the phase runs ahead
-    def faster(p):
-        p.band_frequency = p.band_frequency + 60e6
-
-    result = await recalibration_case(dut, faster)
-    if result is not None:
-        bench, band, _, searched = result
-        bench.check(searched, "no band search after the relock time-out")
-        bench.check(int(dut.band.value) != band, f"still at band {band}")
-        vtune = bench.plant.v2 / bench.plant.p.vdd
-        bench.check(0.35 < vtune < 0.65, f"vtune {vtune:.2f} VDD outside the window")
-        finish(bench)
+    await band_shift_case(dut, 60e6)
 
 
 @cocotb.test()
