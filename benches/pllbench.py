@@ -812,8 +812,11 @@ def trim_search(measure_code):
     sign = trim_sign(readings[0])
     base = sign << 7
 
+    def code_of(magnitude):
+        return base | magnitude if magnitude else 0
+
     def reading(magnitude):
-        code = base | magnitude if magnitude else 0
+        code = code_of(magnitude)
         if code not in readings:
             readings[code] = measure_code(code)
         return readings[code]
@@ -827,7 +830,7 @@ def trim_search(measure_code):
         if guesses >= TRIM_GUESSES:
             trial = (low + high) // 2
         elif high == 128:
-            known = sorted(m for m in range(low + 1) if (base | m if m else 0) in readings)
+            known = sorted(m for m in range(low + 1) if code_of(m) in readings)
             if len(known) < 2:
                 trial = low + 1
             else:
@@ -845,7 +848,7 @@ def trim_search(measure_code):
         else:
             high = trial
 
-    magnitudes = sorted(m for m in range(128) if (base | m if m else 0) in readings)
+    magnitudes = sorted(m for m in range(128) if code_of(m) in readings)
     if not monotonic([reading(m) for m in magnitudes]):
         low = 0
         for bit in range(6, -1, -1):
