@@ -15,7 +15,7 @@ import pllbench as bench
 import tones
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from model import loop, noise, sequence  # noqa: E402
+from model import loop, noise, realign, sequence  # noqa: E402
 
 FREF = 125e6
 N = 32
@@ -29,7 +29,6 @@ ISF_STEP = 2.5e-12
 VCO_STEP = 4e-12
 START_STEP = 10e-12
 NOISE_PHASES = 8
-REALIGN = 0.3e-9
 # first comparison of the settling run with the behavioural oscillator
 START_ERROR = 1.10e-9
 SETTLE = 1.2e-6
@@ -555,7 +554,7 @@ class Corner:
         points, freqs, vlock = self.curve(self.band)
         low, high = (edge * self.vdd for edge in sequence.WINDOW)
         step = 0
-        while (vlock is None or not low <= vlock <= high) and step < sequence.RESTEPS:
+        while (vlock is None or not low <= vlock <= high) and step < sequence.built_waits().resteps:
             self.band += 1 if vlock is None or vlock > high else -1
             points, freqs, vlock = self.curve(self.band)
             step += 1
@@ -763,7 +762,24 @@ def doubler_gain(corner, at=100e3):
     return 10 * np.log10(in_band(FREF / 2, 2 * N, False) / in_band(FREF, N, True))
 
 
-def figures(corner):
+def note(text):
+    print(f"note: {text}")
+
+
+def realignment(name, table=realign.TABLE):
+    """Worst realignment error of each sign for the corner, from the wake bench's table."""
+    bounds = realign.bounds(realign.read_table(table), name)
+    if bounds.pooled:
+        codes = ", ".join(f"{corner} code {code}" for corner, code in bounds.codes.items())
+        note(f"the realignment table has no rows at {name}, so the worst of each sign over {codes} is taken")
+    for sign in ("late", "early"):
+        if getattr(bounds, sign) is None:
+            note(f"the realignment table has no {sign} error for {name}, so relock is taken from the other sign alone")
+    return bounds
+
+
+def figures(corner, bounds, waits=None):
+    waits = waits or sequence.built_waits()
     filt = filter_of(corner)
     out = {}
     out["bandwidth_mhz"] = loop.bandwidth(corner.icp, corner.kvco, N, FREF, filt) / 1e6
@@ -780,12 +796,29 @@ def figures(corner):
     mid = corner.vdd / 2
     total_time, band, steps = sequence.cold_lock(
         lambda b: corner.frequency(b, mid), lambda b: corner.curve(b)[2] if b in corner.curves else None,
-        corner.vdd, corner.icp, corner.kvco, FREF, filt, mid)
+        corner.vdd, corner.icp, corner.kvco, FREF, filt, mid, waits=waits)
+    if not waits.release_calibration:
+        note("the RTL declares no release calibration, so cold lock counts 0 us for it")
     out["cold_lock_us"] = total_time * 1e6
     for name, value in steps.items():
         out[f"cold_{name}_us"] = value * 1e6
-    out["relock_us"] = sequence.relock(corner.vco_start, corner.droop, REALIGN, corner.icp, corner.kvco_low,
-                                       FREF, filt, held=corner.droop_vtune) * 1e6
+
+    # relock from the wake request, for the worst realignment of each sign
+    out["relock_wake_us"] = sequence.wake_to_comparison(FREF, waits) * 1e6
+    out["vco_start_margin_ns"] = (waits.wake_wait / sequence.REF_CLOCK - corner.vco_start) * 1e9
+    if not bounds.pooled:
+        out["realign_code"] = bounds.codes[corner.name]
+    relocks = []
+    for sign in ("late", "early"):
+        error = getattr(bounds, sign)
+        if error is None:
+            continue
+        time = sequence.relock(error, corner.droop, corner.icp, corner.kvco_low, FREF, filt, waits,
+                               held=corner.droop_vtune)
+        out[f"realign_{sign}_ps"] = error * 1e12
+        out[f"relock_{sign}_us"] = time * 1e6
+        relocks.append(time)
+    out["relock_us"] = max(relocks) * 1e6
     return out, (f, parts)
 
 
@@ -873,6 +906,13 @@ def main():
 
     env = bench.corner()
     workdir = env["dir"] / "model"
+    if args.mode == "model":
+        # the logic's waits and the realignment table are read first, so that neither fails after the runs
+        name = os.environ.get("SIGNOFF_CORNER")
+        if not name:
+            raise bench.BenchError("SIGNOFF_CORNER is not set; run through signoff")
+        waits = sequence.built_waits()
+        bounds = realignment(name)
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     lock = None
     if args.mode != "model":
@@ -892,10 +932,11 @@ def main():
             lock = locking.result()
     else:
         corner = measure(env, workdir)
+        corner.name = name
         report(parameters(corner))
 
     if args.mode == "model":
-        out, (f, parts) = figures(corner)
+        out, (f, parts) = figures(corner, bounds, waits)
         report(out)
         with open(env["dir"] / "phase_noise.json", "w") as stream:
             json.dump({"f": f.tolist(), "parts": {k: v.tolist() for k, v in parts.items()},

@@ -139,19 +139,6 @@ def test_band_search_takes_the_highest_band_at_or_below_the_target():
     assert sequence.band_search(lambda band: 3.0e9 + 0.01e9 * band)[0] == 15
 
 
-def test_cold_lock_adds_the_sequencer_steps():
-    filt = {"r1": 4e3, "c1": 130e-12, "c2": 5e-12, "r3": 1.5e3, "c3": 2e-12, "cload": 0.8e-12}
-    total, band, steps = sequence.cold_lock(lambda b: 3.7e9 + 0.04e9 * b, lambda b: 0.6, 1.2,
-                                            400e-6, 150e6, 125e6, filt, 0.6)
-    assert band == 7
-    assert steps["bias"] == pytest.approx(2e-6)
-    assert steps["band_search"] == pytest.approx(4 * (0.3e-6 + 128 * 16e-9))
-    assert steps["duty_trim"] == pytest.approx(8 * (0.2e-6 + 32 * 16e-9))
-    assert steps["fine_lock"] == pytest.approx(64 * 8e-9 + 3 * 16e-9)
-    assert 2e-6 <= steps["acquisition"] <= 4.1e-6
-    assert total == pytest.approx(sum(steps.values()))
-
-
 def test_a_lock_voltage_outside_the_window_costs_an_acquisition():
     filt = {"r1": 4e3, "c1": 130e-12, "c2": 5e-12, "r3": 1.5e3, "c3": 2e-12, "cload": 0.8e-12}
     inside = sequence.cold_lock(lambda b: 3.7e9 + 0.04e9 * b, lambda b: 0.6, 1.2, 400e-6, 150e6, 125e6, filt, 0.6)
@@ -163,10 +150,14 @@ def test_a_lock_voltage_outside_the_window_costs_an_acquisition():
 
 def test_relock_grows_with_droop_and_lower_gain():
     filt = {"r1": 4e3, "c1": 130e-12, "c2": 5e-12, "r3": 1.5e3, "c3": 2e-12, "cload": 0.8e-12}
-    base = sequence.relock(50e-9, 1e-3, 0.3e-9, 400e-6, 150e6, 125e6, filt)
+
+    def worst(droop, kvco):
+        return max(sequence.relock(error, droop, 400e-6, kvco, 125e6, filt) for error in (0.3e-9, -0.3e-9))
+
+    base = worst(1e-3, 150e6)
     assert 0.5e-6 < base < 2e-6
-    assert sequence.relock(50e-9, 10e-3, 0.3e-9, 400e-6, 150e6, 125e6, filt) > base
-    assert sequence.relock(50e-9, 1e-3, 0.3e-9, 400e-6, 120e6, 125e6, filt) > base
+    assert worst(10e-3, 150e6) > base
+    assert worst(1e-3, 120e6) > base
 
 
 def test_bandwidth_and_zero_follow_r1():

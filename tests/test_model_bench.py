@@ -188,3 +188,60 @@ def test_model_measures_the_filter_after_the_oscillator(monkeypatch, tmp_path):
     model_bench.measure({"vdd": 1.2}, tmp_path)
     assert calls.count("lpf") == 1
     assert calls.index("oscillator") < calls.index("lpf")
+
+
+def test_every_figure_uses_the_corners_measured_filter(monkeypatch):
+    from model import realign, sequence
+
+    measured = {"r1": 4.65e3, "r1_switch": 576, "c1": 144e-12, "c2": 5.5e-12, "r3": 1.66e3, "c3": 2.2e-12,
+                "switch_share_max": 0.17}
+
+    class Measured:
+        name = "ss"
+        vdd = 1.2
+        icp = 400e-6
+        kvco, kvco_low, kvco_high = 150e6, 120e6, 180e6
+        vco_start = 60e-9
+        droop, droop_vtune = 1e-3, 1e-3
+        filter = measured
+        cload = 0.9e-12
+        curves = {7: ((0.5, 0.6, 0.7), (3.96e9, 4.0e9, 4.04e9), 0.6)}
+
+        def frequency(self, band, vtune):
+            return 3.7e9 + 0.04e9 * band
+
+        def curve(self, band):
+            return self.curves[band]
+
+    seen = []
+    open_loop, filter_states = loop.open_loop, loop.filter_states
+
+    def recorded_open_loop(f, icp, kvco, n, fref, filt):
+        seen.append(dict(filt))
+        return open_loop(f, icp, kvco, n, fref, filt)
+
+    def recorded_states(**filt):
+        seen.append(dict(filt))
+        return filter_states(**filt)
+
+    monkeypatch.setattr(loop, "open_loop", recorded_open_loop)
+    monkeypatch.setattr(loop, "filter_states", recorded_states)
+    monkeypatch.setattr(model_bench, "noise_sources",
+                        lambda corner, f, fref, doubled=True: {"vco": ("vco", 1e-12 * (1e3 / f) ** 2)})
+    bounds = realign.Bounds(late=300e-12, early=-200e-12, codes={"ss": 5}, pooled=False)
+    out, _ = model_bench.figures(Measured(), bounds, sequence.read_waits(ROOT / "tests" / "cases" / "rtl"))
+    expected = {**{name: measured[name] for name in ("r1", "c1", "c2", "r3", "c3")}, "cload": 0.9e-12}
+    assert len(seen) > 10
+    assert all(filt == expected for filt in seen)
+    assert out["relock_us"] == max(out["relock_late_us"], out["relock_early_us"])
+    assert out["realign_code"] == 5
+
+
+def test_realignment_says_when_it_pools_and_fails_without_a_table(tmp_path, capsys):
+    from model import realign
+
+    bounds = model_bench.realignment("tt", ROOT / "tests" / "cases" / "realign_errors.csv")
+    assert bounds.pooled
+    assert "no rows at tt" in capsys.readouterr().out
+    with pytest.raises(realign.TableError):
+        model_bench.realignment("ss", tmp_path / "realign_errors.csv")
