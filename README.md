@@ -80,6 +80,26 @@ The pump_sign bench runs the pll subcircuit twice from vtune VDD/2, once with th
 
 The model bench measures the loop filter at each corner in one small-signal run of the lpf cell, with hold and preset low at the lock voltage that the bench finds. R1 includes the hold switch, which is 6.8, 15.6 and 6.2 % of R1 at the tt, ss and ff lock points and up to 13.1, 16.5 and 9.7 % across the vtune window, so the model uses the measured R1 (3.92, 4.83 and 3.48 kΩ) and the measured C1 (130.8, 143.9 and 117.7 pF), C2, R3 and C3 in place of the design values wherever it uses the filter. Against the nominal filter this moved the bandwidth at ss from 1.68 to 2.00 MHz and the phase margin from 60.5 to 57.6° (CI run of 7c5ed5a).
 
+### Relock and cold lock in the model
+
+Relock is counted from the wake request, the write that clears standby, as the logic runs it. The standby bit reaches the sequencer through a two-flop synchroniser and leaves standby on the next ref_clk edge, 3 cycles at most. The sequencer then waits WAKE_WAIT_CYCLES with en high and PUMP_SETTLE_CYCLES with hold released, and its registered wake output rises one cycle later. realign's two flops on falling ref2x edges and its latch on the next rising edge take at most three ref2x periods, and the first comparison is one period after the release. The model reads the two waits from `rtl/pll_seq.sv` through the overrides of `rtl/pll_ctrl.sv`, so with 13 and 7 cycles the first comparison comes 0.416 µs after the request. The loop then settles to within 10 ps from the realignment error, with the corner's measured filter, pump current, lowest gain in the window and standby droop. The VCO start does not enter, because the logic does not wait for it, and the bench prints the start wait's margin over it instead.
+
+The realignment error comes from `model/realign_errors.csv`, the wake bench's table of first-fb-edge errors. At each corner the calibrated code is the code with the most rows, and a tie fails. The model settles from the worst late and the worst early error over the start phases at that code. A corner without rows takes the worst of each sign over all corners, and the bench says so. Until the phase sweep lands, the table holds the wake bench's single-phase figures of commit d15973b (+922 ps at ss and +209 ps at ff, code 1), so tt takes +922 ps and no corner has an early error.
+
+Cold lock takes its waits from the same RTL: the bias and start waits, the band settle and counting windows, the acquisition windows and minimum, the re-steps, the trim settle and read, and the lock length from the reset value of lock_length. A release-state calibration would add its trials times its trial length, and the model fails on release calibration parameters that it cannot read. The RTL declares none yet, so it counts zero.
+
+`signoff sim` of the model bench on commit f573470 gives these figures. The earlier count is the bench on commit 1408eda at tt and ss, and at ff the same formula applied to the ff run's parameters. Bandwidth, phase margin, jitter and doubler gain did not move. The relock row of the CI table above predates this count.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| realignment error taken | +922 ps (from ss) | +922 ps | +209 ps |
+| relock, earlier count | 1.314 µs | 1.520 µs | 1.161 µs |
+| relock from the wake request | 1.936 µs | 2.344 µs | 1.344 µs |
+| cold lock, earlier count | 21.744 µs | 19.696 µs | 19.696 µs |
+| cold lock with the RTL's waits | 22.096 µs | 20.016 µs | 20.016 µs |
+
+Relock at ss misses its 2 µs limit with the uncalibrated release (see `doc/failures/`). From the same run's parameters it stays under 2 µs for a realignment error up to about ±0.49 ns.
+
 ### Jitter
 
 The jitter is an estimate from device noise and simulated sensitivities, since ngspice devices are silent in transient. At tt the pump gives 295 fs of the 317 fs, R1 64 fs, the VCO 64 fs and R3 43 fs (CI run, model). Its phase noise by source is `doc/phase_noise.png`.
