@@ -42,7 +42,7 @@ set_input_delay -min 0.1 -clock fb -clock_fall [get_ports dn_late]
 # controls to the analog blocks
 # wake is retimed by the realign flop on the ref2x edge that follows the falling ref_clk edge,
 # so half a reference period is left outside for every control
-set control_outputs [get_ports {bias_en en preset wake win_en band[*] duty[*]}]
+set control_outputs [get_ports {bias_en en preset wake win_en band[*] duty[*] rel[*]}]
 set_output_delay -max 8.0 -clock ref_clk $control_outputs
 set_output_delay -min 0.0 -clock ref_clk $control_outputs
 

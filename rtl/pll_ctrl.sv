@@ -1,5 +1,7 @@
 module pll_ctrl #(
-  parameter int WAKE_WAIT_CYCLES = 13
+  parameter int WAKE_WAIT_CYCLES = 13,
+  parameter int CAL_TRIALS       = 4,
+  parameter int CAL_STEPS        = 4
 ) (
   input  logic       rst_n,
   input  logic       ref_clk,
@@ -26,22 +28,25 @@ module pll_ctrl #(
   output logic [3:0] band,
   output logic [7:0] duty,
   output logic [1:0] icp,
+  output logic [2:0] rel,
   output logic       locked
 );
 
-  localparam int STATUS_WIDTH = 33;
+  localparam int STATUS_WIDTH = 36;
 
   logic        ref_rst_n;
 
-  logic        enable, standby, manual_band, manual_trim, restart_toggle;
+  logic        enable, standby, manual_band, manual_trim, manual_release, restart_toggle;
   logic [3:0]  band_code;
   logic [7:0]  trim_code;
+  logic [2:0]  release_code;
   logic [2:0]  miss_limit;
   logic [1:0]  lock_length;
 
-  logic        ref_enable, ref_standby, ref_manual_band, ref_manual_trim, ref_restart_toggle;
+  logic        ref_enable, ref_standby, ref_manual_band, ref_manual_trim, ref_manual_release, ref_restart_toggle;
   logic [3:0]  ref_band_code;
   logic [7:0]  ref_trim_code;
+  logic [2:0]  ref_release_code;
   logic [2:0]  ref_miss_limit;
   logic [1:0]  ref_lock_length;
   logic        restart_seen;
@@ -64,6 +69,7 @@ module pll_ctrl #(
   logic        seq_locked;
   logic        lost, cal_done, cal_fail;
   logic [4:0]  state_code;
+  logic [2:0]  release_state;
   logic [11:0] last_count;
 
   logic        status_request;
@@ -75,18 +81,18 @@ module pll_ctrl #(
 
   pll_regs #(.STATUS_WIDTH(STATUS_WIDTH)) regs (
     .pclk, .rst_n, .psel, .penable, .pwrite, .paddr, .pwdata, .prdata,
-    .enable, .standby, .manual_band, .manual_trim, .restart_toggle,
-    .band_code, .trim_code, .icp, .miss_limit, .lock_length,
+    .enable, .standby, .manual_band, .manual_trim, .manual_release, .restart_toggle,
+    .band_code, .trim_code, .release_code, .icp, .miss_limit, .lock_length,
     .status_request, .status_data, .status_ack, .ref_beat, .alarm
   );
 
   // settings into the reference domain, quasi-static apart from the restart toggle
-  sync2 #(.WIDTH(22), .RESET_VALUE({1'b1, 1'b0, 1'b0, 1'b0, 1'b0, 4'd8, 8'd0, 3'd4, 2'd2})) settings_sync (
+  sync2 #(.WIDTH(26), .RESET_VALUE({1'b1, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0, 4'd8, 8'd0, 3'd1, 3'd4, 2'd2})) settings_sync (
     .clk(ref_clk), .rst_n(ref_rst_n),
-    .d({enable, standby, manual_band, manual_trim, restart_toggle,
-        band_code, trim_code, miss_limit, lock_length}),
-    .q({ref_enable, ref_standby, ref_manual_band, ref_manual_trim, ref_restart_toggle,
-        ref_band_code, ref_trim_code, ref_miss_limit, ref_lock_length})
+    .d({enable, standby, manual_band, manual_trim, manual_release, restart_toggle,
+        band_code, trim_code, release_code, miss_limit, lock_length}),
+    .q({ref_enable, ref_standby, ref_manual_band, ref_manual_trim, ref_manual_release, ref_restart_toggle,
+        ref_band_code, ref_trim_code, ref_release_code, ref_miss_limit, ref_lock_length})
   );
 
   always_ff @(posedge ref_clk or negedge ref_rst_n)
@@ -112,14 +118,15 @@ module pll_ctrl #(
     .clk(ref_clk), .rst_n(ref_rst_n), .d({early_r, early_f, inwin}), .q({ref_early_r, ref_early_f, ref_inwin})
   );
 
-  pll_seq #(.WAKE_WAIT_CYCLES(WAKE_WAIT_CYCLES)) seq (
+  pll_seq #(.WAKE_WAIT_CYCLES(WAKE_WAIT_CYCLES), .CAL_TRIALS(CAL_TRIALS), .CAL_STEPS(CAL_STEPS)) seq (
     .clk(ref_clk), .rst_n(ref_rst_n),
     .enable(ref_enable), .standby(ref_standby), .manual_band(ref_manual_band),
-    .manual_trim(ref_manual_trim), .restart, .band_code(ref_band_code), .trim_code(ref_trim_code),
+    .manual_trim(ref_manual_trim), .manual_release(ref_manual_release), .restart,
+    .band_code(ref_band_code), .trim_code(ref_trim_code), .release_code(ref_release_code),
     .miss_limit(ref_miss_limit), .lock_length(ref_lock_length),
     .early_r(ref_early_r), .early_f(ref_early_f), .inwin(ref_inwin), .win_lo, .win_hi,
     .count_gray(ref_count_gray), .alarm(ref_alarm), .returned(ref_returned),
-    .bias_en, .en, .hold(seq_hold), .preset, .wake, .win_en, .band, .duty,
+    .bias_en, .en, .hold(seq_hold), .preset, .wake, .win_en, .band, .duty, .rel, .release_state,
     .locked(seq_locked), .lost, .cal_done, .cal_fail, .state_code, .last_count,
     .lock_armed, .alarm_clear, .ref_toggle, .ref_beat
   );
@@ -130,9 +137,9 @@ module pll_ctrl #(
   always_ff @(posedge ref_clk or negedge ref_rst_n)
     if (!ref_rst_n) begin
       status_request <= 1'b0;
-      status_data    <= {12'd0, 8'd0, 4'd8, 5'd0, 4'd0};
+      status_data    <= {3'd1, 12'd0, 8'd0, 4'd8, 5'd0, 4'd0};
     end else if (ref_status_ack == status_request) begin
-      status_data    <= {last_count, duty, band, state_code, cal_fail, cal_done, lost, seq_locked};
+      status_data    <= {release_state, last_count, duty, band, state_code, cal_fail, cal_done, lost, seq_locked};
       status_request <= !status_request;
     end
 

@@ -1,6 +1,6 @@
 module pll_regs #(
   parameter int REF_WATCH_CYCLES = 32,
-  parameter int STATUS_WIDTH     = 33
+  parameter int STATUS_WIDTH     = 36
 ) (
   input  logic        pclk,
   input  logic        rst_n,
@@ -15,9 +15,11 @@ module pll_regs #(
   output logic        standby,
   output logic        manual_band,
   output logic        manual_trim,
+  output logic        manual_release,
   output logic        restart_toggle,
   output logic [3:0]  band_code,
   output logic [7:0]  trim_code,
+  output logic [2:0]  release_code,
   output logic [1:0]  icp,
   output logic [2:0]  miss_limit,
   output logic [1:0]  lock_length,
@@ -29,7 +31,7 @@ module pll_regs #(
   input  logic        alarm
 );
 
-  localparam logic [STATUS_WIDTH-1:0] STATUS_RESET = {12'd0, 8'd0, 4'd8, 5'd0, 4'd0};
+  localparam logic [STATUS_WIDTH-1:0] STATUS_RESET = {3'd1, 12'd0, 8'd0, 4'd8, 5'd0, 4'd0};
 
   logic        rst_sync_n;
   logic        write;
@@ -60,6 +62,7 @@ module pll_regs #(
   logic [3:0]  status_band;
   logic [7:0]  status_duty;
   logic [11:0] status_count;
+  logic [2:0]  status_release;
 
   reset_sync pclk_reset (.clk(pclk), .rst_n(rst_n), .rst_sync_n(rst_sync_n));
 
@@ -73,9 +76,11 @@ module pll_regs #(
       standby        <= 1'b0;
       manual_band    <= 1'b0;
       manual_trim    <= 1'b0;
+      manual_release <= 1'b0;
       restart_toggle <= 1'b0;
       band_code      <= 4'd8;
       trim_code      <= 8'd0;
+      release_code   <= 3'd1;
       icp            <= 2'd2;
       miss_limit     <= 3'd4;
       lock_length    <= 2'd2;
@@ -85,7 +90,8 @@ module pll_regs #(
           enable      <= pwdata[0];
           standby     <= pwdata[1];
           manual_band <= pwdata[2];
-          manual_trim <= pwdata[3];
+          manual_trim    <= pwdata[3];
+          manual_release <= pwdata[5];
           if (pwdata[4])
             restart_toggle <= !restart_toggle;
         end
@@ -96,6 +102,7 @@ module pll_regs #(
           miss_limit  <= pwdata[2:0];
           lock_length <= pwdata[5:4];
         end
+        4'h9: release_code <= pwdata[2:0];
         default: ;
       endcase
     end
@@ -112,7 +119,7 @@ module pll_regs #(
       status_ack <= request_sync;
     end
 
-  assign {status_count, status_duty, status_band, status_state,
+  assign {status_release, status_count, status_duty, status_band, status_state,
           status_cal_fail, status_cal_done, status_lost, status_locked} = status;
 
   // reference watch, armed by the first beat after reset
@@ -184,7 +191,7 @@ module pll_regs #(
     prdata = 8'h00;
     if (psel && !pwrite)
       case (paddr)
-        4'h0: prdata = {4'b0, manual_trim, manual_band, standby, enable};
+        4'h0: prdata = {2'b0, manual_release, 1'b0, manual_trim, manual_band, standby, enable};
         4'h1: prdata = {4'b0, status_band};
         4'h2: prdata = status_duty;
         4'h3: prdata = {6'b0, icp};
@@ -194,6 +201,7 @@ module pll_regs #(
         4'h6: prdata = {2'b0, lock_length, 1'b0, miss_limit};
         4'h7: prdata = count_low;
         4'h8: prdata = {4'b0, count_high};
+        4'h9: prdata = {5'b0, status_release};
         default: prdata = 8'h00;
       endcase
   end

@@ -14,7 +14,12 @@ module pll_seq #(
   parameter int TRIM_READ_CYCLES    = 32,
   parameter int LOCK_TIMEOUT_CYCLES = 625,
   parameter int REBASE_CYCLES       = 6,
-  parameter int MISS_BLOCK_CYCLES   = 16
+  parameter int MISS_BLOCK_CYCLES   = 16,
+  parameter int CAL_START_CODE      = 3,
+  parameter int CAL_TRIALS          = 4,
+  parameter int CAL_STEPS           = 4,
+  parameter int TRIAL_OFF_CYCLES    = 3,
+  parameter int TRIAL_READ_CYCLES   = 2
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -23,9 +28,11 @@ module pll_seq #(
   input  logic        standby,
   input  logic        manual_band,
   input  logic        manual_trim,
+  input  logic        manual_release,
   input  logic        restart,
   input  logic [3:0]  band_code,
   input  logic [7:0]  trim_code,
+  input  logic [2:0]  release_code,
   input  logic [2:0]  miss_limit,
   input  logic [1:0]  lock_length,
 
@@ -46,6 +53,8 @@ module pll_seq #(
   output logic        win_en,
   output logic [3:0]  band,
   output logic [7:0]  duty,
+  output logic [2:0]  rel,
+  output logic [2:0]  release_state,
   output logic        locked,
   output logic        lost,
   output logic        cal_done,
@@ -79,7 +88,10 @@ module pll_seq #(
     S_RELOCK        = 5'd17,
     S_FAIL          = 5'd18,
     S_HALT          = 5'd19,
-    S_HOLDOVER      = 5'd20
+    S_HOLDOVER      = 5'd20,
+    S_TRIAL_HOLD    = 5'd21,
+    S_TRIAL_OFF     = 5'd22,
+    S_TRIAL_READ    = 5'd23
   } state_t;
 
   state_t      state;
@@ -122,6 +134,23 @@ module pll_seq #(
   logic [6:0]  trim_kept;
   logic [1:0]  exact_next;
 
+  logic        calibrating;
+  logic [2:0]  trial;
+  logic [2:0]  steps;
+  logic        searched;
+  logic signed [7:0] score;
+  logic signed [7:0] score_total;
+  logic signed [7:0] last_score;
+  logic [7:0]  hits;
+  logic [7:0]  hits_total;
+  logic [7:0]  last_hits;
+  logic        late;
+  logic        last_late;
+  logic        flipped;
+  logic        keep_current;
+  logic [7:0]  score_size;
+  logic [7:0]  last_size;
+
   function automatic logic [11:0] gray_to_binary(input logic [11:0] gray);
     logic [11:0] value;
     value[11] = gray[11];
@@ -151,6 +180,21 @@ module pll_seq #(
   assign lock_cycles = 8'd8 << lock_length;
   assign drift_next  = drift + $signed({1'b0, delta}) - 5'sd2;
   assign drift_held  = (drift_next > 5'sd7) ? 5'sd7 : (drift_next < -5'sd7) ? -5'sd7 : drift_next;
+
+  // release calibration
+  // a late comparison (fb still low at ref2x) counts +1 and an early one -1
+  assign score_total = score + (early_r ? -8'sd1 : 8'sd1) + (early_f ? -8'sd1 : 8'sd1);
+  assign hits_total  = hits + 8'(inwin);
+  assign late        = score_total > 8'sd0;
+  assign last_late   = last_score > 8'sd0;
+  assign flipped     = searched && late != last_late;
+  assign score_size  = late ? score_total : -score_total;
+  assign last_size   = last_late ? last_score : -last_score;
+
+  // at a flip, the code nearer zero, then the one with more in-window comparisons, then the early one
+  assign keep_current = (score_size != last_size) ? score_size < last_size
+                      : (hits_total != last_hits) ? hits_total > last_hits
+                      : !late;
 
   // outputs follow the state one cycle later
   logic d_bias_en, d_en, d_hold, d_preset, d_wake;
@@ -184,18 +228,22 @@ module pll_seq #(
         d_hold   = 1'b1;
         d_preset = 1'b1;
       end
-      S_STANDBY_HOLD, S_WAKE_EN: begin
+      S_STANDBY_HOLD, S_WAKE_EN, S_TRIAL_HOLD: begin
         d_hold = 1'b1;
         d_wake = 1'b0;
       end
-      S_STANDBY: begin
+      S_STANDBY, S_TRIAL_OFF: begin
         d_en   = 1'b0;
         d_hold = 1'b1;
         d_wake = 1'b0;
       end
-      S_WAKE_HOLD:
+      S_WAKE_HOLD: begin
+        d_hold = calibrating;
         d_wake = 1'b0;
-      S_HALT, S_HOLDOVER:
+      end
+      S_WAKE_RELEASE:
+        d_hold = calibrating;
+      S_HALT, S_HOLDOVER, S_TRIAL_READ:
         d_hold = 1'b1;
       default: ;
     endcase
@@ -208,6 +256,7 @@ module pll_seq #(
       hold        <= 1'b1;
       preset      <= 1'b1;
       wake        <= 1'b0;
+      rel         <= 3'd1;
       locked      <= 1'b0;
       lock_armed  <= 1'b0;
       alarm_clear <= 1'b1;
@@ -218,7 +267,10 @@ module pll_seq #(
       preset      <= d_preset;
       wake        <= d_wake;
       locked      <= state == S_LOCKED;
-      lock_armed  <= state == S_LOCKED || state == S_WAKE_RELEASE || state == S_RELOCK;
+      lock_armed  <= state == S_LOCKED || state == S_RELOCK || (state == S_WAKE_RELEASE && !calibrating);
+      // the code moves only while the dividers are held, a cycle clear of either wake edge
+      if (!wake && !d_wake)
+        rel <= release_state;
       alarm_clear <= state == S_OFF || state == S_BIAS || state == S_WAKE_HOLD;
     end
 
@@ -238,6 +290,7 @@ module pll_seq #(
       win_en         <= 1'b0;
       band           <= 4'd8;
       duty           <= '0;
+      release_state  <= 3'd1;
       lost           <= 1'b0;
       cal_done       <= 1'b0;
       cal_fail       <= 1'b0;
@@ -258,6 +311,14 @@ module pll_seq #(
       block          <= '0;
       misses         <= '0;
       drift          <= '0;
+      calibrating    <= 1'b0;
+      trial          <= '0;
+      steps          <= '0;
+      searched       <= 1'b0;
+      score          <= '0;
+      last_score     <= '0;
+      hits           <= '0;
+      last_hits      <= '0;
     end else begin
       ref_toggle <= !ref_toggle;
       beat       <= beat + 3'd1;
@@ -301,17 +362,19 @@ module pll_seq #(
             cal_done  <= 1'b0;
             cal_fail  <= 1'b0;
             lost      <= 1'b0;
-            returning <= 1'b0;
-            resteps   <= '0;
-            duty      <= '0;
-            timer     <= 10'(BIAS_CYCLES - 1);
+            returning   <= 1'b0;
+            calibrating <= 1'b0;
+            resteps     <= '0;
+            duty        <= '0;
+            timer       <= 10'(BIAS_CYCLES - 1);
             state     <= S_BIAS;
           end
 
           S_BIAS:
             if (timer == 10'd0) begin
-              timer <= 10'(WAKE_WAIT_CYCLES - 1);
-              state <= S_START;
+              release_state <= manual_release ? release_code : 3'(CAL_START_CODE);
+              timer         <= 10'(WAKE_WAIT_CYCLES - 1);
+              state         <= S_START;
             end
 
           S_START:
@@ -416,7 +479,8 @@ module pll_seq #(
                 state <= S_FAIL;
               end else if (manual_trim) begin
                 duty      <= trim_code;
-                cal_done  <= 1'b1;
+                if (manual_release)
+                  cal_done <= 1'b1;
                 inwin_run <= '0;
                 timer     <= 10'(LOCK_TIMEOUT_CYCLES - 1);
                 state     <= S_LOCK_WAIT;
@@ -464,7 +528,8 @@ module pll_seq #(
                   state     <= S_TRIM_SETTLE;
                 end else begin
                   duty[6:0] <= trim_kept;
-                  cal_done  <= 1'b1;
+                  if (manual_release)
+                    cal_done <= 1'b1;
                   inwin_run <= '0;
                   timer     <= 10'(LOCK_TIMEOUT_CYCLES - 1);
                   state     <= S_LOCK_WAIT;
@@ -473,14 +538,25 @@ module pll_seq #(
             end
           end
 
-          // lock detect
+          // lock detect, and the release calibration at the first lock
           S_LOCK_WAIT: begin
             inwin_run <= inwin ? inwin_run + 8'd1 : 8'd0;
             if (inwin && inwin_run + 8'd1 >= lock_cycles) begin
               block  <= '0;
               misses <= '0;
               drift  <= '0;
-              state  <= S_LOCKED;
+              if (cal_done) begin
+                state <= S_LOCKED;
+              end else begin
+                calibrating <= 1'b1;
+                trial       <= '0;
+                steps       <= '0;
+                searched    <= 1'b0;
+                score       <= '0;
+                hits        <= '0;
+                timer       <= 10'd1;
+                state       <= S_TRIAL_HOLD;
+              end
             end else if (timer == 10'd0) begin
               state <= S_FAIL;
             end
@@ -529,9 +605,63 @@ module pll_seq #(
             if (timer == 10'd0) begin
               drift     <= '0;
               inwin_run <= '0;
-              timer     <= 10'(LOCK_TIMEOUT_CYCLES - 1);
-              state     <= S_RELOCK;
+              if (calibrating) begin
+                timer <= 10'(TRIAL_READ_CYCLES - 1);
+                state <= S_TRIAL_READ;
+              end else begin
+                timer <= 10'(LOCK_TIMEOUT_CYCLES - 1);
+                state <= S_RELOCK;
+              end
             end
+
+          // release trial: standby and wake with the pump held
+          S_TRIAL_HOLD:
+            if (timer == 10'd0) begin
+              timer <= 10'(TRIAL_OFF_CYCLES - 1);
+              state <= S_TRIAL_OFF;
+            end
+
+          S_TRIAL_OFF:
+            if (timer == 10'd0) begin
+              timer <= 10'(WAKE_WAIT_CYCLES - 1);
+              state <= S_WAKE_EN;
+            end
+
+          // read from six cycles after wake rises, past the realign synchroniser, the first fb edge,
+          // the sampler's retime and flag_sync, so that no comparison made with the dividers still
+          // held is counted. the delay is the wake release's REBASE_CYCLES
+          S_TRIAL_READ: begin
+            score <= score_total;
+            hits  <= hits_total;
+            if (timer == 10'd0) begin
+              if (trial != 3'(CAL_TRIALS - 1)) begin
+                trial <= trial + 3'd1;
+                timer <= 10'd1;
+                state <= S_TRIAL_HOLD;
+              end else if (score_total == 8'sd0 || flipped || steps == 3'(CAL_STEPS)
+                           || (late && release_state == 3'd7) || (!late && release_state == 3'd0)) begin
+                // code chosen, then relock through the wake path
+                if (flipped && !keep_current)
+                  release_state <= last_late ? release_state - 3'd1 : release_state + 3'd1;
+                calibrating <= 1'b0;
+                cal_done    <= 1'b1;
+                timer       <= 10'(PUMP_SETTLE_CYCLES - 1);
+                state       <= S_WAKE_HOLD;
+              end else begin
+                // late: larger code, an earlier first edge
+                release_state <= late ? release_state + 3'd1 : release_state - 3'd1;
+                last_score    <= score_total;
+                last_hits     <= hits_total;
+                searched      <= 1'b1;
+                steps         <= steps + 3'd1;
+                trial         <= '0;
+                score         <= '0;
+                hits          <= '0;
+                timer         <= 10'd1;
+                state         <= S_TRIAL_HOLD;
+              end
+            end
+          end
 
           // loss of lock masked until relocked or timed out
           S_RELOCK: begin

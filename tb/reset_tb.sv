@@ -23,22 +23,23 @@ module reset_tb;
   logic [3:0] band;
   logic [7:0] duty;
   logic [1:0] icp;
+  logic [2:0] rel;
 
   int unknown = 0;
   int samples = 0;
 
   pll_ctrl dut (.*);
 
-  function automatic int unknown_bits(input logic [28:0] value);
+  function automatic int unknown_bits(input logic [31:0] value);
     int n = 0;
-    for (int i = 0; i < 29; i++)
+    for (int i = 0; i < 32; i++)
       if (value[i] === 1'bx || value[i] === 1'bz)
         n++;
     return n;
   endfunction
 
   task automatic sample();
-    unknown += unknown_bits({prdata, bias_en, en, hold, preset, wake, win_en, band, duty, icp, locked});
+    unknown += unknown_bits({prdata, bias_en, en, hold, preset, wake, win_en, band, duty, icp, rel, locked});
     samples++;
   endtask
 
