@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had only the specification, the locked limits and the plan, and each finding was worked through as a concrete failing case. The first nine findings (R1 to R9) were fixed in the plan before any circuit was drawn. The cases C1 to C5 came from a second reading of the plan and are being run against the circuits as they are built. D1 to D9 came from reading the first transistor loop against the parts still to come, hunting faults between blocks in mode changes and at limits. E2, E3, E5, E6, E7, E8, E12 and E13 came from a third reading of the signed-off design, in which the pump and filter were also simulated alone. The rest of that reading (E1, E4 and E9 to E11) is on the wake and realignment, which are not rebuilt yet. A finding stays open until the test or run in its last column exists and passes. Where that run is not built yet, the row in ``signoff/pending`` that stands for it is named.
+The plan was reviewed before design work by readers who had only the specification, the locked limits and the plan, and each finding was worked through as a concrete failing case. The first nine findings (R1 to R9) were fixed in the plan before any circuit was drawn. The cases C1 to C5 came from a second reading of the plan and are being run against the circuits as they are built. D1 to D9 came from reading the first transistor loop against the parts still to come, hunting faults between blocks in mode changes and at limits. E2, E3, E5 to E8 and E11 to E13 came from a third reading of the signed-off design, in which the pump and filter were also simulated alone. The rest of that reading (E1, E4, E9 and E10) is on the wake and realignment, which are not rebuilt yet. A finding stays open until the test or run in its last column exists and passes. Where that run is not built yet, the row in ``signoff/pending`` that stands for it is named.
 
 .. list-table::
    :header-rows: 1
@@ -157,6 +157,11 @@ The plan was reviewed before design work by readers who had only the specificati
      - minor
      - The model bench measures R1 with the switch, R3, C1, C2 and C3 on the lpf cell at the corner's lock voltage and uses them wherever the model uses the filter (``doc/failures``, hold switch in R1).
      - Rows ``bandwidth``, ``phase_margin``, ``cold_lock``, ``relock`` and ``jitter`` of the ``model`` bench, which prints the measured values, and the unit test of the filter extraction on a known network.
+   * - E11
+     - A reference lost in lock and back at 48 % duty left the kept trim's rising and falling comparisons 160 ps either side of their mean against a window of about 100 ps, and one back 1.5 % high needed vtune beyond VDD − 0.3 V. Neither relock reached 64 in-window comparisons, and the two time-outs ended in cal_fail.
+     - serious
+     - The relock after a return times out 625 cycles after the first return and strobes the window comparators. vtune outside the window starts the band search again and inside it the duty trim, each ending in lock wait, never in cal_fail directly (register map, reference loss).
+     - Logic cases ``relock_duty_48`` (relock comparisons 161 ps either side of their mean, window read inside, trim code 0x12) and ``relock_ref_high`` (window read above, band 8 to 10), each ending locked with lost, ref_lost and cal_done set and cal_fail clear, without a host write. Both were written after the fix and were not run on the sequencer before it.
    * - E12
      - ref_lost could be cleared only by a restart, which repeats the whole cold lock, and while it was set the status read locked = 0 even after the loop had relocked.
      - serious

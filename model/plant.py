@@ -35,6 +35,12 @@ class PlantParameters:
     window_lo: float = 0.35
     window_hi: float = 0.65
     wake_offset: float = 0.0
+    # first fb edge after a release at code 1 (late positive), and the spread of the restarted
+    # VCO's phase over which each release draws uniformly, centred on it
+    release_error: float = 0.0
+    release_step: float = 250e-12
+    phase_spread: float = 0.0
+    seed: int = 1
     clock_to_q: float = 100e-12
     comparator_delay: float = 1e-9
 
@@ -64,7 +70,7 @@ class Plant:
     def __init__(self, parameters=None):
         self.p = parameters or PlantParameters()
         p = self.p
-        self.period = 1 / p.ref_frequency
+        self.rng = np.random.default_rng(p.seed)
         self.t = 0.0
         self.v1 = p.vdd / 2
         self.v2 = p.vdd / 2
@@ -73,18 +79,23 @@ class Plant:
         self.fb = 0
         self.running = False
         self.released = False
+        self.wake_edges = 0
         self.up = 0
         self.dn = 0
         self.reference = True
         self.stop_time = math.inf
         self.first_missing_edge = None
-        self.controls = dict(en=0, hold=1, preset=1, wake=0, band=8, duty=0, win_en=0)
+        self.controls = dict(en=0, hold=1, preset=1, wake=0, band=8, duty=0, win_en=0, rel=1)
         self.outputs = dict(ref_clk=0, fb=0, early_r=0, early_f=0, inwin=0, dn_late=0, win_lo=0, win_hi=0)
-        self.window_rise = False
+        self.held = dict(r=(0, False), f=(0, False))
         self.fb_rises = 0
         self.errors = []
         self.inwin_run = 0
         self.releases = []
+        self.release_codes = []
+        self.release_errors = []
+        self.release_held = []
+        self.window_reads = []
         self.queue = []
         self.sequence = 0
         self.push(0.0, "ref_rise", 0)
@@ -92,6 +103,10 @@ class Plant:
     def push(self, time, kind, data=None):
         heapq.heappush(self.queue, (time, self.sequence, kind, data))
         self.sequence += 1
+
+    @property
+    def period(self):
+        return 1 / self.p.ref_frequency
 
     # reference
 
@@ -101,7 +116,7 @@ class Plant:
         kept = []
         missing = []
         for event in self.queue:
-            if event[2] in ("ref_rise", "ref_fall", "compare", "pfd_ref") and event[0] >= time:
+            if event[2] in ("ref_rise", "ref_fall", "compare", "pfd_ref", "retime") and event[0] >= time:
                 if event[2] == "compare":
                     missing.append(event[0])
                 elif event[2] == "ref_rise":
@@ -142,6 +157,7 @@ class Plant:
             (start + p.ref_duty * self.period, "ref_fall", None),
             (rise, "compare", "r"),
             (rise + p.static_offset, "pfd_ref", rise),
+            (fall - p.doubler_delay + p.clock_to_q, "retime", None),
             (fall, "compare", "f"),
             (fall + p.static_offset, "pfd_ref", fall),
             (start + self.period, "ref_rise", None),
@@ -217,10 +233,13 @@ class Plant:
         inside = abs(error) < p.window
         self.errors.append((self.t, side, error))
         self.inwin_run = self.inwin_run + 1 if inside else 0
-        if side == "r":
-            self.window_rise = inside
-            return {"early_r": level}
-        return {"early_f": level, "inwin": int(inside and self.window_rise)}
+        self.held[side] = (level, inside)
+
+    def retime(self):
+        """Sampler outputs on the falling trimmed reference edge: this cycle's rising comparison and
+        the previous cycle's falling one, whose successor is loaded a doubler delay later."""
+        (rise_level, rise_inside), (fall_level, fall_inside) = self.held["r"], self.held["f"]
+        return {"early_r": rise_level, "early_f": fall_level, "inwin": int(rise_inside and fall_inside)}
 
     # events
 
@@ -239,6 +258,7 @@ class Plant:
             self.running = True
         if not c["wake"]:
             self.released = False
+            self.wake_edges = 0
             self.up = self.dn = 0
         if not (self.running and self.released) and self.fb:
             self.fb = 0
@@ -288,11 +308,16 @@ class Plant:
             return {"ref_clk": 1}
         if kind == "ref_fall":
             return {"ref_clk": 0}
+        if kind == "retime":
+            return self.retime()
         if kind == "compare":
-            result = self.compare(data)
+            self.compare(data)
+            # realign passes wake through two falling ref2x edges and releases on the next rising one
             if c["wake"] and not self.released:
-                self.release()
-            return result
+                self.wake_edges += 1
+                if self.wake_edges == 3:
+                    self.release()
+            return {}
         if kind == "pfd_ref":
             # the edge that releases the PFD is not compared
             if self.released and data > self.releases[-1]:
@@ -303,8 +328,10 @@ class Plant:
         if kind == "dn_late":
             return {"dn_late": int(data)}
         if kind == "window":
-            return {"win_lo": int(self.v2 < self.p.window_lo * self.p.vdd),
-                    "win_hi": int(self.v2 > self.p.window_hi * self.p.vdd)}
+            flags = {"win_lo": int(self.v2 < self.p.window_lo * self.p.vdd),
+                     "win_hi": int(self.v2 > self.p.window_hi * self.p.vdd)}
+            self.window_reads.append((self.t, flags["win_lo"], flags["win_hi"]))
+            return flags
         raise ValueError(f"unknown event {kind}")
 
     def release(self):
@@ -314,6 +341,14 @@ class Plant:
         self.releases.append(self.t)
         self.inwin_run = 0
         # the first rising fb edge comes one fb period later, plus the realignment error
-        rate = self.frequency() / self.p.divider
-        self.phase = -1.0 - self.p.wake_offset * rate
+        p = self.p
+        code = self.controls["rel"]
+        error = p.release_error - (code - 1) * p.release_step + p.wake_offset
+        if p.phase_spread:
+            error += self.rng.uniform(-0.5, 0.5) * p.phase_spread
+        self.release_codes.append(code)
+        self.release_held.append(bool(self.controls["hold"] and not self.controls["preset"]))
+        self.release_errors.append(error)
+        rate = self.frequency() / p.divider
+        self.phase = -1.0 - error * rate
         self.target = 0.0

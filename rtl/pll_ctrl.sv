@@ -1,6 +1,6 @@
 module pll_ctrl #(
   parameter int WAKE_WAIT_CYCLES = 13,
-  parameter int CAL_TRIALS       = 4,
+  parameter int CAL_TRIALS       = 3,
   parameter int CAL_STEPS        = 4
 ) (
   input  logic       rst_n,

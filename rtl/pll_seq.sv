@@ -16,9 +16,10 @@ module pll_seq #(
   parameter int REBASE_CYCLES       = 6,
   parameter int MISS_BLOCK_CYCLES   = 16,
   parameter int CAL_START_CODE      = 3,
-  parameter int CAL_TRIALS          = 4,
+  parameter int CAL_TRIALS          = 3,
   parameter int CAL_STEPS           = 4,
   parameter int TRIAL_OFF_CYCLES    = 3,
+  parameter int TRIAL_SKIP_CYCLES   = 2,
   parameter int TRIAL_READ_CYCLES   = 2
 ) (
   input  logic        clk,
@@ -601,12 +602,15 @@ module pll_seq #(
               state <= S_WAKE_RELEASE;
             end
 
+          // the count window restarts here, so that no reported count spans the held dividers
           S_WAKE_RELEASE:
             if (timer == 10'd0) begin
               drift     <= '0;
               inwin_run <= '0;
+              window    <= 8'd63;
+              acc       <= '0;
               if (calibrating) begin
-                timer <= 10'(TRIAL_READ_CYCLES - 1);
+                timer <= 10'(TRIAL_SKIP_CYCLES + TRIAL_READ_CYCLES - 1);
                 state <= S_TRIAL_READ;
               end else begin
                 timer <= 10'(LOCK_TIMEOUT_CYCLES - 1);
@@ -627,12 +631,14 @@ module pll_seq #(
               state <= S_WAKE_EN;
             end
 
-          // read from six cycles after wake rises, past the realign synchroniser, the first fb edge,
-          // the sampler's retime and flag_sync, so that no comparison made with the dividers still
-          // held is counted. the delay is the wake release's REBASE_CYCLES
+          // the flags are read from eight cycles after wake rises. a comparison made with the dividers
+          // still held can be read up to six cycles after, through the realign synchroniser, the
+          // sampler's retime past the next ref_clk edge and flag_sync
           S_TRIAL_READ: begin
-            score <= score_total;
-            hits  <= hits_total;
+            if (timer < 10'(TRIAL_READ_CYCLES)) begin
+              score <= score_total;
+              hits  <= hits_total;
+            end
             if (timer == 10'd0) begin
               if (trial != 3'(CAL_TRIALS - 1)) begin
                 trial <= trial + 3'd1;

@@ -17,8 +17,8 @@ CASES = [
     "window_restep", "window_restep_late", "no_band", "band15_slow", "count_read",
     "ref_stop_locked", "ref_back_restart", "ref_lost_clear", "lock_lost_clear", "ref_stop_standby", "ref_stop_wake", "no_ref_reset",
     "holdover_one_pulse", "holdover_100_pulses", "holdover_10us", "holdover_repeated", "relock_miss",
-    "relock_band", "relock_band_fast", "relock_trim",
-    "wake_late", "wake_early",
+    "relock_band", "relock_band_fast", "relock_trim", "relock_duty_48", "relock_ref_high",
+    "wake_late", "wake_early", "release_cal_ss", "release_cal_ff", "release_manual",
 ]
 
 

@@ -15,11 +15,15 @@ REF_PERIOD_NS = 16
 PCLK_PERIOD_NS = 20
 FB_PERIOD = 8e-9
 
-CONTROL, BAND, TRIM, ICP, STATUS, STATE, LOCK_SETTINGS, COUNT_LOW, COUNT_HIGH = range(9)
+CONTROL, BAND, TRIM, ICP, STATUS, STATE, LOCK_SETTINGS, COUNT_LOW, COUNT_HIGH, RELEASE = range(10)
 LOCKED, LOST, REF_LOST, CAL_DONE, CAL_FAIL = (1 << i for i in range(5))
+MANUAL_RELEASE = 0x20
+VCO_CYCLE = 250e-12
+CAL_TRIALS = 3
 S_LOCKED = 11
 S_RELOCK = 17
 S_FAIL = 18
+S_TRIAL_HOLD = 21
 
 
 def bands_from(frequency_of_band8, step=42.13e6):
@@ -37,6 +41,8 @@ class Bench:
         self.band_log = []
         self.watch_locked = False
         self.early_locked = 0
+        # a logic without the release code port is taken as tied to code 1
+        self.has_rel = hasattr(dut, "rel")
 
     def miss(self, text):
         self.misses.append(text)
@@ -67,7 +73,10 @@ class Bench:
         dut = self.dut
         return dict(en=int(dut.en.value), hold=int(dut.hold.value), preset=int(dut.preset.value),
                     wake=int(dut.wake.value), band=int(dut.band.value), duty=int(dut.duty.value),
-                    win_en=int(dut.win_en.value))
+                    win_en=int(dut.win_en.value), rel=self.code())
+
+    def code(self):
+        return int(self.dut.rel.value) if self.has_rel else 1
 
     async def drive(self):
         plant = self.plant
@@ -465,7 +474,7 @@ async def no_ref_reset(dut):
     await bench.start()
     await bench.wait_us(2)
     expected = {CONTROL: 0x01, BAND: 0x08, TRIM: 0x00, ICP: 0x02, STATUS: 0x00, STATE: 0x00,
-                LOCK_SETTINGS: 0x24, COUNT_LOW: 0x00, COUNT_HIGH: 0x00}
+                LOCK_SETTINGS: 0x24, COUNT_LOW: 0x00, COUNT_HIGH: 0x00, RELEASE: 0x01}
     for address, value in expected.items():
         read = await bench.read(address)
         bench.check(read == value, f"register {address} reads {read:#04x}, reset value {value:#04x}")
@@ -578,6 +587,7 @@ async def recalibration_case(dut, change):
         plant = bench.plant
         band, duty = int(dut.band.value), int(dut.duty.value)
         loss = plant.t
+        bench.loss = loss
         plant.drop_pulses(100)
         await bench.wait_us(0.8)
         change(plant.p)
@@ -637,6 +647,63 @@ async def relock_trim(dut):
         finish(bench)
 
 
+def return_window_read(bench):
+    """The window read that ended the relock after the return, as (time, lo, hi), or None."""
+    reads = [read for read in bench.plant.window_reads if read[0] > bench.loss]
+    return reads[0] if reads else None
+
+
+@cocotb.test()
+async def relock_duty_48(dut):
+    # the reference comes back at 48 % duty, so the kept trim leaves the rising and falling
+    # comparisons 160 ps either side of their mean against a 100 ps window
+    def duty_48(p):
+        p.ref_duty = 0.48
+
+    result = await recalibration_case(dut, duty_48)
+    if result is not None:
+        bench, band, _, searched = result
+        read = return_window_read(bench)
+        bench.check(read is not None and not read[1] and not read[2], f"window read after the return {read}")
+        if read is not None:
+            relock = [(side, error) for t, side, error in bench.plant.errors
+                      if read[0] - 2e-6 <= t < read[0] - 1e-6 and np.isfinite(error)]
+            rise = np.array([error for side, error in relock if side == "r"])
+            fall = np.array([error for side, error in relock if side == "f"])
+            half = (np.mean(rise) - np.mean(fall)) / 2 if rise.size and fall.size else 0.0
+            dut._log.info("relock comparisons %.0f ps either side of %.0f ps", half * 1e12,
+                          (np.mean(rise) + np.mean(fall)) / 2 * 1e12 if rise.size and fall.size else 0.0)
+            bench.check(abs(abs(half) - 160e-12) < 20e-12, f"comparisons {half * 1e12:.0f} ps either side in the relock")
+            bench.check(all(abs(e) > bench.plant.p.window for _, e in relock), "an in-window comparison in the relock")
+        code = int(dut.duty.value)
+        bench.check(not searched and int(dut.band.value) == band, "band search on a trim fault")
+        bench.check(code >> 7 == 0 and 10 <= code & 0x7F <= 32, f"trim code {code:#04x} for a 48 % reference")
+        errors = bench.comparisons_since(bench.plant.t - 0.5e-6)
+        worst = max(abs(e) for e in errors)
+        bench.check(worst < bench.plant.p.window, f"largest phase error {worst * 1e12:.0f} ps after the relock")
+        finish(bench)
+
+
+@cocotb.test()
+async def relock_ref_high(dut):
+    # the reference comes back 1.5 % high, which needs vtune beyond the window in the kept band
+    def reference_high(p):
+        p.ref_frequency = 62.5e6 * 1.015
+
+    result = await recalibration_case(dut, reference_high)
+    if result is not None:
+        bench, band, _, searched = result
+        read = return_window_read(bench)
+        bench.check(read is not None and read[2] and not read[1], f"window read after the return {read}")
+        bench.check(searched, "no band search after the relock time-out")
+        bench.check(int(dut.band.value) > band, f"band {int(dut.band.value)}, was {band}")
+        vtune = bench.plant.v2 / bench.plant.p.vdd
+        bench.check(0.35 < vtune < 0.65, f"vtune {vtune:.2f} VDD outside the window")
+        count = await bench.count()
+        bench.check(abs(count - 128) <= 1, f"locked count {count}")
+        finish(bench)
+
+
 # standby and wake
 
 async def standby_case(dut, offset):
@@ -676,3 +743,120 @@ async def wake_late(dut):
 @cocotb.test()
 async def wake_early(dut):
     await standby_case(dut, -0.3e-9)
+
+
+# release calibration
+
+def release_plant(error):
+    return PlantParameters(release_error=error, phase_spread=VCO_CYCLE)
+
+
+def trials_of(bench):
+    """Codes of the trial releases, with the pump held and the loop closed."""
+    plant = bench.plant
+    return [(t, code, error) for t, code, error, held
+            in zip(plant.releases, plant.release_codes, plant.release_errors, plant.release_held) if held]
+
+
+async def wake_with_code(bench, expected):
+    """Standby and wake; the release must use the calibrated code and relock."""
+    dut = bench.dut
+    releases = len(bench.plant.releases)
+    await enter_standby(bench)
+    await bench.wait_us(5)
+    await bench.write(CONTROL, 0x01 | (await bench.read(CONTROL) & MANUAL_RELEASE))
+    relocked = await bench.wait_until(lambda: int(dut.locked.value) == 1, 10)
+    bench.check(relocked, f"no relock after the wake (state {bench.state()})")
+    plant = bench.plant
+    if len(plant.releases) <= releases:
+        bench.miss("no release on the wake")
+        return
+    code, planted = plant.release_codes[-1], plant.release_errors[-1]
+    first = [e for e in bench.comparisons_since(plant.releases[-1]) if np.isfinite(e)][0]
+    dut._log.info("wake with code %d, first comparison %.0f ps", code, first * 1e12)
+    bench.check(code == expected, f"wake released with code {code}, expected {expected}")
+    bench.check(abs(first - planted) < 20e-12, f"first comparison {first * 1e12:.0f} ps, planted {planted * 1e12:.0f} ps")
+    return first
+
+
+async def calibration_time(bench, times):
+    """Times of the first trial hold and of the first locked, on ref_clk edges."""
+    dut = bench.dut
+    while len(times) < 2:
+        await RisingEdge(dut.ref_clk)
+        if not times and bench.state() == S_TRIAL_HOLD:
+            times.append(bench.now())
+        elif times and int(dut.locked.value):
+            times.append(bench.now())
+
+
+async def release_calibration_case(dut, error, expected):
+    bench = Bench(dut, release_plant(error))
+    await bench.start()
+    times = []
+    cocotb.start_soon(calibration_time(bench, times))
+    if await bench.cold_lock():
+        await bench.wait_us(1)
+        if len(times) == 2:
+            dut._log.info("calibration from %.2f us to locked at %.2f us, %.2f us", times[0] * 1e6,
+                          times[1] * 1e6, (times[1] - times[0]) * 1e6)
+        bench.check(len(times) == 2, "no calibration before locked")
+        trials = trials_of(bench)
+        codes = [code for _, code, _ in trials]
+        visited = list(dict.fromkeys(codes))
+        for code in visited:
+            mean = np.mean([e for _, c, e in trials if c == code])
+            dut._log.info("code %d: %d trials, mean first-edge error %.0f ps", code, codes.count(code), mean * 1e12)
+        bench.check(trials and all(codes.count(code) == CAL_TRIALS for code in visited),
+                    f"trial codes {codes}, expected {CAL_TRIALS} trials a code")
+        bench.check(all(abs(b - a) == 1 for a, b in zip(visited, visited[1:])), f"codes visited {visited}")
+        bench.check(bench.code() == expected, f"release code {bench.code()}, expected {expected}")
+        register = await bench.read(RELEASE)
+        bench.check(register == expected, f"release register {register}, expected {expected}")
+        status = await bench.read(STATUS)
+        bench.check(status & (LOCKED | CAL_DONE) == LOCKED | CAL_DONE and not status & (LOST | CAL_FAIL),
+                    f"status {status:#04x} after calibration")
+        plant = bench.plant
+        bench.check(plant.release_codes[-1] == expected and not plant.release_held[-1],
+                    f"last release with code {plant.release_codes[-1]}, held {plant.release_held[-1]}")
+        first = await wake_with_code(bench, expected)
+        if first is not None:
+            bench.check(abs(first) < 0.3e-9, f"first comparison {first * 1e12:.0f} ps after the wake")
+        # a holdover relock uses the code too
+        await bench.wait_us(1)
+        await drop_and_check(bench, 1, 0.2)
+        relocked = await bench.wait_until(lambda: int(dut.locked.value) == 1, 10)
+        bench.check(relocked, f"no relock after a missed pulse (state {bench.state()})")
+        bench.check(plant.release_codes[-1] == expected, f"holdover released with code {plant.release_codes[-1]}")
+    finish(bench)
+
+
+@cocotb.test()
+async def release_cal_ss(dut):
+    await release_calibration_case(dut, 922e-12, 5)
+
+
+@cocotb.test()
+async def release_cal_ff(dut):
+    await release_calibration_case(dut, 209e-12, 2)
+
+
+@cocotb.test()
+async def release_manual(dut):
+    # written code 3 on the ff-like plant, where calibration would pick 2
+    bench = Bench(dut, release_plant(209e-12))
+    await bench.start()
+    await bench.write(RELEASE, 3)
+    await bench.write(CONTROL, 0x01 | MANUAL_RELEASE | 0x10)
+    if await bench.cold_lock():
+        await bench.wait_us(1)
+        bench.check(not trials_of(bench), f"{len(trials_of(bench))} trial releases with the manual code")
+        bench.check(bench.code() == 3, f"release code {bench.code()}, written 3")
+        control = await bench.read(CONTROL)
+        bench.check(control == 0x01 | MANUAL_RELEASE, f"control reads {control:#04x}")
+        register = await bench.read(RELEASE)
+        bench.check(register == 3, f"release register {register}, written 3")
+        status = await bench.read(STATUS)
+        bench.check(status & (LOCKED | CAL_DONE) == LOCKED | CAL_DONE, f"status {status:#04x}")
+        await wake_with_code(bench, 3)
+    finish(bench)

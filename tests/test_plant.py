@@ -181,3 +181,60 @@ def test_drop_refused_without_a_reference():
     plant.stop_reference(plant.t + 1e-9)
     with pytest.raises(ValueError):
         plant.drop_pulses(1)
+
+
+def released_plant(**settings):
+    plant = Plant(PlantParameters(band_frequency=exact_bands(), **settings))
+    run(plant, 0.2e-6, dict(HELD, wake=0))
+    return plant
+
+
+def test_release_on_the_third_ref2x_edge_after_wake():
+    plant = released_plant()
+    start = plant.t
+    run(plant, start + 0.1e-6, HELD)
+    compares = [t for t, _, _ in plant.errors if t > start]
+    assert plant.releases == [pytest.approx(compares[2])]
+
+
+@pytest.mark.parametrize("code, expected", [(1, 922e-12), (5, -78e-12), (0, 1172e-12)])
+def test_release_code_moves_the_first_edge(code, expected):
+    plant = released_plant(release_error=922e-12)
+    run(plant, plant.t + 0.1e-6, dict(HELD, rel=code))
+    first = [e for t, _, e in plant.errors if t > plant.releases[0] and np.isfinite(e)][0]
+    assert plant.release_errors == [pytest.approx(expected)]
+    assert first == pytest.approx(expected, abs=2e-12)
+
+
+def test_release_phase_spreads_over_one_vco_cycle():
+    plant = Plant(PlantParameters(release_error=209e-12, phase_spread=250e-12))
+    for _ in range(200):
+        run(plant, plant.t + 0.05e-6, dict(HELD, wake=0))
+        run(plant, plant.t + 0.05e-6, HELD)
+    errors = np.array(plant.release_errors)
+    assert errors.size == 200
+    assert errors.min() >= 209e-12 - 125e-12 and errors.max() < 209e-12 + 125e-12
+    assert errors.max() - errors.min() > 230e-12
+    assert np.mean(errors) == pytest.approx(209e-12, abs=20e-12)
+    again = Plant(PlantParameters(release_error=209e-12, phase_spread=250e-12))
+    run(again, 0.05e-6, dict(HELD, wake=0))
+    run(again, 0.1e-6, HELD)
+    assert again.release_errors[0] == plant.release_errors[0]
+
+
+def test_sampler_outputs_move_on_the_falling_trimmed_edge():
+    # a 48 % reference with the mean phase at zero puts the rising comparison early and the falling one late
+    p = PlantParameters(ref_duty=0.48, band_frequency=exact_bands(), static_offset=0.0, wake_offset=-0.16e-9)
+    plant = Plant(p)
+    changes = []
+    while plant.next_time() < 1e-6:
+        step = plant.step(HELD)
+        if "early_r" in step:
+            changes.append((plant.t, step))
+    rise = [e for _, s, e in plant.errors if s == "r"][-1]
+    fall = [e for _, s, e in plant.errors if s == "f"][-1]
+    assert (rise, fall) == (pytest.approx(-0.16e-9, abs=2e-12), pytest.approx(0.16e-9, abs=2e-12))
+    assert plant.outputs["early_r"] == 1 and plant.outputs["early_f"] == 0
+    assert plant.outputs["inwin"] == 0
+    t, _ = changes[-1]
+    assert (t % 16e-9) == pytest.approx(0.48 * 16e-9 + p.clock_to_q, abs=1e-12)
