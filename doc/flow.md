@@ -18,7 +18,7 @@ Every crossing goes through a two-flop synchroniser, and the fb count crosses in
 
 | From | To | Signals | Receiving synchroniser | Bound |
 |---|---|---|---|---|
-| pclk | ref_clk | control, band, trim and lock settings and the restart toggle, all quasi-static, and the status acknowledge | settings_sync, ack_sync | 5 ns |
+| pclk | ref_clk | control, band, trim, release and lock settings and the restart toggle, all quasi-static, and the status acknowledge | settings_sync, ack_sync | 5 ns |
 | ref_clk | pclk | status request with the 33-bit snapshot, which is held until acknowledged, and the reference beat | request_sync2, beat_sync2 | 5 ns |
 | fb | ref_clk | 12-bit count in Gray code, alarm | count_sync, alarm_sync | 8 ns |
 | ref_clk | fb | reference toggle and lock armed, with alarm clear and wake as asynchronous clears | toggle_sync2, armed_sync2 | 8 ns |
@@ -37,7 +37,7 @@ Every input is driven by an sg13g2_buf_4 and every output is loaded with 10 fF. 
 | early_r, early_f, inwin | ref_clk | in 0.0 ns, 5.0 ns bound, no hold check | asynchronous, see Sampler flags below |
 | win_lo, win_hi | ref_clk | in 12.0 / 0.2 ns | the window comparators move them only after the win_en strobe, which this domain raises two cycles before it reads them |
 | dn_late | fb, falling | in 1.0 / 0.1 ns | the sampler flop on the falling fb edge |
-| bias_en, en, preset, wake, win_en, band, duty | ref_clk | out 8.0 / 0 ns | realign retimes wake on the ref2x edge that follows the falling ref_clk edge |
+| bias_en, en, preset, wake, win_en, band, duty, rel | ref_clk | out 8.0 / 0 ns | realign retimes wake on the ref2x edge that follows the falling ref_clk edge |
 | hold, locked | fb | out 2.0 / 0 ns | dn_late must reach the pump within half an fb period while ref_clk may be stopped |
 
 The path from dn_late through the alarm gate to hold and locked has 1.0 ns between these delays, and it sets the setup slack.
