@@ -88,9 +88,9 @@ The sampler moves early_r, early_f and inwin on the falling edge of the trimmed 
 
 ## Release calibration
 
-After a release, the dividers need 8.16 to 8.55 ns to their first fb edge, depending on the corner, so at a fixed release state the first edge lands up to 922 ps after its ref2x edge. The dividers therefore release into a state set by rel[2:0], and each code step moves the first edge one VCO cycle (250 ps) earlier. The sequencer picks the code when fine lock first sees the lock length of in-window comparisons, before locked is set. The pump stays held throughout, so vtune keeps the lock voltage.
+After a release, the dividers need 8.16 to 8.55 ns to their first fb edge, depending on the corner, so at a fixed release state the first edge lands 209 ps (ff) to 922 ps (ss) after its ref2x edge (wake bench, one VCO start phase). The dividers therefore release into a state set by rel[2:0], and each code step moves the first edge one VCO cycle (250 ps) earlier. The sequencer picks the code when fine lock first sees the lock length of in-window comparisons, before locked is set. The pump stays held throughout, so vtune keeps the lock voltage.
 
-Each trial is a short standby and wake. wake falls with hold high, en falls two cycles later for TRIAL_OFF_CYCLES so that the tank stops and restarts at a new phase, and the wake path then runs as on a real wake, through WAKE_WAIT_CYCLES and the 7 cycles of wake hold, except that hold stays high. realign passes wake through two falling ref2x edges and releases the dividers on the next rising one, up to two ref2x periods after wake rises. The first fb edge is compared on the ref2x edge after that, and the sampler retimes it on the falling edge of the trimmed reference, which can lie past the next ref_clk edge, before flag_sync adds two cycles. A comparison made while the dividers were still held can therefore reach the sequencer up to six cycles after wake rises. The trial reads early_r, early_f and inwin for TRIAL_READ_CYCLES from eight cycles after wake rises, TRIAL_SKIP_CYCLES after the wake release ends, so that only comparisons of released dividers are counted. A late comparison (fb still low at ref2x) scores +1 and an early one −1.
+Each trial is a short standby and wake. wake falls with hold high, en falls two cycles later for TRIAL_OFF_CYCLES so that the tank stops and restarts at a new phase, and the wake path then runs as on a real wake, through WAKE_WAIT_CYCLES and the 7 cycles of wake hold, except that hold stays high. realign passes wake through two falling ref2x edges and releases the dividers on the next rising one, 17 to 25 ns after wake rises. The first fb edge is compared on the ref2x edge after that, and the sampler retimes it on the falling edge of the trimmed reference, which can lie past the next ref_clk edge, before flag_sync adds two cycles. A comparison made while the dividers were still held can therefore reach the sequencer up to six cycles after wake rises. The trial reads early_r, early_f and inwin for TRIAL_READ_CYCLES from eight cycles after wake rises, TRIAL_SKIP_CYCLES after the wake release ends, so that only comparisons of released dividers are counted. A late comparison (fb still low at ref2x) scores +1 and an early one −1.
 
 The search starts at code CAL_START_CODE and runs CAL_TRIALS trials a code. A positive score (late) moves to the next larger code and a negative one to the next smaller, until the sign flips. Of the two codes at the flip, the one whose score is nearer zero is taken, then the one with more in-window comparisons, then the early one. A score of zero, the end of the code range or CAL_STEPS moves end the search at the code in use. cal_done is set with the choice, and the sequencer joins the wake path at wake hold, so hold falls, realign releases the dividers with the chosen code, and 64 consecutive in-window comparisons set locked. Every later wake and every holdover relock uses that code, and a recalibration after a relock time-out keeps it. A restart or a disable and enable calibrates again.
 
