@@ -46,22 +46,31 @@ class Waits:
     release_calibration: int
 
 
-def release_calibration_cycles(parameters):
-    """Trials times trial length of the release-state calibration at cold lock, 0 where the RTL has none.
+CALIBRATION = ("CAL_TRIALS", "CAL_STEPS", "TRIAL_OFF_CYCLES", "TRIAL_SKIP_CYCLES", "TRIAL_READ_CYCLES")
 
-    Any parameter named REL... or ...TRIAL... belongs to it, and then one ...TRIALS and one
-    ...TRIAL_CYCLES must be there and read, so that a calibration the model cannot count
-    never reads as none.
+
+def release_calibration_cycles(parameters, lock_comparisons):
+    """The release calibration at cold lock at its longest, 0 where the RTL has none.
+
+    Every step visits one more code, CAL_STEPS + 1 codes in all, each with CAL_TRIALS trials.
+    A trial is two cycles of S_TRIAL_HOLD, the off time, the wake path with hold kept high
+    (VCO wait, pump wait, re-base) and the skip and read.  The chosen code then relocks
+    through the pump wait and re-base to lock_comparisons in-window comparisons; its settling
+    into the window is left out, which the two codes more than a search needs cover.
+    Any parameter named CAL_... or TRIAL_... belongs to it, and then all of CALIBRATION must
+    be there and read, so that a calibration the model cannot count never reads as none.
     """
-    named = sorted(name for name in parameters.names() if "TRIAL" in name or name.startswith("REL"))
+    named = [name for name in parameters.names() if name.startswith(("CAL_", "TRIAL_"))]
     if not named:
         return 0
-    trials = [name for name in named if name.endswith("TRIALS")]
-    lengths = [name for name in named if name.endswith("TRIAL_CYCLES")]
-    if len(trials) != 1 or len(lengths) != 1:
-        raise rtl.RtlError(f"the release calibration parameters {', '.join(named)} give no single trial "
-                           "count (...TRIALS) and trial length (...TRIAL_CYCLES)")
-    return parameters[trials[0]] * parameters[lengths[0]]
+    missing = [name for name in CALIBRATION if name not in named]
+    if missing:
+        raise rtl.RtlError(f"the release calibration parameters {', '.join(sorted(named))} lack {', '.join(missing)}")
+    p = {name: parameters[name] for name in CALIBRATION + ("WAKE_WAIT_CYCLES", "PUMP_SETTLE_CYCLES", "REBASE_CYCLES")}
+    trial = (2 + p["TRIAL_OFF_CYCLES"] + p["WAKE_WAIT_CYCLES"] + p["PUMP_SETTLE_CYCLES"] + p["REBASE_CYCLES"]
+             + p["TRIAL_SKIP_CYCLES"] + p["TRIAL_READ_CYCLES"])
+    relock = p["PUMP_SETTLE_CYCLES"] + p["REBASE_CYCLES"] + lock_comparisons // 2 + FLAG_CYCLES
+    return (p["CAL_STEPS"] + 1) * p["CAL_TRIALS"] * trial + relock
 
 
 def read_waits(folder=rtl.RTL):
@@ -89,7 +98,7 @@ def read_waits(folder=rtl.RTL):
         trim_read=seq["TRIM_READ_CYCLES"],
         # inwin is read once a ref_clk cycle, over its two comparisons
         lock_comparisons=2 * (base << length),
-        release_calibration=release_calibration_cycles(seq),
+        release_calibration=release_calibration_cycles(seq, 2 * (base << length)),
     )
 
 

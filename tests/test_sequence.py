@@ -107,18 +107,27 @@ def test_cold_lock_takes_its_steps_from_the_logic(copy):
     assert longer[0] - total == pytest.approx(8 * 7 * CYCLE)
 
 
-def test_release_calibration_is_trials_times_length(copy):
-    edit(copy / "pll_seq.sv", "  /* trim */\n", "  parameter int REL_TRIALS = 8,\n  parameter int REL_TRIAL_CYCLES = WAKE_WAIT_CYCLES + 27,\n")
+CAL = ("  parameter int REBASE_CYCLES = 6,\n  parameter int CAL_TRIALS = 3,\n  parameter int CAL_STEPS = 4,\n  parameter int TRIAL_OFF_CYCLES = 3,\n"
+       "  parameter int TRIAL_SKIP_CYCLES = 2,\n  parameter int TRIAL_READ_CYCLES = 2,\n")
+
+
+def test_release_calibration_is_codes_times_trials_times_length(copy):
+    edit(copy / "pll_seq.sv", "  /* trim */\n", CAL)
     waits = sequence.read_waits(copy)
-    assert waits.release_calibration == 8 * 40
+    # a trial: 2 + off 3 + wake 13 + pump 7 + re-base 6 + skip 2 + read 2 = 35 cycles, five codes of
+    # three trials, then the pump wait, re-base, 32 cycles of lock and the flag cycles
+    assert waits.release_calibration == 5 * 3 * 35 + 7 + 6 + 32 + 3
     steps = sequence.cold_lock(lambda b: 3.7e9 + 0.04e9 * b, lambda b: 0.6, 1.2,
                                400e-6, 150e6, 125e6, FILTER, 0.6, waits=waits)[2]
-    assert steps["release_calibration"] == pytest.approx(320 * CYCLE)
+    assert steps["release_calibration"] == pytest.approx(573 * CYCLE)
+
+    edit(copy / "pll_seq.sv", "CAL_TRIALS = 3", "CAL_TRIALS = 6")
+    assert sequence.read_waits(copy).release_calibration == 5 * 6 * 35 + 48
 
 
 @pytest.mark.parametrize("parameters", [
-    "  parameter int RELEASE_CAL_TRIALS = 8,\n",
-    "  parameter int REL_TRIALS = 8,\n  parameter int REL_TRIAL_CYCLES = $clog2(40),\n",
+    "  parameter int CAL_TRIALS = 8,\n",
+    CAL.replace("CAL_STEPS = 4", "CAL_STEPS = $clog2(16)"),
 ])
 def test_a_release_calibration_the_model_cannot_read_fails(copy, parameters):
     edit(copy / "pll_seq.sv", "  /* trim */\n", parameters)
