@@ -1,7 +1,7 @@
-* kalsampleclock loop, every block as transistors; the resets come in as ports so that the loop
+* kalsampleclock loop, every block as transistors; the resets and the release state come in as ports so that the loop
 * benches can plant a phase error, and the calibration front ends are their input loads only
 .subckt pll ref_in duty0 duty1 duty2 duty3 duty4 duty5 duty6 duty7 band0 band1 band2 band3
-+ icp0 icp1 bias_en en hold preset rstb_div rstb_pfd clk_outp clk_outn ref_clk vdd vss
++ icp0 icp1 bias_en en hold preset rstb_div rstb_pfd rel0 rel1 rel2 clk_outp clk_outn ref_clk vdd vss
 
 * bias
 xbias bias_en ibias_cp ibias_vco ibias_cml0 ibias_cml1 ibias_cml2 vpreset vwin_lo vwin_hi vdd vss bias
@@ -20,9 +20,9 @@ xvco outp outn vtune band0 band1 band2 band3 en ibias_vco vpreset vdd vss vco
 xcoil outp outn vdd vss coil
 
 * dividers
-xdiv2 outp outn en rstb_div ibias_cml0 q2p q2n vdd vss div2_cml
+xdiv2 outp outn en rstb_div rel0 ibias_cml0 q2p q2n vdd vss div2_cml
 xc2c q2p q2n en ibias_cml1 clk2g vdd vss cml2cmos
-xdiv16 clk2g rstb_div fb vdd vss div16_tspc
+xdiv16 clk2g rstb_div rel1 rel2 fb vdd vss div16_tspc
 
 * output
 xbuf outp outn en ibias_cml2 clk_outp clk_outn vdd vss cmlbuf
@@ -50,7 +50,7 @@ cin_vtune vtune vss 4f
 
 * analog top level with the calibration front ends; the resets come from realign
 .subckt kalsampleclock ref_in duty0 duty1 duty2 duty3 duty4 duty5 duty6 duty7 band0 band1 band2 band3
-+ icp0 icp1 bias_en en hold preset win_en wake clk_outp clk_outn ref_clk fb
++ icp0 icp1 bias_en en hold preset win_en wake rel0 rel1 rel2 clk_outp clk_outn ref_clk fb
 + early_r early_f inwin dn_late win_lo win_hi vdd vss
 
 * bias
@@ -70,9 +70,9 @@ xvco outp outn vtune band0 band1 band2 band3 en ibias_vco vpreset vdd vss vco
 xcoil outp outn vdd vss coil
 
 * dividers
-xdiv2 outp outn en rstb_div ibias_cml0 q2p q2n vdd vss div2_cml
+xdiv2 outp outn en rstb_div rel0 ibias_cml0 q2p q2n vdd vss div2_cml
 xc2c q2p q2n en ibias_cml1 clk2g vdd vss cml2cmos
-xdiv16 clk2g rstb_div fb vdd vss div16_tspc
+xdiv16 clk2g rstb_div rel1 rel2 fb vdd vss div16_tspc
 
 * output
 xbuf outp outn en ibias_cml2 clk_outp clk_outn vdd vss cmlbuf

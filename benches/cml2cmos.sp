@@ -7,6 +7,8 @@ vdd vdd 0 {vdd}
 vconv vconv 0 {vdd}
 vbias vbias 0 {vdd}
 ven en 0 {vdd}
+* release state code 1
+vrel0 rel0 0 {vdd}
 
 * reset held for 2 ns, released with a 30 ps edge
 vrstb rstb 0 pwl(0 0 2n 0 2.03n {vdd})
@@ -21,7 +23,7 @@ rsn sn inn {rsrc}
 ib0 vbias ib0 50u
 ib1 vbias ib1 50u
 
-xdiv inp inn en rstb ib0 q2p q2n vdd 0 div2_cml
+xdiv inp inn en rstb rel0 ib0 q2p q2n vdd 0 div2_cml
 xconv q2p q2n en ib1 out vconv 0 cml2cmos
 
 * tspc input and wire

@@ -9,6 +9,10 @@ vdd2g4 vdd_2g4 0 {vdd}
 vrst rst_src 0 pulse(0 {vdd} 2n 30p 30p 1u 2u)
 rrst rst_src rstb 200
 
+* release state code 1
+vrel1 rel1 0 0
+vrel2 rel2 0 0
+
 * clocks, rising edges placed half a period from the reset release
 vclk2g0 clk_src_2g0 0 pulse(0 {vdd} 250p 30p 30p 220p 500p)
 rclk2g0 clk_src_2g0 clk_2g0 100
@@ -17,9 +21,9 @@ rclk1g6 clk_src_1g6 clk_1g6 100
 vclk2g4 clk_src_2g4 0 pulse(0 {vdd} 125p 30p 30p 178.33p 416.67p)
 rclk2g4 clk_src_2g4 clk_2g4 100
 
-xdiv2g0 clk_2g0 rstb fb_2g0 vdd_2g0 0 div16_tspc
-xdiv1g6 clk_1g6 rstb fb_1g6 vdd_1g6 0 div16_tspc
-xdiv2g4 clk_2g4 rstb fb_2g4 vdd_2g4 0 div16_tspc
+xdiv2g0 clk_2g0 rstb rel1 rel2 fb_2g0 vdd_2g0 0 div16_tspc
+xdiv1g6 clk_1g6 rstb rel1 rel2 fb_1g6 vdd_1g6 0 div16_tspc
+xdiv2g4 clk_2g4 rstb rel1 rel2 fb_2g4 vdd_2g4 0 div16_tspc
 
 * pfd input and wire
 cfb2g0 fb_2g0 0 10f

@@ -10,6 +10,8 @@ vdiv_low vdiv_low 0 {vdd}
 vdiv_high vdiv_high 0 {vdd}
 vbias vbias 0 {vdd}
 ven en 0 {vdd}
+* release state code 1
+vrel0 rel0 0 {vdd}
 vrstb rstb 0 pwl(0 0 1n 0 1.03n {vdd})
 
 * tank outputs, common mode at vdd
@@ -35,11 +37,11 @@ ib0_high vbias ib0_high 50u
 ib1_high vbias ib1_high 50u
 
 * dividers, each into its converter
-xdiv inp inn en rstb ib0 q2p q2n vdiv 0 div2_cml
+xdiv inp inn en rstb rel0 ib0 q2p q2n vdiv 0 div2_cml
 xconv q2p q2n en ib1 out vdd 0 cml2cmos
-xdiv_low inp_low inn_low en rstb ib0_low q2p_low q2n_low vdiv_low 0 div2_cml
+xdiv_low inp_low inn_low en rstb rel0 ib0_low q2p_low q2n_low vdiv_low 0 div2_cml
 xconv_low q2p_low q2n_low en ib1_low out_low vdd 0 cml2cmos
-xdiv_high inp_high inn_high en rstb ib0_high q2p_high q2n_high vdiv_high 0 div2_cml
+xdiv_high inp_high inn_high en rstb rel0 ib0_high q2p_high q2n_high vdiv_high 0 div2_cml
 xconv_high q2p_high q2n_high en ib1_high out_high vdd 0 cml2cmos
 
 * tspc input and wire

@@ -76,9 +76,9 @@ xvco outp outn vtune band0 band1 band2 band3 en ibias_vco vpreset vdd 0 vco
 xcoil outp outn vdd 0 coil
 
 * next stages: divider chain and output buffer
-xdiv2 outp outn en en ibias_cml0 q2p q2n vdd 0 div2_cml
+xdiv2 outp outn en en en ibias_cml0 q2p q2n vdd 0 div2_cml
 xc2c q2p q2n en ibias_cml1 clk2g vdd 0 cml2cmos
-xdiv16 clk2g en fb vdd 0 div16_tspc
+xdiv16 clk2g en 0 0 fb vdd 0 div16_tspc
 cw_clk2g clk2g 0 10f
 cw_fb fb 0 15f
 xbuf outp outn en ibias_cml2 clk_outp clk_outn vdd 0 cmlbuf

@@ -1,6 +1,6 @@
 * loop with a behavioural oscillator and divider in place of vco, coil, div2_cml, cml2cmos and div16_tspc
 .subckt pll_behavioural ref_in duty0 duty1 duty2 duty3 duty4 duty5 duty6 duty7 band0 band1 band2 band3
-+ icp0 icp1 bias_en en hold preset rstb_div rstb_pfd clk_outp clk_outn ref_clk vdd vss
++ icp0 icp1 bias_en en hold preset rstb_div rstb_pfd rel0 rel1 rel2 clk_outp clk_outn ref_clk vdd vss
 + params: f0=4e9 kvco=150e6 kcurve=0 v0=0.6 n=32 cvar=0.8p
 
 xbias bias_en ibias_cp ibias_vco ibias_cml0 ibias_cml1 ibias_cml2 vpreset vwin_lo vwin_hi vdd vss bias

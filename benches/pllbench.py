@@ -348,7 +348,7 @@ xvco {ports} vco
 xcoil outp outn vdd 0 coil
 
 * loads: divider with its converter, and the output buffer into 300 ff
-xdiv2 outp outn en en ibias_cml0 q2p q2n vdd 0 div2_cml
+xdiv2 outp outn en en en ibias_cml0 q2p q2n vdd 0 div2_cml
 xc2c q2p q2n en ibias_cml1 clk2g vdd 0 cml2cmos
 cclk2g clk2g 0 10f
 xbuf outp outn en ibias_cml2 clk_outp clk_outn vdd 0 cmlbuf
@@ -499,7 +499,7 @@ def deck(env, title, stop, step, band, vtune, *, release_div=None, release_pfd=N
     """One run of the top level with its controls, preset filter voltage and releases; ref_delay
     is the reference source's first rising edge."""
     vdd = env["vdd"]
-    controls = {**bits("band", band, 4), **bits("icp", icp, 2), **bits("duty", duty, 8),
+    controls = {**bits("band", band, 4), **bits("icp", icp, 2), **bits("duty", duty, 8), **bits("rel", 1, 3),
                 "bias_en": 1, "en": int(enable), "hold": 0, "preset": 0}
     lines = [title, f".include {env['header']}", f".include {env['netlist']}",
              f".include {ROOT / 'analog' / 'pll.sp'}", f".include {ROOT / 'benches' / 'pll_behavioural.sp'}",
@@ -523,7 +523,7 @@ def deck(env, title, stop, step, band, vtune, *, release_div=None, release_pfd=N
 
     lines += [
         "xpll ref_in duty0 duty1 duty2 duty3 duty4 duty5 duty6 duty7 band0 band1 band2 band3",
-        "+ icp0 icp1 bias_en en hold preset rstb_div rstb_pfd clk_outp clk_outn ref_clk vdd 0 "
+        "+ icp0 icp1 bias_en en hold preset rstb_div rstb_pfd rel0 rel1 rel2 clk_outp clk_outn ref_clk vdd 0 "
         + ("pll" if behavioural is None else "pll_behavioural " + " ".join(f"{k}={v}" for k, v in behavioural.items())),
         "cload_p clk_outp 0 300f",
         "cload_n clk_outn 0 300f",

@@ -16,9 +16,9 @@ xdut ref2x wake rstb_div rstb_pfd vdd 0 realign
 * divider as converted from the oscillator: 2 GHz through 100 ohm, 30 ps edges
 vclk clk_src 0 pulse(0 {vdd} 0.13n 30p 30p 220p 500p)
 rclk clk_src clk2g 100
-xdiv clk2g rstb_div fb vdd 0 div16_tspc
+xdiv clk2g rstb_div 0 0 fb vdd 0 div16_tspc
 * reset inputs of div2_cml
-cdiv2 rstb_div 0 8f
+cdiv2 rstb_div 0 12f
 
 * pfd and pump switch gates
 xpfd ref2x fb rstb_pfd up upb dn dnb vdd 0 pfd

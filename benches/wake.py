@@ -50,9 +50,9 @@ def wake_deck(env, band, vlock, stop, step, ports):
     lines = ["wake from standby", f".include {env['header']}", f".include {env['netlist']}",
              f".include {bench.ROOT / 'analog' / 'pll.sp'}", "vdd vdd 0 {vdd}"]
 
-    # static controls: trim code 0, pump code 2, bias on throughout, window comparators idle
+    # static controls: trim code 0, pump code 2, release state code 1, bias on throughout, window comparators idle
     static = {**bench.bits("band", band, 4), **bench.bits("icp", 2, 2), **bench.bits("duty", 0, 8),
-              "bias_en": 1, "preset": 0, "win_en": 0}
+              **bench.bits("rel", 1, 3), "bias_en": 1, "preset": 0, "win_en": 0}
     for name, level in static.items():
         if name in ports:
             lines.append(f"v{name} {name} 0 {level * vdd}")

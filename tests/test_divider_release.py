@@ -1,0 +1,106 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import divider_release  # noqa: E402
+import pllbench  # noqa: E402
+
+VDD = 1.2
+STEP = 2e-12
+
+
+def pulse(t, edges, level=VDD, rise=40e-12):
+    """Alternating rising and falling edges with linear ramps, starting low."""
+    v = np.zeros_like(t)
+    for number, edge in enumerate(edges):
+        ramp = np.clip((t - edge) / rise + 0.5, 0, 1) * level
+        v = v + ramp if number % 2 == 0 else v - ramp
+    return v
+
+
+def record(fb_edges, release=1.5e-9, stop=20e-9):
+    t = np.arange(0, stop, STEP)
+    return t, pulse(t, [release]), pulse(t, fb_edges)
+
+
+def test_first_feedback_of_a_known_record():
+    # first edge 8.3 ns after the release, 40 % high, then one whole period
+    t, rstb, fb = record([9.8e-9, 13.0e-9, 17.8e-9])
+    found = divider_release.first_feedback(t, rstb, fb, VDD)
+    assert found["release"] == pytest.approx(1.5e-9, abs=1e-13)
+    assert found["delay"] == pytest.approx(8.3e-9, abs=1e-13)
+    assert found["period"] == pytest.approx(8e-9, abs=1e-13)
+    assert found["duty"] == pytest.approx(0.4, abs=1e-4)
+
+
+def test_a_later_edge_reads_later():
+    early = divider_release.first_feedback(*record([9.8e-9, 13.8e-9, 17.8e-9]), VDD)
+    late = divider_release.first_feedback(*record([10.05e-9, 14.05e-9, 18.05e-9]), VDD)
+    assert late["delay"] - early["delay"] == pytest.approx(250e-12, abs=1e-13)
+
+
+def test_an_extra_edge_in_the_period_fails():
+    t, rstb, fb = record([9.8e-9, 11.0e-9, 12.0e-9, 13.8e-9, 17.8e-9])
+    with pytest.raises(pllbench.MeasureError):
+        divider_release.first_feedback(t, rstb, fb, VDD)
+
+
+def test_a_period_one_cycle_long_fails():
+    t, rstb, fb = record([9.8e-9, 13.8e-9, 18.05e-9])
+    with pytest.raises(pllbench.MeasureError):
+        divider_release.first_feedback(t, rstb, fb, VDD)
+
+
+def test_a_missing_second_edge_fails():
+    t, rstb, fb = record([9.8e-9, 13.8e-9])
+    with pytest.raises(pllbench.MeasureError):
+        divider_release.first_feedback(t, rstb, fb, VDD)
+
+
+def test_an_edge_before_the_release_fails():
+    t, rstb, fb = record([1.0e-9, 1.2e-9, 9.8e-9, 13.8e-9, 17.8e-9])
+    with pytest.raises(pllbench.MeasureError):
+        divider_release.first_feedback(t, rstb, fb, VDD)
+
+
+def test_fb_high_from_the_start_fails():
+    t, rstb, fb = record([9.8e-9, 13.8e-9, 17.8e-9])
+    with pytest.raises(pllbench.MeasureError):
+        divider_release.first_feedback(t, rstb, VDD - fb, VDD)
+
+
+def test_a_second_release_fails():
+    t, rstb, fb = record([9.8e-9, 13.8e-9, 17.8e-9])
+    rstb = pulse(t, [1.5e-9, 2.0e-9, 2.5e-9])
+    with pytest.raises(pllbench.MeasureError):
+        divider_release.first_feedback(t, rstb, fb, VDD)
+
+
+def test_measure_needs_the_release_and_fb():
+    t, rstb, fb = record([9.8e-9, 13.8e-9, 17.8e-9])
+    with pytest.raises(pllbench.MeasureError):
+        divider_release.measure({"time": t, "v(fb)": fb}, VDD)
+
+
+def test_steps_are_positive_when_the_larger_code_is_earlier():
+    steps = divider_release.code_steps([8.60e-9, 8.35e-9, 8.08e-9])
+    assert steps == pytest.approx([250e-12, 270e-12], abs=1e-15)
+    assert np.all(divider_release.code_steps([8.08e-9, 8.35e-9, 8.60e-9]) < 0)
+
+
+def test_step_error_takes_the_worst_of_either_sign():
+    assert divider_release.step_error([250e-12, 215e-12, 262e-12]) == pytest.approx(35e-12)
+    assert divider_release.step_error([262e-12, 285e-12, 250e-12]) == pytest.approx(35e-12)
+    assert divider_release.step_error([-250e-12]) == pytest.approx(500e-12)
+
+
+def test_garbled_delays_fail():
+    with pytest.raises(pllbench.MeasureError):
+        divider_release.code_steps([8.3e-9])
+    with pytest.raises(pllbench.MeasureError):
+        divider_release.code_steps([8.3e-9, np.nan])
+    with pytest.raises(pllbench.MeasureError):
+        divider_release.step_error([])
