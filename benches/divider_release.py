@@ -1,5 +1,6 @@
 """Divider chain from an ideal 4 GHz tank: release to the first fb edge at each release state code."""
 
+import argparse
 import sys
 
 import numpy as np
@@ -13,13 +14,13 @@ RELEASE = 1.5e-9
 # code 0 at ss takes about 8.8 ns to its first fb edge
 FIRST_WITHIN = 9.6e-9
 AFTER_SECOND = 0.4e-9
-STEP = 2e-12
+STEP = 4e-12
 AMPLITUDE = 0.175
 CODES = range(8)
 TIED_CODE = 1
-# source phase of the code runs, in degrees at the release, and the phases of the sweep at the tied code
+# source phase at the release in degrees, for the code runs and for the sweep at the tied code
 CODE_PHASE = 0
-SWEEP_PHASES = (0, 90, 180, 270)
+SWEEP_PHASES = tuple(range(0, 360, 45))
 PERIOD_TOLERANCE = 5e-12
 
 
@@ -112,29 +113,31 @@ def measure(data, vdd):
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--phases", action="store_true", help="the tied code at eight source phases instead of every code")
+    args = parser.parse_args()
     env = bench.corner()
     vdd = env["vdd"]
     workdir = env["dir"]
-    runs = [(code, CODE_PHASE) for code in CODES]
-    runs += [(TIED_CODE, phase) for phase in SWEEP_PHASES if phase != CODE_PHASE]
+    runs = [(TIED_CODE, phase) for phase in SWEEP_PHASES] if args.phases else [(code, CODE_PHASE) for code in CODES]
     jobs = [(workdir / f"code{code}_phase{phase}", chain_deck(env, code, phase)) for code, phase in runs]
-    results = {run: measure(data, vdd) for run, data in zip(runs, bench.run_all(jobs))}
+    results = [measure(data, vdd) for data in bench.run_all(jobs)]
+    delays = np.array([result["delay"] for result in results])
+    periods = np.array([result["period"] for result in results])
+    duties = np.array([result["duty"] for result in results])
 
-    delays = np.array([results[(code, CODE_PHASE)]["delay"] for code in CODES])
-    steps = code_steps(delays)
-    sweep = np.array([results[(TIED_CODE, phase)]["delay"] for phase in SWEEP_PHASES])
-    periods = np.array([result["period"] for result in results.values()])
-    duties = np.array([result["duty"] for result in results.values()])
-
-    for code, delay in zip(CODES, delays):
-        print(f"code{code}_to_fb_ns = {delay * 1e9:.4f}")
-    for phase, delay in zip(SWEEP_PHASES, sweep):
-        print(f"phase{phase}_to_fb_ns = {delay * 1e9:.4f}")
-    print(f"step_min_ps = {steps.min() * 1e12:.1f}")
-    print(f"step_max_ps = {steps.max() * 1e12:.1f}")
-    print(f"step_error_ps = {step_error(steps) * 1e12:.1f}")
-    print(f"monotone = {int(np.all(steps > 0))}")
-    print(f"phase_spread_ps = {np.ptp(sweep) * 1e12:.1f}")
+    if args.phases:
+        for phase, delay in zip(SWEEP_PHASES, delays):
+            print(f"phase{phase}_to_fb_ns = {delay * 1e9:.4f}")
+        print(f"phase_spread_ps = {np.ptp(delays) * 1e12:.1f}")
+    else:
+        steps = code_steps(delays)
+        for code, delay in zip(CODES, delays):
+            print(f"code{code}_to_fb_ns = {delay * 1e9:.4f}")
+        print(f"step_min_ps = {steps.min() * 1e12:.1f}")
+        print(f"step_max_ps = {steps.max() * 1e12:.1f}")
+        print(f"step_error_ps = {step_error(steps) * 1e12:.1f}")
+        print(f"monotone = {int(np.all(steps > 0))}")
     print(f"period_error_ps = {np.max(np.abs(periods - FB_PERIOD)) * 1e12:.2f}")
     print(f"duty_min_pct = {duties.min() * 100:.2f}")
     print(f"duty_max_pct = {duties.max() * 100:.2f}")
