@@ -56,6 +56,7 @@ The VCO core is drawn and every bench that contains it simulates its extracted n
 | dummy_margin (own row), same | ≥ 60° | 71.6 | 73.8 | 69.6 |
 | sink_margin (own row), same | ≥ 60° | 116.2 | 110.0 | 124.7 | schematic, cp_loop | schematic, cp_loop |
 | pump_sign (own row) | 1 | 1 | 1 | 1 | transistors, pump_sign |
+| release_step (own row), 8 release state codes | ≤ 20 ps | 0.1 | 0.1 | 0.1 | schematic dividers from an ideal tank, divider_release (`signoff sim`, commit 41c29e4, not in the CI run) |
 | pump_current_up (own row) | 380 to 420 µA | 400.8 | 396.2 | 405.8 | schematic with an ideal 50 µA bias, cp |
 | pump_current_down (own row) | 380 to 420 µA | 400.5 | 396.1 | 405.1 | schematic with an ideal 50 µA bias, cp |
 | pump_match (own row) | ≤ 5 % | 0.42 | 0.22 | 0.87 | schematic with an ideal 50 µA bias, cp |
@@ -140,6 +141,7 @@ Each bench writes its own decks and runs ngspice with one thread a run, at most 
 | pfd_cp | PFD and pump with vc held at 0.35, 0.5 and 0.65 of VDD, secant search of the input offset for zero net charge, step free between edges up to 20 ps; 20 mismatch samples at tt | 1.0 to 1.1 min, and 1.1 to 1.4 min a sample, 8.3 min for the 20 | one ngspice run a corner or sample, 23.7 min for the 20 samples |
 | pump_sign | the pll subcircuit in band 8 from vtune VDD/2, twice side by side: a ref2x edge with the dividers held in reset, 11 ns, and the first fb edge with the reference held low, 12.5 ns | 46 to 74 s | 86 to 138 s |
 | cp_loop | double-injection loop gain of the pump's replica loop, sink amplifier and dummy buffer at vc of 0.35, 0.5 and 0.65 VDD | 11 s | one ngspice run |
+| divider_release | div2_cml, cml2cmos and div16_tspc from an ideal 4.0 GHz tank, released once at each of the 8 release state codes, 19.5 ns at a 4 ps step (`signoff sim`, commit 41c29e4) | 2.8 to 3.5 min | 317 to 393 s |
 | cp | operating points of the pump at code 2 at vc 0.3 V, 0.6 V and VDD − 0.3 V, source and sink, from an ideal 50 µA bias | 3 s | one ngspice run |
 | logic | cocotb cases and the reset test on Icarus | 2.2 min, no corner | not printed |
 | flow | the stock OpenROAD flow of `pll_ctrl` on two threads | 12.1 min, no corner | not printed (14.3 min in a `signoff sim` run of a11e352) |
