@@ -41,4 +41,4 @@ The divider_release bench drives div2_cml, cml2cmos and div16_tspc with the pll'
 
 Every step lies between 249.9 and 250.0 ps at each corner, and the fb period after the first edge is 8 ns within 0.22 ps with a duty of 50.37, 50.49 and 50.24 % at tt, ss and ff. At code 1 the release-to-fb delay is within 0.2 ps of the dividers without the code inputs in the same deck at the same step, run outside sign-off.
 
-The first fb edge follows the tank phase at the release. The divider_release_phases bench repeats code 1 at ss with the tank shifted in 45° steps (`signoff sim`, commit 41c29e4), and the delay falls with the phase from 8.673 to 8.454 ns, 218.7 ps over the eight phases and one VCO cycle over a whole turn, with its step between 90 and 135°. Within about 25° of that step the first q2 pulse is too narrow for cml2cmos, and the first fb edge comes 500 to 750 ps later (see `doc/failures/`). This was measured at code 1, and the dividers without the code inputs behave the same.
+The first fb edge follows the tank phase at the release. The divider_release_phases bench repeats code 1 at ss with the tank shifted in 45° steps (`signoff sim`, commit 41c29e4), and the delay falls with the phase from 8.673 to 8.454 ns, 218.7 ps over the eight phases and one VCO cycle over a whole turn, with its step between 90 and 135°. Within about 25° of that step at ss, and a few degrees at tt and ff, the first q2 pulse is too narrow for cml2cmos, and the first fb edge comes 500 to 750 ps later (see `doc/failures/`). This was measured at code 1, and the dividers without the code inputs behave the same.
