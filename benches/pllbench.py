@@ -427,16 +427,21 @@ def children_cpu():
 
 
 def run_deck(folder):
+    """Run folder/deck.sp and return the CPU seconds of its ngspice process."""
     with open(folder / "run.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log,
-                              stderr=subprocess.STDOUT)
+        process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log,
+                                   stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    # wait4 reaps the process, so Popen never sees its status
+    process.returncode = os.waitstatus_to_exitcode(status)
     text = (folder / "run.log").read_text()
-    if done.returncode != 0:
-        raise BenchError(f"ngspice exited with {done.returncode} in {folder}")
+    if process.returncode != 0:
+        raise BenchError(f"ngspice exited with {process.returncode} in {folder}")
     bad = [line for line in text.splitlines()
            if re.match(r"\s*(error|fatal)", line, re.I) or "timestep too small" in line.lower()]
     if bad:
         raise BenchError(f"ngspice reported '{bad[0].strip()}' in {folder}")
+    return usage.ru_utime + usage.ru_stime
 
 
 def read_wave(folder, stop=T_STOP):
@@ -558,18 +563,23 @@ def transient_stop(text):
     return spice_number(stops[0]) if len(stops) == 1 else None
 
 
-def run(folder, text):
-    """Run one deck in its own folder and return its waveforms. A deck with one transient
-    analysis must reach its stop time."""
+def timed_run(folder, text):
+    """Run one deck in its own folder and return its waveforms and the run's CPU seconds. A deck
+    with one transient analysis must reach its stop time."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(text)
-    run_deck(folder)
+    cpu = run_deck(folder)
     data = read_raw(folder / "run.raw")
     stop = transient_stop(text)
     if stop is not None and ("time" not in data or data["time"][-1] < 0.999 * stop):
         raise BenchError(f"run in {folder} ended before its stop time {stop:.4g} s")
-    return data
+    return data, cpu
+
+
+def run(folder, text):
+    """Run one deck in its own folder and return its waveforms."""
+    return timed_run(folder, text)[0]
 
 
 def run_all(jobs):
