@@ -152,7 +152,7 @@ def wake_deck(env, band, vlock, times, stop, step, ports, code=RUN_CODE, kick=KI
     lines = ["wake from standby", f".include {env['header']}", f".include {env['netlist']}",
              f".include {bench.ROOT / 'analog' / 'pll.sp'}", "vdd vdd 0 {vdd}"]
 
-    # static controls: trim code 0, pump code 2, bias on throughout, window comparators idle
+    # static controls: trim code 0, pump code 2, the release code, bias on throughout, window comparators idle
     static = {**bench.bits("band", band, 4), **bench.bits("icp", 2, 2), **bench.bits("duty", 0, 8),
               **bench.bits("rel", code, 3), "bias_en": 1, "preset": 0, "win_en": 0}
     for name, level in static.items():
