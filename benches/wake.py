@@ -21,7 +21,7 @@ AFTER_FIRST = 12e-9
 ENVELOPE = 2e-9
 C1, C2, C3 = 130e-12, 5e-12, 2.8e-12
 VCO_PERIOD = 1 / bench.VCO_TARGET
-CODE_STEP = VCO_PERIOD
+CODE_STEP_PS = VCO_PERIOD * 1e12
 CODES = range(8)
 RUN_CODE = 1
 # start phases of the tank: the kicks delayed by a quarter period, or of the other sign, or both
@@ -274,9 +274,9 @@ def widest_gap(phases):
     return float(np.max(gaps))
 
 
-def calibrated_code(errors, code, step=CODE_STEP, codes=CODES):
+def calibrated_code(errors, code, step=CODE_STEP_PS, codes=CODES):
     """The code whose mean first error over the start phases lies closest to zero, each code
-    moving the first fb edge earlier by one step; the lower code wins a tie."""
+    moving the first fb edge earlier by one step; errors and step in ps, the lower code wins a tie."""
     errors = np.asarray(errors, dtype=float)
     if errors.size == 0 or not np.all(np.isfinite(errors)):
         raise bench.MeasureError("calibration needs finite errors")

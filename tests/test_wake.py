@@ -128,6 +128,9 @@ def test_calibrated_code_of_known_means():
     assert wake.calibrated_code([125], 1, 250) == 1
     assert wake.calibrated_code([3000], 1, 250) == 7
     assert wake.calibrated_code([-600], 1, 250) == 0
+    # the bench's own step, in ps like its errors
+    assert wake.calibrated_code([126.3, 189.8, 0.7, 63.1], 4) == 4
+    assert wake.calibrated_code([875.3, 937.8, 750.2, 812.0], 1) == 4
 
 
 def test_calibrated_code_refuses_bad_input():

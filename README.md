@@ -90,6 +90,17 @@ The whole transistor loop at tt runs inside CI. The duty code is preset to the c
 
 The settle bench runs the same loop at every corner with a behavioural oscillator and dividers in place of the VCO core, coil and dividers. Its oscillator is the parabola through the lock search's three oscillator runs at the loop's 10 ps step (173, 198 and 145 MHz/V with -39, -112 and -53 MHz/V² at tt, ss and ff), loaded by the VCO's measured vtune load (0.45, 0.45 and 0.36 pF), and the loop runs at 10 ps. The tail of its pair means follows the model within 0.05, 0.06 and 0.58 ps over the last 8 pairs, once the mean difference, the static offset, is taken out (tail_error_ps), and the model's own drift there is 7.11, 6.33 and 7.39 ps.
 
+### Wake
+
+The wake bench runs the pll subcircuit and realign from standby to the first fb edge after the release. It reads WAKE_WAIT_CYCLES and PUMP_SETTLE_CYCLES from the logic's source (13 and 7 ref_clk cycles, the control block's override included) and drives en, hold and wake as the sequencer's registered outputs do: en rises 1 ns after a ref_clk edge, hold falls 208 ns later and wake 112 ns after that. realign then releases the dividers on the third ref2x edge after wake. The noiseless tank is kicked by 0.1 fC every 4 ns from en to the hold release. Four runs, three at a time, shift the kicks by a quarter VCO period, flip their sign, or both, so that the restarted tank meets the release at four phases a quarter cycle apart. The bench fails if the tank envelope is not within 10 % of its final value at the hold release, if vbp is not within 5 mV of its value at the release when wake rises, or if the tank phases leave more than half a cycle uncovered. It picks the release code whose mean first error over the phases lies nearest zero, at 250 ps a code, and runs the four phases again at that code if it differs from the first set's code (1, or `WAKE_START_CODE`). The first errors go to `model/realign_errors.csv` by corner, code and phase.
+
+| Corner | Code | First fb error at start phases 0, 90, 180 and 270° | Tank phase at the release | VCO start | vbp settled | CPU a run | Run |
+|---|---|---|---|---|---|---|---|
+| ss | 1 | +875, +938, +750 ps, fourth not run | 264, 174, 84° | 91 ns | 56 ns | about 20 min | commit 61fe2d3, stopped by the 30 min time-out before its fourth phase |
+| ss | 4 | +126.3, +189.8, +0.7, +63.1 ps | 268, 178, 88, 358° | 89 to 91 ns | 56 ns | 24.4 to 27.7 min | commit 5e4b24d |
+
+At ss the mean first error over the phases at code 1 is about +844 ps, so the calibrated code is 4 and not the 5 that the single-phase figure of +922 ps suggested. Three codes moved the first edge by 748.0 to 749.5 ps at the same start phases, as the divider_release bench reads. ff at its calibrated code and tt have not been run; the ff figure of the datasheet is the single-phase run at code 1. What remains at the calibrated code is the restarted tank's phase, one VCO cycle of 250 ps, of which four phases show 188 ps, and the distance of the mean from zero.
+
 ### Deterministic tones
 
 The loop and settle benches read the deterministic tones of the settled loop over its last 64 comparisons (512 ns), since a noiseless transient shows tones that the reference spur rows do not look at. The fb edge times less the ideal 8 ns grid, and vtune resampled every 0.5 ns, each lose a quartic that follows the settling tail and the pattern that repeats every reference period. The largest peak of the Hann-windowed, zero-padded spectrum away from the harmonics of 62.5 MHz is the tone. A peak edge deviation A gives a modulation index of 2π · 4.0 GHz · A, and a vtune tone of amplitude A at offset f gives Kvco · A / f with the run's own gain. loop_tone and settle_tone hold the larger first sideband to -60 dBc, and the benches print its offset and the rms deterministic jitter A/√2 that it implies. That is a figure of a noiseless run and is not random jitter.

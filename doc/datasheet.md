@@ -95,9 +95,9 @@ The doubler's in-band gain at 100 kHz against the same loop at 62.5 MHz and N = 
 | Sampler window W | 105 ps | 117 ps | 89 ps | block bench sampler |
 | Window comparator trip points, fraction of VDD | 0.349 / 0.647 | 0.348 / 0.647 | 0.349 / 0.648 | block bench vtune_window |
 | realign release after its ref2x edge | 76 ps | 105 ps | 56 ps | block bench realign |
-| First fb edge after wake against ref2x, budget ±0.3 ns | | +922 ps, open | +209 ps | wake bench, commit d15973b |
-| Pump bias within 5 mV after the hold release at wake | | 56 ns | 32 ns | wake bench, commit d15973b |
-| VCO start after en, 10 % of final amplitude | | 90 ns | 36 ns | wake bench, commit d15973b |
+| First fb edge after wake against ref2x, budget ±0.3 ns | | +0.7 to +189.8 ps at code 4, four start phases | +209 ps at code 1, one start phase | wake bench, commit 5e4b24d at ss and d15973b at ff |
+| Pump bias within 5 mV after the hold release at wake | | 56 ns | 32 ns | wake bench, commit 5e4b24d at ss and d15973b at ff |
+| VCO start after en, 10 % of final amplitude | | 91 ns | 36 ns | wake bench, commit 5e4b24d at ss and d15973b at ff |
 | Bias output current, each port | 50.3 µA | 42.6 µA | 59.5 µA | block bench bias |
 | Doubler delay (ref2x pulse width) | 1.40 ns | 1.94 ns | 1.03 ns | block bench doubler |
 | div2_cml output swing, differential p-p | 1016 mV | 977 mV | 997 mV | block bench div2_cml |

@@ -26,7 +26,7 @@
 | icp[1:0] | out | pump current scale 0.5, 0.75, 1 and 1.5 for codes 0 to 3 |
 | locked | out | lock flag |
 
-The parameter `WAKE_WAIT_CYCLES` sets the VCO start time in ref_clk cycles. Its default of 13 (about 200 ns) covers the VCO start that the wake bench measured on transistors, 96 ns at ss and 38 ns at ff from en to 10 % of the final tank amplitude (schematic, `signoff sim signoff/kalsampleclock.toml wake --corner ss` and `ff`).
+The parameter `WAKE_WAIT_CYCLES` sets the VCO start time in ref_clk cycles. Its default of 13 (208 ns) covers the VCO start that the wake bench measured on transistors from en to 10 % of the final tank amplitude, 89 to 91 ns at ss over four start phases (commit 5e4b24d) and 36 ns at ff (one phase, commit d15973b), schematic, `signoff sim signoff/kalsampleclock.toml wake --corner ss` and `ff`. The wake bench reads this parameter and `PUMP_SETTLE_CYCLES` from the source and fails where a corner outlasts either wait.
 
 ## Register map
 
