@@ -27,7 +27,7 @@
 | rel[2:0] | out | release state code c of the dividers, which moves the first fb edge after a release earlier by c − 1 VCO cycles; changes only while wake has been low for a cycle |
 | locked | out | lock flag |
 
-The parameter `WAKE_WAIT_CYCLES` sets the VCO start time in ref_clk cycles. Its default of 13 (about 200 ns) covers the VCO start that the wake bench measured on transistors, 96 ns at ss and 38 ns at ff from en to 10 % of the final tank amplitude (schematic, `signoff sim signoff/kalsampleclock.toml wake --corner ss` and `ff`).
+The parameter `WAKE_WAIT_CYCLES` sets the VCO start time in ref_clk cycles. Its default of 13 (208 ns) covers the VCO start that the wake bench measured on transistors from en to 10 % of the final tank amplitude, 89 to 91 ns at ss over four start phases (commit 5e4b24d) and 36 ns at ff (one phase, commit d15973b), schematic, `signoff sim signoff/kalsampleclock.toml wake --corner ss` and `ff`. The wake bench reads this parameter and `PUMP_SETTLE_CYCLES` from the source and fails where a corner outlasts either wait.
 
 ## Register map
 
