@@ -27,7 +27,7 @@ RUN_CODE = 1
 # start phases of the tank: the kicks delayed by a quarter period, or of the other sign, or both
 KICKS = ((0.0, 1), (62.5e-12, 1), (0.0, -1), (62.5e-12, -1))
 KICK_SPACING = 4e-9
-PARALLEL_RUNS = 3
+PARALLEL_RUNS = 4
 PUMP_TOLERANCE = 5e-3
 
 INNER = ["outp", "outn", "vc", "vcap", "vtune", "xcp.vbp", "up", "dn"]
