@@ -85,7 +85,7 @@ The model bench measures the loop filter at each corner in one small-signal run 
 
 Relock is counted from the wake request, the write that clears standby, as the logic runs it. The standby bit reaches the sequencer through a two-flop synchroniser and leaves standby on the next ref_clk edge, 3 cycles at most. The sequencer then waits WAKE_WAIT_CYCLES with en high and PUMP_SETTLE_CYCLES with hold released, and its registered wake output rises one cycle later. realign's two flops on falling ref2x edges and its latch on the next rising edge take at most three ref2x periods, and the first comparison is one period after the release. The model reads the two waits from `rtl/pll_seq.sv` through the overrides of `rtl/pll_ctrl.sv`, so with 13 and 7 cycles the first comparison comes 0.416 µs after the request. The loop then settles to within 10 ps from the realignment error, with the corner's measured filter, pump current, lowest gain in the window and standby droop. The VCO start does not enter, because the logic does not wait for it, and the bench prints the start wait's margin over it instead.
 
-The realignment error comes from `model/realign_errors.csv`, the wake bench's table of first-fb-edge errors. At each corner the calibrated code is the code with the most rows, and a tie fails. The model settles from the worst late and the worst early error over the start phases at that code. A corner without rows takes the worst of each sign over all corners, and the bench says so. Until the phase sweep lands, the table holds the wake bench's single-phase figures of commit d15973b (+922 ps at ss and +209 ps at ff, code 1), so tt takes +922 ps and no corner has an early error.
+The realignment error comes from `model/realign_errors.csv`, the wake bench's table of first-fb-edge errors. At each corner the calibrated code is the code with the most rows, and a tie fails. The model settles from the worst late and the worst early error over the start phases at that code. A corner without rows takes the worst of each sign over all corners, and the bench says so. The table holds the four start phases at ss at its calibrated code 4 (commit 5e4b24d, +0.7 to +189.8 ps), so tt and ff take +189.8 ps from ss and no corner has an early error. ff at its calibrated code and tt have not been run through the phase sweep.
 
 Cold lock takes its waits from the same RTL: the bias and start waits, the band settle and counting windows, the acquisition windows and minimum, the re-steps, the trim settle and read, and the lock length from the reset value of lock_length. A release-state calibration would add its trials times its trial length, and the model fails on release calibration parameters that it cannot read. The RTL declares none yet, so it counts zero.
 
@@ -113,7 +113,7 @@ The settle bench runs the same loop at every corner with a behavioural oscillato
 
 ### Wake
 
-The wake bench runs the pll subcircuit and realign from standby to the first fb edge after the release. It reads WAKE_WAIT_CYCLES and PUMP_SETTLE_CYCLES from the logic's source (13 and 7 ref_clk cycles, the control block's override included) and drives en, hold and wake as the sequencer's registered outputs do: en rises 1 ns after a ref_clk edge, hold falls 208 ns later and wake 112 ns after that. realign then releases the dividers on the third ref2x edge after wake. The noiseless tank is kicked by 0.1 fC every 4 ns from en to the hold release. Four runs, three at a time, shift the kicks by a quarter VCO period, flip their sign, or both, so that the restarted tank meets the release at four phases a quarter cycle apart. The bench fails if the tank envelope is not within 10 % of its final value at the hold release, if vbp is not within 5 mV of its value at the release when wake rises, or if the tank phases leave more than half a cycle uncovered. It picks the release code whose mean first error over the phases lies nearest zero, at 250 ps a code, and runs the four phases again at that code if it differs from the first set's code (1, or `WAKE_START_CODE`). The first errors go to `model/realign_errors.csv` by corner, code and phase.
+The wake bench runs the pll subcircuit and realign from standby to the first fb edge after the release. It reads WAKE_WAIT_CYCLES and PUMP_SETTLE_CYCLES from the logic's source (13 and 7 ref_clk cycles, the control block's override included) and drives en, hold and wake as the sequencer's registered outputs do: en rises 1 ns after a ref_clk edge, hold falls 208 ns later and wake 112 ns after that. realign then releases the dividers on the third ref2x edge after wake. The noiseless tank is kicked by 0.1 fC every 4 ns from en to the hold release. Four runs at once shift the kicks by a quarter VCO period, flip their sign, or both, so that the restarted tank meets the release at four phases a quarter cycle apart. The bench fails if the tank envelope is not within 10 % of its final value at the hold release, if vbp is not within 5 mV of its value at the release when wake rises, or if the tank phases leave more than half a cycle uncovered. It picks the release code whose mean first error over the phases lies nearest zero, at 250 ps a code, and runs the four phases again at that code if it differs from the first set's code (1, or `WAKE_START_CODE`). The first errors go to `model/realign_errors.csv` by corner, code and phase.
 
 | Corner | Code | First fb error at start phases 0, 90, 180 and 270° | Tank phase at the release | VCO start | vbp settled | CPU a run | Run |
 |---|---|---|---|---|---|---|---|
