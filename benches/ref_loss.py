@@ -324,12 +324,12 @@ def until(data, stop):
     return {name: values[keep] for name, values in data.items()}
 
 
-def live_pulses(t, up, dn, hold, vdd, release):
-    """Times at which up or dn starts to drive a live pump (hold low) before the release."""
+def live_pulses(t, up, dn, hold, vdd, start, release):
+    """Times at which up or dn starts to drive a live pump (hold low) from start to the release."""
     t = np.asarray(t, dtype=float)
-    before = t < release
+    before = (t >= start) & (t < release)
     if np.count_nonzero(before) < 2:
-        raise bench.MeasureError("the record does not reach the release")
+        raise bench.MeasureError("the record holds no span from the hold release to the pfd release")
     live = ((np.asarray(up) > vdd / 2) | (np.asarray(dn) > vdd / 2)) & (np.asarray(hold) < vdd / 2)
     live = live[before]
     starts = np.nonzero(live[1:] & ~live[:-1])[0] + 1
@@ -367,7 +367,8 @@ def return_reaction(data, vdd, returned, wake_up, missed, comparisons=3):
     if errors.size != comparisons:
         raise bench.MeasureError("an fb edge after the release has no ref2x edge around it")
     settle = wakebench.settle_time(t, data["v(xcp.vbp)"], hold_fall, release, 5e-3)
-    pulses = live_pulses(t, data["v(up)"], data["v(dn)"], data["v(hold)"], vdd, release)
+    # from just before the hold release, so a pulse already running as hold falls is counted
+    pulses = live_pulses(t, data["v(up)"], data["v(dn)"], data["v(hold)"], vdd, hold_fall - 1e-9, release)
     return {
         "hold_after_return": float(hold_fall - back[0]),
         "pump_settle": float(settle),
@@ -433,7 +434,9 @@ def main():
         if np.interp(plan["hold_release"] + 2e-9, data["time"], data["v(rstb_div)"]) > vdd / 2:
             raise bench.BenchError("the divider is not in reset 2 ns after the hold release")
         missed = bench.rising(until(data, STOP), "v(ref2x)", vdd)[-1] + bench.REF_PERIOD / 2
-        figures = return_reaction(data, env["vdd"], plan["returned"], plan["wake"], missed)
+        figures = return_reaction(data, vdd, plan["returned"], plan["wake"], missed)
+        if abs(figures["release"] - plan["predicted_release"]) > bench.REF_PERIOD / 4:
+            raise bench.BenchError("realign released on another ref2x edge than the run was planned for")
         print(f"divider_latency_ns = {plan['latency'] * 1e9:.3f}")
         print(f"pump_settle_cycles = {plan['pump_settle']}")
         print(f"hold_release_after_return_ns = {figures['hold_after_return'] * 1e9:.3f}")
@@ -441,7 +444,6 @@ def main():
         print(f"pump_settle_margin_ns = {figures['pump_margin'] * 1e9:.1f}")
         print(f"release_after_ref2x_ps = {figures['release_after_ref2x'] * 1e12:.1f}")
         print(f"release_edges_after_wake = {figures['release_edges_after_wake']}")
-        print(f"release_off_plan_ps = {(figures['release'] - plan['predicted_release']) * 1e12:.1f}")
         for number, error in enumerate(figures["errors"], 1):
             print(f"comparison_{number}_error_ps = {error * 1e12:.1f}")
         print(f"vcap_move_to_release_mv = {figures['vcap_move'] * 1e3:.3f}")

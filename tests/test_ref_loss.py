@@ -229,7 +229,8 @@ def test_return_reaction_swapped_errors_keep_their_order():
 
 
 @pytest.mark.parametrize("where, count", [({"up_at": 400e-9}, 1), ({"dn_at": 359.9e-9}, 1),
-                                          ({"dn_at": 300e-9}, 0), ({"up_at": 495e-9}, 0)])
+                                          ({"dn_at": 300e-9}, 0), ({"up_at": 495e-9}, 0),
+                                          ({"up_at": 95e-9}, 0)])
 def test_live_pulses_only_while_the_pump_runs_before_the_release(where, count):
     figures = ref_loss.return_reaction(returned_record(**where), VDD, 225e-9, 470e-9, 98e-9)
     assert figures["live_pulses"] == count
