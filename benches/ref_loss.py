@@ -83,8 +83,10 @@ def return_schedule(ref_clk, feedback, parameters, delay=LOGIC_DELAY):
     """
     ref_clk = np.asarray(ref_clk, dtype=float)
     feedback = np.asarray(feedback, dtype=float)
-    if ref_clk.size < 3 or np.any(np.diff(ref_clk) <= 0) or np.any(np.diff(feedback) <= 0):
+    if ref_clk.size < 3 or np.any(np.diff(feedback) <= 0):
         raise bench.MeasureError("the schedule needs ref_clk and fb edges in time order")
+    if np.any(np.abs(np.diff(ref_clk) - bench.REF_PERIOD) > 0.1 * bench.REF_PERIOD):
+        raise bench.MeasureError("ref_clk edges are not one reference period apart")
     changes = parameters["return_changes"]
     if changes > ref_clk.size:
         raise bench.MeasureError("too few ref_clk edges for the return count")
@@ -112,7 +114,8 @@ def predicted_release(rises, falls, wake_up):
 def periodic(edges, start, stop, period=bench.REF_PERIOD):
     """The last reference period of edges repeated from start to stop."""
     edges = np.asarray(edges, dtype=float)
-    last = edges[edges > edges[-1] - period]
+    # a period less 1 %, since the measured spacing may exceed the period by rounding
+    last = edges[edges > edges[-1] - 0.99 * period]
     shifts = np.arange(math.floor((start - last[0]) / period), math.ceil((stop - last[0]) / period) + 1)
     repeated = np.sort((last[None, :] + period * shifts[:, None]).ravel())
     return repeated[(repeated >= start) & (repeated <= stop)]
