@@ -256,3 +256,16 @@ def test_until_keeps_the_loss_part():
     part = ref_loss.until({"time": t, "v(x)": t * 2}, 220e-9)
     assert part["time"][-1] == pytest.approx(220e-9)
     assert part["v(x)"].size == 221
+
+
+def test_periodic_takes_one_period_when_the_spacing_rounds_over_it():
+    edges = 2.2227856e-9 + np.array([0, 16.0000001e-9, 32.0000001e-9])
+    repeated = ref_loss.periodic(edges, 226e-9, 300e-9)
+    assert np.allclose(np.diff(repeated), 16e-9)
+
+
+def test_return_schedule_fails_on_ref_clk_edges_half_a_period_apart():
+    ref_clk = 230e-9 + 8e-9 * np.arange(60)
+    feedback = 233e-9 + 8e-9 * np.arange(60)
+    with pytest.raises(pllbench.MeasureError):
+        ref_loss.return_schedule(ref_clk, feedback, PARAMETERS)
