@@ -146,7 +146,7 @@ The plan was reviewed before design work by readers who had only the specificati
      - One 62.5 MHz pulse missing in lock raised hold, cleared locked and set ref_lost, and the sequencer then halted until the host wrote a restart or a disable and enable.
      - serious
      - After cal_done every reference loss is a holdover. The pump stays held, and once the reference has run 4 consecutive cycles the sequencer joins the wake path at the hold release and relocks without the host (register map, reference loss).
-     - Logic cases ``holdover_one_pulse``, ``holdover_100_pulses`` and ``holdover_10us``: hold within one fb period of the first missed edge, then locked = 1, ref_lost = 1 until written one and cal_fail = 0. All three halted on the old sequencer (state 19).
+     - Logic cases ``holdover_one_pulse``, ``holdover_100_pulses`` and ``holdover_10us``: hold within one fb period of the first missed edge, then locked = 1, ref_lost = 1 until written one and cal_fail = 0. All three halted on the old sequencer (state 19). The ``ref_return`` bench runs the reference back after a loss in lock through the transistor reference path, PFD, pump, filter, sampler and realign, with the logic's steps at the RTL's cycles, to the first three comparisons after the release (own rows ``ref_return_pfd_pulses`` and ``ref_return_pump_settled``).
    * - E7
      - The flow's input window of the sampler flags assumed they move on ref2x edges, but the sampler retimes them on the falling edge of the trimmed reference, up to 16.8 ns after ref_clk at ss over the trim range.
      - minor
