@@ -52,8 +52,8 @@ The VCO core is drawn and every bench that contains it simulates its extracted n
 | trim_sign (own row), 40 / 60 % duty | 1 | 1 / 1 | 1 / 1 | 1 / 1 | schematic, spur |
 | ref_loss_hold (own row) | ≤ 8 ns | 4.59 | 4.86 | 4.42 | schematic, ref_loss |
 | ref_loss_droop (own row) | ≤ 3 mV | 1.42 | 0.86 | 2.31 | schematic, ref_loss |
-| ref_return_pfd_pulses (own row) | 0 | 0 |  |  | schematic with realign, ref_return, `signoff sim` on 606fa64 |
-| ref_return_pump_settled (own row) | ≥ 0 ns | 100.0 |  |  | as above |
+| ref_return_pfd_pulses (own row) | 0 | 0 |  | 0 | schematic with realign, ref_return, `signoff sim` on 606fa64 |
+| ref_return_pump_settled (own row) | ≥ 0 ns | 100.0 |  | 106.9 | as above |
 | replica_margin (own row), worst of vc 0.35, 0.5, 0.65 VDD | ≥ 60° | 86.8 | 85.2 | 85.8 | schematic, cp_loop |
 | dummy_margin (own row), same | ≥ 60° | 71.6 | 73.8 | 69.6 |
 | sink_margin (own row), same | ≥ 60° | 116.2 | 110.0 | 124.7 | schematic, cp_loop | schematic, cp_loop |
@@ -137,7 +137,7 @@ Each bench writes its own decks and runs ngspice with one thread a run, at most 
 | spur | lock point and duty code at the row's reference duty, then the trimmed reference path, PFD, pump and filter with a behavioural oscillator of the corner's gain in steady lock | 4.0 to 5.4 min a duty | 267 to 358 s a duty |
 | cycles | lock point, a timing run of the loop to the first feedback edge beside a run of the reference path alone, then ten comparison cycles started 300 ps early and 300 ps late | 8.1 to 9.2 min | 891 to 1014 s |
 | ref_loss | reference path, PFD, pump, filter and sampler with the hold gate: a timing run to the release, then the reference stopped in lock | 9.2 to 10.0 min | 549 to 594 s |
-| ref_return | the ref_loss deck run on to 0.5 µs: the reference returns, realign is added, and a run of the dividers from an ideal tank gives their release latency; not yet in a CI run | not measured | 1465 s with `signoff sim` |
+| ref_return | the ref_loss deck run on to 0.5 µs: the reference returns, realign is added, and a run of the dividers from an ideal tank gives their release latency; not yet in a CI run | not measured | 1465 to 1531 s with `signoff sim` |
 | model | oscillator, pump, noise, impulse-sensitivity, standby-droop, load and filter runs, then the model | 5.3 to 6.2 min | 537 to 590 s |
 | vco_tune | 16 bands at vtune 0.30 V, VDD/2 and VDD − 0.30 V, and bands 0 and 15 at vtune 0 and VDD for stress, 6 ns each at a 4 ps step, with the divider, converter, output buffer and bias as loads | 3.6 to 4.0 min | 429 to 478 s |
 | pfd_cp | PFD and pump with vc held at 0.35, 0.5 and 0.65 of VDD, secant search of the input offset for zero net charge, step free between edges up to 20 ps; 20 mismatch samples at tt | 1.0 to 1.1 min, and 1.1 to 1.4 min a sample, 8.3 min for the 20 | one ngspice run a corner or sample, 23.7 min for the 20 samples |
@@ -156,21 +156,21 @@ The ref_return bench (`benches/ref_loss.py --return`) runs the ref_loss deck on 
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| hold release after the first returned ref2x edge | 124.1 ns | see below | not run |
-| vbp within 5 mV after the hold release | 32 ns | see below | not run |
-| time left to the realign release (row ref_return_pump_settled, ≥ 0) | 100.0 ns | see below | not run |
-| realign release after its ref2x edge, the third rising edge after wake | 69.4 ps | see below | not run |
-| first three comparisons after the release, fb against ref2x | +502, +414, +502 ps | see below | not run |
-| C1 move from the missed edge to the release | -1.380 mV | see below | not run |
-| vtune move from the missed edge to the release | -8.342 mV | see below | not run |
-| PFD pulses into the running pump before the release (row ref_return_pfd_pulses, 0) | 0 | see below | not run |
-| divider release to first fb edge, ideal 4 GHz tank | 8.339 ns | see below | not run |
-| loss figures: hold after the missed edge, C1 move at 220 ns | 4.590 ns, -1.420 mV | see below | not run |
-| CPU of the bench | 1465 s | see below | not run |
+| hold release after the first returned ref2x edge | 124.1 ns | see below | 125.1 ns |
+| vbp within 5 mV after the hold release | 32 ns | see below | 24 ns |
+| time left to the realign release (row ref_return_pump_settled, ≥ 0) | 100.0 ns | see below | 106.9 ns |
+| realign release after its ref2x edge, the third rising edge after wake | 69.4 ps | see below | 51.8 ps |
+| first three comparisons after the release, fb against ref2x | +502, +414, +502 ps | see below | +346, +286, +346 ps |
+| C1 move from the missed edge to the release | -1.380 mV | see below | -2.150 mV |
+| vtune move from the missed edge to the release | -8.342 mV | see below | -10.246 mV |
+| PFD pulses into the running pump before the release (row ref_return_pfd_pulses, 0) | 0 | see below | 0 |
+| divider release to first fb edge, ideal 4 GHz tank | 8.339 ns | see below | 8.229 ns |
+| loss figures: hold after the missed edge, C1 move at 220 ns | 4.590 ns, -1.420 mV | see below | 4.416 ns, -2.309 mV |
+| CPU of the bench | 1465 s | see below | 1531 s |
 
 The run at ss, on a35f47d, took in each ref_clk edge of the timing run twice, because the measured spacing exceeded the period by rounding (fixed in 606fa64). It released hold 4 returned cycles early and waited 4 pump cycles in place of 7, so its return figures do not stand for the logic and it has not been run again. With that shorter wait vbp still settled 40.0 ns after the hold release, 45.2 ns before the realign release, no PFD pulse reached the pump, and the first three comparisons came 762, 615, 762 ps late. Its loss figures, 4.856 ns to hold and -0.860 mV on C1, agree with the CI run's ref_loss at ss (4.86 ns and 0.86 mV), and it took 1201 s of CPU.
 
-The first comparisons after the return are late by realign's release delay and the divider's latency less 8 ns, as after a wake (`signoff/pending`, realign). The PFD is reset through realign 74 ps after hold falls, and no comparison falls in that gap in these runs, because hold and wake move on a ref_clk edge about 4 ns after a ref2x edge. The bench does not feed dn_late back after the release, where the logic re-arms it after two fb edges.
+The first comparisons after the return are late by realign's release delay and the divider's latency less 8 ns, as after a wake (`signoff/pending`, realign). The PFD is reset through realign 49 to 74 ps after hold falls, and no comparison falls in that gap in these runs, because hold and wake move on a ref_clk edge about 4 ns after a ref2x edge. The bench does not feed dn_late back after the release, where the logic re-arms it after two fb edges.
 
 The wall times are from the file times of each run's folder in the CI run, and the CPU times are the benches' own cpu_s figures, the user and system time of their finished ngspice runs. A deck bench (pfd_cp, cp, cp_loop) is one ngspice run, whose CPU time is close to its wall time.
 

@@ -98,9 +98,9 @@ The doubler's in-band gain at 100 kHz against the same loop at 62.5 MHz and N = 
 | First fb edge after wake against ref2x, budget ±0.3 ns | | +922 ps, open | +209 ps | wake bench, commit d15973b |
 | Pump bias within 5 mV after the hold release at wake | | 56 ns | 32 ns | wake bench, commit d15973b |
 | VCO start after en, 10 % of final amplitude | | 90 ns | 36 ns | wake bench, commit d15973b |
-| First fb edge after a reference return against ref2x, budget ±0.3 ns | +502 ps |  |  | ref_return bench, commits fd5edde (tt) and 606fa64 |
-| Hold release after the reference returns | 124.1 ns |  |  | ref_return bench, commits fd5edde (tt) and 606fa64 |
-| C1 move from a lost reference to the release after its return | -1.38 mV |  |  | ref_return bench, commits fd5edde (tt) and 606fa64 |
+| First fb edge after a reference return against ref2x, budget ±0.3 ns | +502 ps |  | +346 ps | ref_return bench, commits fd5edde (tt) and 606fa64 |
+| Hold release after the reference returns | 124.1 ns |  | 125.1 ns | ref_return bench, commits fd5edde (tt) and 606fa64 |
+| C1 move from a lost reference to the release after its return | -1.38 mV |  | -2.15 mV | ref_return bench, commits fd5edde (tt) and 606fa64 |
 | Bias output current, each port | 50.3 µA | 42.6 µA | 59.5 µA | block bench bias |
 | Doubler delay (ref2x pulse width) | 1.40 ns | 1.94 ns | 1.03 ns | block bench doubler |
 | div2_cml output swing, differential p-p | 1016 mV | 977 mV | 997 mV | block bench div2_cml |
