@@ -98,8 +98,9 @@ def test_rtl_parameters_of_the_return_path():
 
 def test_rtl_override_in_pll_ctrl_wins():
     seq, monitor, ctrl = rtl_texts()
-    ctrl = ctrl.replace("pll_seq #(.WAKE_WAIT_CYCLES(WAKE_WAIT_CYCLES))",
-                        "pll_seq #(.WAKE_WAIT_CYCLES(WAKE_WAIT_CYCLES), .PUMP_SETTLE_CYCLES(9))")
+    assert "pll_seq #(.WAKE_WAIT_CYCLES(WAKE_WAIT_CYCLES)" in ctrl
+    ctrl = ctrl.replace("pll_seq #(.WAKE_WAIT_CYCLES(WAKE_WAIT_CYCLES)",
+                        "pll_seq #(.WAKE_WAIT_CYCLES(WAKE_WAIT_CYCLES), .PUMP_SETTLE_CYCLES(9)")
     assert ref_loss.rtl_return_parameters(seq, monitor, ctrl)["pump_settle"] == 9
 
 
