@@ -87,7 +87,7 @@ The model bench measures the loop filter at each corner in one small-signal run 
 
 Relock is counted from the wake request, the write that clears standby, as the logic runs it. The standby bit reaches the sequencer through a two-flop synchroniser and leaves standby on the next ref_clk edge, 3 cycles at most. The sequencer then waits WAKE_WAIT_CYCLES with en high and PUMP_SETTLE_CYCLES with hold released, and its registered wake output rises one cycle later. realign's two flops on falling ref2x edges and its latch on the next rising edge take at most three ref2x periods, and the first comparison is one period after the release. The model reads the two waits from `rtl/pll_seq.sv` through the overrides of `rtl/pll_ctrl.sv`, so with 13 and 7 cycles the first comparison comes 0.416 µs after the request. The loop then settles to within 10 ps from the realignment error, with the corner's measured filter, pump current, lowest gain in the window and standby droop. The VCO start does not enter, because the logic does not wait for it, and the bench prints the start wait's margin over it instead.
 
-The realignment error comes from `model/realign_errors.csv`, the wake bench's table of first-fb-edge errors. At each corner the calibrated code is the code with the most rows, and a tie fails. The model settles from the worst late and the worst early error over the start phases at that code. A corner without rows takes the worst of each sign over all corners, and the bench says so. The table holds the four start phases at ss at its calibrated code 4 (commit 5e4b24d, +0.7 to +189.8 ps), so tt and ff take +189.8 ps from ss and no corner has an early error. ff at its calibrated code and tt have not been run through the phase sweep.
+The realignment error comes from `model/realign_errors.csv`, the wake bench's table of first-fb-edge errors. At each corner the calibrated code is the code with the most rows, and a tie fails. The model settles from the worst late and the worst early error over the start phases at that code. A corner without rows takes the worst of each sign over all corners, and the bench says so. The table holds four start phases at each corner's calibrated code, +0.7 to +189.8 ps at ss with code 4 (commit 5e4b24d) and -74.1 to +113.9 ps at ff with code 2 (commit 12102b0). tt has not been run through the phase sweep, so it takes the worst of each sign over ss and ff, +189.8 and -74.1 ps.
 
 Cold lock takes its waits from the same RTL: the bias and start waits, the band settle and counting windows, the acquisition windows and minimum, the re-steps, the trim settle and read, and the lock length from the reset value of lock_length. A release-state calibration would add its trials times its trial length, and the model fails on release calibration parameters that it cannot read. The RTL declares none yet, so it counts zero.
 
