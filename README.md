@@ -19,6 +19,8 @@ The VCO core is drawn and every bench that contains it simulates its extracted n
 
 "CI run" is the clean-clone run of `.ci/run` on commit 9a84f6c (`make test`: the VCO core's own sign-off, `signoff run -j 3 -v signoff/vco_core.toml`, then `signoff run -j 4 -v signoff/kalsampleclock.toml`), and the bench named in each row made the figure. Both sign-offs ended SIGNOFF PASS and `.ci/run` exited 0. Every row passed, and the three faults were caught: the swapped pump inputs by pump_sign at every corner, three times the always-on mirror leg by pump_current_up (673 to 775 µA over the corners), and the trim sign by the logic bench. `signoff/pending` still lists the parts and design targets that are not met or not built.
 
+A later clean-clone run of `.ci/run` on commit 80f9188, with the release state code, its calibration, the relock count from the wake request and the ref_return bench at three corners, also exited 0 with both sign-offs at SIGNOFF PASS, 48 of 48 rows met and the three faults caught in 231 s. It took 129.6 min and 567 CPU min, past the 120 min that CI allows, while a further ref_return run at ss ran beside it. The table above keeps the figures of 9a84f6c. The rows that moved or are new read, at tt, ss and ff: relock 1.408, 1.504 and 1.176 µs; cold lock 31.26, 29.18 and 29.18 µs, of which 9.17 µs is the release calibration at its longest; release_step 0.1 ps at every corner; ref_return, no PFD pulse before the release and the pump settled 100.0, 93.2 and 106.9 ns before it; 30 logic cases with no failure; flow setup slack 0.201 ns and hold slack 0.098 ns. To bring CI back within its time, the ref_return rows are judged at tt only from the next commit on, and ss and ff are run with `signoff sim` outside CI. The whole CI has not been rerun since that change.
+
 | Row | Limit | tt | ss | ff | Source, bench |
 |---|---|---|---|---|---|
 | lock_typical_start | ≥ 1000 ps | 1030 |  |  | transistors, loop |
@@ -169,7 +171,7 @@ Each bench writes its own decks and runs ngspice with one thread a run, at most 
 | spur | lock point and duty code at the row's reference duty, then the trimmed reference path, PFD, pump and filter with a behavioural oscillator of the corner's gain in steady lock | 4.0 to 5.4 min a duty | 267 to 358 s a duty |
 | cycles | lock point, a timing run of the loop to the first feedback edge beside a run of the reference path alone, then ten comparison cycles started 300 ps early and 300 ps late | 8.1 to 9.2 min | 891 to 1014 s |
 | ref_loss | reference path, PFD, pump, filter and sampler with the hold gate: a timing run to the release, then the reference stopped in lock | 9.2 to 10.0 min | 549 to 594 s |
-| ref_return | the ref_loss deck run on to 0.5 µs: the reference returns, realign is added, and a run of the dividers from an ideal tank gives their release latency; not yet in a CI run | not measured | 1465 to 1531 s with `signoff sim` |
+| ref_return | the ref_loss deck run on to 0.5 µs: the reference returns, realign is added, and a run of the dividers from an ideal tank gives their release latency; tt only in CI | not measured | 1424 to 1545 s, CI run of 80f9188 |
 | model | oscillator, pump, noise, impulse-sensitivity, standby-droop, load and filter runs, then the model | 5.3 to 6.2 min | 537 to 590 s |
 | vco_tune | 16 bands at vtune 0.30 V, VDD/2 and VDD − 0.30 V, and bands 0 and 15 at vtune 0 and VDD for stress, 6 ns each at a 4 ps step, with the divider, converter, output buffer and bias as loads | 3.6 to 4.0 min | 429 to 478 s |
 | pfd_cp | PFD and pump with vc held at 0.35, 0.5 and 0.65 of VDD, secant search of the input offset for zero net charge, step free between edges up to 20 ps; 20 mismatch samples at tt | 1.0 to 1.1 min, and 1.1 to 1.4 min a sample, 8.3 min for the 20 | one ngspice run a corner or sample, 23.7 min for the 20 samples |
