@@ -82,6 +82,8 @@ def read_waits(folder=rtl.RTL):
                         "the lock length")
     length, = rtl.pattern(folder, "pll_regs.sv", r"lock_length\s*<=\s*(\d+\s*'\s*d\s*\d+)\s*;",
                           "the lock_length reset value")
+    # inwin is read once a ref_clk cycle, over its two comparisons
+    comparisons = 2 * (base << length)
     return Waits(
         bias=seq["BIAS_CYCLES"],
         wake_wait=seq["WAKE_WAIT_CYCLES"],
@@ -96,9 +98,8 @@ def read_waits(folder=rtl.RTL):
         resteps=seq["WINDOW_RESTEPS"],
         trim_settle=seq["TRIM_SETTLE_CYCLES"],
         trim_read=seq["TRIM_READ_CYCLES"],
-        # inwin is read once a ref_clk cycle, over its two comparisons
-        lock_comparisons=2 * (base << length),
-        release_calibration=release_calibration_cycles(seq, 2 * (base << length)),
+        lock_comparisons=comparisons,
+        release_calibration=release_calibration_cycles(seq, comparisons),
     )
 
 
