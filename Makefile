@@ -3,6 +3,8 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CORNER ?= tt
 SIGNOFF := PATH=$(abspath $(VENV))/bin:$$PATH signoff
+# the loop run holds one core for most of the run, so the other benches get the rest, two ngspice runs each at most
+JOBS ?= $(shell n=$$(nproc); echo $$(( n > 3 ? n - 2 : 1 )))
 
 .PHONY: all venv unit gds layout signoff test pending loop bench plots clean
 
@@ -33,7 +35,7 @@ layout: venv gds
 
 signoff: layout
 	$(SIGNOFF) run -j 3 -v signoff/vco_core.toml
-	$(SIGNOFF) run -j 4 -v $(CONFIG)
+	$(SIGNOFF) run -j $(JOBS) -v $(CONFIG)
 
 pending:
 	@echo "open items (signoff/pending):"
