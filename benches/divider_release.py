@@ -24,22 +24,31 @@ SWEEP_PHASES = tuple(range(0, 360, 45))
 PERIOD_TOLERANCE = 5e-12
 
 
-def chain_deck(env, code, phase, stop=RELEASE + FIRST_WITHIN + FB_PERIOD + AFTER_SECOND):
-    """div2_cml, cml2cmos and div16_tspc with the loads of the pll, released once at the code."""
+# realign's release: ref2x starts high and falls first, and wake rises before that fall, so the
+# synchroniser passes wake on the first two falling edges and the latch sets on the rising edge after
+REF2X_PERIOD = 8e-9
+REF2X_FALL = 0.53e-9
+# with 50 ps edges at a 4 ps step ngspice stopped with a time step too small on the release edge
+REF2X_EDGE = 60e-12
+WAKE_RISE = 0.1e-9
+REALIGN_EDGE = REF2X_FALL + 1.5 * REF2X_PERIOD
+AIM_STEP = 10e-12
+
+
+def divider_deck(env, title, code, phase, release, release_lines, stop, save, amplitude=AMPLITUDE, step=STEP):
+    """div2_cml, cml2cmos and div16_tspc with the loads of the pll, held on rstb by release_lines,
+    and the tank at the given phase at time release."""
     vdd = env["vdd"]
     # sine phase at t = 0 that puts the given phase at the release
-    start = (phase - 360 * F_VCO * RELEASE) % 360
-    lines = [f"divider release, code {code}, phase {phase}", f".include {env['header']}", f".include {env['netlist']}",
-             "vdd vdd 0 {vdd}", f"ven en 0 {vdd}"]
+    start = (phase - 360 * F_VCO * release) % 360
+    lines = [title, f".include {env['header']}", f".include {env['netlist']}", "vdd vdd 0 {vdd}", f"ven en 0 {vdd}"]
     for name, level in bench.bits("rel", code, 3).items():
         lines.append(f"v{name} {name} 0 {level * vdd}")
+    lines += release_lines
     lines += [
-        # release from realign, 50 ps edge through 200 ohm
-        f"vrstb rstb_src 0 pwl(0 0 {RELEASE:.6g} 0 {RELEASE + 50e-12:.6g} {vdd})",
-        "rrstb rstb_src rstb 200",
         # tank outputs, common mode at vdd
-        f"vsp sp 0 sin({vdd} {AMPLITUDE} {F_VCO:.6g} 0 0 {start:.4f})",
-        f"vsn sn 0 sin({vdd} {-AMPLITUDE} {F_VCO:.6g} 0 0 {start:.4f})",
+        f"vsp sp 0 sin({vdd} {amplitude} {F_VCO:.6g} 0 0 {start:.4f})",
+        f"vsn sn 0 sin({vdd} {-amplitude} {F_VCO:.6g} 0 0 {start:.4f})",
         "rsp sp inp 100",
         "rsn sn inn 100",
         "ib0 vdd ib0 50u",
@@ -53,15 +62,56 @@ def chain_deck(env, code, phase, stop=RELEASE + FIRST_WITHIN + FB_PERIOD + AFTER
         "cw_clk2g clk2g 0 10f",
         "cw_fb fb 0 20f",
         ".control",
+        "set num_threads=1",
         "set filetype=binary",
-        "save v(rstb) v(fb) v(inp) v(inn)",
-        f"tran {STEP / 2:.3g} {stop:.6g} 0 {STEP:.3g}",
-        "write run.raw v(rstb) v(fb) v(inp) v(inn)",
+        f"save {' '.join(save)}",
+        f"tran {step / 2:.3g} {stop:.6g} 0 {step:.3g}",
+        f"write run.raw {' '.join(save)}",
         "quit",
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def chain_deck(env, code, phase, stop=RELEASE + FIRST_WITHIN + FB_PERIOD + AFTER_SECOND):
+    """The dividers released once at the code by a step on rstb."""
+    vdd = env["vdd"]
+    release_lines = [
+        # release from realign, 50 ps edge through 200 ohm
+        f"vrstb rstb_src 0 pwl(0 0 {RELEASE:.6g} 0 {RELEASE + 50e-12:.6g} {vdd})",
+        "rrstb rstb_src rstb 200",
+    ]
+    return divider_deck(env, f"divider release, code {code}, phase {phase}", code, phase, RELEASE, release_lines,
+                        stop, ["v(rstb)", "v(fb)", "v(inp)", "v(inn)"])
+
+
+def realign_deck(env, code, phase, release, aim=False):
+    """The dividers released by realign from a ref2x source and a wake step.
+
+    release is the time of the release that the phase is set for.  The aim run has the tank
+    at rest and stops just after the release, to find that time cheaply.
+    """
+    vdd = env["vdd"]
+    release_lines = [
+        # ref2x as the doubler drives it and wake from the logic, through 200 ohm
+        f"vref2x ref2x_src 0 pulse({vdd} 0 {REF2X_FALL:.6g} {REF2X_EDGE:.6g} {REF2X_EDGE:.6g} "
+        f"{REF2X_PERIOD / 2 - REF2X_EDGE:.6g} {REF2X_PERIOD:.6g})",
+        "rref2x ref2x_src ref2x 200",
+        f"vwake wake_src 0 pwl(0 0 {WAKE_RISE:.6g} 0 {WAKE_RISE + 50e-12:.6g} {vdd})",
+        "rwake wake_src wake 200",
+        "xrealign ref2x wake rstb rstb_pfd vdd 0 realign",
+        # reset inputs of the pfd
+        "cpfd_rstb rstb_pfd 0 4f",
+        # the synchroniser starts cleared, as after a standby, since its flops have no reset
+        ".ic v(xrealign.sync1)=0 v(xrealign.sync2)=0",
+    ]
+    save = ["v(ref2x)", "v(rstb)", "v(fb)"]
+    if aim:
+        return divider_deck(env, f"realign aim, code {code}", code, phase, release, release_lines,
+                            REALIGN_EDGE + 1e-9, save, amplitude=0, step=AIM_STEP)
+    return divider_deck(env, f"realign release, code {code}, phase {phase}", code, phase, release, release_lines,
+                        REALIGN_EDGE + FIRST_WITHIN, save)
 
 
 def first_feedback(t, rstb, fb, vdd, period=FB_PERIOD, tolerance=PERIOD_TOLERANCE):
@@ -87,6 +137,34 @@ def first_feedback(t, rstb, fb, vdd, period=FB_PERIOD, tolerance=PERIOD_TOLERANC
         raise bench.MeasureError(f"the first fb period is {(second - first) * 1e9:.4f} ns, not {period * 1e9:.4f} ns")
     return {"release": float(release[0]), "delay": float(first - release[0]),
             "period": float(second - first), "duty": float((between[0] - first) / (second - first))}
+
+
+def release_time(data, vdd):
+    """The one rise of rstb."""
+    for name in ("time", "v(rstb)"):
+        if name not in data:
+            raise bench.MeasureError(f"the record lacks {name}")
+    release = bench.crossings(data["time"], data["v(rstb)"], vdd / 2, "rise")
+    if release.size != 1:
+        raise bench.MeasureError(f"rstb rises {release.size} times, not once")
+    return float(release[0])
+
+
+def release_error(data, vdd):
+    """Release by realign and the first fb edge's error against its nearest rising ref2x edge,
+    positive when fb is late, as the wake bench reads it."""
+    for name in ("time", "v(ref2x)", "v(fb)"):
+        if name not in data:
+            raise bench.MeasureError(f"the record lacks {name}")
+    t = data["time"]
+    release = release_time(data, vdd)
+    reference = bench.crossings(t, data["v(ref2x)"], vdd / 2, "rise")
+    rises = bench.crossings(t, data["v(fb)"], vdd / 2, "rise")
+    if np.asarray(data["v(fb)"])[0] > vdd / 2 or np.any(rises <= release):
+        raise bench.MeasureError("fb is not held low up to the release")
+    if rises.size == 0:
+        raise bench.MeasureError("no fb edge after the release")
+    return {"release": release, "error": float(bench.phase_errors(reference, rises[:1])[0])}
 
 
 def code_steps(delays):

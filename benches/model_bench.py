@@ -11,6 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
+import divider_release
 import pllbench as bench
 import tones
 
@@ -37,6 +38,8 @@ STANDBY = 100e-6
 COIL_SERIES = 2 * (1.51 + 0.5)
 COIL_HENRY = 1.2e-9
 WORKERS = int(os.environ.get("MODEL_WORKERS", "2"))
+RELEASE_WORKERS = min(4, int(os.environ.get("MODEL_RELEASE_WORKERS", "4")))
+TANK_PHASES = (0, 90, 180, 270)
 
 # switching stages in each edge path and the wire load of its output node
 EDGE_PATHS = {
@@ -766,19 +769,60 @@ def note(text):
     print(f"note: {text}")
 
 
-def realignment(name, table=realign.TABLE):
-    """Worst realignment error of each sign for the corner, from the wake bench's table."""
-    bounds = realign.bounds(realign.read_table(table), name)
-    if bounds.pooled:
-        codes = ", ".join(f"{corner} code {code}" for corner, code in bounds.codes.items())
-        note(f"the realignment table has no rows at {name}, so the worst of each sign over {codes} is taken")
-    for sign in ("late", "early"):
-        if getattr(bounds, sign) is None:
-            note(f"the realignment table has no {sign} error for {name}, so relock is taken from the other sign alone")
-    return bounds
+# realignment after wake
+
+class ReleaseRuns:
+    """First fb errors of realign and the dividers at each tank phase, run code by code as the
+    logic's search asks for them."""
+
+    def __init__(self, env, workdir):
+        self.env = env
+        self.workdir = Path(workdir)
+        self.found = {}
+        self.release = None
+
+    def aim(self, code):
+        """Release time with the tank at rest, so that each phase can be set at the release."""
+        data = bench.run(self.workdir / "realign_aim",
+                         divider_release.realign_deck(self.env, code, 0, divider_release.REALIGN_EDGE, aim=True))
+        self.release = divider_release.release_time(data, self.env["vdd"])
+
+    def errors(self, code):
+        if self.release is None:
+            self.aim(code)
+        jobs = [(self.workdir / f"realign_code{code}_phase{phase}",
+                 divider_release.realign_deck(self.env, code, phase, self.release)) for phase in TANK_PHASES]
+        bench.WORKERS = RELEASE_WORKERS
+        self.found[code] = [divider_release.release_error(data, self.env["vdd"]) for data in bench.run_all(jobs)]
+        return [run["error"] for run in self.found[code]]
+
+    def phase_offset(self):
+        """Largest distance in degrees between a run's tank phase at its release and the phase set."""
+        moves = [((run["release"] - self.release) * divider_release.F_VCO * 360 + 180) % 360 - 180
+                 for runs in self.found.values() for run in runs]
+        return max(abs(move) for move in moves)
 
 
-def figures(corner, bounds, waits=None):
+def realignment(env, workdir):
+    """Release code by the logic's search over the tank phases, and the first errors at it."""
+    start, steps = realign.search_limits()
+    runs = ReleaseRuns(env, workdir)
+    before = bench.children_cpu()
+    code, trials = realign.calibrate(runs.errors, start, steps, count=len(TANK_PHASES))
+    values = {"realign_cpu_s": bench.children_cpu() - before, "realign_code": code}
+    for item in trials:
+        for phase, error in zip(TANK_PHASES, item.errors):
+            values[f"realign_code{item.code}_phase{phase}_ps"] = error * 1e12
+        values[f"realign_code{item.code}_score"] = item.score
+    chosen = next(item for item in trials if item.code == code)
+    for phase, error in zip(TANK_PHASES, chosen.errors):
+        values[f"realign_phase{phase}_ps"] = error * 1e12
+    values["realign_spread_ps"] = (max(chosen.errors) - min(chosen.errors)) * 1e12
+    values["realign_phase_offset_deg"] = runs.phase_offset()
+    return code, chosen.errors, values
+
+
+def figures(corner, errors, waits=None):
     waits = waits or sequence.built_waits()
     filt = filter_of(corner)
     out = {}
@@ -803,19 +847,19 @@ def figures(corner, bounds, waits=None):
     for name, value in steps.items():
         out[f"cold_{name}_us"] = value * 1e6
 
-    # relock from the wake request, for the worst realignment of each sign
+    # relock from the wake request, from the bounds of the first error over the whole tank cycle
     out["relock_wake_us"] = sequence.wake_to_comparison(FREF, waits) * 1e6
     out["vco_start_margin_ns"] = (waits.wake_wait / sequence.REF_CLOCK - corner.vco_start) * 1e9
-    if not bounds.pooled:
-        out["realign_code"] = bounds.codes[corner.name]
+    try:
+        late, early = realign.cycle_bounds(errors)
+    except realign.RealignError as error:
+        print(f"relock is not measured: {error}", file=sys.stderr)
+        return out, (f, parts)
     relocks = []
-    for sign in ("late", "early"):
-        error = getattr(bounds, sign)
-        if error is None:
-            continue
-        time = sequence.relock(error, corner.droop, corner.icp, corner.kvco_low, FREF, filt, waits,
+    for sign, bound in (("late", late), ("early", early)):
+        time = sequence.relock(bound, corner.droop, corner.icp, corner.kvco_low, FREF, filt, waits,
                                held=corner.droop_vtune)
-        out[f"realign_{sign}_ps"] = error * 1e12
+        out[f"realign_{sign}_ps"] = bound * 1e12
         out[f"relock_{sign}_us"] = time * 1e6
         relocks.append(time)
     out["relock_us"] = max(relocks) * 1e6
@@ -906,14 +950,15 @@ def main():
 
     env = bench.corner()
     workdir = env["dir"] / "model"
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     if args.mode == "model":
-        # the logic's waits and the realignment table are read first, so that neither fails after the runs
         name = os.environ.get("SIGNOFF_CORNER")
         if not name:
             raise bench.BenchError("SIGNOFF_CORNER is not set; run through signoff")
         waits = sequence.built_waits()
-        bounds = realignment(name)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+        _, release_errors, release_values = realignment(env, workdir)
+        report(release_values)
+        sys.stdout.flush()
     lock = None
     if args.mode != "model":
         # the trim search beside the pump run and the lock search, one ngspice run each at a time
@@ -936,7 +981,7 @@ def main():
         report(parameters(corner))
 
     if args.mode == "model":
-        out, (f, parts) = figures(corner, bounds, waits)
+        out, (f, parts) = figures(corner, release_errors, waits)
         report(out)
         with open(env["dir"] / "phase_noise.json", "w") as stream:
             json.dump({"f": f.tolist(), "parts": {k: v.tolist() for k, v in parts.items()},

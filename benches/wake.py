@@ -1,10 +1,7 @@
 """Wake from standby on transistors: oscillator start, pump restart and the realigned first comparison."""
 
-import csv
-import io
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -34,7 +31,6 @@ INNER = ["outp", "outn", "vc", "vcap", "vtune", "xcp.vbp", "up", "dn"]
 LOADS = {"clk_outp": "300f", "clk_outn": "300f", "ref_clk": "20f"}
 SEQUENCER = bench.ROOT / "rtl" / "pll_seq.sv"
 CONTROL = bench.ROOT / "rtl" / "pll_ctrl.sv"
-TABLE = bench.ROOT / "model" / "realign_errors.csv"
 WAITS = ("WAKE_WAIT_CYCLES", "PUMP_SETTLE_CYCLES")
 
 
@@ -374,60 +370,6 @@ def wait_failures(figures, waits):
     return failures
 
 
-# table of first errors
-
-def read_table(text, path=TABLE):
-    """Rows and the commit of each corner and code of a first error table."""
-    lines = text.splitlines()
-    if not lines or not lines[0].startswith("#"):
-        raise bench.BenchError(f"{path} does not begin with its comment line")
-    runs = re.findall(r"(\w+) code (\d) on (\w+)", lines[0])
-    rows = list(csv.reader(lines[1:]))
-    if not rows or rows[0] != ["corner", "code", "phase", "first_fb_error_ps"]:
-        raise bench.BenchError(f"{path} lacks its column names")
-    table = []
-    for row in rows[1:]:
-        try:
-            corner, code, phase, error = row
-            table.append((corner, int(code), float(phase), float(error)))
-        except ValueError as failure:
-            raise bench.BenchError(f"{path}: unread row {row}") from failure
-    commits = {(corner, int(code)): commit for corner, code, commit in runs}
-    missing = {(corner, code) for corner, code, _, _ in table} - set(commits)
-    if missing:
-        raise bench.BenchError(f"{path} names no commit for {sorted(missing)}")
-    return table, commits
-
-
-def merged_table(old, corner, code, phases, errors, commit):
-    """Text of the table with this run's rows in place of any older rows of its corner and code."""
-    table, commits = old
-    table = [row for row in table if (row[0], row[1]) != (corner, code)]
-    table += [(corner, code, phase, error) for phase, error in zip(phases, errors)]
-    commits = {**commits, (corner, code): commit}
-    table.sort(key=lambda row: (row[0], row[1], row[2]))
-    runs = ", ".join(f"{key[0]} code {key[1]} on {commits[key]}" for key in sorted(commits))
-    out = io.StringIO()
-    out.write(f"# first fb error after a wake, made by benches/wake.py: {runs}\n")
-    writer = csv.writer(out, lineterminator="\n")
-    writer.writerow(["corner", "code", "phase", "first_fb_error_ps"])
-    for row_corner, row_code, phase, error in table:
-        writer.writerow([row_corner, row_code, f"{phase:g}", f"{error:.1f}"])
-    return out.getvalue()
-
-
-def commit_name():
-    """Short commit of the tree, marked dirty where the circuit or the bench differs from it."""
-    found = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=bench.ROOT, capture_output=True, text=True)
-    if found.returncode != 0 or not found.stdout.strip():
-        raise bench.BenchError("the commit of the tree cannot be read")
-    changed = subprocess.run(["git", "status", "--porcelain", "--", "analog", "benches", "rtl"],
-                             cwd=bench.ROOT, capture_output=True, text=True)
-    if changed.returncode != 0:
-        raise bench.BenchError("the state of the tree cannot be read")
-    return found.stdout.strip() + ("-dirty" if changed.stdout.strip() else "")
-
-
 # runs
 
 def run_phases(env, band, vlock, times, stop, step, ports, code, label):
@@ -478,8 +420,7 @@ def start_code(coded):
 
 def main():
     env = bench.corner()
-    corner = os.environ.get("SIGNOFF_CORNER")
-    if not corner:
+    if not os.environ.get("SIGNOFF_CORNER"):
         raise bench.BenchError("SIGNOFF_CORNER is not set; run through signoff")
     vdd = env["vdd"]
     step = bench.LOOP_STEP
@@ -489,8 +430,6 @@ def main():
     stop = times["wake"] + 2 * CYCLE + AFTER_FIRST
     ports = pll_ports()
     coded = {"rel0", "rel1", "rel2"} <= set(ports)
-    commit = commit_name()
-    old_table = read_table(TABLE.read_text()) if TABLE.exists() else ([], {})
     first = start_code(coded)
 
     band, vlock, kvco = bench.find_lock(env, env["dir"], step)
@@ -504,7 +443,6 @@ def main():
     phases, errors, failures = report("", first, results, ports, vdd, times, waits)
     code = calibrated_code(errors, first)
     print(f"calibrated_code = {code}")
-    rows = [(first, phases, errors)]
 
     if not coded:
         print("calibrated run: none, the pll has no release code ports")
@@ -512,16 +450,8 @@ def main():
         results = run_phases(env, band, vlock, times, stop, step, ports, code, f"code{code}")
         phases, errors, more = report("cal_", code, results, ports, vdd, times, waits)
         failures += more
-        rows.append((code, phases, errors))
     else:
         print("calibrated run: the release code run")
-
-    # other corners may have been written meanwhile, so the table is read again
-    table = read_table(TABLE.read_text()) if TABLE.exists() else old_table
-    for row_code, row_phases, row_errors in rows:
-        text = merged_table(table, corner, row_code, row_phases, row_errors, commit)
-        table = read_table(text)
-    TABLE.write_text(text)
 
     if failures:
         raise bench.BenchError("; ".join(failures))

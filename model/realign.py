@@ -1,85 +1,132 @@
-"""Realignment errors after wake from the wake bench's table, worst of each sign at the calibrated code."""
+"""Release code and realignment bounds from first fb errors after trial releases."""
 
 import math
-from collections import Counter
 from dataclasses import dataclass
-from pathlib import Path
 
-TABLE = Path(__file__).resolve().parent / "realign_errors.csv"
-HEADER = ["corner", "code", "phase", "first_fb_error_ps"]
+from model import rtl
+
+CYCLE = 1 / 4.0e9
+CODES = range(8)
+# the sampler's window delay is designed near 110 ps; only a tie of the scores at a flip reads it
+WINDOW = 110e-12
 
 
-class TableError(ValueError):
+class RealignError(ValueError):
     pass
 
 
 @dataclass(frozen=True)
-class Row:
-    corner: str
+class Trial:
     code: int
-    phase: float
-    error: float
+    errors: tuple
+    score: int
+    hits: int
 
 
 @dataclass(frozen=True)
-class Bounds:
-    """Worst late (positive or zero) and early (negative) error in seconds, None where no row has that sign."""
-    late: float | None
-    early: float | None
-    codes: dict
-    pooled: bool
+class Release:
+    """The chosen code, every code tried in order, and the bounds in seconds (late positive)."""
+    code: int
+    trials: tuple
+    late: float
+    early: float
+
+    @property
+    def errors(self):
+        return next(trial.errors for trial in self.trials if trial.code == self.code)
 
 
-def read_table(path=TABLE):
-    """Rows of corner,code,phase,first_fb_error_ps after one comment line; an optional header line is skipped."""
-    path = Path(path)
-    if not path.is_file():
-        raise TableError(f"the realignment table {path} is missing")
-    lines = [line.strip() for line in path.read_text().splitlines()]
-    if not lines or not lines[0].startswith("#"):
-        raise TableError(f"{path} does not begin with the comment line that names its generator")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        if not line:
-            continue
-        fields = [field.strip() for field in line.split(",")]
-        if fields == HEADER:
-            continue
-        if len(fields) != 4:
-            raise TableError(f"{path}:{number} has {len(fields)} fields, not corner,code,phase,first_fb_error_ps")
-        corner, code, phase, error = fields
-        try:
-            row = Row(corner, int(code), float(phase), float(error) * 1e-12)
-        except ValueError:
-            raise TableError(f"{path}:{number} is garbled: {line!r}") from None
-        if not corner or not 0 <= row.code <= 7 or not math.isfinite(row.phase) or not math.isfinite(row.error):
-            raise TableError(f"{path}:{number} is out of range: {line!r}")
-        rows.append(row)
-    if not rows:
-        raise TableError(f"{path} holds no rows")
-    return rows
+def checked(errors, count=None):
+    """Errors as a tuple of floats; a missing, short or non-finite set fails."""
+    try:
+        values = tuple(float(error) for error in errors)
+    except (TypeError, ValueError):
+        raise RealignError(f"the first errors {errors!r} are garbled") from None
+    if not values:
+        raise RealignError("no first errors")
+    if count is not None and len(values) != count:
+        raise RealignError(f"{len(values)} first errors, {count} expected")
+    if not all(math.isfinite(value) for value in values):
+        raise RealignError(f"a first error is not finite: {values}")
+    return values
 
 
-def calibrated_code(rows, corner):
-    """The code with the most rows at a corner; a tie cannot name the calibrated code and fails."""
-    counts = Counter(row.code for row in rows if row.corner == corner).most_common()
-    if len(counts) > 1 and counts[0][1] == counts[1][1]:
-        tied = sorted(code for code, count in counts if count == counts[0][1])
-        raise TableError(f"codes {tied} tie for the most rows at {corner}, so none is the calibrated code")
-    return counts[0][0]
+def trial(code, errors, window=WINDOW):
+    """Score and in-window count of one code's trials.
 
-
-def bounds(rows, corner):
-    """Worst error of each sign over phases at the corner's calibrated code.
-
-    A corner without rows takes the worst of each sign over every corner in the table, each
-    at its own calibrated code, and says so through pooled.
+    A late comparison (fb still low at ref2x) scores +1 and an early one -1, as in pll_seq.
     """
-    corners = sorted({row.corner for row in rows})
-    pooled = corner not in corners
-    chosen = corners if pooled else [corner]
-    codes = {name: calibrated_code(rows, name) for name in chosen}
-    errors = [row.error for row in rows if row.corner in codes and row.code == codes[row.corner]]
-    late = [error for error in errors if error >= 0]
-    early = [error for error in errors if error < 0]
-    return Bounds(max(late) if late else None, min(early) if early else None, codes, pooled)
+    errors = checked(errors)
+    score = sum(1 if error >= 0 else -1 for error in errors)
+    hits = sum(1 for error in errors if abs(error) < window)
+    return Trial(code, errors, score, hits)
+
+
+def calibrate(errors_at, start, steps, window=WINDOW, count=None):
+    """The release code by pll_seq's search, with errors_at(code) giving one error per trial.
+
+    The search starts at start and moves one code toward the sign of the score until the sign
+    flips, the score is zero, steps moves are made or the code range ends.  At a flip the code
+    whose score is nearer zero is kept, then the one with more in-window comparisons, then the
+    early one.  Returns the chosen code and the trials in the order they ran.
+    """
+    if start not in CODES:
+        raise RealignError(f"start code {start} is not a release code")
+    code = start
+    trials = []
+    last = None
+    while True:
+        current = trial(code, checked(errors_at(code), count), window)
+        trials.append(current)
+        late = current.score > 0
+        flipped = last is not None and late != (last.score > 0)
+        if (current.score == 0 or flipped or len(trials) - 1 == steps
+                or (late and code == CODES[-1]) or (not late and code == CODES[0])):
+            break
+        last = current
+        code += 1 if late else -1
+
+    if flipped:
+        size, last_size = abs(current.score), abs(last.score)
+        if size != last_size:
+            keep = size < last_size
+        elif current.hits != last.hits:
+            keep = current.hits > last.hits
+        else:
+            keep = not late
+        if not keep:
+            code = last.code
+    return code, tuple(trials)
+
+
+def cycle_bounds(errors, cycle=CYCLE):
+    """Late and early bounds over a whole tank cycle from errors at phases spread over it.
+
+    The first error spans at most one VCO cycle over the tank phase, so no phase is later than
+    the earliest error plus a cycle nor earlier than the latest less a cycle.  A spread of more
+    than a cycle breaks that premise and fails.
+    """
+    errors = checked(errors)
+    if len(errors) < 2:
+        raise RealignError("a bound over the cycle needs two phases or more")
+    spread = max(errors) - min(errors)
+    if spread > cycle:
+        raise RealignError(f"the first errors spread {spread * 1e12:.1f} ps, more than one VCO cycle")
+    return min(errors) + cycle, max(errors) - cycle
+
+
+def release(errors_at, start, steps, window=WINDOW, count=None, cycle=CYCLE):
+    """Calibrated code and the bounds of its errors over the cycle."""
+    code, trials = calibrate(errors_at, start, steps, window, count)
+    chosen = next(item for item in trials if item.code == code)
+    late, early = cycle_bounds(chosen.errors, cycle)
+    return Release(code, trials, late, early)
+
+
+def search_limits(folder=rtl.RTL):
+    """CAL_START_CODE and CAL_STEPS of pll_seq as pll_ctrl builds it."""
+    seq = rtl.sequencer(folder)
+    start, steps = seq["CAL_START_CODE"], seq["CAL_STEPS"]
+    if start not in CODES or steps < 0:
+        raise RealignError(f"CAL_START_CODE = {start} and CAL_STEPS = {steps} are out of range")
+    return start, steps

@@ -104,3 +104,61 @@ def test_garbled_delays_fail():
         divider_release.code_steps([8.3e-9, np.nan])
     with pytest.raises(pllbench.MeasureError):
         divider_release.step_error([])
+
+
+def realign_record(fb_edges, release=12.6e-9, stop=22e-9):
+    """ref2x rising at 4.5 ns and every 8 ns after, rstb released once, and fb."""
+    t = np.arange(0, stop, STEP)
+    ref2x = pulse(t, [4.5e-9, 8.5e-9, 12.5e-9, 16.5e-9, 20.5e-9])
+    return {"time": t, "v(ref2x)": ref2x, "v(rstb)": pulse(t, [release]), "v(fb)": pulse(t, fb_edges)}
+
+
+def test_release_error_of_a_known_record():
+    late = divider_release.release_error(realign_record([20.63e-9]), VDD)
+    assert late["release"] == pytest.approx(12.6e-9, abs=1e-13)
+    assert late["error"] == pytest.approx(130e-12, abs=1e-13)
+    early = divider_release.release_error(realign_record([20.28e-9]), VDD)
+    assert early["error"] == pytest.approx(-220e-12, abs=1e-13)
+
+
+@pytest.mark.parametrize("drop", ["v(ref2x)", "v(fb)", "v(rstb)", "time"])
+def test_release_error_needs_every_wave(drop):
+    data = realign_record([20.63e-9])
+    del data[drop]
+    with pytest.raises(pllbench.MeasureError):
+        divider_release.release_error(data, VDD)
+
+
+def test_release_error_fails_without_a_clean_release():
+    with pytest.raises(pllbench.MeasureError):
+        divider_release.release_error(realign_record([]), VDD)
+    with pytest.raises(pllbench.MeasureError):
+        divider_release.release_error(realign_record([10e-9, 12e-9, 20.6e-9]), VDD)
+    data = realign_record([20.63e-9])
+    data["v(rstb)"] = np.zeros_like(data["time"])
+    with pytest.raises(pllbench.MeasureError):
+        divider_release.release_error(data, VDD)
+
+
+def test_one_builder_serves_both_decks():
+    env = {"vdd": 1.2, "header": "header.spice", "netlist": "cells.spice"}
+    chain = divider_release.chain_deck(env, 1, 0)
+    aligned = divider_release.realign_deck(env, 4, 90, 12.6e-9)
+    aim = divider_release.realign_deck(env, 4, 0, 12.6e-9, aim=True)
+    assert "realign" not in chain and "vrstb rstb_src" in chain
+    assert "xrealign ref2x wake rstb rstb_pfd vdd 0 realign" in aligned
+    assert "vrel0 rel0 0 0" in aligned and "vrel2 rel2 0 1.2" in aligned
+    for text in (chain, aligned, aim):
+        assert "set num_threads=1" in text
+        assert "xdiv2 inp inn en rstb rel0 ib0 q2p q2n vdd 0 div2_cml" in text
+    # 90 degrees at 12.6 ns, 50.4 cycles after zero
+    assert "sin(1.2 0.175 4e+09 0 0 306.0000)" in aligned
+    assert "sin(1.2 0 4e+09" in aim
+
+
+def test_release_time_needs_one_rise():
+    data = realign_record([20.63e-9])
+    assert divider_release.release_time(data, VDD) == pytest.approx(12.6e-9, abs=1e-13)
+    data["v(rstb)"] = pulse(data["time"], [1e-9, 2e-9, 12.6e-9])
+    with pytest.raises(pllbench.MeasureError):
+        divider_release.release_time(data, VDD)

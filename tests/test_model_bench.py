@@ -191,7 +191,7 @@ def test_model_measures_the_filter_after_the_oscillator(monkeypatch, tmp_path):
 
 
 def test_every_figure_uses_the_corners_measured_filter(monkeypatch):
-    from model import realign, sequence
+    from model import sequence
 
     measured = {"r1": 4.65e3, "r1_switch": 576, "c1": 144e-12, "c2": 5.5e-12, "r3": 1.66e3, "c3": 2.2e-12,
                 "switch_share_max": 0.17}
@@ -228,20 +228,55 @@ def test_every_figure_uses_the_corners_measured_filter(monkeypatch):
     monkeypatch.setattr(loop, "filter_states", recorded_states)
     monkeypatch.setattr(model_bench, "noise_sources",
                         lambda corner, f, fref, doubled=True: {"vco": ("vco", 1e-12 * (1e3 / f) ** 2)})
-    bounds = realign.Bounds(late=300e-12, early=-200e-12, codes={"ss": 5}, pooled=False)
-    out, _ = model_bench.figures(Measured(), bounds, sequence.read_waits(ROOT / "tests" / "cases" / "rtl"))
+    errors = [126.3e-12, 189.8e-12, 0.7e-12, 63.1e-12]
+    out, _ = model_bench.figures(Measured(), errors, sequence.read_waits(ROOT / "tests" / "cases" / "rtl"))
     expected = {**{name: measured[name] for name in ("r1", "c1", "c2", "r3", "c3")}, "cload": 0.9e-12}
     assert len(seen) > 10
     assert all(filt == expected for filt in seen)
+    assert out["realign_late_ps"] == pytest.approx(250.7)
+    assert out["realign_early_ps"] == pytest.approx(-60.2)
+    assert out["relock_late_us"] > out["relock_early_us"]
     assert out["relock_us"] == max(out["relock_late_us"], out["relock_early_us"])
-    assert out["realign_code"] == 5
+
+    # a spread beyond one cycle leaves relock unmeasured, and its row fails
+    out, _ = model_bench.figures(Measured(), [-10e-12, 260e-12], sequence.read_waits(ROOT / "tests" / "cases" / "rtl"))
+    assert "relock_us" not in out and "bandwidth_mhz" in out
 
 
-def test_realignment_says_when_it_pools_and_fails_without_a_table(tmp_path, capsys):
+def test_realignment_follows_the_search_and_reports_the_chosen_code(monkeypatch, tmp_path):
+    asked = []
+
+    def errors(self, code):
+        asked.append(code)
+        self.found[code] = [{"release": 12.6e-9, "error": 0.0}] * 4
+        return [(error - (code - 3) * 250) * 1e-12 for error in (376, 440, 251, 313)]
+
+    monkeypatch.setattr(model_bench.ReleaseRuns, "errors", errors)
+    monkeypatch.setattr(model_bench.ReleaseRuns, "phase_offset", lambda self: 0.0)
+    code, chosen, values = model_bench.realignment({"vdd": 1.2}, tmp_path)
+    assert asked == [3, 4, 5]
+    assert code == 4 and values["realign_code"] == 4
+    assert chosen == pytest.approx((126e-12, 190e-12, 1e-12, 63e-12))
+    assert values["realign_phase90_ps"] == pytest.approx(190)
+    assert values["realign_code5_phase0_ps"] == pytest.approx(-124)
+    assert values["realign_spread_ps"] == pytest.approx(189)
+
+
+def test_phase_offset_wraps_round_the_cycle(tmp_path):
+    runs = model_bench.ReleaseRuns({"vdd": 1.2}, tmp_path)
+    runs.release = 12.6e-9
+    runs.found = {3: [{"release": 12.6e-9 + 10e-12}, {"release": 12.6e-9 - 240e-12}, {"release": 12.6e-9 + 20e-12}]}
+    assert runs.phase_offset() == pytest.approx(28.8)
+
+
+def test_a_garbled_release_run_fails_the_bench(monkeypatch, tmp_path):
     from model import realign
 
-    bounds = model_bench.realignment("tt", ROOT / "tests" / "cases" / "realign_errors.csv")
-    assert bounds.pooled
-    assert "no rows at tt" in capsys.readouterr().out
-    with pytest.raises(realign.TableError):
-        model_bench.realignment("ss", tmp_path / "realign_errors.csv")
+    def errors(self, code):
+        return [float("nan")] * 4
+
+    monkeypatch.setattr(model_bench.ReleaseRuns, "errors", errors)
+    with pytest.raises(realign.RealignError):
+        model_bench.realignment({"vdd": 1.2}, tmp_path)
+
+

@@ -174,28 +174,6 @@ def test_waits_that_are_outlasted_fail():
     assert len(wake.wait_failures(figures(0, np.nan, np.nan), waits)) == 2
 
 
-def test_table_merge_replaces_only_its_corner_and_code():
-    old = wake.read_table((CASES / "wake_table.csv").read_text())
-    text = wake.merged_table(old, "ss", 5, [0, 90], [-78.04, -140.0], "3333333")
-    lines = text.splitlines()
-    assert "benches/wake.py" in lines[0] and "ss code 5 on 3333333" in lines[0] and "ff code 1 on 1111111" in lines[0]
-    assert lines[1] == "corner,code,phase,first_fb_error_ps"
-    assert "ss,5,0,-78.0" in lines and "ss,1,0,922.0" in lines and "ff,1,90,150.5" in lines
-    again = wake.merged_table(wake.read_table(text), "ss", 1, [0, 90], [900.0, 850.0], "4444444")
-    assert "ss,1,0,922.0" not in again.splitlines() and "ss,1,0,900.0" in again.splitlines()
-    assert "ss code 1 on 4444444" in again.splitlines()[0] and "ss,5,90,-140.0" in again.splitlines()
-    table, commits = wake.read_table(again)
-    assert len(table) == 6 and commits[("ff", 1)] == "1111111"
-
-
-@pytest.mark.parametrize("name", ["wake_table_garbled.csv", "wake_table_uncommitted.csv"])
-def test_garbled_table_fails(name):
-    with pytest.raises(pllbench.BenchError):
-        wake.read_table((CASES / name).read_text())
-    with pytest.raises(pllbench.BenchError):
-        wake.read_table("corner,code,phase,first_fb_error_ps\nss,1,0,922.0\n")
-
-
 def test_start_code(monkeypatch):
     monkeypatch.delenv("WAKE_START_CODE", raising=False)
     assert wake.start_code(False) == 1
