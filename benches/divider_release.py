@@ -24,14 +24,15 @@ SWEEP_PHASES = tuple(range(0, 360, 45))
 PERIOD_TOLERANCE = 5e-12
 
 
-# realign's release: ref2x starts high and falls first, and wake rises before that fall, so the
-# synchroniser passes wake on the first two falling edges and the latch sets on the rising edge after
+# ref2x for realign starts high, and wake rises before its first fall. The synchroniser passes wake
+# on the first two falling edges and the latch sets on the rising edge after, so only that edge and
+# the next 8 ns later are timed, and the edges before it come 1 ns apart to shorten the run.
 REF2X_PERIOD = 8e-9
-REF2X_FALL = 0.53e-9
+REF2X_EDGES = (0.53e-9, 1.53e-9, 2.53e-9, 3.53e-9, 7.53e-9, 11.53e-9)
 # with 50 ps edges at a 4 ps step ngspice stopped with a time step too small on the release edge
 REF2X_EDGE = 60e-12
 WAKE_RISE = 0.1e-9
-REALIGN_EDGE = REF2X_FALL + 1.5 * REF2X_PERIOD
+REALIGN_EDGE = REF2X_EDGES[3]
 AIM_STEP = 10e-12
 
 
@@ -93,10 +94,15 @@ def realign_deck(env, code, phase, release, aim=False):
     at rest and stops just after the release, to find that time cheaply.
     """
     vdd = env["vdd"]
+    level = 1
+    points = [f"0 {vdd}"]
+    for edge in REF2X_EDGES:
+        points.append(f"{edge:.6g} {level * vdd}")
+        level = 1 - level
+        points.append(f"{edge + REF2X_EDGE:.6g} {level * vdd}")
     release_lines = [
         # ref2x as the doubler drives it and wake from the logic, through 200 ohm
-        f"vref2x ref2x_src 0 pulse({vdd} 0 {REF2X_FALL:.6g} {REF2X_EDGE:.6g} {REF2X_EDGE:.6g} "
-        f"{REF2X_PERIOD / 2 - REF2X_EDGE:.6g} {REF2X_PERIOD:.6g})",
+        f"vref2x ref2x_src 0 pwl({' '.join(points)})",
         "rref2x ref2x_src ref2x 200",
         f"vwake wake_src 0 pwl(0 0 {WAKE_RISE:.6g} 0 {WAKE_RISE + 50e-12:.6g} {vdd})",
         "rwake wake_src wake 200",
