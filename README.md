@@ -89,7 +89,34 @@ The model bench measures the loop filter at each corner in one small-signal run 
 
 Relock is counted from the wake request, the write that clears standby, as the logic runs it. The standby bit reaches the sequencer through a two-flop synchroniser and leaves standby on the next ref_clk edge, 3 cycles at most. The sequencer then waits WAKE_WAIT_CYCLES with en high and PUMP_SETTLE_CYCLES with hold released, and its registered wake output rises one cycle later. realign's two flops on falling ref2x edges and its latch on the next rising edge take at most three ref2x periods, and the first comparison is one period after the release. The model reads the two waits from `rtl/pll_seq.sv` through the overrides of `rtl/pll_ctrl.sv`, so with 13 and 7 cycles the first comparison comes 0.416 µs after the request. The loop then settles to within 10 ps from the realignment error, with the corner's measured filter, pump current, lowest gain in the window and standby droop. The VCO start does not enter, because the logic does not wait for it, and the bench prints the start wait's margin over it instead.
 
-The realignment error comes from `model/realign_errors.csv`, the wake bench's table of first-fb-edge errors. At each corner the calibrated code is the code with the most rows, and a tie fails. The model settles from the worst late and the worst early error over the start phases at that code. A corner without rows takes the worst of each sign over all corners, and the bench says so. The table holds four start phases at each corner's calibrated code, +0.7 to +189.8 ps at ss with code 4 (commit 5e4b24d) and -74.1 to +113.9 ps at ff with code 2 (commit 12102b0). tt has not been run through the phase sweep, so it takes the worst of each sign over ss and ff, +189.8 and -74.1 ps.
+The realignment error comes from the model bench's own runs at the corner. realign is fed by a ref2x source and a wake step, and its divider reset releases div2_cml, cml2cmos and div16_tspc, driven from an ideal tank at the corner's supply as in the divider_release bench (0.175 V a side through 100 Ω, the pll's wire loads). A short run with the tank at rest finds the release time, and four runs then put the tank at 0, 90, 180 and 270° at the release. Each first fb edge is read against its nearest rising ref2x edge, as in the wake bench, positive when late. The edges of ref2x before the release edge come 1 ns apart, so that the synchroniser passes wake quickly, and the release edge and the next one are 8 ns apart. Against the same bench with ref2x at 8 ns throughout (commit 3e312b7), the eight first errors at tt agree within 0.01 ps.
+
+The release code is chosen by the search of `pll_seq`, with the four phases as its trials. It starts at CAL_START_CODE and moves one code up for a positive score (late) and one down for a negative one, until the sign flips, the score is zero, CAL_STEPS moves are made or the code range ends. At a flip the code whose score is nearer zero is kept, then the one with more errors inside the sampler's window, then the early one. The window is taken as the sampler's design value of 110 ps (its block bench measures 89 to 117 ps over the corners), because only a tie of the scores reads it. CAL_START_CODE and CAL_STEPS are read from `rtl/`.
+
+Over a whole tank cycle the first error spans at most one VCO cycle, so relock starts from two bounds at the chosen code: a late bound of the earliest error plus 250 ps and an early bound of the latest error less 250 ps. Relock is the longer of the two settlings. Where the four errors spread over more than one VCO cycle, the bound does not hold and relock is left unmeasured, so its row fails. A missing or garbled release record fails the bench.
+
+The release runs go four at a time (`MODEL_RELEASE_WORKERS` lowers the count), and each code that the search visits costs four of them. The bench prints their CPU as `realign_cpu_s` beside its total `cpu_s`.
+
+`signoff sim` of the model bench on commit 52ba5bb gives these figures, with two release runs at a time.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| codes tried, with their scores | 3 (−2), 2 (+4) | 3 (+4), 4 (−2) | 3 (−4), 2 (0) |
+| release code | 3 | 4 | 2 |
+| first fb error at 0, 90, 180 and 270° | −57.4, −119.9, −182.4, +5.1 ps | −110.3, −172.8, +14.7, −47.8 ps | +68.2, +5.4, −57.1, −119.6 ps |
+| late bound, relock from it | +67.6 ps, 0.992 µs | +77.2 ps, 1.032 µs | +130.4 ps, 1.216 µs |
+| early bound, relock from it | −244.9 ps, 1.496 µs | −235.3 ps, 1.592 µs | −181.8 ps, 1.312 µs |
+| relock | 1.496 µs | 1.592 µs | 1.312 µs |
+| CPU of the release runs | 122 s | 113 s | 124 s |
+| CPU of the bench | 425 s | 357 s | 373 s |
+
+These first errors lie about 174 ps earlier at every phase than the wake bench's at code 4 at ss (commit 5e4b24d), and about 45 ps earlier than its errors at code 2 at ff (commit 12102b0). The cause is not yet found. At ss, code 4 and 0°, the bias block in place of the ideal 50 µA sources moves the error by 4 ps, and a tank amplitude of 0.12 or 0.3 V in place of 0.175 V moves it by 2 ps (single runs outside sign-off on commit 52ba5bb).
+
+At tt the bench on commit 3c9e3d9, which read a committed table, took 280 s of CPU and gave a relock of 1.408 µs from the ss and ff rows (+189.8 ps). The machine ran other workers' simulations beside both runs, and the bench's block runs alone took 303 s in the later one.
+
+### Model fault
+
+The pump current fault (`tests/faults/pump_current.patch`, the always-on leg of the pump's input mirror at three times its size) is aimed at the bandwidth row of the model bench, so that a circuit slip moves a row of the model. On a copy of commit 52ba5bb with the patch applied, `signoff sim` of the model bench at tt measured 778 µA of pump current at code 2 (415 µA without the patch) and a bandwidth of 4.40 MHz against its 1.2 to 2.8 MHz, so the row fails. The bench took 372 s of CPU there. In CI the fault reruns the model bench at every corner after the rows.
 
 Cold lock takes its waits from the same RTL: the bias and start waits, the band settle and counting windows, the acquisition windows and minimum, the re-steps, the trim settle and read, and the lock length from the reset value of lock_length. A release-state calibration would add its trials times its trial length, and the model fails on release calibration parameters that it cannot read. The RTL declares none yet, so it counts zero.
 
@@ -117,7 +144,7 @@ The settle bench runs the same loop at every corner with a behavioural oscillato
 
 ### Wake
 
-The wake bench runs the pll subcircuit and realign from standby to the first fb edge after the release. It reads WAKE_WAIT_CYCLES and PUMP_SETTLE_CYCLES from the logic's source (13 and 7 ref_clk cycles, the control block's override included) and drives en, hold and wake as the sequencer's registered outputs do: en rises 1 ns after a ref_clk edge, hold falls 208 ns later and wake 112 ns after that. realign then releases the dividers on the third ref2x edge after wake. The noiseless tank is kicked by 0.1 fC every 4 ns from en to the hold release. Four runs at once shift the kicks by a quarter VCO period, flip their sign, or both, so that the restarted tank meets the release at four phases a quarter cycle apart. The bench fails if the tank envelope is not within 10 % of its final value at the hold release, if vbp is not within 5 mV of its value at the release when wake rises, or if the tank phases leave more than half a cycle uncovered. It picks the release code whose mean first error over the phases lies nearest zero, at 250 ps a code, and runs the four phases again at that code if it differs from the first set's code (1, or `WAKE_START_CODE`). The first errors go to `model/realign_errors.csv` by corner, code and phase.
+The wake bench runs the pll subcircuit and realign from standby to the first fb edge after the release. It reads WAKE_WAIT_CYCLES and PUMP_SETTLE_CYCLES from the logic's source (13 and 7 ref_clk cycles, the control block's override included) and drives en, hold and wake as the sequencer's registered outputs do: en rises 1 ns after a ref_clk edge, hold falls 208 ns later and wake 112 ns after that. realign then releases the dividers on the third ref2x edge after wake. The noiseless tank is kicked by 0.1 fC every 4 ns from en to the hold release. Four runs at once shift the kicks by a quarter VCO period, flip their sign, or both, so that the restarted tank meets the release at four phases a quarter cycle apart. The bench fails if the tank envelope is not within 10 % of its final value at the hold release, if vbp is not within 5 mV of its value at the release when wake rises, or if the tank phases leave more than half a cycle uncovered. It picks the release code whose mean first error over the phases lies nearest zero, at 250 ps a code, and runs the four phases again at that code if it differs from the first set's code (1, or `WAKE_START_CODE`). It prints the first errors and writes no table, and no other bench reads them.
 
 | Corner | Code | First fb error at start phases 0, 90, 180 and 270° | Tank phase at the release | VCO start | vbp settled | CPU a run | Run |
 |---|---|---|---|---|---|---|---|
@@ -209,7 +236,7 @@ The first comparisons after the return are late by realign's release delay and t
 
 The wall times are from the file times of each run's folder in the CI run, and the CPU times are the benches' own cpu_s figures, the user and system time of their finished ngspice runs. A deck bench (pfd_cp, cp, cp_loop) is one ngspice run, whose CPU time is close to its wall time.
 
-The CI run took 87 minutes (1:27:14) of wall time and 382 minutes (22 943 s) of CPU (user plus system time of `.ci/run`) on 8 cores. The VCO core's sign-off took under a minute, the main spec check 82.7 min (4960 s), bounded by the loop run, and the three faults 187 s. The faults rerun short benches: the pump polarity fault reruns pump_sign at each corner, the pump current fault reruns cp at each corner and the trim sign fault the logic bench. The benches' own CPU adds up to about 365 min, of which the loop and the three settle runs take 160 min and the cycles, ref_loss and flow runs another 90 min. With `signoff run -j 4` and benches that mostly run one ngspice process at a time, the load stayed between 4 and 7 on the eight cores.
+The CI run took 87 minutes (1:27:14) of wall time and 382 minutes (22 943 s) of CPU (user plus system time of `.ci/run`) on 8 cores. The VCO core's sign-off took under a minute, the main spec check 82.7 min (4960 s), bounded by the loop run, and the three faults 187 s. The faults rerun short benches: the pump polarity fault reruns pump_sign at each corner, the pump current fault reruns cp at each corner and the trim sign fault the logic bench. The pump current fault has since moved to the model bench, which took 357 to 425 s of CPU a corner in `signoff sim` on commit 52ba5bb, and the fault stage has not been timed in CI since. The benches' own CPU adds up to about 365 min, of which the loop and the three settle runs take 160 min and the cycles, ref_loss and flow runs another 90 min. With `signoff run -j 4` and benches that mostly run one ngspice process at a time, the load stayed between 4 and 7 on the eight cores.
 
 CI still needs more than the 300 CPU minutes that would let it land on a machine with fewer cores, and these steps were taken towards it:
 

@@ -26,7 +26,7 @@ After rstb_div is released, div2_cml leaves reset on the first falling inp edge 
 
 The release state code c on rel0, rel1 and rel2 (rel0 is bit 0) sets the state in which the dividers wait in reset, and moves the first fb edge after the release earlier by c − 1 VCO cycles. Code 1 is the reset state described above, and benches that do not calibrate tie the code to 1. With rel0 high, div2_cml draws its reset current from mp and q2p, and with rel0 low from mn and q2n, so that its first rising q2p edge, and every later one, comes one input cycle later. In div16_tspc, rel1 lets the second synchroniser flop take rstb beside the first, so that stage 1 leaves reset one clk edge earlier. rel2 releases stages 2 and 3 together with stage 1, while ck2 is still low, instead of on the first rising ck2 edge, which is two clk edges earlier. The code is read only at the release and may change at any other time.
 
-The divider_release bench drives div2_cml, cml2cmos and div16_tspc with the pll's wire loads from an ideal 4.0 GHz tank (0.175 V a side through 100 Ω) and releases rstb once, with the tank at the same phase for every code. It reads the release to the first rising fb edge at each code and requires the next fb period to be 8 ns with one falling edge in it. The release_step row holds each step between adjacent codes to 250 ± 20 ps. The figures below are from `signoff sim` at each corner on commit 41c29e4, at a 4 ps step.
+The divider_release bench drives div2_cml, cml2cmos and div16_tspc with the pll's wire loads from an ideal 4.0 GHz tank (0.175 V a side through 100 Ω) and releases rstb once, with the tank at the same phase for every code. It reads the release to the first rising fb edge at each code and requires the next fb period to be 8 ns with one falling edge in it. The release_step row holds each step between adjacent codes to 250 ± 20 ps. The model bench builds its release runs from the same deck, with realign driving rstb from a ref2x source and a wake step. The figures below are from `signoff sim` at each corner on commit 41c29e4, at a 4 ps step.
 
 | Code | rel2 rel1 rel0 | First fb edge against code 1 | Release to first fb, tt | ss | ff |
 |---|---|---|---|---|---|

@@ -96,6 +96,7 @@ The doubler's in-band gain at 100 kHz against the same loop at 62.5 MHz and N = 
 | Window comparator trip points, fraction of VDD | 0.349 / 0.647 | 0.348 / 0.647 | 0.349 / 0.648 | block bench vtune_window |
 | realign release after its ref2x edge | 76 ps | 105 ps | 56 ps | block bench realign |
 | First fb edge after wake against ref2x, budget ±0.3 ns | | +0.7 to +189.8 ps at code 4, four start phases | −74.1 to +113.9 ps at code 2, four start phases | wake bench, commit 5e4b24d at ss and 12102b0 at ff |
+| First fb edge after realign's release from an ideal tank at 0, 90, 180 and 270°, at the code of the logic's search | −182.4 to +5.1 ps at code 3 | −172.8 to +14.7 ps at code 4 | −119.6 to +68.2 ps at code 2 | model bench, `signoff sim` on commit 52ba5bb |
 | Pump bias within 5 mV after the hold release at wake | | 56 ns | 32 ns | wake bench, commit 5e4b24d at ss and 12102b0 at ff |
 | VCO start after en, 10 % of final amplitude | | 91 ns | 37 ns | wake bench, commit 5e4b24d at ss and 12102b0 at ff |
 | First fb edge after a reference return against ref2x, budget ±0.3 ns | +502 ps |  | +346 ps | ref_return bench, commit fd5edde at tt and 606fa64 at ff, divider at code 1 |
