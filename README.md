@@ -110,7 +110,7 @@ The release runs go four at a time (`MODEL_RELEASE_WORKERS` lowers the count), a
 | CPU of the release runs | 122 s | 113 s | 124 s |
 | CPU of the bench | 425 s | 357 s | 373 s |
 
-These first errors lie about 174 ps earlier at every phase than the wake bench's at code 4 at ss (commit 5e4b24d), and about 45 ps earlier than its errors at code 2 at ff (commit 12102b0). Both sets wrap between 90 and 180°, so the dividers meet the tank alike and the offset is a fixed delay, whose cause is not yet found. At ss, code 4 and 0°, the bias block in place of the ideal 50 µA sources moves the error by 4 ps, a tank amplitude of 0.12 or 0.3 V in place of 0.175 V by 2 ps, the wake bench's 10 ps step in place of 4 ps by 1 ps, and a tank common mode 0.1 or 0.2 V below VDD not at all (single runs outside sign-off on commit 52ba5bb).
+These first errors lie about 174 ps earlier at every phase than the wake bench's at code 4 at ss (commit 5e4b24d), and about 45 ps earlier than its errors at code 2 at ff (commit 12102b0). Both sets wrap between 90 and 180°, so the dividers meet the tank alike and the offset is a fixed delay, whose cause is not yet found. At ss, code 4 and 0°, the bias block in place of the ideal 50 µA sources moves the error by 4 ps, a tank amplitude of 0.12 or 0.3 V in place of 0.175 V by 2 ps, the wake bench's 10 ps step in place of 4 ps by 1 ps, and a tank common mode 0.1 or 0.2 V below VDD not at all (single runs outside sign-off on commit 52ba5bb). The wake bench holds the duty code at 0, so its ref2x periods alternate by the untrimmed difference between the reference path's rising and falling edges, and this bench's release edge and the next are exactly 8 ns apart. That difference has not been compared with the offset.
 
 At tt the bench on commit 3c9e3d9, which read a committed table, took 280 s of CPU and gave a relock of 1.408 µs from the ss and ff rows (+189.8 ps). The machine ran other workers' simulations beside both runs, and the bench's block runs alone took 303 s in the later one.
 
