@@ -1,5 +1,5 @@
 module pll_ctrl #(
-  parameter int WAKE_WAIT_CYCLES = 13,
+  parameter int WAKE_WAIT_CYCLES = 7,
   parameter int CAL_TRIALS       = 3,
   parameter int CAL_STEPS        = 4
 ) (
@@ -32,7 +32,7 @@ module pll_ctrl #(
   output logic       locked
 );
 
-  localparam int STATUS_WIDTH = 36;
+  localparam int STATUS_WIDTH = 37;
 
   logic        ref_rst_n;
 
@@ -50,6 +50,7 @@ module pll_ctrl #(
   logic [2:0]  ref_miss_limit;
   logic [1:0]  ref_lock_length;
   logic        restart_seen;
+  logic        restart_echo;
   logic        restart;
 
   logic        ref_early_r, ref_early_f, ref_inwin;
@@ -103,6 +104,13 @@ module pll_ctrl #(
 
   assign restart = ref_restart_toggle != restart_seen;
 
+  // taken in off, so that a snapshot that carries the echo also carries the flags that off cleared
+  always_ff @(posedge ref_clk or negedge ref_rst_n)
+    if (!ref_rst_n)
+      restart_echo <= 1'b0;
+    else if (state_code == 5'd0)
+      restart_echo <= restart_seen;
+
   pll_fb_monitor fb_monitor (
     .fb, .rst_n, .alarm_clear, .wake, .lock_armed, .ref_toggle, .dn_late, .count_gray, .alarm, .returned
   );
@@ -137,9 +145,10 @@ module pll_ctrl #(
   always_ff @(posedge ref_clk or negedge ref_rst_n)
     if (!ref_rst_n) begin
       status_request <= 1'b0;
-      status_data    <= {3'd1, 12'd0, 8'd0, 4'd8, 5'd0, 4'd0};
+      status_data    <= {1'b0, 3'd1, 12'd0, 8'd0, 4'd8, 5'd0, 4'd0};
     end else if (ref_status_ack == status_request) begin
-      status_data    <= {release_state, last_count, duty, band, state_code, cal_fail, cal_done, lost, seq_locked};
+      status_data    <= {restart_echo, release_state, last_count, duty, band, state_code,
+                         cal_fail, cal_done, lost, seq_locked};
       status_request <= !status_request;
     end
 

@@ -1,6 +1,7 @@
 module pll_regs #(
-  parameter int REF_WATCH_CYCLES = 32,
-  parameter int STATUS_WIDTH     = 36
+  parameter int REF_WATCH_CYCLES  = 32,
+  parameter int MANUAL_TRIM_LIMIT = 64,
+  parameter int STATUS_WIDTH      = 37
 ) (
   input  logic        pclk,
   input  logic        rst_n,
@@ -31,7 +32,7 @@ module pll_regs #(
   input  logic        alarm
 );
 
-  localparam logic [STATUS_WIDTH-1:0] STATUS_RESET = {3'd1, 12'd0, 8'd0, 4'd8, 5'd0, 4'd0};
+  localparam logic [STATUS_WIDTH-1:0] STATUS_RESET = {1'b0, 3'd1, 12'd0, 8'd0, 4'd8, 5'd0, 4'd0};
 
   logic        rst_sync_n;
   logic        write;
@@ -46,6 +47,7 @@ module pll_regs #(
   logic        alarm_sync;
   logic        ref_alarm;
   logic        restart_write;
+  logic        restart_settled;
   logic        status_write;
   logic        ref_lost;
   logic        ref_lost_clear;
@@ -63,6 +65,7 @@ module pll_regs #(
   logic [7:0]  status_duty;
   logic [11:0] status_count;
   logic [2:0]  status_release;
+  logic        status_restart;
 
   reset_sync pclk_reset (.clk(pclk), .rst_n(rst_n), .rst_sync_n(rst_sync_n));
 
@@ -96,7 +99,11 @@ module pll_regs #(
             restart_toggle <= !restart_toggle;
         end
         4'h1: band_code <= pwdata[3:0];
-        4'h2: trim_code <= pwdata;
+        // a far code of the wrong sign swallows the trimmed reference at ss, so the magnitude is clamped
+        4'h2: begin
+          trim_code[7]   <= pwdata[7];
+          trim_code[6:0] <= (pwdata[6:0] > 7'(MANUAL_TRIM_LIMIT)) ? 7'(MANUAL_TRIM_LIMIT) : pwdata[6:0];
+        end
         4'h3: icp <= pwdata[1:0];
         4'h6: begin
           miss_limit  <= pwdata[2:0];
@@ -119,7 +126,7 @@ module pll_regs #(
       status_ack <= request_sync;
     end
 
-  assign {status_release, status_count, status_duty, status_band, status_state,
+  assign {status_restart, status_release, status_count, status_duty, status_band, status_state,
           status_cal_fail, status_cal_done, status_lost, status_locked} = status;
 
   // reference watch, armed by the first beat after reset
@@ -147,10 +154,12 @@ module pll_regs #(
   assign ref_alarm = ref_quiet || alarm_sync;
 
   // loss flags, write one to clear
-  // a set wins while its cause lasts, and a restart written meanwhile is kept and applied when
-  // the cause ends, because the restart itself is what ends the fb alarm some cycles later
-  assign restart_write = write && paddr == 4'h0 && pwdata[4];
-  assign status_write  = write && paddr == 4'h4;
+  // a set wins while its cause lasts. a restart's clear is kept until a snapshot taken after the
+  // sequencer has passed through off arrives with the cause ended, because an older snapshot can
+  // still carry a loss from before the restart, and for ref_lost the restart itself ends the fb alarm
+  assign restart_write   = write && paddr == 4'h0 && pwdata[4];
+  assign status_write    = write && paddr == 4'h4;
+  assign restart_settled = status_restart == restart_toggle;
 
   always_ff @(posedge pclk or negedge rst_sync_n)
     if (!rst_sync_n) begin
@@ -160,7 +169,9 @@ module pll_regs #(
       ref_lost <= 1'b1;
       if (restart_write)
         ref_lost_clear <= 1'b1;
-    end else if (ref_lost_clear || restart_write || (status_write && pwdata[2])) begin
+    end else if (restart_write) begin
+      ref_lost_clear <= 1'b1;
+    end else if ((ref_lost_clear && restart_settled) || (status_write && pwdata[2])) begin
       ref_lost       <= 1'b0;
       ref_lost_clear <= 1'b0;
     end
@@ -169,11 +180,12 @@ module pll_regs #(
     if (!rst_sync_n) begin
       lost       <= 1'b0;
       lost_clear <= 1'b0;
-    end else if (status_lost) begin
-      lost <= 1'b1;
-      if (restart_write)
-        lost_clear <= 1'b1;
-    end else if (lost_clear || restart_write || (status_write && pwdata[1])) begin
+    end else if (status_lost && restart_settled) begin
+      lost       <= 1'b1;
+      lost_clear <= restart_write;
+    end else if (restart_write) begin
+      lost_clear <= 1'b1;
+    end else if ((lost_clear && restart_settled) || (status_write && pwdata[1] && !status_lost)) begin
       lost       <= 1'b0;
       lost_clear <= 1'b0;
     end

@@ -1,7 +1,7 @@
 module pll_seq #(
   parameter int BIAS_CYCLES         = 125,
-  parameter int WAKE_WAIT_CYCLES    = 13,
-  parameter int PUMP_SETTLE_CYCLES  = 7,
+  parameter int WAKE_WAIT_CYCLES    = 7,
+  parameter int PUMP_SETTLE_CYCLES  = 5,
   parameter int BAND_SETTLE_CYCLES  = 19,
   parameter int BAND_TARGET         = 256,
   parameter int BAND_TOLERANCE      = 5,
@@ -88,7 +88,7 @@ module pll_seq #(
     S_WAKE_RELEASE  = 5'd16,
     S_RELOCK        = 5'd17,
     S_FAIL          = 5'd18,
-    S_HALT          = 5'd19,
+    S_REF_WAIT      = 5'd19,
     S_HOLDOVER      = 5'd20,
     S_TRIAL_HOLD    = 5'd21,
     S_TRIAL_OFF     = 5'd22,
@@ -244,7 +244,7 @@ module pll_seq #(
       end
       S_WAKE_RELEASE:
         d_hold = calibrating;
-      S_HALT, S_HOLDOVER, S_TRIAL_READ:
+      S_REF_WAIT, S_HOLDOVER, S_TRIAL_READ:
         d_hold = 1'b1;
       default: ;
     endcase
@@ -272,7 +272,7 @@ module pll_seq #(
       // the code moves only while the dividers are held, a cycle clear of either wake edge
       if (!wake && !d_wake)
         rel <= release_state;
-      alarm_clear <= state == S_OFF || state == S_BIAS || state == S_WAKE_HOLD;
+      alarm_clear <= state == S_OFF || state == S_BIAS || state == S_WAKE_HOLD || state == S_STANDBY;
     end
 
   assign state_code = state;
@@ -343,9 +343,10 @@ module pll_seq #(
 
       if (restart || !enable) begin
         state <= S_OFF;
-      end else if (alarm && state != S_OFF && state != S_BIAS && state != S_FAIL && state != S_HALT
-                   && state != S_HOLDOVER && state != S_WAKE_HOLD) begin
-        // after calibration a loss is a holdover
+      end else if (alarm && state != S_OFF && state != S_BIAS && state != S_FAIL && state != S_REF_WAIT
+                   && state != S_HOLDOVER && state != S_WAKE_HOLD && state != S_STANDBY_HOLD
+                   && state != S_STANDBY) begin
+        // after calibration a loss is a holdover, before it a new calibration
         // returned is read two cycles late, because its gap can reach this domain a cycle after the alarm,
         // and the relock time-out runs from the first return so that further losses cannot defer it
         if (cal_done) begin
@@ -355,7 +356,8 @@ module pll_seq #(
           timer     <= 10'd2;
           state     <= S_HOLDOVER;
         end else begin
-          state <= S_HALT;
+          timer <= 10'd2;
+          state <= S_REF_WAIT;
         end
       end else begin
         case (state)
@@ -583,8 +585,9 @@ module pll_seq #(
             if (timer == 10'd0)
               state <= S_STANDBY;
 
+          // the alarm of a holdover is cleared here, and the wake waits until that clear has arrived
           S_STANDBY:
-            if (!standby) begin
+            if (!standby && !alarm) begin
               timer <= 10'(WAKE_WAIT_CYCLES - 1);
               state <= S_WAKE_EN;
             end
@@ -674,8 +677,9 @@ module pll_seq #(
             drift     <= drift_held;
             inwin_run <= inwin ? inwin_run + 8'd1 : 8'd0;
             if (standby) begin
-              timer <= 10'd1;
-              state <= S_STANDBY_HOLD;
+              returning <= 1'b0;
+              timer     <= 10'd1;
+              state     <= S_STANDBY_HOLD;
             end else if (inwin && inwin_run + 8'd1 >= lock_cycles) begin
               block     <= '0;
               misses    <= '0;
@@ -699,8 +703,13 @@ module pll_seq #(
           end
 
           // holdover: pump held until the reference has run four cycles, then the wake path
+          // a standby ends the return, so that the wake after it is timed as any other
           S_HOLDOVER:
-            if (timer == 10'd0 && returned) begin
+            if (standby) begin
+              returning <= 1'b0;
+              timer     <= 10'd1;
+              state     <= S_STANDBY_HOLD;
+            end else if (timer == 10'd0 && returned) begin
               timer <= 10'(PUMP_SETTLE_CYCLES - 1);
               state <= S_WAKE_HOLD;
             end
@@ -708,7 +717,15 @@ module pll_seq #(
           S_FAIL:
             cal_fail <= 1'b1;
 
-          S_HALT: ;
+          // reference back before calibration ended: calibrate again from the bias wait
+          S_REF_WAIT:
+            if (timer == 10'd0 && returned) begin
+              calibrating <= 1'b0;
+              resteps     <= '0;
+              duty        <= '0;
+              timer       <= 10'(BIAS_CYCLES - 1);
+              state       <= S_BIAS;
+            end
 
           default:
             state <= S_OFF;

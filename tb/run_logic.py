@@ -19,6 +19,9 @@ CASES = [
     "holdover_one_pulse", "holdover_100_pulses", "holdover_10us", "holdover_repeated", "relock_miss",
     "relock_band", "relock_band_fast", "relock_trim", "relock_duty_48", "relock_ref_high",
     "wake_late", "wake_early", "release_cal_ss", "release_cal_ff", "release_manual",
+    "ref_gap_band", "ref_gap_trim", "ref_gap_release",
+    "standby_holdover_5us", "standby_holdover_20us", "standby_relock_20us",
+    "lost_before_restart", "manual_trim_limit",
 ]
 
 

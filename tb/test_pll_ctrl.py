@@ -5,7 +5,7 @@ import cocotb
 import numpy as np
 from cocotb.clock import Clock
 from cocotb.simtime import get_sim_time
-from cocotb.triggers import FallingEdge, RisingEdge, Timer
+from cocotb.triggers import FallingEdge, First, RisingEdge, Timer
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
@@ -17,13 +17,20 @@ FB_PERIOD = 8e-9
 
 CONTROL, BAND, TRIM, ICP, STATUS, STATE, LOCK_SETTINGS, COUNT_LOW, COUNT_HIGH, RELEASE = range(10)
 LOCKED, LOST, REF_LOST, CAL_DONE, CAL_FAIL = (1 << i for i in range(5))
+MANUAL_TRIM = 0x08
+RESTART = 0x10
 MANUAL_RELEASE = 0x20
 VCO_CYCLE = 250e-12
 CAL_TRIALS = 3
+S_BAND_SETTLE = 3
+S_BAND_COUNT = 4
+S_TRIM_SETTLE = 8
+S_TRIM_READ = 9
 S_LOCKED = 11
 S_RELOCK = 17
 S_FAIL = 18
 S_TRIAL_HOLD = 21
+S_TRIAL_READ = 23
 
 
 def bands_from(frequency_of_band8, step=42.13e6):
@@ -859,4 +866,174 @@ async def release_manual(dut):
         status = await bench.read(STATUS)
         bench.check(status & (LOCKED | CAL_DONE) == LOCKED | CAL_DONE, f"status {status:#04x}")
         await wake_with_code(bench, 3)
+    finish(bench)
+
+
+# reference gaps before cal_done
+
+async def ref_gap_case(dut, states):
+    """A gap of seven reference pulses in one of the states; calibration must start again by itself."""
+    bench = Bench(dut)
+    await bench.start()
+    reached = await bench.wait_until(lambda: bench.state() in states, 60, step_ns=16)
+    bench.check(reached, f"states {states} never reached (state {bench.state()})")
+    if reached:
+        state = bench.state()
+        plant = bench.plant
+        missing = plant.drop_pulses(7)
+        await bench.wait_us(1)
+        status = await bench.read(STATUS)
+        bench.check(status & REF_LOST, f"no reference alarm from the gap, status {status:#04x}")
+        relocked = await bench.wait_until(lambda: int(dut.locked.value) == 1, 80)
+        bench.check(relocked, f"not locked within 80 us of the gap (state {bench.state()})")
+        if relocked:
+            dut._log.info("gap in state %d, locked %.2f us after it", state, (bench.now() - missing) * 1e6)
+            await bench.wait_us(1)
+            status = await bench.read(STATUS)
+            bench.check(status & (LOCKED | REF_LOST | CAL_DONE) == LOCKED | REF_LOST | CAL_DONE
+                        and not status & (LOST | CAL_FAIL), f"status {status:#04x} after the gap")
+            errors = bench.comparisons_since(plant.t - 0.5e-6)
+            worst = max(abs(e) for e in errors)
+            bench.check(worst < plant.p.window, f"largest phase error {worst * 1e12:.0f} ps after lock")
+    finish(bench)
+
+
+@cocotb.test()
+async def ref_gap_band(dut):
+    await ref_gap_case(dut, (S_BAND_COUNT,))
+
+
+@cocotb.test()
+async def ref_gap_trim(dut):
+    await ref_gap_case(dut, (S_TRIM_SETTLE, S_TRIM_READ))
+
+
+@cocotb.test()
+async def ref_gap_release(dut):
+    # the trial read is the part of a release trial with the dividers running, where the watchdog sees the gap
+    await ref_gap_case(dut, (S_TRIAL_READ,))
+
+
+# standby during holdover
+
+async def standby_holdover_case(dut, standby_us, in_relock):
+    """Standby written while the reference is away, or in the relock after its return, then a wake."""
+    bench = Bench(dut)
+    await bench.start()
+    if await bench.cold_lock():
+        await bench.wait_us(1)
+        plant = bench.plant
+        codes = (int(dut.band.value), int(dut.duty.value), bench.code())
+        plant.stop_reference(plant.t + 3e-9)
+        await bench.wait_us(1)
+        releases = len(plant.releases)
+        if in_relock:
+            plant.start_reference(plant.t + 5.3e-9)
+            relocking = await bench.wait_until(lambda: bench.state() == S_RELOCK, 2, step_ns=16)
+            bench.check(relocking, f"no relock after the return (state {bench.state()})")
+            await bench.write(CONTROL, 0x03)
+        else:
+            await bench.write(CONTROL, 0x03)
+            plant.start_reference(plant.t + 5.3e-9)
+        entered = await bench.wait_until(lambda: int(dut.en.value) == 0, 2, step_ns=16)
+        bench.check(entered, f"no standby after the return (state {bench.state()})")
+        if not in_relock:
+            bench.check(len(plant.releases) == releases,
+                        "the return released the dividers although standby was written in holdover")
+        await bench.wait_us(standby_us)
+        bench.check(int(dut.hold.value) == 1 and int(dut.locked.value) == 0, "hold low or locked set in standby")
+        wake = bench.now()
+        searches = sum(1 for _, _, preset in bench.band_log if preset)
+        await bench.write(CONTROL, 0x01)
+        relocked = await bench.wait_until(lambda: int(dut.locked.value) == 1, 15)
+        bench.check(relocked, f"no relock within 15 us of the wake (state {bench.state()})")
+        if relocked:
+            took = bench.now() - wake
+            dut._log.info("standby of %g us, relock %.2f us after the wake", standby_us, took * 1e6)
+            bench.check(took < 3e-6, f"relock {took * 1e6:.2f} us after the wake")
+        await bench.wait_us(1)
+        now = (int(dut.band.value), int(dut.duty.value), bench.code())
+        bench.check(now == codes, f"band, duty and release code {now}, kept {codes}")
+        bench.check(sum(1 for _, _, preset in bench.band_log if preset) == searches, "band search after the wake")
+        status = await bench.read(STATUS)
+        bench.check(status & (LOCKED | REF_LOST | CAL_DONE) == LOCKED | REF_LOST | CAL_DONE
+                    and not status & (LOST | CAL_FAIL), f"status {status:#04x} after the wake")
+    finish(bench)
+
+
+@cocotb.test()
+async def standby_holdover_5us(dut):
+    await standby_holdover_case(dut, 5, False)
+
+
+@cocotb.test()
+async def standby_holdover_20us(dut):
+    await standby_holdover_case(dut, 20, False)
+
+
+@cocotb.test()
+async def standby_relock_20us(dut):
+    await standby_holdover_case(dut, 20, True)
+
+
+# loss of lock just before a restart
+
+@cocotb.test()
+async def lost_before_restart(dut):
+    bench = Bench(dut)
+    await bench.start()
+    if await bench.cold_lock():
+        await bench.wait_us(1)
+        # an oscillator step of 10 MHz puts about 100 comparisons outside the window
+        bench.plant.p.band_frequency = bench.plant.p.band_frequency - 10e6
+        await First(RisingEdge(dut.seq.lost), Timer(5, "us"))
+        bench.check(int(dut.seq.lost.value) == 1, "lock not lost after the oscillator step")
+        await bench.write(CONTROL, 0x01 | RESTART)
+        # the case holds only if the loss had not yet reached the bus-clock domain at the write
+        bench.check(int(dut.regs.status_lost.value) == 0 and int(dut.regs.lost.value) == 0,
+                    "the loss reached the status before the restart write")
+        for _ in range(10):
+            await bench.wait_us(0.2)
+            status = await bench.read(STATUS)
+            bench.check(not status & LOST, f"lost set after the restart, status {status:#04x}")
+        relocked = await bench.wait_until(lambda: int(dut.locked.value) == 1, 60)
+        bench.check(relocked, f"no relock within 60 us of the restart (state {bench.state()})")
+        await bench.wait_us(1)
+        status = await bench.read(STATUS)
+        bench.check(status & (LOCKED | LOST | REF_LOST | CAL_DONE) == LOCKED | CAL_DONE,
+                    f"status {status:#04x} after the relock")
+    finish(bench)
+
+
+# manual trim limit
+
+async def manual_trim_lock(bench, written, expected):
+    """Write a manual trim code with a restart; the part must lock with the clamped code."""
+    dut = bench.dut
+    await bench.write(TRIM, written)
+    await bench.write(CONTROL, 0x01 | MANUAL_TRIM | RESTART)
+    await bench.wait_until(lambda: int(dut.locked.value) == 0, 1, step_ns=16)
+    locked = await bench.wait_until(lambda: int(dut.locked.value) == 1, 60)
+    bench.check(locked, f"code {written:#04x} not locked within 60 us (state {bench.state()}, duty {int(dut.duty.value):#04x})")
+    if locked:
+        await bench.wait_us(1)
+        register = await bench.read(TRIM)
+        bench.check(int(dut.duty.value) == expected and register == expected,
+                    f"written {written:#04x}, port {int(dut.duty.value):#04x}, register {register:#04x}, expected {expected:#04x}")
+        status = await bench.read(STATUS)
+        bench.check(status & (LOCKED | CAL_DONE) == LOCKED | CAL_DONE and not status & CAL_FAIL,
+                    f"status {status:#04x} with code {written:#04x}")
+
+
+@cocotb.test()
+async def manual_trim_limit(dut):
+    # magnitude 64 moves the plant's high time by 0.96 ns, which trims a 56 % reference, and a 44 % one
+    # with the other sign, while magnitude 127 would leave every comparison about 0.47 ns out
+    bench = Bench(dut, PlantParameters(ref_duty=0.56))
+    await bench.start()
+    await manual_trim_lock(bench, 0xFF, 0xC0)
+    bench.plant.p.ref_duty = 0.44
+    await manual_trim_lock(bench, 0x7F, 0x40)
+    bench.plant.p.ref_duty = 0.47
+    await manual_trim_lock(bench, 0x20, 0x20)
     finish(bench)

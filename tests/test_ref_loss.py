@@ -89,7 +89,7 @@ def test_rtl_parameters_of_the_return_path():
     seq, monitor, ctrl = rtl_texts()
     found = ref_loss.rtl_return_parameters(seq, monitor, ctrl)
     assert found["pump_settle"] > 0 and found["return_changes"] > 0
-    edited = seq.replace("PUMP_SETTLE_CYCLES  = 7", "PUMP_SETTLE_CYCLES  = 11")
+    edited = seq.replace("PUMP_SETTLE_CYCLES  = 5", "PUMP_SETTLE_CYCLES  = 11")
     edited = edited.replace("timer     <= 10'd2;", "timer     <= 10'd3;")
     monitor = monitor.replace("clean_changes == 3'd4", "clean_changes == 3'd5")
     changed = ref_loss.rtl_return_parameters(edited, monitor, ctrl)
@@ -104,7 +104,7 @@ def test_rtl_override_in_pll_ctrl_wins():
     assert ref_loss.rtl_return_parameters(seq, monitor, ctrl)["pump_settle"] == 9
 
 
-@pytest.mark.parametrize("cut", ["parameter int PUMP_SETTLE_CYCLES  = 7,", "clean_changes == 3'd4"])
+@pytest.mark.parametrize("cut", ["parameter int PUMP_SETTLE_CYCLES  = 5,", "clean_changes == 3'd4"])
 def test_missing_rtl_parameter_fails(cut):
     seq, monitor, ctrl = rtl_texts()
     with pytest.raises(pllbench.BenchError):

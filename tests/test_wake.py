@@ -65,7 +65,7 @@ RTL = CASES / "wake_rtl"
 
 
 def test_logic_waits_of_the_design():
-    assert wake.logic_waits() == {"WAKE_WAIT_CYCLES": 13, "PUMP_SETTLE_CYCLES": 7}
+    assert wake.logic_waits() == {"WAKE_WAIT_CYCLES": 7, "PUMP_SETTLE_CYCLES": 5}
 
 
 def test_logic_waits_take_the_control_block_overrides():

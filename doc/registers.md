@@ -27,7 +27,14 @@
 | rel[2:0] | out | release state code c of the dividers, which moves the first fb edge after a release earlier by c − 1 VCO cycles; changes only while wake has been low for a cycle |
 | locked | out | lock flag |
 
-The parameter `WAKE_WAIT_CYCLES` sets the VCO start time in ref_clk cycles. Its default of 13 (208 ns) covers the VCO start that the wake bench measured on transistors from en to 10 % of the final tank amplitude, 89 to 91 ns at ss over four start phases (commit 5e4b24d) and 36 ns at ff (one phase, commit d15973b), schematic, `signoff sim signoff/kalsampleclock.toml wake --corner ss` and `ff`. The wake bench reads this parameter and `PUMP_SETTLE_CYCLES` from the source and fails where a corner outlasts either wait.
+The parameters `WAKE_WAIT_CYCLES` and `PUMP_SETTLE_CYCLES` set the two wake waits in ref_clk cycles.
+
+| Parameter | Value | Covers | Measured need, ss | Measured need, ff |
+|---|---|---|---|---|
+| WAKE_WAIT_CYCLES | 7 (112 ns) | VCO start, en to 10 % of the final tank amplitude | 89 to 91 ns | 37 ns |
+| PUMP_SETTLE_CYCLES | 5 (80 ns) | pump bias vbp within 5 mV of its final value after the hold release | 56 ns | 32 ns |
+
+The needs were measured by the wake bench on transistors over four start phases, at ss on commit 5e4b24d and at ff on commit 12102b0 (`signoff sim signoff/kalsampleclock.toml wake --corner ss` and `ff`), while the waits were still 13 and 7 cycles. Each wait keeps more than 20 % margin over the slower corner. The wake bench reads both parameters from the source and fails where a corner outlasts either wait, and it has not been run at the present values.
 
 ## Register map
 
@@ -35,7 +42,7 @@ The parameter `WAKE_WAIT_CYCLES` sets the VCO start time in ref_clk cycles. Its 
 |---|---|---|---|---|---|
 | 0x0 | control | 0 enable, 1 standby, 2 manual band, 3 manual trim, 4 restart, 5 manual release | read/write, bit 4 write only | 0x01 | enable 0 turns everything off; a 1 written to restart starts the whole sequence again and clears the status flags |
 | 0x1 | band | 3:0 | write sets the manual band, read gives the band in use | 0x08 | |
-| 0x2 | trim | 7:0 | write sets the manual trim code, read gives the code in use | 0x00 | |
+| 0x2 | trim | 7:0 | write sets the manual trim code, read gives the code in use | 0x00 | a written magnitude above 64 is stored as 64 |
 | 0x3 | icp | 1:0 | read/write | 0x02 | pump current scale |
 | 0x4 | status | 0 locked, 1 lost, 2 ref_lost, 3 cal_done, 4 cal_fail | read, bits 1 and 2 write one to clear | 0x00 | lost and ref_lost stay set until a one is written to them or a restart |
 | 0x5 | state | 4:0 | read only | 0x00 | sequencer state, in the table below |
@@ -44,15 +51,15 @@ The parameter `WAKE_WAIT_CYCLES` sets the VCO start time in ref_clk cycles. Its 
 | 0x8 | count high | 3:0 | read only | 0x00 | count bits 11:8, as captured by the last read of 0x7 |
 | 0x9 | release | 2:0 | write sets the manual release code, read gives the code in use | 0x01 | |
 
-Manual band and manual trim are read when the sequence reaches the band search and the trim, and skip them. Manual release is read at the end of the bias wait and skips the release calibration. The settings are synchronised bit by bit, so they must be written before a restart and left alone while the sequence runs. The status is a snapshot taken in the reference domain, apart from three bits that the bus-clock domain holds or masks so that they need no reference.
+Manual band and manual trim are read when the sequence reaches the band search and the trim, and skip them. A manual trim code keeps its sign, and a magnitude above 64 is stored as 64, so 0xFF is used as 0xC0 and 0x7F as 0x40. The SAR never sets a code of the wrong sign, because its sign read picks the side, but a written code can, and at ss a far code of the wrong sign swallows the trimmed reference. The sampler bench at ss (commit 3ed416f) gave no trimmed pulse for a 40 % reference at code 255, and only a dip that the retime clock does not follow for a 60 % reference at code 127. At magnitude 64 of the wrong sign, codes 192 and 64 on the same references, it gave a trimmed pulse and flag edges at every corner. The codes that the SAR reaches for 40 and 60 % references lie between magnitudes 30 and 57 over the corners (spur bench, CI run of 7c5ed5a), below the limit. Manual release is read at the end of the bias wait and skips the release calibration. The settings are synchronised bit by bit, so they must be written before a restart and left alone while the sequence runs. The status is a snapshot taken in the reference domain, apart from three bits that the bus-clock domain holds or masks so that they need no reference.
 
 | Bit | Reads 1 | Cleared |
 |---|---|---|
 | locked | while the sequencer is locked and the reference alarm is not live | with the sequencer's lock flag |
-| lost | from the time the sequencer reports a loss of lock | by writing one or by a restart, once the sequencer no longer reports the loss |
-| ref_lost | from the time the reference alarm is live | by writing one or by a restart, once the alarm has ended |
+| lost | from the time the sequencer reports a loss of lock | by writing one once the sequencer no longer reports the loss, or by a restart |
+| ref_lost | from the time the reference alarm is live | by writing one once the alarm has ended, or by a restart |
 
-The reference alarm is live while the reference beat is missing or the fb domain has raised its alarm. The sequencer keeps its own lost flag from a loss of lock until the sequence starts again, so a one written to lost takes effect only after a disable and enable. A set bit stays set after its cause has ended, through a disable and enable too, and writing zero to it has no effect. A one written while the cause is present is ignored. A restart written at that time is kept and clears the bit when the cause ends, because the restart itself ends the cause some cycles after the write. For ref_lost the restart clears the fb alarm, and for lost the sequencer clears its flag as it starts again. The other status bits ignore writes. With no reference at all after reset, every register reads its reset value.
+The reference alarm is live while the reference beat is missing or the fb domain has raised its alarm. The sequencer keeps its own lost flag from a loss of lock until the sequence starts again, so a one written to lost takes effect only after a disable and enable. A set bit stays set after its cause has ended, through a disable and enable too, and writing zero to it has no effect. A one written while the cause is present is ignored. A restart is kept and clears both bits when a status snapshot taken after the sequencer has passed through off reaches the bus-clock domain, and for ref_lost once the alarm has ended too. The restart itself ends both causes some cycles after the write, because the sequencer clears its lost flag in off and the bias wait clears the fb alarm. The wait is needed because a loss of lock that reaches the sequencer within one snapshot round trip (about 0.1 to 0.2 µs) before the restart is carried by a snapshot that arrives after the write, and it would otherwise set lost again after the restart had cleared it. The snapshot carries the restart toggle as the sequencer last saw it in off for this purpose. With the reference away, the restart's clear waits for its return. The other status bits ignore writes. With no reference at all after reset, every register reads its reset value.
 
 ## Sequence
 
@@ -68,14 +75,14 @@ The reference alarm is live while the reference beat is missing or the fb domain
 | trim settle, trim read | 8, 9 | duty trial | 13 cycles (0.2 µs), then 32 cycles of early_r and early_f |
 | lock wait | 10 | | 64 consecutive in-window comparisons, into the release calibration before cal_done and into locked after it, or 625 cycles (10 µs) into fail |
 | locked | 11 | locked | loss of lock, standby |
-| standby hold, standby | 12, 13 | hold high and wake low, then en low two cycles later | standby cleared |
+| standby hold, standby | 12, 13 | hold high and wake low, then en low two cycles later, fb alarm cleared | standby cleared and no alarm |
 | wake enable | 14 | en high, hold high, wake low | WAKE_WAIT_CYCLES |
-| wake hold | 15 | hold low (high in a trial), PFD still in reset, fb alarm cleared | 7 cycles (100 ns) |
+| wake hold | 15 | hold low (high in a trial), PFD still in reset, fb alarm cleared | PUMP_SETTLE_CYCLES |
 | wake release | 16 | wake high, hold high in a trial | 6 cycles, then the count and its window are re-based, or trial read |
-| relock | 17 | loss of lock masked | 64 consecutive in-window comparisons, or 625 cycles (from the first return after a reference loss) with lost set, into the window check after a reference loss and into lock wait otherwise |
+| relock | 17 | loss of lock masked | 64 consecutive in-window comparisons, or 625 cycles (from the first return after a reference loss) with lost set, into the window check after a reference loss and into lock wait otherwise, or standby |
 | fail | 18 | cal_fail, hold and preset high | restart |
-| halt | 19 | hold high | restart |
-| holdover | 20 | hold high | 4 consecutive reference cycles, into wake hold |
+| reference wait | 19 | hold high | 4 consecutive reference cycles, into bias |
+| holdover | 20 | hold high | 4 consecutive reference cycles, into wake hold, or standby |
 | trial hold | 21 | hold high, wake low | 2 cycles |
 | trial off | 22 | en low, hold high, wake low | TRIAL_OFF_CYCLES, into wake enable |
 | trial read | 23 | hold high, wake high | TRIAL_SKIP_CYCLES, then TRIAL_READ_CYCLES of early_r, early_f and inwin; next trial, next code, or wake hold with the chosen code |
@@ -90,7 +97,7 @@ The sampler moves early_r, early_f and inwin on the falling edge of the trimmed 
 
 After a release, the dividers need 8.16 to 8.55 ns to their first fb edge, depending on the corner, so at a fixed release state the first edge lands 209 ps (ff) to 922 ps (ss) after its ref2x edge (wake bench, one VCO start phase). The dividers therefore release into a state set by rel[2:0], and each code step moves the first edge one VCO cycle (250 ps) earlier. The sequencer picks the code when fine lock first sees the lock length of in-window comparisons, before locked is set. The pump stays held throughout, so vtune keeps the lock voltage.
 
-Each trial is a short standby and wake. wake falls with hold high, en falls two cycles later for TRIAL_OFF_CYCLES so that the tank stops and restarts at a new phase, and the wake path then runs as on a real wake, through WAKE_WAIT_CYCLES and the 7 cycles of wake hold, except that hold stays high. realign passes wake through two falling ref2x edges and releases the dividers on the next rising one, 17 to 25 ns after wake rises. The first fb edge is compared on the ref2x edge after that, and the sampler retimes it on the falling edge of the trimmed reference, which can lie past the next ref_clk edge, before flag_sync adds two cycles. A comparison made while the dividers were still held can therefore reach the sequencer up to six cycles after wake rises. The trial reads early_r, early_f and inwin for TRIAL_READ_CYCLES from eight cycles after wake rises, TRIAL_SKIP_CYCLES after the wake release ends, so that only comparisons of released dividers are counted. A late comparison (fb still low at ref2x) scores +1 and an early one −1.
+Each trial is a short standby and wake. wake falls with hold high, en falls two cycles later for TRIAL_OFF_CYCLES so that the tank stops and restarts at a new phase, and the wake path then runs as on a real wake, through WAKE_WAIT_CYCLES and the PUMP_SETTLE_CYCLES of wake hold, except that hold stays high. realign passes wake through two falling ref2x edges and releases the dividers on the next rising one, 17 to 25 ns after wake rises. The first fb edge is compared on the ref2x edge after that, and the sampler retimes it on the falling edge of the trimmed reference, which can lie past the next ref_clk edge, before flag_sync adds two cycles. A comparison made while the dividers were still held can therefore reach the sequencer up to six cycles after wake rises. The trial reads early_r, early_f and inwin for TRIAL_READ_CYCLES from eight cycles after wake rises, TRIAL_SKIP_CYCLES after the wake release ends, so that only comparisons of released dividers are counted. A late comparison (fb still low at ref2x) scores +1 and an early one −1.
 
 The search starts at code CAL_START_CODE and runs CAL_TRIALS trials a code. A positive score (late) moves to the next larger code and a negative one to the next smaller, until the sign flips. Of the two codes at the flip, the one whose score is nearer zero is taken, then the one with more in-window comparisons, then the early one. A score of zero, the end of the code range or CAL_STEPS moves end the search at the code in use. cal_done is set with the choice, and the sequencer joins the wake path at wake hold, so hold falls, realign releases the dividers with the chosen code, and 64 consecutive in-window comparisons set locked. Every later wake and every holdover relock uses that code, and a recalibration after a relock time-out keeps it. A restart or a disable and enable calibrates again.
 
@@ -113,14 +120,16 @@ Lock needs the lock length of consecutive in-window comparisons. Each cycle give
 
 ## Standby and wake
 
-Standby is entered from locked or relock, and a request in any other state waits for lock. hold rises first, with wake low so that the PFD holds up and dn low, and en falls two cycles later. bias_en stays high, locked clears at once, and band, trim and release code are kept. The miss and count checks are frozen. On wake, en rises, the VCO start time passes, hold falls with the PFD still in reset, and 7 cycles later wake rises so that realign releases the dividers and the PFD on a ref2x edge. The count and its 64-cycle window are re-based 6 cycles after wake, so no reported count spans the held dividers. Loss of lock stays masked until 64 consecutive in-window comparisons set locked again, or until the relock time-out, which sets lost.
+Standby is entered from locked, relock or holdover, and a request in any other state waits for one of them. hold rises first, with wake low so that the PFD holds up and dn low, and en falls two cycles later. bias_en stays high, locked clears at once, and band, trim and release code are kept. The miss and count checks are frozen. On wake, en rises, WAKE_WAIT_CYCLES pass for the VCO start, hold falls with the PFD still in reset, and PUMP_SETTLE_CYCLES later wake rises so that realign releases the dividers and the PFD on a ref2x edge. The count and its 64-cycle window are re-based 6 cycles after wake, so no reported count spans the held dividers. Loss of lock stays masked until 64 consecutive in-window comparisons set locked again, or until the relock time-out, which sets lost.
 
 ## Reference loss
 
 A missed reference edge is caught in the fb domain, because the sequencer stops with its clock. While dn_late is armed, it raises hold through a gate behind the sequencer's hold flop and clears locked within one fb cycle of the missed ref2x edge, and a flop on the falling fb edge keeps it so. dn_late is armed in locked, wake release and relock, and it is disarmed whenever wake is low, because the sampler flop that makes it keeps its last value while fb is stopped. In every state with wake high, the fb-domain watchdog raises the same alarm when 4 fb cycles pass without a change of a toggle from the reference domain. The watchdog is re-armed by the first change after each divider release, because its synchroniser holds a stale value while fb is stopped. The alarm sets ref_lost through the bus-clock domain.
 
-After cal_done every loss is a holdover. The pump stays held and the VCO runs on near its last frequency. When the reference returns, the sequencer enters holdover and waits until the fb domain has seen 4 consecutive reference cycles, that is 4 toggle changes without an interval of 4 fb cycles or more between them. It then joins the wake path where hold falls: the fb alarm is cleared with the divider held, the pump settles for 7 cycles, realign releases the divider on a ref2x edge, and 64 consecutive in-window comparisons set locked again. A pulse missed in holdover starts the count of 4 again, and a pulse missed after the release raises hold and returns to holdover, so each missing pulse costs one relock and the host need not act. The relock after a loss has 625 cycles from the first return, however many further losses fall in it. If it times out, lost is set and the window comparators are strobed. With vtune outside the window the band search starts again from band 8, and inside it the duty trim starts again from code 0, so that a reference or oscillator that moved during the absence is calibrated afresh. Each ends in lock wait, as in a cold start, and keeps the release code. ref_lost stays set until a one is written to it or a restart, and locked reads 0 from the alarm until the relock.
+After cal_done every loss is a holdover. The pump stays held and the VCO runs on near its last frequency. When the reference returns, the sequencer enters holdover and waits until the fb domain has seen 4 consecutive reference cycles, that is 4 toggle changes without an interval of 4 fb cycles or more between them. It then joins the wake path where hold falls: the fb alarm is cleared with the divider held, the pump settles for PUMP_SETTLE_CYCLES, realign releases the divider on a ref2x edge, and 64 consecutive in-window comparisons set locked again. A pulse missed in holdover starts the count of 4 again, and a pulse missed after the release raises hold and returns to holdover, so each missing pulse costs one relock and the host need not act. The relock after a loss has 625 cycles from the first return, however many further losses fall in it. If it times out, lost is set and the window comparators are strobed. With vtune outside the window the band search starts again from band 8, and inside it the duty trim starts again from code 0, so that a reference or oscillator that moved during the absence is calibrated afresh. Each ends in lock wait, as in a cold start, and keeps the release code. ref_lost stays set until a one is written to it or a restart, and locked reads 0 from the alarm until the relock.
 
-Before cal_done, the release calibration included, a loss halts the sequencer when the reference returns. The fb alarm and the halt last until a restart or until enable is written 0, so ref_lost cannot be cleared by writing one before then. A restart written while the reference is away takes effect when it returns.
+A standby taken in holdover or in the relock after a return ends the return. The fb alarm is cleared in standby, and the wake waits until that clear has reached the sequencer. The wake that follows is an ordinary wake with the kept codes, whose relock time-out of 625 cycles counts from its own release, however long the standby lasted.
+
+Before cal_done, the release calibration included, a loss starts the calibration again. When the reference returns, the sequencer enters reference wait and waits, as in holdover, until the fb domain has seen 4 consecutive reference cycles. It then enters the bias wait, which clears the fb alarm, and runs the whole sequence from there to locked without the host. The release code is chosen afresh. A loss while the dividers are held (bias wait, start, and a release trial before its wake release) raises no fb alarm, and the sequencer carries on from where its clock stopped. A restart written while the reference is away takes effect when it returns.
 
 In every state, standby and wake included, ref_lost is also set when a reference-domain beat (a change every 4 cycles) is not seen for 32 pclk cycles. The beat is watched only after it has been seen once, so a part that never had a reference reads its reset values.
