@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had only the specification, the locked limits and the plan, and each finding was worked through as a concrete failing case. The first nine findings (R1 to R9) were fixed in the plan before any circuit was drawn. The cases C1 to C5 came from a second reading of the plan and are being run against the circuits as they are built. D1 to D9 came from reading the first transistor loop against the parts still to come, hunting faults between blocks in mode changes and at limits. E1 to E13 came from a third reading of the signed-off design, in which the pump and filter were also simulated alone. A finding stays open until the test or run in its last column exists and passes. Where that run is not built yet, the row in ``signoff/pending`` that stands for it is named.
+The plan was reviewed before design work by readers who had only the specification, the locked limits and the plan, and each finding was worked through as a concrete failing case. The first nine findings (R1 to R9) were fixed in the plan before any circuit was drawn. The cases C1 to C5 came from a second reading of the plan and are being run against the circuits as they are built. D1 to D9 came from reading the first transistor loop against the parts still to come, hunting faults between blocks in mode changes and at limits. E1 to E13 came from a third reading of the signed-off design, in which the pump and filter were also simulated alone. G2 and G3 came from a fourth reading, of the wake and holdover design, with a logic bench that the project had not seen. A finding stays open until the test or run in its last column exists and passes. Where that run is not built yet, the row in ``signoff/pending`` that stands for it is named.
 
 .. list-table::
    :header-rows: 1
@@ -176,7 +176,7 @@ The plan was reviewed before design work by readers who had only the specificati
      - The relock budget left out part of the wait: the standby synchroniser, the registered outputs and realign add 3 to 4 ref_clk cycles, so the first comparison comes about 0.40 µs after the wake request.
      - serious
      - Relock is counted from the wake request with the RTL's cycles (E1). The wake bench places en, the hold release and wake at the RTL's waits and fails where the VCO start or the pump bias needs longer than its wait.
-     - Row ``relock`` of the ``model`` bench at three corners, and the ``wake`` bench. The waits are not yet cut to the worst corner's need (item ``wake_waits`` in ``signoff/pending``).
+     - Row ``relock`` of the ``model`` bench at three corners, and the ``wake`` bench. The waits are cut to 7 and 5 cycles from the wake bench's needs at ss and ff, and the wake bench has not been run at the cut waits (item ``wake_waits`` in ``signoff/pending``).
    * - E11
      - A reference lost in lock and back at 48 % duty left the kept trim's rising and falling comparisons 160 ps either side of their mean against a window of about 100 ps, and one back 1.5 % high needed vtune beyond VDD − 0.3 V. Neither relock reached 64 in-window comparisons, and the two time-outs ended in cal_fail.
      - serious
@@ -192,3 +192,13 @@ The plan was reviewed before design work by readers who had only the specificati
      - serious
      - dn_late is armed in wake release, relock and locked, and is disarmed while wake is low. The relock after a loss times out 625 cycles after the first return, checks the vtune window and runs the band search or the duty trim again (register map, reference loss, and ``doc/failures``, fb late gate stale and holdover relock loop).
      - Logic cases ``relock_miss`` (a pulse missed in the relock after wake and again in the relock after the return), ``holdover_repeated`` (one pulse missing every 1.5 µs for 10.5 µs), ``relock_band``, ``relock_band_fast`` and ``relock_trim``. Each failed on the old sequencer.
+   * - G2
+     - A 100 ns reference gap before cal_done, during the release calibration's trials, tripped the watchdog, and when the reference returned the sequencer halted with cal_done 0, cal_fail 0 and ref_lost 1 until the host wrote a restart.
+     - serious
+     - Before cal_done the sequencer waits after a loss until the fb domain has seen 4 consecutive reference cycles, then restarts the calibration from the bias wait, which clears the fb alarm (register map, reference loss).
+     - Logic cases ``ref_gap_band``, ``ref_gap_trim`` and ``ref_gap_release``, a gap of seven reference pulses in band count, in the duty trim and in a release trial's read, each ending locked with cal_done and ref_lost set and no host write. Each stopped in state 19 on the old sequencer.
+   * - G3
+     - A standby written during the relock after a reference return kept the return's time-out running, so after 20 µs of standby the wake's relock timed out at once, set lost without a loss of lock and ran the duty trim again, and the part locked about 6.9 µs after the wake instead of about 1 µs.
+     - serious
+     - A standby taken in holdover or in its relock ends the return. The fb alarm is cleared in standby, and the wake that follows is an ordinary wake whose relock time-out counts from its own release (register map, reference loss).
+     - Logic cases ``standby_holdover_5us`` and ``standby_holdover_20us`` (standby written while the reference is away) and ``standby_relock_20us`` (standby written in the relock after the return), each relocking within 3 µs of the wake with the kept band, trim and release codes and lost clear. On the old sequencer all three failed: the first two released the dividers for a relock before taking the standby, and the two 20 µs cases relocked 6.92 µs after the wake with lost set.

@@ -75,7 +75,7 @@ The VCO gain at the band that locks 4.0 GHz nearest mid-range (three-point slope
 
 ### Charge pump
 
-The pump holds three amplifier loops. The replica loop sets the source bias vbp so that the replica drain follows vc, the sink amplifier sets the sink bias vbn so that the sink reference's drain follows vc, and the dummy buffer holds the steering node at vc. Each is compensated by a Miller capacitor with a zero resistor in series (1.9 pF and 3.3 kΩ from vbp to the replica drain and from vbn to the sink reference's drain, 1 pF and 2 kΩ in the buffer). The input mirror's legs and its 50 µA reference sit under cascodes, so every copy in the chain works at its reference's drain voltage, which brought the current at code 2 from 361 and 430 µA at ss and ff to 396 and 406 µA (see `doc/failures/`). The cp_loop bench finds each loop's gain from two `.ac` runs, one with voltage and one with current injected at a probe of 0 V and 0 A inside the pump (double injection, which holds with loading on both sides of the probe), at vc of 0.35, 0.5 and 0.65 VDD. In the CI run the replica loop had 85.2 to 88.9° of margin, the sink amplifier's loop 110.0 to 130.4° and the dummy buffer 69.6 to 78.0° over those points and the three corners. Before the compensation the replica loop crossed 0 dB at 90 to 182 MHz with about 0° of margin and limit-cycled (see `doc/failures/`). The wake bench, run with `signoff sim` on commit d15973b and not in CI, shows vbp within 5 mV of its final value 56 ns after the hold release at ss and 32 ns at ff, inside the 7 ref_clk cycles that the logic waits, and the sink amplifier's bias vbn settled in 6 to 16 ns in a transient of the pump alone (`signoff sim`, commit 62ff1a4).
+The pump holds three amplifier loops. The replica loop sets the source bias vbp so that the replica drain follows vc, the sink amplifier sets the sink bias vbn so that the sink reference's drain follows vc, and the dummy buffer holds the steering node at vc. Each is compensated by a Miller capacitor with a zero resistor in series (1.9 pF and 3.3 kΩ from vbp to the replica drain and from vbn to the sink reference's drain, 1 pF and 2 kΩ in the buffer). The input mirror's legs and its 50 µA reference sit under cascodes, so every copy in the chain works at its reference's drain voltage, which brought the current at code 2 from 361 and 430 µA at ss and ff to 396 and 406 µA (see `doc/failures/`). The cp_loop bench finds each loop's gain from two `.ac` runs, one with voltage and one with current injected at a probe of 0 V and 0 A inside the pump (double injection, which holds with loading on both sides of the probe), at vc of 0.35, 0.5 and 0.65 VDD. In the CI run the replica loop had 85.2 to 88.9° of margin, the sink amplifier's loop 110.0 to 130.4° and the dummy buffer 69.6 to 78.0° over those points and the three corners. Before the compensation the replica loop crossed 0 dB at 90 to 182 MHz with about 0° of margin and limit-cycled (see `doc/failures/`). The wake bench, run with `signoff sim` on commit d15973b and not in CI, shows vbp within 5 mV of its final value 56 ns after the hold release at ss and 32 ns at ff, inside the 5 ref_clk cycles (80 ns) that the logic waits, and the sink amplifier's bias vbn settled in 6 to 16 ns in a transient of the pump alone (`signoff sim`, commit 62ff1a4).
 
 In the settled loop vbp moves by about 20 mV during each comparison and returns before the next (`doc/lock_transient.png`). Sampled 1 ns before each rising ref2x edge it moves by 0.25 mV over the last 64 comparisons at tt (loop_vbp_ripple) and by 0.26 to 0.37 mV in the settle runs. The static phase error fell from 22.1, 24.2 and 18.5 ps to 12.6, 15.4 and 9.7 ps at tt, ss and ff with the compensation (CI run of 7c5ed5a), and the mismatch worst from 38.5 to 28.2 ps. With the cascoded mirror and the sink amplifier the CI run reads 13.2, 16.0 and 17.2 ps and 28.0 ps. The rise at ff is the search's own resolution at vc 0.65 VDD, where its last run leaves 4.3 fC a cycle, and a sweep of the fb offset from -30 to 30 ps there puts the zero near -16 ps on the pump before and after the change (`signoff sim`). The pump's share of the jitter rose from 248 to 295 fs at tt with the compensation.
 
@@ -87,7 +87,7 @@ The model bench measures the loop filter at each corner in one small-signal run 
 
 ### Relock and cold lock in the model
 
-Relock is counted from the wake request, the write that clears standby, as the logic runs it. The standby bit reaches the sequencer through a two-flop synchroniser and leaves standby on the next ref_clk edge, 3 cycles at most. The sequencer then waits WAKE_WAIT_CYCLES with en high and PUMP_SETTLE_CYCLES with hold released, and its registered wake output rises one cycle later. realign's two flops on falling ref2x edges and its latch on the next rising edge take at most three ref2x periods, and the first comparison is one period after the release. The model reads the two waits from `rtl/pll_seq.sv` through the overrides of `rtl/pll_ctrl.sv`, so with 13 and 7 cycles the first comparison comes 0.416 µs after the request. The loop then settles to within 10 ps from the realignment error, with the corner's measured filter, pump current, lowest gain in the window and standby droop. The VCO start does not enter, because the logic does not wait for it, and the bench prints the start wait's margin over it instead.
+Relock is counted from the wake request, the write that clears standby, as the logic runs it. The standby bit reaches the sequencer through a two-flop synchroniser and leaves standby on the next ref_clk edge, 3 cycles at most. The sequencer then waits WAKE_WAIT_CYCLES with en high and PUMP_SETTLE_CYCLES with hold released, and its registered wake output rises one cycle later. realign's two flops on falling ref2x edges and its latch on the next rising edge take at most three ref2x periods, and the first comparison is one period after the release. The model reads the two waits from `rtl/pll_seq.sv` through the overrides of `rtl/pll_ctrl.sv`, so with 7 and 5 cycles the first comparison comes 0.288 µs after the request. The figures below were made with the former waits of 13 and 7 cycles, 0.416 µs. The loop then settles to within 10 ps from the realignment error, with the corner's measured filter, pump current, lowest gain in the window and standby droop. The VCO start does not enter, because the logic does not wait for it, and the bench prints the start wait's margin over it instead.
 
 The realignment error comes from `model/realign_errors.csv`, the wake bench's table of first-fb-edge errors. At each corner the calibrated code is the code with the most rows, and a tie fails. The model settles from the worst late and the worst early error over the start phases at that code. A corner without rows takes the worst of each sign over all corners, and the bench says so. The table holds four start phases at each corner's calibrated code, +0.7 to +189.8 ps at ss with code 4 (commit 5e4b24d) and -74.1 to +113.9 ps at ff with code 2 (commit 12102b0). tt has not been run through the phase sweep, so it takes the worst of each sign over ss and ff, +189.8 and -74.1 ps.
 
@@ -117,7 +117,7 @@ The settle bench runs the same loop at every corner with a behavioural oscillato
 
 ### Wake
 
-The wake bench runs the pll subcircuit and realign from standby to the first fb edge after the release. It reads WAKE_WAIT_CYCLES and PUMP_SETTLE_CYCLES from the logic's source (13 and 7 ref_clk cycles, the control block's override included) and drives en, hold and wake as the sequencer's registered outputs do: en rises 1 ns after a ref_clk edge, hold falls 208 ns later and wake 112 ns after that. realign then releases the dividers on the third ref2x edge after wake. The noiseless tank is kicked by 0.1 fC every 4 ns from en to the hold release. Four runs at once shift the kicks by a quarter VCO period, flip their sign, or both, so that the restarted tank meets the release at four phases a quarter cycle apart. The bench fails if the tank envelope is not within 10 % of its final value at the hold release, if vbp is not within 5 mV of its value at the release when wake rises, or if the tank phases leave more than half a cycle uncovered. It picks the release code whose mean first error over the phases lies nearest zero, at 250 ps a code, and runs the four phases again at that code if it differs from the first set's code (1, or `WAKE_START_CODE`). The first errors go to `model/realign_errors.csv` by corner, code and phase.
+The wake bench runs the pll subcircuit and realign from standby to the first fb edge after the release. It reads WAKE_WAIT_CYCLES and PUMP_SETTLE_CYCLES from the logic's source (7 and 5 ref_clk cycles, the control block's override included, and 13 and 7 in the runs below) and drives en, hold and wake as the sequencer's registered outputs do: en rises 1 ns after a ref_clk edge, hold falls 112 ns later and wake 80 ns after that. realign then releases the dividers on the third ref2x edge after wake. The noiseless tank is kicked by 0.1 fC every 4 ns from en to the hold release. Four runs at once shift the kicks by a quarter VCO period, flip their sign, or both, so that the restarted tank meets the release at four phases a quarter cycle apart. The bench fails if the tank envelope is not within 10 % of its final value at the hold release, if vbp is not within 5 mV of its value at the release when wake rises, or if the tank phases leave more than half a cycle uncovered. It picks the release code whose mean first error over the phases lies nearest zero, at 250 ps a code, and runs the four phases again at that code if it differs from the first set's code (1, or `WAKE_START_CODE`). The first errors go to `model/realign_errors.csv` by corner, code and phase.
 
 | Corner | Code | First fb error at start phases 0, 90, 180 and 270° | Tank phase at the release | VCO start | vbp settled | CPU a run | Run |
 |---|---|---|---|---|---|---|---|
@@ -187,7 +187,7 @@ The loop, settle and spur benches preset the duty code that the logic's SAR reac
 
 The static phase error search leaves a residual of up to 2.4 fC a cycle after its fourth run (vc 0.35 VDD at tt in the CI run of 7c5ed5a), about 6 ps of offset at the pump's 0.4 fC/ps, because at a free step the charge does not move smoothly with the offset. A search of three runs a level (a Newton step on 0.5 fC/ps and one secant step, `signoff sim` at the three corners) moved the figures by up to 4.5 ps at ff and left residuals up to 5.8 fC, so the four runs stay.
 
-The ref_return bench (`benches/ref_loss.py --return`) runs the ref_loss deck on past its 220 ns. The reference comes back at 226 ns in its old phase, 14 periods after it stopped, and the logic's return steps are sources on the ref_clk edges that the RTL gives, 0.5 ns after each edge: the alarm and the fb domain's return flag (4 toggle changes) each cross a two-flop synchroniser, hold and wake fall one edge after the sequencer leaves holdover, and wake rises PUMP_SETTLE_CYCLES (7) edges later. The bench reads these counts from `rtl/` and fails without them. realign runs on transistors from a copy of ref2x and drives the PFD reset. The oscillator keeps running in holdover, so fb stays an ideal source. It stops as realign resets the divider and restarts a divider latency after realign's release, so the dividers are a delay in this bench. The latency comes from a short run of div2_cml, cml2cmos and div16_tspc from an ideal 4 GHz tank at each corner, at release code 1 and one tank phase. Every addition acts through a controlled source that is zero until 220 ns, and at tt the run printed the five loss figures of ref_loss (`signoff sim` on fd5edde) to the last digit. The return part adds about 16 CPU minutes a corner to the 8 of ref_loss, more than CI has room for, so it is a bench of its own, which CI runs through its two own rows, and taking those rows out skips it. The figures below are from `signoff sim` on 606fa64 at ff and on fd5edde at tt, whose deck is the same. fd5edde counted PFD pulses over the whole record, the lock before the loss included, so its tt count was read again from the same record from the hold release on, as 606fa64 counts.
+The ref_return bench (`benches/ref_loss.py --return`) runs the ref_loss deck on past its 220 ns. The reference comes back at 226 ns in its old phase, 14 periods after it stopped, and the logic's return steps are sources on the ref_clk edges that the RTL gives, 0.5 ns after each edge: the alarm and the fb domain's return flag (4 toggle changes) each cross a two-flop synchroniser, hold and wake fall one edge after the sequencer leaves holdover, and wake rises PUMP_SETTLE_CYCLES edges later (7 in the runs below, 5 since the waits were cut). The bench reads these counts from `rtl/` and fails without them. realign runs on transistors from a copy of ref2x and drives the PFD reset. The oscillator keeps running in holdover, so fb stays an ideal source. It stops as realign resets the divider and restarts a divider latency after realign's release, so the dividers are a delay in this bench. The latency comes from a short run of div2_cml, cml2cmos and div16_tspc from an ideal 4 GHz tank at each corner, at release code 1 and one tank phase. Every addition acts through a controlled source that is zero until 220 ns, and at tt the run printed the five loss figures of ref_loss (`signoff sim` on fd5edde) to the last digit. The return part adds about 16 CPU minutes a corner to the 8 of ref_loss, more than CI has room for, so it is a bench of its own, which CI runs through its two own rows, and taking those rows out skips it. The figures below are from `signoff sim` on 606fa64 at ff and on fd5edde at tt, whose deck is the same. fd5edde counted PFD pulses over the whole record, the lock before the loss included, so its tt count was read again from the same record from the hold release on, as 606fa64 counts.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|

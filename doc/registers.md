@@ -110,7 +110,7 @@ The search starts at code CAL_START_CODE and runs CAL_TRIALS trials a code. A po
 | TRIAL_SKIP_CYCLES | 2 | cycles between the wake release and the first read |
 | TRIAL_READ_CYCLES | 2 | cycles of flags read in a trial, two comparisons each |
 
-A trial lasts 35 ref_clk cycles (560 ns), and a code 1.68 µs. The logic bench's plant puts the first-edge error after a release at e − (c − 1)·250 ps plus a VCO phase drawn uniformly over one VCO cycle at each release, centred on e (fixed seed), and its sampler retimes the comparisons on the falling trimmed reference edge as above. With e = +922 ps (ss-like) the search visits codes 3, 4 and 5 and ends at 5, and with e = +209 ps (ff-like) codes 3, 2 and 1 and ends at 2. Each adds 5.8 µs from the first lock condition to locked (logic cases `release_cal_ss` and `release_cal_ff`). Five codes, the most that CAL_STEPS allows, would add about 9.1 µs.
+A trial lasts 27 ref_clk cycles (432 ns), and a code 1.296 µs. The logic bench's plant puts the first-edge error after a release at e − (c − 1)·250 ps plus a VCO phase drawn uniformly over one VCO cycle at each release, centred on e (fixed seed), and its sampler retimes the comparisons on the falling trimmed reference edge as above. With e = +922 ps (ss-like) the search visits codes 3, 4 and 5 and ends at 5, and with e = +209 ps (ff-like) codes 3, 2 and 1 and ends at 2. Each adds 4.59 µs from the first lock condition to locked (logic cases `release_cal_ss` and `release_cal_ff` on commit 40a586c). Five codes, the most that CAL_STEPS allows, would add about 7.2 µs.
 
 With manual release set, the written code is put in use at the end of the bias wait, the calibration is skipped, and cal_done is set at the end of the trim as without it.
 
