@@ -717,7 +717,7 @@ module pll_seq #(
           S_FAIL:
             cal_fail <= 1'b1;
 
-          // reference back before calibration ended: calibrate again from the bias wait
+          // reference back before cal_done, calibration again from the bias wait
           S_REF_WAIT:
             if (timer == 10'd0 && returned) begin
               calibrating <= 1'b0;

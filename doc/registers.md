@@ -51,7 +51,7 @@ The needs were measured by the wake bench on transistors over four start phases,
 | 0x8 | count high | 3:0 | read only | 0x00 | count bits 11:8, as captured by the last read of 0x7 |
 | 0x9 | release | 2:0 | write sets the manual release code, read gives the code in use | 0x01 | |
 
-Manual band and manual trim are read when the sequence reaches the band search and the trim, and skip them. A manual trim code keeps its sign, and a magnitude above 64 is stored as 64, so 0xFF is used as 0xC0 and 0x7F as 0x40. The SAR never sets a code of the wrong sign, because its sign read picks the side, but a written code can, and at ss a far code of the wrong sign swallows the trimmed reference. The sampler bench at ss (commit 3ed416f) gave no trimmed pulse for a 40 % reference at code 255, and only a dip that the retime clock does not follow for a 60 % reference at code 127. At magnitude 64 of the wrong sign, codes 192 and 64 on the same references, it gave a trimmed pulse and flag edges at every corner. The codes that the SAR reaches for 40 and 60 % references lie between magnitudes 30 and 57 over the corners (spur bench, CI run of 7c5ed5a), below the limit. Manual release is read at the end of the bias wait and skips the release calibration. The settings are synchronised bit by bit, so they must be written before a restart and left alone while the sequence runs. The status is a snapshot taken in the reference domain, apart from three bits that the bus-clock domain holds or masks so that they need no reference.
+Manual band and manual trim are read when the sequence reaches the band search and the trim, and skip them. Manual release is read at the end of the bias wait and skips the release calibration. The settings are synchronised bit by bit, so they must be written before a restart and left alone while the sequence runs. The status is a snapshot taken in the reference domain, apart from three bits that the bus-clock domain holds or masks so that they need no reference.
 
 | Bit | Reads 1 | Cleared |
 |---|---|---|
@@ -59,7 +59,9 @@ Manual band and manual trim are read when the sequence reaches the band search a
 | lost | from the time the sequencer reports a loss of lock | by writing one once the sequencer no longer reports the loss, or by a restart |
 | ref_lost | from the time the reference alarm is live | by writing one once the alarm has ended, or by a restart |
 
-The reference alarm is live while the reference beat is missing or the fb domain has raised its alarm. The sequencer keeps its own lost flag from a loss of lock until the sequence starts again, so a one written to lost takes effect only after a disable and enable. A set bit stays set after its cause has ended, through a disable and enable too, and writing zero to it has no effect. A one written while the cause is present is ignored. A restart is kept and clears both bits when a status snapshot taken after the sequencer has passed through off reaches the bus-clock domain, and for ref_lost once the alarm has ended too. The restart itself ends both causes some cycles after the write, because the sequencer clears its lost flag in off and the bias wait clears the fb alarm. The wait is needed because a loss of lock that reaches the sequencer within one snapshot round trip (about 0.1 to 0.2 µs) before the restart is carried by a snapshot that arrives after the write, and it would otherwise set lost again after the restart had cleared it. The snapshot carries the restart toggle as the sequencer last saw it in off for this purpose. With the reference away, the restart's clear waits for its return. The other status bits ignore writes. With no reference at all after reset, every register reads its reset value.
+The reference alarm is live while the reference beat is missing or the fb domain has raised its alarm. The sequencer keeps its own lost flag from a loss of lock until the sequence starts again, so a one written to lost takes effect only after a disable and enable. A set bit stays set after its cause has ended, through a disable and enable too, and writing zero to it has no effect. A one written while the cause is present is ignored. A restart is kept and clears both bits when a status snapshot taken after the sequencer has passed through off reaches the bus-clock domain, and for ref_lost once the alarm has ended too. The restart itself ends both causes some cycles after the write, because the sequencer clears its lost flag in off and holds the fb alarm clear through off and the bias wait. The wait is needed because a loss of lock that reaches the sequencer within one snapshot round trip (about 0.1 to 0.2 µs) before the restart is carried by a snapshot that arrives after the write, and it would otherwise set lost again after the restart had cleared it. The snapshot carries the restart toggle as the sequencer last saw it in off for this purpose. With the reference away, the restart's clear waits for its return. The other status bits ignore writes. With no reference at all after reset, every register reads its reset value.
+
+A written trim code keeps its sign, and a magnitude above 64 is stored as 64, so 0xFF is used as 0xC0 and 0x7F as 0x40. The SAR never sets a code of the wrong sign, because its sign read picks the side, but a written code can, and at ss a far code of the wrong sign swallows the trimmed reference. The sampler bench at ss (commit 3ed416f) gave no trimmed pulse for a 40 % reference at code 255, and only a dip that the retime clock does not follow for a 60 % reference at code 127. At magnitude 64 of the wrong sign, codes 192 and 64 on the same references, it gave a trimmed pulse and flag edges at every corner. The codes that the duty-code search of the loop benches reaches for 40 and 60 % references, the SAR's own codes, lie between magnitudes 30 and 57 over the corners (CI run of 7c5ed5a), below the limit.
 
 ## Sequence
 
