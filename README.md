@@ -160,6 +160,8 @@ Against the last run on the schematic core (the clean-clone CI run of commit b36
 
 `make flow` places and routes `pll_ctrl` with the stock OpenROAD flow scripts on ihp-sg13g2 (sg13g2_stdcell), from the same SystemVerilog that the logic testbench simulates, and the `flow` bench runs the same script inside sign-off. The constraints clock ref_clk at 62.5 MHz, fb at 125 MHz and pclk at its fastest, 200 MHz. They bound every clock crossing by the shorter of its two periods and derate cell and net delays by 5 % early and late. One session repairs and times the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners. `doc/flow.md` gives the clocks, crossings, port delays and flow settings. The sampler flags move on the falling edge of the trimmed reference, which the duty code and the corner place anywhere from the middle of the ref_clk cycle to past its end, so they pass a two-flop synchroniser in the reference domain, and the flow declares their ports asynchronous. In the CI run the design routed with no DRC or antenna violation, and the worst slack was 0.175 ns for setup at the slow corner and 0.082 ns for hold at the fast corner (flow, 725 s of wall time on two threads), and the logic bench passed its 25 cases.
 
+Since then a reference gap before cal_done starts the calibration again once the reference is back, a standby taken in holdover or its relock ends the return, a restart's clear of lost and ref_lost waits for a status snapshot taken after off, a written trim magnitude above 64 is stored as 64, and the wake waits are 7 and 5 ref_clk cycles (`doc/registers.md`). On that logic, `signoff sim` of the logic bench passed all 38 cases with no unknown output after reset (commit 15f8377), and the flow bench routed with no violation and a worst slack of 0.144 ns for setup and 0.108 ns for hold (commit 15f8377, 8 min of wall time).
+
 ## Benches and run time
 
 Each bench writes its own decks and runs ngspice with one thread a run, at most two runs at a time, one folder a run. `make test` first builds the layout and signs off the VCO core (`signoff run -j 3`, under a minute), then runs `signoff run -j 4` on the whole design, so at most eight ngspice processes run together, and the loop run, which signoff starts first, keeps a core to itself.
