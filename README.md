@@ -205,6 +205,8 @@ The ref_return bench (`benches/ref_loss.py --return`) runs the ref_loss deck on 
 | loss figures: hold after the missed edge, C1 move at 220 ns | 4.590 ns, -1.420 mV | see below | 4.416 ns, -2.309 mV |
 | CPU of the bench | 1465 s | see below | 1531 s |
 
+With PUMP_SETTLE_CYCLES cut from 7 to 5, `signoff sim` of ref_return at tt on commit 15f8377 left 68.0 ns between the pump settling and the realign release (row ref_return_pump_settled), with no PFD pulse before the release and the same first three comparisons, +502, +414 and +502 ps. ss and ff have not been run at the cut wait.
+
 The run at ss, on a35f47d, took in each ref_clk edge of the timing run twice, because the measured spacing exceeded the period by rounding (fixed in 606fa64). It released hold 4 returned cycles early and waited 4 pump cycles in place of 7, so its return figures do not stand for the logic and it has not been run again. With that shorter wait vbp still settled 40.0 ns after the hold release, 45.2 ns before the realign release, no PFD pulse reached the pump, and the first three comparisons came 762, 615, 762 ps late. Its loss figures, 4.856 ns to hold and -0.860 mV on C1, agree with the CI run's ref_loss at ss (4.86 ns and 0.86 mV), and it took 1201 s of CPU.
 
 The first comparisons after the return are late by realign's release delay and the divider's latency less 8 ns, as after a wake (`signoff/pending`, realign). The PFD is reset through realign 49 to 74 ps after hold falls, and no comparison falls in that gap in these runs, because hold and wake move on a ref_clk edge about 4 ns after a ref2x edge. The bench does not feed dn_late back after the release, where the logic re-arms it after two fb edges.
