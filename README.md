@@ -205,7 +205,16 @@ The ref_return bench (`benches/ref_loss.py --return`) runs the ref_loss deck on 
 | loss figures: hold after the missed edge, C1 move at 220 ns | 4.590 ns, -1.420 mV | see below | 4.416 ns, -2.309 mV |
 | CPU of the bench | 1465 s | see below | 1531 s |
 
-With PUMP_SETTLE_CYCLES cut from 7 to 5, `signoff sim` of ref_return at tt on commit 15f8377 left 68.0 ns between the pump settling and the realign release (row ref_return_pump_settled), with no PFD pulse before the release and the same first three comparisons, +502, +414 and +502 ps. ss and ff have not been run at the cut wait.
+With PUMP_SETTLE_CYCLES cut from 7 to 5, `signoff sim` of ref_return gave the figures below, at tt on commit 15f8377 and at ss and ff on commit 6a9660d. The ss run is the first at that corner with the logic's own cycles. The loss figures at each corner repeat those of ref_loss in the CI run.
+
+| Figure, pump wait of 5 cycles | tt | ss | ff |
+|---|---|---|---|
+| hold release after the first returned ref2x edge | 124.1 ns | 122.8 ns | 125.1 ns |
+| vbp within 5 mV after the hold release | 32 ns | 40 ns | 24 ns |
+| time left to the realign release (row ref_return_pump_settled, ≥ 0) | 68.0 ns | 61.2 ns | 74.9 ns |
+| first three comparisons after the release | +502, +414, +502 ps | +761, +615, +761 ps | +346, +286, +346 ps |
+| PFD pulses into the running pump before the release (row ref_return_pfd_pulses, 0) | 0 | 0 | 0 |
+| CPU of the bench | 549 s | 475 s | 625 s |
 
 The run at ss, on a35f47d, took in each ref_clk edge of the timing run twice, because the measured spacing exceeded the period by rounding (fixed in 606fa64). It released hold 4 returned cycles early and waited 4 pump cycles in place of 7, so its return figures do not stand for the logic and it has not been run again. With that shorter wait vbp still settled 40.0 ns after the hold release, 45.2 ns before the realign release, no PFD pulse reached the pump, and the first three comparisons came 762, 615, 762 ps late. Its loss figures, 4.856 ns to hold and -0.860 mV on C1, agree with the CI run's ref_loss at ss (4.86 ns and 0.86 mV), and it took 1201 s of CPU.
 
