@@ -9,3 +9,5 @@ In a transient of the pump alone with vc held, after a hold release at ss, vbp u
 The same bench found the dummy buffer, which holds the steering node at vc, with 22 to 39° of margin (0.3 pF Miller capacitor, crossing 47 to 105 MHz). Its Miller capacitor is now 1 pF with a 2 kΩ zero resistor in series, which gives 69 to 77° at crossings of 20 to 51 MHz.
 
 Without a capacitor from vbp to VDD, a held up pulse moves vc 12 % (tt) to 23 % (ff) more in its first 3 ns than a held down pulse (pump_sign bench), against 3 to 7 % before. A 1 pF capacitor from vbp to VDD brought that to 14 % at ff with 71 to 74° of replica margin, and 1.9 pF to 10 % with 62 to 66°. Neither was kept, because in lock the pump pulses last under 0.4 ns and the static phase error already fell with the Miller capacitor alone.
+
+The tone measurement of the loop and settle benches was added while the limit cycle was still in the tree. The settle bench at tt with the uncompensated pump and a 40 ps step (`signoff sim`, commit cc69080) read -29.5 dBc from the fb edges and -29.6 dBc from vtune at 9.8 MHz, 1891 fs of deterministic jitter and 31.2 mV of vbp ripple, the same tone on both paths within 0.2 dB. In the clean-clone CI run of 7c5ed5a the static phase error with the compensation read 12.6, 15.4 and 9.7 ps at tt, ss and ff, and the mismatch worst fell from 38.5 to 28.2 ps. The pump's share of the jitter rose from 248 to 295 fs at tt.
