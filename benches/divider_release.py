@@ -2,10 +2,14 @@
 
 import argparse
 import sys
+from pathlib import Path
 
 import numpy as np
 
 import pllbench as bench
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from model import realign  # noqa: E402
 
 F_VCO = 4.0e9
 CYCLE = 1 / F_VCO
@@ -34,6 +38,7 @@ REF2X_EDGE = 60e-12
 WAKE_RISE = 0.1e-9
 REALIGN_EDGE = REF2X_EDGES[3]
 AIM_STEP = 10e-12
+TANK_PHASES = (0, 90, 180, 270)
 
 
 def divider_deck(env, title, code, phase, release, release_lines, stop, save, amplitude=AMPLITUDE, step=STEP):
@@ -187,6 +192,46 @@ def step_error(steps, cycle=CYCLE):
     if steps.size == 0 or not np.all(np.isfinite(steps)):
         raise bench.MeasureError("no finite steps")
     return float(np.max(np.abs(steps - cycle)))
+
+
+class ReleaseRuns:
+    """First fb errors of realign and the dividers at each tank phase, run code by code as the
+    logic's search asks for them."""
+
+    def __init__(self, env, workdir, workers=None):
+        self.env = env
+        self.workdir = Path(workdir)
+        self.workers = workers
+        self.found = {}
+        self.release = None
+
+    def aim(self, code):
+        """Release time with the tank at rest, so that each phase can be set at the release."""
+        data = bench.run(self.workdir / "realign_aim", realign_deck(self.env, code, 0, REALIGN_EDGE, aim=True))
+        self.release = release_time(data, self.env["vdd"])
+
+    def errors(self, code):
+        if self.release is None:
+            self.aim(code)
+        jobs = [(self.workdir / f"realign_code{code}_phase{phase}", realign_deck(self.env, code, phase, self.release))
+                for phase in TANK_PHASES]
+        self.found[code] = [release_error(data, self.env["vdd"]) for data in bench.run_all(jobs, self.workers)]
+        return [run["error"] for run in self.found[code]]
+
+    def phase_offset(self):
+        """Largest distance in degrees between a run's tank phase at its release and the phase set."""
+        moves = [((run["release"] - self.release) * F_VCO * 360 + 180) % 360 - 180
+                 for runs in self.found.values() for run in runs]
+        return max(abs(move) for move in moves)
+
+
+def calibrated_release(env, workdir, workers=None):
+    """Release code by the logic's search over the tank phases, the trials in the order they ran,
+    and the runs behind them."""
+    start, steps = realign.search_limits()
+    runs = ReleaseRuns(env, workdir, workers)
+    code, trials = realign.calibrate(runs.errors, start, steps, count=len(TANK_PHASES))
+    return code, trials, runs
 
 
 def measure(data, vdd):

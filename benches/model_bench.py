@@ -39,7 +39,7 @@ COIL_SERIES = 2 * (1.51 + 0.5)
 COIL_HENRY = 1.2e-9
 WORKERS = int(os.environ.get("MODEL_WORKERS", "2"))
 RELEASE_WORKERS = min(4, int(os.environ.get("MODEL_RELEASE_WORKERS", "4")))
-TANK_PHASES = (0, 90, 180, 270)
+TANK_PHASES = divider_release.TANK_PHASES
 
 # switching stages in each edge path and the wire load of its output node
 EDGE_PATHS = {
@@ -771,44 +771,10 @@ def note(text):
 
 # realignment after wake
 
-class ReleaseRuns:
-    """First fb errors of realign and the dividers at each tank phase, run code by code as the
-    logic's search asks for them."""
-
-    def __init__(self, env, workdir):
-        self.env = env
-        self.workdir = Path(workdir)
-        self.found = {}
-        self.release = None
-
-    def aim(self, code):
-        """Release time with the tank at rest, so that each phase can be set at the release."""
-        data = bench.run(self.workdir / "realign_aim",
-                         divider_release.realign_deck(self.env, code, 0, divider_release.REALIGN_EDGE, aim=True))
-        self.release = divider_release.release_time(data, self.env["vdd"])
-
-    def errors(self, code):
-        if self.release is None:
-            self.aim(code)
-        jobs = [(self.workdir / f"realign_code{code}_phase{phase}",
-                 divider_release.realign_deck(self.env, code, phase, self.release)) for phase in TANK_PHASES]
-        bench.WORKERS = RELEASE_WORKERS
-        self.found[code] = [divider_release.release_error(data, self.env["vdd"]) for data in bench.run_all(jobs)]
-        return [run["error"] for run in self.found[code]]
-
-    def phase_offset(self):
-        """Largest distance in degrees between a run's tank phase at its release and the phase set."""
-        moves = [((run["release"] - self.release) * divider_release.F_VCO * 360 + 180) % 360 - 180
-                 for runs in self.found.values() for run in runs]
-        return max(abs(move) for move in moves)
-
-
 def realignment(env, workdir):
     """Release code by the logic's search over the tank phases, and the first errors at it."""
-    start, steps = realign.search_limits()
-    runs = ReleaseRuns(env, workdir)
     before = bench.children_cpu()
-    code, trials = realign.calibrate(runs.errors, start, steps, count=len(TANK_PHASES))
+    code, trials, runs = divider_release.calibrated_release(env, workdir, RELEASE_WORKERS)
     values = {"realign_cpu_s": bench.children_cpu() - before, "realign_code": code}
     for item in trials:
         for phase, error in zip(TANK_PHASES, item.errors):

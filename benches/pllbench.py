@@ -582,9 +582,10 @@ def run(folder, text):
     return timed_run(folder, text)[0]
 
 
-def run_all(jobs):
-    """Run (folder, deck) pairs in a fixed pool; any failure fails the bench."""
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+def run_all(jobs, workers=None):
+    """Run (folder, deck) pairs in a fixed pool, WORKERS wide unless workers is given; any failure
+    fails the bench."""
+    with ThreadPoolExecutor(max_workers=workers or WORKERS) as pool:
         return list(pool.map(lambda job: run(*job), jobs))
 
 

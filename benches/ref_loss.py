@@ -11,6 +11,7 @@ import sys
 
 import numpy as np
 
+import divider_release
 import pllbench as bench
 import wake as wakebench
 
@@ -144,8 +145,8 @@ def instance(label, name, ports, nets, code=1):
     return f"{label} {' '.join(words)} {name}"
 
 
-def latency_deck(env, netlist_text):
-    """div2_cml, cml2cmos and div16_tspc from an ideal tank, released once."""
+def latency_deck(env, netlist_text, code):
+    """div2_cml, cml2cmos and div16_tspc from an ideal tank, released once at the release code."""
     vdd = env["vdd"]
     div2 = subcircuit_ports(netlist_text, "div2_cml")
     div16 = subcircuit_ports(netlist_text, "div16_tspc")
@@ -161,9 +162,10 @@ def latency_deck(env, netlist_text):
         "rsp sp inp 100", "rsn sn inn 100",
         f"vrstb rstb_src 0 pwl(0 0 {LATENCY_RELEASE:.4g} 0 {LATENCY_RELEASE + 50e-12:.4g} {vdd})",
         "rrstb rstb_src rstb 200",
-        instance("xdiv2", "div2_cml", div2, nets),
-        instance("xc2c", "cml2cmos", converter, {**nets, "ibias": "ib1", "inp": "q2p", "inn": "q2n", "out": "clk2g"}),
-        instance("xdiv16", "div16_tspc", div16, nets),
+        instance("xdiv2", "div2_cml", div2, nets, code),
+        instance("xc2c", "cml2cmos", converter, {**nets, "ibias": "ib1", "inp": "q2p", "inn": "q2n", "out": "clk2g"},
+                 code),
+        instance("xdiv16", "div16_tspc", div16, nets, code),
         "cw_q2p q2p 0 10f", "cw_q2n q2n 0 10f", "cw_clk2g clk2g 0 10f", "cw_fb fb 0 18f",
         ".control",
         "set filetype=binary",
@@ -387,13 +389,17 @@ def return_reaction(data, vdd, returned, wake_up, missed, comparisons=3):
 
 
 def plan_return(env, timing, feedback_start):
-    """Return path timed from the timing run's periodic edges: the logic's steps, the divider's
-    latency and the run's stop."""
+    """Return path timed from the timing run's periodic edges: the logic's steps, the release code
+    that the logic calibrates, the divider's latency at it and the run's stop."""
     vdd = env["vdd"]
     period = bench.REF_PERIOD
     parameters = read_rtl_parameters()
     netlist_text = open(env["netlist"]).read()
-    latency = release_latency(bench.run(env["dir"] / "latency", latency_deck(env, netlist_text)), vdd)
+
+    before = bench.children_cpu()
+    code, _, _ = divider_release.calibrated_release(env, env["dir"] / "release")
+    release_cpu = bench.children_cpu() - before
+    latency = release_latency(bench.run(env["dir"] / "latency", latency_deck(env, netlist_text, code)), vdd)
 
     returned = bench.REF_DELAY + math.ceil((STOP - bench.REF_DELAY) / period) * period
     horizon = returned + 40 * period
@@ -404,8 +410,8 @@ def plan_return(env, timing, feedback_start):
     falls = periodic(bench.crossings(timing["time"], timing["v(ref2x)"], vdd / 2, "fall"), returned, horizon)
     release = predicted_release(rises, falls, schedule["wake"])
     stop = release + latency + (TRAIN - 2) * period / 2 + AFTER_THIRD
-    return {**schedule, **parameters, "netlist_text": netlist_text, "latency": latency, "returned": returned,
-            "predicted_release": release, "stop": stop}
+    return {**schedule, **parameters, "netlist_text": netlist_text, "release_code": code, "release_cpu": release_cpu,
+            "latency": latency, "returned": returned, "predicted_release": release, "stop": stop}
 
 
 def main():
@@ -440,6 +446,8 @@ def main():
         figures = return_reaction(data, vdd, plan["returned"], plan["wake"], missed)
         if abs(figures["release"] - plan["predicted_release"]) > bench.REF_PERIOD / 4:
             raise bench.BenchError("realign released on another ref2x edge than the run was planned for")
+        print(f"release_code = {plan['release_code']}")
+        print(f"release_cpu_s = {plan['release_cpu']:.0f}")
         print(f"divider_latency_ns = {plan['latency'] * 1e9:.3f}")
         print(f"pump_settle_cycles = {plan['pump_settle']}")
         print(f"hold_release_after_return_ns = {figures['hold_after_return'] * 1e9:.3f}")

@@ -162,3 +162,40 @@ def test_release_time_needs_one_rise():
     data["v(rstb)"] = pulse(data["time"], [1e-9, 2e-9, 12.6e-9])
     with pytest.raises(pllbench.MeasureError):
         divider_release.release_time(data, VDD)
+
+
+def test_phase_offset_wraps_round_the_cycle(tmp_path):
+    runs = divider_release.ReleaseRuns({"vdd": 1.2}, tmp_path)
+    runs.release = 12.6e-9
+    runs.found = {3: [{"release": 12.6e-9 + 10e-12}, {"release": 12.6e-9 - 240e-12}, {"release": 12.6e-9 + 20e-12}]}
+    assert runs.phase_offset() == pytest.approx(28.8)
+
+
+def test_calibrated_release_runs_the_search_from_the_rtl(monkeypatch, tmp_path):
+    asked = []
+
+    def errors(self, code):
+        asked.append((code, self.workers))
+        return [(error - (code - 3) * 250) * 1e-12 for error in (376, 440, 251, 313)]
+
+    monkeypatch.setattr(divider_release.ReleaseRuns, "errors", errors)
+    monkeypatch.setattr(divider_release.realign, "search_limits", lambda: (3, 3))
+    code, trials, runs = divider_release.calibrated_release({"vdd": 1.2}, tmp_path, 2)
+    assert code == 4
+    assert asked == [(3, 2), (4, 2), (5, 2)]
+    assert [trial.code for trial in trials] == [3, 4, 5]
+    assert runs.workdir == tmp_path
+
+    # early at every phase from the start code moves the search down
+    asked.clear()
+    monkeypatch.setattr(divider_release.ReleaseRuns, "errors",
+                        lambda self, code: asked.append(code) or [((2 - code) * 250 + 60) * 1e-12] * 4)
+    code, _, _ = divider_release.calibrated_release({"vdd": 1.2}, tmp_path)
+    assert asked == [3, 2] and code == 2
+
+
+def test_a_short_release_run_fails_the_search(monkeypatch, tmp_path):
+    monkeypatch.setattr(divider_release.ReleaseRuns, "errors", lambda self, code: [10e-12] * 3)
+    monkeypatch.setattr(divider_release.realign, "search_limits", lambda: (3, 3))
+    with pytest.raises(divider_release.realign.RealignError):
+        divider_release.calibrated_release({"vdd": 1.2}, tmp_path)

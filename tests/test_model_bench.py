@@ -7,6 +7,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
+import divider_release  # noqa: E402
 import model_bench  # noqa: E402
 import pllbench  # noqa: E402
 from model import loop  # noqa: E402
@@ -251,8 +252,8 @@ def test_realignment_follows_the_search_and_reports_the_chosen_code(monkeypatch,
         self.found[code] = [{"release": 12.6e-9, "error": 0.0}] * 4
         return [(error - (code - 3) * 250) * 1e-12 for error in (376, 440, 251, 313)]
 
-    monkeypatch.setattr(model_bench.ReleaseRuns, "errors", errors)
-    monkeypatch.setattr(model_bench.ReleaseRuns, "phase_offset", lambda self: 0.0)
+    monkeypatch.setattr(divider_release.ReleaseRuns, "errors", errors)
+    monkeypatch.setattr(divider_release.ReleaseRuns, "phase_offset", lambda self: 0.0)
     code, chosen, values = model_bench.realignment({"vdd": 1.2}, tmp_path)
     assert asked == [3, 4, 5]
     assert code == 4 and values["realign_code"] == 4
@@ -262,20 +263,13 @@ def test_realignment_follows_the_search_and_reports_the_chosen_code(monkeypatch,
     assert values["realign_spread_ps"] == pytest.approx(189)
 
 
-def test_phase_offset_wraps_round_the_cycle(tmp_path):
-    runs = model_bench.ReleaseRuns({"vdd": 1.2}, tmp_path)
-    runs.release = 12.6e-9
-    runs.found = {3: [{"release": 12.6e-9 + 10e-12}, {"release": 12.6e-9 - 240e-12}, {"release": 12.6e-9 + 20e-12}]}
-    assert runs.phase_offset() == pytest.approx(28.8)
-
-
 def test_a_garbled_release_run_fails_the_bench(monkeypatch, tmp_path):
     from model import realign
 
     def errors(self, code):
         return [float("nan")] * 4
 
-    monkeypatch.setattr(model_bench.ReleaseRuns, "errors", errors)
+    monkeypatch.setattr(divider_release.ReleaseRuns, "errors", errors)
     with pytest.raises(realign.RealignError):
         model_bench.realignment({"vdd": 1.2}, tmp_path)
 

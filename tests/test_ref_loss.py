@@ -178,6 +178,17 @@ def test_instances_drive_release_state_ports_at_code_one():
     assert ref_loss.instance("x2", "div2_cml", ["rel[0]", "rel[2]"], {}, code=4) == "x2 0 vdd div2_cml"
 
 
+def test_latency_deck_ties_the_release_state_to_the_code():
+    netlist = NETLIST + ".subckt cml2cmos inp inn en ibias out vdd vss\n.ends\n"
+    env = {"vdd": 1.2, "header": "h.sp", "netlist": "n.sp"}
+    lines = ref_loss.latency_deck(env, netlist, 6).splitlines()
+    assert next(line for line in lines if line.startswith("xdiv2 ")).split()[5] == "0"
+    assert next(line for line in lines if line.startswith("xdiv16 ")).split()[3:5] == ["vdd", "vdd"]
+    lines = ref_loss.latency_deck(env, netlist, 1).splitlines()
+    assert next(line for line in lines if line.startswith("xdiv2 ")).split()[5] == "vdd"
+    assert next(line for line in lines if line.startswith("xdiv16 ")).split()[3:5] == ["0", "0"]
+
+
 def test_instances_fail_on_an_unknown_port():
     with pytest.raises(pllbench.BenchError):
         ref_loss.instance("x1", "div16_tspc", ["clk", "spare"], {"clk": "c"})
