@@ -54,7 +54,7 @@ A later clean-clone run of `.ci/run` on commit 80f9188, with the release state c
 | trim_sign (own row), 40 / 60 % duty | 1 | 1 / 1 | 1 / 1 | 1 / 1 | schematic, spur |
 | ref_loss_hold (own row) | ≤ 8 ns | 4.59 | 4.86 | 4.42 | schematic, ref_loss |
 | ref_loss_droop (own row) | ≤ 3 mV | 1.42 | 0.86 | 2.31 | schematic, ref_loss |
-| ref_return_pfd_pulses (own row) | 0 | 0 |  | 0 | schematic with realign, ref_return, `signoff sim` on 606fa64 |
+| ref_return_pfd_pulses (own row) | 0 | 0 |  | 0 | schematic with realign, ref_return, `signoff sim` on bb99d6e at tt and 606fa64 at ff |
 | ref_return_pump_settled (own row) | ≥ 0 ns | 100.0 |  | 106.9 | as above |
 | replica_margin (own row), worst of vc 0.35, 0.5, 0.65 VDD | ≥ 60° | 86.8 | 85.2 | 85.8 | schematic, cp_loop |
 | dummy_margin (own row), same | ≥ 60° | 71.6 | 73.8 | 69.6 |
@@ -95,7 +95,7 @@ The release code is chosen by the search of `pll_seq`, with the four phases as i
 
 Over a whole tank cycle the first error spans at most one VCO cycle, so relock starts from two bounds at the chosen code: a late bound of the earliest error plus 250 ps and an early bound of the latest error less 250 ps. Relock is the longer of the two settlings. Where the four errors spread over more than one VCO cycle, the bound does not hold and relock is left unmeasured, so its row fails. A missing or garbled release record fails the bench.
 
-The release runs go four at a time (`MODEL_RELEASE_WORKERS` lowers the count), and each code that the search visits costs four of them. The bench prints their CPU as `realign_cpu_s` beside its total `cpu_s`.
+The release runs go four at a time (`MODEL_RELEASE_WORKERS` lowers the count), and each code that the search visits costs four of them. The bench prints their CPU as `realign_cpu_s` beside its total `cpu_s`. The release runs and the search live in `benches/divider_release.py` (`calibrated_release`), which the ref_return bench calls as well. After they moved there, `signoff sim` of the model bench at tt on bb99d6e, with one run at a time (`MODEL_WORKERS` and `MODEL_RELEASE_WORKERS` at 1), repeated every printed release figure, both bounds and relock of the table below, and took 520 s of CPU, 166 s of it in the release runs.
 
 `signoff sim` of the model bench on commit 52ba5bb gives these figures, with two release runs at a time.
 
@@ -198,7 +198,7 @@ Each bench writes its own decks and runs ngspice with one thread a run, at most 
 | spur | lock point and duty code at the row's reference duty, then the trimmed reference path, PFD, pump and filter with a behavioural oscillator of the corner's gain in steady lock | 4.0 to 5.4 min a duty | 267 to 358 s a duty |
 | cycles | lock point, a timing run of the loop to the first feedback edge beside a run of the reference path alone, then ten comparison cycles started 300 ps early and 300 ps late | 8.1 to 9.2 min | 891 to 1014 s |
 | ref_loss | reference path, PFD, pump, filter and sampler with the hold gate: a timing run to the release, then the reference stopped in lock | 9.2 to 10.0 min | 549 to 594 s |
-| ref_return | the ref_loss deck run on to 0.5 µs: the reference returns, realign is added, and a run of the dividers from an ideal tank gives their release latency; tt only in CI | not measured | 1424 to 1545 s, CI run of 80f9188 |
+| ref_return | the ref_loss deck run on to 0.5 µs: the reference returns, realign is added, the release runs of the model bench find the calibrated release code, and a run of the dividers from an ideal tank gives their release latency at it; tt only in CI | not measured | 1424 to 1545 s, CI run of 80f9188, before the release runs (822 s at tt with them, `signoff sim` on bb99d6e) |
 | model | oscillator, pump, noise, impulse-sensitivity, standby-droop, load and filter runs, then the model | 5.3 to 6.2 min | 537 to 590 s |
 | vco_tune | 16 bands at vtune 0.30 V, VDD/2 and VDD − 0.30 V, and bands 0 and 15 at vtune 0 and VDD for stress, 6 ns each at a 4 ps step, with the divider, converter, output buffer and bias as loads | 3.6 to 4.0 min | 429 to 478 s |
 | pfd_cp | PFD and pump with vc held at 0.35, 0.5 and 0.65 of VDD, secant search of the input offset for zero net charge, step free between edges up to 20 ps; 20 mismatch samples at tt | 1.0 to 1.1 min, and 1.1 to 1.4 min a sample, 8.3 min for the 20 | one ngspice run a corner or sample, 23.7 min for the 20 samples |
@@ -214,25 +214,26 @@ The loop, settle and spur benches preset the duty code that the logic's SAR reac
 
 The static phase error search leaves a residual of up to 2.4 fC a cycle after its fourth run (vc 0.35 VDD at tt in the CI run of 7c5ed5a), about 6 ps of offset at the pump's 0.4 fC/ps, because at a free step the charge does not move smoothly with the offset. A search of three runs a level (a Newton step on 0.5 fC/ps and one secant step, `signoff sim` at the three corners) moved the figures by up to 4.5 ps at ff and left residuals up to 5.8 fC, so the four runs stay.
 
-The ref_return bench (`benches/ref_loss.py --return`) runs the ref_loss deck on past its 220 ns. The reference comes back at 226 ns in its old phase, 14 periods after it stopped, and the logic's return steps are sources on the ref_clk edges that the RTL gives, 0.5 ns after each edge: the alarm and the fb domain's return flag (4 toggle changes) each cross a two-flop synchroniser, hold and wake fall one edge after the sequencer leaves holdover, and wake rises PUMP_SETTLE_CYCLES (7) edges later. The bench reads these counts from `rtl/` and fails without them. realign runs on transistors from a copy of ref2x and drives the PFD reset. The oscillator keeps running in holdover, so fb stays an ideal source. It stops as realign resets the divider and restarts a divider latency after realign's release, so the dividers are a delay in this bench. The latency comes from a short run of div2_cml, cml2cmos and div16_tspc from an ideal 4 GHz tank at each corner, at release code 1 and one tank phase. Every addition acts through a controlled source that is zero until 220 ns, and at tt the run printed the five loss figures of ref_loss (`signoff sim` on fd5edde) to the last digit. The return part adds about 16 CPU minutes a corner to the 8 of ref_loss, more than CI has room for, so it is a bench of its own, which CI runs through its two own rows, and taking those rows out skips it. The figures below are from `signoff sim` on 606fa64 at ff and on fd5edde at tt, whose deck is the same. fd5edde counted PFD pulses over the whole record, the lock before the loss included, so its tt count was read again from the same record from the hold release on, as 606fa64 counts.
+The ref_return bench (`benches/ref_loss.py --return`) runs the ref_loss deck on past its 220 ns. The reference comes back at 226 ns in its old phase, 14 periods after it stopped, and the logic's return steps are sources on the ref_clk edges that the RTL gives, 0.5 ns after each edge: the alarm and the fb domain's return flag (4 toggle changes) each cross a two-flop synchroniser, hold and wake fall one edge after the sequencer leaves holdover, and wake rises PUMP_SETTLE_CYCLES (7) edges later. The bench reads these counts from `rtl/` and fails without them. realign runs on transistors from a copy of ref2x and drives the PFD reset. The oscillator keeps running in holdover, so fb stays an ideal source. It stops as realign resets the divider and restarts a divider latency after realign's release, so the dividers are a delay in this bench. The logic releases the dividers at the release code that it calibrated at cold lock, and the bench finds that code at its corner with the release runs and the search of the model bench (`calibrated_release` in `benches/divider_release.py`, described under Relock and cold lock in the model). The latency then comes from a short run of div2_cml, cml2cmos and div16_tspc from an ideal 4 GHz tank at that code and one tank phase. The bench prints the code as `release_code` and the CPU of the release runs as `release_cpu_s`. They go two at a time and cost 126 s of CPU at tt, where the search tries codes 3 and 2 and keeps 3. Every addition acts through a controlled source that is zero until 220 ns, and at tt the run printed the five loss figures of ref_loss (`signoff sim` on fd5edde) to the last digit. The return part adds about 16 CPU minutes a corner to the 8 of ref_loss (CI run of 80f9188), more than CI has room for, so it is a bench of its own, which CI runs through its two own rows, and taking those rows out skips it. The figures below are from `signoff sim` on bb99d6e at tt, at the calibrated code. The runs at code 1 are kept beside them, from `signoff sim` on fd5edde at tt and on 606fa64 at ff, whose deck is the same. fd5edde counted PFD pulses over the whole record, the lock before the loss included, so its tt count was read again from the same record from the hold release on, as 606fa64 counts.
 
-| Figure | tt | ss | ff |
+| Figure | tt, calibrated code | tt, code 1 | ff, code 1 |
 |---|---|---|---|
-| hold release after the first returned ref2x edge | 124.1 ns | see below | 125.1 ns |
-| vbp within 5 mV after the hold release | 32 ns | see below | 24 ns |
-| time left to the realign release (row ref_return_pump_settled, ≥ 0) | 100.0 ns | see below | 106.9 ns |
-| realign release after its ref2x edge, the third rising edge after wake | 69.4 ps | see below | 51.8 ps |
-| first three comparisons after the release, fb against ref2x | +502, +414, +502 ps | see below | +346, +286, +346 ps |
-| C1 move from the missed edge to the release | -1.380 mV | see below | -2.150 mV |
-| vtune move from the missed edge to the release | -8.342 mV | see below | -10.246 mV |
-| PFD pulses into the running pump before the release (row ref_return_pfd_pulses, 0) | 0 | see below | 0 |
-| divider release to first fb edge, ideal 4 GHz tank | 8.339 ns | see below | 8.229 ns |
-| loss figures: hold after the missed edge, C1 move at 220 ns | 4.590 ns, -1.420 mV | see below | 4.416 ns, -2.309 mV |
-| CPU of the bench | 1465 s | see below | 1531 s |
+| release code | 3 | 1 | 1 |
+| divider release to first fb edge, ideal 4 GHz tank | 7.839 ns | 8.339 ns | 8.229 ns |
+| hold release after the first returned ref2x edge | 124.1 ns | 124.1 ns | 125.1 ns |
+| vbp within 5 mV after the hold release | 32 ns | 32 ns | 24 ns |
+| time left to the realign release (row ref_return_pump_settled, ≥ 0) | 100.0 ns | 100.0 ns | 106.9 ns |
+| realign release after its ref2x edge, the third rising edge after wake | 69.4 ps | 69.4 ps | 51.8 ps |
+| first three comparisons after the release, fb against ref2x | +2.1, −86.2, +2.1 ps | +502, +414, +502 ps | +346, +286, +346 ps |
+| C1 move from the missed edge to the release | −1.380 mV | −1.380 mV | −2.150 mV |
+| vtune move from the missed edge to the release | −8.342 mV | −8.342 mV | −10.246 mV |
+| PFD pulses into the running pump before the release (row ref_return_pfd_pulses, 0) | 0 | 0 | 0 |
+| loss figures: hold after the missed edge, C1 move at 220 ns | 4.590 ns, −1.420 mV | 4.590 ns, −1.420 mV | 4.416 ns, −2.309 mV |
+| CPU of the bench | 822 s | 1465 s | 1531 s |
 
 The run at ss, on a35f47d, took in each ref_clk edge of the timing run twice, because the measured spacing exceeded the period by rounding (fixed in 606fa64). It released hold 4 returned cycles early and waited 4 pump cycles in place of 7, so its return figures do not stand for the logic and it has not been run again. With that shorter wait vbp still settled 40.0 ns after the hold release, 45.2 ns before the realign release, no PFD pulse reached the pump, and the first three comparisons came 762, 615, 762 ps late. Its loss figures, 4.856 ns to hold and -0.860 mV on C1, agree with the CI run's ref_loss at ss (4.86 ns and 0.86 mV), and it took 1201 s of CPU.
 
-The first comparisons after the return are late by realign's release delay and the divider's latency less 8 ns, as after a wake (`signoff/pending`, realign). The PFD is reset through realign 49 to 74 ps after hold falls, and no comparison falls in that gap in these runs, because hold and wake move on a ref_clk edge about 4 ns after a ref2x edge. The bench does not feed dn_late back after the release, where the logic re-arms it after two fb edges.
+The first comparisons after the return are late by realign's release delay and the divider's latency less 8 ns, as after a wake (`signoff/pending`, realign). At the calibrated code 3 the latency at tt is two VCO cycles (500 ps) shorter than at code 1, and the first and third comparisons move from +502 to +2.1 ps. The second one is 88 ps earlier than the others at both codes, as the ref2x periods alternate with the duty code at 0 in this deck. The latency is taken at one tank phase, so these comparisons do not show the spread over the tank phase at the release, which the model bench reads as −182.4 to +5.1 ps at code 3 at tt, nor the narrow window of div2_release_runt. ss and ff have been run at code 1 only. The PFD is reset through realign 49 to 74 ps after hold falls, and no comparison falls in that gap in these runs, because hold and wake move on a ref_clk edge about 4 ns after a ref2x edge. The bench does not feed dn_late back after the release, where the logic re-arms it after two fb edges.
 
 The wall times are from the file times of each run's folder in the CI run, and the CPU times are the benches' own cpu_s figures, the user and system time of their finished ngspice runs. A deck bench (pfd_cp, cp, cp_loop) is one ngspice run, whose CPU time is close to its wall time.
 

@@ -99,9 +99,9 @@ The doubler's in-band gain at 100 kHz against the same loop at 62.5 MHz and N = 
 | First fb edge after realign's release from an ideal tank at 0, 90, 180 and 270°, at the code of the logic's search | −182.4 to +5.1 ps at code 3 | −172.8 to +14.7 ps at code 4 | −119.6 to +68.2 ps at code 2 | model bench, `signoff sim` on commit 52ba5bb |
 | Pump bias within 5 mV after the hold release at wake | | 56 ns | 32 ns | wake bench, commit 5e4b24d at ss and 12102b0 at ff |
 | VCO start after en, 10 % of final amplitude | | 91 ns | 37 ns | wake bench, commit 5e4b24d at ss and 12102b0 at ff |
-| First fb edge after a reference return against ref2x, budget ±0.3 ns | +502 ps |  | +346 ps | ref_return bench, commit fd5edde at tt and 606fa64 at ff, divider at code 1 |
-| Hold release after the reference returns | 124.1 ns |  | 125.1 ns | ref_return bench, commit fd5edde at tt and 606fa64 at ff, divider at code 1 |
-| C1 move from a lost reference to the release after its return | -1.38 mV |  | -2.15 mV | ref_return bench, commit fd5edde at tt and 606fa64 at ff, divider at code 1 |
+| First fb edge after a reference return against ref2x, budget ±0.3 ns | +2.1 ps at code 3 |  | +346 ps at code 1 | ref_return bench, commit bb99d6e at tt at the calibrated code and 606fa64 at ff |
+| Hold release after the reference returns | 124.1 ns |  | 125.1 ns | ref_return bench, commit bb99d6e at tt and 606fa64 at ff |
+| C1 move from a lost reference to the release after its return | -1.38 mV |  | -2.15 mV | ref_return bench, commit bb99d6e at tt and 606fa64 at ff |
 | Bias output current, each port | 50.3 µA | 42.6 µA | 59.5 µA | block bench bias |
 | Doubler delay (ref2x pulse width) | 1.40 ns | 1.94 ns | 1.03 ns | block bench doubler |
 | div2_cml output swing, differential p-p | 1016 mV | 977 mV | 997 mV | block bench div2_cml |
