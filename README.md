@@ -198,7 +198,7 @@ Each bench writes its own decks and runs ngspice with one thread a run, at most 
 | spur | lock point and duty code at the row's reference duty, then the trimmed reference path, PFD, pump and filter with a behavioural oscillator of the corner's gain in steady lock | 4.0 to 5.4 min a duty | 267 to 358 s a duty |
 | cycles | lock point, a timing run of the loop to the first feedback edge beside a run of the reference path alone, then ten comparison cycles started 300 ps early and 300 ps late | 8.1 to 9.2 min | 891 to 1014 s |
 | ref_loss | reference path, PFD, pump, filter and sampler with the hold gate: a timing run to the release, then the reference stopped in lock | 9.2 to 10.0 min | 549 to 594 s |
-| ref_return | the ref_loss deck run on to 0.5 µs: the reference returns, realign is added, the release runs of the model bench find the calibrated release code, and a run of the dividers from an ideal tank gives their release latency at it; tt only in CI | not measured | 1424 to 1545 s, CI run of 80f9188, before the release runs (822 s at tt with them, `signoff sim` on bb99d6e) |
+| ref_return | the ref_loss deck run on to 0.5 µs: the reference returns, realign is added, the release runs of the model bench find the calibrated release code, and a run of the dividers from an ideal tank gives their release latency at it; tt only in CI | not measured | 1424 to 1545 s, CI run of 80f9188, before the release runs (at tt in `signoff sim`, 909 s without them on c0374a4 and 822 s with them on bb99d6e) |
 | model | oscillator, pump, noise, impulse-sensitivity, standby-droop, load and filter runs, then the model | 5.3 to 6.2 min | 537 to 590 s |
 | vco_tune | 16 bands at vtune 0.30 V, VDD/2 and VDD − 0.30 V, and bands 0 and 15 at vtune 0 and VDD for stress, 6 ns each at a 4 ps step, with the divider, converter, output buffer and bias as loads | 3.6 to 4.0 min | 429 to 478 s |
 | pfd_cp | PFD and pump with vc held at 0.35, 0.5 and 0.65 of VDD, secant search of the input offset for zero net charge, step free between edges up to 20 ps; 20 mismatch samples at tt | 1.0 to 1.1 min, and 1.1 to 1.4 min a sample, 8.3 min for the 20 | one ngspice run a corner or sample, 23.7 min for the 20 samples |
@@ -214,7 +214,7 @@ The loop, settle and spur benches preset the duty code that the logic's SAR reac
 
 The static phase error search leaves a residual of up to 2.4 fC a cycle after its fourth run (vc 0.35 VDD at tt in the CI run of 7c5ed5a), about 6 ps of offset at the pump's 0.4 fC/ps, because at a free step the charge does not move smoothly with the offset. A search of three runs a level (a Newton step on 0.5 fC/ps and one secant step, `signoff sim` at the three corners) moved the figures by up to 4.5 ps at ff and left residuals up to 5.8 fC, so the four runs stay.
 
-The ref_return bench (`benches/ref_loss.py --return`) runs the ref_loss deck on past its 220 ns. The reference comes back at 226 ns in its old phase, 14 periods after it stopped, and the logic's return steps are sources on the ref_clk edges that the RTL gives, 0.5 ns after each edge: the alarm and the fb domain's return flag (4 toggle changes) each cross a two-flop synchroniser, hold and wake fall one edge after the sequencer leaves holdover, and wake rises PUMP_SETTLE_CYCLES (7) edges later. The bench reads these counts from `rtl/` and fails without them. realign runs on transistors from a copy of ref2x and drives the PFD reset. The oscillator keeps running in holdover, so fb stays an ideal source. It stops as realign resets the divider and restarts a divider latency after realign's release, so the dividers are a delay in this bench. The logic releases the dividers at the release code that it calibrated at cold lock, and the bench finds that code at its corner with the release runs and the search of the model bench (`calibrated_release` in `benches/divider_release.py`, described under Relock and cold lock in the model). The latency then comes from a short run of div2_cml, cml2cmos and div16_tspc from an ideal 4 GHz tank at that code and one tank phase. The bench prints the code as `release_code` and the CPU of the release runs as `release_cpu_s`. They go two at a time and cost 126 s of CPU at tt, where the search tries codes 3 and 2 and keeps 3. Every addition acts through a controlled source that is zero until 220 ns, and at tt the run printed the five loss figures of ref_loss (`signoff sim` on fd5edde) to the last digit. The return part adds about 16 CPU minutes a corner to the 8 of ref_loss (CI run of 80f9188), more than CI has room for, so it is a bench of its own, which CI runs through its two own rows, and taking those rows out skips it. The figures below are from `signoff sim` on bb99d6e at tt, at the calibrated code. The runs at code 1 are kept beside them, from `signoff sim` on fd5edde at tt and on 606fa64 at ff, whose deck is the same. fd5edde counted PFD pulses over the whole record, the lock before the loss included, so its tt count was read again from the same record from the hold release on, as 606fa64 counts.
+The ref_return bench (`benches/ref_loss.py --return`) runs the ref_loss deck on past its 220 ns. The reference comes back at 226 ns in its old phase, 14 periods after it stopped, and the logic's return steps are sources on the ref_clk edges that the RTL gives, 0.5 ns after each edge: the alarm and the fb domain's return flag (4 toggle changes) each cross a two-flop synchroniser, hold and wake fall one edge after the sequencer leaves holdover, and wake rises PUMP_SETTLE_CYCLES (7) edges later. The bench reads these counts from `rtl/` and fails without them. realign runs on transistors from a copy of ref2x and drives the PFD reset. The oscillator keeps running in holdover, so fb stays an ideal source. It stops as realign resets the divider and restarts a divider latency after realign's release, so the dividers are a delay in this bench. The logic releases the dividers at the release code that it calibrated at cold lock, and the bench finds that code at its corner with the release runs and the search of the model bench (`calibrated_release` in `benches/divider_release.py`, described under Relock and cold lock in the model). The latency then comes from a short run of div2_cml, cml2cmos and div16_tspc from an ideal 4 GHz tank at that code and one tank phase. The bench prints the code as `release_code` and the CPU of the release runs as `release_cpu_s`. They go two at a time and cost 126 s of CPU at tt, where the search tries codes 3 and 2 and keeps 3. Every addition acts through a controlled source that is zero until 220 ns, and at tt the run printed the five loss figures of ref_loss (`signoff sim` on fd5edde) to the last digit. The return part adds about 16 CPU minutes a corner to the 8 of ref_loss (CI run of 80f9188), more than CI has room for, so it is a bench of its own, which CI runs through its two own rows, and taking those rows out skips it. The figures below are from `signoff sim` on bb99d6e at tt, at the calibrated code. The runs at code 1 are kept beside them, from `signoff sim` on fd5edde at tt and on 606fa64 at ff, whose deck is the same. The bench as it was before the release runs (c0374a4) repeated every tt figure at code 1 to the printed digit in `signoff sim` on the same machine as bb99d6e, with 909 s of CPU against 822 s, so the machine's load moves a run's CPU by more than the 126 s that the release runs add. fd5edde counted PFD pulses over the whole record, the lock before the loss included, so its tt count was read again from the same record from the hold release on, as 606fa64 counts.
 
 | Figure | tt, calibrated code | tt, code 1 | ff, code 1 |
 |---|---|---|---|
@@ -229,7 +229,7 @@ The ref_return bench (`benches/ref_loss.py --return`) runs the ref_loss deck on 
 | vtune move from the missed edge to the release | −8.342 mV | −8.342 mV | −10.246 mV |
 | PFD pulses into the running pump before the release (row ref_return_pfd_pulses, 0) | 0 | 0 | 0 |
 | loss figures: hold after the missed edge, C1 move at 220 ns | 4.590 ns, −1.420 mV | 4.590 ns, −1.420 mV | 4.416 ns, −2.309 mV |
-| CPU of the bench | 822 s | 1465 s | 1531 s |
+| CPU of the bench | 822 s | 1465 s, 909 s on c0374a4 | 1531 s |
 
 The run at ss, on a35f47d, took in each ref_clk edge of the timing run twice, because the measured spacing exceeded the period by rounding (fixed in 606fa64). It released hold 4 returned cycles early and waited 4 pump cycles in place of 7, so its return figures do not stand for the logic and it has not been run again. With that shorter wait vbp still settled 40.0 ns after the hold release, 45.2 ns before the realign release, no PFD pulse reached the pump, and the first three comparisons came 762, 615, 762 ps late. Its loss figures, 4.856 ns to hold and -0.860 mV on C1, agree with the CI run's ref_loss at ss (4.86 ns and 0.86 mV), and it took 1201 s of CPU.
 
