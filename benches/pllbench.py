@@ -582,9 +582,9 @@ def run(folder, text):
     return timed_run(folder, text)[0]
 
 
-def run_all(jobs):
+def run_all(jobs, workers=WORKERS):
     """Run (folder, deck) pairs in a fixed pool; any failure fails the bench."""
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+    with ThreadPoolExecutor(max_workers=workers) as pool:
         return list(pool.map(lambda job: run(*job), jobs))
 
 

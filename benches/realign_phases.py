@@ -1,0 +1,446 @@
+"""realign and the dividers from a tank-like source: where div2_cml's runt window lies against its retimed
+release, and the first fb error over the tank phase at the calibrated release code."""
+
+import os
+import sys
+import time
+
+import numpy as np
+
+import divider_release as release
+import pllbench as bench
+
+F_VCO = release.F_VCO
+CYCLE = release.CYCLE
+OMEGA = 2 * np.pi * F_VCO
+REF2X_PERIOD = bench.REF_PERIOD / 2
+AMPLITUDE = release.AMPLITUDE
+STEP = release.STEP
+PARALLEL_RUNS = 4
+
+# tank seen from the divider inputs, each side against vdd: the coil half (0.6 nH, q = 10 at 4 GHz)
+# as its parallel loss resistance, the capacitance that resonates it at 4 GHz, and the coil itself
+COIL = 0.6e-9
+COIL_Q = 10
+TANK_R = OMEGA * COIL * COIL_Q
+TANK_C = 1 / (OMEGA ** 2 * COIL)
+# input loads of div2_core and div2_retime, taken out of the bench's tank capacitance so that
+# each loaded node still resonates at 4 GHz and the two clocks keep their phase
+CORE_LOAD = 25e-15
+RETIME_LOAD = 13e-15
+
+# ref2x starts high and falls at 1 ns, so wake at 0.3 ns is taken on the falling edges at 1 and
+# 9 ns and realign releases on the rising edge near 13 ns
+REF2X_FALL = 1e-9
+WAKE = 0.3e-9
+EDGE = 50e-12
+# release edge to the last fb edge that any code can give, with room for a late runt
+FIRST_WITHIN = 10.5e-9
+
+# delay sweep of the retime clock
+DELAY_STEPS = 16
+DELAY_FINEST = 1e-12
+DELAY_CODE = 1
+# source phase at the release edge for the delay sweep: rstb then reaches the retime master
+# near the middle of its open half, far from the delay at which its capture moves a cycle
+DELAY_SOURCE_PHASE = 160
+JUMP = 100e-12
+MARGIN_MIN_DEG = 90
+
+# phase sweep
+PHASES = tuple(range(0, 360, 45))
+PHASE_FINEST = 2.0
+PHASE_NEIGHBOUR = 50e-12
+START_CODE = 1
+CODES = range(8)
+# sampler window W from the sampler block bench, for the calibration's tie rule
+WINDOW = {"tt": 105e-12, "ss": 117e-12, "ff": 89e-12}
+
+
+# measurement
+
+def first_error(t, ref2x, rstb, fb, vdd, period=REF2X_PERIOD):
+    """Release, the ref2x edge it was taken on, and the first fb edge against the ref2x edge one
+    period later, the comparison that the PFD makes first. Positive is late."""
+    release_at = bench.crossings(t, rstb, vdd / 2, "rise")
+    if release_at.size != 1:
+        raise bench.MeasureError(f"rstb_div rises {release_at.size} times, not once")
+    edges = bench.crossings(t, ref2x, vdd / 2, "rise")
+    before = edges[edges < release_at[0]]
+    if before.size == 0:
+        raise bench.MeasureError("no ref2x edge before the release")
+    taken = before[-1]
+    if release_at[0] - taken > period / 2:
+        raise bench.MeasureError("the release is not on a rising ref2x edge")
+    after = edges[edges > taken + period / 2]
+    if after.size == 0:
+        raise bench.MeasureError("no ref2x edge after the release edge")
+    target = after[0]
+    if abs(target - taken - period) > period / 100:
+        raise bench.MeasureError("ref2x edges are not one period apart")
+    fb = np.asarray(fb, dtype=float)
+    rises = bench.crossings(t, fb, vdd / 2, "rise")
+    if fb[0] > vdd / 2 or np.any(rises <= release_at[0]):
+        raise bench.MeasureError("fb is not held low up to the release")
+    if rises.size == 0:
+        raise bench.MeasureError("no fb edge after the release")
+    error = rises[0] - target
+    # the wake bench takes the nearest ref2x edge, which is this one while the error is under half a period
+    if abs(error) >= period / 2:
+        raise bench.MeasureError(f"the first fb edge is {error * 1e9:.2f} ns from its ref2x edge")
+    return {"release": float(release_at[0]), "taken": float(taken), "error": float(error)}
+
+
+def clock_lag(t, main, delayed, until, cycle=CYCLE, count=8):
+    """Lag of the delayed clock's rising zero crossings behind the main clock's, over the last
+    count cycles before until, from 0 up to one cycle."""
+    main_rises = bench.crossings(t, main, 0.0, "rise")
+    delayed_rises = bench.crossings(t, delayed, 0.0, "rise")
+    main_rises = main_rises[main_rises < until][-count:]
+    delayed_rises = delayed_rises[delayed_rises < until][-count:]
+    if main_rises.size < count or delayed_rises.size < count:
+        raise bench.MeasureError("too few clock cycles before the release")
+    lags = (delayed_rises[:, None] - main_rises[None, :]) % cycle
+    # a lag a hair under one cycle is a lag near zero
+    lags = np.where(lags > cycle - 0.5e-12, lags - cycle, lags).min(axis=1)
+    if np.ptp(lags) > 1e-12:
+        raise bench.MeasureError(f"the clock lag moves by {np.ptp(lags) * 1e12:.1f} ps over {count} cycles")
+    return float(np.mean(lags))
+
+
+def circular_steps(values, cycle_wrap=True):
+    """Differences of each value to the next, the last to the first when the sweep wraps."""
+    values = np.asarray(values, dtype=float)
+    following = np.roll(values, -1) if cycle_wrap else values[1:]
+    return following - values[:following.size]
+
+
+def runt_points(delays, edges, cycle=CYCLE, jump=JUMP):
+    """Indices of the points inside a runt window. The sweep spans one cycle in delay and wraps.
+
+    A point is in the window where its first fb edge is later than a neighbour's by more than one
+    cycle plus jump, or lies within jump of a neighbour that is in the window.
+    """
+    delays, edges = checked_sweep(delays, edges, cycle)
+    count = delays.size
+    inside = np.zeros(count, dtype=bool)
+    for index in range(count):
+        for neighbour in ((index - 1) % count, (index + 1) % count):
+            if edges[index] - edges[neighbour] > cycle + jump:
+                inside[index] = True
+    changed = True
+    while changed:
+        changed = False
+        for index in np.nonzero(inside)[0]:
+            for neighbour in ((index - 1) % count, (index + 1) % count):
+                if not inside[neighbour] and abs(edges[neighbour] - edges[index]) <= jump:
+                    inside[neighbour] = True
+                    changed = True
+    return np.nonzero(inside)[0]
+
+
+def checked_sweep(delays, edges, cycle):
+    delays = np.asarray(delays, dtype=float)
+    edges = np.asarray(edges, dtype=float)
+    if delays.ndim != 1 or delays.shape != edges.shape or delays.size < 3:
+        raise bench.MeasureError("a sweep needs three points or more, one edge a delay")
+    if not (np.all(np.isfinite(delays)) and np.all(np.isfinite(edges))):
+        raise bench.MeasureError("a sweep holds a value that is not finite")
+    if np.any(np.diff(delays) <= 0) or delays[0] < 0 or delays[-1] >= cycle:
+        raise bench.MeasureError("delays must rise within one cycle from zero")
+    return delays, edges
+
+
+def release_margin(delays, edges, cycle=CYCLE, jump=JUMP):
+    """Distance in degrees of tank phase from zero added delay to the nearest edge of a runt window.
+
+    An edge is placed at the last point outside the window, so the figure is a lower bound.
+    """
+    delays, edges = checked_sweep(delays, edges, cycle)
+    inside = np.zeros(delays.size, dtype=bool)
+    inside[runt_points(delays, edges, cycle, jump)] = True
+    if not inside.any():
+        raise bench.MeasureError("no runt window over the delay sweep, so its distance cannot be read")
+    if inside.all():
+        raise bench.MeasureError("every point of the delay sweep is in the runt window")
+    if inside[0]:
+        return 0.0
+    count = delays.size
+    bounds = [delays[index] for index in range(count)
+              if not inside[index] and (inside[(index - 1) % count] or inside[(index + 1) % count])]
+    distances = [min(bound, cycle - bound) for bound in bounds]
+    return float(360.0 * min(distances) / cycle)
+
+
+def to_refine(values, positions, span, finest, needs):
+    """Midpoints of the neighbouring pairs whose values need() flags, on a circle of the given span,
+    where the pair lies farther apart than finest."""
+    values = np.asarray(values, dtype=float)
+    positions = np.asarray(positions, dtype=float)
+    if values.shape != positions.shape or values.size < 2:
+        raise bench.MeasureError("refinement needs two points or more, one value a position")
+    if not (np.all(np.isfinite(values)) and np.all(np.isfinite(positions))):
+        raise bench.MeasureError("refinement input holds a value that is not finite")
+    if np.any(np.diff(positions) <= 0) or positions[0] < 0 or positions[-1] >= span:
+        raise bench.MeasureError("positions must rise within one span from zero")
+    middles = []
+    for index in range(values.size):
+        following = (index + 1) % values.size
+        gap = (positions[following] - positions[index]) % span
+        if needs(values[following] - values[index]) and gap > finest:
+            middles.append((positions[index] + gap / 2) % span)
+    return middles
+
+
+def delay_needs(step, jump=JUMP):
+    """A step of the first fb edge beyond jump from zero is refined in the delay sweep."""
+    return abs(step) > jump
+
+
+def phase_needs(step, cycle=CYCLE, limit=PHASE_NEIGHBOUR):
+    """Neighbouring phases whose errors differ by more than limit from zero and from one cycle."""
+    return abs(step) > limit and abs(abs(step) - cycle) > limit
+
+
+def score(errors):
+    """The logic's trial score: +1 for each late first comparison and -1 for each early one."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size == 0 or not np.all(np.isfinite(errors)):
+        raise bench.MeasureError("a score needs finite errors")
+    return int(np.sum(np.where(errors > 0, 1, -1)))
+
+
+def in_window(errors, window):
+    errors = np.asarray(errors, dtype=float)
+    return int(np.count_nonzero(np.abs(errors) <= window))
+
+
+def next_code(history, codes=CODES):
+    """The code that the logic's search runs next, or the code it ends on as (code, True).
+
+    history lists (code, errors) in the order run, starting from the first code. A late score moves
+    to the next larger code and an early one to the next smaller until the sign flips. Of the two
+    codes at the flip, the score nearer zero wins, then more in-window comparisons, then the early
+    one. A zero score or the end of the code range ends the search at the code in use.
+    """
+    if not history:
+        raise bench.MeasureError("the search has not run a code")
+    code, errors, window = history[-1]
+    current = score(errors)
+    if current == 0:
+        return code, True
+    late = current > 0
+    if len(history) > 1:
+        last_code, last_errors, _ = history[-2]
+        last = score(last_errors)
+        if (last > 0) != late:
+            if abs(current) != abs(last):
+                keep = abs(current) < abs(last)
+            elif in_window(errors, window) != in_window(last_errors, window):
+                keep = in_window(errors, window) > in_window(last_errors, window)
+            else:
+                keep = not late
+            return (code if keep else last_code), True
+    step = 1 if late else -1
+    if code + step not in codes:
+        return code, True
+    return code + step, False
+
+
+def worst_magnitude(errors):
+    errors = np.asarray(errors, dtype=float)
+    if errors.size == 0 or not np.all(np.isfinite(errors)):
+        raise bench.MeasureError("no finite errors to take the worst of")
+    return float(np.max(np.abs(errors)))
+
+
+# deck
+
+def tank_side(name, source, node, vdd, phase, sign, load):
+    """One side of the tank model: a sine source through the tank's parallel resistance into the
+    coil and the rest of the tank capacitance, both to vdd."""
+    capacitance = TANK_C - load
+    return [f"v{name} {source} 0 sin({vdd} {sign * AMPLITUDE} {F_VCO:.6g} 0 0 {phase:.4f})",
+            f"r{name} {source} {node} {TANK_R:.4g}",
+            f"l{name} {node} vdd {COIL:.4g}",
+            f"c{name} {node} vdd {capacitance:.5g}"]
+
+
+def phase_deck(env, code, phase, delay=None):
+    """realign and the dividers, released once after wake with the tank at phase (degrees) at the
+    release edge. With a delay, div2_core is driven by a div2_retime of the bench on a clock delayed
+    by that much, in place of div2_cml's own."""
+    vdd = env["vdd"]
+    release_edge = REF2X_FALL + REF2X_PERIOD / 2 + REF2X_PERIOD + EDGE / 2
+    start = (phase - 360 * F_VCO * release_edge) % 360
+    title = f"realign phases, code {code}, phase {phase:g}" + ("" if delay is None else f", delay {delay * 1e12:.2f} ps")
+    lines = [title, f".include {env['header']}", f".include {env['netlist']}", f"vdd vdd 0 {vdd}", f"ven en 0 {vdd}"]
+    for name, level in bench.bits("rel", code, 3).items():
+        lines.append(f"v{name} {name} 0 {level * vdd}")
+
+    # ref2x and wake from the logic, 50 ps edges
+    lines += [f"vref2x ref2x_src 0 pulse({vdd} 0 {REF2X_FALL:.6g} {EDGE:.3g} {EDGE:.3g} "
+              f"{REF2X_PERIOD / 2 - EDGE:.6g} {REF2X_PERIOD:.6g})",
+              "rref2x ref2x_src ref2x 200",
+              f"vwake wake_src 0 pwl(0 0 {WAKE:.6g} 0 {WAKE + EDGE:.6g} {vdd})",
+              "rwake wake_src wake 200",
+              "xrealign ref2x wake rstb_div rstb_pfd vdd 0 realign",
+              "cload_pfd rstb_pfd 0 5f"]
+
+    # tank
+    main_load = CORE_LOAD + (RETIME_LOAD if delay is None else 0)
+    lines += tank_side("sp", "sp", "inp", vdd, start, 1, main_load)
+    lines += tank_side("sn", "sn", "inn", vdd, start, -1, main_load)
+    if delay is not None:
+        lagged = (start - 360 * F_VCO * delay) % 360
+        lines += tank_side("dp", "dp", "dinp", vdd, lagged, 1, RETIME_LOAD)
+        lines += tank_side("dn", "dn", "dinn", vdd, lagged, -1, RETIME_LOAD)
+
+    # dividers with the loads of the pll
+    lines += ["ib0 vdd ib0 50u", "ib1 vdd ib1 50u"]
+    if delay is None:
+        lines.append("xdiv2 inp inn en rstb_div rel0 ib0 q2p q2n vdd 0 div2_cml")
+    else:
+        lines += ["xretime dinp dinn en rstb_div ib0 runp runn vdd 0 div2_retime",
+                  "xcore inp inn en runp runn rel0 ib0 q2p q2n vdd 0 div2_core"]
+    lines += ["xc2c q2p q2n en ib1 clk2g vdd 0 cml2cmos",
+              "xdiv16 clk2g rstb_div rel1 rel2 fb vdd 0 div16_tspc",
+              "cw_q2p q2p 0 10f",
+              "cw_q2n q2n 0 10f",
+              "cw_clk2g clk2g 0 10f",
+              "cw_fb fb 0 20f"]
+
+    saved = "v(ref2x) v(rstb_div) v(fb) v(inp) v(inn)" + ("" if delay is None else " v(dinp) v(dinn)")
+    stop = release_edge + FIRST_WITHIN
+    lines += [
+        # the synchroniser flops start cleared, as after a standby
+        ".ic v(xrealign.sync1)=0 v(xrealign.sync2)=0",
+        ".control",
+        "set num_threads=1",
+        "set filetype=binary",
+        f"save {saved}",
+        f"tran {STEP / 2:.3g} {stop:.6g} 0 {STEP:.3g}",
+        f"write run.raw {saved}",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+# runs
+
+def record(data, name):
+    if name not in data:
+        raise bench.MeasureError(f"the record lacks {name}")
+    return data[name]
+
+
+def delay_point(data, vdd):
+    """Measured clock lag and first fb edge against its ref2x edge for one delay run."""
+    measured = first_error(data["time"], record(data, "v(ref2x)"), record(data, "v(rstb_div)"), record(data, "v(fb)"), vdd)
+    main = record(data, "v(inp)") - record(data, "v(inn)")
+    delayed = record(data, "v(dinp)") - record(data, "v(dinn)")
+    return clock_lag(data["time"], main, delayed, measured["release"]), measured["error"]
+
+
+def delay_sweep(env):
+    """First fb edge over one cycle of added retime clock delay, refined near every jump."""
+    vdd = env["vdd"]
+    results = {}
+
+    def run_delays(delays):
+        jobs = [(env["dir"] / f"delay{delay * 1e12:07.3f}", phase_deck(env, DELAY_CODE, DELAY_SOURCE_PHASE, delay))
+                for delay in delays]
+        for delay, data in zip(delays, bench.run_all(jobs, PARALLEL_RUNS)):
+            results[delay] = delay_point(data, vdd)
+
+    run_delays([index * CYCLE / DELAY_STEPS for index in range(DELAY_STEPS)])
+    while True:
+        asked = sorted(results)
+        edges = [results[delay][1] for delay in asked]
+        more = [delay for delay in to_refine(edges, asked, CYCLE, DELAY_FINEST, delay_needs) if delay not in results]
+        if not more:
+            break
+        run_delays(more)
+
+    asked = np.array(sorted(results))
+    lags = np.array([results[delay][0] for delay in asked])
+    edges = np.array([results[delay][1] for delay in asked])
+    off = (lags - asked + CYCLE / 2) % CYCLE - CYCLE / 2
+    if np.any(np.abs(off) > 3e-12):
+        raise bench.MeasureError(f"the retime clock lags the asked delay by up to {np.max(np.abs(off)) * 1e12:.1f} ps")
+    return asked, lags, edges
+
+
+def phase_sweep(env, code, phases):
+    """First fb errors at the code over the phases, refined where neighbours differ."""
+    vdd = env["vdd"]
+    errors = {}
+
+    def run_phases(wanted):
+        jobs = [(env["dir"] / f"code{code}_phase{phase:07.3f}", phase_deck(env, code, phase)) for phase in wanted]
+        for phase, data in zip(wanted, bench.run_all(jobs, PARALLEL_RUNS)):
+            errors[phase] = first_error(data["time"], record(data, "v(ref2x)"), record(data, "v(rstb_div)"),
+                                        record(data, "v(fb)"), vdd)["error"]
+
+    run_phases(sorted(phases))
+    while True:
+        asked = sorted(errors)
+        more = [phase for phase in to_refine([errors[p] for p in asked], asked, 360.0, PHASE_FINEST, phase_needs)
+                if phase not in errors]
+        if not more:
+            break
+        run_phases(more)
+    asked = sorted(errors)
+    return asked, np.array([errors[phase] for phase in asked])
+
+
+def main():
+    env = bench.corner()
+    corner = os.environ.get("SIGNOFF_CORNER")
+    if corner not in WINDOW:
+        raise bench.BenchError(f"SIGNOFF_CORNER = {corner!r}, the sampler window is known at tt, ss and ff")
+    began = time.monotonic()
+
+    asked, lags, edges = delay_sweep(env)
+    for delay, lag, edge in zip(asked, lags, edges):
+        print(f"delay{delay * 1e12:.2f}ps_lag_ps = {lag * 1e12:.2f}")
+        print(f"delay{delay * 1e12:.2f}ps_error_ps = {edge * 1e12:.1f}")
+    inside = runt_points(asked, edges)
+    print(f"delay_points = {asked.size}")
+    print(f"runt_points = {inside.size}")
+    if inside.size:
+        print(f"runt_from_deg = {360 * asked[inside].min() / CYCLE:.1f}")
+        print(f"runt_to_deg = {360 * asked[inside].max() / CYCLE:.1f}")
+    margin = release_margin(asked, edges)
+    print(f"release_margin_deg = {margin:.1f}")
+
+    history = []
+    phases = PHASES
+    code = START_CODE
+    while True:
+        phases, errors = phase_sweep(env, code, phases)
+        history.append((code, errors, WINDOW[corner]))
+        for phase, error in zip(phases, errors):
+            print(f"code{code}_phase{phase:.1f}_error_ps = {error * 1e12:.1f}")
+        print(f"code{code}_score = {score(errors)}")
+        code, done = next_code(history)
+        if done:
+            break
+    chosen = {entry[0]: entry[1] for entry in history}[code]
+    print(f"calibrated_code = {code}")
+    print(f"phase_points = {len(phases)}")
+    print(f"realign_error_max_ps = {chosen.max() * 1e12:.1f}")
+    print(f"realign_error_min_ps = {chosen.min() * 1e12:.1f}")
+    print(f"realign_error_ps = {worst_magnitude(chosen) * 1e12:.1f}")
+    print(f"wall_s = {time.monotonic() - began:.0f}")
+    print(f"cpu_s = {bench.children_cpu():.0f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (bench.BenchError, bench.MeasureError) as error:
+        print(f"realign_phases bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

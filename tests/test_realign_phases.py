@@ -1,0 +1,249 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import pllbench  # noqa: E402
+import realign_phases as phases  # noqa: E402
+
+VDD = 1.2
+STEP = 2e-12
+CYCLE = 250e-12
+PS = 1e-12
+
+
+def pulse(t, edges, level=VDD, rise=40e-12, start_high=False):
+    """Alternating edges with linear ramps, the first one rising unless start_high."""
+    v = np.full_like(t, level if start_high else 0.0)
+    for number, edge in enumerate(edges):
+        ramp = np.clip((t - edge) / rise + 0.5, 0, 1) * level
+        rising = (number % 2 == 0) != start_high
+        v = v + ramp if rising else v - ramp
+    return v
+
+
+def record(fb_edge, release=13.1e-9, stop=24e-9):
+    t = np.arange(0, stop, STEP)
+    ref2x = pulse(t, [1e-9, 5e-9, 9e-9, 13e-9, 17e-9, 21e-9], start_high=True)
+    return t, ref2x, pulse(t, [release]), pulse(t, [fb_edge])
+
+
+# first error
+
+def test_first_error_against_the_edge_after_the_release_edge():
+    # released on the edge at 5 ns from the start, so the first comparison is at 21 ns
+    found = phases.first_error(*record(21.3e-9), VDD)
+    assert found["taken"] == pytest.approx(13e-9, abs=1e-13)
+    assert found["error"] == pytest.approx(300 * PS, abs=0.1 * PS)
+    early = phases.first_error(*record(20.85e-9), VDD)
+    assert early["error"] == pytest.approx(-150 * PS, abs=0.1 * PS)
+
+
+def test_first_error_fails_without_a_release_or_an_fb_edge():
+    t, ref2x, rstb, fb = record(21.3e-9)
+    with pytest.raises(pllbench.MeasureError):
+        phases.first_error(t, ref2x, np.zeros_like(t), fb, VDD)
+    with pytest.raises(pllbench.MeasureError):
+        phases.first_error(t, ref2x, rstb, np.zeros_like(t), VDD)
+    # fb high before the release
+    with pytest.raises(pllbench.MeasureError):
+        phases.first_error(t, ref2x, rstb, pulse(t, [3e-9]), VDD)
+
+
+def test_first_error_fails_when_fb_is_half_a_period_off():
+    with pytest.raises(pllbench.MeasureError):
+        phases.first_error(*record(25.2e-9, stop=27e-9), VDD)
+
+
+# clock lag
+
+def test_clock_lag_of_a_known_delay():
+    t = np.arange(0, 5e-9, 0.5 * PS)
+    main = np.sin(2 * np.pi * 4e9 * t + 0.3)
+    for delay in (20 * PS, 230 * PS):
+        delayed = np.sin(2 * np.pi * 4e9 * (t - delay) + 0.3)
+        assert phases.clock_lag(t, main, delayed, 4.5e-9) == pytest.approx(delay, abs=0.2 * PS)
+
+
+def test_clock_lag_fails_on_a_drifting_clock():
+    t = np.arange(0, 5e-9, 0.5 * PS)
+    main = np.sin(2 * np.pi * 4e9 * t)
+    drifting = np.sin(2 * np.pi * 4.1e9 * t)
+    with pytest.raises(pllbench.MeasureError):
+        phases.clock_lag(t, main, drifting, 4.5e-9)
+
+
+# runt window and release margin
+
+def staircase(delays, decision, runt=()):
+    """First fb edges of a delay sweep: a whole cycle later past the decision delay, and two cycles
+    later than the early side inside the runt delays."""
+    edges = np.where(delays >= decision, CYCLE, 0.0) + 8.4e-9
+    for low, high in runt:
+        edges[(delays >= low) & (delays <= high)] = 8.4e-9 + 2 * CYCLE
+    return edges
+
+
+def test_margin_of_a_known_window():
+    delays = np.arange(0, CYCLE, CYCLE / 64)
+    # window from 125 to 136.7 ps; the short way round from zero delay ends at the first point past
+    # it, 140.6 ps, which is 109.4 ps or 157.5 degrees back from the next cycle
+    edges = staircase(delays, 140 * PS, runt=[(124 * PS, 137 * PS)])
+    inside = phases.runt_points(delays, edges)
+    assert delays[inside].min() == pytest.approx(125 * PS)
+    assert delays[inside].max() == pytest.approx(136.71875 * PS)
+    assert phases.release_margin(delays, edges) == pytest.approx(157.5, abs=0.01)
+
+
+def test_margin_reads_the_window_from_either_side():
+    delays = np.arange(0, CYCLE, CYCLE / 64)
+    # near the end of the cycle the short way round is through zero
+    late = staircase(delays, 230 * PS, runt=[(220 * PS, 228 * PS)])
+    assert phases.release_margin(delays, late) == pytest.approx(360 * (250 - 230.46875) / 250, abs=0.01)
+    early = staircase(delays, 40 * PS, runt=[(30 * PS, 38 * PS)])
+    assert phases.release_margin(delays, early) == pytest.approx(360 * 27.34375 / 250, abs=0.01)
+
+
+def test_whole_cycle_steps_are_no_window():
+    delays = np.arange(0, CYCLE, CYCLE / 16)
+    edges = staircase(delays, 140 * PS)
+    # a capture that moves a cycle earlier as well
+    edges[delays >= 200 * PS] -= CYCLE
+    assert phases.runt_points(delays, edges).size == 0
+    with pytest.raises(pllbench.MeasureError):
+        phases.release_margin(delays, edges)
+
+
+def test_window_at_zero_delay_gives_no_margin():
+    delays = np.arange(0, CYCLE, CYCLE / 16)
+    edges = staircase(delays, 30 * PS, runt=[(0, 20 * PS)])
+    edges[delays >= 150 * PS] -= CYCLE
+    assert phases.release_margin(delays, edges) == 0.0
+
+
+def test_garbled_sweeps_fail():
+    delays = np.arange(0, CYCLE, CYCLE / 16)
+    edges = staircase(delays, 140 * PS, runt=[(120 * PS, 130 * PS)])
+    with pytest.raises(pllbench.MeasureError):
+        phases.release_margin(delays[::-1], edges)
+    with pytest.raises(pllbench.MeasureError):
+        phases.release_margin(delays, edges[:-1])
+    broken = edges.copy()
+    broken[3] = np.nan
+    with pytest.raises(pllbench.MeasureError):
+        phases.release_margin(delays, broken)
+    with pytest.raises(pllbench.MeasureError):
+        phases.release_margin(delays + CYCLE / 2, edges)
+
+
+# refinement
+
+def test_phase_refinement_rule():
+    # 30 ps is a continuous move, -220 ps a wrap of one cycle, +500 ps a runt, -130 ps a metastable point
+    assert not phases.phase_needs(30 * PS)
+    assert not phases.phase_needs(-220 * PS)
+    assert not phases.phase_needs(290 * PS)
+    assert phases.phase_needs(500 * PS)
+    assert phases.phase_needs(-500 * PS)
+    assert phases.phase_needs(-130 * PS)
+    assert phases.phase_needs(130 * PS)
+
+
+def test_refinement_bisects_only_flagged_pairs_and_wraps():
+    positions = [0.0, 45.0, 90.0, 135.0, 180.0, 225.0, 270.0, 315.0]
+    errors = np.array([0, 31, 62, 593, 124, 155, -64, -33]) * PS
+    middles = phases.to_refine(errors, positions, 360.0, 2.0, phases.phase_needs)
+    # 62 -> 593 and 593 -> 124 are runt steps; 155 -> -64 is a wrap; -33 -> 0 closes the circle
+    assert middles == [112.5, 157.5]
+    wrapped = phases.to_refine(np.array([0, 0, 0, 500]) * PS, [0.0, 90.0, 180.0, 270.0], 360.0, 2.0, phases.phase_needs)
+    assert wrapped == [225.0, 315.0]
+
+
+def test_refinement_stops_at_the_finest_spacing():
+    middles = phases.to_refine(np.array([0, 500]) * PS, [10.0, 11.5], 360.0, 2.0, phases.phase_needs)
+    assert middles == [190.75]
+
+
+def test_refinement_fails_on_garbled_input():
+    with pytest.raises(pllbench.MeasureError):
+        phases.to_refine(np.array([0, 1]) * PS, [10.0, 5.0], 360.0, 2.0, phases.phase_needs)
+    with pytest.raises(pllbench.MeasureError):
+        phases.to_refine(np.array([0, np.nan]) * PS, [0.0, 5.0], 360.0, 2.0, phases.phase_needs)
+    with pytest.raises(pllbench.MeasureError):
+        phases.to_refine(np.array([0.0]), [0.0], 360.0, 2.0, phases.phase_needs)
+
+
+# calibrated code
+
+def late_by(offset_ps, code, spread_ps=(-100, -50, 0, 50, 100, 150, 200, 250)):
+    """Errors of a release code whose code 1 errors centre on offset_ps."""
+    return np.array([offset_ps + value - (code - 1) * 250 for value in spread_ps]) * PS
+
+
+def search(offset_ps, window=100 * PS):
+    history = []
+    code = 1
+    while True:
+        history.append((code, late_by(offset_ps, code), window))
+        code, done = phases.next_code(history)
+        if done:
+            return code, [entry[0] for entry in history]
+
+
+def test_calibrated_code_walks_up_and_stops_at_the_flip():
+    # code 1 centred on +800 ps: codes 2, 3, 4 centre on +550, +300, +50 and code 5 on -200
+    code, visited = search(800 - 75)
+    assert visited == [1, 2, 3, 4, 5]
+    assert code == 4
+
+
+def test_calibrated_code_walks_down():
+    code, visited = search(-400 - 75)
+    assert visited == [1, 0]
+    assert code == 0
+
+
+def test_tie_goes_to_more_in_window_then_to_the_early_code():
+    # scores of +2 and -2
+    late = np.array([50, 60, 70, -200]) * PS
+    early = np.array([-50, -60, -300, 200]) * PS
+    assert phases.next_code([(1, late, 100 * PS), (2, early, 100 * PS)]) == (1, True)
+    assert phases.next_code([(2, early, 100 * PS), (1, late, 100 * PS)]) == (1, True)
+    wide_late = np.array([150, 160, 170, -200]) * PS
+    assert phases.next_code([(1, wide_late, 100 * PS), (2, early, 100 * PS)]) == (2, True)
+    even_early = np.array([-50, -60, -70, 200]) * PS
+    assert phases.next_code([(1, late, 100 * PS), (2, even_early, 100 * PS)]) == (2, True)
+    assert phases.next_code([(2, even_early, 100 * PS), (1, late, 100 * PS)]) == (2, True)
+
+
+def test_zero_score_and_range_end_stop_the_search():
+    assert phases.next_code([(3, np.array([10, -10]) * PS, 100 * PS)]) == (3, True)
+    assert phases.next_code([(7, np.array([10, 20]) * PS, 100 * PS)]) == (7, True)
+    assert phases.next_code([(0, np.array([-10, -20]) * PS, 100 * PS)]) == (0, True)
+
+
+def test_calibration_fails_on_garbled_errors():
+    with pytest.raises(pllbench.MeasureError):
+        phases.next_code([])
+    with pytest.raises(pllbench.MeasureError):
+        phases.next_code([(1, np.array([]), 100 * PS)])
+    with pytest.raises(pllbench.MeasureError):
+        phases.next_code([(1, np.array([np.nan, 10e-12]), 100 * PS)])
+
+
+# worst magnitude
+
+def test_worst_magnitude_in_both_orders():
+    assert phases.worst_magnitude(np.array([120, -280]) * PS) == pytest.approx(280 * PS)
+    assert phases.worst_magnitude(np.array([-280, 120]) * PS) == pytest.approx(280 * PS)
+    assert phases.worst_magnitude(np.array([-120, 280]) * PS) == pytest.approx(280 * PS)
+    assert phases.worst_magnitude(np.array([280, -120]) * PS) == pytest.approx(280 * PS)
+
+
+def test_worst_magnitude_fails_on_garbled_errors():
+    with pytest.raises(pllbench.MeasureError):
+        phases.worst_magnitude(np.array([]))
+    with pytest.raises(pllbench.MeasureError):
+        phases.worst_magnitude(np.array([10e-12, np.inf]))
