@@ -41,9 +41,10 @@ FIRST_WITHIN = 10.5e-9
 DELAY_STEPS = 16
 DELAY_FINEST = 1e-12
 DELAY_CODE = 1
-# source phase at the release edge for the delay sweep: rstb then reaches the retime master
-# near the middle of its open half, far from the delay at which its capture moves a cycle
-DELAY_SOURCE_PHASE = 160
+# source phase at the release edge for the delay sweep. rstb then reaches the retime master near
+# the middle of its open half, so the capture moves a cycle at about 190 ps of added delay, away from
+# the runt window, where a whole-cycle step beside it could hide the window's jump.
+DELAY_SOURCE_PHASE = 30
 JUMP = 100e-12
 MARGIN_MIN_DEG = 90
 

@@ -192,3 +192,8 @@ The plan was reviewed before design work by readers who had only the specificati
      - serious
      - dn_late is armed in wake release, relock and locked, and is disarmed while wake is low. The relock after a loss times out 625 cycles after the first return, checks the vtune window and runs the band search or the duty trim again (register map, reference loss, and ``doc/failures``, fb late gate stale and holdover relock loop).
      - Logic cases ``relock_miss`` (a pulse missed in the relock after wake and again in the relock after the return), ``holdover_repeated`` (one pulse missing every 1.5 µs for 10.5 µs), ``relock_band``, ``relock_band_fast`` and ``relock_trim``. Each failed on the old sequencer.
+   * - H1
+     - A release retimed through CMOS gates can sit on div2_cml's decision point at one corner. The runt window lies at 110 to 130° of tank phase at ss, about 214° at tt and 267° at ff, while the delay of a CMOS retime path moves the other way round the cycle over corners, so a release centred at tt lands in the window at ss. A sweep of the source phase moves only the capture edge and cannot show it.
+     - serious
+     - div2_cml is released through div2_retime, a master-slave pair of CML latches of div2_core's own kind clocked by the tank through the same coupling. Its slave opens on the tank phase opposite to the point where div2_core's master closes and drives div2_core's reset steering pairs directly and its run switches through one source follower, with no CMOS stage between. div16_tspc keeps its CMOS release.
+     - Row ``release_margin`` of the ``realign_phases`` bench, which sweeps a bench-only delay on div2_retime's clock over one VCO cycle, at three corners. Row ``realign_error`` of the same bench over the tank phase at the calibrated code. Row ``release_step`` of the ``divider_release`` bench on the new circuit.
