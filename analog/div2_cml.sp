@@ -91,8 +91,8 @@ xseln_p seln ennb vdd vdd sg13_lv_pmos w=2u l=0.13u $ two select gates, static
 * runp cannot turn the run switches off at cml levels, so a follower moves it down one vgs
 * into runl. Its rise, the release, is driven by the follower itself.
 xfol_en fold enb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ cuts the follower when off, about 20 mv drop
-xfol fold runp runl vss sg13_lv_nmos w=12u l=0.13u ng=2 $ charges both run gates in about 15 ps
-xfol_sink runl ibias vss vss sg13_lv_nmos w=4u l=0.13u $ 4 units, 0.2 ma, pulls runl to vss when runp is low
+xfol fold runp runl vss sg13_lv_nmos w=12u l=0.13u ng=2 $ near threshold at 50 ua, charges both run gates in about 15 ps
+xfol_sink runl ibias vss vss sg13_lv_nmos w=1u l=0.13u $ one unit, 50 ua, keeps the follower's vgs small so runl reaches 0.65 v at ss
 xfol_off runl enb vss vss sg13_lv_nmos w=1u l=0.13u $ holds runl low when off
 
 * master latch, mp = not q2p while ckp is high
@@ -104,7 +104,7 @@ xmhp mp mn mhs vss sg13_lv_nmos w=16u l=0.13u ng=4 $ free-runs near 3 ghz, locks
 xmhn mn mp mhs vss sg13_lv_nmos w=16u l=0.13u ng=4 $ matches xmhp
 xmcp mds ckp mcs vss sg13_lv_nmos w=10u l=0.13u ng=4 $ 10 units, 0.5 ma at the crossing
 xmcn mhs ckn mcs vss sg13_lv_nmos w=10u l=0.13u ng=4 $ matches xmcp
-xmrun mcs runl vss vss sg13_lv_nmos w=40u l=0.13u ng=8 $ about 30 mv drop at the follower's 0.65 v gate
+xmrun mcs runl vss vss sg13_lv_nmos w=60u l=0.13u ng=12 $ wide for its 0.6 v gate from the follower, about 40 mv drop at ss
 xmreset mreset ibias vss vss sg13_lv_nmos w=16u l=0.13u ng=4 $ 16 units, 0.8 ma into mp or mn
 xmclr mclr runn mreset vss sg13_lv_nmos w=8u l=0.13u ng=2 $ steers the reset current while runn is high
 xmdump mdump runp mreset vss sg13_lv_nmos w=8u l=0.13u ng=2 $ takes it to vdd once runp is high
@@ -121,7 +121,7 @@ xshp q2p q2n shs vss sg13_lv_nmos w=16u l=0.13u ng=4 $ free-runs near 3 ghz, loc
 xshn q2n q2p shs vss sg13_lv_nmos w=16u l=0.13u ng=4 $ matches xshp
 xscn sds ckn scs vss sg13_lv_nmos w=10u l=0.13u ng=4 $ 10 units, 0.5 ma at the crossing
 xscp shs ckp scs vss sg13_lv_nmos w=10u l=0.13u ng=4 $ matches xscn
-xsrun scs runl vss vss sg13_lv_nmos w=40u l=0.13u ng=8 $ as xmrun
+xsrun scs runl vss vss sg13_lv_nmos w=60u l=0.13u ng=12 $ as xmrun
 xsreset sreset ibias vss vss sg13_lv_nmos w=16u l=0.13u ng=4 $ 16 units, 0.8 ma into q2p or q2n
 xsclr sclr runn sreset vss sg13_lv_nmos w=8u l=0.13u ng=2 $ as xmclr
 xsdump sdump runp sreset vss sg13_lv_nmos w=8u l=0.13u ng=2 $ as xmdump
