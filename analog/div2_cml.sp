@@ -88,12 +88,13 @@ xseln_n seln ennb vss vss sg13_lv_nmos w=1u l=0.13u $ two select gates, static
 xseln_p seln ennb vdd vdd sg13_lv_pmos w=2u l=0.13u $ two select gates, static
 
 * run level shift
-* runp cannot turn the run switches off at cml levels, so a follower moves it down one vgs
-* into runl. Its rise, the release, is driven by the follower itself.
+* runp cannot turn the run switches off at cml levels, so a follower moves it down one vgs into runl,
+* and a pmos driven by runn then lifts runl to vdd so that the run switches settle as hard as a logic drive.
 xfol_en fold enb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ cuts the follower when off, about 20 mv drop
 xfol fold runp runl vss sg13_lv_nmos w=12u l=0.13u ng=2 $ near threshold at 50 ua, charges both run gates in about 15 ps
 xfol_sink runl ibias vss vss sg13_lv_nmos w=1u l=0.13u $ one unit, 50 ua, keeps the follower's vgs small so runl reaches 0.65 v at ss
 xfol_off runl enb vss vss sg13_lv_nmos w=1u l=0.13u $ holds runl low when off
+xrun_pu runl runn vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 $ lifts both run gates to vdd within about 0.2 ns, off while runn is at vdd
 
 * master latch, mp = not q2p while ckp is high
 xrmp vdd mp vss rppd w=2u l=5.6u $ 780 ohm, gain for a 0.6 v p-p clock
