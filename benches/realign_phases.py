@@ -41,10 +41,12 @@ FIRST_WITHIN = 10.5e-9
 DELAY_STEPS = 16
 DELAY_FINEST = 1e-12
 DELAY_CODE = 1
-# source phase at the release edge for the delay sweep. rstb then reaches the retime master near
-# the middle of its open half, so the capture moves a cycle at about 190 ps of added delay, away from
-# the runt window, where a whole-cycle step beside it could hide the window's jump.
-DELAY_SOURCE_PHASE = 30
+# phase of the retime clock at the release edge in the delay sweep. It is held while div2_core's clock
+# is advanced by the added delay, so rstb meets the retime master at the same point of its clock in
+# every run (30 to 60 degrees into its open half over the corners) and only the release moves against
+# div2_core. A fixed tank with a delayed retime clock would also move rstb against the retime master,
+# whose output then follows rstb through its open half and not the delay.
+DELAY_SOURCE_PHASE = 290
 JUMP = 100e-12
 MARGIN_MIN_DEG = 90
 
@@ -109,11 +111,10 @@ def clock_lag(t, main, delayed, until, cycle=CYCLE, count=8):
     return float(np.mean(lags))
 
 
-def circular_steps(values, cycle_wrap=True):
-    """Differences of each value to the next, the last to the first when the sweep wraps."""
+def circular_steps(values):
+    """Differences of each value to the next, and of the last to the first."""
     values = np.asarray(values, dtype=float)
-    following = np.roll(values, -1) if cycle_wrap else values[1:]
-    return following - values[:following.size]
+    return np.roll(values, -1) - values
 
 
 def runt_points(delays, edges, cycle=CYCLE, jump=JUMP):
@@ -155,20 +156,28 @@ def checked_sweep(delays, edges, cycle):
 def release_margin(delays, edges, cycle=CYCLE, jump=JUMP):
     """Distance in degrees of tank phase from zero added delay to the nearest edge of a runt window.
 
-    An edge is placed at the last point outside the window, so the figure is a lower bound.
+    An edge is placed at the last point outside the window, so the figure is a lower bound. Where no
+    point lies in a window, the window is narrower than the sweep's finest step and lies between the
+    two points across which the first fb edge moves by one cycle, and those points bound it.
     """
     delays, edges = checked_sweep(delays, edges, cycle)
-    inside = np.zeros(delays.size, dtype=bool)
+    count = delays.size
+    inside = np.zeros(count, dtype=bool)
     inside[runt_points(delays, edges, cycle, jump)] = True
-    if not inside.any():
-        raise bench.MeasureError("no runt window over the delay sweep, so its distance cannot be read")
     if inside.all():
         raise bench.MeasureError("every point of the delay sweep is in the runt window")
     if inside[0]:
         return 0.0
-    count = delays.size
-    bounds = [delays[index] for index in range(count)
-              if not inside[index] and (inside[(index - 1) % count] or inside[(index + 1) % count])]
+    if inside.any():
+        bounds = [delays[index] for index in range(count)
+                  if not inside[index] and (inside[(index - 1) % count] or inside[(index + 1) % count])]
+    else:
+        steps = circular_steps(edges)
+        moves = np.nonzero(np.abs(np.abs(steps) - cycle) <= jump)[0]
+        if moves.size == 0:
+            raise bench.MeasureError("the first fb edge moves by no whole cycle over the delay sweep, "
+                                     "so the runt window cannot be placed")
+        bounds = [delays[index] for move in moves for index in (move, (move + 1) % count)]
     distances = [min(bound, cycle - bound) for bound in bounds]
     return float(360.0 * min(distances) / cycle)
 
@@ -351,7 +360,8 @@ def delay_sweep(env):
     results = {}
 
     def run_delays(delays):
-        jobs = [(env["dir"] / f"delay{delay * 1e12:07.3f}", phase_deck(env, DELAY_CODE, DELAY_SOURCE_PHASE, delay))
+        jobs = [(env["dir"] / f"delay{delay * 1e12:07.3f}",
+                 phase_deck(env, DELAY_CODE, (DELAY_SOURCE_PHASE + 360 * F_VCO * delay) % 360, delay))
                 for delay in delays]
         for delay, data in zip(delays, bench.run_all(jobs, PARALLEL_RUNS)):
             results[delay] = delay_point(data, vdd)

@@ -106,14 +106,21 @@ def test_margin_reads_the_window_from_either_side():
     assert phases.release_margin(delays, early) == pytest.approx(360 * 27.34375 / 250, abs=0.01)
 
 
-def test_whole_cycle_steps_are_no_window():
+def test_a_window_too_narrow_to_sample_lies_at_the_cycle_step():
     delays = np.arange(0, CYCLE, CYCLE / 16)
-    edges = staircase(delays, 140 * PS)
-    # a capture that moves a cycle earlier as well
-    edges[delays >= 200 * PS] -= CYCLE
+    # the divider's clock is advanced by the delay, so the edge falls with it and steps up one cycle
+    # between 125 and 140.6 ps, 109.4 ps or 157.5 degrees back from the next cycle
+    edges = 8.4e-9 - delays + np.where(delays >= 140 * PS, CYCLE, 0.0)
     assert phases.runt_points(delays, edges).size == 0
+    assert phases.release_margin(delays, edges) == pytest.approx(157.5, abs=0.01)
+    early = 8.4e-9 - delays + np.where(delays >= 40 * PS, CYCLE, 0.0)
+    assert phases.release_margin(delays, early) == pytest.approx(360 * 31.25 / 250, abs=0.01)
+
+
+def test_a_sweep_without_a_cycle_step_fails():
+    delays = np.arange(0, CYCLE, CYCLE / 16)
     with pytest.raises(pllbench.MeasureError):
-        phases.release_margin(delays, edges)
+        phases.release_margin(delays, np.full(delays.size, 8.4e-9))
 
 
 def test_window_at_zero_delay_gives_no_margin():
