@@ -15,7 +15,8 @@ CYCLE = release.CYCLE
 OMEGA = 2 * np.pi * F_VCO
 REF2X_PERIOD = bench.REF_PERIOD / 2
 AMPLITUDE = release.AMPLITUDE
-STEP = release.STEP
+# a 4 ps largest step stopped with too small a time step on the release edge at ff
+STEP = 3e-12
 PARALLEL_RUNS = 4
 
 # tank seen from the divider inputs, each side against vdd: the coil half (0.6 nH, q = 10 at 4 GHz)

@@ -12,7 +12,7 @@ Every analog block is one hand-written SPICE subcircuit in `analog/`, named as i
 | lpf | vc vtune vcap hold preset vpreset vdd vss | R1 and C1 from vc to ground with C1's top plate on vcap, C2 from vc, R3 and C3 to vtune; hold opens C1, preset ties C1 to vpreset |
 | vco | outp outn vtune band0 … band3 en ibias_vco vpreset vdd vss | NMOS cross-coupled LC oscillator; band 0 has every bank capacitor on and is the lowest frequency; frequency rises with vtune. The drawn core (`layout/vco_core.py`); the loop simulates its extracted netlist |
 | coil | lp ln tap vss | pi model of the 1.2 nH differential coil, Q of 10 at 4 GHz, outside the drawn core; the loop joins lp and ln to outp and outn and the centre tap to vdd |
-| div2_cml | inp inn en rstb rel0 ibias q2p q2n vdd vss | CML divide-by-2; rstb low holds one of two states, chosen by rel0 (see Release state) |
+| div2_cml | inp inn en rstb rel0 ibias q2p q2n vdd vss | CML divide-by-2 (div2_core) released by a CML flop clocked by the tank (div2_retime); rstb low holds one of two states, chosen by rel0 (see Release state and Retimed release) |
 | cml2cmos | inp inn en ibias out vdd vss | 2 GHz CML to rail-to-rail CMOS |
 | div16_tspc | clk rstb rel1 rel2 fb vdd vss | four TSPC divide-by-2 stages with a retimed output; rel1 and rel2 move the first fb edge after the release one and two clk periods earlier |
 | cmlbuf | inp inn en ibias outp outn vdd vss | CML output buffer into 300 fF a side |
@@ -20,7 +20,7 @@ Every analog block is one hand-written SPICE subcircuit in `analog/`, named as i
 
 The bias outputs are used as follows: ibias_cp by the pump, ibias_vco by the VCO tail, ibias_cml0 by div2_cml, ibias_cml1 by cml2cmos and ibias_cml2 by cmlbuf.
 
-After rstb_div is released, div2_cml leaves reset on the first falling inp edge that comes at least about 0.9 input cycles later, and div16_tspc gives its first rising fb edge on the 16th rising clk edge, the first of which samples the release. The release is not synchronous to the VCO, so the first fb edge moves by one VCO period with the release phase. The loop benches measure this delay in a timing run and place the release so that the first comparison starts with the wanted phase error.
+After rstb_div is released, div2_retime passes the release to div2_core at a fixed phase of the tank, and div16_tspc gives its first rising fb edge on the 16th rising clk edge, the first of which samples the release. The release is not synchronous to the VCO, so the first fb edge moves by one VCO period with the release phase. The loop benches measure this delay in a timing run and place the release so that the first comparison starts with the wanted phase error.
 
 ## Release state
 
@@ -41,4 +41,21 @@ The divider_release bench drives div2_cml, cml2cmos and div16_tspc with the pll'
 
 Every step lies between 249.9 and 250.0 ps at each corner, and the fb period after the first edge is 8 ns within 0.22 ps with a duty of 50.37, 50.49 and 50.24 % at tt, ss and ff. At code 1 the release-to-fb delay is within 0.2 ps of the dividers without the code inputs in the same deck at the same step, run outside sign-off.
 
-The first fb edge follows the tank phase at the release. The divider_release_phases bench repeats code 1 at ss with the tank shifted in 45° steps (`signoff sim`, commit 41c29e4), and the delay falls with the phase from 8.673 to 8.454 ns, 218.7 ps over the eight phases and one VCO cycle over a whole turn, with its step between 90 and 135°. Within about 25° of that step at ss, and a few degrees at tt and ff, the first q2 pulse is too narrow for cml2cmos, and the first fb edge comes 500 to 750 ps later (see `doc/failures/`). This was measured at code 1, and the dividers without the code inputs behave the same.
+These figures and the phase sweep below were taken on the CMOS release that preceded div2_retime. The divider_release_phases bench repeated code 1 at ss with the tank shifted in 45° steps (`signoff sim`, commit 41c29e4), and the delay fell with the phase from 8.673 to 8.454 ns, 218.7 ps over the eight phases and one VCO cycle over a whole turn, with its step between 90 and 135°. Within about 25° of that step at ss, and a few degrees at tt and ff, the first q2 pulse was too narrow for cml2cmos, and the first fb edge came 500 to 750 ps later (see `doc/failures/`).
+
+## Retimed release
+
+div2_cml contains div2_core, the divide-by-2 itself, and div2_retime, which passes rstb to div2_core on a fixed phase of the tank. div2_retime is a master-slave pair of CML latches of div2_core's own kind, with rppd loads, mirror-biased clock pairs and the same ac coupling to inp and inn. The master follows rstb while ckp is high, and the slave passes it on while ckn is high, so runp rises about 100° after the falling ckp crossing, which is the point where div2_core's master closes. A single latch would pass rstb straight through its open half and release anywhere in it.
+
+runp and runn drive div2_core without a logic gate between. Each latch of div2_core has its reset current steered by a differential pair, into mp or q2p (mn or q2n with rel0 low) while runn is high and into vdd once runp is high. The run switches under the clock pairs need a gate below their threshold in reset, which CML levels do not reach, so runl is taken from runp through an NMOS source follower and lifted to VDD by a PMOS driven by runn. div16_tspc keeps its CMOS release.
+
+| Net | In reset | Running |
+|---|---|---|
+| runp, runn | VDD − 0.6 V, VDD | VDD, VDD − 0.6 V |
+| runl | about 0.15 V | VDD less the follower sink's drop |
+| reset current (0.8 mA a latch) | into mp and q2p, or mn and q2n | into vdd |
+
+The realign_phases bench runs realign, div2_cml (or div2_retime and div2_core apart), cml2cmos and div16_tspc with the pll's wire loads. The tank is modelled on each side as a sine source of 0.175 V around VDD through the coil's parallel loss resistance (151 Ω, from 0.6 nH and a Q of 10 at 4 GHz) into the coil and the capacitance that resonates it at 4 GHz (2.64 pF less the divider's own input load), so the source sees the tank's impedance at the fundamental and at its harmonics. ref2x is an ideal 125 MHz source and wake rises once, and realign releases on the rising ref2x edge after the second falling one.
+
+The bench makes two sweeps. In the first, div2_retime is driven from its own copy of the tank while div2_core's tank is advanced by an added delay, in 16 steps over one VCO cycle and in steps down to 1 ps wherever the first fb edge jumps by more than 100 ps. The retime clock keeps its phase against ref2x, so rstb meets the retime master at the same point in every run. A runt window is where the first fb edge is later than a neighbour by more than one VCO cycle plus 100 ps, and release_margin is the tank phase from zero added delay to the last point outside it, the short way round. In the second sweep the tank phase at the release edge is stepped in 45° steps and refined wherever neighbours differ by more than 50 ps from zero and from one VCO cycle. From code 1 the mean sign of the errors moves the code one step until the sign flips, the logic's rule picks between the last two codes, and realign_error is the largest magnitude at that code.
+
