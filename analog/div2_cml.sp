@@ -91,10 +91,10 @@ xseln_p seln ennb vdd vdd sg13_lv_pmos w=2u l=0.13u $ two select gates, static
 * runp cannot turn the run switches off at cml levels, so a follower moves it down one vgs into runl,
 * and a pmos driven by runn then lifts runl to vdd so that the run switches settle as hard as a logic drive.
 xfol_en fold enb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ cuts the follower when off, about 20 mv drop
-xfol fold runp runl vss sg13_lv_nmos w=12u l=0.13u ng=2 $ near threshold at 50 ua, charges both run gates in about 15 ps
-xfol_sink runl ibias vss vss sg13_lv_nmos w=1u l=0.13u $ one unit, 50 ua, keeps the follower's vgs small so runl reaches 0.65 v at ss
+xfol fold runp runl vss sg13_lv_nmos w=12u l=0.13u ng=2 $ near threshold at 50 ua, gives the fast first part of the run gates' rise
+xfol_sink runl ibias vss vss sg13_lv_nmos w=1u l=0.13u $ one unit, 50 ua, keeps the follower's vgs small so runl reaches 0.62 v at ss on it alone
 xfol_off runl enb vss vss sg13_lv_nmos w=1u l=0.13u $ holds runl low when off
-xrun_pu runl runn vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 $ lifts both run gates to vdd within about 0.2 ns, off while runn is at vdd
+xrun_pu runl runn vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 $ lifts both run gates to vdd, the last 0.4 v over about 2 ns at tt; off while runn is at vdd
 
 * master latch, mp = not q2p while ckp is high
 xrmp vdd mp vss rppd w=2u l=5.6u $ 780 ohm, gain for a 0.6 v p-p clock
@@ -105,7 +105,7 @@ xmhp mp mn mhs vss sg13_lv_nmos w=16u l=0.13u ng=4 $ free-runs near 3 ghz, locks
 xmhn mn mp mhs vss sg13_lv_nmos w=16u l=0.13u ng=4 $ matches xmhp
 xmcp mds ckp mcs vss sg13_lv_nmos w=10u l=0.13u ng=4 $ 10 units, 0.5 ma at the crossing
 xmcn mhs ckn mcs vss sg13_lv_nmos w=10u l=0.13u ng=4 $ matches xmcp
-xmrun mcs runl vss vss sg13_lv_nmos w=60u l=0.13u ng=12 $ wide for its 0.6 v gate from the follower, about 40 mv drop at ss
+xmrun mcs runl vss vss sg13_lv_nmos w=60u l=0.13u ng=12 $ wide for the follower-level gate early in the release, 11 mv drop at tt once runl is up
 xmreset mreset ibias vss vss sg13_lv_nmos w=16u l=0.13u ng=4 $ 16 units, 0.8 ma into mp or mn
 xmclr mclr runn mreset vss sg13_lv_nmos w=8u l=0.13u ng=2 $ steers the reset current while runn is high
 xmdump mdump runp mreset vss sg13_lv_nmos w=8u l=0.13u ng=2 $ takes it to vdd once runp is high
