@@ -60,7 +60,7 @@ A later clean-clone run of `.ci/run` on commit 80f9188, with the release state c
 | dummy_margin (own row), same | ≥ 60° | 71.6 | 73.8 | 69.6 |
 | sink_margin (own row), same | ≥ 60° | 116.2 | 110.0 | 124.7 | schematic, cp_loop | schematic, cp_loop |
 | pump_sign (own row) | 1 | 1 | 1 | 1 | transistors, pump_sign |
-| release_step (own row), 8 release state codes | ≤ 20 ps | 0.1 | 0.1 | 0.1 | schematic dividers from an ideal tank, divider_release (`signoff sim`, commit 41c29e4, not in the CI run) |
+| release_step (own row), 8 release state codes | ≤ 20 ps | 4.6 | 6.5 | 3.7 | schematic dividers from an ideal tank, divider_release (`signoff sim`, commit 3cae2a7, not in the CI run) |
 | release_margin (own row), tank phase from the retimed release to div2_cml's runt window | ≥ 90° | 83.0 | 119.5 | 40.8 | schematic, realign_phases (`signoff sim`, tt on 3cae2a7, ss and ff on c6b5f5e), missed at tt and ff |
 | realign_error (own row), worst first fb error over the tank phase at the calibrated code | ≤ 300 ps | 116.5 (code 4) | missed, not completed |  not measured | schematic, realign_phases (`signoff sim`, tt on 3cae2a7, ss on c6b5f5e stopped after code 1) |
 | pump_current_up (own row) | 380 to 420 µA | 400.8 | 396.2 | 405.8 | schematic with an ideal 50 µA bias, cp |

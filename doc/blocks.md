@@ -26,22 +26,22 @@ After rstb_div is released, div2_retime passes the release to div2_core at a fix
 
 The release state code c on rel0, rel1 and rel2 (rel0 is bit 0) sets the state in which the dividers wait in reset, and moves the first fb edge after the release earlier by c − 1 VCO cycles. Code 1 is the reset state described above, and benches that do not calibrate tie the code to 1. With rel0 high, div2_cml draws its reset current from mp and q2p, and with rel0 low from mn and q2n, so that its first rising q2p edge, and every later one, comes one input cycle later. In div16_tspc, rel1 lets the second synchroniser flop take rstb beside the first, so that stage 1 leaves reset one clk edge earlier. rel2 releases stages 2 and 3 together with stage 1, while ck2 is still low, instead of on the first rising ck2 edge, which is two clk edges earlier. The code is read only at the release and may change at any other time.
 
-The divider_release bench drives div2_cml, cml2cmos and div16_tspc with the pll's wire loads from an ideal 4.0 GHz tank (0.175 V a side through 100 Ω) and releases rstb once, with the tank at the same phase for every code. It reads the release to the first rising fb edge at each code and requires the next fb period to be 8 ns with one falling edge in it. The release_step row holds each step between adjacent codes to 250 ± 20 ps. The figures below are from `signoff sim` at each corner on commit 41c29e4, at a 4 ps step.
+The divider_release bench drives div2_cml, cml2cmos and div16_tspc with the pll's wire loads from an ideal 4.0 GHz tank (0.175 V a side through 100 Ω) and releases rstb once, with the tank at the same phase for every code. It reads the release to the first rising fb edge at each code and requires the next fb period to be 8 ns with one falling edge in it. The release_step row holds each step between adjacent codes to 250 ± 20 ps. The figures below are from `signoff sim` at each corner on commit 3cae2a7, whose divider circuit is that of commit c0e2a78, at a 4 ps step.
 
 | Code | rel2 rel1 rel0 | First fb edge against code 1 | Release to first fb, tt | ss | ff |
 |---|---|---|---|---|---|
-| 0 | 0 0 0 | 1 cycle later | 8.592 ns | 8.766 ns | 8.481 ns |
-| 1 | 0 0 1 | | 8.342 ns | 8.517 ns | 8.231 ns |
-| 2 | 0 1 0 | 1 cycle earlier | 8.092 ns | 8.267 ns | 7.981 ns |
-| 3 | 0 1 1 | 2 cycles earlier | 7.842 ns | 8.017 ns | 7.731 ns |
-| 4 | 1 0 0 | 3 cycles earlier | 7.592 ns | 7.767 ns | 7.481 ns |
-| 5 | 1 0 1 | 4 cycles earlier | 7.342 ns | 7.517 ns | 7.231 ns |
-| 6 | 1 1 0 | 5 cycles earlier | 7.092 ns | 7.267 ns | 6.981 ns |
-| 7 | 1 1 1 | 6 cycles earlier | 6.842 ns | 7.017 ns | 6.731 ns |
+| 0 | 0 0 0 | 1 cycle later | 8.842 ns | 9.018 ns | 8.481 ns |
+| 1 | 0 0 1 | | 8.597 ns | 8.774 ns | 8.235 ns |
+| 2 | 0 1 0 | 1 cycle earlier | 8.342 ns | 8.518 ns | 7.981 ns |
+| 3 | 0 1 1 | 2 cycles earlier | 8.097 ns | 8.274 ns | 7.735 ns |
+| 4 | 1 0 0 | 3 cycles earlier | 7.842 ns | 8.018 ns | 7.481 ns |
+| 5 | 1 0 1 | 4 cycles earlier | 7.597 ns | 7.774 ns | 7.235 ns |
+| 6 | 1 1 0 | 5 cycles earlier | 7.342 ns | 7.518 ns | 6.981 ns |
+| 7 | 1 1 1 | 6 cycles earlier | 7.097 ns | 7.274 ns | 6.735 ns |
 
-Every step lies between 249.9 and 250.0 ps at each corner, and the fb period after the first edge is 8 ns within 0.22 ps with a duty of 50.37, 50.49 and 50.24 % at tt, ss and ff. At code 1 the release-to-fb delay is within 0.2 ps of the dividers without the code inputs in the same deck at the same step, run outside sign-off.
+Every step lies between 245.4 and 254.6 ps at tt, 243.6 and 256.5 ps at ss and 246.3 and 253.7 ps at ff, longer and shorter in turn as rel0 changes, and release_step reads 4.6, 6.5 and 3.7 ps. The fb period after the first edge is 8 ns within 0.35 ps with a duty of 50.38, 50.49 and 50.24 %. div2_retime adds about 0.26 ns at code 1 against the CMOS release (8.597 against 8.342 ns at tt).
 
-These figures and the phase sweep below were taken on the CMOS release that preceded div2_retime. The divider_release_phases bench repeated code 1 at ss with the tank shifted in 45° steps (`signoff sim`, commit 41c29e4), and the delay fell with the phase from 8.673 to 8.454 ns, 218.7 ps over the eight phases and one VCO cycle over a whole turn, with its step between 90 and 135°. Within about 25° of that step at ss, and a few degrees at tt and ff, the first q2 pulse was too narrow for cml2cmos, and the first fb edge came 500 to 750 ps later (see `doc/failures/`).
+The phase sweep below was taken on the CMOS release that preceded div2_retime. The divider_release_phases bench repeated code 1 at ss with the tank shifted in 45° steps (`signoff sim`, commit 41c29e4), and the delay fell with the phase from 8.673 to 8.454 ns, 218.7 ps over the eight phases and one VCO cycle over a whole turn, with its step between 90 and 135°. Within about 25° of that step at ss, and a few degrees at tt and ff, the first q2 pulse was too narrow for cml2cmos, and the first fb edge came 500 to 750 ps later (see `doc/failures/`).
 
 ## Retimed release
 
