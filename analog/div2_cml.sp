@@ -18,7 +18,7 @@ xrbn ibias ckn vss rppd w=0.5u l=10u $ matches xrbp
 * data from realign
 xrstbn_n rstbn rstb vss vss sg13_lv_nmos w=0.5u l=0.13u $ one data gate
 xrstbn_p rstbn rstb vdd vdd sg13_lv_pmos w=1u l=0.13u $ one data gate
-xen_sw tail en vss vss sg13_lv_nmos w=10u l=0.13u ng=2 $ cuts both latches when off, about 20 mv drop
+xen_sw tail en vss vss sg13_lv_nmos w=10u l=0.13u ng=2 $ cuts both latches when off, about 50 mv drop at tt
 
 * master latch, ap = rstb while ckp is high
 xrap vdd ap vss rppd w=1u l=7u $ 2 k, same swing as div2_core at 0.4 of its current
