@@ -47,7 +47,7 @@ The phase sweep below was taken on the CMOS release that preceded div2_retime. T
 
 div2_cml contains div2_core, the divide-by-2 itself, and div2_retime, which passes rstb to div2_core on a fixed phase of the tank. div2_retime is a master-slave pair of CML latches of div2_core's own kind, with rppd loads, mirror-biased clock pairs and the same ac coupling to inp and inn. The master follows rstb while ckp is high, and the slave passes it on while ckn is high, so runp rises about 100° after the falling ckp crossing, which is the point where div2_core's master closes. A single latch would pass rstb straight through its open half and release anywhere in it.
 
-div2_retime adds about 13 fF to each tank node. With it, vco_tune gives tune_high 4.1314 GHz at ss and 4.4098 GHz at ff, tune_low 3.5425 and 3.8402 GHz, band_overlap 49.44 and 61.87 %, vco_stress 1.1564 and 1.2859 V and band_lock_step 0.3052 and 0.2518 V (`signoff sim` on commit 7ac76a2, whose divider circuit is that of c0e2a78). tt was not run.
+div2_retime adds an estimated 13 fF to each tank node. With it, vco_tune gives tune_high 4.1314 GHz at ss and 4.4098 GHz at ff, tune_low 3.5425 and 3.8402 GHz, band_overlap 49.44 and 61.87 %, vco_stress 1.1564 and 1.2859 V and band_lock_step 0.3052 and 0.2518 V (`signoff sim` on commit 7ac76a2, whose divider circuit is that of c0e2a78). tt was not run.
 
 runp and runn drive div2_core without a logic gate between. Each latch of div2_core has its reset current steered by a differential pair, into mp or q2p (mn or q2n with rel0 low) while runn is high and into vdd once runp is high. The run switches under the clock pairs need a gate below their threshold in reset, which CML levels do not reach, so runl is taken from runp through an NMOS source follower and lifted to VDD by a PMOS driven by runn. div16_tspc keeps its CMOS release.
 
