@@ -196,4 +196,4 @@ The plan was reviewed before design work by readers who had only the specificati
      - A release retimed through CMOS gates can sit on div2_cml's decision point at one corner. The runt window lies at 110 to 130° of tank phase at ss, about 214° at tt and 267° at ff, while the delay of a CMOS retime path moves the other way round the cycle over corners, so a release centred at tt lands in the window at ss. A sweep of the source phase moves only the capture edge and cannot show it.
      - serious
      - div2_cml is released through div2_retime, a master-slave pair of CML latches of div2_core's own kind clocked by the tank through the same coupling. Its slave opens on the tank phase opposite to the point where div2_core's master closes and drives div2_core's reset steering pairs directly and its run switches through one source follower, with no CMOS stage between. div16_tspc keeps its CMOS release.
-     - Row ``release_margin`` of the ``realign_phases`` bench, which sweeps a bench-only delay on div2_retime's clock over one VCO cycle, at three corners. Row ``realign_error`` of the same bench over the tank phase at the calibrated code. Row ``release_step`` of the ``divider_release`` bench on the new circuit. release_margin reads 83.0°, 119.5° and 40.8° at tt, ss and ff, because div2_core's runt window moves round the cycle against the release over corners, and realign_error 116.5 ps at tt and a miss at ss (item ``realign`` in ``signoff/pending``).
+     - Row ``release_margin`` of the ``realign_phases`` bench, which sweeps a bench-only delay on div2_retime's clock over one VCO cycle, at three corners. Row ``realign_error`` of the same bench over the tank phase at the calibrated code. Row ``release_step`` of the ``divider_release`` bench on the new circuit. release_margin reads 83.0°, 119.5° and 40.8° at tt, ss and ff, because div2_core's runt window moves round the cycle against the release over corners, and realign_error 116.5 ps at tt, 210.9 ps at ff and a miss at ss (item ``realign`` in ``signoff/pending``).

@@ -61,8 +61,8 @@ A later clean-clone run of `.ci/run` on commit 80f9188, with the release state c
 | sink_margin (own row), same | ≥ 60° | 116.2 | 110.0 | 124.7 | schematic, cp_loop | schematic, cp_loop |
 | pump_sign (own row) | 1 | 1 | 1 | 1 | transistors, pump_sign |
 | release_step (own row), 8 release state codes | ≤ 20 ps | 4.6 | 6.5 | 3.7 | schematic dividers from an ideal tank, divider_release (`signoff sim`, commit 3cae2a7, not in the CI run) |
-| release_margin (own row), tank phase from the retimed release to div2_cml's runt window | ≥ 90° | 83.0 | 119.5 | 40.8 | schematic, realign_phases (`signoff sim`, tt on 3cae2a7, ss and ff on c6b5f5e), missed at tt and ff |
-| realign_error (own row), worst first fb error over the tank phase at the calibrated code | ≤ 300 ps | 116.5 (code 4) | missed, not completed |  not measured | schematic, realign_phases (`signoff sim`, tt on 3cae2a7, ss on c6b5f5e stopped after code 1) |
+| release_margin (own row), tank phase from the retimed release to div2_cml's runt window | ≥ 90° | 83.0 | 119.5 | 40.8 | schematic, realign_phases (`signoff sim`, tt on 3cae2a7, ss on c6b5f5e, ff on 70e80a0), missed at tt and ff |
+| realign_error (own row), worst first fb error over the tank phase at the calibrated code | ≤ 300 ps | 116.5 (code 4) | missed, not completed | 210.9 (code 3) | schematic, realign_phases (`signoff sim`, tt on 3cae2a7, ss on c6b5f5e stopped after code 1, ff on 70e80a0) |
 | pump_current_up (own row) | 380 to 420 µA | 400.8 | 396.2 | 405.8 | schematic with an ideal 50 µA bias, cp |
 | pump_current_down (own row) | 380 to 420 µA | 400.5 | 396.1 | 405.1 | schematic with an ideal 50 µA bias, cp |
 | pump_match (own row) | ≤ 5 % | 0.42 | 0.22 | 0.87 | schematic with an ideal 50 µA bias, cp |
@@ -180,6 +180,7 @@ Each bench writes its own decks and runs ngspice with one thread a run, at most 
 | pump_sign | the pll subcircuit in band 8 from vtune VDD/2, twice side by side: a ref2x edge with the dividers held in reset, 11 ns, and the first fb edge with the reference held low, 12.5 ns | 46 to 74 s | 86 to 138 s |
 | cp_loop | double-injection loop gain of the pump's replica loop, sink amplifier and dummy buffer at vc of 0.35, 0.5 and 0.65 VDD | 11 s | one ngspice run |
 | divider_release | div2_cml, cml2cmos and div16_tspc from an ideal 4.0 GHz tank, released once at each of the 8 release state codes, 19.5 ns at a 4 ps step (`signoff sim`, commit 41c29e4) | 2.8 to 3.5 min | 317 to 393 s |
+| realign_phases | realign and the dividers from a tank model: 16 or more retime clock delays over one VCO cycle, then 8 or more tank phases at each release code from 1 to the calibrated one, 23.5 ns each at a 3 ps step, four runs at once (`signoff sim`, tt on 3cae2a7, ff on 70e80a0) | 9.7 to 16.0 min | 1951 to 3168 s |
 | cp | operating points of the pump at code 2 at vc 0.3 V, 0.6 V and VDD − 0.3 V, source and sink, from an ideal 50 µA bias | 3 s | one ngspice run |
 | logic | cocotb cases and the reset test on Icarus | 2.2 min, no corner | not printed |
 | flow | the stock OpenROAD flow of `pll_ctrl` on two threads | 12.1 min, no corner | not printed (14.3 min in a `signoff sim` run of a11e352) |

@@ -61,13 +61,13 @@ The realign_phases bench runs realign, div2_cml (or div2_retime and div2_core ap
 
 The bench makes two sweeps. In the first, div2_retime is driven from its own copy of the tank while div2_core's tank is advanced by an added delay, in 16 steps over one VCO cycle and in steps down to 1 ps wherever the first fb edge jumps by more than 100 ps. The retime clock keeps its phase against ref2x, so rstb meets the retime master at the same point in every run. A runt window is where the first fb edge is later than a neighbour by more than one VCO cycle plus 100 ps, and release_margin is the tank phase from zero added delay to the last point outside it, the short way round. In the second sweep the tank phase at the release edge is stepped in 45° steps and refined wherever neighbours differ by more than 50 ps from zero and from one VCO cycle. From code 1 the mean sign of the errors moves the code one step until the sign flips, the logic's rule picks between the last two codes, and realign_error is the largest magnitude at that code.
 
-The figures below are from `signoff sim` runs of the realign_phases bench. The ss and ff delay sweeps were run on commit c6b5f5e at a 4 ps largest step, and the tt run on commit 3cae2a7 at 3 ps, after the ff phase sweep had stopped on too small a time step at 4 ps.
+The figures below are from `signoff sim` runs of the realign_phases bench. ss was run on commit c6b5f5e at a 4 ps largest step, and tt and ff on commits 3cae2a7 and 70e80a0 at 3 ps, after a first ff run had stopped on too small a time step at 4 ps. Both ff runs gave the same release_margin.
 
 | Corner | Runt window, added delay | release_margin | First fb error at code 1 | Calibrated code | realign_error | CPU |
 |---|---|---|---|---|---|---|
 | tt | 183 to 191 ps | 83.0° | +651.3 to +870.1 ps | 4 | 116.5 ps | 3168 s |
 | ss | 103 to 166 ps | 119.5° | +872.7 to +1109.1 ps, and +1367.9 to +1610.1 ps from 253 to 270° | not reached | missed | stopped after code 1 |
-| ff | 29 to 31 ps | 40.8° | not reached | | not measured | stopped in code 1 |
+| ff | 29 to 31 ps | 40.8° | +289.2 to +507.9 ps | 3 | 210.9 ps | 1951 s |
 
-The window moves round the cycle against the release over corners, so release_margin is met at ss only. At ss a late capture in div2_retime's master also puts the release into the window over about 18° of tank phase (see `doc/failures/`). Away from the window the first fb error falls by 31 ps for every 45° of tank phase and steps back by one VCO cycle once a turn, so the 45° grid can miss the worst error of the cycle by up to 31 ps.
+The window moves round the cycle against the release over corners, so release_margin is met at ss only. realign_error is met at tt and ff. At ss a late capture in div2_retime's master also puts the release into the window over about 18° of tank phase (see `doc/failures/`). Away from the window the first fb error falls by 31 ps for every 45° of tank phase and steps back by one VCO cycle once a turn, so the 45° grid can miss the worst error of the cycle by up to 31 ps.
 
