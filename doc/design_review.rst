@@ -222,3 +222,8 @@ The plan was reviewed before design work by readers who had only the specificati
      - serious
      - A standby taken in holdover or in its relock ends the return. The fb alarm is cleared in standby, and the wake that follows is an ordinary wake whose relock time-out counts from its own release (register map, reference loss).
      - Logic cases ``standby_holdover_5us`` and ``standby_holdover_20us`` (standby written while the reference is away) and ``standby_relock_20us`` (standby written in the relock after the return), each relocking within 3 µs of the wake with the kept band, trim and release codes and lost clear. On the old sequencer all three failed: the first two released the dividers for a relock before taking the standby, and the two 20 µs cases relocked 6.92 µs after the wake with lost set.
+   * - H1
+     - A release retimed through CMOS gates can sit on div2_cml's decision point at one corner. The runt window lies at 110 to 130° of tank phase at ss, about 214° at tt and 267° at ff, while the delay of a CMOS retime path moves the other way round the cycle over corners, so a release centred at tt lands in the window at ss. A sweep of the source phase moves only the capture edge and cannot show it.
+     - serious
+     - div2_cml is released through div2_retime, a master-slave pair of CML latches of div2_core's own kind clocked by the tank through the same coupling. Its slave opens on the tank phase opposite to the point where div2_core's master closes and drives div2_core's reset steering pairs directly and its run switches through one source follower, with no CMOS stage between. div16_tspc keeps its CMOS release.
+     - Row ``release_margin`` of the ``realign_phases`` bench, which sweeps a bench-only delay on div2_retime's clock over one VCO cycle, at three corners. Row ``realign_error`` of the same bench over the tank phase at the calibrated code. Row ``release_step`` of the ``divider_release`` bench on the new circuit. release_margin reads 83.0°, 119.5° and 40.8° at tt, ss and ff, because div2_core's runt window moves round the cycle against the release over corners, and realign_error 116.5 ps at tt, 210.9 ps at ff and a miss at ss (item ``realign`` in ``signoff/pending``).
