@@ -195,23 +195,8 @@ The plan was reviewed before design work by readers who had only the specificati
    * - G1
      - The relock row read met at ss while about 7 % of ss wakes miss it. A wake whose tank restarts inside div2_cml's runt window puts the first fb edge 500 to 750 ps late, but the model read its realignment error from a table of wake runs made outside CI, at four phases that missed the runt window and the wrap of the cycle, and tt took the rows of ss and ff.
      - serious
-     - The model bench releases realign and the dividers itself at each corner, from a ref2x source, a wake step and an ideal tank at 0, 90, 180 and 270° at the release. It picks the release code from those runs by the search of ``pll_seq`` and settles relock from the bounds over the whole tank cycle, the earliest error plus one VCO cycle and the latest less one. No result is committed, and tt runs its own releases (``doc/failures``, relock from a committed table). The retime latch of div2_cml (H1) is not in this tree.
-     - Row ``relock`` of the ``model`` bench at three corners, which prints the code, the four errors, both bounds and relock, and leaves relock unmeasured where the errors spread over more than one VCO cycle. Unit tests of the search from either side and at each of its ends, of the bound in both orders, and of a missing or garbled release record. The phase sweep ``realign_phases`` and the row ``release_margin`` are not in this tree.
-   * - G4
-     - No circuit fault moved a row of the model. The pump current fault had been re-aimed at the pump current row of the ``cp`` bench.
-     - serious
-     - The pump current fault, three times the always-on leg of the pump's input mirror, is aimed at the ``bandwidth`` row of the ``model`` bench again, and that bench is kept short for it (H2).
-     - The fault stage of CI. On a patched copy of commit 52ba5bb the model bench at tt reads 778 µA of pump current and a bandwidth of 4.40 MHz against 1.2 to 2.8 MHz, and the row fails (README, model fault).
-   * - G5
-     - The wake bench could write a table that the model refused: a run starting at code 1 that moved wrote four rows at each code, and the model's rule for the calibrated code failed on the tie, at tt too, since tt pooled every corner.
-     - minor
-     - The wake bench prints its first errors and writes no table, and the model reads none (G1).
-     - G1's runs.
-   * - H2
-     - A phase sweep in the model bench, 16 phases refined at 1° near the wrap of the cycle, is about 37 releases a corner. As the pump current fault reruns that bench at three corners after the rows, it would put CI at 110 to 135 minutes.
-     - serious for CI
-     - The model bench takes four tank phases and the one-cycle bound, and each code that the search visits costs four release runs, four at a time. The fine sweeps belong to a bench of their own (``realign_phases``).
-     - ``cpu_s`` and ``realign_cpu_s`` printed by the ``model`` bench: 113 to 124 s of CPU for the release runs and 357 to 425 s for the bench at the three corners in ``signoff sim`` on commit 52ba5bb (README, relock and cold lock in the model). The fault stage has not been timed in CI since.
+     - The model bench releases realign and the dividers itself at each corner, from a ref2x source, a wake step and an ideal tank at 0, 90, 180 and 270° at the release. It picks the release code from those runs by the search of ``pll_seq`` and settles relock from the bounds over the whole tank cycle, the earliest error plus one VCO cycle and the latest less one. No result is committed, and tt runs its own releases (``doc/failures``, relock from a committed table). The releases run through div2_retime (H1).
+     - Row ``relock`` of the ``model`` bench at three corners, which prints the code, the four errors, both bounds and relock, and leaves relock unmeasured where the errors spread over more than one VCO cycle. Unit tests of the search from either side and at each of its ends, of the bound in both orders, and of a missing or garbled release record. The whole-cycle sweeps are the rows of the ``realign_phases`` bench (H1).
    * - G2
      - A 100 ns reference gap before cal_done, during the release calibration's trials, tripped the watchdog, and when the reference returned the sequencer halted with cal_done 0, cal_fail 0 and ref_lost 1 until the host wrote a restart.
      - serious
@@ -222,8 +207,33 @@ The plan was reviewed before design work by readers who had only the specificati
      - serious
      - A standby taken in holdover or in its relock ends the return. The fb alarm is cleared in standby, and the wake that follows is an ordinary wake whose relock time-out counts from its own release (register map, reference loss).
      - Logic cases ``standby_holdover_5us`` and ``standby_holdover_20us`` (standby written while the reference is away) and ``standby_relock_20us`` (standby written in the relock after the return), each relocking within 3 µs of the wake with the kept band, trim and release codes and lost clear. On the old sequencer all three failed: the first two released the dividers for a relock before taking the standby, and the two 20 µs cases relocked 6.92 µs after the wake with lost set.
+   * - G4
+     - No circuit fault moved a row of the model. The pump current fault had been re-aimed at the pump current row of the ``cp`` bench.
+     - serious
+     - The pump current fault, three times the always-on leg of the pump's input mirror, is aimed at the ``bandwidth`` row of the ``model`` bench again, and that bench is kept short for it (H2).
+     - The fault stage of CI. On a patched copy of commit 52ba5bb the model bench at tt reads 778 µA of pump current and a bandwidth of 4.40 MHz against 1.2 to 2.8 MHz, and the row fails (README, model fault).
+   * - G5
+     - The wake bench could write a table that the model refused: a run starting at code 1 that moved wrote four rows at each code, and the model's rule for the calibrated code failed on the tie, at tt too, since tt pooled every corner.
+     - minor
+     - The wake bench prints its first errors and writes no table, and the model reads none (G1).
+     - G1's runs.
+   * - G6
+     - Documented cold-lock and relock figures described an older design: the datasheet gave cold lock 21.7, 19.7 and 19.7 µs and relock 1.31, 1.52 and 1.16 µs where the design then gave 31.26, 29.18 and 29.18 µs and 1.408, 1.504 and 1.176 µs, and logic cases, flow slacks and the pump settle wait were stale as well.
+     - minor
+     - README and datasheet give one clean-clone CI run's figures, each with its source and bench, and the histories of earlier runs stand in ``doc/failures`` beside the failure that each belongs to.
+     - The results table of README and the datasheet, both from the same CI run.
+   * - G7
+     - A loss of lock with the reference present still ends in cal_fail: the VCO drifts after lock until vtune rails, the lock wait times out, and the part stops until the host restarts it. A slower drift relocks 45 mV inside the rail without reading the window again.
+     - moderate
+     - Not built. It goes with the fixed-band temperature sweep, which shows whether a band accepted cold stays inside the window hot, and if not a lock wait that times out with the reference present would run the band search again.
+     - Item ``vco_drift`` in ``signoff/pending``.
    * - H1
      - A release retimed through CMOS gates can sit on div2_cml's decision point at one corner. The runt window lies at 110 to 130° of tank phase at ss, about 214° at tt and 267° at ff, while the delay of a CMOS retime path moves the other way round the cycle over corners, so a release centred at tt lands in the window at ss. A sweep of the source phase moves only the capture edge and cannot show it.
      - serious
-     - div2_cml is released through div2_retime, a master-slave pair of CML latches of div2_core's own kind clocked by the tank through the same coupling. Its slave opens on the tank phase opposite to the point where div2_core's master closes and drives div2_core's reset steering pairs directly and its run switches through one source follower, with no CMOS stage between. div16_tspc keeps its CMOS release.
-     - Row ``release_margin`` of the ``realign_phases`` bench, which sweeps a bench-only delay on div2_retime's clock over one VCO cycle, at three corners. Row ``realign_error`` of the same bench over the tank phase at the calibrated code. Row ``release_step`` of the ``divider_release`` bench on the new circuit. release_margin reads 83.0°, 119.5° and 40.8° at tt, ss and ff, because div2_core's runt window moves round the cycle against the release over corners, and realign_error 116.5 ps at tt, 210.9 ps at ff and a miss at ss (item ``realign`` in ``signoff/pending``).
+     - div2_cml is released through div2_retime, a master-slave pair of CML latches of div2_core's own kind clocked by the tank through the same coupling. Its slave opens on the tank phase opposite to the point where div2_core's master closes and drives div2_core's reset steering pairs directly and its run switches through a source follower whose output a PMOS driven by runn lifts to VDD, with no logic gate between. div16_tspc keeps its CMOS release.
+     - Row ``release_margin`` of the ``realign_phases`` bench, which sweeps a bench-only delay on div2_retime's clock over one VCO cycle, at three corners. Row ``realign_error`` of the same bench over the tank phase at the calibrated code. Row ``release_step`` of the ``divider_release`` bench on the new circuit. release_margin reads 83.0°, 119.5° and 40.8° at tt, ss and ff, because div2_core's runt window moves round the cycle against the release over corners, and realign_error 116.5 ps at tt, 210.9 ps at ff and a miss at ss, where a late capture in div2_retime's master reaches the window (rows ``release_margin`` and ``realign_error`` and items ``realign`` and ``div2_release_runt`` in ``signoff/pending``, each with its three attempts).
+   * - H2
+     - A phase sweep in the model bench, 16 phases refined at 1° near the wrap of the cycle, is about 37 releases a corner. As the pump current fault reruns that bench at three corners after the rows, it would put CI at 110 to 135 minutes.
+     - serious for CI
+     - The model bench takes four tank phases and the one-cycle bound, and each code that the search visits costs four release runs, four at a time. The fine sweeps belong to a bench of their own (``realign_phases``).
+     - ``cpu_s`` and ``realign_cpu_s`` printed by the ``model`` bench: 113 to 124 s of CPU for the release runs and 357 to 425 s for the bench at the three corners in ``signoff sim`` on commit 52ba5bb (README, relock and cold lock in the model). The fault stage has not been timed in CI since.
