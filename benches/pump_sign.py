@@ -9,10 +9,11 @@ BAND = 8
 RELEASE = 0.2e-9
 WINDOW = 3e-9
 # the trim delay line of the reference path puts the ref2x edge 4.6 to 7.3 ns after the source's,
-# and the first fb edge comes 8.0 to 8.9 ns after the divider release
+# and the first fb edge comes 8.9 ns after the divider release at tt and about 9.4 ns at ss, since
+# div2_retime passes the release on a cycle of the tank later
 REF_EDGE = 0.1e-9
 LEAD_STOP = 11e-9
-LAG_STOP = 12.5e-9
+LAG_STOP = 13.5e-9
 FLOOR = 10e-3
 
 

@@ -4,11 +4,15 @@ release, and the first fb error over the tank phase at the calibrated release co
 import os
 import sys
 import time
+from pathlib import Path
 
 import numpy as np
 
 import divider_release as release
 import pllbench as bench
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from model import realign as search  # noqa: E402
 
 F_VCO = release.F_VCO
 CYCLE = release.CYCLE
@@ -55,7 +59,6 @@ MARGIN_MIN_DEG = 90
 PHASES = tuple(range(0, 360, 45))
 PHASE_FINEST = 2.0
 PHASE_NEIGHBOUR = 50e-12
-START_CODE = 1
 CODES = range(8)
 # sampler window W from the sampler block bench, for the calibration's tie rule
 WINDOW = {"tt": 105e-12, "ss": 117e-12, "ff": 89e-12}
@@ -430,7 +433,8 @@ def main():
 
     history = []
     phases = PHASES
-    code = START_CODE
+    # the logic's first code, CAL_START_CODE of pll_seq
+    code, _ = search.search_limits()
     while True:
         phases, errors = phase_sweep(env, code, phases)
         history.append((code, errors, WINDOW[corner]))
