@@ -30,6 +30,8 @@ Every figure below names its corner, its source and the run that made it. The VC
 
 ## Results
 
+The specification and project rows of the clean-clone CI run of commit 7bca034 are in the results table of README, with their corner, source and bench, and those figures supersede the rows below wherever the two differ. That run carries div2_retime, the cut wake waits of 7 and 5 ref_clk cycles and the model bench's own release runs: cold lock reads 27.14 µs and relock 1.264, 1.304 and 1.264 µs at tt, ss and ff, bandwidth 2.29, 2.50 and 2.14 MHz, phase margin 59.5, 56.8 and 59.8°, jitter 314 fs at tt, and the loop at tt draws 20.55 mW. The rows below have not yet been rewritten from that run.
+
 "CI run" is the clean-clone run of `.ci/run` on commit 9a84f6c (`make test`, which signs off the VCO core with `signoff/vco_core.toml` and then the whole design with `signoff run -j 4 -v signoff/kalsampleclock.toml`), and the bench named in each row made the figure. Both sign-offs ended SIGNOFF PASS: every row passed, and the three faults of the circuits and the logic were caught. The design targets and parts that are not met or not built are listed in `signoff/pending`. "Block bench X" is `signoff sim signoff/kalsampleclock.toml X --corner C`, run at each corner while the block was designed.
 
 ### Specification rows
