@@ -15,7 +15,7 @@ The blocks, their ports and their connections are listed in `doc/blocks.md`, the
 
 ## Results
 
-"CI run" is the clean-clone run of `.ci/run` on commit 7bca034 with an empty HOME on an 8-core machine (`make test`: the unit tests, the VCO core's own sign-off, then `signoff run -j 6 -v signoff/kalsampleclock.toml`), and the bench named in each row made the figure. The VCO core's sign-off ended SIGNOFF PASS. The main sign-off's spec stage met 47 of its 50 items in 2619 s, and the three that miss (release_margin, realign_error and loop_tone, in bold) stand in `signoff/pending`, so it ends SIGNOFF OPEN and is not signed off. The run before it, on commit 299004f, gave the same figures, except that pump_sign at ss stopped 110 ps short of its window, which 7bca034 mends. Its spec stage took 3364 s with realign_phases starting its code search at code 1, and the load averaged 8.9 over it.
+"CI run" is the clean-clone run of `.ci/run` on commit 7bca034 with an empty HOME on an 8-core machine (`make test`: the unit tests, the VCO core's own sign-off, then `signoff run -j 6 -v signoff/kalsampleclock.toml`), and the bench named in each row made the figure. The VCO core's sign-off ended SIGNOFF PASS. The main sign-off's spec stage met 47 of its 50 items in 2619 s, and the three that miss (release_margin, realign_error and loop_tone, in bold) stand in `signoff/pending`, so it ends SIGNOFF OPEN and is not signed off. `.ci/run` exited 0. The run before it, on commit 299004f, gave the same figures, except that pump_sign at ss stopped 110 ps short of its window, which 7bca034 mends. Its spec stage took 3364 s with realign_phases starting its code search at code 1, and the load averaged 8.9 over it.
 
 | Row | Limit | tt | ss | ff | Source, bench |
 |---|---|---|---|---|---|
@@ -154,7 +154,7 @@ Each bench writes its own decks and runs ngspice with one thread a run, one fold
 | pfd_cp, cp, cp_loop | deck benches of the PFD and pump, 20 mismatch samples of pfd_cp at tt | | one ngspice run each |
 | logic, flow | cocotb cases on Icarus, and the OpenROAD flow of pll_ctrl | | |
 
-The CPU times are the benches' own cpu_s figures in the CI run of 299004f, whose benches are those of 7bca034 except for realign_phases' first code and pump_sign's stop. The spec stage of the CI run took 2619 s of wall time at a job count of 6, against 3364 s in the run of 299004f, where the load averaged 8.9 on the 8 cores.
+The CPU times are the benches' own cpu_s figures in the CI run of 299004f, whose benches are those of 7bca034 except for realign_phases' first code and pump_sign's stop. The CI run took 56.5 min of wall time and 341 CPU minutes (user plus system time of `.ci/run`), the spec stage 2619 s at a job count of 6, and the fault stage 729 s, in which all four faults were caught (pump_current_model by the bandwidth row, 4.17 to 4.29 MHz). The run of 299004f averaged a load of 8.9 on the 8 cores over its spec stage.
 
 ## Open items
 
