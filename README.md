@@ -154,7 +154,7 @@ Each bench writes its own decks and runs ngspice with one thread a run, one fold
 | pfd_cp, cp, cp_loop | deck benches of the PFD and pump, 20 mismatch samples of pfd_cp at tt | | one ngspice run each |
 | logic, flow | cocotb cases on Icarus, and the OpenROAD flow of pll_ctrl | | |
 
-The CPU times are the benches' own cpu_s figures in the CI run of 299004f, whose benches are those of 7bca034 except for realign_phases' first code and pump_sign's stop. The CI run took 56.5 min of wall time and 341 CPU minutes (user plus system time of `.ci/run`), the spec stage 2619 s at a job count of 6, and the fault stage 729 s, in which all four faults were caught (pump_current_model by the bandwidth row, 4.17 to 4.29 MHz). The run of 299004f averaged a load of 8.9 on the 8 cores over its spec stage.
+The CPU times are the benches' own cpu_s figures in the CI run of 299004f, whose benches are those of 7bca034 except for realign_phases' first code and pump_sign's stop. The CI run took 56.5 min of wall time and 341 CPU minutes (user plus system time of `.ci/run`), the spec stage 2619 s at a job count of 6, and the fault stage 729 s, in which all four faults were caught (pump_current_model by the bandwidth row, 4.17 to 4.29 MHz). Its 1-minute load average, sampled every 20 s, averaged 7.6 on the 8 cores. The run of 299004f averaged a load of 8.9 on the 8 cores over its spec stage.
 
 ## Open items
 
