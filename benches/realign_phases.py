@@ -59,7 +59,6 @@ MARGIN_MIN_DEG = 90
 PHASES = tuple(range(0, 360, 45))
 PHASE_FINEST = 2.0
 PHASE_NEIGHBOUR = 50e-12
-CODES = range(8)
 # sampler window W from the sampler block bench, for the calibration's tie rule
 WINDOW = {"tt": 105e-12, "ss": 117e-12, "ff": 89e-12}
 
@@ -214,51 +213,6 @@ def delay_needs(step, jump=JUMP):
 def phase_needs(step, cycle=CYCLE, limit=PHASE_NEIGHBOUR):
     """Neighbouring phases whose errors differ by more than limit from zero and from one cycle."""
     return abs(step) > limit and abs(abs(step) - cycle) > limit
-
-
-def score(errors):
-    """The logic's trial score: +1 for each late first comparison and -1 for each early one."""
-    errors = np.asarray(errors, dtype=float)
-    if errors.size == 0 or not np.all(np.isfinite(errors)):
-        raise bench.MeasureError("a score needs finite errors")
-    return int(np.sum(np.where(errors > 0, 1, -1)))
-
-
-def in_window(errors, window):
-    errors = np.asarray(errors, dtype=float)
-    return int(np.count_nonzero(np.abs(errors) <= window))
-
-
-def next_code(history, codes=CODES):
-    """The code that the logic's search runs next, or the code it ends on as (code, True).
-
-    history lists (code, errors) in the order run, starting from the first code. A late score moves
-    to the next larger code and an early one to the next smaller until the sign flips. Of the two
-    codes at the flip, the score nearer zero wins, then more in-window comparisons, then the early
-    one. A zero score or the end of the code range ends the search at the code in use.
-    """
-    if not history:
-        raise bench.MeasureError("the search has not run a code")
-    code, errors, window = history[-1]
-    current = score(errors)
-    if current == 0:
-        return code, True
-    late = current > 0
-    if len(history) > 1:
-        last_code, last_errors, _ = history[-2]
-        last = score(last_errors)
-        if (last > 0) != late:
-            if abs(current) != abs(last):
-                keep = abs(current) < abs(last)
-            elif in_window(errors, window) != in_window(last_errors, window):
-                keep = in_window(errors, window) > in_window(last_errors, window)
-            else:
-                keep = not late
-            return (code if keep else last_code), True
-    step = 1 if late else -1
-    if code + step not in codes:
-        return code, True
-    return code + step, False
 
 
 def worst_magnitude(errors):
@@ -431,22 +385,25 @@ def main():
     margin = release_margin(asked, edges)
     print(f"release_margin_deg = {margin:.1f}")
 
-    history = []
+    # the logic's own search from CAL_START_CODE of pll_seq, each code tried at every phase
+    start, steps = search.search_limits()
+    sweeps = {}
     phases = PHASES
-    # the logic's first code, CAL_START_CODE of pll_seq
-    code, _ = search.search_limits()
-    while True:
+
+    def errors_at(code):
+        nonlocal phases
         phases, errors = phase_sweep(env, code, phases)
-        history.append((code, errors, WINDOW[corner]))
+        sweeps[code] = (phases, errors)
         for phase, error in zip(phases, errors):
             print(f"code{code}_phase{phase:.1f}_error_ps = {error * 1e12:.1f}")
-        print(f"code{code}_score = {score(errors)}")
-        code, done = next_code(history)
-        if done:
-            break
-    chosen = {entry[0]: entry[1] for entry in history}[code]
+        return errors
+
+    code, trials = search.calibrate(errors_at, start, steps, window=WINDOW[corner])
+    for trial in trials:
+        print(f"code{trial.code}_score = {trial.score}")
+    chosen_phases, chosen = sweeps[code]
     print(f"calibrated_code = {code}")
-    print(f"phase_points = {len(phases)}")
+    print(f"phase_points = {len(chosen_phases)}")
     print(f"realign_error_max_ps = {chosen.max() * 1e12:.1f}")
     print(f"realign_error_min_ps = {chosen.min() * 1e12:.1f}")
     print(f"realign_error_ps = {worst_magnitude(chosen) * 1e12:.1f}")
@@ -457,6 +414,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (bench.BenchError, bench.MeasureError) as error:
+    except (bench.BenchError, bench.MeasureError, search.RealignError) as error:
         print(f"realign_phases bench failed: {error}", file=sys.stderr)
         sys.exit(1)

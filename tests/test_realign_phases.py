@@ -182,64 +182,6 @@ def test_refinement_fails_on_garbled_input():
         phases.to_refine(np.array([0.0]), [0.0], 360.0, 2.0, phases.phase_needs)
 
 
-# calibrated code
-
-def late_by(offset_ps, code, spread_ps=(-100, -50, 0, 50, 100, 150, 200, 250)):
-    """Errors of a release code whose code 1 errors centre on offset_ps."""
-    return np.array([offset_ps + value - (code - 1) * 250 for value in spread_ps]) * PS
-
-
-def search(offset_ps, window=100 * PS):
-    history = []
-    code = 1
-    while True:
-        history.append((code, late_by(offset_ps, code), window))
-        code, done = phases.next_code(history)
-        if done:
-            return code, [entry[0] for entry in history]
-
-
-def test_calibrated_code_walks_up_and_stops_at_the_flip():
-    # code 1 centred on +800 ps: codes 2, 3, 4 centre on +550, +300, +50 and code 5 on -200
-    code, visited = search(800 - 75)
-    assert visited == [1, 2, 3, 4, 5]
-    assert code == 4
-
-
-def test_calibrated_code_walks_down():
-    code, visited = search(-400 - 75)
-    assert visited == [1, 0]
-    assert code == 0
-
-
-def test_tie_goes_to_more_in_window_then_to_the_early_code():
-    # scores of +2 and -2
-    late = np.array([50, 60, 70, -200]) * PS
-    early = np.array([-50, -60, -300, 200]) * PS
-    assert phases.next_code([(1, late, 100 * PS), (2, early, 100 * PS)]) == (1, True)
-    assert phases.next_code([(2, early, 100 * PS), (1, late, 100 * PS)]) == (1, True)
-    wide_late = np.array([150, 160, 170, -200]) * PS
-    assert phases.next_code([(1, wide_late, 100 * PS), (2, early, 100 * PS)]) == (2, True)
-    even_early = np.array([-50, -60, -70, 200]) * PS
-    assert phases.next_code([(1, late, 100 * PS), (2, even_early, 100 * PS)]) == (2, True)
-    assert phases.next_code([(2, even_early, 100 * PS), (1, late, 100 * PS)]) == (2, True)
-
-
-def test_zero_score_and_range_end_stop_the_search():
-    assert phases.next_code([(3, np.array([10, -10]) * PS, 100 * PS)]) == (3, True)
-    assert phases.next_code([(7, np.array([10, 20]) * PS, 100 * PS)]) == (7, True)
-    assert phases.next_code([(0, np.array([-10, -20]) * PS, 100 * PS)]) == (0, True)
-
-
-def test_calibration_fails_on_garbled_errors():
-    with pytest.raises(pllbench.MeasureError):
-        phases.next_code([])
-    with pytest.raises(pllbench.MeasureError):
-        phases.next_code([(1, np.array([]), 100 * PS)])
-    with pytest.raises(pllbench.MeasureError):
-        phases.next_code([(1, np.array([np.nan, 10e-12]), 100 * PS)])
-
-
 # worst magnitude
 
 def test_worst_magnitude_in_both_orders():
