@@ -6,6 +6,7 @@ import os
 import resource
 import sys
 import threading
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -773,9 +774,9 @@ def note(text):
 
 def realignment(env, workdir):
     """Release code by the logic's search over the tank phases, and the first errors at it."""
-    before = bench.children_cpu()
+    began = time.monotonic()
     code, trials, runs = divider_release.calibrated_release(env, workdir, RELEASE_WORKERS)
-    values = {"realign_cpu_s": bench.children_cpu() - before, "realign_code": code}
+    values = {"realign_wall_s": time.monotonic() - began, "realign_code": code}
     for item in trials:
         for phase, error in zip(TANK_PHASES, item.errors):
             values[f"realign_code{item.code}_phase{phase}_ps"] = error * 1e12
@@ -922,7 +923,13 @@ def main():
         if not name:
             raise bench.BenchError("SIGNOFF_CORNER is not set; run through signoff")
         waits = sequence.built_waits()
-        _, release_errors, release_values = realignment(env, workdir)
+
+        # the release trials beside the block runs, which share no folder
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            releasing = pool.submit(realignment, env, workdir)
+            measuring = pool.submit(measure, env, workdir)
+            _, release_errors, release_values = releasing.result()
+            corner = measuring.result()
         report(release_values)
         sys.stdout.flush()
     lock = None
@@ -942,7 +949,6 @@ def main():
             trimming.result()
             lock = locking.result()
     else:
-        corner = measure(env, workdir)
         corner.name = name
         report(parameters(corner))
 
