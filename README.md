@@ -15,7 +15,7 @@ The blocks, their ports and their connections are listed in `doc/blocks.md`, the
 
 ## Results
 
-"CI run" is the clean-clone run of `.ci/run` on commit 7bca034 with an empty HOME on an 8-core machine (`make test`: the unit tests, the VCO core's own sign-off, then `signoff run -j 6 -v signoff/kalsampleclock.toml`), and the bench named in each row made the figure. The VCO core's sign-off ended SIGNOFF PASS. The main sign-off's spec stage met 47 of its 50 items in 2619 s, and the three that miss (release_margin, realign_error and loop_tone, in bold) stand in `signoff/pending`, so it ends SIGNOFF OPEN and is not signed off. `.ci/run` exited 0. The run before it, on commit 299004f, gave the same figures, except that pump_sign at ss stopped 110 ps short of its window, which 7bca034 mends. Its spec stage took 3364 s with realign_phases starting its code search at code 1, and the load averaged 8.9 over it.
+"CI run" is the clean-clone run of `.ci/run` on commit 94158c0 with an empty HOME on an 8-core machine (`make test`: the unit tests, the VCO core's own sign-off, then `signoff run -j 6 -v signoff/kalsampleclock.toml`), and the bench named in each row made the figure. The VCO core's sign-off ended SIGNOFF PASS. The main sign-off's spec stage met 47 of its 50 items in 2634 s. The three that miss (release_margin, realign_error and loop_tone, in bold) stand in `signoff/pending`, so it ends SIGNOFF OPEN and is not signed off. All four faults were caught, and `.ci/run` exited 0.
 
 | Row | Limit | tt | ss | ff | Source, bench |
 |---|---|---|---|---|---|
@@ -25,51 +25,49 @@ The blocks, their ports and their connections are listed in `doc/blocks.md`, the
 | agreement_typical | ≤ 20 % | 7.85 |  |  | model against transistors, loop |
 | power | ≤ 36 mW | 20.55 |  |  | transistors, loop |
 | static_phase_error | ≤ 50 ps | 13.2 | 16.0 | 17.2 | schematic, pfd_cp |
-| static_phase_error_mismatch | ≤ 50 ps, 20 samples | 28.0 worst |  |  | schematic, pfd_cp |
-| tune_low | ≤ 3.92 GHz | 3.688 | 3.543 | 3.840 | extracted VCO core, vco_tune |
+| static_phase_error_mismatch | ≤ 50 ps, 20 samples | 28.0 |  |  | schematic, pfd_cp, worst sample at tt |
+| tune_low | ≤ 3.92 GHz | 3.688 | 3.542 | 3.840 | extracted VCO core, vco_tune |
 | tune_high | ≥ 4.08 GHz | 4.273 | 4.131 | 4.410 | extracted VCO core, vco_tune |
 | band_overlap | ≥ 30 % | 56.5 | 49.4 | 61.9 | extracted VCO core, vco_tune |
-| vco_stress, vtune 0 to VDD | ≤ 1.3 V | 1.222 | 1.156 | 1.286 | extracted VCO core, vco_tune |
-| jitter, 10 kHz to 20 MHz | ≤ 1500 fs | 314 |  |  | model, estimate from device noise, model |
-| jitter_stretch (stretch) | ≤ 1200 fs | 314 |  |  | as above |
-| doubler_gain (stretch) | ≥ 2 dB | 2.56 |  |  | model, model |
-| spur_125m, 40 / 60 % duty | ≤ -45 dBc | -83.0 / -88.1 | -84.3 / -88.2 | -79.5 / -86.6 | schematic with the corner's VCO gain, spur |
-| spur_62m5, 40 / 60 % duty | ≤ -40 dBc | -67.8 / -72.7 | -62.8 / -62.7 | -72.2 / -72.3 | schematic with the corner's VCO gain, spur |
-| bandwidth | 1.2 to 2.8 MHz | 2.29 | 2.50 | 2.14 | model with the measured filter, model |
-| phase_margin | ≥ 50° | 59.5 | 56.8 | 59.8 | model with the measured filter, model |
-| cold_lock | ≤ 40 µs | 27.14 | 27.14 | 27.14 | model, model |
-| relock | ≤ 2 µs | 1.264 | 1.304 | 1.264 | model with its own realign runs, model |
-| relock_stretch (stretch) | ≤ 0.5 µs | 1.264 | 1.304 | 1.264 | as above, missed |
-| lock_start | ≥ 1000 ps | 1103.3 | 1108.5 | 1102.1 | fitted behavioural oscillator and dividers, settle |
+| vco_stress | ≤ 1.3 V | 1.222 | 1.156 | 1.286 | extracted VCO core, vco_tune |
+| jitter | ≤ 1500 fs (stretch 1200) | 314 |  |  | model, estimate from device noise |
+| doubler_gain (stretch) | ≥ 2 dB | 2.56 |  |  | model |
+| spur_125m, 40 / 60 % duty | ≤ -45 dBc | −83.0 / −88.1 | −84.3 / −88.2 | −79.5 / −86.6 | schematic with the corner's VCO gain, spur |
+| spur_62m5, 40 / 60 % duty | ≤ -40 dBc | −67.8 / −72.7 | −62.8 / −62.7 | −72.2 / −72.3 | schematic with the corner's VCO gain, spur |
+| bandwidth | 1.2 to 2.8 MHz | 2.29 | 2.50 | 2.14 | model with the corner's filter |
+| phase_margin | ≥ 50° | 59.5 | 56.8 | 59.8 | model with the corner's filter |
+| cold_lock | ≤ 40 µs | 27.14 | 27.14 | 27.14 | model |
+| relock (stretch 0.5 µs, missed) | ≤ 2 µs | 1.264 | 1.304 | 1.264 | model with its own realign runs |
+| lock_start | ≥ 1000 ps | 1103.3 | 1108.5 | 1102.0 | fitted behavioural oscillator and dividers, settle |
 | lock_final | ≤ 100 ps | 52.7 | 75.9 | 30.3 | as above, settle |
 | lock_held | ≤ 10 ps | 7.40 | 6.85 | 5.58 | as above, settle |
 | agreement | ≤ 20 % | 2.78 | 3.57 | 1.97 | model against the settle run |
 | cycles_count | 31.99 to 32.01 | 32.000 | 32.000 | 32.000 | transistors, cycles |
 | cycles_sign | 1 | 1 | 1 | 1 | transistors, cycles |
 | logic_cases, logic_failures, logic_reset_unknown | ≥ 6, 0, 0 | 38, 0, 0 |  |  | RTL, logic |
-| flow_violations, flow_setup_slack, flow_hold_slack | 0, ≥ 0 ns, ≥ 0 ns | 0, 0.144, 0.108 |  |  | pll_ctrl routed, slow and fast corners in one run, flow |
-| release_margin (own row) | ≥ 90° | **83.0** | 120.9 | **40.8** | schematic realign and dividers from a tank-like source, realign_phases |
-| realign_error (own row) | ≤ 300 ps | 116.5 | **609.6** | 210.9 | as above |
-| ref_return_pfd_pulses (own row) | 0 | 0 |  |  | schematic with realign, dividers as a delay at the calibrated code, ref_return |
-| ref_return_pump_settled (own row) | ≥ 0 ns | 68.0 |  |  | as above |
-| band_lock_step (own row) | ≤ 0.32 V | 0.288 | 0.305 | 0.252 | extracted VCO core, vco_tune |
-| trim_sign (own row), 40 / 60 % duty | 1 | 1 / 1 | 1 / 1 | 1 / 1 | schematic, spur |
-| replica_margin (own row), worst of vc 0.35, 0.5, 0.65 VDD | ≥ 60° | 86.8 | 85.2 | 85.8 | schematic, cp_loop |
-| dummy_margin (own row), same | ≥ 60° | 71.6 | 73.8 | 69.6 | schematic, cp_loop |
-| sink_margin (own row), same | ≥ 60° | 116.2 | 110.0 | 124.7 | schematic, cp_loop |
-| ref_loss_hold (own row) | ≤ 8 ns | 4.59 | 4.86 | 4.42 | schematic, ref_loss |
-| ref_loss_droop (own row) | ≤ 3 mV | 1.42 | 0.86 | 2.31 | schematic, ref_loss |
-| release_step (own row), 8 release state codes | ≤ 20 ps | 4.6 | 6.5 | 3.7 | schematic dividers from an ideal tank, divider_release |
-| pump_sign (own row) | 1 | 1 | 1 | 1 | transistors, pump_sign |
-| pump_current_up (own row) | 380 to 420 µA | 400.8 | 396.2 | 405.8 | schematic with an ideal 50 µA bias, cp |
-| pump_current_down (own row) | 380 to 420 µA | 400.5 | 396.1 | 405.1 | schematic with an ideal 50 µA bias, cp |
-| pump_match (own row) | ≤ 5 % | 0.42 | 0.22 | 0.87 | schematic with an ideal 50 µA bias, cp |
-| loop_tone (own row) | ≤ -60 dBc | **-59.7** |  |  | transistors, loop |
-| loop_vbp_ripple (own row) | ≤ 1 mV | 0.25 |  |  | transistors, loop |
-| settle_tone (own row) | ≤ -60 dBc | -72.6 | -70.7 | -73.5 | fitted behavioural oscillator and dividers, settle |
-| vbp_ripple (own row) | ≤ 1 mV | 0.24 | 0.30 | 0.40 | as above, settle |
+| flow_violations, flow_setup_slack, flow_hold_slack | 0, ≥ 0 ns, ≥ 0 ns | 0, 0.1444, 0.1083 |  |  | pll_ctrl routed, flow |
+| release_margin (own) | ≥ 90° | **83.0** | 120.9 | **40.8** | schematic realign and dividers, tank-like source, realign_phases |
+| realign_error (own) | ≤ 300 ps | 116.5 | **609.6** | 210.9 | as above |
+| ref_return_pfd_pulses (own) | 0 | 0 |  |  | schematic, dividers as a delay at the calibrated code, ref_return |
+| ref_return_pump_settled (own) | ≥ 0 ns | 68 |  |  | as above |
+| band_lock_step (own) | ≤ 0.32 V | 0.287 | 0.305 | 0.252 | extracted VCO core, vco_tune |
+| trim_sign (own), 40 / 60 % duty | 1 | 1 / 1 | 1 / 1 | 1 / 1 | schematic, spur |
+| replica_margin (own) | ≥ 60° | 86.8 | 85.2 | 85.8 | schematic, cp_loop |
+| dummy_margin (own) | ≥ 60° | 74.1 | 78.0 | 70.7 | schematic, cp_loop |
+| sink_margin (own) | ≥ 60° | 116.2 | 110.0 | 124.7 | schematic, cp_loop |
+| ref_loss_hold (own) | ≤ 8 ns | 4.59 | 4.86 | 4.42 | schematic, ref_loss |
+| ref_loss_droop (own) | ≤ 3 mV | 1.42 | 0.86 | 2.31 | schematic, ref_loss |
+| release_step (own) | ≤ 20 ps | 4.6 | 6.5 | 3.7 | schematic dividers, ideal tank, divider_release |
+| pump_sign (own) | 1 | 1 | 1 | 1 | transistors, pump_sign |
+| pump_current_up (own) | 380 to 420 µA | 400.8 | 396.2 | 405.8 | schematic, ideal 50 µA bias, cp |
+| pump_current_down (own) | 380 to 420 µA | 400.5 | 396.1 | 405.1 | as above |
+| pump_match (own) | ≤ 5 % | 0.42 | 0.22 | 0.87 | as above |
+| loop_tone (own) | ≤ -60 dBc | **−59.69** |  |  | transistors, loop |
+| loop_vbp_ripple (own) | ≤ 1 mV | 0.25 |  |  | transistors, loop |
+| settle_tone (own) | ≤ -60 dBc | −72.6 | −70.7 | −73.5 | fitted behavioural oscillator and dividers, settle |
+| vbp_ripple (own) | ≤ 1 mV | 0.24 | 0.30 | 0.40 | as above, settle |
 
-"Transistors" is every block as transistors with the extracted VCO core, the one drawn block. "Schematic" is the hand-written netlists of the other blocks with junction areas and estimated wire loads. The model takes its parameters from runs of the same blocks at the same corner. The corners are tt (1.2 V, 27 C), ss (1.14 V, 105 C, worst-case passives) and ff (1.26 V, -40 C, best-case passives). The jitter, doubler, power and typical-lock rows are judged at tt by the specification, and the ref_return rows at tt by the project, because CI has no room for the return run at every corner.
+"Transistors" is every block as transistors with the extracted VCO core, the one drawn block. "Schematic" is the hand-written netlists of the other blocks with junction areas and estimated wire loads. The model takes its parameters from runs of the same blocks at the same corner. The corners are tt (1.2 V, 27 C), ss (1.14 V, 105 C, worst-case passives) and ff (1.26 V, −40 C, best-case passives). The jitter, doubler, power and typical-lock rows are judged at tt by the specification, and the ref_return rows at tt by the project, because CI has no room for the return run at every corner.
 
 ## Design notes
 
@@ -83,26 +81,13 @@ R1 of the filter is a 3.67 kΩ rppd in series with the hold switch, whose share 
 
 ### Wake, realignment and relock
 
-On a wake the sequencer raises en, waits WAKE_WAIT_CYCLES (7 ref_clk cycles, 112 ns) for the VCO to start, releases hold, waits PUMP_SETTLE_CYCLES (5 cycles, 80 ns) for the pump's bias loops, and raises wake. realign passes wake through two flops on falling ref2x edges and releases the PFD and the dividers on the next rising edge, so the first comparison comes one ref2x period after the release. div2_cml takes its release through div2_retime, a master-slave pair of CML latches of its own kind clocked by the tank, so that div2_core starts at a fixed tank phase (`doc/blocks.md`, retimed release). The release state code moves the first fb edge by one VCO cycle a step, and the logic calibrates it at the first fine lock from the mean sign of three trial releases a code (`doc/registers.md`).
+On a wake the sequencer raises en, waits WAKE_WAIT_CYCLES (7 ref_clk cycles, 112 ns) for the VCO to start, releases hold, waits PUMP_SETTLE_CYCLES (5 cycles, 80 ns) for the pump's bias loops, and raises wake. realign passes wake through two flops on falling ref2x edges and releases the PFD and the dividers on the next rising edge. div2_cml takes its release through div2_retime, a master-slave pair of CML latches clocked by the tank, so that div2_core starts at a fixed tank phase (`doc/blocks.md`). The release state code moves the first fb edge by one VCO cycle a step, and the logic calibrates it at the first fine lock from the sign of trial releases (`doc/registers.md`).
 
-The waits were cut from 13 and 7 cycles to the needs that the wake bench measured at ss, the worst corner, with more than 20 % margin: the VCO started 89 to 91 ns after en, and vbp settled within 5 mV 56 ns after the hold release (four start phases, commit 5e4b24d). The wake bench has not been run again at the cut waits or with div2_retime.
+Relock is counted from the wake request. The standby synchroniser, the two waits, the registered wake output and realign's three ref2x periods bring the first comparison 0.288 µs after the request, and the model reads every count from `rtl/`. The model bench releases realign and the dividers itself at 0, 90, 180 and 270° of tank phase, picks the code by the logic's own search, and settles relock from both ends of the bound over the whole cycle (the earliest error plus 250 ps and the latest less 250 ps) with the corner's filter, pump current, lowest window gain and standby droop. No committed result enters a row. The datasheet gives the codes, first errors, bounds and relock times of the CI run.
 
-The realign_phases bench runs realign and the dividers from a tank-like source. It sweeps a bench-only delay on div2_retime's clock over one VCO cycle to find div2_core's runt window, where a narrowed first pulse is swallowed and the first fb edge comes 500 to 750 ps late, and gives release_margin, the tank phase from the release to that window. It then steps the tank phase at the release over the cycle and gives realign_error, the worst first-fb-edge error at the code that the logic's rule picks. In the CI run release_margin reads 83.0, 120.9 and 40.8° at tt, ss and ff, since div2_core's runt window moves round the cycle against the release over corners, and realign_error reads 116.5, 609.6 and 210.9 ps at the codes 4, 5 and 3. At ss a late capture in div2_retime's master puts the release into the window over about 18° of tank phase (`doc/failures/`).
+The realign_phases bench runs realign and the dividers from a tank-like source. A bench-only delay on div2_retime's clock, swept over one VCO cycle, finds div2_core's runt window, where a narrowed first pulse is swallowed and the first fb edge comes 500 to 750 ps late (release_margin). The tank phase at the release is then stepped over the cycle at the code that the model's copy of the logic's search picks (realign_error). The window moves round the cycle against the release over corners, and at ss a late capture in div2_retime's master reaches it (`doc/failures/`).
 
-The wake bench runs the whole pll subcircuit and realign from standby with en, hold and wake at the RTL's waits, restarts the tank at four phases, and fails where a wait is outlasted. It runs outside CI. At the cut waits with div2_retime (`signoff sim` on 7bca034) the VCO started 89 ns after en at ss and 37 ns at ff, against 112 ns, and the pump recovered 60 and 28 ns after the hold release, against 80 ns. The first fb edge came +56.4 to +245.3 ps late over the four phases at ss at code 5 and −104.2 to +84.1 ps at ff at code 3, about 160 and 75 ps later than the model bench's releases at the same codes, for a cause not yet found.
-
-Relock is counted from the wake request, the write that clears standby. The standby synchroniser (3 ref_clk cycles at most), the two waits, the registered wake output and realign's three ref2x periods bring the first comparison 0.288 µs after the request, and the model reads every one of these counts from `rtl/`. The model bench then releases realign and the dividers itself at 0, 90, 180 and 270° of tank phase at the release, from an ideal tank at the corner's supply, and picks the release code from those runs by the logic's own search. Over a whole tank cycle the first error spans at most one VCO cycle, so relock settles from both ends of the bound that four phases give, the earliest error plus 250 ps and the latest less 250 ps, with the corner's measured filter, pump current, lowest gain in the window and standby droop. No committed result enters a row.
-
-| Model bench, CI run | tt | ss | ff |
-|---|---|---|---|
-| codes visited, with their scores | 3 (+4), 4 (+2), 5 (−4) | 3 (+4), 4 (+4), 5 (0) | 3 (−2), 2 (+4) |
-| release code | 4 | 5 | 3 |
-| first fb error at 0, 90, 180 and 270° | −57.6, +131.0, +67.5, +4.9 ps | −103.9, +83.8, +21.1, −41.4 ps | −179.5, +8.0, −54.4, −117.0 ps |
-| late bound, relock from it | +192.4 ps, 1.264 µs | +146.1 ps, 1.280 µs | +70.5 ps, 0.896 µs |
-| early bound, relock from it | −119.0 ps, 1.096 µs | −166.2 ps, 1.304 µs | −242.0 ps, 1.264 µs |
-| release runs, CPU | 252 s | 214 s | 160 s |
-
-The same search of the model bench gives the ref_return bench its release code, and the dividers there are a delay measured at that code.
+The wake bench runs the whole pll subcircuit and realign from standby at the RTL's waits, restarts the tank at four phases, and fails where a wait is outlasted. It runs outside CI. At the cut waits (`signoff sim` on 7bca034) the VCO started 89 ns after en at ss and 37 ns at ff, against 112 ns, and the pump recovered 60 and 28 ns after the hold release, against 80 ns. Its first fb edges lie about 160 ps (ss) and 75 ps (ff) later than the model bench's at the same codes, for a cause not yet found. Relock from its latest ss error (+245.3 ps) takes 1.52 µs by the model, within the row.
 
 ### Cold lock
 
@@ -136,25 +121,20 @@ After lock a flop on the falling fb edge samples dn (dn_late) and raises hold th
 
 ## Benches and run time
 
-Each bench writes its own decks and runs ngspice with one thread a run, one folder a run, at most two runs at a time, and the release runs of the model and ref_return benches four at a time. `make test` builds the layout, signs off the VCO core (`signoff run -j 3`), then runs `signoff run` on the whole design with a job count of the machine's cores less two. signoff starts the loop run first, and it keeps a core to itself while the other benches share the rest. After the rows, the fault stage applies each planted bug to a copy and reruns its row at every corner.
+Each bench writes its own decks and runs ngspice with one thread a run and one folder a run. `make test` builds the layout, signs off the VCO core, then runs `signoff run` on the whole design with a job count of the machine's cores less two. signoff starts the loop run first, and it keeps a core to itself while the other benches share the rest. After the rows, the fault stage applies each planted bug to a copy and reruns its row at every corner, one corner after another.
 
-| Bench | What it runs | Wall time a corner | CPU time a corner |
-|---|---|---|---|
-| loop | whole transistor loop at tt, 1.35 µs from 1.03 ns late, with its block runs, step comparison and tones; tt only | about 45 min | 2382 s |
-| realign_phases | delay sweep and tank-phase sweep of realign and the dividers, four runs at once | 17 to 34 min | 2053 to 5300 s (CI run of 299004f, code search from code 1) |
-| settle | loop with the fitted behavioural oscillator and dividers, 1.35 µs at 10 ps | | 725 to 763 s |
-| ref_return | ref_loss deck run on through the return, with the release code search | | 831 s, tt only |
-| cycles | ten comparison cycles early and late on transistors | | 475 to 496 s |
-| model | block runs, release runs at four tank phases, then the model | | 459 to 556 s |
-| vco_tune | 16 bands at three vtune points and the stress points, extracted core | | 301 to 328 s |
-| ref_loss | reference path, PFD, pump, filter and sampler, reference stopped in lock | | 250 to 275 s |
-| spur | trimmed reference path, PFD, pump and filter in steady lock, a run a duty | | 149 to 170 s |
-| divider_release | dividers from an ideal tank at every release state code | | 158 to 166 s |
-| pump_sign | the pll subcircuit with one ref2x edge and with one fb edge | | 44 to 82 s |
-| pfd_cp, cp, cp_loop | deck benches of the PFD and pump, 20 mismatch samples of pfd_cp at tt | | one ngspice run each |
-| logic, flow | cocotb cases on Icarus, and the OpenROAD flow of pll_ctrl | | |
+| Bench | What it runs | CPU a corner in the CI run |
+|---|---|---|
+| loop | whole transistor loop at tt, 1.35 µs from 1.03 ns late, with its block runs, step comparison and tones | 2136 s, tt only |
+| realign_phases | delay sweep and tank-phase sweep of realign and the dividers, four runs at once | 1466, 3395 and 1454 s (wall 715, 1350 and 724 s) |
+| ref_return | ref_loss deck run on through the return, with the release code search, tt only | 744 s, tt only |
+| settle | loop with the fitted behavioural oscillator and dividers | 700 to 729 s |
+| model | block runs beside the release runs at four tank phases, then the model | 494 to 516 s |
+| cycles | ten comparison cycles early and late on transistors | 458 to 494 s |
+| ref_loss, spur, divider_release, pump_sign | reference loss, steady lock per duty, release codes, one-edge pump sign | 205 to 232, 142 to 172, 129 to 137 and 37 to 59 s |
+| vco_tune, pfd_cp, cp, cp_loop, logic, flow | extracted VCO bands, deck benches of the PFD and pump, RTL cases, OpenROAD flow | |
 
-The CPU times are the benches' own cpu_s figures in the CI run of 299004f, whose benches are those of 7bca034 except for realign_phases' first code and pump_sign's stop. The CI run took 56.5 min of wall time and 341 CPU minutes (user plus system time of `.ci/run`), the spec stage 2619 s at a job count of 6, and the fault stage 729 s, in which all four faults were caught (pump_current_model by the bandwidth row, 4.17 to 4.29 MHz). Its 1-minute load average, sampled every 20 s, averaged 7.6 on the 8 cores. The run of 299004f averaged a load of 8.9 on the 8 cores over its spec stage.
+The CI run took 52.9 min of wall time and 342 CPU minutes (user plus system time of `.ci/run`, 646 % of a core), the spec stage 2634 s at a job count of 6 and the fault stage 496 s. The pump_current_model fault was caught by the bandwidth row (4.17 to 4.29 MHz). The 1-minute load average, sampled every 20 s over the run, averaged 8.3 on the 8 cores. On the machine that runs the loop bench 1.8 times slower the same run would take about 95 min.
 
 ## Open items
 

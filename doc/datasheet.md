@@ -1,136 +1,181 @@
 # kalsampleclock datasheet
 
-kalsampleclock is a 4.0 GHz integer-N charge-pump PLL for an ADC sampling clock on IHP SG13G2 at 1.2 V. A 62.5 MHz reference is trimmed for duty cycle and doubled to a 125 MHz comparison rate, and the loop divides by 32. The control logic `pll_ctrl` searches the VCO band, trims the reference duty cycle, detects lock and loss of reference, holds the VCO over a lost reference and relocks when it returns, and sequences standby and wake.
+kalsampleclock is a 4.0 GHz integer-N charge-pump PLL for an ADC sampling clock on IHP SG13G2 at 1.2 V. A 62.5 MHz reference is trimmed for duty cycle and doubled to a 125 MHz comparison rate, and the loop divides by 32. The control logic `pll_ctrl` searches the VCO band, trims the reference duty cycle, calibrates the divider release state, detects lock and loss of reference, holds the VCO over a lost reference and relocks when it returns, and sequences standby and wake.
 
-Every figure below names its corner, its source and the run that made it. The VCO core with its bank is drawn (`doc/vco_layout.png`), and every figure that involves the VCO comes from its extracted netlist ("extracted VCO core"). "Schematic" figures come from ngspice on the hand-written netlists of the other blocks with junction areas and estimated wire loads. "Transistors" is every block as transistors with the extracted VCO core. "Model" figures come from the phase-domain model in `model/`, whose parameters the same run measures on the same blocks at that corner. The corners are tt (1.2 V, 27 C), ss (1.14 V, 105 C, slow devices, worst-case resistors and capacitors) and ff (1.26 V, -40 C, fast devices, best-case resistors and capacitors).
+## Sources and corners
+
+Every figure names its corner, its source and the run that made it. The VCO core with its bank is drawn (`doc/vco_layout.png`), and every figure that involves the VCO comes from its extracted netlist. The sources are:
+
+| Source | Meaning |
+|---|---|
+| extracted | the drawn VCO core's extracted netlist (capacitance only) |
+| schematic | ngspice on the hand-written netlists of the other blocks, with junction areas and estimated wire loads |
+| transistors | every block as transistors, the VCO core extracted |
+| model | the phase-domain model in `model/`, with the parameters that the same bench measures on the same blocks at that corner |
+| RTL | the SystemVerilog of `pll_ctrl` in Icarus |
+| flow | `pll_ctrl` placed and routed by the stock OpenROAD flow |
+
+The corners are tt (1.2 V, 27 C), ss (1.14 V, 105 C, slow devices, worst-case resistors and capacitors) and ff (1.26 V, −40 C, fast devices, best-case resistors and capacitors).
+
+"CI run" is the clean-clone run of `.ci/run` on commit 94158c0 with an empty HOME (8 cores, 52.9 min of wall time and 342 CPU minutes, spec stage 2634 s, fault stage 496 s). It runs `make test`, which signs off the VCO core with `signoff/vco_core.toml` and then the whole design with `signoff run -v signoff/kalsampleclock.toml`, and the bench named in each row made the figure. Its verdict is SIGNOFF PASS for the VCO core and SIGNOFF OPEN for the whole design: 47 of 50 spec items met, all four faults caught, exit status 0. The rows that it does not meet and the parts that are not built are listed with their reasons and best figures in `signoff/pending`, and in words at the end of this sheet.
 
 ## Operating conditions
 
 | Parameter | Value |
 |---|---|
 | Supply | 1.14 to 1.26 V |
-| Temperature | -40 to 105 C |
+| Temperature | −40 to 105 C |
 | Reference | 62.5 MHz, CMOS levels, 40 to 60 % duty |
 | Comparison frequency | 125 MHz (doubled reference) |
 | Output | 4.0 GHz differential CML into 300 fF a side |
-| Divide ratio | 32 (CML divide-by-2, TSPC divide-by-16) |
+| Divide ratio | 32 (div2_cml retimed by the tank, div16_tspc) |
 | Register bus | APB-style on pclk, 20 to 200 MHz, 8-bit data, 4-bit address (`doc/registers.md`) |
 
 ## Loop
 
-| Parameter | Value |
-|---|---|
-| Pump current | 400 µA at code 2, scaled by 0.5, 0.75, 1 and 1.5 |
-| R1, C1 | 3.67 kΩ rppd in series with the hold switch, 3.92, 4.83 and 3.48 kΩ at the tt, ss and ff lock points; 130.8, 143.9 and 117.7 pF cap_cmim (CI run, model, measured on the lpf cell) |
-| C2 | 5 pF cap_cmim, 5.03, 5.53 and 4.53 pF (same run) |
-| R3, C3 | 1.5 kΩ rppd and 2 pF cap_cmim, 1.50, 1.66 and 1.34 kΩ and 2.02, 2.22 and 1.82 pF (same run) |
-| Pump loops | replica loop, sink amplifier and dummy buffer, each with a Miller capacitor and a zero resistor; input mirror under cascodes |
-| VCO bands | 16, band 0 lowest, binary cap_cmim bank |
-| Duty trim | sign and 7-bit magnitude; duty7 = 1 delays rising edges of the trimmed reference and advances falling edges |
-
-## Results
-
-The specification and project rows of the clean-clone CI run of commit 7bca034 are in the results table of README, with their corner, source and bench, and those figures supersede the rows below wherever the two differ. That run carries div2_retime, the cut wake waits of 7 and 5 ref_clk cycles and the model bench's own release runs: cold lock reads 27.14 µs and relock 1.264, 1.304 and 1.264 µs at tt, ss and ff, bandwidth 2.29, 2.50 and 2.14 MHz, phase margin 59.5, 56.8 and 59.8°, jitter 314 fs at tt, and the loop at tt draws 20.55 mW. The rows below have not yet been rewritten from that run.
-
-"CI run" is the clean-clone run of `.ci/run` on commit 9a84f6c (`make test`, which signs off the VCO core with `signoff/vco_core.toml` and then the whole design with `signoff run -j 4 -v signoff/kalsampleclock.toml`), and the bench named in each row made the figure. Both sign-offs ended SIGNOFF PASS: every row passed, and the three faults of the circuits and the logic were caught. The design targets and parts that are not met or not built are listed in `signoff/pending`. "Block bench X" is `signoff sim signoff/kalsampleclock.toml X --corner C`, run at each corner while the block was designed.
-
-### Specification rows
-
-| Row | Limit | tt | ss | ff | Source | Run |
-|---|---|---|---|---|---|---|
-| Lowest frequency, band 0 at vtune 0.30 V | ≤ 3.92 GHz | 3.697 | 3.551 | 3.849 | extracted VCO core | CI run, vco_tune |
-| Highest frequency, band 15 at VDD − 0.30 V | ≥ 4.08 GHz | 4.285 | 4.144 | 4.422 | extracted VCO core | CI run, vco_tune |
-| Smallest adjacent band overlap | ≥ 30 % | 55.6 | 48.7 | 61.1 | extracted VCO core | CI run, vco_tune |
-| Largest thin-oxide stress in the VCO, vtune from 0 to VDD | ≤ 1.3 V | 1.228 | 1.157 | 1.287 | extracted VCO core | CI run, vco_tune |
-| Integrated jitter, 10 kHz to 20 MHz (stretch 1.2 ps) | ≤ 1.5 ps | 0.317 |  |  | model, estimate from device noise | CI run, model |
-| Spur at 125 MHz, 40 / 60 % reference duty, after trim | ≤ −45 dBc | −86.4 / −88.2 | −84.0 / −88.1 | −82.9 / −86.4 | schematic with the corner's VCO gain | CI run, spur |
-| Spur at 62.5 MHz, 40 / 60 % reference duty, after trim | ≤ −40 dBc | −67.3 / −72.4 | −62.2 / −62.1 | −73.0 / −73.4 | schematic with the corner's VCO gain | CI run, spur |
-| Static phase error, no trim, worst of vc at 0.35, 0.5 and 0.65 VDD | ≤ 50 ps | 13.2 | 16.0 | 17.2 | schematic | CI run, pfd_cp |
-| Static phase error, 20 mismatch samples | ≤ 50 ps | 28.0 worst |  |  | schematic | CI run, pfd_cp |
-| Closed-loop bandwidth | 1.2 to 2.8 MHz | 2.36 | 2.17 | 2.09 | model with the measured filter | CI run, model |
-| Phase margin, worst of the lock point and the window ends | ≥ 50° | 59.3 | 56.6 | 59.6 | model with the measured filter | CI run, model |
-| Cold lock with band search and duty trim | ≤ 40 µs | 21.7 | 19.7 | 19.7 | model with the logic's step times | CI run, model |
-| Relock after 100 µs standby (stretch 0.5 µs) | ≤ 2 µs | 1.31 | 1.52 | 1.16 | model with the simulated droop | CI run, model |
-| Power of the loop with buffer | ≤ 36 mW | 17.26 |  |  | transistors | CI run, loop |
-| Phase error at the first comparison | ≥ 1000 ps | 1030 |  |  | transistors | CI run, loop |
-| Largest error, last 16 comparisons | ≤ 100 ps | 55.0 |  |  | transistors | CI run, loop |
-| Pair-mean drift, last 8 pairs | ≤ 10 ps | 7.18 |  |  | transistors | CI run, loop |
-| Model against transistors, phase step | ≤ 20 % | 4.29 % |  |  | model and transistors | CI run, loop |
-| Phase error at the first comparison, settling run | ≥ 1000 ps | 1103 | 1119 | 1102 | schematic, behavioural VCO and dividers fitted to the lock search, 10 ps step | CI run, settle |
-| Largest error, last 16 comparisons, settling run | ≤ 100 ps | 51.3 | 73.6 | 36.5 | as above | CI run, settle |
-| Pair-mean drift, settling run | ≤ 10 ps | 7.17 | 6.43 | 8.44 | as above | CI run, settle |
-| Model against the settling run | ≤ 20 % | 2.61 | 3.21 | 3.18 | model and schematic | CI run, settle |
-| VCO periods per feedback period, ten cycles | 31.99 to 32.01 | 32.000 | 32.000 | 32.000 | transistors | CI run, cycles |
-| Correction sign from early and late edges | 1 | 1 | 1 | 1 | transistors | CI run, cycles |
-| Logic cases, failures, unknown outputs after reset | ≥ 6, 0, 0 | 25, 0, 0 |  |  | RTL in Icarus | CI run, logic |
-| Routing violations, worst setup and hold slack, slow and fast corners with 5 % derate | 0, ≥ 0 ns, ≥ 0 ns | 0, 0.175 ns, 0.082 ns |  |  | pll_ctrl placed and routed | CI run, flow |
-
-The doubler's in-band gain at 100 kHz against the same loop at 62.5 MHz and N = 64 is 2.55, 2.62 and 2.58 dB at tt, ss and ff (CI run, model; the stretch row reads tt). The logic's placement and routing are described in `doc/flow.md`.
-
-### Project rows and block figures
-
-| Figure | tt | ss | ff | Run |
+| Parameter | tt | ss | ff | Source |
 |---|---|---|---|---|
-| Lock voltage step between adjacent bands, own row ≤ 0.32 V | 0.270 V | 0.278 V | 0.247 V | CI run, vco_tune, extracted VCO core |
-| Tuning range margin past 3.92 to 4.08 GHz, the VCO core's own row ≥ 0 | 205.3 MHz | 63.7 MHz | 71.0 MHz | CI run, vco_tune --range, VCO core sign-off, extracted |
-| Trim polarity, own row = 1, 40 / 60 % duty | 1 / 1 | 1 / 1 | 1 / 1 | CI run, spur |
-| Hold after a lost reference, own row ≤ 8 ns | 4.59 ns | 4.86 ns | 4.42 ns | CI run, ref_loss |
-| C1 move after a lost reference, own row ≤ 3 mV | 1.42 mV | 0.86 mV | 2.31 mV | CI run, ref_loss |
-| Replica loop phase margin, worst of vc 0.35, 0.5, 0.65 VDD, own row ≥ 60° | 86.8° | 85.2° | 85.8° | CI run, cp_loop |
-| Dummy buffer phase margin, same points, own row ≥ 60° | 71.6° | 73.8° | 69.6° | CI run, cp_loop |
-| Sink amplifier loop phase margin, same points, own row ≥ 60° | 116.2° | 110.0° | 124.7° | CI run, cp_loop |
-| Pump sign at the loop level, own row = 1 | 1 | 1 | 1 | CI run, pump_sign |
-| Pump source / sink current, code 2, vc 0.6 V, ideal 50 µA bias, own rows 380 to 420 µA | 400.8 / 400.5 µA | 396.2 / 396.1 µA | 405.8 / 405.1 µA | CI run, cp |
-| Pump source-sink match over vc 0.3 V to VDD − 0.3 V, own row ≤ 5 % | 0.42 % | 0.22 % | 0.87 % | CI run, cp |
-| Largest deterministic tone of the settled whole transistor loop, own row ≤ −60 dBc | −64.8 dBc at 4.9 MHz, 32 fs deterministic | | | CI run, loop |
-| Largest deterministic tone of the settle run, own row ≤ −60 dBc | −72.8 dBc at 10.7 MHz, 13 fs | −70.8 dBc at 8.3 MHz, 16 fs | −70.5 dBc at 4.0 MHz, 17 fs | CI run, settle |
-| vbp sampled once a comparison, peak to peak, own rows ≤ 1 mV | 0.25 mV (loop), 0.26 mV (settle) | 0.33 mV (settle) | 0.37 mV (settle) | CI run, loop and settle |
-| Band locking 4.0 GHz nearest mid-range | 9 | 13 | 4 | CI run, vco_tune, extracted VCO core |
-| VCO gain of that band, three-point slope | 136 MHz/V | 151 MHz/V | 121 MHz/V | CI run, vco_tune, extracted VCO core |
-| VCO gain at the loop's lock point, model parabola | 190 MHz/V | 169 MHz/V | 161 MHz/V | CI run, model |
-| VCO gain across the vtune window, model parabola | 159 to 200 MHz/V | 155 to 220 MHz/V | 155 to 168 MHz/V | CI run, model |
-| VCO core area and wiring capacitance | 39 086 µm², 787.4 fF | | | CI run, VCO core sign-off |
-| PFD reset pulse, target 150 to 250 ps | 267 ps | 367 ps | 194 ps | CI run, pfd_cp |
-| Pump current at the lock point, code 2, with the bias block | 415 µA | 351 µA | 490 µA | CI run, model |
-| Trim step per LSB, mean of both edges | 18.8 ps | 23.7 ps | 14.7 ps | CI run, spur |
-| Trim residual at the code the SAR reaches, 40 / 60 % duty | 4.5 / 5.6 ps | 11.4 / 39.7 ps | 5.0 / 7.5 ps | CI run, spur |
-| Sampler window W | 105 ps | 117 ps | 89 ps | block bench sampler |
-| Window comparator trip points, fraction of VDD | 0.349 / 0.647 | 0.348 / 0.647 | 0.349 / 0.648 | block bench vtune_window |
-| realign release after its ref2x edge | 76 ps | 105 ps | 56 ps | block bench realign |
-| First fb edge after wake against ref2x, budget ±0.3 ns | | +0.7 to +189.8 ps at code 4, four start phases | −74.1 to +113.9 ps at code 2, four start phases | wake bench, commit 5e4b24d at ss and 12102b0 at ff |
-| First fb edge after realign's release from an ideal tank at 0, 90, 180 and 270°, at the code of the logic's search | −182.4 to +5.1 ps at code 3 | −172.8 to +14.7 ps at code 4 | −119.6 to +68.2 ps at code 2 | model bench, `signoff sim` on commit 52ba5bb |
-| Pump bias within 5 mV after the hold release at wake | | 56 ns | 32 ns | wake bench, commit 5e4b24d at ss and 12102b0 at ff |
-| VCO start after en, 10 % of final amplitude | | 91 ns | 37 ns | wake bench, commit 5e4b24d at ss and 12102b0 at ff |
-| First fb edge after a reference return against ref2x, budget ±0.3 ns | +2.1 ps at code 3 |  | +346 ps at code 1 | ref_return bench, commit bb99d6e at tt at the calibrated code and 606fa64 at ff |
-| Hold release after the reference returns | 124.1 ns |  | 125.1 ns | ref_return bench, commit bb99d6e at tt and 606fa64 at ff |
-| C1 move from a lost reference to the release after its return | -1.38 mV |  | -2.15 mV | ref_return bench, commit bb99d6e at tt and 606fa64 at ff |
-| Bias output current, each port | 50.3 µA | 42.6 µA | 59.5 µA | block bench bias |
-| Doubler delay (ref2x pulse width) | 1.40 ns | 1.94 ns | 1.03 ns | block bench doubler |
-| div2_cml output swing, differential p-p | 1016 mV | 977 mV | 997 mV | block bench div2_cml |
-| cml2cmos duty cycle | 50.8 % | 48.8 % | 52.0 % | block bench cml2cmos |
-| Output buffer swing into 300 fF, differential p-p | 811 mV | 714 mV | 863 mV | block bench cmlbuf |
+| Pump current at code 2 with the bias block, at the lock point | 415 µA | 351 µA | 490 µA | schematic, CI run, model |
+| R1 with the hold switch, at the lock point | 3973 Ω | 4545 Ω | 3514 Ω | schematic, CI run, model |
+| C1 | 130.8 pF | 143.8 pF | 117.7 pF | schematic, CI run, model |
+| C2 | 5.03 pF | 5.53 pF | 4.53 pF | schematic, CI run, model |
+| R3, C3 | 1495 Ω, 2.02 pF | 1664 Ω, 2.22 pF | 1339 Ω, 1.82 pF | schematic, CI run, model |
+| vtune load of the VCO at the lock point | 0.49 pF | 0.48 pF | 0.45 pF | extracted, CI run, model |
+| Band of the logic's search, lock voltage | 9, 0.569 V | 13, 0.511 V | 4, 0.686 V | extracted, CI run, model |
+| VCO gain at the lock point | 182 MHz/V | 205 MHz/V | 163 MHz/V | extracted, CI run, model |
+| VCO gain over the vtune window | 162 to 196 MHz/V | 156 to 229 MHz/V | 153 to 169 MHz/V | extracted, CI run, model |
+| PFD reset pulse (design target 150 to 250 ps) | 266 ps | 362 ps | 192 ps | schematic, CI run, model |
 
-The bias, doubler, divider and buffer figures come from block benches run before this release's changes to the bias enable and the VCO varactors, which leave those blocks' circuits unchanged.
+The pump scales its 400 µA by 0.5, 0.75, 1 and 1.5 with icp. The filter is an rppd R1 in series with the hold switch, cap_cmim C1 and C2, and an R3–C3 ripple pole. The VCO has 16 bands, band 0 lowest, in a binary cap_cmim bank. The duty trim has a sign and a 7-bit magnitude; duty7 = 1 delays the rising edges of the trimmed reference and advances the falling edges.
 
-### Supply current at tt
+## Specification rows
+
+| Row | Limit | tt | ss | ff | Source | Bench |
+|---|---|---|---|---|---|---|
+| Lowest frequency, band 0 at vtune 0.30 V | ≤ 3.92 GHz | 3.688 | 3.542 | 3.840 | extracted | vco_tune |
+| Highest frequency, band 15 at VDD − 0.30 V | ≥ 4.08 GHz | 4.273 | 4.131 | 4.410 | extracted | vco_tune |
+| Smallest adjacent band overlap | ≥ 30 % | 56.5 | 49.4 | 61.9 | extracted | vco_tune |
+| Largest thin-oxide stress in the VCO | ≤ 1.3 V | 1.222 | 1.156 | 1.286 | extracted | vco_tune |
+| Integrated jitter, 10 kHz to 20 MHz (stretch 1.2 ps) | ≤ 1.5 ps | 314 fs | | | model, an estimate from device noise | model |
+| Spur at 125 MHz, 40 / 60 % reference duty, after trim | ≤ −45 dBc | −83.0 / −88.1 | −84.3 / −88.2 | −79.5 / −86.6 | schematic with the corner's VCO gain | spur |
+| Spur at 62.5 MHz, 40 / 60 % reference duty, after trim | ≤ −40 dBc | −67.8 / −72.7 | −62.8 / −62.7 | −72.2 / −72.3 | schematic with the corner's VCO gain | spur |
+| Static phase error, no trim, worst of vc at 0.35, 0.5 and 0.65 VDD | ≤ 50 ps | 13.2 | 16.0 | 17.2 | schematic | pfd_cp |
+| Static phase error, worst of 20 mismatch samples | ≤ 50 ps | 28.0 | | | schematic | pfd_cp |
+| Closed-loop bandwidth | 1.2 to 2.8 MHz | 2.29 | 2.50 | 2.14 | model with the corner's filter | model |
+| Phase margin, worst of the lock point and the window ends | ≥ 50° | 59.5 | 56.8 | 59.8 | model with the corner's filter | model |
+| Cold lock with band search, release calibration and duty trim | ≤ 40 µs | 27.14 | 27.14 | 27.14 | model with the logic's step times | model |
+| Relock after 100 µs standby, from the wake request (stretch 0.5 µs) | ≤ 2 µs | 1.264 | 1.304 | 1.264 | model with the corner's own release runs and droop | model |
+| Power of the loop with the output buffer | ≤ 36 mW | 20.55 | | | transistors | loop |
+| Phase error at the first comparison | ≥ 1000 ps | 1030 | | | transistors | loop |
+| Largest error, last 16 comparisons | ≤ 100 ps | 62.5 | | | transistors | loop |
+| Pair-mean drift, last 8 pairs | ≤ 10 ps | 8.54 | | | transistors | loop |
+| Model against transistors, phase step | ≤ 20 % | 7.85 | | | model and transistors | loop |
+| Phase error at the first comparison, settling run | ≥ 1000 ps | 1103 | 1109 | 1102 | schematic, behavioural VCO and dividers fitted to the lock search | settle |
+| Largest error, last 16 comparisons, settling run | ≤ 100 ps | 52.7 | 75.9 | 30.3 | as above | settle |
+| Pair-mean drift, settling run | ≤ 10 ps | 7.40 | 6.85 | 5.58 | as above | settle |
+| Model against the settling run | ≤ 20 % | 2.78 | 3.57 | 1.97 | model and schematic | settle |
+| VCO periods per feedback period, ten cycles | 31.99 to 32.01 | 32.000 | 32.000 | 32.000 | transistors | cycles |
+| Correction sign from early and late edges | 1 | 1 | 1 | 1 | transistors | cycles |
+| Logic cases, failures, unknown outputs after reset | ≥ 6, 0, 0 | 38, 0, 0 | | | RTL | logic |
+| Routing violations, worst setup and hold slack, slow and fast corners with 5 % derate | 0, ≥ 0 ns, ≥ 0 ns | 0, 0.1444 ns, 0.1083 ns | | | flow | flow |
+
+The doubler's in-band gain at 100 kHz against the same loop at 62.5 MHz and N = 64 is 2.56 dB at tt (CI run, model, stretch row ≥ 2 dB). The jitter, power and whole-loop rows are set at tt only. The logic's placement and routing are described in `doc/flow.md`.
+
+## Project rows
+
+| Row | Limit | tt | ss | ff | Source | Bench |
+|---|---|---|---|---|---|---|
+| release_margin, tank phase from the retimed release to div2_core's runt window | ≥ 90° | 83.0 | 120.9 | 40.8 | schematic, tank-like source | realign_phases |
+| realign_error, worst first fb error over the source phase at the calibrated code | ≤ 300 ps | 116.5 (code 4) | 609.6 (code 5) | 210.9 (code 3) | schematic, tank-like source | realign_phases |
+| PFD pulses before the hold release on a reference return | 0 | 0 | | | transistors | ref_return |
+| Pump settle margin before the first comparison after a return | ≥ 0 ns | 68 | | | transistors | ref_return |
+| Lock voltage step between adjacent bands | ≤ 0.32 V | 0.287 | 0.305 | 0.252 | extracted | vco_tune |
+| Trim polarity, 40 / 60 % duty | 1 | 1 / 1 | 1 / 1 | 1 / 1 | schematic | spur |
+| Replica loop phase margin, worst of vc 0.35, 0.5, 0.65 VDD | ≥ 60° | 86.8 | 85.2 | 85.8 | schematic | cp_loop |
+| Dummy buffer phase margin, same points | ≥ 60° | 74.1 | 78.0 | 70.7 | schematic | cp_loop |
+| Sink amplifier loop phase margin, same points | ≥ 60° | 116.2 | 110.0 | 124.7 | schematic | cp_loop |
+| Hold after a lost reference | ≤ 8 ns | 4.59 | 4.86 | 4.42 | transistors | ref_loss |
+| C1 move after a lost reference | ≤ 3 mV | 1.42 | 0.86 | 2.31 | transistors | ref_loss |
+| Release step error, each code against one VCO cycle | ≤ 20 ps | 4.6 | 6.5 | 3.7 | schematic | divider_release |
+| Pump sign at the loop level | 1 | 1 | 1 | 1 | transistors | pump_sign |
+| Pump source current, code 2, vc 0.6 V, ideal 50 µA bias | 380 to 420 µA | 400.8 | 396.2 | 405.8 | schematic | cp |
+| Pump sink current, same point | 380 to 420 µA | 400.5 | 396.1 | 405.1 | schematic | cp |
+| Pump source-sink match over vc 0.3 V to VDD − 0.3 V | ≤ 5 % | 0.42 | 0.22 | 0.87 | schematic | cp |
+| Largest deterministic tone of the settled whole transistor loop | ≤ −60 dBc | −59.69 at 3.91 MHz | | | transistors | loop |
+| Largest deterministic tone of the settling run | ≤ −60 dBc | −72.6 at 11.1 MHz | −70.7 at 8.8 MHz | −73.5 at 10.7 MHz | schematic, behavioural VCO | settle |
+| vbp sampled once a comparison, peak to peak | ≤ 1 mV | 0.25 (loop), 0.24 (settle) | 0.30 (settle) | 0.40 (settle) | transistors and schematic | loop and settle |
+
+A tone of the loop bench is read over the last 512 ns of a noiseless run, so it is deterministic and is not random jitter; the loop and settle benches print the deterministic jitter that it implies (58 fs for the loop at tt).
+
+## Wake and realignment
+
+On a wake the logic releases div16_tspc and div2_cml on the rising ref2x edge after its waits, and div2_cml through div2_retime, a CML flop clocked by the tank. The release state code is set at cold lock by the logic's search over trial releases. The model bench runs realign and the dividers from an ideal tank at four phases at each corner, picks the code by the same search and starts relock from the bound over the whole cycle (the latest error less one VCO cycle to the earliest plus one).
+
+| Figure | tt | ss | ff | Source, run |
+|---|---|---|---|---|
+| Code of the model bench's search | 4 | 5 | 3 | schematic, CI run, model |
+| First fb errors at 0, 90, 180 and 270° | −57.6, 131.0, 67.5, 4.9 ps | −103.9, 83.8, 21.1, −41.4 ps | −179.5, 8.0, −54.4, −117.0 ps | schematic, CI run, model |
+| Late and early bounds over the cycle | 192.4 / −119.0 ps | 146.1 / −166.2 ps | 70.5 / −242.0 ps | schematic, CI run, model |
+| Relock from the late and early bounds | 1.264 / 1.096 µs | 1.280 / 1.304 µs | 0.896 / 1.264 µs | model, CI run |
+| Wake request to the first comparison | 0.288 µs | 0.288 µs | 0.288 µs | RTL waits, CI run, model |
+| VCO start from en, and its margin to the wake wait | 54 ns, 58 ns | 85 ns, 27 ns | 37 ns, 75 ns | extracted, CI run, model |
+| C1 and C2 droop over 100 µs standby | −0.01 / −1.71 mV | −0.32 / −0.44 mV | −0.01 / −2.77 mV | schematic, CI run, model |
+| Runt window of div2_core against the release, source phase | 263.0 to 275.6° | 146.2 to 237.7° | 42.2 to 45.0° | schematic, CI run, realign_phases |
+| First fb error over the source phase at the calibrated code | −103.2 to 116.5 ps | −127.8 to 609.6 ps | −210.9 to 7.9 ps | schematic, CI run, realign_phases |
+| First comparison after a reference return, at the calibrated code 4 | 2.6 ps | | | transistors, CI run, ref_return |
+| Hold release after the reference returns | 124.1 ns | | | transistors, CI run, ref_return |
+
+The wake bench runs the whole pll subcircuit and realign from standby at the RTL's waits and restarts the tank at four phases. It runs outside CI (`signoff sim` on commit 7bca034, whose circuits and waits are those of the CI run). At ss the VCO started 89 ns after en and the pump's bias settled within 5 mV 60 ns after the hold release, against waits of 112 and 80 ns; at ff 37 and 28 ns. The first fb edge came +56.4 to +245.3 ps late over the four phases at ss at code 5 and −104.2 to +84.1 ps at ff at code 3, about 160 and 75 ps later than the model bench's releases at the same codes, for a cause not yet found. Relock from the latest ss error, with the ss block figures of the CI run of 7bca034, takes 1.52 µs by the model.
+
+### Block benches
+
+Each block bench ran with `signoff sim signoff/kalsampleclock.toml BENCH --corner C` on commit 94158c0, outside CI (schematic).
+
+| Figure | tt | ss | ff | Bench |
+|---|---|---|---|---|
+| Bias output current, each port | 50.3 µA | 42.6 µA | 59.5 µA | bias |
+| Bias start-up to 90 %, and wake to 90 % | 908 ns, 607 ns | 912 ns, 662 ns | 906 ns, 592 ns | bias |
+| Trim step per LSB, ref_clk delay | 19.0 ps, 140 ps | 23.8 ps, 182 ps | 14.9 ps, 110 ps | refbuf_trim |
+| Doubler delay (ref2x pulse width) | 1.40 ns | 1.94 ns | 1.03 ns | doubler |
+| PFD reset pulse, design target 150 to 250 ps | 282 ps | 386 ps | 203 ps | pfd |
+| R1 branch at 1 MHz, total C | 3875 Ω, 138.6 pF | 4458 Ω, 152.4 pF | 3479 Ω, 124.9 pF | lpf |
+| div2_cml output swing, differential p-p | 1101 mV | 1055 mV | 1089 mV | div2_cml |
+| cml2cmos duty cycle | 49.6 % | 47.2 % | 51.1 % | cml2cmos |
+| div16_tspc clock to fb | 202 ps | 282 ps | 153 ps | div16_tspc |
+| Output buffer swing into 300 fF, differential p-p | 810 mV | 714 mV | 863 mV | cmlbuf |
+| Sampler window W | 104.7 ps | 117.2 ps | 89.1 ps | sampler |
+| Window comparator trip points, fraction of VDD | 0.349 / 0.647 | 0.348 / 0.646 | 0.349 / 0.647 | vtune_window |
+| realign release of the dividers after its ref2x edge | 78.5 ps | 109.0 ps | 58.2 ps | realign |
+
+The PFD block bench drives the PFD alone from ideal edges, so its reset pulse differs from the model bench's, which runs it from the doubler.
+
+## Supply current at tt
 
 | Block | Current | Run |
 |---|---|---|
-| PFD and pump | 1.01 mA | CI run, pfd_cp |
-| div2_cml and cml2cmos | 1.77 and 0.49 mA | block benches div2_cml and cml2cmos |
-| div16_tspc | 0.27 mA | block bench div16_tspc |
-| cmlbuf | 5.75 mA | block bench cmlbuf |
-| bias | 0.32 mA | block bench bias |
-| refbuf_trim and doubler | 0.07 and 0.03 mA | block benches refbuf_trim and doubler |
-| Whole loop, 17.26 mW at 1.2 V | 14.4 mA | CI run, loop |
+| div2_cml (div2_retime and div2_core) and cml2cmos | 4.37 and 0.47 mA | block benches div2_cml and cml2cmos on 94158c0 |
+| div16_tspc | 0.27 mA | block bench div16_tspc on 94158c0 |
+| cmlbuf | 5.75 mA | block bench cmlbuf on 94158c0 |
+| bias | 0.32 mA | block bench bias on 94158c0 |
+| refbuf_trim and doubler | 0.07 and 0.03 mA | block benches refbuf_trim and doubler on 94158c0 |
+| PFD | 0.15 mA | block bench pfd on 94158c0 |
+| Whole loop, 20.55 mW at 1.2 V | 17.1 mA | CI run, loop |
+
+div2_retime dumps div2_core's reset current to vdd while it runs, which raised the loop's power from 17.26 to 20.55 mW.
 
 ## Plots
 
-- `doc/vco_layout.png`: the drawn VCO core, written by `make layout` (`layout/snapshot.py`) from the GDS of commit 4c45a22.
-- `doc/tuning_curves.png`: the 16 bands at tt, ss and ff (extracted VCO core, drawn from the tuning tables of vco_tune in the clean-clone CI run of commit 4c45a22, whose tuning figures the CI run repeats).
-- `doc/lock_transient.png`: the whole transistor loop at tt with the pump's vbp and replica drain (extracted VCO core, loop bench in the CI run; the run does not save the sink amplifier's bias).
+- `doc/vco_layout.png`: the drawn VCO core, written by `make layout` (`layout/snapshot.py`) in the CI run.
+- `doc/tuning_curves.png`: the 16 bands at tt, ss and ff (extracted, the tuning tables of vco_tune in the CI run).
+- `doc/lock_transient.png`: the whole transistor loop at tt with the pump's vbp and replica drain (loop bench in the CI run; the run does not save the sink amplifier's bias).
 - `doc/phase_noise.png`: output phase noise by source at tt with the integrated jitter (model in the CI run, an estimate from device noise).
 
-## Open items
+## Rows not met
 
-The rows that are not met yet, and the blocks and checks that are not built yet, are listed with their reasons and best figures in `signoff/pending`.
+Three rows of the CI run are not met, and each stands in `signoff/pending` with its best figure:
+
+- release_margin reads 83.0, 120.9 and 40.8° at tt, ss and ff against at least 90°, because div2_core's runt window moves round the cycle against the retimed release over corners. Three attempts are recorded.
+- realign_error reads 609.6 ps at ss against at most 300 ps (116.5 ps at tt, 210.9 ps at ff), from a late capture in div2_retime's master. Three attempts are recorded.
+- loop_tone reads −59.69 dBc at 3.91 MHz at tt against at most −60 dBc, from vtune. A settling tail still lies in the first part of the window.
+
+The stretch row relock_stretch (0.5 µs) is missed at every corner (1.264 to 1.304 µs). The PFD reset pulse runs past its design target at tt and ss. vco_drift is not built. The extracted VCO core's floating rppd bodies are tied to ground by signoff (a tool item with a check that stands in), and the realign and div2_release_runt items stand behind the two release rows.
