@@ -23,3 +23,14 @@ The likely cause is a settling tail that is still present in the window, not a s
 ## Fix
 
 None yet. The runs that will separate the causes are the loop bench at tt with a settle of about 1.65 us (in a scratch configuration only, because CI has no room for a longer loop run), the loop with the former div2_cml, and a loop run that saves vc, vcap, the pump's bias and replica nodes, the bias block's outputs and div2_retime's nodes. Each costs about 40 min on one core at tt.
+
+## Diagnostic runs
+
+Two loop runs at tt with `signoff sim` on commit 94158c0, outside CI, with vc, vcap, the pump's vbn, vcas and sref, the bias lines and div2_retime's run nodes saved:
+
+| Run | loop_tone |
+|---|---|
+| the loop as built, 1.65 µs after the first comparison | −76.63 dBc |
+| the former div2_cml (before div2_retime), 1.35 µs | −63.25 dBc |
+
+The −59.69 dBc of the CI runs is the settling tail in the first part of the window, and div2_retime's change to the loop lengthens that tail. No attempt at the row has been made yet.
