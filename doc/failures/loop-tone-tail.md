@@ -34,3 +34,5 @@ Two loop runs at tt with `signoff sim` on commit 94158c0, outside CI, with vc, v
 | the former div2_cml (before div2_retime), 1.35 µs | −63.25 dBc |
 
 The −59.69 dBc of the CI runs is the settling tail in the first part of the window, and div2_retime's change to the loop lengthens that tail. No attempt at the row has been made yet.
+
+Read from the 1.65 µs record at 0.6, 0.9, 1.2, 1.5 and 1.65 µs: vcap (C1) falls 704.0, 689.0, 681.6, 678.1, 677.0 mV towards vc (674.7 mV at the end), while the bias lines stay within 1.2 mV (ibias_cp 440.87 to 440.93 mV, vcas 640.94 to 641.15 mV, ibias_vco 526.1 to 527.2 mV) and vrep follows vc about 5.6 mV above it. The tail is C1 still charging through R1, the loop's slow mode near the filter zero, and not a drift of the pump's or the bias block's nodes. These are point readings of the record, not plots.
