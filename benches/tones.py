@@ -75,12 +75,25 @@ def vtune_tone(t, v, kvco, start, stop, phases=VTUNE_PHASES):
         raise bench.MeasureError("vtune tone needs a positive gain")
     step = bench.REF_PERIOD / phases
     count = int(round((stop - start) / step))
-    if count < 1 or start < t[0] or start + (count - 1) * step > t[-1]:
+    if count < 1 or start - step / 2 < t[0] or start + (count - 0.5) * step > t[-1]:
         raise bench.MeasureError("vtune record does not cover the settled window")
-    frequency, amplitude = spectral_peaks(np.interp(start + step * np.arange(count), t, v), step, phases)
+    frequency, amplitude = spectral_peaks(interval_means(t, v, start, step, count), step, phases)
     beta = kvco * amplitude / frequency
     peak = np.argmax(beta)
     return float(amplitude[peak]), float(frequency[peak]), float(beta[peak])
+
+
+def interval_means(t, v, start, step, count):
+    """Mean of v over each interval of length step centred on start + k step, from the record's
+    trapezoidal integral.
+
+    vtune carries the tank's ripple at the VCO frequency and its second harmonic through the
+    varactors. A point sample every 0.5 ns folds that ripple down to the VCO's small offset from
+    4.0 GHz, which reads as a low tone; the mean over 0.5 ns, two VCO cycles, has its nulls there.
+    """
+    integral = np.concatenate(([0.0], np.cumsum(np.diff(t) * (v[1:] + v[:-1]) / 2)))
+    edges = start + step * (np.arange(count + 1) - 0.5)
+    return np.diff(np.interp(edges, t, integral)) / step
 
 
 def sampled_ripple(t, v, edges, before=IDLE_BEFORE):

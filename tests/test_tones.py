@@ -163,3 +163,47 @@ def test_figures_without_the_pump_nodes_fail():
     del data["v(xpll.xcp.vbp)"]
     with pytest.raises(pllbench.MeasureError):
         tones.figures(data, KVCO, 1.2)
+
+
+def tank_record(tone=0.0, offset=10.5e6, start=0.85e-6, stop=END, ripple=1e-3):
+    """vtune on 2.5 ps steps with the tank's ripple at 4.0021 GHz and its second harmonic, a
+    settling tail, pump kicks and one tone (peak, V)."""
+    t = np.arange(start, stop + 1e-15, 2.5e-12)
+    f_vco = 4.0021e9
+    phase = (t % 8e-9) / 8e-9
+    v = (0.6 + 5e-3 * np.exp(-(t - start) / 450e-9) + 1e-3 * np.exp(-phase / 0.05)
+         + ripple * np.sin(2 * np.pi * f_vco * t) + ripple / 2 * np.sin(4 * np.pi * f_vco * t + 0.3)
+         + tone * np.sin(2 * np.pi * offset * t + 1.1))
+    return t, v
+
+
+def test_vtune_tone_ignores_the_tank_ripple():
+    # a point every 0.5 ns would fold the 1 mV ripple to 2.1 MHz: 173e6 * 1e-3 / 2.1e6 / 2 is -21.7 dBc
+    t, v = tank_record()
+    _, _, beta = tones.vtune_tone(t, v, KVCO, END - tones.WINDOW, END)
+    assert 20 * np.log10(beta / 2) < -80
+
+
+def test_vtune_tone_reads_its_spur_through_the_tank_ripple():
+    t, v = tank_record(0.2e-3)
+    amplitude, frequency, _ = tones.vtune_tone(t, v, KVCO, END - tones.WINDOW, END)
+    assert amplitude * 1e3 == pytest.approx(0.2, rel=0.05)
+    assert frequency == pytest.approx(10.5e6, abs=0.15e6)
+
+
+def test_interval_means_known_answers():
+    t = np.linspace(0.0, 100e-9, 40001)
+    # a ramp's mean is its value at the centre, and whole cycles of 4.0 GHz average out
+    centres = 10e-9 + 0.5e-9 * np.arange(20)
+    assert tones.interval_means(t, 3.0 * t, 10e-9, 0.5e-9, 20) == pytest.approx(3.0 * centres, rel=1e-9)
+    ripple = tones.interval_means(t, 1e-3 * np.sin(2 * np.pi * 4e9 * t), 10e-9, 0.5e-9, 20)
+    assert np.max(np.abs(ripple)) < 1e-6
+    # a unit step at 20 ns: the interval centred on it reads one half, its neighbours 0 and 1
+    step = tones.interval_means(t, (t >= 20e-9).astype(float), 19.5e-9, 0.5e-9, 3)
+    assert step == pytest.approx([0.0, 0.5, 1.0], abs=5e-3)
+
+
+def test_vtune_record_that_ends_inside_the_window_fails():
+    t, v = tank_record(stop=END - 1e-9)
+    with pytest.raises(pllbench.MeasureError):
+        tones.vtune_tone(t, v, KVCO, END - tones.WINDOW, END)

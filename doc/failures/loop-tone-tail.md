@@ -1,30 +1,10 @@
-# Loop tone read from the settling tail
+# Loop tone read from the tank's ripple on vtune
 
 ## Symptom
 
-The loop_tone row of the whole transistor loop reads -59.69 dBc at 3.91 MHz from vtune (the fb edges read -67.41 dBc) in the clean-clone CI run of 7bca034, loop bench at tt, against at most -60 dBc. The CI run of 3c9e3d9, before div2_cml was split into div2_retime and div2_core, read -77.9 dBc from vtune and -64.8 dBc from the edges. The 3.91 MHz peak is exactly two cycles of the 512 ns window.
+The loop_tone row of the whole transistor loop read -59.69 dBc at 3.91 MHz from vtune (the fb edges read -67.41 dBc) in the clean-clone CI runs of 299004f, 7bca034 and 94158c0, loop bench at tt, against at most -60 dBc. The CI run of 3c9e3d9, before div2_cml was split into div2_retime and div2_core, read -77.9 dBc from vtune and -64.8 dBc from the edges. The behavioural settling run with the same filter and pump read -84.6 dBc from vtune in the same runs.
 
-## What the record shows
-
-The record of the 7bca034 run (run.raw of the loop bench at tt, 1.381 us long) was read with `pllbench.read_raw`. The instantaneous values below were taken at the window start, inside the window and at the end of the run.
-
-| Node | 0.62 us | 0.80 us | 1.00 us | 1.20 us | 1.381 us |
-|---|---|---|---|---|---|
-| vtune (mV) | 663.65 | 673.28 | 670.80 | 668.75 | 670.63 |
-| xcp.vrep (mV) | 673.68 | 666.65 | 669.33 | 671.16 | 678.21 |
-| xcp.vbp (mV) | 633.70 | 633.32 | 633.20 | 632.94 | 633.62 |
-
-vtune is not settled in the window, and the pump's replica drain (vrep) rises by more than 10 mV from 0.8 us to the end while vbp barely moves. The quartic detrend of the tone measurement does not follow an exponential tail of this kind, so the residue lands in the lowest bins. Read again from the same record, the largest vtune tone is -74.4 dBc at 5.49 MHz over the last 384 ns and -88.6 dBc at 8.06 MHz over the last 256 ns.
-
-## Cause
-
-The likely cause is a settling tail that is still present in the window, not a steady tone. The slow drift of the pump's replica bias may shift the pump's balance, and so the loop's static offset, while the window is read. This is not confirmed. No loop run with a longer settle, with the former div2_cml or with the internal nodes saved has been made, so the tail cannot yet be told apart from the divider change or traced to a node.
-
-## Fix
-
-None yet. The runs that will separate the causes are the loop bench at tt with a settle of about 1.65 us (in a scratch configuration only, because CI has no room for a longer loop run), the loop with the former div2_cml, and a loop run that saves vc, vcap, the pump's bias and replica nodes, the bias block's outputs and div2_retime's nodes. Each costs about 40 min on one core at tt.
-
-## Diagnostic runs
+## Runs that did not find it
 
 Two loop runs at tt with `signoff sim` on commit 94158c0, outside CI, with vc, vcap, the pump's vbn, vcas and sref, the bias lines and div2_retime's run nodes saved:
 
@@ -33,6 +13,24 @@ Two loop runs at tt with `signoff sim` on commit 94158c0, outside CI, with vc, v
 | the loop as built, 1.65 µs after the first comparison | −76.63 dBc |
 | the former div2_cml (before div2_retime), 1.35 µs | −63.25 dBc |
 
-The −59.69 dBc of the CI runs is the settling tail in the first part of the window, and div2_retime's change to the loop lengthens that tail. No attempt at the row has been made yet.
+Read from the 1.65 µs record, vcap (C1) falls from 704.0 to 677.0 mV towards vc between 0.6 and 1.65 µs, while the bias lines stay within 1.2 mV. That is the loop's slow mode near the filter zero, and the phase-domain model of the loop gives the same tail (vcap 28 mV above its end value at 0.6 µs after a 1.03 ns step). These runs were read as a settling tail that the quartic of the tone measurement did not follow. That reading was wrong.
 
-Read from the 1.65 µs record at 0.6, 0.9, 1.2, 1.5 and 1.65 µs: vcap (C1) falls 704.0, 689.0, 681.6, 678.1, 677.0 mV towards vc (674.7 mV at the end), while the bias lines stay within 1.2 mV (ibias_cp 440.87 to 440.93 mV, vcas 640.94 to 641.15 mV, ibias_vco 526.1 to 527.2 mV) and vrep follows vc about 5.6 mV above it. The tail is C1 still charging through R1, the loop's slow mode near the filter zero, and not a drift of the pump's or the bias block's nodes. These are point readings of the record, not plots.
+## Cause
+
+A loop run at tt with `signoff sim` on commit fca3be9, outside CI, saved vc and vcap beside vtune, and its record was read three ways over the 512 ns window, each with the quartic and the reference pattern fitted out:
+
+- vtune sampled at a point every 0.5 ns, as the measurement did, leaves a slow wobble of about ±60 µV with a period near 250 ns, which is the 3.91 MHz tone.
+- vtune averaged exactly over each 16 ns, from the record's own 10 ps points, leaves at most ±8 µV, with no such wobble.
+- vc leaves ±12 µV either way.
+
+The fb edge times less their own quartic leave less than 0.1 ps. The slow mode is smooth, and the quartic follows it.
+
+vtune carries the tank's ripple through the varactors: 4.4 mV at 8.0 GHz and 0.56 mV at 4.0 GHz in the same record, read from a Hann-windowed spectrum of its last 64 ns. A point sample every 0.5 ns, a quarter of the 8 GHz period's multiple, folds that ripple down to the VCO's offset from 4.0 GHz, which moves slowly through the window as the loop settles, and the fold reads as a tone of a few MHz. The behavioural oscillator has no tank and no ripple on vtune, which is why the settling run never showed it. div2_retime and the loop's other changes moved the fold, not a tone of the loop.
+
+## Fix
+
+The vtune tone measurement (`tones.vtune_tone`) now takes the mean of vtune over each 0.5 ns interval, from the record's trapezoidal integral, in place of a point sample. An interval of two VCO cycles has its nulls at 4.0 and 8.0 GHz. Read again that way, the record of the loop run above gives -79.45 dBc from vtune and leaves the edges' -67.41 dBc as the row's figure. The settling run's record reads -84.57 dBc from vtune either way. Two tests hold the change: a vtune record with 1 mV of ripple at 4.0021 GHz and 0.5 mV at its second harmonic must read below -80 dBc, and a 0.2 mV tone at 10.5 MHz must read within 5 % through the same ripple. The former point-sampled measurement reads -44.1 dBc for the first record and 0.31 mV at 4.6 MHz for the second, so both tests fail on it. No circuit changed.
+
+## Point readings of vtune elsewhere
+
+The cycles bench and the ref_loss bench read vtune at single instants for their moves, and each reading can carry the same ripple, up to about ±5 mV at tt. Their rows are sign and move readings with wider limits. They were not changed, and their margins against the ripple have not been worked out.
