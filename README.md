@@ -105,7 +105,7 @@ The settle bench runs the same loop at every corner with a behavioural oscillato
 
 ### Deterministic tones
 
-A noiseless transient shows tones that the reference spur rows do not look at. The loop and settle benches take the fb edge times less the ideal 8 ns grid, and vtune resampled every 0.5 ns, over the last 64 comparisons. Each loses a quartic that follows the settling tail and the pattern that repeats every reference period, and the largest peak of the Hann-windowed spectrum away from the harmonics of 62.5 MHz is the tone. A peak edge deviation A gives a modulation index of 2π · 4.0 GHz · A, and a vtune tone of amplitude A at offset f gives Kvco · A / f. The tone rows hold the larger first sideband to -60 dBc. The benches print the rms deterministic jitter A/√2 that it implies, which is a figure of a noiseless run and not random jitter.
+A noiseless transient shows tones that the reference spur rows do not look at. The loop and settle benches take the fb edge times less the ideal 8 ns grid, and the mean of vtune over each 0.5 ns (two VCO cycles, so that the tank's ripple on vtune does not fold down), over the last 64 comparisons. Each loses a quartic that follows the settling tail and the pattern that repeats every reference period, and the largest peak of the Hann-windowed spectrum away from the harmonics of 62.5 MHz is the tone. A peak edge deviation A gives a modulation index of 2π · 4.0 GHz · A, and a vtune tone of amplitude A at offset f gives Kvco · A / f. The tone rows hold the larger first sideband to -60 dBc. The benches print the rms deterministic jitter A/√2 that it implies, which is a figure of a noiseless run and not random jitter.
 
 ### Reference loss and return
 

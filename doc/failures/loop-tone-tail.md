@@ -17,7 +17,7 @@ Read from the 1.65 µs record, vcap (C1) falls from 704.0 to 677.0 mV towards vc
 
 ## Cause
 
-A loop run at tt with `signoff sim` on commit fca3be9, outside CI, saved vc and vcap beside vtune, and its record was read three ways over the 512 ns window, each with the quartic and the reference pattern fitted out:
+A loop run at tt with `signoff sim` on commit fca3be9, outside CI, in a scratch copy whose loop deck also saved vc and vcap, and its record was read three ways over the 512 ns window, each with the quartic and the reference pattern fitted out:
 
 - vtune sampled at a point every 0.5 ns, as the measurement did, leaves a slow wobble of about ±60 µV with a period near 250 ns, which is the 3.91 MHz tone.
 - vtune averaged exactly over each 16 ns, from the record's own 10 ps points, leaves at most ±8 µV, with no such wobble.
@@ -25,7 +25,7 @@ A loop run at tt with `signoff sim` on commit fca3be9, outside CI, saved vc and 
 
 The fb edge times less their own quartic leave less than 0.1 ps. The slow mode is smooth, and the quartic follows it.
 
-vtune carries the tank's ripple through the varactors: 4.4 mV at 8.0 GHz and 0.56 mV at 4.0 GHz in the same record, read from a Hann-windowed spectrum of its last 64 ns. A point sample every 0.5 ns, a quarter of the 8 GHz period's multiple, folds that ripple down to the VCO's offset from 4.0 GHz, which moves slowly through the window as the loop settles, and the fold reads as a tone of a few MHz. The behavioural oscillator has no tank and no ripple on vtune, which is why the settling run never showed it. div2_retime and the loop's other changes moved the fold, not a tone of the loop.
+vtune carries the tank's ripple through the varactors: 4.4 mV at 8.0 GHz and 0.56 mV at 4.0 GHz in the same record, read from a Hann-windowed spectrum of its last 64 ns. A point sample every 0.5 ns, which is two periods of 4.0 GHz and four of 8.0 GHz, folds that ripple down to the VCO's offset from 4.0 GHz, which moves slowly through the window as the loop settles, and the fold reads as a tone of a few MHz. The behavioural oscillator has no tank and no ripple on vtune, which is why the settling run never showed it. div2_retime and the loop's other changes moved the fold, not a tone of the loop.
 
 ## Fix
 
