@@ -15,7 +15,7 @@ The blocks, their ports and their connections are listed in `doc/blocks.md`, the
 
 ## Results
 
-"CI run" is the clean-clone run of `.ci/run` on commit 94158c0 with an empty HOME on an 8-core machine (`make test`: the unit tests, the VCO core's own sign-off, then `signoff run -j 6 -v signoff/kalsampleclock.toml`), and the bench named in each row made the figure. The VCO core's sign-off ended SIGNOFF PASS. The main sign-off's spec stage met 47 of its 50 items in 2634 s. The three that miss (release_margin, realign_error and loop_tone, in bold) stand in `signoff/pending`, so it ends SIGNOFF OPEN and is not signed off. All four faults were caught, and `.ci/run` exited 0.
+"CI run" is the clean-clone run of `.ci/run` on commit 4115903 with an empty HOME on an 8-core machine (`make test`: the unit tests, the VCO core's own sign-off, then `signoff run -j 6 -v signoff/kalsampleclock.toml`), and the bench named in each row made the figure. The VCO core's sign-off ended SIGNOFF PASS. The main sign-off's spec stage met 48 of its 50 items in 2847 s. The two that miss (release_margin and realign_error, in bold) stand in `signoff/pending`, so it ends SIGNOFF OPEN and is not signed off. All four faults were caught, and `.ci/run` exited 0.
 
 | Row | Limit | tt | ss | ff | Source, bench |
 |---|---|---|---|---|---|
@@ -62,7 +62,7 @@ The blocks, their ports and their connections are listed in `doc/blocks.md`, the
 | pump_current_up (own) | 380 to 420 µA | 400.8 | 396.2 | 405.8 | schematic, ideal 50 µA bias, cp |
 | pump_current_down (own) | 380 to 420 µA | 400.5 | 396.1 | 405.1 | as above |
 | pump_match (own) | ≤ 5 % | 0.42 | 0.22 | 0.87 | as above |
-| loop_tone (own) | ≤ -60 dBc | **−59.69** |  |  | transistors, loop |
+| loop_tone (own) | ≤ -60 dBc | −67.41 |  |  | transistors, loop |
 | loop_vbp_ripple (own) | ≤ 1 mV | 0.25 |  |  | transistors, loop |
 | settle_tone (own) | ≤ -60 dBc | −72.6 | −70.7 | −73.5 | fitted behavioural oscillator and dividers, settle |
 | vbp_ripple (own) | ≤ 1 mV | 0.24 | 0.30 | 0.40 | as above, settle |
@@ -125,20 +125,20 @@ Each bench writes its own decks and runs ngspice with one thread a run and one f
 
 | Bench | What it runs | CPU a corner in the CI run |
 |---|---|---|
-| loop | whole transistor loop at tt, 1.35 µs from 1.03 ns late, with its block runs, step comparison and tones | 2136 s, tt only |
-| realign_phases | delay sweep and tank-phase sweep of realign and the dividers, four runs at once | 1466, 3395 and 1454 s (wall 715, 1350 and 724 s) |
-| ref_return | ref_loss deck run on through the return, with the release code search, tt only | 744 s, tt only |
-| settle | loop with the fitted behavioural oscillator and dividers | 700 to 729 s |
-| model | block runs beside the release runs at four tank phases, then the model | 494 to 516 s |
-| cycles | ten comparison cycles early and late on transistors | 458 to 494 s |
-| ref_loss, spur, divider_release, pump_sign | reference loss, steady lock per duty, release codes, one-edge pump sign | 205 to 232, 142 to 172, 129 to 137 and 37 to 59 s |
+| loop | whole transistor loop at tt, 1.35 µs from 1.03 ns late, with its block runs, step comparison and tones | 2343 s, tt only |
+| realign_phases | delay sweep and tank-phase sweep of realign and the dividers, four runs at once | 1644, 3681 and 1601 s (wall 815, 1467 and 791 s) |
+| ref_return | ref_loss deck run on through the return, with the release code search, tt only | 805 s, tt only |
+| settle | loop with the fitted behavioural oscillator and dividers | 777 to 791 s |
+| model | block runs beside the release runs at four tank phases, then the model | 522 to 564 s |
+| cycles | ten comparison cycles early and late on transistors | 425 to 538 s |
+| ref_loss, spur, divider_release, pump_sign | reference loss, steady lock per duty, release codes, one-edge pump sign | 206 to 265, 158 to 186, 133 to 151 and 44 to 72 s |
 | vco_tune, pfd_cp, cp, cp_loop, logic, flow | extracted VCO bands, deck benches of the PFD and pump, RTL cases, OpenROAD flow | |
 
-The CI run took 52.9 min of wall time and 342 CPU minutes (user plus system time of `.ci/run`, 646 % of a core), the spec stage 2634 s at a job count of 6 and the fault stage 496 s. The pump_current_model fault was caught by the bandwidth row (4.17 to 4.29 MHz). The 1-minute load average, sampled every 20 s over the run, averaged 8.3 on the 8 cores. On the machine that runs the loop bench 1.8 times slower the same run would take about 95 min.
+The CI run took 56.9 min of wall time and 370 CPU minutes (user plus system time of `.ci/run`, 650 % of a core), the spec stage 2847 s at a job count of 6 and the fault stage 527 s. The pump_current_model fault was caught by the bandwidth row (4.17 to 4.29 MHz). The 1-minute load average, sampled every 20 s over the run, averaged 8.4 on the 8 cores. On a machine 1.8 times slower it would take about 102 min. The same benches ran about 10 % faster on this machine in the CI run of 94158c0 (loop bench 2136 s of CPU, 52.9 min of wall time), so the machine's own speed moves that estimate by about as much as the 100 min aim.
 
 ## Open items
 
-`signoff/pending` lists every figure that is not met and every part that is not built, and CI prints it. It holds release_margin, missed at tt and ff, and realign_error, missed at ss, each with three recorded attempts at the release, and loop_tone, missed by 0.3 dB at tt in the CI run, where a settling tail still lies in the first part of the window. It also holds the PFD reset pulse, which runs past its 150 to 250 ps design target at ss and tt, the realign and div2_release_runt items behind the two release rows, vco_drift, which is not built, and the floating rppd bodies of the extracted VCO core, which signoff ties to ground.
+`signoff/pending` lists every figure that is not met and every part that is not built, and CI prints it. It holds release_margin, missed at tt and ff, and realign_error, missed at ss, each with three recorded attempts at the release. It also holds the PFD reset pulse, which runs past its 150 to 250 ps design target at ss and tt, the realign and div2_release_runt items behind the two release rows, vco_drift, which is not built, and the floating rppd bodies of the extracted VCO core, which signoff ties to ground.
 
 ## Commands
 

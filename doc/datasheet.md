@@ -17,7 +17,7 @@ Every figure names its corner, its source and the run that made it. The VCO core
 
 The corners are tt (1.2 V, 27 C), ss (1.14 V, 105 C, slow devices, worst-case resistors and capacitors) and ff (1.26 V, −40 C, fast devices, best-case resistors and capacitors).
 
-"CI run" is the clean-clone run of `.ci/run` on commit 94158c0 with an empty HOME (8 cores, 52.9 min of wall time and 342 CPU minutes, spec stage 2634 s, fault stage 496 s). It runs `make test`, which signs off the VCO core with `signoff/vco_core.toml` and then the whole design with `signoff run -v signoff/kalsampleclock.toml`, and the bench named in each row made the figure. Its verdict is SIGNOFF PASS for the VCO core and SIGNOFF OPEN for the whole design: 47 of 50 spec items met, all four faults caught, exit status 0. The rows that it does not meet and the parts that are not built are listed with their reasons and best figures in `signoff/pending`, and in words at the end of this sheet.
+"CI run" is the clean-clone run of `.ci/run` on commit 4115903 with an empty HOME (8 cores, 56.9 min of wall time and 370 CPU minutes, spec stage 2847 s, fault stage 527 s). It runs `make test`, which signs off the VCO core with `signoff/vco_core.toml` and then the whole design with `signoff run -v signoff/kalsampleclock.toml`, and the bench named in each row made the figure. Its verdict is SIGNOFF PASS for the VCO core and SIGNOFF OPEN for the whole design: 48 of 50 spec items met, all four faults caught, exit status 0. The rows that it does not meet and the parts that are not built are listed with their reasons and best figures in `signoff/pending`, and in words at the end of this sheet.
 
 ## Operating conditions
 
@@ -101,11 +101,11 @@ The doubler's in-band gain at 100 kHz against the same loop at 62.5 MHz and N = 
 | Pump source current, code 2, vc 0.6 V, ideal 50 µA bias | 380 to 420 µA | 400.8 | 396.2 | 405.8 | schematic | cp |
 | Pump sink current, same point | 380 to 420 µA | 400.5 | 396.1 | 405.1 | schematic | cp |
 | Pump source-sink match over vc 0.3 V to VDD − 0.3 V | ≤ 5 % | 0.42 | 0.22 | 0.87 | schematic | cp |
-| Largest deterministic tone of the settled whole transistor loop | ≤ −60 dBc | −59.69 at 3.91 MHz | | | transistors | loop |
+| Largest deterministic tone of the settled whole transistor loop | ≤ −60 dBc | −67.41 at 4.03 MHz (fb edges; vtune −79.45) | | | transistors | loop |
 | Largest deterministic tone of the settling run | ≤ −60 dBc | −72.6 at 11.1 MHz | −70.7 at 8.8 MHz | −73.5 at 10.7 MHz | schematic, behavioural VCO | settle |
 | vbp sampled once a comparison, peak to peak | ≤ 1 mV | 0.25 (loop), 0.24 (settle) | 0.30 (settle) | 0.40 (settle) | transistors and schematic | loop and settle |
 
-A tone of the loop bench is read over the last 512 ns of a noiseless run, so it is deterministic and is not random jitter; the loop and settle benches print the deterministic jitter that it implies (58 fs for the loop at tt).
+A tone of the loop bench is read over the last 512 ns of a noiseless run, so it is deterministic and is not random jitter; the loop and settle benches print the deterministic jitter that it implies (24 fs for the loop at tt).
 
 ## Wake and realignment
 
@@ -172,10 +172,9 @@ div2_retime dumps div2_core's reset current to vdd while it runs, which raised t
 
 ## Rows not met
 
-Three rows of the CI run are not met, and each stands in `signoff/pending` with its best figure:
+Two rows of the CI run are not met, and each stands in `signoff/pending` with its best figure:
 
 - release_margin reads 83.0, 120.9 and 40.8° at tt, ss and ff against at least 90°, because div2_core's runt window moves round the cycle against the retimed release over corners. Three attempts are recorded.
 - realign_error reads 609.6 ps at ss against at most 300 ps (116.5 ps at tt, 210.9 ps at ff), from a late capture in div2_retime's master. Three attempts are recorded.
-- loop_tone reads −59.69 dBc at 3.91 MHz at tt against at most −60 dBc, from vtune. A settling tail still lies in the first part of the window.
 
 The stretch row relock_stretch (0.5 µs) is missed at every corner (1.264 to 1.304 µs). The PFD reset pulse runs past its design target at tt and ss. vco_drift is not built. The extracted VCO core's floating rppd bodies are tied to ground by signoff (a tool item with a check that stands in), and the realign and div2_release_runt items stand behind the two release rows.

@@ -33,4 +33,4 @@ The vtune tone measurement (`tones.vtune_tone`) now takes the mean of vtune over
 
 ## Point readings of vtune elsewhere
 
-The cycles bench and the ref_loss bench read vtune at single instants for their moves, and each reading can carry the same ripple, up to about ±5 mV at tt. Their rows are sign and move readings with wider limits. They were not changed, and their margins against the ripple have not been worked out.
+The cycles bench reads its vtune moves at two single instants, and each instant can carry the same ripple. At the tt amplitude above, the two readings together could be off by up to about 9 mV. The smallest move in the CI run of 4115903 is -14.1 mV (early, at ss), and the row reads only the sign of the moves, so the ripple cannot flip it at that amplitude. The ripple's amplitude at ss and ff has not been read. The ref_loss bench also prints vtune moves read at instants, but its rows read vcap, which carries almost no ripple behind R1 and C1. Neither bench was changed.
