@@ -178,7 +178,7 @@ def tank_record(tone=0.0, offset=10.5e6, start=0.85e-6, stop=END, ripple=1e-3):
 
 
 def test_vtune_tone_ignores_the_tank_ripple():
-    # a point every 0.5 ns would fold the 1 mV ripple to 2.1 MHz: 173e6 * 1e-3 / 2.1e6 / 2 is -21.7 dBc
+    # a point sample every 0.5 ns, as the measurement once took, reads this record at -44.1 dBc near 4.5 MHz
     t, v = tank_record()
     _, _, beta = tones.vtune_tone(t, v, KVCO, END - tones.WINDOW, END)
     assert 20 * np.log10(beta / 2) < -80
