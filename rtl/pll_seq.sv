@@ -101,6 +101,7 @@ module pll_seq #(
   logic        returning;
   logic [9:0]  return_timer;
   logic        recheck;
+  logic        recovering;
 
   logic [11:0] count_now;
   logic [11:0] count_last;
@@ -298,6 +299,7 @@ module pll_seq #(
       returning      <= 1'b0;
       return_timer   <= '0;
       recheck        <= 1'b0;
+      recovering     <= 1'b0;
       bit_index      <= '0;
       band_check     <= 1'b0;
       elapsed        <= '0;
@@ -366,6 +368,7 @@ module pll_seq #(
             cal_fail  <= 1'b0;
             lost      <= 1'b0;
             returning   <= 1'b0;
+            recovering  <= 1'b0;
             calibrating <= 1'b0;
             resteps     <= '0;
             duty        <= '0;
@@ -542,6 +545,7 @@ module pll_seq #(
           end
 
           // lock detect, and the release calibration at the first lock
+          // after cal_done a time-out gets one window check and its band steps or trim before fail
           S_LOCK_WAIT: begin
             inwin_run <= inwin ? inwin_run + 8'd1 : 8'd0;
             if (inwin && inwin_run + 8'd1 >= lock_cycles) begin
@@ -549,7 +553,8 @@ module pll_seq #(
               misses <= '0;
               drift  <= '0;
               if (cal_done) begin
-                state <= S_LOCKED;
+                recovering <= 1'b0;
+                state      <= S_LOCKED;
               end else begin
                 calibrating <= 1'b1;
                 trial       <= '0;
@@ -561,7 +566,15 @@ module pll_seq #(
                 state       <= S_TRIAL_HOLD;
               end
             end else if (timer == 10'd0) begin
-              state <= S_FAIL;
+              if (cal_done && !recovering) begin
+                recovering <= 1'b1;
+                resteps    <= '0;
+                acquired   <= 1'b1;
+                win_en     <= 1'b1;
+                state      <= S_WINDOW_STROBE;
+              end else begin
+                state <= S_FAIL;
+              end
             end
           end
 
@@ -681,24 +694,22 @@ module pll_seq #(
               timer     <= 10'd1;
               state     <= S_STANDBY_HOLD;
             end else if (inwin && inwin_run + 8'd1 >= lock_cycles) begin
-              block     <= '0;
-              misses    <= '0;
-              returning <= 1'b0;
-              state     <= S_LOCKED;
+              block      <= '0;
+              misses     <= '0;
+              returning  <= 1'b0;
+              recovering <= 1'b0;
+              state      <= S_LOCKED;
             end else if (timer == 10'd0 || (returning && return_timer == 10'd0)) begin
-              lost      <= 1'b1;
-              inwin_run <= '0;
-              // after a loss, band search if vtune left the window and trim if not
-              if (returning) begin
-                returning <= 1'b0;
-                recheck   <= 1'b1;
-                acquired  <= 1'b1;
-                win_en    <= 1'b1;
-                state     <= S_WINDOW_STROBE;
-              end else begin
-                timer <= 10'(LOCK_TIMEOUT_CYCLES - 1);
-                state <= S_LOCK_WAIT;
-              end
+              // window check, with the band search in place of the band steps after a reference loss
+              lost       <= 1'b1;
+              inwin_run  <= '0;
+              returning  <= 1'b0;
+              recheck    <= returning;
+              recovering <= 1'b1;
+              resteps    <= '0;
+              acquired   <= 1'b1;
+              win_en     <= 1'b1;
+              state      <= S_WINDOW_STROBE;
             end
           end
 

@@ -18,9 +18,11 @@ CASES = [
     "ref_stop_locked", "ref_back_restart", "ref_lost_clear", "lock_lost_clear", "ref_stop_standby", "ref_stop_wake", "no_ref_reset",
     "holdover_one_pulse", "holdover_100_pulses", "holdover_10us", "holdover_repeated", "relock_miss",
     "relock_band", "relock_band_fast", "relock_trim", "relock_duty_48", "relock_ref_high",
+    "drift_band", "drift_past_bands",
     "wake_late", "wake_early", "release_cal_ss", "release_cal_ff", "release_manual",
     "ref_gap_band", "ref_gap_trim", "ref_gap_release",
     "standby_holdover_5us", "standby_holdover_20us", "standby_relock_20us",
+    "standby_holdover_duty_5us", "standby_holdover_duty_20us",
     "lost_before_restart", "manual_trim_limit",
 ]
 

@@ -711,6 +711,89 @@ async def relock_ref_high(dut):
         finish(bench)
 
 
+# oscillator drift with the reference present
+
+async def drift(bench, total, step=0.1e6, interval_us=0.05):
+    """Move every band by total in steps of step, one every interval_us; returns the drift and vtune at the loss of lock."""
+    lost = None
+    for k in range(round(abs(total) / step)):
+        bench.plant.p.band_frequency = bench.plant.p.band_frequency + np.sign(total) * step
+        await bench.wait_us(interval_us)
+        if lost is None and int(bench.dut.seq.lost.value):
+            lost = ((k + 1) * step, bench.plant.v2)
+    return lost
+
+
+async def drift_case(dut, total, step=0.1e6):
+    """Lock, then move the oscillator by total until vtune rails; returns the bench and the lock band."""
+    bench = Bench(dut)
+    await bench.start()
+    if not await bench.cold_lock():
+        finish(bench)
+        return None, None
+    await bench.wait_us(1)
+    band = int(dut.band.value)
+    bench.loss = bench.plant.t
+    lost = await drift(bench, total, step)
+    bench.check(lost is not None, "lock not lost in the drift")
+    if lost is not None:
+        dut._log.info("lock lost after %.1f MHz of drift, vtune %.3f V", lost[0] / 1e6, lost[1])
+    return bench, band
+
+
+@cocotb.test()
+async def drift_band(dut):
+    # 40 MHz down needs vtune 0.95 V in band 8, past the 0.9 V rail, and 0.67 V in band 9
+    bench, band = await drift_case(dut, -40e6)
+    if bench is not None:
+        vtune = bench.plant.v2
+        dut._log.info("vtune %.3f V at the end of the drift", vtune)
+        bench.check(vtune > bench.plant.p.vtune_max, f"vtune {vtune:.3f} V, not railed")
+        ended = await bench.wait_until(lambda: bench.state() in (S_LOCKED, S_FAIL), 40)
+        locked = ended and bench.state() == S_LOCKED
+        bench.check(locked, f"not locked within 40 us of the drift (state {bench.state()})")
+        dut._log.info("state %d at band %d, %.2f us after the drift began", bench.state(), int(dut.band.value),
+                      (bench.plant.t - bench.loss) * 1e6)
+        await bench.wait_us(1)
+        status = await bench.read(STATUS)
+        bench.check(status & (LOCKED | LOST | REF_LOST | CAL_DONE | CAL_FAIL) == LOCKED | LOST | CAL_DONE,
+                    f"status {status:#04x} after the drift")
+        bench.check(int(dut.band.value) == band + 1, f"band {int(dut.band.value)}, expected {band + 1}")
+        if locked:
+            searched = any(t > bench.loss and preset for t, _, preset in bench.band_log)
+            bench.check(not searched, "band search after the drift")
+            reads = [read for read in bench.plant.window_reads if read[0] > bench.loss]
+            bench.check(reads and reads[0][2] and not reads[0][1],
+                        f"first window read after the drift {reads[0] if reads else None}")
+            vtune = bench.plant.v2 / bench.plant.p.vdd
+            bench.check(0.35 < vtune < 0.65, f"vtune {vtune:.2f} VDD outside the window")
+            errors = bench.comparisons_since(bench.plant.t - 0.5e-6)
+            worst = max(abs(e) for e in errors)
+            bench.check(worst < bench.plant.p.window, f"largest phase error {worst * 1e12:.0f} ps after the relock")
+        finish(bench)
+
+
+@cocotb.test()
+async def drift_past_bands(dut):
+    # 150 MHz down in 15 us rails vtune in bands 8, 9 and 10, so the two re-steps are spent and the part fails
+    bench, band = await drift_case(dut, -150e6, 0.5e6)
+    if bench is not None:
+        ended = await bench.wait_until(lambda: bench.state() in (S_LOCKED, S_FAIL), 60)
+        bench.check(ended and bench.state() == S_FAIL, f"not failed within 60 us of the drift (state {bench.state()})")
+        dut._log.info("state %d at band %d, %.2f us after the drift began", bench.state(), int(dut.band.value),
+                      (bench.plant.t - bench.loss) * 1e6)
+        await bench.wait_us(1)
+        status = await bench.read(STATUS)
+        dut._log.info("status %#04x", status)
+        bench.check(status & (LOCKED | CAL_DONE | CAL_FAIL) == CAL_DONE | CAL_FAIL, f"status {status:#04x} after the drift")
+        closed = [b for t, b, preset in bench.band_log if t > bench.loss and not preset]
+        bench.check(list(dict.fromkeys(closed)) == [band + 1, band + 2],
+                    f"closed-loop bands after the drift {list(dict.fromkeys(closed))}")
+        bench.check(int(dut.hold.value) == 1 and int(dut.preset.value) == 1,
+                    f"hold {int(dut.hold.value)} preset {int(dut.preset.value)} after failure")
+        finish(bench)
+
+
 # standby and wake
 
 async def standby_case(dut, offset):
@@ -974,6 +1057,82 @@ async def standby_holdover_20us(dut):
 @cocotb.test()
 async def standby_relock_20us(dut):
     await standby_holdover_case(dut, 20, True)
+
+
+async def record_states(bench, states):
+    """Each state the sequencer enters, as a list of codes."""
+    dut = bench.dut
+    while True:
+        await RisingEdge(dut.ref_clk)
+        state = bench.state()
+        if not states or states[-1] != state:
+            states.append(state)
+
+
+async def standby_duty_case(dut, standby_us):
+    """Standby written while the reference is away, which comes back at 48 % duty, then a wake.
+
+    The kept trim leaves every comparison of the wake's relock outside the window, so the relock
+    must time out into the window check and the duty trim.
+    """
+    bench = Bench(dut)
+    await bench.start()
+    if await bench.cold_lock():
+        await bench.wait_us(1)
+        plant = bench.plant
+        band = int(dut.band.value)
+        plant.stop_reference(plant.t + 3e-9)
+        await bench.wait_us(1)
+        await bench.write(CONTROL, 0x03)
+        plant.p.ref_duty = 0.48
+        plant.start_reference(plant.t + 5.3e-9)
+        entered = await bench.wait_until(lambda: int(dut.en.value) == 0, 2, step_ns=16)
+        bench.check(entered, f"no standby after the return (state {bench.state()})")
+        await bench.wait_us(standby_us)
+        searches = sum(1 for _, _, preset in bench.band_log if preset)
+        states = []
+        cocotb.start_soon(record_states(bench, states))
+        wake = bench.now()
+        await bench.write(CONTROL, 0x01)
+        relocked = await bench.wait_until(lambda: int(dut.locked.value) == 1 or bench.state() == S_FAIL, 40)
+        dut._log.info("states after the wake %s", states)
+        relocked = relocked and bench.state() != S_FAIL
+        status = await bench.read(STATUS)
+        bench.check(relocked, f"no relock within 40 us of the wake (states {states}, status {status:#04x})")
+        if relocked:
+            dut._log.info("standby of %g us, relock %.2f us after the wake", standby_us, (bench.now() - wake) * 1e6)
+            releases = [t for t in plant.releases if t > wake]
+            reads = [read for read in plant.window_reads if read[0] > wake]
+            bench.check(releases and reads and not reads[0][1] and not reads[0][2],
+                        f"window read after the wake {reads[0] if reads else None}")
+            if releases and reads:
+                timeout = reads[0][0] - releases[0]
+                dut._log.info("window read %.2f us after the wake's release", timeout * 1e6)
+                bench.check(abs(timeout - 625 * REF_PERIOD_NS * 1e-9) < 0.3e-6,
+                            f"window read {timeout * 1e6:.2f} us after the wake's release")
+            await bench.wait_us(1)
+            code = int(dut.duty.value)
+            dut._log.info("trim code %#04x", code)
+            bench.check(code >> 7 == 0 and 10 <= code & 0x7F <= 32, f"trim code {code:#04x} for a 48 % reference")
+            bench.check(int(dut.band.value) == band, f"band {int(dut.band.value)}, kept {band}")
+            bench.check(sum(1 for _, _, preset in bench.band_log if preset) == searches, "band search after the wake")
+            status = await bench.read(STATUS)
+            bench.check(status & (LOCKED | LOST | REF_LOST | CAL_DONE) == LOCKED | LOST | REF_LOST | CAL_DONE
+                        and not status & CAL_FAIL, f"status {status:#04x} after the relock")
+            errors = bench.comparisons_since(plant.t - 0.5e-6)
+            worst = max(abs(e) for e in errors)
+            bench.check(worst < plant.p.window, f"largest phase error {worst * 1e12:.0f} ps after the relock")
+    finish(bench)
+
+
+@cocotb.test()
+async def standby_holdover_duty_5us(dut):
+    await standby_duty_case(dut, 5)
+
+
+@cocotb.test()
+async def standby_holdover_duty_20us(dut):
+    await standby_duty_case(dut, 20)
 
 
 # loss of lock just before a restart

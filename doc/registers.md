@@ -75,13 +75,13 @@ A written trim code keeps its sign, and a magnitude above 64 is stored as 64, so
 | acquire | 5 | hold and preset low | two exact counts of 128 in 64 cycles in a row, ending at least 125 cycles (2 µs) after closing, or 8 windows |
 | window strobe, window read | 6, 7 | win_en for one cycle | lo and hi read one cycle after the strobe |
 | trim settle, trim read | 8, 9 | duty trial | 13 cycles (0.2 µs), then 32 cycles of early_r and early_f |
-| lock wait | 10 | | 64 consecutive in-window comparisons, into the release calibration before cal_done and into locked after it, or 625 cycles (10 µs) into fail |
+| lock wait | 10 | | 64 consecutive in-window comparisons, into the release calibration before cal_done and into locked after it, or 625 cycles (10 µs), into fail before cal_done or at a second time-out without a lock between, and into the window check otherwise |
 | locked | 11 | locked | loss of lock, standby |
 | standby hold, standby | 12, 13 | hold high and wake low, then en low two cycles later, fb alarm cleared | standby cleared and no alarm |
 | wake enable | 14 | en high, hold high, wake low | WAKE_WAIT_CYCLES |
 | wake hold | 15 | hold low (high in a trial), PFD still in reset, fb alarm cleared | PUMP_SETTLE_CYCLES |
 | wake release | 16 | wake high, hold high in a trial | 6 cycles, then the count and its window are re-based, or trial read |
-| relock | 17 | loss of lock masked | 64 consecutive in-window comparisons, or 625 cycles (from the first return after a reference loss) with lost set, into the window check after a reference loss and into lock wait otherwise, or standby |
+| relock | 17 | loss of lock masked | 64 consecutive in-window comparisons, or 625 cycles (from the first return after a reference loss) with lost set, into the window check, or standby |
 | fail | 18 | cal_fail, hold and preset high | restart |
 | reference wait | 19 | hold high | 4 consecutive reference cycles, into bias |
 | holdover | 20 | hold high | 4 consecutive reference cycles, into wake hold, or standby |
@@ -120,17 +120,19 @@ With manual release set, the written code is put in use at the end of the bias w
 
 Lock needs the lock length of consecutive in-window comparisons. Each cycle gives two comparisons through inwin. In lock, a cycle with inwin low is a miss. Lock is lost when the misses in a block of 16 cycles reach the miss limit, or when the fb count since lock differs by more than one from two a cycle. Lost sets the lost flag and returns to lock wait.
 
+Before cal_done, a lock wait that times out ends in fail. After cal_done, a lock wait or a relock that times out strobes the window comparators, and the part recovers without the host. With vtune outside the window the band steps by one toward the centre of the window and acquisition repeats, at most twice, as in the window check of a cold start. With vtune inside it the duty trim runs again from code 0, so that a reference back at another duty is trimmed afresh. Each ends in lock wait with the release code kept. A third window miss, a step past band 0 or 15, an acquisition that never saw two exact counts, or a second lock wait time-out before locked ends in fail. The relock after a reference loss runs the band search in place of the band steps (Reference loss below). With manual release, cal_done is set at the end of the trim, so the first lock wait of a start gets the window check too.
+
 ## Standby and wake
 
-Standby is entered from locked, relock or holdover, and a request in any other state waits for one of them. hold rises first, with wake low so that the PFD holds up and dn low, and en falls two cycles later. bias_en stays high, locked clears at once, and band, trim and release code are kept. The miss and count checks are frozen. On wake, en rises, WAKE_WAIT_CYCLES pass for the VCO start, hold falls with the PFD still in reset, and PUMP_SETTLE_CYCLES later wake rises so that realign releases the dividers and the PFD on a ref2x edge. The count and its 64-cycle window are re-based 6 cycles after wake, so no reported count spans the held dividers. Loss of lock stays masked until 64 consecutive in-window comparisons set locked again, or until the relock time-out, which sets lost.
+Standby is entered from locked, relock or holdover, and a request in any other state waits for one of them. hold rises first, with wake low so that the PFD holds up and dn low, and en falls two cycles later. bias_en stays high, locked clears at once, and band, trim and release code are kept. The miss and count checks are frozen. On wake, en rises, WAKE_WAIT_CYCLES pass for the VCO start, hold falls with the PFD still in reset, and PUMP_SETTLE_CYCLES later wake rises so that realign releases the dividers and the PFD on a ref2x edge. The count and its 64-cycle window are re-based 6 cycles after wake, so no reported count spans the held dividers. Loss of lock stays masked until 64 consecutive in-window comparisons set locked again, or until the relock time-out, which sets lost and runs the window check as after a loss of lock.
 
 ## Reference loss
 
 A missed reference edge is caught in the fb domain, because the sequencer stops with its clock. While dn_late is armed, it raises hold through a gate behind the sequencer's hold flop and clears locked within one fb cycle of the missed ref2x edge, and a flop on the falling fb edge keeps it so. dn_late is armed in locked, wake release and relock, and it is disarmed whenever wake is low, because the sampler flop that makes it keeps its last value while fb is stopped. In every state with wake high, the fb-domain watchdog raises the same alarm when 4 fb cycles pass without a change of a toggle from the reference domain. The watchdog is re-armed by the first change after each divider release, because its synchroniser holds a stale value while fb is stopped. The alarm sets ref_lost through the bus-clock domain.
 
-After cal_done every loss is a holdover. The pump stays held and the VCO runs on near its last frequency. When the reference returns, the sequencer enters holdover and waits until the fb domain has seen 4 consecutive reference cycles, that is 4 toggle changes without an interval of 4 fb cycles or more between them. It then joins the wake path where hold falls: the fb alarm is cleared with the divider held, the pump settles for PUMP_SETTLE_CYCLES, realign releases the divider on a ref2x edge, and 64 consecutive in-window comparisons set locked again. A pulse missed in holdover starts the count of 4 again, and a pulse missed after the release raises hold and returns to holdover, so each missing pulse costs one relock and the host need not act. The relock after a loss has 625 cycles from the first return, however many further losses fall in it. If it times out, lost is set and the window comparators are strobed. With vtune outside the window the band search starts again from band 8, and inside it the duty trim starts again from code 0, so that a reference or oscillator that moved during the absence is calibrated afresh. Each ends in lock wait, as in a cold start, and keeps the release code. ref_lost stays set until a one is written to it or a restart, and locked reads 0 from the alarm until the relock.
+After cal_done every loss is a holdover. The pump stays held and the VCO runs on near its last frequency. When the reference returns, the sequencer enters holdover and waits until the fb domain has seen 4 consecutive reference cycles, that is 4 toggle changes without an interval of 4 fb cycles or more between them. It then joins the wake path where hold falls: the fb alarm is cleared with the divider held, the pump settles for PUMP_SETTLE_CYCLES, realign releases the divider on a ref2x edge, and 64 consecutive in-window comparisons set locked again. A pulse missed in holdover starts the count of 4 again, and a pulse missed after the release raises hold and returns to holdover, so each missing pulse costs one relock and the host need not act. The relock after a loss has 625 cycles from the first return, however many further losses fall in it. If it times out, lost is set and the window comparators are strobed. With vtune outside the window the band search starts again from band 8, and inside it the duty trim starts again from code 0, so that a reference or oscillator that moved during the absence is calibrated afresh. Each ends in lock wait, as in a cold start, and keeps the release code. A lock wait that times out after that ends in fail. ref_lost stays set until a one is written to it or a restart, and locked reads 0 from the alarm until the relock.
 
-A standby taken in holdover or in the relock after a return ends the return. The fb alarm is cleared in standby, and the wake waits until that clear has reached the sequencer. The wake that follows is an ordinary wake with the kept codes, whose relock time-out of 625 cycles counts from its own release, however long the standby lasted.
+A standby taken in holdover or in the relock after a return ends the return. The fb alarm is cleared in standby, and the wake waits until that clear has reached the sequencer. The wake that follows is an ordinary wake with the kept codes, whose relock time-out of 625 cycles counts from its own release, however long the standby lasted. That time-out runs the window check of an ordinary relock, with the band steps and the duty trim, so a reference that came back at another duty during the standby is trimmed again and the part locks without the host.
 
 Before cal_done, the release calibration included, a loss starts the calibration again. When the reference returns, the sequencer enters reference wait and waits, as in holdover, until the fb domain has seen 4 consecutive reference cycles. It then enters the bias wait, which clears the fb alarm, and runs the whole sequence from there to locked without the host. The release code is chosen afresh. A loss while the dividers are held (bias wait, start, and a release trial before its wake release) raises no fb alarm, and the sequencer carries on from where its clock stopped. A restart written while the reference is away takes effect when it returns.
 
