@@ -3,8 +3,9 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CORNER ?= tt
 SIGNOFF := PATH=$(abspath $(VENV))/bin:$$PATH signoff
-# the loop run holds one core for most of the run, so the other benches get the rest, two ngspice runs each at most
-JOBS ?= $(shell n=$$(nproc); echo $$(( n > 3 ? n - 2 : 1 )))
+# the benches share one pool of ngspice slots, a core each less the core of the whole transistor loop,
+# so a job count of the cores keeps the machine busy without running more ngspice than cores
+JOBS ?= $(shell nproc)
 
 .PHONY: all venv unit gds layout signoff test pending loop bench plots clean
 

@@ -6,18 +6,16 @@ import os
 import resource
 import sys
 import threading
-import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-import divider_release
 import pllbench as bench
 import tones
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from model import loop, noise, realign, sequence  # noqa: E402
+from model import loop, noise, sequence  # noqa: E402
 
 FREF = 125e6
 N = 32
@@ -39,8 +37,6 @@ STANDBY = 100e-6
 COIL_SERIES = 2 * (1.51 + 0.5)
 COIL_HENRY = 1.2e-9
 WORKERS = int(os.environ.get("MODEL_WORKERS", "2"))
-RELEASE_WORKERS = min(4, int(os.environ.get("MODEL_RELEASE_WORKERS", "4")))
-TANK_PHASES = divider_release.TANK_PHASES
 
 # switching stages in each edge path and the wire load of its output node
 EDGE_PATHS = {
@@ -579,6 +575,8 @@ class Corner:
         self.reset_pulse = echoed(folder, "reset_pulse")
         if not (50e-6 < self.icp < 5e-3) or not (0 < self.reset_pulse < 2e-9):
             raise bench.BenchError(f"pump run gave {self.icp} A and a {self.reset_pulse} s reset pulse")
+
+    def pump_noise(self):
         folder = run_text(self.workdir / "pump_noise", PUMP_NOISE_DECK.format(header=self.env["header"],
                                                                             netlist=self.env["netlist"], vdd=self.vdd))
         self.pump_f, self.pump_density = read_spectrum(folder / "pump.txt")
@@ -687,6 +685,7 @@ def measure(env, workdir):
 
     def side():
         corner.pump()
+        corner.pump_noise()
         corner.edges()
 
     def after():
@@ -770,26 +769,7 @@ def note(text):
     print(f"note: {text}")
 
 
-# realignment after wake
-
-def realignment(env, workdir):
-    """Release code by the logic's search over the tank phases, and the first errors at it."""
-    began = time.monotonic()
-    code, trials, runs = divider_release.calibrated_release(env, workdir, RELEASE_WORKERS)
-    values = {"realign_wall_s": time.monotonic() - began, "realign_code": code}
-    for item in trials:
-        for phase, error in zip(TANK_PHASES, item.errors):
-            values[f"realign_code{item.code}_phase{phase}_ps"] = error * 1e12
-        values[f"realign_code{item.code}_score"] = item.score
-    chosen = next(item for item in trials if item.code == code)
-    for phase, error in zip(TANK_PHASES, chosen.errors):
-        values[f"realign_phase{phase}_ps"] = error * 1e12
-    values["realign_spread_ps"] = (max(chosen.errors) - min(chosen.errors)) * 1e12
-    values["realign_phase_offset_deg"] = runs.phase_offset()
-    return code, chosen.errors, values
-
-
-def figures(corner, errors, waits=None):
+def figures(corner, waits=None):
     waits = waits or sequence.built_waits()
     filt = filter_of(corner)
     out = {}
@@ -814,23 +794,23 @@ def figures(corner, errors, waits=None):
     for name, value in steps.items():
         out[f"cold_{name}_us"] = value * 1e6
 
-    # relock from the wake request, from the bounds of the first error over the whole tank cycle
     out["relock_wake_us"] = sequence.wake_to_comparison(FREF, waits) * 1e6
     out["vco_start_margin_ns"] = (waits.wake_wait / sequence.REF_CLOCK - corner.vco_start) * 1e9
-    try:
-        late, early = realign.cycle_bounds(errors)
-    except realign.RealignError as error:
-        print(f"relock is not measured: {error}", file=sys.stderr)
-        return out, (f, parts)
-    relocks = []
-    for sign, bound in (("late", late), ("early", early)):
-        time = sequence.relock(bound, corner.droop, corner.icp, corner.kvco_low, FREF, filt, waits,
-                               held=corner.droop_vtune)
-        out[f"realign_{sign}_ps"] = bound * 1e12
-        out[f"relock_{sign}_us"] = time * 1e6
-        relocks.append(time)
-    out["relock_us"] = max(relocks) * 1e6
     return out, (f, parts)
+
+
+def relock_times(corner, late, early, waits=None):
+    """Relock from the latest and the earliest first error (s, late positive), with the corner's
+    pump current, lowest window gain, filter and standby droops."""
+    waits = waits or sequence.built_waits()
+    filt = filter_of(corner)
+    out = {}
+    for sign, error in (("late", late), ("early", early)):
+        time = sequence.relock(error, corner.droop, corner.icp, corner.kvco_low, FREF, filt, waits,
+                               held=corner.droop_vtune)
+        out[f"relock_{sign}_us"] = time * 1e6
+    out["relock_us"] = max(out["relock_late_us"], out["relock_early_us"])
+    return out
 
 
 def parameters(corner):
@@ -923,15 +903,7 @@ def main():
         if not name:
             raise bench.BenchError("SIGNOFF_CORNER is not set; run through signoff")
         waits = sequence.built_waits()
-
-        # the release trials beside the block runs, which share no folder
-        with ThreadPoolExecutor(max_workers=2) as pool:
-            releasing = pool.submit(realignment, env, workdir)
-            measuring = pool.submit(measure, env, workdir)
-            _, release_errors, release_values = releasing.result()
-            corner = measuring.result()
-        report(release_values)
-        sys.stdout.flush()
+        corner = measure(env, workdir)
     lock = None
     if args.mode != "model":
         # the trim search beside the pump run and the lock search, one ngspice run each at a time
@@ -953,7 +925,7 @@ def main():
         report(parameters(corner))
 
     if args.mode == "model":
-        out, (f, parts) = figures(corner, release_errors, waits)
+        out, (f, parts) = figures(corner, waits)
         report(out)
         with open(env["dir"] / "phase_noise.json", "w") as stream:
             json.dump({"f": f.tolist(), "parts": {k: v.tolist() for k, v in parts.items()},

@@ -1,9 +1,12 @@
 """Decks, runs, waveforms and measurements shared by the benches."""
 
+import fcntl
 import os
 import re
 import resource
 import subprocess
+import time
+from contextlib import contextmanager, nullcontext
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -426,9 +429,45 @@ def children_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
-def run_deck(folder):
+SLOTS = Path(__file__).resolve().parents[1] / "build" / "ngspice_slots"
+SLOT_POLL = 0.5
+
+
+def slot_count():
+    """ngspice runs at once over every bench of a sign-off run: one core each, less the core kept
+    for the whole transistor loop, which takes no slot so that short runs never queue it."""
+    text = os.environ.get("NGSPICE_SLOTS")
+    if text is None:
+        return max(1, len(os.sched_getaffinity(0)) - 1)
+    if not text.isdigit() or int(text) < 1:
+        raise BenchError(f"NGSPICE_SLOTS = {text!r} is not a count of one or more")
+    return int(text)
+
+
+@contextmanager
+def core_slot(folder=SLOTS):
+    """Hold one of slot_count() file locks in folder, shared by every bench process, while a run lasts."""
+    folder.mkdir(parents=True, exist_ok=True)
+    while True:
+        for index in range(slot_count()):
+            handle = open(folder / f"slot{index}", "a")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            try:
+                yield index
+            finally:
+                fcntl.flock(handle, fcntl.LOCK_UN)
+                handle.close()
+            return
+        time.sleep(SLOT_POLL)
+
+
+def run_deck(folder, own_core=False):
     """Run folder/deck.sp and return the CPU seconds of its ngspice process."""
-    with open(folder / "run.log", "w") as log:
+    with open(folder / "run.log", "w") as log, (nullcontext() if own_core else core_slot()):
         process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log,
                                    stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
@@ -563,13 +602,13 @@ def transient_stop(text):
     return spice_number(stops[0]) if len(stops) == 1 else None
 
 
-def timed_run(folder, text):
+def timed_run(folder, text, own_core=False):
     """Run one deck in its own folder and return its waveforms and the run's CPU seconds. A deck
     with one transient analysis must reach its stop time."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(text)
-    cpu = run_deck(folder)
+    cpu = run_deck(folder, own_core)
     data = read_raw(folder / "run.raw")
     stop = transient_stop(text)
     if stop is not None and ("time" not in data or data["time"][-1] < 0.999 * stop):
@@ -577,9 +616,9 @@ def timed_run(folder, text):
     return data, cpu
 
 
-def run(folder, text):
+def run(folder, text, own_core=False):
     """Run one deck in its own folder and return its waveforms."""
-    return timed_run(folder, text)[0]
+    return timed_run(folder, text, own_core)[0]
 
 
 def run_all(jobs, workers=None):
@@ -963,7 +1002,8 @@ def loop_run(env, workdir, settle, *, start_error=1.15e-9, step=LOOP_STEP, duty=
     text = deck(env, "loop", stop, step, band, vlock, release_div=release_div, release_pfd=release_pfd,
                 duty=duty, save=["v(xpll.ref2x)", "v(xpll.fb)", "v(xpll.vtune)", "v(xpll.xcp.vbp)", "v(xpll.xcp.vrep)", "i(vdd)"], behavioural=model,
                 ref_delay=ref_delay)
-    data = run(workdir / "loop", text)
+    # the whole transistor loop is the longest run of a sign-off, so it keeps a core of its own
+    data = run(workdir / "loop", text, own_core=behavioural is None)
     errors, paired = comparisons(data, vdd, ref_delay)
     return {"band": band, "vlock": vlock, "kvco": kvco, "data": data, "errors": errors, "paired": paired,
             "release_pfd": release_pfd, "stop": stop,

@@ -4,15 +4,18 @@ release, and the first fb error over the tank phase at the calibrated release co
 import os
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 import divider_release as release
+import model_bench
 import pllbench as bench
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from model import realign as search  # noqa: E402
+from model import sequence  # noqa: E402
 
 F_VCO = release.F_VCO
 CYCLE = release.CYCLE
@@ -39,12 +42,15 @@ RETIME_LOAD = 13e-15
 REF2X_FALL = 1e-9
 WAKE = 0.3e-9
 EDGE = 50e-12
-# release edge to the last fb edge that any code can give, with room for a late runt
-FIRST_WITHIN = 10.5e-9
+# the record runs to the last fb edge that first_error accepts, half a period past its ref2x edge,
+# because the dividers' latency reaches 10 ns at slow and cold and a runt adds up to 0.75 ns
+FIRST_WITHIN = 1.5 * REF2X_PERIOD + 0.2e-9
 
 # delay sweep of the retime clock
 DELAY_STEPS = 16
 DELAY_FINEST = 1e-12
+# halvings of the coarse step at most, so that a runt's two edges cost a bounded number of runs
+DELAY_ROUNDS = 4
 DELAY_CODE = 1
 # phase of the retime clock at the release edge in the delay sweep. It is held while div2_core's clock
 # is advanced by the added delay, so rstb meets the retime master at the same point of its clock in
@@ -58,9 +64,11 @@ MARGIN_MIN_DEG = 90
 # phase sweep
 PHASES = tuple(range(0, 360, 45))
 PHASE_FINEST = 2.0
+PHASE_ROUNDS = 3
 PHASE_NEIGHBOUR = 50e-12
-# sampler window W from the sampler block bench, for the calibration's tie rule
-WINDOW = {"tt": 105e-12, "ss": 117e-12, "ff": 89e-12}
+# the sampler bench up to its window search, which gives W for the calibration's tie rule
+SAMPLER_DECK = Path(__file__).with_name("sampler.sp")
+SAMPLER_STOP = "* decisions"
 
 
 # measurement
@@ -296,6 +304,64 @@ def phase_deck(env, code, phase, delay=None):
     return "\n".join(lines) + "\n"
 
 
+def sampler_deck(env, source=SAMPLER_DECK):
+    """The sampler bench's deck up to its decisions, ending on the window W."""
+    text = Path(source).read_text()
+    if SAMPLER_STOP not in text or "let edges[n]" not in text:
+        raise bench.BenchError(f"{source} has no window search ending before '{SAMPLER_STOP}'")
+    lines = text[:text.index(SAMPLER_STOP)].splitlines()
+    return "\n".join(["sampler window for the release calibration", f".include {env['header']}",
+                      f".include {env['netlist']}", *lines[1:],
+                      "let window_w = (edges[2] - edges[0]) / 2", "echo window_w = $&window_w",
+                      "quit", ".endc", ".end"]) + "\n"
+
+
+def sampler_window(env, folder):
+    """W of the sampler at the corner."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "deck.sp").write_text(sampler_deck(env))
+    bench.run_deck(folder)
+    window = model_bench.echoed(folder, "window_w")
+    if not 20e-12 < window < 300e-12:
+        raise bench.BenchError(f"the sampler window of {window * 1e12:.1f} ps is not plausible")
+    return window
+
+
+# relock from the sweep
+
+def relock_corner(env, workdir):
+    """Block figures that relock needs at the corner: the band search's lock point and the window's
+    lowest gain, the pump current, the vtune load, the filter at the lock voltage and the standby droops."""
+    corner = model_bench.Corner(env, workdir)
+    corner.temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        pumping = pool.submit(corner.pump)
+        corner.oscillator()
+        pumping.result()
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        for job in [pool.submit(step) for step in (corner.load, corner.lpf, corner.standby)]:
+            job.result()
+    return corner
+
+
+def relock_figures(corner, errors, waits=None):
+    """Relock from the latest and the earliest first error of the sweep at the calibrated code."""
+    late, early = search.extremes(errors)
+    out = model_bench.relock_times(corner, late, early, waits)
+    return {"relock_from_late_ps": late * 1e12, "relock_from_early_ps": early * 1e12, **out}
+
+
+def corner_figures(corner):
+    names = {"band": ("band", 1), "lock_vtune_v": ("vlock", 1), "kvco_window_low_mhz_per_v": ("kvco_low", 1e-6),
+             "icp_ua": ("icp", 1e6), "vtune_load_pf": ("cload", 1e12), "droop_mv": ("droop", 1e3),
+             "droop_vtune_mv": ("droop_vtune", 1e3)}
+    values = {name: getattr(corner, key) * scale for name, (key, scale) in names.items()}
+    values.update({f"{name}_{'ohm' if name[0] == 'r' else 'pf'}": corner.filter[name] * (1 if name[0] == "r" else 1e12)
+                   for name in ("r1", "c1", "c2", "r3", "c3")})
+    return values
+
+
 # runs
 
 def record(data, name):
@@ -325,7 +391,7 @@ def delay_sweep(env):
             results[delay] = delay_point(data, vdd)
 
     run_delays([index * CYCLE / DELAY_STEPS for index in range(DELAY_STEPS)])
-    while True:
+    for _ in range(DELAY_ROUNDS):
         asked = sorted(results)
         edges = [results[delay][1] for delay in asked]
         more = [delay for delay in to_refine(edges, asked, CYCLE, DELAY_FINEST, delay_needs) if delay not in results]
@@ -354,7 +420,7 @@ def phase_sweep(env, code, phases):
                                         record(data, "v(fb)"), vdd)["error"]
 
     run_phases(sorted(phases))
-    while True:
+    for _ in range(PHASE_ROUNDS):
         asked = sorted(errors)
         more = [phase for phase in to_refine([errors[p] for p in asked], asked, 360.0, PHASE_FINEST, phase_needs)
                 if phase not in errors]
@@ -367,10 +433,13 @@ def phase_sweep(env, code, phases):
 
 def main():
     env = bench.corner()
-    corner = os.environ.get("SIGNOFF_CORNER")
-    if corner not in WINDOW:
-        raise bench.BenchError(f"SIGNOFF_CORNER = {corner!r}, the sampler window is known at tt, ss and ff")
     began = time.monotonic()
+
+    # the block figures for relock and the sampler window beside the sweeps, in folders of their own
+    side = ThreadPoolExecutor(max_workers=2)
+    blocks = side.submit(relock_corner, env, env["dir"] / "blocks")
+    windowing = side.submit(sampler_window, env, env["dir"] / "sampler")
+    side.shutdown(wait=False)
 
     asked, lags, edges = delay_sweep(env)
     for delay, lag, edge in zip(asked, lags, edges):
@@ -398,7 +467,9 @@ def main():
             print(f"code{code}_phase{phase:.1f}_error_ps = {error * 1e12:.1f}")
         return errors
 
-    code, trials = search.calibrate(errors_at, start, steps, window=WINDOW[corner])
+    window = windowing.result()
+    print(f"sampler_window_ps = {window * 1e12:.1f}")
+    code, trials = search.calibrate(errors_at, start, steps, window=window)
     for trial in trials:
         print(f"code{trial.code}_score = {trial.score}")
     chosen_phases, chosen = sweeps[code]
@@ -407,6 +478,11 @@ def main():
     print(f"realign_error_max_ps = {chosen.max() * 1e12:.1f}")
     print(f"realign_error_min_ps = {chosen.min() * 1e12:.1f}")
     print(f"realign_error_ps = {worst_magnitude(chosen) * 1e12:.1f}")
+    sys.stdout.flush()
+
+    corner = blocks.result()
+    model_bench.report(corner_figures(corner))
+    model_bench.report(relock_figures(corner, chosen))
     print(f"wall_s = {time.monotonic() - began:.0f}")
     print(f"cpu_s = {bench.children_cpu():.0f}")
 

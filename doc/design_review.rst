@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had only the specification, the locked limits and the plan, and each finding was worked through as a concrete failing case. The first nine findings (R1 to R9) were fixed in the plan before any circuit was drawn. The cases C1 to C5 came from a second reading of the plan and are being run against the circuits as they are built. D1 to D9 came from reading the first transistor loop against the parts still to come, hunting faults between blocks in mode changes and at limits. E1 to E13 came from a third reading of the signed-off design, in which the pump and filter were also simulated alone. G1 to G7, H1 and H2 came from a fourth reading, of the wake and holdover design, with a logic bench that the project had not seen. A finding stays open until the test or run in its last column exists and passes. Where that run is not built yet, the row in ``signoff/pending`` that stands for it is named.
+The plan was reviewed before design work by readers who had only the specification, the locked limits and the plan, and each finding was worked through as a concrete failing case. The first nine findings (R1 to R9) were fixed in the plan before any circuit was drawn. The cases C1 to C5 came from a second reading of the plan and are being run against the circuits as they are built. D1 to D9 came from reading the first transistor loop against the parts still to come, hunting faults between blocks in mode changes and at limits. E1 to E13 came from a third reading of the signed-off design, in which the pump and filter were also simulated alone. G1 to G7, H1 and H2 came from a fourth reading, of the wake and holdover design, with a logic bench that the project had not seen. J1 to J5 came from a fifth reading, of the retimed release and the logic's new paths, with the CI run's records and small decks of the dividers at three corners. A finding stays open until the test or run in its last column exists and passes. Where that run is not built yet, the row in ``signoff/pending`` that stands for it is named.
 
 .. list-table::
    :header-rows: 1
@@ -225,8 +225,8 @@ The plan was reviewed before design work by readers who had only the specificati
    * - G7
      - A loss of lock with the reference present still ends in cal_fail: the VCO drifts after lock until vtune rails, the lock wait times out, and the part stops until the host restarts it. A slower drift relocks 45 mV inside the rail without reading the window again.
      - moderate
-     - Not built. It goes with the fixed-band temperature sweep, which shows whether a band accepted cold stays inside the window hot, and if not a lock wait that times out with the reference present would run the band search again.
-     - Item ``vco_drift`` in ``signoff/pending``.
+     - After cal_done a lock wait or relock that times out with the reference present runs the window check, so the band steps toward the centre or the duty trim runs again, and cal_fail follows only where those steps are exhausted (J3). The fixed-band temperature sweep, which shows whether a band accepted cold stays inside the window hot, is not built.
+     - Logic cases ``drift_band`` (locks in the neighbouring band without the host) and ``drift_past_bands`` (ends in cal_fail after two band steps). Item ``vco_drift`` in ``signoff/pending`` for the sweep.
    * - H1
      - A release retimed through CMOS gates can sit on div2_cml's decision point at one corner. The runt window lies at 110 to 130° of tank phase at ss, about 214° at tt and 267° at ff, while the delay of a CMOS retime path moves the other way round the cycle over corners, so a release centred at tt lands in the window at ss. A sweep of the source phase moves only the capture edge and cannot show it.
      - serious
@@ -237,3 +237,28 @@ The plan was reviewed before design work by readers who had only the specificati
      - serious for CI
      - The model bench takes four tank phases and the one-cycle bound, and each code that the search visits costs four release runs, four at a time. The fine sweeps belong to a bench of their own (``realign_phases``).
      - ``cpu_s`` and ``realign_cpu_s`` printed by the ``model`` bench: 113 to 124 s of CPU for the release runs and 357 to 425 s for the bench at the three corners in ``signoff sim`` on commit 52ba5bb (README, relock and cold lock in the model). The fault stage has not been timed in CI since.
+   * - J1
+     - The relock row read met at ss from a bound that the project's own sweep refutes. The model bench bounded the first error by one VCO cycle around four tank phases (+146.1 and −166.2 ps at code 5) and read 1.304 µs, while realign_phases at ss puts it between −127.8 and +609.6 ps over the cycle, because a runt window of about 17° of the 360 remains. From +609.6 ps the model's relock gives 1.960 µs, and with the 160 ps by which the whole-pll wake bench led the block runs at ss, 2.07 µs.
+     - serious
+     - realign_phases measures the figures that relock needs at its own corner (the band search's lock point and the window's lowest gain, the pump current, the vtune load, the filter at the lock voltage and the standby droops, with the model bench's own block decks) and settles relock from the latest and the earliest first error of its sweep at the calibrated code. The relock rows read that figure. The model bench keeps bandwidth, phase margin, jitter and cold lock, and runs no release trials. The wake bench's offset is traced in ``doc/failures`` (wake first edge offset).
+     - Rows ``relock`` and ``relock_stretch`` of the ``realign_phases`` bench at three corners. Unit tests: the latest and the earliest error are taken in either order, relock grows with either, and a missing or garbled sweep fails.
+   * - J2
+     - The runt window is set by the ramp of div2_core's clock pair current through the run switches after the release, which takes 0.5 to 4 VCO cycles and moves with the corner, not by the tank. Each latch starts near balance wherever the ramp crosses its regeneration point, 264° of tank phase apart from ff to ss.
+     - serious
+     - Not built. Once the specification stands the run switches follow en, each clock pair gets a tail source or a reset of at least twice its peak current, and the clear and dump pair is the only release, with a second master-slave pair in div2_retime for the late capture at ss.
+     - Rows ``release_margin`` and ``realign_error`` and item ``div2_release_runt`` in ``signoff/pending``, each with its three attempts.
+   * - J3
+     - A standby taken in holdover with the reference back at another duty ended in cal_fail. The standby cleared the return, the relock time-out led into lock wait, which neither reads the window nor trims, and that timed out into fail with status 0x1e. A loss of lock with the reference present took the same path (G7).
+     - serious
+     - After cal_done a relock or lock wait that times out runs the window check, with the band steps or the duty trim, and a second lock wait time-out without a lock between ends in fail. Before cal_done a lock wait time-out still ends in fail.
+     - Logic cases ``standby_holdover_duty_5us``, ``standby_holdover_duty_20us``, ``drift_band`` and ``drift_past_bands``, each of which fails on the previous sequencer (``doc/failures``, time-out after cal_done), and ``no_band``, ``band15_slow`` and ``count_read``, which still end in cal_fail.
+   * - J4
+     - CI fitted the slower machine with little room, and its longest run was starved. realign_phases ran four ngspice at once inside each of its jobs, so with six jobs ten ngspice ran at once on 8 cores and the whole transistor loop had 88 % of a core.
+     - margin
+     - Every bench takes its ngspice runs from one pool of slots shared through file locks, one core each less one, and the whole transistor loop keeps the last core outside the pool. The job count is the core count. realign_phases refines its delay sweep by at most four halvings and its phase sweep by at most three, and the model bench no longer runs release trials.
+     - CI wall time, CPU time and mean load with the core count in README. Unit tests: a run waits while every slot is held, and a garbled slot count fails.
+   * - J5
+     - realign_phases could run at tt, ss and ff alone, because it read the sampler window from a table, and its record ended about 10.4 ns after the release, before the first fb edge at slow and cold (9.99 ns at code 1, later in the runt band). The eight release codes span 1.75 ns, so at slow and cold code 7 still leaves about +0.5 ns.
+     - serious at the crossing
+     - realign_phases runs the sampler bench's own window search at its corner for the calibration's tie rule, and its record runs to the last first edge that its measurement accepts, half a ref2x period past the compared edge. The code range at slow and cold goes with the release redesign (J2).
+     - realign_phases at every corner of the sign-off (``sampler_window_ps`` printed). Item ``crossings`` in ``signoff/pending``, since the crossings have not been run.

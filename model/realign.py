@@ -115,6 +115,14 @@ def cycle_bounds(errors, cycle=CYCLE):
     return min(errors) + cycle, max(errors) - cycle
 
 
+def extremes(errors):
+    """Latest and earliest of first errors swept over the whole tank cycle, which relock starts from."""
+    errors = checked(errors)
+    if len(errors) < 2:
+        raise RealignError("the extremes of a sweep need two phases or more")
+    return max(errors), min(errors)
+
+
 def release(errors_at, start, steps, window=WINDOW, count=None, cycle=CYCLE):
     """Calibrated code and the bounds of its errors over the cycle."""
     code, trials = calibrate(errors_at, start, steps, window, count)

@@ -104,7 +104,7 @@ def test_transient_stop_refuses_a_garbled_time():
 
 
 def test_run_fails_when_the_record_ends_early(tmp_path, monkeypatch):
-    monkeypatch.setattr(pllbench, "run_deck", lambda folder: None)
+    monkeypatch.setattr(pllbench, "run_deck", lambda folder, own_core=False: None)
     monkeypatch.setattr(pllbench, "read_raw", lambda path: {"time": np.linspace(0, 20e-9, 50)})
     with pytest.raises(pllbench.BenchError):
         pllbench.run(tmp_path / "short", ".tran 10p 34n 0 10p\n")

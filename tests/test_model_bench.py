@@ -7,7 +7,6 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
-import divider_release  # noqa: E402
 import model_bench  # noqa: E402
 import pllbench  # noqa: E402
 from model import loop  # noqa: E402
@@ -184,7 +183,8 @@ def test_filter_deck_drives_each_port_once():
 
 def test_model_measures_the_filter_after_the_oscillator(monkeypatch, tmp_path):
     calls = []
-    for name in ("oscillator", "pump", "edges", "trim", "load", "kicks", "vco_noise", "standby", "start", "lpf"):
+    for name in ("oscillator", "pump", "pump_noise", "edges", "trim", "load", "kicks", "vco_noise", "standby", "start",
+                 "lpf"):
         monkeypatch.setattr(model_bench.Corner, name, lambda self, name=name: calls.append(name))
     model_bench.measure({"vdd": 1.2}, tmp_path)
     assert calls.count("lpf") == 1
@@ -229,48 +229,34 @@ def test_every_figure_uses_the_corners_measured_filter(monkeypatch):
     monkeypatch.setattr(loop, "filter_states", recorded_states)
     monkeypatch.setattr(model_bench, "noise_sources",
                         lambda corner, f, fref, doubled=True: {"vco": ("vco", 1e-12 * (1e3 / f) ** 2)})
-    errors = [126.3e-12, 189.8e-12, 0.7e-12, 63.1e-12]
-    out, _ = model_bench.figures(Measured(), errors, sequence.read_waits(ROOT / "tests" / "cases" / "rtl"))
+    out, _ = model_bench.figures(Measured(), sequence.read_waits(ROOT / "tests" / "cases" / "rtl"))
+    relock = model_bench.relock_times(Measured(), 609.6e-12, -127.8e-12, sequence.read_waits(ROOT / "tests" / "cases" / "rtl"))
     expected = {**{name: measured[name] for name in ("r1", "c1", "c2", "r3", "c3")}, "cload": 0.9e-12}
     assert len(seen) > 10
     assert all(filt == expected for filt in seen)
-    assert out["realign_late_ps"] == pytest.approx(250.7)
-    assert out["realign_early_ps"] == pytest.approx(-60.2)
-    assert out["relock_late_us"] > out["relock_early_us"]
-    assert out["relock_us"] == max(out["relock_late_us"], out["relock_early_us"])
-
-    # a spread beyond one cycle leaves relock unmeasured, and its row fails
-    out, _ = model_bench.figures(Measured(), [-10e-12, 260e-12], sequence.read_waits(ROOT / "tests" / "cases" / "rtl"))
     assert "relock_us" not in out and "bandwidth_mhz" in out
+    assert relock["relock_late_us"] > relock["relock_early_us"]
+    assert relock["relock_us"] == max(relock["relock_late_us"], relock["relock_early_us"])
 
 
-def test_realignment_follows_the_search_and_reports_the_chosen_code(monkeypatch, tmp_path):
-    asked = []
+def test_relock_times_follow_the_error_and_its_sign():
+    from model import sequence
 
-    def errors(self, code):
-        asked.append(code)
-        self.found[code] = [{"release": 12.6e-9, "error": 0.0}] * 4
-        return [(error - (code - 3) * 250) * 1e-12 for error in (376, 440, 251, 313)]
+    class Measured:
+        icp = 400e-6
+        kvco_low = 120e6
+        droop, droop_vtune = 1e-3, 1e-3
+        filter = {"r1": 4.0e3, "r1_switch": 500, "c1": 130e-12, "c2": 5e-12, "r3": 1.5e3, "c3": 2e-12,
+                  "switch_share_max": 0.15}
+        cload = 0.8e-12
 
-    monkeypatch.setattr(divider_release.ReleaseRuns, "errors", errors)
-    monkeypatch.setattr(divider_release.ReleaseRuns, "phase_offset", lambda self: 0.0)
-    code, chosen, values = model_bench.realignment({"vdd": 1.2}, tmp_path)
-    assert asked == [3, 4, 5]
-    assert code == 4 and values["realign_code"] == 4
-    assert chosen == pytest.approx((126e-12, 190e-12, 1e-12, 63e-12))
-    assert values["realign_phase90_ps"] == pytest.approx(190)
-    assert values["realign_code5_phase0_ps"] == pytest.approx(-124)
-    assert values["realign_spread_ps"] == pytest.approx(189)
-
-
-def test_a_garbled_release_run_fails_the_bench(monkeypatch, tmp_path):
-    from model import realign
-
-    def errors(self, code):
-        return [float("nan")] * 4
-
-    monkeypatch.setattr(divider_release.ReleaseRuns, "errors", errors)
-    with pytest.raises(realign.RealignError):
-        model_bench.realignment({"vdd": 1.2}, tmp_path)
-
-
+    waits = sequence.read_waits(ROOT / "tests" / "cases" / "rtl")
+    wake = sequence.wake_to_comparison(model_bench.FREF, waits) * 1e6
+    small = model_bench.relock_times(Measured(), 20e-12, -20e-12, waits)
+    large = model_bench.relock_times(Measured(), 600e-12, -20e-12, waits)
+    swapped = model_bench.relock_times(Measured(), 20e-12, -600e-12, waits)
+    assert wake < small["relock_us"] < large["relock_us"]
+    assert large["relock_us"] == large["relock_late_us"] > large["relock_early_us"]
+    assert swapped["relock_us"] == swapped["relock_early_us"] > swapped["relock_late_us"]
+    # within 10 ps from the start, relock is the wake path alone
+    assert model_bench.relock_times(Measured(), 5e-12, -5e-12, waits)["relock_us"] == pytest.approx(wake, abs=0.01)

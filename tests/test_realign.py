@@ -86,6 +86,22 @@ def test_garbled_or_missing_errors_fail(errors):
         realign.cycle_bounds(errors)
 
 
+def test_extremes_of_a_sweep_with_a_runt_in_either_order():
+    # the ss sweep at code 5: a runt band reaches +609.6 ps, far beyond one cycle from the earliest
+    errors = [-127.8 * PS, 35.0 * PS, 609.6 * PS, 480.2 * PS, -60.0 * PS]
+    for order in (errors, errors[::-1]):
+        late, early = realign.extremes(order)
+        assert late == pytest.approx(609.6 * PS)
+        assert early == pytest.approx(-127.8 * PS)
+    assert realign.extremes([40 * PS, 10 * PS]) == (40 * PS, 10 * PS)
+
+
+@pytest.mark.parametrize("errors", [[], None, [1e-12, float("nan")], ["late", 1e-12], [1e-12], "1e-12"])
+def test_extremes_of_a_missing_or_garbled_sweep_fail(errors):
+    with pytest.raises(realign.RealignError):
+        realign.extremes(errors)
+
+
 @pytest.mark.parametrize("errors", [[], [1e-12, 2e-12, 3e-12], [1e-12, float("inf"), 0, 0], None])
 def test_a_garbled_trial_fails_the_search(errors):
     with pytest.raises(realign.RealignError):

@@ -196,3 +196,97 @@ def test_worst_magnitude_fails_on_garbled_errors():
         phases.worst_magnitude(np.array([]))
     with pytest.raises(pllbench.MeasureError):
         phases.worst_magnitude(np.array([10e-12, np.inf]))
+
+
+# relock from the sweep
+
+class Measured:
+    icp = 400e-6
+    kvco_low = 120e6
+    droop, droop_vtune = 1e-3, 1e-3
+    filter = {"r1": 4.0e3, "r1_switch": 500, "c1": 130e-12, "c2": 5e-12, "r3": 1.5e3, "c3": 2e-12,
+              "switch_share_max": 0.15}
+    cload = 0.8e-12
+
+
+def test_relock_starts_from_the_latest_and_the_earliest_error(monkeypatch):
+    taken = []
+
+    def times(corner, late, early, waits=None):
+        taken.append((late, early))
+        return {"relock_late_us": late * 1e9, "relock_early_us": -early * 1e9, "relock_us": max(late, -early) * 1e9}
+
+    monkeypatch.setattr(phases.model_bench, "relock_times", times)
+    errors = np.array([-127.8, 35.0, 609.6, 480.2, -60.0]) * PS
+    for order in (errors, errors[::-1]):
+        out = phases.relock_figures(Measured(), order)
+        assert out["relock_from_late_ps"] == pytest.approx(609.6)
+        assert out["relock_from_early_ps"] == pytest.approx(-127.8)
+        assert out["relock_us"] == pytest.approx(0.6096)
+    assert taken[0] == taken[1] == pytest.approx((609.6 * PS, -127.8 * PS))
+
+
+def test_relock_from_the_sweep_grows_with_the_latest_error():
+    waits = phases.sequence.read_waits(Path(__file__).resolve().parents[1] / "tests" / "cases" / "rtl")
+    near = phases.relock_figures(Measured(), np.array([-40, 60, 146]) * PS, waits)
+    runt = phases.relock_figures(Measured(), np.array([-40, 60, 609.6]) * PS, waits)
+    assert runt["relock_us"] == runt["relock_late_us"] > near["relock_us"]
+    assert near["relock_early_us"] == pytest.approx(runt["relock_early_us"])
+    early = phases.relock_figures(Measured(), np.array([-609.6, 60, 40]) * PS, waits)
+    assert early["relock_us"] == early["relock_early_us"] > early["relock_late_us"]
+
+
+@pytest.mark.parametrize("errors", [[], None, [10e-12], [10e-12, float("nan")], ["late", 10e-12]])
+def test_relock_from_a_missing_or_garbled_sweep_fails(errors):
+    with pytest.raises(phases.search.RealignError):
+        phases.relock_figures(Measured(), errors)
+
+
+# sampler window
+
+def test_sampler_deck_stops_before_the_decisions_and_prints_the_window():
+    text = phases.sampler_deck({"header": "h.lib", "netlist": "n.sp"})
+    assert ".include h.lib" in text and ".include n.sp" in text
+    assert "let edges[n] = (st[0] + st[1]) / 2" in text
+    assert "alterparam o1" not in text and "window_early_ps" not in text
+    assert text.rstrip().endswith(".end")
+    assert "echo window_w = $&window_w" in text
+
+
+def test_sampler_deck_without_a_window_search_fails(tmp_path):
+    deck = tmp_path / "sampler.sp"
+    deck.write_text("sampler\n.control\ntran 2p 10n\n.endc\n.end\n")
+    with pytest.raises(pllbench.BenchError):
+        phases.sampler_deck({"header": "h", "netlist": "n"}, deck)
+
+
+# ngspice slots
+
+def test_slot_count_reads_a_count_and_refuses_garble(monkeypatch):
+    monkeypatch.setenv("NGSPICE_SLOTS", "3")
+    assert pllbench.slot_count() == 3
+    for text in ("0", "two", "-1", ""):
+        monkeypatch.setenv("NGSPICE_SLOTS", text)
+        with pytest.raises(pllbench.BenchError):
+            pllbench.slot_count()
+
+
+def test_a_run_waits_while_every_slot_is_held(monkeypatch, tmp_path):
+    import threading
+
+    monkeypatch.setenv("NGSPICE_SLOTS", "2")
+    monkeypatch.setattr(pllbench, "SLOT_POLL", 0.01)
+    got = []
+
+    def third():
+        with pllbench.core_slot(tmp_path) as index:
+            got.append(index)
+
+    with pllbench.core_slot(tmp_path) as first, pllbench.core_slot(tmp_path) as second:
+        assert {first, second} == {0, 1}
+        waiting = threading.Thread(target=third)
+        waiting.start()
+        waiting.join(0.3)
+        assert got == [] and waiting.is_alive()
+    waiting.join(5)
+    assert got in ([0], [1])

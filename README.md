@@ -83,9 +83,9 @@ R1 of the filter is a 3.67 kΩ rppd in series with the hold switch, whose share 
 
 On a wake the sequencer raises en, waits WAKE_WAIT_CYCLES (7 ref_clk cycles, 112 ns) for the VCO to start, releases hold, waits PUMP_SETTLE_CYCLES (5 cycles, 80 ns) for the pump's bias loops, and raises wake. realign passes wake through two flops on falling ref2x edges and releases the PFD and the dividers on the next rising edge. div2_cml takes its release through div2_retime, a master-slave pair of CML latches clocked by the tank, so that div2_core starts at a fixed tank phase (`doc/blocks.md`). The release state code moves the first fb edge by one VCO cycle a step, and the logic calibrates it at the first fine lock from the sign of trial releases (`doc/registers.md`).
 
-Relock is counted from the wake request. The standby synchroniser, the two waits, the registered wake output and realign's three ref2x periods bring the first comparison 0.288 µs after the request, and the model reads every count from `rtl/`. The model bench releases realign and the dividers itself at 0, 90, 180 and 270° of tank phase, picks the code by the logic's own search, and settles relock from both ends of the bound over the whole cycle (the earliest error plus 250 ps and the latest less 250 ps) with the corner's filter, pump current, lowest window gain and standby droop. No committed result enters a row. The datasheet gives the codes, first errors, bounds and relock times of the CI run.
+Relock is counted from the wake request. The standby synchroniser, the two waits, the registered wake output and realign's three ref2x periods bring the first comparison 0.288 µs after the request, and the model reads every count from `rtl/`.
 
-The realign_phases bench runs realign and the dividers from a tank-like source. A bench-only delay on div2_retime's clock, swept over one VCO cycle, finds div2_core's runt window, where a narrowed first pulse is swallowed and the first fb edge comes 500 to 750 ps late (release_margin). The tank phase at the release is then stepped over the cycle at the code that the model's copy of the logic's search picks (realign_error). The window moves round the cycle against the release over corners, and at ss a late capture in div2_retime's master reaches it (`doc/failures/`).
+The realign_phases bench runs realign and the dividers from a tank-like source. A bench-only delay on div2_retime's clock, swept over one VCO cycle, finds div2_core's runt window, where a narrowed first pulse is swallowed and the first fb edge comes 500 to 750 ps late (release_margin). The tank phase at the release is then stepped over the cycle at the code that the model's copy of the logic's search picks (realign_error), with the sampler window W for the search's tie rule measured at the corner by the sampler bench's own window search. The window moves round the cycle against the release over corners, and at ss a late capture in div2_retime's master reaches it (`doc/failures/`). The same bench measures, with the model bench's block decks at its own corner, the lock point and the lowest gain inside the vtune window, the pump current, the vtune load, the filter at the lock voltage and the standby droops, and settles relock from the latest and from the earliest first error of its sweep at the calibrated code. The relock rows read the larger. The refinement of the two sweeps is capped at four halvings of the delay step and three of the 45° phase step, so a runt costs a bounded number of runs. No committed result enters a row.
 
 The wake bench runs the whole pll subcircuit and realign from standby at the RTL's waits, restarts the tank at four phases, and fails where a wait is outlasted. It runs outside CI. At the cut waits (`signoff sim` on 7bca034) the VCO started 89 ns after en at ss and 37 ns at ff, against 112 ns, and the pump recovered 60 and 28 ns after the hold release, against 80 ns. Its first fb edges lie about 160 ps (ss) and 75 ps (ff) later than the model bench's at the same codes, for a cause not yet found. Relock from its latest ss error (+245.3 ps) takes 1.52 µs by the model, within the row.
 
@@ -121,7 +121,7 @@ After lock a flop on the falling fb edge samples dn (dn_late) and raises hold th
 
 ## Benches and run time
 
-Each bench writes its own decks and runs ngspice with one thread a run and one folder a run. `make test` builds the layout, signs off the VCO core, then runs `signoff run` on the whole design with a job count of the machine's cores less two. signoff starts the loop run first, and it keeps a core to itself while the other benches share the rest. After the rows, the fault stage applies each planted bug to a copy and reruns its row at every corner, one corner after another.
+Each bench writes its own decks and runs ngspice with one thread a run and one folder a run. `make test` builds the layout, signs off the VCO core, then runs `signoff run` on the whole design with a job count of the machine's cores. Every bench takes its ngspice runs from one pool of slots, held as file locks in `build/ngspice_slots`, one core each less one, so the runs at once over all jobs never exceed the cores. signoff starts the loop bench first, and its whole transistor run keeps the last core outside the pool while the other benches share the rest. After the rows, the fault stage applies each planted bug to a copy and reruns its row at every corner, one corner after another.
 
 | Bench | What it runs | CPU a corner in the CI run |
 |---|---|---|
