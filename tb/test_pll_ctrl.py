@@ -174,6 +174,12 @@ class Bench:
         return [error for t, _, error in self.plant.errors if t >= time]
 
 
+def check_settled(bench, after):
+    errors = bench.comparisons_since(bench.plant.t - 0.5e-6)
+    worst = max(abs(e) for e in errors)
+    bench.check(worst < bench.plant.p.window, f"largest phase error {worst * 1e12:.0f} ps after {after}")
+
+
 def finish(bench):
     if bench.misses:
         raise AssertionError("; ".join(bench.misses))
@@ -195,9 +201,7 @@ async def cold_lock_case(dut, duty, sign):
         else:
             bench.check(code >> 7 == sign, f"trim sign {code >> 7}, expected {sign}")
             bench.check(code & 0x7F >= 64, f"trim magnitude {code & 0x7F} too small")
-        errors = bench.comparisons_since(bench.plant.t - 0.5e-6)
-        worst = max(abs(e) for e in errors)
-        bench.check(worst < bench.plant.p.window, f"largest phase error {worst * 1e12:.0f} ps after lock")
+        check_settled(bench, "lock")
         register = await bench.read(TRIM)
         bench.check(register == code, f"trim register {register:#04x}, port {code:#04x}")
         count = await bench.count()
@@ -685,9 +689,7 @@ async def relock_duty_48(dut):
         code = int(dut.duty.value)
         bench.check(not searched and int(dut.band.value) == band, "band search on a trim fault")
         bench.check(code >> 7 == 0 and 10 <= code & 0x7F <= 32, f"trim code {code:#04x} for a 48 % reference")
-        errors = bench.comparisons_since(bench.plant.t - 0.5e-6)
-        worst = max(abs(e) for e in errors)
-        bench.check(worst < bench.plant.p.window, f"largest phase error {worst * 1e12:.0f} ps after the relock")
+        check_settled(bench, "the relock")
         finish(bench)
 
 
@@ -767,9 +769,7 @@ async def drift_band(dut):
                         f"first window read after the drift {reads[0] if reads else None}")
             vtune = bench.plant.v2 / bench.plant.p.vdd
             bench.check(0.35 < vtune < 0.65, f"vtune {vtune:.2f} VDD outside the window")
-            errors = bench.comparisons_since(bench.plant.t - 0.5e-6)
-            worst = max(abs(e) for e in errors)
-            bench.check(worst < bench.plant.p.window, f"largest phase error {worst * 1e12:.0f} ps after the relock")
+            check_settled(bench, "the relock")
         finish(bench)
 
 
@@ -975,9 +975,7 @@ async def ref_gap_case(dut, states):
             status = await bench.read(STATUS)
             bench.check(status & (LOCKED | REF_LOST | CAL_DONE) == LOCKED | REF_LOST | CAL_DONE
                         and not status & (LOST | CAL_FAIL), f"status {status:#04x} after the gap")
-            errors = bench.comparisons_since(plant.t - 0.5e-6)
-            worst = max(abs(e) for e in errors)
-            bench.check(worst < plant.p.window, f"largest phase error {worst * 1e12:.0f} ps after lock")
+            check_settled(bench, "lock")
     finish(bench)
 
 
@@ -1119,9 +1117,7 @@ async def standby_duty_case(dut, standby_us):
             status = await bench.read(STATUS)
             bench.check(status & (LOCKED | LOST | REF_LOST | CAL_DONE) == LOCKED | LOST | REF_LOST | CAL_DONE
                         and not status & CAL_FAIL, f"status {status:#04x} after the relock")
-            errors = bench.comparisons_since(plant.t - 0.5e-6)
-            worst = max(abs(e) for e in errors)
-            bench.check(worst < plant.p.window, f"largest phase error {worst * 1e12:.0f} ps after the relock")
+            check_settled(bench, "the relock")
     finish(bench)
 
 

@@ -239,17 +239,19 @@ def test_every_figure_uses_the_corners_measured_filter(monkeypatch):
     assert relock["relock_us"] == max(relock["relock_late_us"], relock["relock_early_us"])
 
 
+class RelockCorner:
+    icp = 400e-6
+    kvco_low = 120e6
+    droop, droop_vtune = 1e-3, 1e-3
+    filter = {"r1": 4.0e3, "r1_switch": 500, "c1": 130e-12, "c2": 5e-12, "r3": 1.5e3, "c3": 2e-12,
+              "switch_share_max": 0.15}
+    cload = 0.8e-12
+
+
 def test_relock_times_follow_the_error_and_its_sign():
     from model import sequence
 
-    class Measured:
-        icp = 400e-6
-        kvco_low = 120e6
-        droop, droop_vtune = 1e-3, 1e-3
-        filter = {"r1": 4.0e3, "r1_switch": 500, "c1": 130e-12, "c2": 5e-12, "r3": 1.5e3, "c3": 2e-12,
-                  "switch_share_max": 0.15}
-        cload = 0.8e-12
-
+    Measured = RelockCorner
     waits = sequence.read_waits(ROOT / "tests" / "cases" / "rtl")
     wake = sequence.wake_to_comparison(model_bench.FREF, waits) * 1e6
     small = model_bench.relock_times(Measured(), 20e-12, -20e-12, waits)

@@ -7,6 +7,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import pllbench  # noqa: E402
 import realign_phases as phases  # noqa: E402
+from test_model_bench import RelockCorner as Measured  # noqa: E402
 
 VDD = 1.2
 STEP = 2e-12
@@ -199,15 +200,6 @@ def test_worst_magnitude_fails_on_garbled_errors():
 
 
 # relock from the sweep
-
-class Measured:
-    icp = 400e-6
-    kvco_low = 120e6
-    droop, droop_vtune = 1e-3, 1e-3
-    filter = {"r1": 4.0e3, "r1_switch": 500, "c1": 130e-12, "c2": 5e-12, "r3": 1.5e3, "c3": 2e-12,
-              "switch_share_max": 0.15}
-    cload = 0.8e-12
-
 
 def test_relock_starts_from_the_latest_and_the_earliest_error(monkeypatch):
     taken = []

@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -193,3 +194,17 @@ def test_kick_train_and_its_phase():
     assert rises[:, 0] == pytest.approx([10.0725e-9, 14.0725e-9, 18.0725e-9])
     assert np.all(points[:, 1] <= 0) and points[:, 1].min() == pytest.approx(-2e-6)
     assert [wake.kick_phase(*kick) for kick in wake.KICKS] == pytest.approx([0, 90, 180, 270])
+
+
+def test_deck_carries_the_duty_code():
+    env = {"header": "header.spice", "netlist": "cells.spice", "vdd": 1.2}
+    ports = wake.pll_ports()
+    times = wake.sequence(wake.logic_waits(), 19e-9)
+
+    def duty_levels(**duty):
+        text = wake.wake_deck(env, 13, 0.6, times, 300e-9, 10e-12, ports, 5, wake.KICKS[1], **duty)
+        return {int(bit): float(level) for bit, level in re.findall(r"^vduty(\d) duty\d 0 (\S+)$", text, re.M)}
+
+    # code 0x84: sign bit and magnitude 4
+    assert duty_levels(duty=0x84) == {0: 0, 1: 0, 2: 1.2, 3: 0, 4: 0, 5: 0, 6: 0, 7: 1.2}
+    assert duty_levels() == {bit: 0 for bit in range(8)}
