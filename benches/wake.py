@@ -143,13 +143,13 @@ def kick_train(begin, end, delay, sign, spacing=KICK_SPACING):
     return " ".join(points)
 
 
-def wake_deck(env, band, vlock, times, stop, step, ports, code=RUN_CODE, kick=KICKS[0]):
+def wake_deck(env, band, vlock, times, stop, step, ports, code=RUN_CODE, kick=KICKS[0], duty=0):
     vdd = env["vdd"]
     lines = ["wake from standby", f".include {env['header']}", f".include {env['netlist']}",
              f".include {bench.ROOT / 'analog' / 'pll.sp'}", "vdd vdd 0 {vdd}"]
 
-    # static controls: trim code 0, pump code 2, the release code, bias on throughout, window comparators idle
-    static = {**bench.bits("band", band, 4), **bench.bits("icp", 2, 2), **bench.bits("duty", 0, 8),
+    # static controls: duty code, pump code 2, the release code, bias on throughout, window comparators idle
+    static = {**bench.bits("band", band, 4), **bench.bits("icp", 2, 2), **bench.bits("duty", duty, 8),
               **bench.bits("rel", code, 3), "bias_en": 1, "preset": 0, "win_en": 0}
     for name, level in static.items():
         if name in ports:
@@ -328,6 +328,7 @@ def phase_figures(data, ports, vdd, times):
         "release_edges_after_wake": int(np.count_nonzero((reference > times["wake"]) & (reference <= release[0]))),
         "first_fb_error_ps": first_error * 1e12,
         "first_fb_on_rising_comparison": int(from_rise),
+        "compared_edge_less_8ns_ps": (nearest - before[-1] - bench.REF_PERIOD / 2) * 1e12,
         "release_to_fb_ns": (feedback[0] - release[0]) * 1e9,
         "pfd_pulses_before_release": int(np.count_nonzero(up_pulses < release_pfd[0])
                                          + np.count_nonzero(dn_pulses < release_pfd[0])),
@@ -372,10 +373,10 @@ def wait_failures(figures, waits):
 
 # runs
 
-def run_phases(env, band, vlock, times, stop, step, ports, code, label):
+def run_phases(env, band, vlock, times, stop, step, ports, code, duty, label):
     """One run a start phase, in parallel, each in its own folder."""
     jobs = [(env["dir"] / f"{label}_phase{index}",
-             wake_deck(env, band, vlock, times, stop, step, ports, code, kick))
+             wake_deck(env, band, vlock, times, stop, step, ports, code, kick, duty))
             for index, kick in enumerate(KICKS)]
     with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
         return list(pool.map(lambda job: bench.timed_run(*job), jobs))
@@ -432,14 +433,22 @@ def main():
     coded = {"rel0", "rel1", "rel2"} <= set(ports)
     first = start_code(coded)
 
-    band, vlock, kvco = bench.find_lock(env, env["dir"], step)
+    # a wake comes after cal_done, so the reference path carries its trimmed duty code; untrimmed,
+    # successive ref2x periods alternate and the first comparison moves by the difference
+    bench.WORKERS = 1
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        locking = pool.submit(bench.find_lock, env, env["dir"], step)
+        trimming = pool.submit(bench.trim_code, env, env["dir"] / "trim")
+        band, vlock, kvco = locking.result()
+        duty, _ = trimming.result()
     print(f"band = {band}")
     print(f"lock_vtune_v = {vlock:.4f}")
     print(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
+    print(f"duty_code = {duty}")
     print(f"vco_wait_ns = {waits['WAKE_WAIT_CYCLES'] * CYCLE * 1e9:.0f}")
     print(f"pump_wait_ns = {waits['PUMP_SETTLE_CYCLES'] * CYCLE * 1e9:.0f}")
 
-    results = run_phases(env, band, vlock, times, stop, step, ports, first, f"code{first}")
+    results = run_phases(env, band, vlock, times, stop, step, ports, first, duty, f"code{first}")
     phases, errors, failures = report("", first, results, ports, vdd, times, waits)
     code = calibrated_code(errors, first)
     print(f"calibrated_code = {code}")
@@ -447,7 +456,7 @@ def main():
     if not coded:
         print("calibrated run: none, the pll has no release code ports")
     elif code != first:
-        results = run_phases(env, band, vlock, times, stop, step, ports, code, f"code{code}")
+        results = run_phases(env, band, vlock, times, stop, step, ports, code, duty, f"code{code}")
         phases, errors, more = report("cal_", code, results, ports, vdd, times, waits)
         failures += more
     else:
