@@ -87,7 +87,7 @@ Relock is counted from the wake request. The standby synchroniser, the two waits
 
 The realign_phases bench runs realign and the dividers from a tank-like source. A bench-only delay on div2_retime's clock, swept over one VCO cycle, finds div2_core's runt window, where a narrowed first pulse is swallowed and the first fb edge comes 500 to 750 ps late (release_margin). The tank phase at the release is then stepped over the cycle at the code that the model's copy of the logic's search picks (realign_error), with the sampler window W for the search's tie rule measured at the corner by the sampler bench's own window search. The window moves round the cycle against the release over corners, and at ss a late capture in div2_retime's master reaches it (`doc/failures/`). The same bench measures, with the model bench's block decks at its own corner, the lock point and the lowest gain inside the vtune window, the pump current, the vtune load, the filter at the lock voltage and the standby droops, and settles relock from the latest and from the earliest first error of its sweep at the calibrated code. The relock rows read the larger. The refinement of the two sweeps is capped at four halvings of the delay step and three of the 45° phase step, so a runt costs a bounded number of runs. No committed result enters a row.
 
-The wake bench runs the whole pll subcircuit and realign from standby at the RTL's waits, restarts the tank at four phases, and fails where a wait is outlasted. It runs outside CI. At the cut waits (`signoff sim` on 7bca034) the VCO started 89 ns after en at ss and 37 ns at ff, against 112 ns, and the pump recovered 60 and 28 ns after the hold release, against 80 ns. Its first fb edges lie about 160 ps (ss) and 75 ps (ff) later than the model bench's at the same codes, for a cause not yet found. Relock from its latest ss error (+245.3 ps) takes 1.52 µs by the model, within the row.
+The wake bench runs the whole pll subcircuit and realign from standby at the RTL's waits, with the trimmed duty code preset, restarts the tank at four phases, and fails where a wait is outlasted. It runs outside CI. At the cut waits (`signoff sim` on 7bca034) the VCO started 89 ns after en at ss and 37 ns at ff, against 112 ns, and the pump recovered 60 and 28 ns after the hold release, against 80 ns. Those runs used duty code 0, and their first fb edges lay about 160 ps (ss) and 75 ps (ff) later than the block runs at the same codes. Single runs at one start phase trace 147.0 and 59.8 ps of that to the untrimmed alternation of ref2x, and leave +25.3 ps at ss and +6.9 ps at ff of product delay that the block sweep does not carry (`doc/failures/wake-first-edge-offset.md`, item `realign` in `signoff/pending`).
 
 ### Cold lock
 
