@@ -42,6 +42,9 @@ RETIME_LOAD = 13e-15
 REF2X_FALL = 1e-9
 WAKE = 0.3e-9
 EDGE = 50e-12
+REF_EDGE = 100e-12
+# tank phases of the pair of runs that measures the delay of the pll's ref2x drive and fb load
+OFFSET_PHASES = (0.0, 180.0)
 # the record runs to the last fb edge that first_error accepts, half a period past its ref2x edge,
 # because the dividers' latency reaches 10 ns at slow and cold and a runt adds up to 0.75 ns
 FIRST_WITHIN = 1.5 * REF2X_PERIOD + 0.2e-9
@@ -242,10 +245,51 @@ def tank_side(name, source, node, vdd, phase, sign, load):
             f"c{name} {node} vdd {capacitance:.5g}"]
 
 
-def phase_deck(env, code, phase, delay=None):
+def reference_edges(doubler, release_edge, stop):
+    """Mid-edge times (s) and levels of a reference at ref_t whose doubled rising edges fall on
+    release_edge less one period and every period after it, as after the duty trim.
+
+    doubler is (rise, fall), the doubler's delays from a rising and a falling ref_t edge. The release
+    edge is made from a rising ref_t edge and the one before it from a falling one, as in the pll.
+    An early rising edge gives realign its two falling ref2x edges ahead of the release edge.
+    """
+    rise, fall = doubler
+    if not (0 < rise < REF2X_PERIOD / 2 and 0 < fall < REF2X_PERIOD / 2):
+        raise bench.MeasureError(f"doubler delays of {rise * 1e12:.1f} and {fall * 1e12:.1f} ps are not plausible")
+    edges = [(release_edge - 1.5 * REF2X_PERIOD - rise, 1)]
+    target = release_edge - REF2X_PERIOD
+    while target < stop:
+        falling = len(edges) % 2 == 1
+        edges.append((target - (fall if falling else rise), 0 if falling else 1))
+        target += REF2X_PERIOD
+    times = [time for time, _ in edges]
+    if times[0] <= WAKE + EDGE or np.any(np.diff(times) <= 2 * EDGE):
+        raise bench.MeasureError("the reference edges do not fit ahead of the release")
+    return edges
+
+
+def product_drive(vdd, edges):
+    """ref2x from the doubler on a reference through 200 ohm with 100 ps edges, and the loads that the
+    pll hangs on ref2x and fb besides realign: the pfd, the sampler's inputs and wire."""
+    points = ["0 0"]
+    level = 0
+    for time, new in edges:
+        points += [f"{time - REF_EDGE / 2:.6g} {level * vdd}", f"{time + REF_EDGE / 2:.6g} {new * vdd}"]
+        level = new
+    return [f"vref ref_src 0 pwl({' '.join(points)})",
+            "rref ref_src ref_t 200",
+            "cin_ref_t ref_t 0 2f",
+            "xdbl ref_t ref2x vdd 0 doubler",
+            "xpfd ref2x fb rstb_pfd up upb dn dnb vdd 0 pfd",
+            "cup up 0 15f", "cupb upb 0 15f", "cdn dn 0 15f", "cdnb dnb 0 15f",
+            "cw_ref2x ref2x 0 10f", "cin_ref2x ref2x 0 6f", "cin_fb fb 0 3f"]
+
+
+def phase_deck(env, code, phase, delay=None, doubler=None):
     """realign and the dividers, released once after wake with the tank at phase (degrees) at the
     release edge. With a delay, div2_core is driven by a div2_retime of the bench on a clock delayed
-    by that much, in place of div2_cml's own."""
+    by that much, in place of div2_cml's own. With the doubler's delays, ref2x comes from the doubler
+    and ref2x and fb carry the pll's loads."""
     vdd = env["vdd"]
     release_edge = REF2X_FALL + REF2X_PERIOD / 2 + REF2X_PERIOD + EDGE / 2
     start = (phase - 360 * F_VCO * release_edge) % 360
@@ -255,13 +299,17 @@ def phase_deck(env, code, phase, delay=None):
         lines.append(f"v{name} {name} 0 {level * vdd}")
 
     # ref2x and wake from the logic, 50 ps edges
-    lines += [f"vref2x ref2x_src 0 pulse({vdd} 0 {REF2X_FALL:.6g} {EDGE:.3g} {EDGE:.3g} "
-              f"{REF2X_PERIOD / 2 - EDGE:.6g} {REF2X_PERIOD:.6g})",
-              "rref2x ref2x_src ref2x 200",
-              f"vwake wake_src 0 pwl(0 0 {WAKE:.6g} 0 {WAKE + EDGE:.6g} {vdd})",
+    stop = release_edge + FIRST_WITHIN
+    if doubler is None:
+        lines += [f"vref2x ref2x_src 0 pulse({vdd} 0 {REF2X_FALL:.6g} {EDGE:.3g} {EDGE:.3g} "
+                  f"{REF2X_PERIOD / 2 - EDGE:.6g} {REF2X_PERIOD:.6g})",
+                  "rref2x ref2x_src ref2x 200",
+                  "cload_pfd rstb_pfd 0 5f"]
+    else:
+        lines += product_drive(vdd, reference_edges(doubler, release_edge, stop))
+    lines += [f"vwake wake_src 0 pwl(0 0 {WAKE:.6g} 0 {WAKE + EDGE:.6g} {vdd})",
               "rwake wake_src wake 200",
-              "xrealign ref2x wake rstb_div rstb_pfd vdd 0 realign",
-              "cload_pfd rstb_pfd 0 5f"]
+              "xrealign ref2x wake rstb_div rstb_pfd vdd 0 realign"]
 
     # tank
     main_load = CORE_LOAD + (RETIME_LOAD if delay is None else 0)
@@ -284,10 +332,11 @@ def phase_deck(env, code, phase, delay=None):
               "cw_q2p q2p 0 10f",
               "cw_q2n q2n 0 10f",
               "cw_clk2g clk2g 0 10f",
-              "cw_fb fb 0 20f"]
+              "cw_fb fb 0 20f" if doubler is None else "cw_fb fb 0 15f"]
 
     saved = "v(ref2x) v(rstb_div) v(fb) v(inp) v(inn)" + ("" if delay is None else " v(dinp) v(dinn)")
-    stop = release_edge + FIRST_WITHIN
+    if delay is None:
+        saved += " v(xdiv2.runp) v(xdiv2.runn)"
     lines += [
         # the synchroniser flops start cleared, as after a standby
         ".ic v(xrealign.sync1)=0 v(xrealign.sync2)=0",
@@ -313,11 +362,13 @@ def sampler_deck(env, source=SAMPLER_DECK):
     return "\n".join(["sampler window for the release calibration", f".include {env['header']}",
                       f".include {env['netlist']}", *lines[1:],
                       "let window_w = (edges[2] - edges[0]) / 2", "echo window_w = $&window_w",
+                      "echo doubler_rise = $&dxr", "echo doubler_fall = $&dxf",
                       "quit", ".endc", ".end"]) + "\n"
 
 
 def sampler_window(env, folder):
-    """W of the sampler at the corner."""
+    """W of the sampler at the corner, and the doubler's delays from a rising and a falling ref_t edge
+    with the sampler and the pfd on ref2x."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(sampler_deck(env))
@@ -325,7 +376,56 @@ def sampler_window(env, folder):
     window = model_bench.echoed(folder, "window_w")
     if not 20e-12 < window < 300e-12:
         raise bench.BenchError(f"the sampler window of {window * 1e12:.1f} ps is not plausible")
-    return window
+    return window, (model_bench.echoed(folder, "doubler_rise"), model_bench.echoed(folder, "doubler_fall"))
+
+
+# delay of the pll's ref2x drive and fb load
+
+def first_crossing(t, v, after):
+    """First zero crossing of v in either direction after a time."""
+    times = np.concatenate([bench.crossings(t, v, 0.0, "rise"), bench.crossings(t, v, 0.0, "fall")])
+    times = np.sort(times[times > after])
+    if times.size == 0:
+        raise bench.MeasureError("the retimed release never switches")
+    return float(times[0])
+
+
+def release_parts(data, vdd):
+    """ref2x edge to the release, and the retimed release to the first fb edge."""
+    measured = first_error(data["time"], record(data, "v(ref2x)"), record(data, "v(rstb_div)"), record(data, "v(fb)"), vdd)
+    run = first_crossing(data["time"], record(data, "v(xdiv2.runp)") - record(data, "v(xdiv2.runn)"), measured["release"])
+    fb = measured["taken"] + REF2X_PERIOD + measured["error"]
+    return measured["release"] - measured["taken"], fb - run
+
+
+def drive_offset(ideal, product, jump=JUMP):
+    """Added delay of the first fb edge with the pll's ref2x drive and fb load, from pairs of
+    (release delay, retimed release to first fb) of the ideal and the product deck at the same tank
+    phases. A pair whose divider parts differ by more than jump has a runt in one deck and is left out;
+    the kept pairs must agree within 5 ps."""
+    if len(ideal) != len(product) or not ideal:
+        raise bench.MeasureError("the offset needs one product run for each ideal run")
+    values = np.array([[*a, *b] for a, b in zip(ideal, product)], dtype=float)
+    if values.shape[1] != 4 or not np.all(np.isfinite(values)):
+        raise bench.MeasureError("an offset run holds a value that is not finite")
+    release = values[:, 2] - values[:, 0]
+    divider = values[:, 3] - values[:, 1]
+    kept = np.abs(divider) <= jump
+    if not kept.any():
+        raise bench.MeasureError("every offset pair has a runt in one deck")
+    offsets = release[kept] + divider[kept]
+    if np.ptp(offsets) > 5e-12:
+        raise bench.MeasureError(f"the offsets {np.round(offsets * 1e12, 1)} ps disagree")
+    return float(np.mean(offsets)), float(np.mean(release[kept])), float(np.mean(divider[kept]))
+
+
+def measured_offset(env, code, doubler):
+    jobs = []
+    for phase in OFFSET_PHASES:
+        jobs.append((env["dir"] / f"offset_ideal_phase{phase:05.1f}", phase_deck(env, code, phase)))
+        jobs.append((env["dir"] / f"offset_pll_phase{phase:05.1f}", phase_deck(env, code, phase, doubler=doubler)))
+    parts = [release_parts(data, env["vdd"]) for data in bench.run_all(jobs, PARALLEL_RUNS)]
+    return drive_offset(parts[0::2], parts[1::2])
 
 
 # relock from the sweep
@@ -436,9 +536,15 @@ def main():
     began = time.monotonic()
 
     # the block figures for relock and the sampler window beside the sweeps, in folders of their own
+    start, steps = search.search_limits()
+
+    def sampler_and_offset():
+        window, doubler = sampler_window(env, env["dir"] / "sampler")
+        return window, doubler, measured_offset(env, start, doubler)
+
     side = ThreadPoolExecutor(max_workers=2)
     blocks = side.submit(relock_corner, env, env["dir"] / "blocks")
-    windowing = side.submit(sampler_window, env, env["dir"] / "sampler")
+    measuring = side.submit(sampler_and_offset)
     side.shutdown(wait=False)
 
     asked, lags, edges = delay_sweep(env)
@@ -454,21 +560,29 @@ def main():
     margin = release_margin(asked, edges)
     print(f"release_margin_deg = {margin:.1f}")
 
+    # the ideal ref2x and the light fb load of the sweep leave out a delay of the pll, which the
+    # offset pair measures at the corner and every sweep error carries
+    window, doubler, (offset, release_part, divider_part) = measuring.result()
+    print(f"sampler_window_ps = {window * 1e12:.1f}")
+    print(f"doubler_rise_ps = {doubler[0] * 1e12:.1f}")
+    print(f"doubler_fall_ps = {doubler[1] * 1e12:.1f}")
+    print(f"drive_release_ps = {release_part * 1e12:.1f}")
+    print(f"drive_divider_ps = {divider_part * 1e12:.1f}")
+    print(f"drive_offset_ps = {offset * 1e12:.1f}")
+
     # the logic's own search from CAL_START_CODE of pll_seq, each code tried at every phase
-    start, steps = search.search_limits()
     sweeps = {}
     phases = PHASES
 
     def errors_at(code):
         nonlocal phases
         phases, errors = phase_sweep(env, code, phases)
+        errors = errors + offset
         sweeps[code] = (phases, errors)
         for phase, error in zip(phases, errors):
             print(f"code{code}_phase{phase:.1f}_error_ps = {error * 1e12:.1f}")
         return errors
 
-    window = windowing.result()
-    print(f"sampler_window_ps = {window * 1e12:.1f}")
     code, trials = search.calibrate(errors_at, start, steps, window=window)
     for trial in trials:
         print(f"code{trial.code}_score = {trial.score}")

@@ -282,3 +282,74 @@ def test_a_run_waits_while_every_slot_is_held(monkeypatch, tmp_path):
         assert got == [] and waiting.is_alive()
     waiting.join(5)
     assert got in ([0], [1])
+
+
+# drive and load of the pll
+
+def test_reference_edges_double_onto_the_release_edge():
+    rise, fall = 517.6 * PS, 473.4 * PS
+    release = 13.025e-9
+    edges = phases.reference_edges((rise, fall), release, 25.2e-9)
+    doubled = [time + (rise if level else fall) for time, level in edges]
+    assert [level for _, level in edges] == [1, 0, 1, 0]
+    assert doubled[1:] == pytest.approx([release - 8e-9, release, release + 8e-9], abs=1e-15)
+    assert doubled[0] == pytest.approx(release - 12e-9)
+    # swapped delays move the edges the other way
+    swapped = phases.reference_edges((fall, rise), release, 25.2e-9)
+    assert swapped[2][0] - edges[2][0] == pytest.approx(rise - fall)
+
+
+@pytest.mark.parametrize("doubler", [(0.0, 470 * PS), (520 * PS, -1 * PS), (5e-9, 470 * PS)])
+def test_implausible_doubler_delays_fail(doubler):
+    with pytest.raises(pllbench.MeasureError):
+        phases.reference_edges(doubler, 13.025e-9, 25.2e-9)
+
+
+def test_product_deck_drives_ref2x_from_the_doubler_and_loads_fb():
+    env = {"vdd": 1.14, "header": "h", "netlist": "n"}
+    plain = phases.phase_deck(env, 5, 151.2)
+    pll = phases.phase_deck(env, 5, 151.2, doubler=(517.6 * PS, 473.4 * PS))
+    assert "xdbl ref_t ref2x vdd 0 doubler" in pll and "vref2x" not in pll
+    assert "xpfd ref2x fb rstb_pfd" in pll and "cload_pfd" not in pll
+    assert "vref2x ref2x_src" in plain and "xdbl" not in plain and "xpfd" not in plain
+    assert "v(xdiv2.runp)" in plain and "v(xdiv2.runp)" in pll
+
+
+def test_drive_offset_of_known_parts():
+    ideal = [(91.8 * PS, 7944.0 * PS), (92.0 * PS, 7943.0 * PS)]
+    product = [(108.1 * PS, 7955.0 * PS), (108.3 * PS, 7954.4 * PS)]
+    offset, release, divider = phases.drive_offset(ideal, product)
+    assert release == pytest.approx(16.3 * PS)
+    assert divider == pytest.approx(11.2 * PS)
+    assert offset == pytest.approx(27.5 * PS)
+
+
+def test_drive_offset_leaves_out_a_runt_pair_in_either_order():
+    ideal = [(91.8 * PS, 7944.0 * PS), (92.0 * PS, 7943.0 * PS)]
+    product = [(108.1 * PS, 7955.0 * PS), (108.3 * PS, 8560.0 * PS)]
+    assert phases.drive_offset(ideal, product)[0] == pytest.approx(27.3 * PS)
+    assert phases.drive_offset(ideal[::-1], product[::-1])[0] == pytest.approx(27.3 * PS)
+    with pytest.raises(pllbench.MeasureError):
+        phases.drive_offset(ideal, [(108.1 * PS, 8555.0 * PS), (108.3 * PS, 8560.0 * PS)])
+
+
+def test_drive_offset_fails_on_disagreeing_or_garbled_pairs():
+    ideal = [(91.8 * PS, 7944.0 * PS), (92.0 * PS, 7943.0 * PS)]
+    with pytest.raises(pllbench.MeasureError):
+        phases.drive_offset(ideal, [(108.1 * PS, 7955.0 * PS), (108.3 * PS, 7974.0 * PS)])
+    with pytest.raises(pllbench.MeasureError):
+        phases.drive_offset(ideal, ideal[:1])
+    with pytest.raises(pllbench.MeasureError):
+        phases.drive_offset([], [])
+    with pytest.raises(pllbench.MeasureError):
+        phases.drive_offset(ideal, [(108.1 * PS, float("nan")), (108.3 * PS, 7954.4 * PS)])
+
+
+def test_first_crossing_takes_either_direction_after_the_time():
+    t = np.arange(0, 4e-9, 1e-12)
+    falling = 0.3 - 0.6 * np.clip((t - 2e-9) / 100e-12, 0, 1)
+    assert phases.first_crossing(t, falling, 1e-9) == pytest.approx(2.05e-9, abs=2e-12)
+    rising = -falling
+    assert phases.first_crossing(t, rising, 1e-9) == pytest.approx(2.05e-9, abs=2e-12)
+    with pytest.raises(pllbench.MeasureError):
+        phases.first_crossing(t, falling, 3e-9)
