@@ -240,8 +240,8 @@ The plan was reviewed before design work by readers who had only the specificati
    * - J1
      - The relock row read met at ss from a bound that the project's own sweep refutes. The model bench bounded the first error by one VCO cycle around four tank phases (+146.1 and −166.2 ps at code 5) and read 1.304 µs, while realign_phases at ss puts it between −127.8 and +609.6 ps over the cycle, because a runt window of about 17° of the 360 remains. From +609.6 ps the model's relock gives 1.960 µs, and with the 160 ps by which the whole-pll wake bench led the block runs at ss, 2.07 µs.
      - serious
-     - realign_phases measures the figures that relock needs at its own corner (the band search's lock point and the window's lowest gain, the pump current, the vtune load, the filter at the lock voltage and the standby droops, with the model bench's own block decks) and settles relock from the latest and the earliest first error of its sweep at the calibrated code. The relock rows read that figure. The model bench keeps bandwidth, phase margin, jitter and cold lock, and runs no release trials. The wake bench's offset is traced in ``doc/failures`` (wake first edge offset): 147.0 of the 172.1 ps at ss and 59.8 of the 67.1 ps at ff came from its untrimmed ref2x alternation, and the wake bench now presets the trimmed duty code. The remaining +25.3 ps at ss and +6.9 ps at ff are product delay that the sweep does not carry yet (item ``realign``).
-     - Rows ``relock`` and ``relock_stretch`` of the ``realign_phases`` bench at three corners. Unit tests: the latest and the earliest error are taken in either order, relock grows with either, and a missing or garbled sweep fails.
+     - realign_phases measures the figures that relock needs at its own corner (the band search's lock point and the window's lowest gain, the pump current, the vtune load, the filter at the lock voltage and the standby droops, with the model bench's own block decks) and settles relock from the latest and the earliest first error of its sweep at the calibrated code. The relock rows read that figure. The model bench keeps bandwidth, phase margin, jitter and cold lock, and runs no release trials. The wake bench's offset is traced in ``doc/failures`` (wake first edge offset): 147.0 of the 172.1 ps at ss and 59.8 of the 67.1 ps at ff came from its untrimmed ref2x alternation, and the wake bench now presets the trimmed duty code. The remaining +25.3 ps at ss and +6.9 ps at ff are product delay, from the doubler's ref2x edge (14 ps at ss) and the PFD's load on fb (11 ps), which single release runs reproduce. realign_phases measures that delay at its corner with a pair of runs, its deck against one with the doubler and the pll's loads, and adds it to every error of its sweep.
+     - Rows ``relock`` and ``relock_stretch`` of the ``realign_phases`` bench at three corners, with ``drive_offset_ps`` printed. Unit tests: the latest and the earliest error are taken in either order, relock grows with either, a missing or garbled sweep fails, and the offset pair leaves out a pair with a runt in either order and fails where the pairs disagree.
    * - J2
      - The runt window is set by the ramp of div2_core's clock pair current through the run switches after the release, which takes 0.5 to 4 VCO cycles and moves with the corner, not by the tank. Each latch starts near balance wherever the ramp crosses its regeneration point, 264° of tank phase apart from ff to ss.
      - serious

@@ -318,10 +318,16 @@ def test_product_deck_drives_ref2x_from_the_doubler_and_loads_fb():
 def test_drive_offset_of_known_parts():
     ideal = [(91.8 * PS, 7944.0 * PS), (92.0 * PS, 7943.0 * PS)]
     product = [(108.1 * PS, 7955.0 * PS), (108.3 * PS, 7954.4 * PS)]
-    offset, release, divider = phases.drive_offset(ideal, product)
+    offset, release, divider, spread = phases.drive_offset(ideal, product)
     assert release == pytest.approx(16.3 * PS)
-    assert divider == pytest.approx(11.2 * PS)
-    assert offset == pytest.approx(27.5 * PS)
+    assert divider == pytest.approx(11.4 * PS)
+    assert offset == pytest.approx(27.7 * PS)
+    assert spread == pytest.approx(0.4 * PS)
+    # the larger offset is taken from either pair
+    assert phases.drive_offset(ideal[::-1], product[::-1])[0] == pytest.approx(27.7 * PS)
+    late = [(108.1 * PS, 7962.0 * PS), (108.3 * PS, 7954.4 * PS)]
+    assert phases.drive_offset(ideal, late)[0] == pytest.approx(34.3 * PS)
+    assert phases.drive_offset(ideal[::-1], late[::-1])[0] == pytest.approx(34.3 * PS)
 
 
 def test_drive_offset_leaves_out_a_runt_pair_in_either_order():

@@ -85,9 +85,9 @@ On a wake the sequencer raises en, waits WAKE_WAIT_CYCLES (7 ref_clk cycles, 112
 
 Relock is counted from the wake request. The standby synchroniser, the two waits, the registered wake output and realign's three ref2x periods bring the first comparison 0.288 µs after the request, and the model reads every count from `rtl/`.
 
-The realign_phases bench runs realign and the dividers from a tank-like source. A bench-only delay on div2_retime's clock, swept over one VCO cycle, finds div2_core's runt window, where a narrowed first pulse is swallowed and the first fb edge comes 500 to 750 ps late (release_margin). The tank phase at the release is then stepped over the cycle at the code that the model's copy of the logic's search picks (realign_error), with the sampler window W for the search's tie rule measured at the corner by the sampler bench's own window search. The window moves round the cycle against the release over corners, and at ss a late capture in div2_retime's master reaches it (`doc/failures/`). The same bench measures, with the model bench's block decks at its own corner, the lock point and the lowest gain inside the vtune window, the pump current, the vtune load, the filter at the lock voltage and the standby droops, and settles relock from the latest and from the earliest first error of its sweep at the calibrated code. The relock rows read the larger. The refinement of the two sweeps is capped at four halvings of the delay step and three of the 45° phase step, so a runt costs a bounded number of runs. No committed result enters a row.
+The realign_phases bench runs realign and the dividers from a tank-like source. A bench-only delay on div2_retime's clock, swept over one VCO cycle, finds div2_core's runt window, where a narrowed first pulse is swallowed and the first fb edge comes 500 to 750 ps late (release_margin). The tank phase at the release is then stepped over the cycle at the code that the model's copy of the logic's search picks (realign_error), with the sampler window W for the search's tie rule measured at the corner by the sampler bench's own window search. The window moves round the cycle against the release over corners, and at ss a late capture in div2_retime's master reaches it (`doc/failures/`). The same bench measures, with the model bench's block decks at its own corner, the lock point and the lowest gain inside the vtune window, the pump current, the vtune load, the filter at the lock voltage and the standby droops, and settles relock from the latest and from the earliest first error of its sweep at the calibrated code. The relock rows read the larger. The sweep's ideal ref2x edge and light fb load leave out a delay of the pll, so a pair of runs at 0 and 180° of tank phase compares the sweep's deck with one whose ref2x comes from the doubler on a trimmed reference and whose ref2x and fb carry the PFD, the sampler's inputs and wire. The difference in release delay plus that in the time from the retimed release to the first fb edge is added to every error of the sweep before the code search, so realign_error and relock carry it. The refinement of the two sweeps is capped at four halvings of the delay step and three of the 45° phase step, so a runt costs a bounded number of runs. No committed result enters a row.
 
-The wake bench runs the whole pll subcircuit and realign from standby at the RTL's waits, with the trimmed duty code preset, restarts the tank at four phases, and fails where a wait is outlasted. It runs outside CI. At the cut waits (`signoff sim` on 7bca034) the VCO started 89 ns after en at ss and 37 ns at ff, against 112 ns, and the pump recovered 60 and 28 ns after the hold release, against 80 ns. Those runs used duty code 0, and their first fb edges lay about 160 ps (ss) and 75 ps (ff) later than the block runs at the same codes. Single runs at one start phase trace 147.0 and 59.8 ps of that to the untrimmed alternation of ref2x, and leave +25.3 ps at ss and +6.9 ps at ff of product delay that the block sweep does not carry (`doc/failures/wake-first-edge-offset.md`, item `realign` in `signoff/pending`).
+The wake bench runs the whole pll subcircuit and realign from standby at the RTL's waits, with the trimmed duty code preset, restarts the tank at four phases, and fails where a wait is outlasted. It runs outside CI. At the cut waits (`signoff sim` on 7bca034) the VCO started 89 ns after en at ss and 37 ns at ff, against 112 ns, and the pump recovered 60 and 28 ns after the hold release, against 80 ns. Those runs used duty code 0, and their first fb edges lay about 160 ps (ss) and 75 ps (ff) later than the block runs at the same codes. Single runs at one start phase trace 147.0 and 59.8 ps of that to the untrimmed alternation of ref2x, and leave +25.3 ps at ss and +6.9 ps at ff of product delay from the doubler's ref2x edge and the PFD's load on fb, which the realign_phases bench now measures and carries (`doc/failures/wake-first-edge-offset.md`).
 
 ### Cold lock
 
