@@ -195,7 +195,7 @@ The plan was reviewed before design work by readers who had only the specificati
    * - G1
      - The relock row read met at ss while about 7 % of ss wakes miss it. A wake whose tank restarts inside div2_cml's runt window puts the first fb edge 500 to 750 ps late, but the model read its realignment error from a table of wake runs made outside CI, at four phases that missed the runt window and the wrap of the cycle, and tt took the rows of ss and ff.
      - serious
-     - The model bench releases realign and the dividers itself at each corner, from a ref2x source, a wake step and an ideal tank at 0, 90, 180 and 270° at the release. It picks the release code from those runs by the search of ``pll_seq`` and settles relock from the bounds over the whole tank cycle, the earliest error plus one VCO cycle and the latest less one. No result is committed, and tt runs its own releases (``doc/failures``, relock from a committed table). The releases run through div2_retime (H1).
+     - The model bench releases realign and the dividers itself at each corner, from a ref2x source, a wake step and an ideal tank at 0, 90, 180 and 270° at the release. It picks the release code from those runs by the search of ``pll_seq`` and settles relock from the bounds over the whole tank cycle, the earliest error plus one VCO cycle and the latest less one. No result is committed, and tt runs its own releases (``doc/failures``, relock from a committed table). The releases run through div2_retime (H1). The one-cycle bound was later refuted by the whole-cycle sweep, and J1 replaces this fix.
      - Row ``relock`` of the ``model`` bench at three corners, which prints the code, the four errors, both bounds and relock, and leaves relock unmeasured where the errors spread over more than one VCO cycle. Unit tests of the search from either side and at each of its ends, of the bound in both orders, and of a missing or garbled release record. The whole-cycle sweeps are the rows of the ``realign_phases`` bench (H1).
    * - G2
      - A 100 ns reference gap before cal_done, during the release calibration's trials, tripped the watchdog, and when the reference returned the sequencer halted with cal_done 0, cal_fail 0 and ref_lost 1 until the host wrote a restart.
@@ -235,7 +235,7 @@ The plan was reviewed before design work by readers who had only the specificati
    * - H2
      - A phase sweep in the model bench, 16 phases refined at 1° near the wrap of the cycle, is about 37 releases a corner. As the pump current fault reruns that bench at three corners after the rows, it would put CI at 110 to 135 minutes.
      - serious for CI
-     - The model bench takes four tank phases and the one-cycle bound, and each code that the search visits costs four release runs, four at a time. The fine sweeps belong to a bench of their own (``realign_phases``).
+     - The model bench takes four tank phases and the one-cycle bound, and each code that the search visits costs four release runs, four at a time. The fine sweeps belong to a bench of their own (``realign_phases``). Since J1 the model bench runs no release trials at all.
      - ``cpu_s`` and ``realign_cpu_s`` printed by the ``model`` bench: 113 to 124 s of CPU for the release runs and 357 to 425 s for the bench at the three corners in ``signoff sim`` on commit 52ba5bb (README, relock and cold lock in the model). The fault stage has not been timed in CI since.
    * - J1
      - The relock row read met at ss from a bound that the project's own sweep refutes. The model bench bounded the first error by one VCO cycle around four tank phases (+146.1 and −166.2 ps at code 5) and read 1.304 µs, while realign_phases at ss puts it between −127.8 and +609.6 ps over the cycle, because a runt window of about 17° of the 360 remains. From +609.6 ps the model's relock gives 1.960 µs, and with the 160 ps by which the whole-pll wake bench led the block runs at ss, 2.07 µs.
