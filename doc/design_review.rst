@@ -71,7 +71,7 @@ The plan was reviewed before design work by readers who had only the specificati
      - A band accepted at -40 °C drifts down by about 20 MHz as the die heats to 105 °C, which asks more of vtune than the window leaves.
      - serious
      - A fixed-band sweep from -40 to 105 °C with the coil's temperature coefficient is needed, with varactor bias compensation or more margin.
-     - Not built yet (``vco_drift``).
+     - Rows ``vco_drift`` and ``vco_drift_stress`` on the ``vco_drift`` bench at three corners. Both are missed (``signoff/pending``): the band found cold falls by 23.1 MHz at tt and 38.2 MHz at ss, and with the coil's coefficient the stress at -40 °C at ff reads 1.3277 V. Neither fix is built.
    * - C4
      - An exact feedback count of 128 can read 127 or 129 when the Gray counter changes as ref_clk samples it, so acquisition stalls and lock drops.
      - serious
@@ -225,8 +225,8 @@ The plan was reviewed before design work by readers who had only the specificati
    * - G7
      - A loss of lock with the reference present still ends in cal_fail: the VCO drifts after lock until vtune rails, the lock wait times out, and the part stops until the host restarts it. A slower drift relocks 45 mV inside the rail without reading the window again.
      - moderate
-     - After cal_done a lock wait or relock that times out with the reference present runs the window check, so the band steps toward the centre or the duty trim runs again, and cal_fail follows only where those steps are exhausted (J3). The fixed-band temperature sweep, which shows whether a band accepted cold stays inside the window hot, is not built.
-     - Logic cases ``drift_band`` (locks in the neighbouring band without the host) and ``drift_past_bands`` (ends in cal_fail after two band steps). Item ``vco_drift`` in ``signoff/pending`` for the sweep.
+     - After cal_done a lock wait or relock that times out with the reference present runs the window check, so the band steps toward the centre or the duty trim runs again, and cal_fail follows only where those steps are exhausted (J3). The fixed-band temperature sweep (``vco_drift``) shows that, in the band found cold, a lock at an end of the window leaves the control range when the temperature crosses from one end of its range to the other at tt and ss, so the window check's re-step is reached in use.
+     - Logic cases ``drift_band`` (locks in the neighbouring band without the host) and ``drift_past_bands`` (ends in cal_fail after two band steps). Row ``vco_drift``, missed at tt and ss (``signoff/pending``).
    * - H1
      - A release retimed through CMOS gates can sit on div2_cml's decision point at one corner. The runt window lies at 110 to 130° of tank phase at ss, about 214° at tt and 267° at ff, while the delay of a CMOS retime path moves the other way round the cycle over corners, so a release centred at tt lands in the window at ss. A sweep of the source phase moves only the capture edge and cannot show it.
      - serious
