@@ -80,3 +80,22 @@ flow:
 	python3 flow/run.py
 
 .PHONY: flow
+
+# each block's shortest bench at the crossing corners of benches/crossings.toml, and realign_phases
+# at slow and cold and at fast and hot with low supply, run once outside CI, a corner a job
+# (make -k -j 4 crossings); every corner's printout is kept in build/crossings/CORNER.log and
+# recorded in doc/crossings.md
+CROSS_CORNERS := ss_cold ff_hot_low ss_bcs ff_wcs
+CROSS_RELEASE_CORNERS := ss_cold ff_hot_low
+CROSS_BENCHES := bias refbuf_trim doubler pfd cp cp_loop lpf div2_cml cml2cmos div16_tspc cmlbuf \
+	sampler vtune_window realign vco_range divider_release
+
+crossings: layout
+	$(MAKE) $(CROSS_CORNERS:%=build/crossings/%.log)
+
+build/crossings/%.log:
+	mkdir -p build/crossings
+	$(SIGNOFF) sim benches/crossings.toml $(CROSS_BENCHES) $(if $(filter $*,$(CROSS_RELEASE_CORNERS)),realign_phases) \
+		--corner $* -j 2 --out build/crossings/$* > $@.part 2>&1; status=$$?; mv $@.part $@; exit $$status
+
+.PHONY: crossings
