@@ -217,16 +217,20 @@ def main():
     for label in ("cold", "hot"):
         print(f"worst stress {label} at {stress[label][1]}", file=sys.stderr)
 
-    print(f"band = {band}")
-    print(f"cold_lock_v = {cold_lock:.4f}")
-    print(f"hot_lock_v = {hot_lock:.4f}")
-    print(f"drift_mhz = {(f_hot[2] - f_cold[2]) / 1e6:.2f}")
-    print(f"lock_move_mv = {(hot_lock - cold_lock) * 1e3:.1f}")
-    print(f"margin_mv = {margin * 1e3:.1f}")
-    print(f"stress_cold_v = {stress['cold'][0]:.4f}")
-    print(f"stress_hot_v = {stress['hot'][0]:.4f}")
-    print(f"stress_v = {max(stress['cold'][0], stress['hot'][0]):.4f}")
-    print(f"cpu_s = {bench.children_cpu():.0f}")
+    figures = {
+        "band": f"{band}",
+        "cold_lock_v": f"{cold_lock:.4f}",
+        "hot_lock_v": f"{hot_lock:.4f}",
+        "drift_mhz": f"{(f_hot[2] - f_cold[2]) / 1e6:.2f}",
+        "lock_move_mv": f"{(hot_lock - cold_lock) * 1e3:.1f}",
+        "margin_mv": f"{margin * 1e3:.1f}",
+        "stress_cold_v": f"{stress['cold'][0]:.4f}",
+        "stress_hot_v": f"{stress['hot'][0]:.4f}",
+        "stress_v": f"{max(stress['cold'][0], stress['hot'][0]):.4f}",
+        "cpu_s": f"{bench.children_cpu():.0f}",
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value}")
 
 
 if __name__ == "__main__":
