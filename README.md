@@ -15,7 +15,7 @@ The blocks, their ports and their connections are listed in `doc/blocks.md`, the
 
 ## Results
 
-"CI run" is the clean-clone run of `.ci/run` on commit 4115903 with an empty HOME on an 8-core machine (`make test`: the unit tests, the VCO core's own sign-off, then `signoff run -j 6 -v signoff/kalsampleclock.toml`), and the bench named in each row made the figure. The VCO core's sign-off ended SIGNOFF PASS. The main sign-off's spec stage met 48 of its 50 items in 2847 s. The two that miss (release_margin and realign_error, in bold) stand in `signoff/pending`, so it ends SIGNOFF OPEN and is not signed off. All four faults were caught, and `.ci/run` exited 0.
+"CI run" is the clean-clone run of `.ci/run` on commit 0a9b29c with an empty HOME on an 8-core machine (`make test`: the unit tests, the VCO core's own sign-off, then `signoff run -j 8 -v signoff/kalsampleclock.toml`), and the bench named in each row made the figure. The VCO core's sign-off ended SIGNOFF PASS. The main sign-off's spec stage met 48 of its 50 items in 5858 s. The two that miss (release_margin and realign_error, in bold) stand in `signoff/pending`, so it ends SIGNOFF OPEN and is not signed off. All four faults were caught, and `.ci/run` exited 0. The vco_drift rows came after that run: their figures are from `signoff sim` of the bench at each corner on commit ba454e5 (whose circuits are those of 0a9b29c), outside CI, and they miss at tt, ss and ff as marked.
 
 | Row | Limit | tt | ss | ff | Source, bench |
 |---|---|---|---|---|---|
@@ -37,23 +37,23 @@ The blocks, their ports and their connections are listed in `doc/blocks.md`, the
 | bandwidth | 1.2 to 2.8 MHz | 2.29 | 2.50 | 2.14 | model with the corner's filter |
 | phase_margin | ≥ 50° | 59.5 | 56.8 | 59.8 | model with the corner's filter |
 | cold_lock | ≤ 40 µs | 27.14 | 27.14 | 27.14 | model |
-| relock (stretch 0.5 µs, missed) | ≤ 2 µs | 1.264 | 1.304 | 1.264 | model with its own realign runs |
+| relock (stretch 0.5 µs, missed) | ≤ 2 µs | 1.128 | 1.976 | 1.216 | model from realign_phases' latest and earliest first errors and its own block runs |
 | lock_start | ≥ 1000 ps | 1103.3 | 1108.5 | 1102.0 | fitted behavioural oscillator and dividers, settle |
 | lock_final | ≤ 100 ps | 52.7 | 75.9 | 30.3 | as above, settle |
 | lock_held | ≤ 10 ps | 7.40 | 6.85 | 5.58 | as above, settle |
 | agreement | ≤ 20 % | 2.78 | 3.57 | 1.97 | model against the settle run |
 | cycles_count | 31.99 to 32.01 | 32.000 | 32.000 | 32.000 | transistors, cycles |
 | cycles_sign | 1 | 1 | 1 | 1 | transistors, cycles |
-| logic_cases, logic_failures, logic_reset_unknown | ≥ 6, 0, 0 | 38, 0, 0 |  |  | RTL, logic |
-| flow_violations, flow_setup_slack, flow_hold_slack | 0, ≥ 0 ns, ≥ 0 ns | 0, 0.1444, 0.1083 |  |  | pll_ctrl routed, flow |
+| logic_cases, logic_failures, logic_reset_unknown | ≥ 6, 0, 0 | 42, 0, 0 |  |  | RTL, logic |
+| flow_violations, flow_setup_slack, flow_hold_slack | 0, ≥ 0 ns, ≥ 0 ns | 0, 0.2291, 0.0985 |  |  | pll_ctrl routed, flow |
 | release_margin (own) | ≥ 90° | **83.0** | 120.9 | **40.8** | schematic realign and dividers, tank-like source, realign_phases |
-| realign_error (own) | ≤ 300 ps | 116.5 | **609.6** | 210.9 | as above |
+| realign_error (own) | ≤ 300 ps | 133.0 | **635.7** | 201.3 | as above, with the pll's drive delay carried |
 | ref_return_pfd_pulses (own) | 0 | 0 |  |  | schematic, dividers as a delay at the calibrated code, ref_return |
 | ref_return_pump_settled (own) | ≥ 0 ns | 68 |  |  | as above |
 | band_lock_step (own) | ≤ 0.32 V | 0.287 | 0.305 | 0.252 | extracted VCO core, vco_tune |
 | trim_sign (own), 40 / 60 % duty | 1 | 1 / 1 | 1 / 1 | 1 / 1 | schematic, spur |
 | replica_margin (own) | ≥ 60° | 86.8 | 85.2 | 85.8 | schematic, cp_loop |
-| dummy_margin (own) | ≥ 60° | 74.1 | 78.0 | 70.7 | schematic, cp_loop |
+| dummy_margin (own) | ≥ 60° | 71.6 | 73.8 | 69.6 | schematic, cp_loop |
 | sink_margin (own) | ≥ 60° | 116.2 | 110.0 | 124.7 | schematic, cp_loop |
 | ref_loss_hold (own) | ≤ 8 ns | 4.59 | 4.86 | 4.42 | schematic, ref_loss |
 | ref_loss_droop (own) | ≤ 3 mV | 1.42 | 0.86 | 2.31 | schematic, ref_loss |
@@ -66,6 +66,8 @@ The blocks, their ports and their connections are listed in `doc/blocks.md`, the
 | loop_vbp_ripple (own) | ≤ 1 mV | 0.25 |  |  | transistors, loop |
 | settle_tone (own) | ≤ -60 dBc | −72.6 | −70.7 | −73.5 | fitted behavioural oscillator and dividers, settle |
 | vbp_ripple (own) | ≤ 1 mV | 0.24 | 0.30 | 0.40 | as above, settle |
+| vco_drift (own) | ≥ 0 mV | **−70.0** | **−364.2** | 70.7 | extracted VCO core, coil winding at its temperature coefficient, vco_drift (signoff sim) |
+| vco_drift_stress (own) | ≤ 1.3 V | 1.2696 | 1.2183 | **1.3277** | as above |
 
 "Transistors" is every block as transistors with the extracted VCO core, the one drawn block. "Schematic" is the hand-written netlists of the other blocks with junction areas and estimated wire loads. The model takes its parameters from runs of the same blocks at the same corner. The corners are tt (1.2 V, 27 C), ss (1.14 V, 105 C, worst-case passives) and ff (1.26 V, −40 C, best-case passives). The jitter, doubler, power and typical-lock rows are judged at tt by the specification, and the ref_return rows at tt by the project, because CI has no room for the return run at every corner.
 
@@ -85,9 +87,13 @@ On a wake the sequencer raises en, waits WAKE_WAIT_CYCLES (7 ref_clk cycles, 112
 
 Relock is counted from the wake request. The standby synchroniser, the two waits, the registered wake output and realign's three ref2x periods bring the first comparison 0.288 µs after the request, and the model reads every count from `rtl/`.
 
-The realign_phases bench runs realign and the dividers from a tank-like source. A bench-only delay on div2_retime's clock, swept over one VCO cycle, finds div2_core's runt window, where a narrowed first pulse is swallowed and the first fb edge comes 500 to 750 ps late (release_margin). The tank phase at the release is then stepped over the cycle at the code that the model's copy of the logic's search picks (realign_error), with the sampler window W for the search's tie rule measured at the corner by the sampler bench's own window search. The window moves round the cycle against the release over corners, and at ss a late capture in div2_retime's master reaches it (`doc/failures/`). The same bench measures, with the model bench's block decks at its own corner, the lock point and the lowest gain inside the vtune window, the pump current, the vtune load, the filter at the lock voltage and the standby droops, and settles relock from the latest and from the earliest first error of its sweep at the calibrated code. The relock rows read the larger. The sweep's ideal ref2x edge and light fb load leave out a delay of the pll, so a pair of runs at 0 and 180° of tank phase compares the sweep's deck with one whose ref2x comes from the doubler on a trimmed reference and whose ref2x and fb carry the PFD, the sampler's inputs and wire. The difference in release delay plus that in the time from the retimed release to the first fb edge is added to every error of the sweep before the code search, so realign_error and relock carry it. The refinement of the two sweeps is capped at four halvings of the delay step and three of the 45° phase step, so a runt costs a bounded number of runs. No committed result enters a row.
+The realign_phases bench runs realign and the dividers from a tank-like source. A bench-only delay on div2_retime's clock, swept over one VCO cycle, finds div2_core's runt window, where a narrowed first pulse is swallowed and the first fb edge comes 500 to 750 ps late (release_margin). The tank phase at the release is then stepped over the cycle at the code that the model's copy of the logic's search picks (realign_error), with the sampler window W for the search's tie rule measured at the corner by the sampler bench's own window search. The window moves round the cycle against the release over corners, and at ss a late capture in div2_retime's master reaches it (`doc/failures/`). The same bench measures, with the model bench's block decks at its own corner, the lock point and the lowest gain inside the vtune window, the pump current, the vtune load, the filter at the lock voltage and the standby droops, and settles relock from the latest and from the earliest first error of its sweep at the calibrated code. The relock rows read the larger. The sweep's ideal ref2x edge and light fb load leave out a delay of the pll, so a pair of runs at 0 and 180° of tank phase compares the sweep's deck with one whose ref2x comes from the doubler on a trimmed reference and whose ref2x and fb carry the PFD, the sampler's inputs and wire. The difference in release delay plus that in the time from the retimed release to the first fb edge is added to every error of the sweep before the code search, so realign_error and relock carry it. In the CI run the carried delay was 16.5, 26.1 and 9.5 ps at tt, ss and ff, the calibrated codes 4, 5 and 3, and relock read 1.128 µs from the latest error (133.0 ps), 1.976 µs from the latest (635.7 ps) and 1.216 µs from the earliest (−201.3 ps). The refinement of the two sweeps is capped at four halvings of the delay step and three of the 45° phase step, so a runt costs a bounded number of runs. No committed result enters a row.
 
 The wake bench runs the whole pll subcircuit and realign from standby at the RTL's waits, with the trimmed duty code preset, restarts the tank at four phases, and fails where a wait is outlasted. It runs outside CI. At the cut waits (`signoff sim` on 7bca034) the VCO started 89 ns after en at ss and 37 ns at ff, against 112 ns, and the pump recovered 60 and 28 ns after the hold release, against 80 ns. Those runs used duty code 0, and their first fb edges lay about 160 ps (ss) and 75 ps (ff) later than the block runs at the same codes. Single runs at one start phase trace 147.0 and 59.8 ps of that to the untrimmed alternation of ref2x, and leave +25.3 ps at ss and +6.9 ps at ff of product delay from the doubler's ref2x edge and the PFD's load on fb, which the realign_phases bench now measures and carries (`doc/failures/wake-first-edge-offset.md`).
+
+### VCO over temperature
+
+The logic picks the band once, at cold lock, so the band must keep 4.0 GHz inside the control range (0.30 V to VDD − 0.30 V) wherever the temperature goes afterwards. The vco_drift bench runs the extracted VCO with its loads at the corner's process, supply and passives at −40 and at 105 C, with the coil's winding resistance on the temperature coefficient of the kit's aluminium (3.53e-3 per kelvin), finds the band as the logic's search does at −40 C, and moves a lock at either end of the vtune window from one temperature to the other. With `signoff sim` on ba454e5 the band falls by 23.1, 38.2 and 6.1 MHz from −40 to 105 C at tt, ss and ff, and the moved locks leave the control range by 70.0 mV at tt and by 364.2 mV at ss (at ss the band tops out 22.9 MHz short hot), so the row misses at both. With the coil's coefficient the tank's swing grows by about a fifth at −40 C, and the thin-oxide stress at ff reads 1.3277 V against 1.3 V. The coil model of the other benches keeps its 27 C resistance (`signoff/pending`, coil_tc). The logic's window check after a lock-wait time-out re-steps the band without the host, but only once lock has been lost.
 
 ### Cold lock
 
@@ -125,20 +131,21 @@ Each bench writes its own decks and runs ngspice with one thread a run and one f
 
 | Bench | What it runs | CPU a corner in the CI run |
 |---|---|---|
-| loop | whole transistor loop at tt, 1.35 µs from 1.03 ns late, with its block runs, step comparison and tones | 2343 s, tt only |
-| realign_phases | delay sweep and tank-phase sweep of realign and the dividers, four runs at once | 1644, 3681 and 1601 s (wall 815, 1467 and 791 s) |
-| ref_return | ref_loss deck run on through the return, with the release code search, tt only | 805 s, tt only |
-| settle | loop with the fitted behavioural oscillator and dividers | 777 to 791 s |
-| model | block runs beside the release runs at four tank phases, then the model | 522 to 564 s |
-| cycles | ten comparison cycles early and late on transistors | 425 to 538 s |
-| ref_loss, spur, divider_release, pump_sign | reference loss, steady lock per duty, release codes, one-edge pump sign | 206 to 265, 158 to 186, 133 to 151 and 44 to 72 s |
-| vco_tune, pfd_cp, cp, cp_loop, logic, flow | extracted VCO bands, deck benches of the PFD and pump, RTL cases, OpenROAD flow | |
+| loop | whole transistor loop at tt, 1.35 µs from 1.03 ns late, with its block runs, step comparison and tones | 4312 s, tt only |
+| realign_phases | delay sweep and tank-phase sweep of realign and the dividers, four runs at once, the drive offset pair, the sampler window and the block runs for relock | 4872, 8755 and 4121 s (wall 2774, 4930 and 2877 s) |
+| ref_return | ref_loss deck run on through the return, with the release code search, tt only | 1650 s, tt only |
+| settle | loop with the fitted behavioural oscillator and dividers | 1446 to 1617 s |
+| cycles | ten comparison cycles early and late on transistors | 817 to 1021 s |
+| model | block runs, then the model | 494 to 609 s |
+| vco_tune, ref_loss, spur, divider_release, pump_sign | extracted VCO bands, reference loss, steady lock per duty, release codes, one-edge pump sign | 587 to 641, 476 to 512, 274 to 330, 323 to 341 and 89 to 149 s |
+| vco_drift | the band found cold at -40 and 105 C, and the rails of bands 0 and 15 | 254 to 285 s (signoff sim, outside the CI run) |
+| pfd_cp, cp, cp_loop, logic, flow | deck benches of the PFD and pump, RTL cases, OpenROAD flow | |
 
-The CI run took 56.9 min of wall time and 370 CPU minutes (user plus system time of `.ci/run`, 650 % of a core), the spec stage 2847 s at a job count of 6 and the fault stage 527 s. The pump_current_model fault was caught by the bandwidth row (4.17 to 4.29 MHz). The 1-minute load average, sampled every 20 s over the run, averaged 8.4 on the 8 cores. On a machine 1.8 times slower it would take about 102 min. The same benches ran about 10 % faster on this machine in the CI run of 94158c0 (loop bench 2136 s of CPU, 52.9 min of wall time), so the machine's own speed moves that estimate by about as much as the 100 min aim.
+The CI run took 115.4 min of wall time and 767 CPU minutes (user plus system time of `.ci/run`, 664 % of a core), the spec stage 5858 s at a job count of 8 and the fault stage 990 s. The pump_current_model fault was caught by the bandwidth row (4.17 to 4.29 MHz). The 1-minute load average, sampled every 20 s over the run, averaged 8.7 on the 8 cores. The machine was of the slower kind: the loop bench took 4312 s of CPU against 2343 s in the CI run of 4115903, 1.84 times as much. From 06:38, 88 minutes into the run, the vco_drift and crossing runs of `signoff sim` shared the machine, so its last 28 minutes, the fault stage among them, ran slower than they would alone. The run is over the 100 min aim on a machine of this kind and inside the 120 min bound. realign_phases takes 296 of the 767 CPU minutes, and at ss its sweep of four release codes, 4930 s of wall time, is the longest path (`signoff/pending`, ci_time).
 
 ## Open items
 
-`signoff/pending` lists every figure that is not met and every part that is not built, and CI prints it. It holds release_margin, missed at tt and ff, and realign_error, missed at ss, each with three recorded attempts at the release. It also holds the PFD reset pulse, which runs past its 150 to 250 ps design target at ss and tt, the realign and div2_release_runt items behind the two release rows, vco_drift, which is not built, and the floating rppd bodies of the extracted VCO core, which signoff ties to ground.
+`signoff/pending` lists every figure that is not met and every part that is not built, and CI prints it. It holds release_margin, missed at tt and ff, and realign_error, missed at ss, each with three recorded attempts at the release, and vco_drift, missed at tt and ss, and vco_drift_stress, missed at ff, each at its first reading. It also holds the PFD reset pulse, which runs past its 150 to 250 ps design target at ss and tt, the realign and div2_release_runt items behind the two release rows, the coil model's missing temperature coefficient, the floating rppd bodies of the extracted VCO core, which signoff ties to ground, the floating plate of refbuf_trim's bank, the crossings, of which only the block benches have run (`doc/crossings.md`), and the CI time.
 
 ## Commands
 
@@ -154,7 +161,7 @@ The VCO core's GDS, its extracted and folded netlist and `doc/vco_layout.png` (`
 
     make layout
 
-One bench at one corner, while designing: `make bench BENCH=vco_tune CORNER=ss`. `make plots` redraws the tuning curves at the three corners. `make logic` synthesises `pll_ctrl` with Yosys, checks that it has no latches, and runs its testbench. `make flow` places and routes it with the OpenROAD flow into `build/flow/`.
+One bench at one corner, while designing: `make bench BENCH=vco_tune CORNER=ss`. `make plots` redraws the tuning curves at the three corners. `make logic` synthesises `pll_ctrl` with Yosys, checks that it has no latches, and runs its testbench. `make flow` places and routes it with the OpenROAD flow into `build/flow/`. `make -k -j 4 crossings` runs each block's shortest bench at the four crossing corners of `benches/crossings.toml` (slow and cold, fast and hot at low supply, and passives against transistors), and realign_phases at the first two, outside CI (`doc/crossings.md`).
 
 ## Tools
 

@@ -17,7 +17,7 @@ Every figure names its corner, its source and the run that made it. The VCO core
 
 The corners are tt (1.2 V, 27 C), ss (1.14 V, 105 C, slow devices, worst-case resistors and capacitors) and ff (1.26 V, −40 C, fast devices, best-case resistors and capacitors).
 
-"CI run" is the clean-clone run of `.ci/run` on commit 4115903 with an empty HOME (8 cores, 56.9 min of wall time and 370 CPU minutes, spec stage 2847 s, fault stage 527 s). It runs `make test`, which signs off the VCO core with `signoff/vco_core.toml` and then the whole design with `signoff run -v signoff/kalsampleclock.toml`, and the bench named in each row made the figure. Its verdict is SIGNOFF PASS for the VCO core and SIGNOFF OPEN for the whole design: 48 of 50 spec items met, all four faults caught, exit status 0. The rows that it does not meet and the parts that are not built are listed with their reasons and best figures in `signoff/pending`, and in words at the end of this sheet.
+"CI run" is the clean-clone run of `.ci/run` on commit 0a9b29c with an empty HOME (8 cores of the slower kind, 115.4 min of wall time and 767 CPU minutes, spec stage 5858 s, fault stage 990 s). It runs `make test`, which signs off the VCO core with `signoff/vco_core.toml` and then the whole design with `signoff run -v signoff/kalsampleclock.toml`, and the bench named in each row made the figure. Its verdict is SIGNOFF PASS for the VCO core and SIGNOFF OPEN for the whole design: 48 of 50 spec items met, all four faults caught, exit status 0. The vco_drift rows were added after that run, and their figures come from `signoff sim` of the vco_drift bench at each corner on commit ba454e5, whose circuits are those of 0a9b29c, outside CI. The rows that are not met and the parts that are not built are listed with their reasons and best figures in `signoff/pending`, and in words at the end of this sheet.
 
 ## Operating conditions
 
@@ -64,7 +64,7 @@ The pump scales its 400 µA by 0.5, 0.75, 1 and 1.5 with icp. The filter is an r
 | Closed-loop bandwidth | 1.2 to 2.8 MHz | 2.29 | 2.50 | 2.14 | model with the corner's filter | model |
 | Phase margin, worst of the lock point and the window ends | ≥ 50° | 59.5 | 56.8 | 59.8 | model with the corner's filter | model |
 | Cold lock with band search, release calibration and duty trim | ≤ 40 µs | 27.14 | 27.14 | 27.14 | model with the logic's step times | model |
-| Relock after 100 µs standby, from the wake request (stretch 0.5 µs) | ≤ 2 µs | 1.264 | 1.304 | 1.264 | model with the corner's own release runs and droop | model |
+| Relock after 100 µs standby, from the wake request (stretch 0.5 µs) | ≤ 2 µs | 1.128 | 1.976 | 1.216 | model from the latest and earliest first errors of the whole-cycle sweep, with the corner's block figures | realign_phases |
 | Power of the loop with the output buffer | ≤ 36 mW | 20.55 | | | transistors | loop |
 | Phase error at the first comparison | ≥ 1000 ps | 1030 | | | transistors | loop |
 | Largest error, last 16 comparisons | ≤ 100 ps | 62.5 | | | transistors | loop |
@@ -76,8 +76,8 @@ The pump scales its 400 µA by 0.5, 0.75, 1 and 1.5 with icp. The filter is an r
 | Model against the settling run | ≤ 20 % | 2.78 | 3.57 | 1.97 | model and schematic | settle |
 | VCO periods per feedback period, ten cycles | 31.99 to 32.01 | 32.000 | 32.000 | 32.000 | transistors | cycles |
 | Correction sign from early and late edges | 1 | 1 | 1 | 1 | transistors | cycles |
-| Logic cases, failures, unknown outputs after reset | ≥ 6, 0, 0 | 38, 0, 0 | | | RTL | logic |
-| Routing violations, worst setup and hold slack, slow and fast corners with 5 % derate | 0, ≥ 0 ns, ≥ 0 ns | 0, 0.1444 ns, 0.1083 ns | | | flow | flow |
+| Logic cases, failures, unknown outputs after reset | ≥ 6, 0, 0 | 42, 0, 0 | | | RTL | logic |
+| Routing violations, worst setup and hold slack, slow and fast corners with 5 % derate | 0, ≥ 0 ns, ≥ 0 ns | 0, 0.2291 ns, 0.0985 ns | | | flow | flow |
 
 The doubler's in-band gain at 100 kHz against the same loop at 62.5 MHz and N = 64 is 2.56 dB at tt (CI run, model, stretch row ≥ 2 dB). The jitter, power and whole-loop rows are set at tt only. The logic's placement and routing are described in `doc/flow.md`.
 
@@ -86,13 +86,13 @@ The doubler's in-band gain at 100 kHz against the same loop at 62.5 MHz and N = 
 | Row | Limit | tt | ss | ff | Source | Bench |
 |---|---|---|---|---|---|---|
 | release_margin, tank phase from the retimed release to div2_core's runt window | ≥ 90° | 83.0 | 120.9 | 40.8 | schematic, tank-like source | realign_phases |
-| realign_error, worst first fb error over the source phase at the calibrated code | ≤ 300 ps | 116.5 (code 4) | 609.6 (code 5) | 210.9 (code 3) | schematic, tank-like source | realign_phases |
+| realign_error, worst first fb error over the source phase at the calibrated code | ≤ 300 ps | 133.0 (code 4) | 635.7 (code 5) | 201.3 (code 3) | schematic, tank-like source | realign_phases |
 | PFD pulses before the hold release on a reference return | 0 | 0 | | | transistors | ref_return |
 | Pump settle margin before the first comparison after a return | ≥ 0 ns | 68 | | | transistors | ref_return |
 | Lock voltage step between adjacent bands | ≤ 0.32 V | 0.287 | 0.305 | 0.252 | extracted | vco_tune |
 | Trim polarity, 40 / 60 % duty | 1 | 1 / 1 | 1 / 1 | 1 / 1 | schematic | spur |
 | Replica loop phase margin, worst of vc 0.35, 0.5, 0.65 VDD | ≥ 60° | 86.8 | 85.2 | 85.8 | schematic | cp_loop |
-| Dummy buffer phase margin, same points | ≥ 60° | 74.1 | 78.0 | 70.7 | schematic | cp_loop |
+| Dummy buffer phase margin, same points | ≥ 60° | 71.6 | 73.8 | 69.6 | schematic | cp_loop |
 | Sink amplifier loop phase margin, same points | ≥ 60° | 116.2 | 110.0 | 124.7 | schematic | cp_loop |
 | Hold after a lost reference | ≤ 8 ns | 4.59 | 4.86 | 4.42 | transistors | ref_loss |
 | C1 move after a lost reference | ≤ 3 mV | 1.42 | 0.86 | 2.31 | transistors | ref_loss |
@@ -103,29 +103,46 @@ The doubler's in-band gain at 100 kHz against the same loop at 62.5 MHz and N = 
 | Pump source-sink match over vc 0.3 V to VDD − 0.3 V | ≤ 5 % | 0.42 | 0.22 | 0.87 | schematic | cp |
 | Largest deterministic tone of the settled whole transistor loop | ≤ −60 dBc | −67.41 at 4.03 MHz (fb edges; vtune −79.45) | | | transistors | loop |
 | Largest deterministic tone of the settling run | ≤ −60 dBc | −72.6 at 11.1 MHz | −70.7 at 8.8 MHz | −73.5 at 10.7 MHz | schematic, behavioural VCO | settle |
+| vco_drift, smallest distance of a window-end lock moved between −40 and 105 C from the ends of the control range | ≥ 0 mV | −70.0 | −364.2 | 70.7 | extracted, coil winding at its temperature coefficient, signoff sim on ba454e5 | vco_drift |
+| vco_drift_stress, thin-oxide stress at the rails of bands 0 and 15 at −40 and 105 C, same coil | ≤ 1.3 V | 1.2696 | 1.2183 | 1.3277 | as above | vco_drift |
 | vbp sampled once a comparison, peak to peak | ≤ 1 mV | 0.25 (loop), 0.24 (settle) | 0.30 (settle) | 0.40 (settle) | transistors and schematic | loop and settle |
 
 A tone of the loop bench is read over the last 512 ns of a noiseless run, so it is deterministic and is not random jitter; the loop and settle benches print the deterministic jitter that it implies (24 fs for the loop at tt).
 
 ## Wake and realignment
 
-On a wake the logic releases div16_tspc and div2_cml on the rising ref2x edge after its waits, and div2_cml through div2_retime, a CML flop clocked by the tank. The release state code is set at cold lock by the logic's search over trial releases. The model bench runs realign and the dividers from an ideal tank at four phases at each corner, picks the code by the same search and starts relock from the bound over the whole cycle (the latest error less one VCO cycle to the earliest plus one).
+On a wake the logic releases div16_tspc and div2_cml on the rising ref2x edge after its waits, and div2_cml through div2_retime, a CML flop clocked by the tank. The release state code is set at cold lock by the logic's search over trial releases. The realign_phases bench runs realign and the dividers from a tank-like source: a bench-only delay on div2_retime's clock over one VCO cycle finds div2_core's runt window, and the tank phase at the release is stepped over the whole cycle at each code that the model's copy of the logic's search visits. A pair of runs at 0 and 180° measures the delay that the pll's doubler-driven ref2x and its fb load add, and every error carries it. Relock starts from the latest and from the earliest first error at the calibrated code, with the block figures that the same bench measures at its corner, and the row reads the larger.
 
 | Figure | tt | ss | ff | Source, run |
 |---|---|---|---|---|
-| Code of the model bench's search | 4 | 5 | 3 | schematic, CI run, model |
-| First fb errors at 0, 90, 180 and 270° | −57.6, 131.0, 67.5, 4.9 ps | −103.9, 83.8, 21.1, −41.4 ps | −179.5, 8.0, −54.4, −117.0 ps | schematic, CI run, model |
-| Late and early bounds over the cycle | 192.4 / −119.0 ps | 146.1 / −166.2 ps | 70.5 / −242.0 ps | schematic, CI run, model |
-| Relock from the late and early bounds | 1.264 / 1.096 µs | 1.280 / 1.304 µs | 0.896 / 1.264 µs | model, CI run |
+| Sampler window W for the search's tie rule | 104.7 ps | 117.2 ps | 89.1 ps | schematic, CI run, realign_phases |
+| Carried drive delay (release part + divider part) | 16.5 ps (8.4 + 8.1) | 26.1 ps (16.1 + 10.0) | 9.5 ps (2.7 + 6.8) | schematic, CI run, realign_phases |
+| Search scores by code, calibrated code | 3: 8, 4: 2, 5: −8; code 4 | 3: 14, 4: 14, 5: 6, 6: −18; code 5 | 3: −6, 2: 8; code 3 | schematic, CI run, realign_phases |
+| First fb error over the source phase at the calibrated code | −86.7 to 133.0 ps | −101.7 to 635.7 ps | −201.3 to 17.4 ps | schematic, CI run, realign_phases |
+| Relock from the latest and the earliest error | 1.128 / 0.968 µs | 1.976 / 1.048 µs | 0.352 / 1.216 µs | model, CI run, realign_phases |
+| Pump current, lowest VCO gain in the window, vtune load | 414.5 µA, 162.3 MHz/V, 0.486 pF | 351.1 µA, 156.1 MHz/V, 0.476 pF | 490.0 µA, 152.8 MHz/V, 0.446 pF | schematic and extracted, CI run, realign_phases |
+| C1 and vtune droop over 100 µs standby | −0.01 / −1.71 mV | −0.32 / −0.44 mV | −0.01 / −2.77 mV | schematic, CI run, realign_phases |
+| Runt window of div2_core against the release, source phase | 263.0 to 275.6° | 146.2 to 237.7° | 42.2 to 45.0° | schematic, CI run, realign_phases |
 | Wake request to the first comparison | 0.288 µs | 0.288 µs | 0.288 µs | RTL waits, CI run, model |
 | VCO start from en, and its margin to the wake wait | 54 ns, 58 ns | 85 ns, 27 ns | 37 ns, 75 ns | extracted, CI run, model |
-| C1 and C2 droop over 100 µs standby | −0.01 / −1.71 mV | −0.32 / −0.44 mV | −0.01 / −2.77 mV | schematic, CI run, model |
-| Runt window of div2_core against the release, source phase | 263.0 to 275.6° | 146.2 to 237.7° | 42.2 to 45.0° | schematic, CI run, realign_phases |
-| First fb error over the source phase at the calibrated code | −103.2 to 116.5 ps | −127.8 to 609.6 ps | −210.9 to 7.9 ps | schematic, CI run, realign_phases |
 | First comparison after a reference return, at the calibrated code 4 | 2.6 ps | | | transistors, CI run, ref_return |
 | Hold release after the reference returns | 124.1 ns | | | transistors, CI run, ref_return |
 
-The wake bench runs the whole pll subcircuit and realign from standby at the RTL's waits and restarts the tank at four phases. It runs outside CI (`signoff sim` on commit 7bca034, whose circuits and waits are those of the CI run). At ss the VCO started 89 ns after en and the pump's bias settled within 5 mV 60 ns after the hold release, against waits of 112 and 80 ns; at ff 37 and 28 ns. The first fb edge came +56.4 to +245.3 ps late over the four phases at ss at code 5 and −104.2 to +84.1 ps at ff at code 3, about 160 and 75 ps later than the model bench's releases at the same codes, for a cause not yet found. Relock from the latest ss error, with the ss block figures of the CI run of 7bca034, takes 1.52 µs by the model.
+The wake bench runs the whole pll subcircuit and realign from standby at the RTL's waits and restarts the tank at four phases. It runs outside CI (`signoff sim` on commit 7bca034, whose circuits and waits are those of the CI run). At ss the VCO started 89 ns after en and the pump's bias settled within 5 mV 60 ns after the hold release, against waits of 112 and 80 ns; at ff 37 and 28 ns. Those runs used duty code 0, and their first fb edges came about 160 ps (ss) and 75 ps (ff) later than the block runs at the same codes. Single runs at one start phase (`doc/failures/wake-first-edge-offset.md`) trace 147.0 and 59.8 ps of that to the untrimmed alternation of ref2x, which the wake bench now removes by presetting the trimmed code, and the rest (+25.3 ps at ss, +6.9 ps at ff) to the doubler's ref2x edge and the PFD's load on fb, the delay that realign_phases now carries.
+
+## VCO over temperature
+
+The logic picks the band once, at cold lock. The vco_drift bench runs the extracted VCO with its loads at the corner's process, supply and passives at −40 and 105 C, with the coil's winding on the temperature coefficient of the kit's aluminium (3.53e-3 per kelvin), finds the band as the logic's search does at −40 C, and moves a lock at either end of the vtune window to the other temperature (`signoff sim` on ba454e5, outside CI).
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Band found at −40 C, its 4.0 GHz lock voltage there | 9, 0.561 V | 12, 0.663 V | 5, 0.539 V |
+| Frequency move at mid-range from −40 to 105 C | −23.1 MHz | −38.2 MHz | −6.1 MHz |
+| Lock voltage of that lock at 105 C | 0.693 V | 1.066 V (past the range) | 0.584 V |
+| Worst window-end lock after the move, against the control range | 0.230 V cold from 0.420 V hot, −70.0 mV | 1.204 V hot from 0.741 V cold, −364.2 mV | 0.371 V cold from 0.441 V hot, +70.7 mV |
+| Largest thin-oxide stress at the rails, −40 / 105 C | 1.2696 / 1.2136 V | 1.2183 / 1.1498 V | 1.3277 / 1.2779 V |
+
+At ss the band tops out at 3.9858 GHz hot, 22.9 MHz short of a cold lock at the window's top, so the −364.2 mV reads the move along the curve's end segment. The stress at −40 C comes from the coil's lower loss: its Q rises to about 13 and the tank's swing by about a fifth.
 
 ### Block benches
 
@@ -172,9 +189,11 @@ div2_retime dumps div2_core's reset current to vdd while it runs, which raised t
 
 ## Rows not met
 
-Two rows of the CI run are not met, and each stands in `signoff/pending` with its best figure:
+Four rows are not met, and each stands in `signoff/pending` with its best figure:
 
 - release_margin reads 83.0, 120.9 and 40.8° at tt, ss and ff against at least 90°, because div2_core's runt window moves round the cycle against the retimed release over corners. Three attempts are recorded.
-- realign_error reads 609.6 ps at ss against at most 300 ps (116.5 ps at tt, 210.9 ps at ff), from a late capture in div2_retime's master. Three attempts are recorded.
+- realign_error reads 635.7 ps at ss against at most 300 ps (133.0 ps at tt, 201.3 ps at ff), from a late capture in div2_retime's master. Three attempts are recorded.
+- vco_drift reads −70.0 mV at tt and −364.2 mV at ss against at least 0 (+70.7 mV at ff), at its first reading.
+- vco_drift_stress reads 1.3277 V at ff against at most 1.3 V, at its first reading.
 
-The stretch row relock_stretch (0.5 µs) is missed at every corner (1.264 to 1.304 µs). The PFD reset pulse runs past its design target at tt and ss. vco_drift is not built. The extracted VCO core's floating rppd bodies are tied to ground by signoff (a tool item with a check that stands in), and the realign and div2_release_runt items stand behind the two release rows.
+The stretch row relock_stretch (0.5 µs) is missed at every corner (1.128 to 1.976 µs), and the jitter stretch row (1.2 ps) is met at tt (314 fs). The PFD reset pulse runs past its design target at tt and ss. The coil model keeps its 27 C resistance outside the vco_drift bench. The extracted VCO core's floating rppd bodies are tied to ground by signoff (a tool item with a check that stands in), and the realign and div2_release_runt items stand behind the two release rows. The crossings have run only for the block benches (`doc/crossings.md`), and the CI run is over its 100 min aim.
