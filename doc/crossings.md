@@ -1,0 +1,49 @@
+# Crossing corners
+
+The sign-off corners put slow devices with a hot die, worst-case passives and low supply (ss), and fast devices with a cold die, best-case passives and high supply (ff). The crossings take the combinations that those corners leave out. They were run once, outside CI, with `make -k -j 4 crossings` (`benches/crossings.toml`) in a scratch tree on commit 0a9b29c with the configuration and make target of commit 2019a05, which change no circuit or bench. `signoff sim` prints each bench's figures and judges no row, so the rows' limits are set beside the figures here by reading each printout.
+
+| Corner | Devices | Supply | Temperature | Passives |
+|---|---|---|---|---|
+| ss_cold | ss | 1.14 V | −40 C | wcs |
+| ff_hot_low | ff | 1.14 V | 105 C | bcs |
+| ss_bcs | ss | 1.14 V | 105 C | bcs |
+| ff_wcs | ff | 1.26 V | −40 C | wcs |
+
+Each block ran its shortest bench: the deck benches of the blocks, `vco_range` (`vco_tune.py --range`, band 0 at 0.30 V and band 15 at VDD − 0.30 V) for the VCO, and divider_release for the release codes. realign_phases was started at ss_cold and ff_hot_low and stopped after 13 and 16 of its runs, unfinished, so that the machine was free for the CI run; it has not been run at any crossing corner.
+
+## Figures
+
+The sign-off corners' figures are those of the block bench table of the datasheet.
+
+| Figure (bench) | Limit | tt / ss / ff | ss_cold | ff_hot_low | ss_bcs | ff_wcs |
+|---|---|---|---|---|---|---|
+| Bias output current (bias) | | 50.3 / 42.6 / 59.5 µA | 43.6 µA | 52.3 µA | 51.7 µA | 48.9 µA |
+| Bias wake to 90 % (bias) | | | 98.6 ns | 153.6 ns | 172.6 ns | 70.7 ns |
+| Trim step per LSB (refbuf_trim) | | 19.0 / 23.8 / 14.9 ps | 25.7 ps, see below | 15.1 ps | 16.2 ps | 21.7 ps |
+| Doubler delay (doubler) | | 1.40 / 1.94 / 1.03 ns | 1.83 ns | 1.25 ns | 1.61 ns | 1.28 ns |
+| PFD reset pulse, design target 150 to 250 ps (pfd) | | 282 / 386 / 203 ps | 382 ps | 246 ps | 383 ps | 207 ps |
+| Pump source, sink current, code 2 (cp) | 380 to 420 µA | 400.8 / 396.2 / 405.8 µA | 395.4, 395.4 | 405.0, 404.3 | 396.0, 395.8 | 406.0, 405.3 |
+| Pump source-sink mismatch (cp) | ≤ 5 % | 0.42 / 0.22 / 0.87 % | 0.04 | 1.07 | 0.22 | 0.87 |
+| Replica, dummy, sink loop margin (cp_loop) | ≥ 60° each | 86.8, 71.6, 116.2 at tt | 95.0, 81.0, 120.6 | 77.6, 70.0, 108.4 | 76.1, 73.6, 102.2 | 99.8, 77.8, 141.1 |
+| Filter total capacitance (lpf) | | 138.6 / 152.4 / 124.9 pF | 152.3 pF | 124.9 pF | 124.9 pF | 152.4 pF |
+| div2_cml divides, output swing (div2_cml) | | 1101 / 1055 / 1089 mV | yes, 965 mV | yes, 959 mV | yes, 751 mV | yes, 1259 mV |
+| cml2cmos duty (cml2cmos) | | 49.6 / 47.2 / 51.1 % | 48.2 % | 48.0 % | 45.5 % | 50.0 % |
+| div16_tspc clock to fb, ratio (div16_tspc) | | 202 / 282 / 153 ps | 277 ps, 16 | 189 ps, 16 | 282 ps, 16 | 153 ps, 16 |
+| Output buffer swing into 300 fF (cmlbuf) | | 810 / 714 / 863 mV | 823 mV | 692 mV | 645 mV | 926 mV |
+| Output buffer current in standby (cmlbuf) | | | 0.0006 µA | 23.7 µA | 1.9 µA | 0.04 µA |
+| Window trip points, fraction of VDD (vtune_window) | | 0.349 / 0.647 | 0.349 / 0.648 | 0.349 / 0.647 | 0.348 / 0.646 | 0.350 / 0.648 |
+| Sampler window W (sampler) | | 104.7 / 117.2 / 89.1 ps | failed, see below | not finished | 76.6 ps | 126.6 ps |
+| realign release after its ref2x edge (realign) | | 78.5 / 109.0 / 58.2 ps | 104.5 ps | 73.5 ps | 109.0 ps | 58.2 ps |
+| Band 0 at 0.30 V, band 15 at VDD − 0.30 V (vco_range) | ≤ 3.92, ≥ 4.08 GHz | 3.688, 4.273 at tt | 3.5515, 4.1414 | 3.8407, 4.4070 | 3.8681, 4.4410 | 3.5266, 4.1160 |
+| Release step error, codes 0 to 7 (divider_release) | ≤ 20 ps | 4.6 / 6.5 / 3.7 ps | failed, see below | 12.9 ps | **516.2 ps**, see below | 6.2 ps |
+
+## What the crossings found
+
+- **Release codes at ss_bcs.** divider_release reads a step error of 516.2 ps: the odd codes come 266 ps later than the even code below them, where they should come 250 ps earlier (code 0 to 7: 9.0065, 9.2723, 8.5065, 8.7725, 8.0066, 8.2726, 7.5066, 7.7728 ns to the first fb edge), so rel0, the bit that div2_cml takes, moves the first edge about one VCO cycle later where it should move it one cycle earlier. The block bench runs div2_cml, cml2cmos and div16_tspc from an ideal tank, and at this corner div2_cml's swing falls to 751 mV. This is a miss of the release_step row at a crossing, and it lies in the release that the design review's J2 redesign replaces; it is listed in `signoff/pending` (crossings).
+- **divider_release at ss_cold** stopped with "1 fb edges after the release, two are needed": its record ends before the second fb edge at slow and cold, where the dividers' latency from the release is longest (J5). The bench's record is too short there; the block was not judged.
+- **refbuf_trim at ss_cold**: two measures of the trimmed reference's edges at the largest code failed (out of interval), so mean_shift_ps reads 3e12. The trim step (25.7 ps) and the rising range (3.58 ns) come from the codes that were measured. The bench's measurement windows are too short at slow and cold; the block was not judged at its largest code.
+- **Sampler at ss_cold**: the first run of the sampler deck failed at its operating point ("timestep too small", after gmin and source stepping failed), so its window search has no valid start there; the later runs of the same deck were still going when the runs were stopped. At ff_hot_low the search had not finished. At ss_bcs W is 76.6 ps, below the about 100 ps of static error and trim residual that the block table asks W to exceed; at ff_wcs it is 126.6 ps.
+- **PFD reset pulse**: 382 and 383 ps at ss_cold and ss_bcs, like ss, past its design target (`signoff/pending`, pfd_reset_pulse).
+- **Output buffer in standby at ff_hot_low** draws 23.7 µA against under 2 µA at the other corners run, the leakage of fast devices when hot. No row bounds the standby current.
+- The tuning range, the pump currents and match, the three amplifier loops' margins, the window comparators, div16_tspc and div2_cml's division hold at every crossing run.
+
