@@ -261,4 +261,4 @@ The plan was reviewed before design work by readers who had only the specificati
      - realign_phases could run at tt, ss and ff alone, because it read the sampler window from a table, and its record ended about 10.4 ns after the release, before the first fb edge at slow and cold (9.99 ns at code 1, later in the runt band). The eight release codes span 1.75 ns, so at slow and cold code 7 still leaves about +0.5 ns.
      - serious at the crossing
      - realign_phases runs the sampler bench's own window search at its corner for the calibration's tie rule, and its record runs to the last first edge that its measurement accepts, half a ref2x period past the compared edge. The code range at slow and cold goes with the release redesign (J2).
-     - realign_phases at every corner of the sign-off (``sampler_window_ps`` printed). Item ``crossings`` in ``signoff/pending``, since the crossings have not been run.
+     - realign_phases at every corner of the sign-off (``sampler_window_ps`` printed). Item ``crossings`` in ``signoff/pending``: the block benches have run at the crossing corners (``doc/crossings.md``), realign_phases has not.
