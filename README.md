@@ -15,7 +15,7 @@ The blocks, their ports and their connections are listed in `doc/blocks.md`, the
 
 ## Results
 
-"CI run" is the clean-clone run of `.ci/run` on commit 0a9b29c with an empty HOME on an 8-core machine (`make test`: the unit tests, the VCO core's own sign-off, then `signoff run -j 8 -v signoff/kalsampleclock.toml`), and the bench named in each row made the figure. The VCO core's sign-off ended SIGNOFF PASS. The main sign-off's spec stage met 48 of its 50 items in 5858 s. The two that miss (release_margin and realign_error, in bold) stand in `signoff/pending`, so it ends SIGNOFF OPEN and is not signed off. All four faults were caught, and `.ci/run` exited 0. The vco_drift rows came after that run: their figures are from `signoff sim` of the bench at each corner on commit ba454e5 (whose circuits are those of 0a9b29c), outside CI, and they miss at tt, ss and ff as marked.
+"CI run" is the clean-clone run of `.ci/run` on commit 2581629 with an empty HOME on an 8-core machine (`make test`: the unit tests, the VCO core's own sign-off, then `signoff run -j 8 -v signoff/kalsampleclock.toml`), and the bench named in each row made the figure. The VCO core's sign-off ended SIGNOFF PASS. The main sign-off's spec stage met 48 of its 52 items in 5124 s. The four that miss (release_margin, realign_error, vco_drift and vco_drift_stress, in bold) stand in `signoff/pending`, so it ends SIGNOFF OPEN and is not signed off. All four faults were caught, and `.ci/run` exited 0.
 
 | Row | Limit | tt | ss | ff | Source, bench |
 |---|---|---|---|---|---|
@@ -66,7 +66,7 @@ The blocks, their ports and their connections are listed in `doc/blocks.md`, the
 | loop_vbp_ripple (own) | ≤ 1 mV | 0.25 |  |  | transistors, loop |
 | settle_tone (own) | ≤ -60 dBc | −72.6 | −70.7 | −73.5 | fitted behavioural oscillator and dividers, settle |
 | vbp_ripple (own) | ≤ 1 mV | 0.24 | 0.30 | 0.40 | as above, settle |
-| vco_drift (own) | ≥ 0 mV | **−70.0** | **−364.2** | 70.7 | extracted VCO core, coil winding at its temperature coefficient, vco_drift (signoff sim) |
+| vco_drift (own) | ≥ 0 mV | **−70.0** | **−364.2** | 70.7 | extracted VCO core, coil winding at its temperature coefficient, vco_drift |
 | vco_drift_stress (own) | ≤ 1.3 V | 1.2696 | 1.2183 | **1.3277** | as above |
 
 "Transistors" is every block as transistors with the extracted VCO core, the one drawn block. "Schematic" is the hand-written netlists of the other blocks with junction areas and estimated wire loads. The model takes its parameters from runs of the same blocks at the same corner. The corners are tt (1.2 V, 27 C), ss (1.14 V, 105 C, worst-case passives) and ff (1.26 V, −40 C, best-case passives). The jitter, doubler, power and typical-lock rows are judged at tt by the specification, and the ref_return rows at tt by the project, because CI has no room for the return run at every corner.
@@ -93,7 +93,7 @@ The wake bench runs the whole pll subcircuit and realign from standby at the RTL
 
 ### VCO over temperature
 
-The logic picks the band once, at cold lock, so the band must keep 4.0 GHz inside the control range (0.30 V to VDD − 0.30 V) wherever the temperature goes afterwards. The vco_drift bench runs the extracted VCO with its loads at the corner's process, supply and passives at −40 and at 105 C, with the coil's winding resistance on the temperature coefficient of the kit's aluminium (3.53e-3 per kelvin), finds the band as the logic's search does at −40 C, and moves a lock at either end of the vtune window from one temperature to the other. With `signoff sim` on ba454e5 the band falls by 23.1, 38.2 and 6.1 MHz from −40 to 105 C at tt, ss and ff, and the moved locks leave the control range by 70.0 mV at tt and by 364.2 mV at ss (at ss the band tops out 22.9 MHz short hot), so the row misses at both. With the coil's coefficient the tank's swing grows by about a fifth at −40 C, and the thin-oxide stress at ff reads 1.3277 V against 1.3 V. The coil model of the other benches keeps its 27 C resistance (`signoff/pending`, coil_tc). The logic's window check after a lock-wait time-out re-steps the band without the host, but only once lock has been lost.
+The logic picks the band once, at cold lock, so the band must keep 4.0 GHz inside the control range (0.30 V to VDD − 0.30 V) wherever the temperature goes afterwards. The vco_drift bench runs the extracted VCO with its loads at the corner's process, supply and passives at −40 and at 105 C, with the coil's winding resistance on the temperature coefficient of the kit's aluminium (3.53e-3 per kelvin), finds the band as the logic's search does at −40 C, and moves a lock at either end of the vtune window from one temperature to the other. In the CI run the band falls by 23.1, 38.2 and 6.1 MHz from −40 to 105 C at tt, ss and ff, and the moved locks leave the control range by 70.0 mV at tt and by 364.2 mV at ss (at ss the band tops out 22.9 MHz short hot), so the row misses at both. With the coil's coefficient the tank's swing grows by about a fifth at −40 C, and the thin-oxide stress at ff reads 1.3277 V against 1.3 V. The coil model of the other benches keeps its 27 C resistance (`signoff/pending`, coil_tc). The logic's window check after a lock-wait time-out re-steps the band without the host, but only once lock has been lost.
 
 ### Cold lock
 
@@ -131,17 +131,17 @@ Each bench writes its own decks and runs ngspice with one thread a run and one f
 
 | Bench | What it runs | CPU a corner in the CI run |
 |---|---|---|
-| loop | whole transistor loop at tt, 1.35 µs from 1.03 ns late, with its block runs, step comparison and tones | 4312 s, tt only |
-| realign_phases | delay sweep and tank-phase sweep of realign and the dividers, four runs at once, the drive offset pair, the sampler window and the block runs for relock | 4872, 8755 and 4121 s (wall 2774, 4930 and 2877 s) |
-| ref_return | ref_loss deck run on through the return, with the release code search, tt only | 1650 s, tt only |
-| settle | loop with the fitted behavioural oscillator and dividers | 1446 to 1617 s |
-| cycles | ten comparison cycles early and late on transistors | 817 to 1021 s |
-| model | block runs, then the model | 494 to 609 s |
-| vco_tune, ref_loss, spur, divider_release, pump_sign | extracted VCO bands, reference loss, steady lock per duty, release codes, one-edge pump sign | 587 to 641, 476 to 512, 274 to 330, 323 to 341 and 89 to 149 s |
-| vco_drift | the band found cold at -40 and 105 C, and the rails of bands 0 and 15 | 254 to 285 s (signoff sim, outside the CI run) |
+| loop | whole transistor loop at tt, 1.35 µs from 1.03 ns late, with its block runs, step comparison and tones | 3867 s, tt only |
+| realign_phases | delay sweep and tank-phase sweep of realign and the dividers, four runs at once, the drive offset pair, the sampler window and the block runs for relock | 4316, 7361 and 3941 s (wall 3523, 4352 and 2206 s) |
+| ref_return | ref_loss deck run on through the return, with the release code search, tt only | 1314 s, tt only |
+| settle | loop with the fitted behavioural oscillator and dividers | 1319 to 1414 s |
+| cycles | ten comparison cycles early and late on transistors | 735 to 821 s |
+| model | block runs, then the model | 424 to 540 s |
+| vco_tune, ref_loss, spur, divider_release, pump_sign | extracted VCO bands, reference loss, steady lock per duty, release codes, one-edge pump sign | 480 to 532, 385 to 417, 249 to 295, 259 to 308 and 80 to 130 s |
+| vco_drift | the band found cold at -40 and 105 C, and the rails of bands 0 and 15 | 243 to 261 s |
 | pfd_cp, cp, cp_loop, logic, flow | deck benches of the PFD and pump, RTL cases, OpenROAD flow | |
 
-The CI run took 115.4 min of wall time and 767 CPU minutes (user plus system time of `.ci/run`, 664 % of a core), the spec stage 5858 s at a job count of 8 and the fault stage 990 s. The pump_current_model fault was caught by the bandwidth row (4.17 to 4.29 MHz). The 1-minute load average, sampled every 20 s over the run, averaged 8.7 on the 8 cores. The machine was of the slower kind: the loop bench took 4312 s of CPU against 2343 s in the CI run of 4115903, 1.84 times as much. From 06:38, 88 minutes into the run, the vco_drift and crossing runs of `signoff sim` shared the machine, so its last 28 minutes, the fault stage among them, ran slower than they would alone. The run is over the 100 min aim on a machine of this kind and inside the 120 min bound. realign_phases takes 296 of the 767 CPU minutes, and at ss its sweep of four release codes, 4930 s of wall time, is the longest path (`signoff/pending`, ci_time).
+The CI run took 95.8 min of wall time and 672 CPU minutes (user plus system time of `.ci/run`, 701 % of a core), the spec stage 5124 s at a job count of 8 and the fault stage 552 s. The pump_current_model fault was caught by the bandwidth row (4.17 to 4.29 MHz). The 1-minute load average, sampled every 20 s over the run, averaged 7.4 on the 8 cores. The machine was of the slower kind: the loop bench took 3867 s of CPU against 2343 s in the CI run of 4115903, 1.65 times as much. On a machine 1.8 times slower than that of 4115903 the run would take about 105 min, over the 100 min aim and inside the 120 min bound. An earlier clean-clone run of 0a9b29c on the same machine, which shared it with `signoff sim` runs over its last 28 minutes, took 115.4 min. realign_phases takes 260 of the 672 CPU minutes, and at ss its sweep of four release codes, 4352 s of wall time, is the longest path (`signoff/pending`, ci_time).
 
 ## Open items
 

@@ -17,7 +17,7 @@ Every figure names its corner, its source and the run that made it. The VCO core
 
 The corners are tt (1.2 V, 27 C), ss (1.14 V, 105 C, slow devices, worst-case resistors and capacitors) and ff (1.26 V, −40 C, fast devices, best-case resistors and capacitors).
 
-"CI run" is the clean-clone run of `.ci/run` on commit 0a9b29c with an empty HOME (8 cores of the slower kind, 115.4 min of wall time and 767 CPU minutes, spec stage 5858 s, fault stage 990 s). It runs `make test`, which signs off the VCO core with `signoff/vco_core.toml` and then the whole design with `signoff run -v signoff/kalsampleclock.toml`, and the bench named in each row made the figure. Its verdict is SIGNOFF PASS for the VCO core and SIGNOFF OPEN for the whole design: 48 of 50 spec items met, all four faults caught, exit status 0. The vco_drift rows were added after that run, and their figures come from `signoff sim` of the vco_drift bench at each corner on commit ba454e5, whose circuits are those of 0a9b29c, outside CI. The rows that are not met and the parts that are not built are listed with their reasons and best figures in `signoff/pending`, and in words at the end of this sheet.
+"CI run" is the clean-clone run of `.ci/run` on commit 2581629 with an empty HOME (8 cores of the slower kind, 95.8 min of wall time and 672 CPU minutes, spec stage 5124 s, fault stage 552 s). It runs `make test`, which signs off the VCO core with `signoff/vco_core.toml` and then the whole design with `signoff run -v signoff/kalsampleclock.toml`, and the bench named in each row made the figure. Its verdict is SIGNOFF PASS for the VCO core and SIGNOFF OPEN for the whole design: 48 of 52 spec items met, all four faults caught, exit status 0. The rows that are not met and the parts that are not built are listed with their reasons and best figures in `signoff/pending`, and in words at the end of this sheet.
 
 ## Operating conditions
 
@@ -103,7 +103,7 @@ The doubler's in-band gain at 100 kHz against the same loop at 62.5 MHz and N = 
 | Pump source-sink match over vc 0.3 V to VDD − 0.3 V | ≤ 5 % | 0.42 | 0.22 | 0.87 | schematic | cp |
 | Largest deterministic tone of the settled whole transistor loop | ≤ −60 dBc | −67.41 at 4.03 MHz (fb edges; vtune −79.45) | | | transistors | loop |
 | Largest deterministic tone of the settling run | ≤ −60 dBc | −72.6 at 11.1 MHz | −70.7 at 8.8 MHz | −73.5 at 10.7 MHz | schematic, behavioural VCO | settle |
-| vco_drift, smallest distance of a window-end lock moved between −40 and 105 C from the ends of the control range | ≥ 0 mV | −70.0 | −364.2 | 70.7 | extracted, coil winding at its temperature coefficient, signoff sim on ba454e5 | vco_drift |
+| vco_drift, smallest distance of a window-end lock moved between −40 and 105 C from the ends of the control range | ≥ 0 mV | −70.0 | −364.2 | 70.7 | extracted, coil winding at its temperature coefficient, CI run | vco_drift |
 | vco_drift_stress, thin-oxide stress at the rails of bands 0 and 15 at −40 and 105 C, same coil | ≤ 1.3 V | 1.2696 | 1.2183 | 1.3277 | as above | vco_drift |
 | vbp sampled once a comparison, peak to peak | ≤ 1 mV | 0.25 (loop), 0.24 (settle) | 0.30 (settle) | 0.40 (settle) | transistors and schematic | loop and settle |
 
@@ -132,7 +132,7 @@ The wake bench runs the whole pll subcircuit and realign from standby at the RTL
 
 ## VCO over temperature
 
-The logic picks the band once, at cold lock. The vco_drift bench runs the extracted VCO with its loads at the corner's process, supply and passives at −40 and 105 C, with the coil's winding on the temperature coefficient of the kit's aluminium (3.53e-3 per kelvin), finds the band as the logic's search does at −40 C, and moves a lock at either end of the vtune window to the other temperature (`signoff sim` on ba454e5, outside CI).
+The logic picks the band once, at cold lock. The vco_drift bench runs the extracted VCO with its loads at the corner's process, supply and passives at −40 and 105 C, with the coil's winding on the temperature coefficient of the kit's aluminium (3.53e-3 per kelvin), finds the band as the logic's search does at −40 C, and moves a lock at either end of the vtune window to the other temperature (CI run).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -196,4 +196,4 @@ Four rows are not met, and each stands in `signoff/pending` with its best figure
 - vco_drift reads −70.0 mV at tt and −364.2 mV at ss against at least 0 (+70.7 mV at ff), at its first reading.
 - vco_drift_stress reads 1.3277 V at ff against at most 1.3 V, at its first reading.
 
-The stretch row relock_stretch (0.5 µs) is missed at every corner (1.128 to 1.976 µs), and the jitter stretch row (1.2 ps) is met at tt (314 fs). The PFD reset pulse runs past its design target at tt and ss. The coil model keeps its 27 C resistance outside the vco_drift bench. The extracted VCO core's floating rppd bodies are tied to ground by signoff (a tool item with a check that stands in), and the realign and div2_release_runt items stand behind the two release rows. The crossings have run only for the block benches (`doc/crossings.md`), and the CI run is over its 100 min aim.
+The stretch row relock_stretch (0.5 µs) is missed at every corner (1.128 to 1.976 µs), and the jitter stretch row (1.2 ps) is met at tt (314 fs). The PFD reset pulse runs past its design target at tt and ss. The coil model keeps its 27 C resistance outside the vco_drift bench. The extracted VCO core's floating rppd bodies are tied to ground by signoff (a tool item with a check that stands in), and the realign and div2_release_runt items stand behind the two release rows. The crossings have run only for the block benches (`doc/crossings.md`), and the CI run would be over its 100 min aim on a machine 1.8 times slower than that of the CI run of 4115903.
