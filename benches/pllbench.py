@@ -641,6 +641,24 @@ def band_search(frequency_at):
     return band
 
 
+def nearest_band(frequency_at_mid):
+    """Band as the logic leaves it: the binary search at mid-range, then the nearer to the target
+    of the band found and the next. Returns the band and every mid-range frequency read, each
+    band read once."""
+    measured = {}
+
+    def at_mid(band):
+        if band not in measured:
+            measured[band] = frequency_at_mid(band)
+        return measured[band]
+
+    band = band_search(at_mid)
+    at_mid(band)
+    if band < 15:
+        at_mid(band + 1)
+    return min(measured, key=lambda b: abs(measured[b] - VCO_TARGET)), measured
+
+
 def oscillator_frequencies(header, netlist, workdir, points, step=T_STEP):
     """Differential frequency of the oscillator with its real loads at each (band, vtune),
     one folder a run."""
@@ -675,19 +693,7 @@ def lock_curve(env, workdir, step):
     def frequencies(points):
         return oscillator_frequencies(env["header"], env["netlist"], workdir, points, step)
 
-    # binary search at mid-range as the logic does, then the nearer of the band found and the next
-    measured = {}
-
-    def at_mid(band):
-        if band not in measured:
-            measured[band] = frequencies([(band, mid)])[0]
-        return measured[band]
-
-    band = band_search(at_mid)
-    at_mid(band)
-    if band < 15:
-        at_mid(band + 1)
-    band = min(measured, key=lambda b: abs(measured[b] - VCO_TARGET))
+    band, measured = nearest_band(lambda b: frequencies([(b, mid)])[0])
     known = {round(mid, 6): measured[band]}
 
     def along(vtunes):

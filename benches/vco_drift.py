@@ -165,21 +165,9 @@ def main():
                                                    bench.T_MEASURE))
         return out
 
-    # the band as the logic's search finds it cold: binary search at mid-range, then the nearer
-    # of the band found and the next
+    # the band as the logic's search finds it cold
     mid = vdd / 2
-    measured = {}
-
-    def at_mid(band):
-        if band not in measured:
-            measured[band] = frequencies("cold", [(band, mid)])[0]
-        return measured[band]
-
-    band = bench.band_search(at_mid)
-    at_mid(band)
-    if band < 15:
-        at_mid(band + 1)
-    band = min(measured, key=lambda b: abs(measured[b] - bench.F_LOCK))
+    band, _ = bench.nearest_band(lambda b: frequencies("cold", [(b, mid)])[0])
 
     control = (CONTROL_FROM_RAIL, vdd - CONTROL_FROM_RAIL)
     window = (WINDOW[0] * vdd, WINDOW[1] * vdd)

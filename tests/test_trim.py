@@ -74,6 +74,27 @@ def test_band_search_finds_the_highest_band_below_the_target(start, expected):
     assert pllbench.band_search(frequency_at) == expected
 
 
+@pytest.mark.parametrize("start, expected", [(3.665e9, 8), (3.645e9, 9)])
+def test_nearest_band_takes_the_nearer_of_the_band_found_and_the_next(start, expected):
+    # the search stops at band 8 both times: from 3.665 GHz band 8 reads 3.985 GHz, 15 MHz low,
+    # and band 9 4.025 GHz, 25 MHz high; from 3.645 GHz they read 35 MHz low and 5 MHz high
+    reads = []
+
+    def frequency_at(band):
+        reads.append(band)
+        return start + band * 0.04e9
+    band, measured = pllbench.nearest_band(frequency_at)
+    assert pllbench.band_search(lambda b: start + b * 0.04e9) == 8
+    assert band == expected
+    assert set(measured) == {8, 9} | set(reads)
+    assert len(reads) == len(set(reads))
+
+
+def test_nearest_band_stays_at_the_top_band():
+    band, measured = pllbench.nearest_band(lambda b: 3.3e9 + b * 0.04e9)
+    assert band == 15 and 16 not in measured
+
+
 def test_first_step_shrinks_with_the_right_polarity():
     path = linear_path(1.5e-9, step=48e-12)
     _, readings = pllbench.trim_search(path)
