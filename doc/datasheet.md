@@ -193,7 +193,7 @@ Four rows are not met, and each stands in `signoff/pending` with its best figure
 
 - release_margin reads 83.0, 120.9 and 40.8° at tt, ss and ff against at least 90°, because div2_core's runt window moves round the cycle against the retimed release over corners. Three attempts are recorded.
 - realign_error reads 635.7 ps at ss against at most 300 ps (133.0 ps at tt, 201.3 ps at ff), from a late capture in div2_retime's master. Three attempts are recorded.
-- vco_drift reads −70.0 mV at tt and −364.2 mV at ss against at least 0 (+70.7 mV at ff), at its first reading.
-- vco_drift_stress reads 1.3277 V at ff against at most 1.3 V, at its first reading.
+- vco_drift reads −70.0 mV at tt and −364.2 mV at ss against at least 0 (+70.7 mV at ff). Three attempts are recorded (a tail current proportional to absolute temperature, varactor taps that fall as the die heats, and those taps with a lower top tap), and none met it at ss.
+- vco_drift_stress reads 1.3277 V at ff against at most 1.3 V. Three attempts are recorded, and each one that met it cost a row that is met now (vco_drift at ff, or band_lock_step at ss).
 
 The stretch row relock_stretch (0.5 µs) is missed at every corner (1.128 to 1.976 µs), and the jitter stretch row (1.2 ps) is met at tt (314 fs). The PFD reset pulse runs past its design target at tt and ss. The coil model keeps its 27 C resistance outside the vco_drift bench. The extracted VCO core's floating rppd bodies are tied to ground by signoff (a tool item with a check that stands in), and the realign and div2_release_runt items stand behind the two release rows. The crossings have run only for the block benches (`doc/crossings.md`), and the CI run would be over its 100 min aim on a machine 1.8 times slower than that of the CI run of 4115903.
