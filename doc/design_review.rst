@@ -71,7 +71,7 @@ The plan was reviewed before design work by readers who had only the specificati
      - A band accepted at -40 °C drifts down by about 20 MHz as the die heats to 105 °C, which asks more of vtune than the window leaves.
      - serious
      - A fixed-band sweep from -40 to 105 °C with the coil's temperature coefficient is needed, with varactor bias compensation or more margin.
-     - Rows ``vco_drift`` and ``vco_drift_stress`` on the ``vco_drift`` bench at three corners. Both are missed (``signoff/pending``): the band found cold falls by 23.1 MHz at tt and 38.2 MHz at ss, and with the coil's coefficient the stress at -40 °C at ff reads 1.3277 V. Three attempts at each were run on scratch copies (a tail current proportional to absolute temperature, varactor taps on an rhigh resistor that fall as the die heats, and those taps with a lower top tap, drawn and extracted), and each one that met a row cost another, so none is built (``doc/failures/vco-drift-over-temperature.md``).
+     - Rows ``vco_drift`` and ``vco_drift_stress`` on the ``vco_drift`` bench at three corners. Both are missed (``signoff/pending``): the band found cold falls by 23.1 MHz at tt and 38.2 MHz at ss, and with the coil's coefficient the stress at -40 °C at ff reads 1.3277 V. Three attempts at each were run on scratch copies (a tail current proportional to absolute temperature, varactor taps on an rhigh resistor that fall as the die heats, and those taps with a lower top tap, drawn and extracted), and each one that met a row cost another, so none is built (failure note "The band found cold does not hold the lock over temperature", Attempts).
    * - C4
      - An exact feedback count of 128 can read 127 or 129 when the Gray counter changes as ref_clk samples it, so acquisition stalls and lock drops.
      - serious
