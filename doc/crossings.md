@@ -36,13 +36,13 @@ The sign-off corners' figures are those of the block bench table of the datashee
 | realign release after its ref2x edge (realign) | | 78.5 / 109.0 / 58.2 ps | 104.5 ps | 73.5 ps | 109.0 ps | 58.2 ps |
 | Band 0 at 0.30 V, band 15 at VDD − 0.30 V (vco_range) | ≤ 3.92, ≥ 4.08 GHz | 3.688, 4.273 at tt | 3.5515, 4.1414 | 3.8407, 4.4070 | 3.8681, 4.4410 | 3.5266, 4.1160 |
 | Release step error, codes 0 to 7 (divider_release) | ≤ 20 ps | 4.6 / 6.5 / 3.7 ps | 0.9 ps, see below | 12.9 ps | **516.2 ps**, see below | 6.2 ps |
-| Release margin (realign_phases) | ≥ 90° | 83.0 / 120.9 / 40.8° | not read, see below | **40.8°** | not run | not run |
+| Release margin (realign_phases) | ≥ 90° | 83.0 / 120.9 / 40.8° | **70.3°** | **40.8°** | not run | not run |
 | Realignment error at the calibrated code (realign_phases) | ≤ 300 ps | 133.0 / 635.7 / 201.3 ps | **589.7 ps** at code 7 | **388.6 ps** at code 3 | not run | not run |
 | Relock from the worst first errors (realign_phases) | ≤ 2 µs | 1.128 / 1.976 / 1.216 µs | failed, see below | 1.552 µs | not run | not run |
 
 ## What the crossings found
 
-- **Release at slow and cold.** At ss_cold every release code brings the first fb edge late at every tank phase of the sweep, so the logic's calibration takes the last code, 7, and the error there runs from +371.2 to +589.7 ps over the phase against ±300 ps. This is the design review's J5: the dividers' latency from the release is longest at slow and cold, and the eight codes span 1.75 ns, too little to centre it. The bench then stopped in its relock block runs, where the VCO deck at band 8 and 0.57 V failed its operating point ("timestep too small"), so relock and the release margin were not read at ss_cold. The release redesign of J2 must widen the codes or shorten the latency.
+- **Release at slow and cold.** At ss_cold every release code brings the first fb edge late at every tank phase of the sweep, so the logic's calibration takes the last code, 7, and the error there runs from +371.2 to +589.7 ps over the phase against ±300 ps. This is the design review's J5: the dividers' latency from the release is longest at slow and cold, and the eight codes span 1.75 ns, too little to centre it. The bench then stopped in its relock block runs, where the VCO deck at band 8 and 0.57 V failed its operating point ("timestep too small"), so relock was not read at ss_cold. Before the code sweep the bench read the runt window at 233.4 to 288.3° of added retime delay and a release margin of 70.3°, against at least 90°. The release redesign of J2 must widen the codes or shorten the latency.
 - **Release at fast and hot with low supply.** At ff_hot_low the runt window lies at 42.2 to 59.1° of added retime delay, the release margin reads 40.8° as at ff, and the calibrated code 3 leaves first errors from −107.4 to +388.6 ps over the tank phase, past ±300 ps. Relock from those errors reads 1.552 µs, inside 2 µs.
 - **Release codes at ss_bcs.** divider_release reads a step error of 516.2 ps: the odd codes come 266 ps later than the even code below them, where they should come 250 ps earlier (code 0 to 7: 9.0065, 9.2723, 8.5065, 8.7725, 8.0066, 8.2726, 7.5066, 7.7728 ns to the first fb edge), so rel0, the bit that div2_cml takes, moves the first edge about one VCO cycle later where it should move it one cycle earlier. The block bench runs div2_cml, cml2cmos and div16_tspc from an ideal tank, and at this corner div2_cml's swing falls to 751 mV. This is a miss of the release_step row at a crossing, and it lies in the release that the design review's J2 redesign replaces; it is listed in `signoff/pending` (crossings).
 - **divider_release at ss_cold** stopped with "1 fb edges after the release, two are needed": its record ended before the second fb edge at slow and cold, where the dividers' latency from the release is longest (J5). The record now runs 10.8 ns past the release to the first edge, in place of 9.6 ns. Run again at ss_cold with `signoff sim` of that bench in a scratch copy of commit 97fe8f1 with the longer record, the codes reach their first fb edge 10.005 to 8.260 ns after the release in steps of 249.1 to 249.7 ps, so the step error is 0.9 ps. The bench still stops, because the first fb period reads 7.9934 to 7.9971 ns, 2.9 to 6.6 ps short of 8 ns, against its 5 ps tolerance at codes 5 to 7. The first edge after the release therefore comes up to 6.6 ps late against the steady fb train at slow and cold, which is small against the ±300 ps realignment budget. This is listed in `signoff/pending` (crossings).
