@@ -15,7 +15,7 @@ The blocks, their ports and their connections are listed in `doc/blocks.md`, the
 
 ## Results
 
-"CI run" is the clean-clone run of `.ci/run` on commit 2581629 with an empty HOME on an 8-core machine (`make test`: the unit tests, the VCO core's own sign-off, then `signoff run -j 8 -v signoff/kalsampleclock.toml`), and the bench named in each row made the figure. The VCO core's sign-off ended SIGNOFF PASS. The main sign-off's spec stage met 48 of its 52 items in 5124 s. The four that miss (release_margin, realign_error, vco_drift and vco_drift_stress, in bold) stand in `signoff/pending`, so it ends SIGNOFF OPEN and is not signed off. All four faults were caught, and `.ci/run` exited 0.
+"CI run" is the clean-clone run of `.ci/run` on commit b55866c with an empty HOME and a copy of the shared documents beside the clone, on an 8-core machine (`make test`: the unit tests, the VCO core's own sign-off, then `signoff run -j 8 -v signoff/kalsampleclock.toml`), and the bench named in each row made the figure. The VCO core's sign-off ended SIGNOFF PASS. The main sign-off's spec stage met 48 of its 52 items in 5312 s. The four that miss (release_margin, realign_error, vco_drift and vco_drift_stress, in bold) stand in `signoff/pending`, so it ends SIGNOFF OPEN and is not signed off. All four faults were caught, and `.ci/run` exited 0.
 
 | Row | Limit | tt | ss | ff | Source, bench |
 |---|---|---|---|---|---|
@@ -141,11 +141,11 @@ Each bench writes its own decks and runs ngspice with one thread a run and one f
 | vco_drift | the band found cold at -40 and 105 C, and the rails of bands 0 and 15 | 243 to 261 s |
 | pfd_cp, cp, cp_loop, logic, flow | deck benches of the PFD and pump, RTL cases, OpenROAD flow | |
 
-The CI run took 95.8 min of wall time and 672 CPU minutes (user plus system time of `.ci/run`, 701 % of a core), the spec stage 5124 s at a job count of 8 and the fault stage 552 s. The pump_current_model fault was caught by the bandwidth row (4.17 to 4.29 MHz). The 1-minute load average, sampled every 20 s over the run, averaged 7.4 on the 8 cores. The machine was of the slower kind: the loop bench took 3867 s of CPU against 2343 s in the CI run of 4115903, 1.65 times as much. On a machine 1.8 times slower than that of 4115903 the run would take about 105 min, over the 100 min aim and inside the 120 min bound. An earlier clean-clone run of 0a9b29c on the same machine, which shared it with `signoff sim` runs over its last 28 minutes, took 115.4 min. realign_phases takes 260 of the 672 CPU minutes, and at ss its sweep of four release codes, 4352 s of wall time, is the longest path (`signoff/pending`, ci_time).
+The CI run took 99.1 min of wall time and 675 CPU minutes (user plus system time of `.ci/run`, 681 % of a core), the spec stage 5312 s at a job count of 8 and the fault stage 572 s. The pump_current_model fault was caught by the bandwidth row (4.17 to 4.29 MHz). The 1-minute load average, sampled every 20 s over the run, averaged 7.3 on the 8 cores. Every figure equals that of the CI run of 2581629 (95.8 min, 672 CPU minutes on the same machine). The machine was of the slower kind: the loop bench took 3878 s of CPU against 2343 s in the CI run of 4115903, 1.66 times as much. On a machine 1.8 times slower than that of 4115903 the run would take about 108 min, over the 100 min aim and inside the 120 min bound. An earlier clean-clone run of 0a9b29c on the same machine, which shared it with `signoff sim` runs over its last 28 minutes, took 115.4 min. realign_phases takes 267 of the 675 CPU minutes, and at ss its sweep of four release codes, 4620 s of wall time, is the longest path (`signoff/pending`, ci_time).
 
 ## Open items
 
-`signoff/pending` lists every figure that is not met and every part that is not built, and CI prints it. It holds release_margin, missed at tt and ff, and realign_error, missed at ss, each with three recorded attempts at the release, and vco_drift, missed at tt and ss, and vco_drift_stress, missed at ff, each with three recorded attempts at the VCO's temperature behaviour (failure note "The band found cold does not hold the lock over temperature", Attempts). It also holds the PFD reset pulse, which runs past its 150 to 250 ps design target at ss and tt, the realign and div2_release_runt items behind the two release rows, the coil model's missing temperature coefficient, the floating rppd bodies of the extracted VCO core, which signoff ties to ground, the floating plate of refbuf_trim's bank, the crossings, of which only the block benches have run (`doc/crossings.md`), and the CI time.
+`signoff/pending` lists every figure that is not met and every part that is not built, and CI prints it. It holds release_margin, missed at tt and ff, and realign_error, missed at ss, each with three recorded attempts at the release, and vco_drift, missed at tt and ss, and vco_drift_stress, missed at ff, each with three recorded attempts at the VCO's temperature behaviour (failure note "The band found cold does not hold the lock over temperature", Attempts). It also holds the PFD reset pulse, which runs past its 150 to 250 ps design target at ss and tt, the realign and div2_release_runt items behind the two release rows, the coil model's missing temperature coefficient, the floating rppd bodies of the extracted VCO core, which signoff ties to ground, the floating plate of refbuf_trim's bank, the crossings, where the block benches ran at all four and realign_phases at two, missing realign_error at slow and cold and at fast and hot with low supply (`doc/crossings.md`), and the CI time.
 
 ## Commands
 
