@@ -15,7 +15,7 @@ F_VCO = 4.0e9
 CYCLE = 1 / F_VCO
 FB_PERIOD = 32 * CYCLE
 RELEASE = 1.5e-9
-# code 0 takes about 8.8 ns to its first fb edge at ss and about 10.3 ns at ss, 1.14 V and -40 C
+# code 0 takes about 8.8 ns to its first fb edge at ss and about 10.0 ns at ss, 1.14 V and -40 C
 FIRST_WITHIN = 10.8e-9
 AFTER_SECOND = 0.4e-9
 STEP = 4e-12

@@ -141,7 +141,7 @@ Each bench writes its own decks and runs ngspice with one thread a run and one f
 | vco_drift | the band found cold at -40 and 105 C, and the rails of bands 0 and 15 | 243 to 261 s |
 | pfd_cp, cp, cp_loop, logic, flow | deck benches of the PFD and pump, RTL cases, OpenROAD flow | |
 
-The CI run took 99.1 min of wall time and 675 CPU minutes (user plus system time of `.ci/run`, 681 % of a core), the spec stage 5312 s at a job count of 8 and the fault stage 572 s. The pump_current_model fault was caught by the bandwidth row (4.17 to 4.29 MHz). The 1-minute load average, sampled every 20 s over the run, averaged 7.3 on the 8 cores. Every figure equals that of the CI run of 2581629 (95.8 min, 672 CPU minutes on the same machine). The machine was of the slower kind: the loop bench took 3878 s of CPU against 2343 s in the CI run of 4115903, 1.66 times as much. On a machine 1.8 times slower than that of 4115903 the run would take about 108 min, over the 100 min aim and inside the 120 min bound. An earlier clean-clone run of 0a9b29c on the same machine, which shared it with `signoff sim` runs over its last 28 minutes, took 115.4 min. realign_phases takes 267 of the 675 CPU minutes, and at ss its sweep of four release codes, 4620 s of wall time, is the longest path (`signoff/pending`, ci_time).
+The CI run took 99.1 min of wall time and 675 CPU minutes (user plus system time of `.ci/run`, 681 % of a core), the spec stage 5312 s at a job count of 8 and the fault stage 572 s. The pump_current_model fault was caught by the bandwidth row (4.17 to 4.29 MHz). The 1-minute load average, sampled every 20 s over the run, averaged 7.3 on the 8 cores. Every figure equals that of the CI run of 0a9b29c, and the vco_drift rows, added later, those of the CI run of 2581629 (95.8 min, 672 CPU minutes on the same machine). The machine was of the slower kind: the loop bench took 3878 s of CPU against 2343 s in the CI run of 4115903, 1.66 times as much. On a machine 1.8 times slower than that of 4115903 the run would take about 108 min, over the 100 min aim and inside the 120 min bound. An earlier clean-clone run of 0a9b29c on the same machine, which shared it with `signoff sim` runs over its last 28 minutes, took 115.4 min. realign_phases takes 267 of the 675 CPU minutes, and at ss its sweep of four release codes, 4620 s of wall time, is the longest path (`signoff/pending`, ci_time).
 
 ## Open items
 

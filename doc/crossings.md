@@ -45,7 +45,7 @@ The sign-off corners' figures are those of the block bench table of the datashee
 - **Release at slow and cold.** At ss_cold every release code brings the first fb edge late at every tank phase of the sweep, so the logic's calibration takes the last code, 7, and the error there runs from +371.2 to +589.7 ps over the phase against ±300 ps. This is the design review's J5: the dividers' latency from the release is longest at slow and cold, and the eight codes span 1.75 ns, too little to centre it. The bench then stopped in its relock block runs, where the VCO deck at band 8 and 0.57 V failed its operating point ("timestep too small"), so relock was not read at ss_cold. Before the code sweep the bench read the runt window at 233.4 to 288.3° of added retime delay and a release margin of 70.3°, against at least 90°. The release redesign of J2 must widen the codes or shorten the latency.
 - **Release at fast and hot with low supply.** At ff_hot_low the runt window lies at 42.2 to 59.1° of added retime delay, the release margin reads 40.8° as at ff, and the calibrated code 3 leaves first errors from −107.4 to +388.6 ps over the tank phase, past ±300 ps. Relock from those errors reads 1.552 µs, inside 2 µs.
 - **Release codes at ss_bcs.** divider_release reads a step error of 516.2 ps: the odd codes come 266 ps later than the even code below them, where they should come 250 ps earlier (code 0 to 7: 9.0065, 9.2723, 8.5065, 8.7725, 8.0066, 8.2726, 7.5066, 7.7728 ns to the first fb edge), so rel0, the bit that div2_cml takes, moves the first edge about one VCO cycle later where it should move it one cycle earlier. The block bench runs div2_cml, cml2cmos and div16_tspc from an ideal tank, and at this corner div2_cml's swing falls to 751 mV. This is a miss of the release_step row at a crossing, and it lies in the release that the design review's J2 redesign replaces; it is listed in `signoff/pending` (crossings).
-- **divider_release at ss_cold** stopped with "1 fb edges after the release, two are needed": its record ended before the second fb edge at slow and cold, where the dividers' latency from the release is longest (J5). The record now runs 10.8 ns past the release to the first edge, in place of 9.6 ns. Run again at ss_cold with `signoff sim` of that bench in a scratch copy of commit 97fe8f1 with the longer record, the codes reach their first fb edge 10.005 to 8.260 ns after the release in steps of 249.1 to 249.7 ps, so the step error is 0.9 ps. The bench still stops, because the first fb period reads 7.9934 to 7.9971 ns, 2.9 to 6.6 ps short of 8 ns, against its 5 ps tolerance at codes 5 to 7. The first edge after the release therefore comes up to 6.6 ps late against the steady fb train at slow and cold, which is small against the ±300 ps realignment budget. This is listed in `signoff/pending` (crossings).
+- **divider_release at ss_cold** stopped with "1 fb edges after the release, two are needed": its record ended before the second fb edge at slow and cold, where the dividers' latency from the release is longest (J5). The bench now allows 10.8 ns from the release to the first edge, in place of 9.6 ns, and records one fb period and 0.4 ns beyond that. Run again at ss_cold with `signoff sim` of that bench in a scratch copy of commit 97fe8f1 with the longer record, the codes reach their first fb edge 10.005 to 8.260 ns after the release in steps of 249.1 to 249.7 ps, so the step error is 0.9 ps. The bench still stops, because the first fb period reads 7.9934 to 7.9971 ns, 2.9 to 6.6 ps short of 8 ns, against its 5 ps tolerance at codes 5 to 7. The first edge after the release therefore comes up to 6.6 ps late against the steady fb train at slow and cold, which is small against the ±300 ps realignment budget. This is listed in `signoff/pending` (crossings).
 - **refbuf_trim at ss_cold**: two measures of the trimmed reference's edges at the largest code failed (out of interval), so mean_shift_ps reads 3e12. The trim step (25.7 ps) and the ranges (3.58 ns rising, 3.09 ns falling) come from the codes that were measured. Read from the run's printout, code 255 delays the rising edge by about 3.6 ns and advances the falling edge by about 3.1 ns, so the bench's 50 % reference keeps about 1.3 ns of its 8 ns high time, and at slow and cold the buffer's edges swallow that pulse. The largest code is beyond what any reference inside the specification's duty range needs (about ±0.8 ns at 40 and 60 %), so the block was not judged at that code. The bench has not been changed for it.
 - **Sampler at ss_cold**: the first run of the sampler deck failed at its operating point ("timestep too small" at node ref_t, after gmin and source stepping failed), so its window search has no valid start there. The same deck with `.option rshunt=1e12` added, in a scratch copy of commit 97fe8f1 run once by hand at ss_cold, passes the operating point and reads W = 120.3 ps (92.2 ps early, 148.4 ps late), with every early, late and in-window decision right and dn_late reacting to a missed edge. The deck in the project is unchanged, so this corner's figure comes from that copy. At ff_hot_low the search had not finished. At ss_bcs W is 76.6 ps, below the about 100 ps of static error and trim residual that the block table asks W to exceed; at ff_wcs it is 126.6 ps.
 - **PFD reset pulse**: 382 and 383 ps at ss_cold and ss_bcs, like ss, past its design target (`signoff/pending`, pfd_reset_pulse).

@@ -17,7 +17,7 @@ Every figure names its corner, its source and the run that made it. The VCO core
 
 The corners are tt (1.2 V, 27 C), ss (1.14 V, 105 C, slow devices, worst-case resistors and capacitors) and ff (1.26 V, −40 C, fast devices, best-case resistors and capacitors).
 
-"CI run" is the clean-clone run of `.ci/run` on commit b55866c with an empty HOME (8 cores of the slower kind, 99.1 min of wall time and 675 CPU minutes, spec stage 5312 s, fault stage 572 s). Every figure equals that of the earlier CI run of 2581629. It runs `make test`, which signs off the VCO core with `signoff/vco_core.toml` and then the whole design with `signoff run -v signoff/kalsampleclock.toml`, and the bench named in each row made the figure. Its verdict is SIGNOFF PASS for the VCO core and SIGNOFF OPEN for the whole design: 48 of 52 spec items met, all four faults caught, exit status 0. The rows that are not met and the parts that are not built are listed with their reasons and best figures in `signoff/pending`, and in words at the end of this sheet.
+"CI run" is the clean-clone run of `.ci/run` on commit b55866c with an empty HOME (8 cores of the slower kind, 99.1 min of wall time and 675 CPU minutes, spec stage 5312 s, fault stage 572 s). Every figure equals that of the CI run of 0a9b29c, and the vco_drift rows those of the CI run of 2581629. It runs `make test`, which signs off the VCO core with `signoff/vco_core.toml` and then the whole design with `signoff run -v signoff/kalsampleclock.toml`, and the bench named in each row made the figure. Its verdict is SIGNOFF PASS for the VCO core and SIGNOFF OPEN for the whole design: 48 of 52 spec items met, all four faults caught, exit status 0. The rows that are not met and the parts that are not built are listed with their reasons and best figures in `signoff/pending`, and in words at the end of this sheet.
 
 ## Operating conditions
 
