@@ -22,7 +22,7 @@ xmn_a node_a ref_x tail_a vss sg13_lv_nmos w=8u l=0.13u $ on resistance well bel
 xr_a tail_a vss vss rppd w=0.5u l=14.7u $ about 8 kohm, sets the step with the bank unit
 cw_a node_a vss 5f $ wire
 cw_ta tail_a vss 2f $ wire
-xbank_a node_a rise_fix rise0 rise1 rise2 rise3 rise4 rise5 rise6 vss trim_bank
+xbank_a node_a rise_fix rise0 rise1 rise2 rise3 rise4 rise5 rise6 fall_fix fall0 fall1 fall2 fall3 fall4 fall5 fall6 vss trim_bank
 xmp_fa ref_a node_a vdd vdd sg13_lv_pmos w=1u l=0.26u $ balanced trip near mid supply
 xmn_fa ref_a node_a vss vss sg13_lv_nmos w=0.5u l=0.26u $ long to cut crowbar on the ramp
 cw_fa ref_a vss 2f $ wire
@@ -38,7 +38,7 @@ xmn_b node_b ref_ab tail_b vss sg13_lv_nmos w=8u l=0.13u $ copy of stage a
 xr_b tail_b vss vss rppd w=0.5u l=14.7u $ copy of stage a
 cw_b node_b vss 5f $ wire
 cw_tb tail_b vss 2f $ wire
-xbank_b node_b fall_fix fall0 fall1 fall2 fall3 fall4 fall5 fall6 vss trim_bank
+xbank_b node_b fall_fix fall0 fall1 fall2 fall3 fall4 fall5 fall6 rise_fix rise0 rise1 rise2 rise3 rise4 rise5 rise6 vss trim_bank
 xmp_fb ref_bb node_b vdd vdd sg13_lv_pmos w=1u l=0.26u $ copy of stage a
 xmn_fb ref_bb node_b vss vss sg13_lv_nmos w=0.5u l=0.26u $ copy of stage a
 cw_bb ref_bb vss 2f $ wire
@@ -76,24 +76,36 @@ xmp_o fall rise vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ static control
 xmn_o fall rise vss vss sg13_lv_nmos w=0.3u l=0.13u $ static control
 .ends trim_select
 
-* 127 fixed units plus a binary 1 to 64 bank
-.subckt trim_bank node fix en0 en1 en2 en3 en4 en5 en6 vss
+* 127 fixed units plus a binary 1 to 64 bank. A group that is off has its bottom plate shorted
+* to the node by an nmos switch, so its capacitor holds no charge and no plate floats: a floating
+* plate pumped below ground through its off switch drifts over hundreds of ns and moves the delay
+* with it. Above VDD less a threshold the switch opens and the uncharged capacitor carries the
+* plate with the node. dfix and dis are the complements of the enables, taken from the other bank.
+.subckt trim_bank node fix en0 en1 en2 en3 en4 en5 en6 dfix dis0 dis1 dis2 dis3 dis4 dis5 dis6 vss
 xc_fix node bot_fix cap_cmim w=1.2u l=1.2u m=127 $ unit sets the step with the ramp resistor
-xm_fix bot_fix fix vss vss sg13_lv_nmos w=0.15u l=0.13u m=127 $ minimum width keeps the off residual small
+xm_fix bot_fix fix vss vss sg13_lv_nmos w=0.15u l=0.13u m=33 $ one finger a 4 units as in the binary groups, so the off residual matches over the sign
+xn_fix bot_fix dfix node vss sg13_lv_nmos w=0.15u l=0.13u m=11 $ short when off, as many fingers as the binary groups' shorts together
 xc0 node bot0 cap_cmim w=1.2u l=1.2u m=1 $ unit
-xm0 bot0 en0 vss vss sg13_lv_nmos w=0.15u l=0.13u m=1 $ unit switch, rc far below the ramp
+xm0 bot0 en0 vss vss sg13_lv_nmos w=0.15u l=0.13u m=1 $ one minimum finger, rc far below the ramp
+xn0 bot0 dis0 node vss sg13_lv_nmos w=0.15u l=0.13u m=1 $ short when off, one minimum finger
 xc1 node bot1 cap_cmim w=1.2u l=1.2u m=2 $ binary
-xm1 bot1 en1 vss vss sg13_lv_nmos w=0.15u l=0.13u m=2 $ binary
+xm1 bot1 en1 vss vss sg13_lv_nmos w=0.15u l=0.13u m=1 $ one minimum finger, rc far below the ramp
+xn1 bot1 dis1 node vss sg13_lv_nmos w=0.15u l=0.13u m=1 $ short when off, one minimum finger
 xc2 node bot2 cap_cmim w=1.2u l=1.2u m=4 $ binary
-xm2 bot2 en2 vss vss sg13_lv_nmos w=0.15u l=0.13u m=4 $ binary
+xm2 bot2 en2 vss vss sg13_lv_nmos w=0.15u l=0.13u m=1 $ one minimum finger, rc far below the ramp
+xn2 bot2 dis2 node vss sg13_lv_nmos w=0.15u l=0.13u m=1 $ short when off, one minimum finger
 xc3 node bot3 cap_cmim w=1.2u l=1.2u m=8 $ binary
-xm3 bot3 en3 vss vss sg13_lv_nmos w=0.15u l=0.13u m=8 $ binary
+xm3 bot3 en3 vss vss sg13_lv_nmos w=0.15u l=0.13u m=2 $ one finger a 4 units, rc far below the ramp, few drains off
+xn3 bot3 dis3 node vss sg13_lv_nmos w=0.15u l=0.13u m=1 $ short when off, one minimum finger
 xc4 node bot4 cap_cmim w=1.2u l=1.2u m=16 $ binary
-xm4 bot4 en4 vss vss sg13_lv_nmos w=0.15u l=0.13u m=16 $ binary
+xm4 bot4 en4 vss vss sg13_lv_nmos w=0.15u l=0.13u m=4 $ one finger a 4 units, rc far below the ramp, few drains off
+xn4 bot4 dis4 node vss sg13_lv_nmos w=0.15u l=0.13u m=1 $ short when off, one minimum finger
 xc5 node bot5 cap_cmim w=1.2u l=1.2u m=32 $ binary
-xm5 bot5 en5 vss vss sg13_lv_nmos w=0.15u l=0.13u m=32 $ binary
+xm5 bot5 en5 vss vss sg13_lv_nmos w=0.15u l=0.13u m=8 $ one finger a 4 units, rc far below the ramp, few drains off
+xn5 bot5 dis5 node vss sg13_lv_nmos w=0.15u l=0.13u m=2 $ short when off, one finger a 16 units
 xc6 node bot6 cap_cmim w=1.2u l=1.2u m=64 $ binary
-xm6 bot6 en6 vss vss sg13_lv_nmos w=0.15u l=0.13u m=64 $ binary
+xm6 bot6 en6 vss vss sg13_lv_nmos w=0.15u l=0.13u m=16 $ one finger a 4 units, rc far below the ramp, few drains off
+xn6 bot6 dis6 node vss sg13_lv_nmos w=0.15u l=0.13u m=4 $ short when off, one finger a 16 units
 * wire, scaled with the bottom plate routing of each group
 cw_fix bot_fix vss 6.4f
 cw0 bot0 vss 0.05f

@@ -145,7 +145,7 @@ The CI run took 99.1 min of wall time and 675 CPU minutes (user plus system time
 
 ## Open items
 
-`signoff/pending` lists every figure that is not met and every part that is not built, and CI prints it. It holds release_margin, missed at tt and ff, and realign_error, missed at ss, each with three recorded attempts at the release, and vco_drift, missed at tt and ss, and vco_drift_stress, missed at ff, each with three recorded attempts at the VCO's temperature behaviour (failure note "The band found cold does not hold the lock over temperature", Attempts). It also holds the PFD reset pulse, which runs past its 150 to 250 ps design target at ss and tt, the realign and div2_release_runt items behind the two release rows, the coil model's missing temperature coefficient, the floating rppd bodies of the extracted VCO core, which signoff ties to ground, the floating plate of refbuf_trim's bank, the crossings, where the block benches ran at all four and realign_phases at two, missing realign_error at slow and cold and at fast and hot with low supply (`doc/crossings.md`), and the CI time.
+`signoff/pending` lists every figure that is not met and every part that is not built, and CI prints it. It holds release_margin, missed at tt and ff, and realign_error, missed at ss, each with three recorded attempts at the release, and vco_drift, missed at tt and ss, and vco_drift_stress, missed at ff, each with three recorded attempts at the VCO's temperature behaviour (failure note "The band found cold does not hold the lock over temperature", Attempts). It also holds the PFD reset pulse, which runs past its 150 to 250 ps design target at ss and tt, the realign and div2_release_runt items behind the two release rows, the coil model's missing temperature coefficient, the floating rppd bodies of the extracted VCO core, which signoff ties to ground, the crossings, where the block benches and realign_phases ran at all four, realign_phases missing release_margin at each and realign_error at slow and cold, at fast and hot with low supply and with ss devices and bcs passives (`doc/crossings.md`), and the CI time.
 
 ## Commands
 

@@ -9,7 +9,7 @@ The sign-off corners put slow devices with a hot die, worst-case passives and lo
 | ss_bcs | ss | 1.14 V | 105 C | bcs |
 | ff_wcs | ff | 1.26 V | −40 C | wcs |
 
-Each block ran its shortest bench: the deck benches of the blocks, `vco_range` (`vco_tune.py --range`, band 0 at 0.30 V and band 15 at VDD − 0.30 V) for the VCO, and divider_release for the release codes. realign_phases ran later at ss_cold and ff_hot_low with `signoff sim` in a scratch copy of commit 97fe8f1, whose sampler deck had `.option rshunt=1e12` added so that its operating point converges at slow and cold (see below).
+Each block ran its shortest bench: the deck benches of the blocks, `vco_range` (`vco_tune.py --range`, band 0 at 0.30 V and band 15 at VDD − 0.30 V) for the VCO, and divider_release for the release codes. realign_phases ran later at ss_cold and ff_hot_low with `signoff sim` in a scratch copy of commit 97fe8f1, whose sampler deck had `.option rshunt=1e12` added so that its operating point converges at slow and cold (see below). It ran at ss_bcs and ff_wcs with `signoff sim` in a scratch copy of commit 409d580, whose circuits are those of commit b55866c, with the project's decks unchanged (the sampler deck converges at those two corners); it took 1464 s of wall time and 3709 s of CPU at ss_bcs and 871 s and 1975 s at ff_wcs, sharing the machine.
 
 ## Figures
 
@@ -36,14 +36,16 @@ The sign-off corners' figures are those of the block bench table of the datashee
 | realign release after its ref2x edge (realign) | | 78.5 / 109.0 / 58.2 ps | 104.5 ps | 73.5 ps | 109.0 ps | 58.2 ps |
 | Band 0 at 0.30 V, band 15 at VDD − 0.30 V (vco_range) | ≤ 3.92, ≥ 4.08 GHz | 3.688, 4.273 at tt | 3.5515, 4.1414 | 3.8407, 4.4070 | 3.8681, 4.4410 | 3.5266, 4.1160 |
 | Release step error, codes 0 to 7 (divider_release) | ≤ 20 ps | 4.6 / 6.5 / 3.7 ps | 0.9 ps, see below | 12.9 ps | **516.2 ps**, see below | 6.2 ps |
-| Release margin (realign_phases) | ≥ 90° | 83.0 / 120.9 / 40.8° | **70.3°** | **40.8°** | not run | not run |
-| Realignment error at the calibrated code (realign_phases) | ≤ 300 ps | 133.0 / 635.7 / 201.3 ps | **589.7 ps** at code 7 | **388.6 ps** at code 3 | not run | not run |
-| Relock from the worst first errors (realign_phases) | ≤ 2 µs | 1.128 / 1.976 / 1.216 µs | failed, see below | 1.552 µs | not run | not run |
+| Release margin (realign_phases) | ≥ 90° | 83.0 / 120.9 / 40.8° | **70.3°** | **40.8°** | **0°**, see below | **25.3°** |
+| Realignment error at the calibrated code (realign_phases) | ≤ 300 ps | 133.0 / 635.7 / 201.3 ps | **589.7 ps** at code 7 | **388.6 ps** at code 3 | **382.7 ps** at code 6 | 225.6 ps at code 4 |
+| Relock from the worst first errors (realign_phases) | ≤ 2 µs | 1.128 / 1.976 / 1.216 µs | failed, see below | 1.552 µs | 1.536 µs | 1.288 µs |
 
 ## What the crossings found
 
 - **Release at slow and cold.** At ss_cold every release code brings the first fb edge late at every tank phase of the sweep, so the logic's calibration takes the last code, 7, and the error there runs from +371.2 to +589.7 ps over the phase against ±300 ps. This is the design review's J5: the dividers' latency from the release is longest at slow and cold, and the eight codes span 1.75 ns, too little to centre it. The bench then stopped in its relock block runs, where the VCO deck at band 8 and 0.57 V failed its operating point ("timestep too small"), so relock was not read at ss_cold. Before the code sweep the bench read the runt window at 233.4 to 288.3° of added retime delay and a release margin of 70.3°, against at least 90°. The release redesign of J2 must widen the codes or shorten the latency.
 - **Release at fast and hot with low supply.** At ff_hot_low the runt window lies at 42.2 to 59.1° of added retime delay, the release margin reads 40.8° as at ff, and the calibrated code 3 leaves first errors from −107.4 to +388.6 ps over the tank phase, past ±300 ps. Relock from those errors reads 1.552 µs, inside 2 µs.
+- **Release with ss devices and bcs passives.** At ss_bcs the delay sweep of realign_phases found a first fb edge 500 to 750 ps late at 27 of its 35 points, from 0 to 354.4° of added retime delay, so the runt window covers nearly the whole cycle and the release margin reads 0°. This is the corner where div2_cml's swing falls to 751 mV and divider_release's odd codes come a VCO cycle late (below). The code search scored codes 3 to 5 early (+11, +11, +13) and code 6 late (−13), so it took code 6, whose first errors run from −382.7 to −164.0 ps over the tank phase, past ±300 ps. Relock from those errors reads 1.304 µs from the latest and 1.536 µs from the earliest, inside 2 µs.
+- **Release with ff devices and wcs passives.** At ff_wcs the runt window is narrow, 331.9 to 333.3° of added retime delay, and the retimed release sits 25.3° from it, against at least 90°. The search took code 4 (code 3 scored +8, code 4 −8), whose first errors run from −225.6 to −6.9 ps, inside ±300 ps. Relock reads 0.288 µs from the latest error and 1.288 µs from the earliest.
 - **Release codes at ss_bcs.** divider_release reads a step error of 516.2 ps: the odd codes come 266 ps later than the even code below them, where they should come 250 ps earlier (code 0 to 7: 9.0065, 9.2723, 8.5065, 8.7725, 8.0066, 8.2726, 7.5066, 7.7728 ns to the first fb edge), so rel0, the bit that div2_cml takes, moves the first edge about one VCO cycle later where it should move it one cycle earlier. The block bench runs div2_cml, cml2cmos and div16_tspc from an ideal tank, and at this corner div2_cml's swing falls to 751 mV. This is a miss of the release_step row at a crossing, and it lies in the release that the design review's J2 redesign replaces; it is listed in `signoff/pending` (crossings).
 - **divider_release at ss_cold** stopped with "1 fb edges after the release, two are needed": its record ended before the second fb edge at slow and cold, where the dividers' latency from the release is longest (J5). The bench now allows 10.8 ns from the release to the first edge, in place of 9.6 ns, and records one fb period and 0.4 ns beyond that. Run again at ss_cold with `signoff sim` of that bench in a scratch copy of commit 97fe8f1 with the longer record, the codes reach their first fb edge 10.005 to 8.260 ns after the release in steps of 249.1 to 249.7 ps, so the step error is 0.9 ps. The bench still stops, because the first fb period reads 7.9934 to 7.9971 ns, 2.9 to 6.6 ps short of 8 ns, against its 5 ps tolerance at codes 5 to 7. The first edge after the release therefore comes up to 6.6 ps late against the steady fb train at slow and cold, which is small against the ±300 ps realignment budget. This is listed in `signoff/pending` (crossings).
 - **refbuf_trim at ss_cold**: two measures of the trimmed reference's edges at the largest code failed (out of interval), so mean_shift_ps reads 3e12. The trim step (25.7 ps) and the ranges (3.58 ns rising, 3.09 ns falling) come from the codes that were measured. Read from the run's printout, code 255 delays the rising edge by about 3.6 ns and advances the falling edge by about 3.1 ns, so the bench's 50 % reference keeps about 1.3 ns of its 8 ns high time, and at slow and cold the buffer's edges swallow that pulse. The largest code is beyond what any reference inside the specification's duty range needs (about ±0.8 ns at 40 and 60 %), so the block was not judged at that code. The bench has not been changed for it.

@@ -196,4 +196,4 @@ Four rows are not met, and each stands in `signoff/pending` with its best figure
 - vco_drift reads −70.0 mV at tt and −364.2 mV at ss against at least 0 (+70.7 mV at ff). Three attempts are recorded (a tail current proportional to absolute temperature, varactor taps that fall as the die heats, and those taps with a lower top tap), and none met it at ss.
 - vco_drift_stress reads 1.3277 V at ff against at most 1.3 V. Three attempts are recorded, and each one that met it cost a row that is met now (vco_drift at ff, or band_lock_step at ss).
 
-The stretch row relock_stretch (0.5 µs) is missed at every corner (1.128 to 1.976 µs), and the jitter stretch row (1.2 ps) is met at tt (314 fs). The PFD reset pulse runs past its design target at tt and ss. The coil model keeps its 27 C resistance outside the vco_drift bench. The extracted VCO core's floating rppd bodies are tied to ground by signoff (a tool item with a check that stands in), and the realign and div2_release_runt items stand behind the two release rows. At the crossings the block benches ran at all four corners and realign_phases at slow and cold and at fast and hot with low supply, where realign_error reads 589.7 and 388.6 ps (`doc/crossings.md`), and the CI run would be over its 100 min aim on a machine 1.8 times slower than that of the CI run of 4115903.
+The stretch row relock_stretch (0.5 µs) is missed at every corner (1.128 to 1.976 µs), and the jitter stretch row (1.2 ps) is met at tt (314 fs). The PFD reset pulse runs past its design target at tt and ss. The coil model keeps its 27 C resistance outside the vco_drift bench. The extracted VCO core's floating rppd bodies are tied to ground by signoff (a tool item with a check that stands in), and the realign and div2_release_runt items stand behind the two release rows. At the crossings the block benches and realign_phases ran at all four corners, where release_margin reads 70.3, 40.8, 0 and 25.3° and realign_error 589.7, 388.6, 382.7 and 225.6 ps at slow and cold, fast and hot with low supply, ss devices with bcs passives and ff devices with wcs passives (`doc/crossings.md`), and the CI run would be over its 100 min aim on a machine 1.8 times slower than that of the CI run of 4115903.

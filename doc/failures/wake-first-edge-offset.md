@@ -32,7 +32,7 @@ The trimmed ss run still had a period of 8 ns + 43.1 ps at the release. The trim
 | ff | 0 | −71.7 ps | −61.1 ps |
 | ff | 2 | −12.9 ps | −2.2 ps |
 
-The node that still moves is the bottom plate of the fixed 127-unit capacitor of refbuf_trim's rising-edge bank. Its switch is off while duty7 is 0, so the plate floats, and at ss and code 0 it sat at −0.17 V 22 ns into the run and at +0.06 V 208 ns later, at the same point of the reference cycle. The spur bench's untrimmed readings are taken the same way, so the settled untrimmed difference at 50 % duty is about 150 ps at ss and 61 ps at ff, not the 209 and 74 ps that its readings at 40 and 60 % interpolate to. The code that the search reaches leaves the settled path about 40 ps off at ss. Whether the logic's own search reads the path after that node has settled was not examined.
+The node that still moves is the bottom plate of the fixed 127-unit capacitor of refbuf_trim's rising-edge bank. Its switch is off while duty7 is 0, so the plate floats, and at ss and code 0 it sat at −0.17 V 22 ns into the run and at +0.06 V 208 ns later, at the same point of the reference cycle. The spur bench's untrimmed readings are taken the same way, so the settled untrimmed difference at 50 % duty is about 150 ps at ss and 61 ps at ff, not the 209 and 74 ps that its readings at 40 and 60 % interpolate to. The code that the search reaches leaves the settled path about 40 ps off at ss. Whether the logic's own search reads the path after that node has settled was not examined. The failure note "The trim bank's off capacitors floated" takes this up, and its fix removes the floating plate.
 
 ## Fix
 
