@@ -15,14 +15,14 @@ The blocks, their ports and their connections are listed in `doc/blocks.md`, the
 
 ## Results
 
-"CI run" is the clean-clone run of `.ci/run` on commit b55866c with an empty HOME and a copy of the shared documents beside the clone, on an 8-core machine (`make test`: the unit tests, the VCO core's own sign-off, then `signoff run -j 8 -v signoff/kalsampleclock.toml`), and the bench named in each row made the figure. The VCO core's sign-off ended SIGNOFF PASS. The main sign-off's spec stage met 48 of its 52 items in 5312 s. The four that miss (release_margin, realign_error, vco_drift and vco_drift_stress, in bold) stand in `signoff/pending`, so it ends SIGNOFF OPEN and is not signed off. All four faults were caught, and `.ci/run` exited 0.
+"CI run" is the clean-clone run of `.ci/run` on commit 608a733 with an empty HOME and a copy of the shared documents beside the clone, on an 8-core machine (`make test`: the unit tests, the VCO core's own sign-off, then `signoff run -j 8 -v signoff/kalsampleclock.toml`), and the bench named in each row made the figure. The VCO core's sign-off ended SIGNOFF PASS. The main sign-off's spec stage met 48 of its 52 items in 3336 s. The four that miss (release_margin, realign_error, vco_drift and vco_drift_stress, in bold) stand in `signoff/pending`, so it ends SIGNOFF OPEN and is not signed off. All four faults were caught, and `.ci/run` exited 0.
 
 | Row | Limit | tt | ss | ff | Source, bench |
 |---|---|---|---|---|---|
 | lock_typical_start | ≥ 1000 ps | 1029.9 |  |  | transistors, loop |
-| lock_typical_final | ≤ 100 ps | 62.5 |  |  | transistors, loop |
-| lock_typical_held | ≤ 10 ps | 8.54 |  |  | transistors, loop |
-| agreement_typical | ≤ 20 % | 7.85 |  |  | model against transistors, loop |
+| lock_typical_final | ≤ 100 ps | 58.1 |  |  | transistors, loop |
+| lock_typical_held | ≤ 10 ps | 9.01 |  |  | transistors, loop |
+| agreement_typical | ≤ 20 % | 7.66 |  |  | model against transistors, loop |
 | power | ≤ 36 mW | 20.55 |  |  | transistors, loop |
 | static_phase_error | ≤ 50 ps | 13.2 | 16.0 | 17.2 | schematic, pfd_cp |
 | static_phase_error_mismatch | ≤ 50 ps, 20 samples | 28.0 |  |  | schematic, pfd_cp, worst sample at tt |
@@ -32,16 +32,16 @@ The blocks, their ports and their connections are listed in `doc/blocks.md`, the
 | vco_stress | ≤ 1.3 V | 1.222 | 1.156 | 1.286 | extracted VCO core, vco_tune |
 | jitter | ≤ 1500 fs (stretch 1200) | 314 |  |  | model, estimate from device noise |
 | doubler_gain (stretch) | ≥ 2 dB | 2.56 |  |  | model |
-| spur_125m, 40 / 60 % duty | ≤ -45 dBc | −83.0 / −88.1 | −84.3 / −88.2 | −79.5 / −86.6 | schematic with the corner's VCO gain, spur |
-| spur_62m5, 40 / 60 % duty | ≤ -40 dBc | −67.8 / −72.7 | −62.8 / −62.7 | −72.2 / −72.3 | schematic with the corner's VCO gain, spur |
+| spur_125m, 40 / 60 % duty | ≤ -45 dBc | −81.0 / −84.9 | −81.7 / −89.6 | −83.6 / −89.2 | schematic with the corner's VCO gain, spur |
+| spur_62m5, 40 / 60 % duty | ≤ -40 dBc | −73.0 / −74.8 | −64.9 / −68.9 | −82.5 / −69.2 | schematic with the corner's VCO gain, spur |
 | bandwidth | 1.2 to 2.8 MHz | 2.29 | 2.50 | 2.14 | model with the corner's filter |
 | phase_margin | ≥ 50° | 59.5 | 56.8 | 59.8 | model with the corner's filter |
 | cold_lock | ≤ 40 µs | 27.14 | 27.14 | 27.14 | model |
 | relock (stretch 0.5 µs, missed) | ≤ 2 µs | 1.128 | 1.976 | 1.216 | model from realign_phases' latest and earliest first errors and its own block runs |
-| lock_start | ≥ 1000 ps | 1103.3 | 1108.5 | 1102.0 | fitted behavioural oscillator and dividers, settle |
-| lock_final | ≤ 100 ps | 52.7 | 75.9 | 30.3 | as above, settle |
-| lock_held | ≤ 10 ps | 7.40 | 6.85 | 5.58 | as above, settle |
-| agreement | ≤ 20 % | 2.78 | 3.57 | 1.97 | model against the settle run |
+| lock_start | ≥ 1000 ps | 1099.4 | 1099.2 | 1099.6 | fitted behavioural oscillator and dividers, settle |
+| lock_final | ≤ 100 ps | 48.8 | 75.4 | 44.3 | as above, settle |
+| lock_held | ≤ 10 ps | 7.31 | 7.09 | 5.66 | as above, settle |
+| agreement | ≤ 20 % | 2.76 | 3.66 | 2.07 | model against the settle run |
 | cycles_count | 31.99 to 32.01 | 32.000 | 32.000 | 32.000 | transistors, cycles |
 | cycles_sign | 1 | 1 | 1 | 1 | transistors, cycles |
 | logic_cases, logic_failures, logic_reset_unknown | ≥ 6, 0, 0 | 42, 0, 0 |  |  | RTL, logic |
@@ -55,17 +55,17 @@ The blocks, their ports and their connections are listed in `doc/blocks.md`, the
 | replica_margin (own) | ≥ 60° | 86.8 | 85.2 | 85.8 | schematic, cp_loop |
 | dummy_margin (own) | ≥ 60° | 71.6 | 73.8 | 69.6 | schematic, cp_loop |
 | sink_margin (own) | ≥ 60° | 116.2 | 110.0 | 124.7 | schematic, cp_loop |
-| ref_loss_hold (own) | ≤ 8 ns | 4.59 | 4.86 | 4.42 | schematic, ref_loss |
+| ref_loss_hold (own) | ≤ 8 ns | 4.59 | 4.84 | 4.41 | schematic, ref_loss |
 | ref_loss_droop (own) | ≤ 3 mV | 1.42 | 0.86 | 2.31 | schematic, ref_loss |
 | release_step (own) | ≤ 20 ps | 4.6 | 6.5 | 3.7 | schematic dividers, ideal tank, divider_release |
 | pump_sign (own) | 1 | 1 | 1 | 1 | transistors, pump_sign |
 | pump_current_up (own) | 380 to 420 µA | 400.8 | 396.2 | 405.8 | schematic, ideal 50 µA bias, cp |
 | pump_current_down (own) | 380 to 420 µA | 400.5 | 396.1 | 405.1 | as above |
 | pump_match (own) | ≤ 5 % | 0.42 | 0.22 | 0.87 | as above |
-| loop_tone (own) | ≤ -60 dBc | −67.41 |  |  | transistors, loop |
-| loop_vbp_ripple (own) | ≤ 1 mV | 0.25 |  |  | transistors, loop |
-| settle_tone (own) | ≤ -60 dBc | −72.6 | −70.7 | −73.5 | fitted behavioural oscillator and dividers, settle |
-| vbp_ripple (own) | ≤ 1 mV | 0.24 | 0.30 | 0.40 | as above, settle |
+| loop_tone (own) | ≤ -60 dBc | −65.27 |  |  | transistors, loop |
+| loop_vbp_ripple (own) | ≤ 1 mV | 0.20 |  |  | transistors, loop |
+| settle_tone (own) | ≤ -60 dBc | −72.5 | −70.8 | −73.5 | fitted behavioural oscillator and dividers, settle |
+| vbp_ripple (own) | ≤ 1 mV | 0.19 | 0.29 | 0.51 | as above, settle |
 | vco_drift (own) | ≥ 0 mV | **−70.0** | **−364.2** | 70.7 | extracted VCO core, coil winding at its temperature coefficient, vco_drift |
 | vco_drift_stress (own) | ≤ 1.3 V | 1.2696 | 1.2183 | **1.3277** | as above |
 
@@ -141,7 +141,7 @@ Each bench writes its own decks and runs ngspice with one thread a run and one f
 | vco_drift | the band found cold at -40 and 105 C, and the rails of bands 0 and 15 | 243 to 261 s |
 | pfd_cp, cp, cp_loop, logic, flow | deck benches of the PFD and pump, RTL cases, OpenROAD flow | |
 
-The CI run took 99.1 min of wall time and 675 CPU minutes (user plus system time of `.ci/run`, 681 % of a core), the spec stage 5312 s at a job count of 8 and the fault stage 572 s. The pump_current_model fault was caught by the bandwidth row (4.17 to 4.29 MHz). The 1-minute load average, sampled every 20 s over the run, averaged 7.3 on the 8 cores. Every figure equals that of the CI run of 0a9b29c, and the vco_drift rows, added later, those of the CI run of 2581629 (95.8 min, 672 CPU minutes on the same machine). The machine was of the slower kind: the loop bench took 3878 s of CPU against 2343 s in the CI run of 4115903, 1.66 times as much. On a machine 1.8 times slower than that of 4115903 the run would take about 108 min, over the 100 min aim and inside the 120 min bound. An earlier clean-clone run of 0a9b29c on the same machine, which shared it with `signoff sim` runs over its last 28 minutes, took 115.4 min. realign_phases takes 267 of the 675 CPU minutes, and at ss its sweep of four release codes, 4620 s of wall time, is the longest path (`signoff/pending`, ci_time).
+The CI run took 62.3 min of wall time and 425 CPU minutes (user plus system time of `.ci/run`, 682 % of a core), the spec stage 3336 s at a job count of 8 and the fault stage 352 s. The pump_current_model fault was caught by the bandwidth row (4.17 to 4.29 MHz). The 1-minute load average, sampled every minute over the run, averaged 8.6 on the 8 cores; the machine also ran a scratch sweep of 128 short refbuf_trim runs at lowered priority (at nice 19 over 30 minutes of it, and at nice 5 over its last 6 minutes). The trim bank's change moved the rows that the trimmed reference feeds: the spur rows, the loop bench's final error, drift and agreement, its tone and vbp ripple, the settle bench's rows, ref_loss_hold at ss and ff, and ref_return's first comparison. Every other figure equals that of the CI run of b55866c. The loop bench took 2639 s of CPU against 2343 s in the CI run of 4115903, 1.13 times as much, so on a machine 1.8 times slower than that of 4115903 the run would take about 100 min, at the 100 min aim and inside the 120 min bound. The CI run of b55866c took 99.1 min on a machine whose loop bench took 1.66 times that of 4115903. realign_phases takes 157 of the 425 CPU minutes, and at ss its sweep of four release codes, 2855 s of wall time, is the longest path (`signoff/pending`, ci_time).
 
 ## Open items
 

@@ -17,7 +17,7 @@ Every figure names its corner, its source and the run that made it. The VCO core
 
 The corners are tt (1.2 V, 27 C), ss (1.14 V, 105 C, slow devices, worst-case resistors and capacitors) and ff (1.26 V, −40 C, fast devices, best-case resistors and capacitors).
 
-"CI run" is the clean-clone run of `.ci/run` on commit b55866c with an empty HOME (8 cores of the slower kind, 99.1 min of wall time and 675 CPU minutes, spec stage 5312 s, fault stage 572 s). Every figure equals that of the CI run of 0a9b29c, and the vco_drift rows those of the CI run of 2581629. It runs `make test`, which signs off the VCO core with `signoff/vco_core.toml` and then the whole design with `signoff run -v signoff/kalsampleclock.toml`, and the bench named in each row made the figure. Its verdict is SIGNOFF PASS for the VCO core and SIGNOFF OPEN for the whole design: 48 of 52 spec items met, all four faults caught, exit status 0. The rows that are not met and the parts that are not built are listed with their reasons and best figures in `signoff/pending`, and in words at the end of this sheet.
+"CI run" is the clean-clone run of `.ci/run` on commit 608a733 with an empty HOME (8 cores, 62.3 min of wall time and 425 CPU minutes, spec stage 3336 s, fault stage 352 s). The figures that the trimmed reference feeds (spur, loop, settle, ref_loss_hold at ss and ff, ref_return) come from that run; every other figure equals that of the CI run of b55866c. It runs `make test`, which signs off the VCO core with `signoff/vco_core.toml` and then the whole design with `signoff run -v signoff/kalsampleclock.toml`, and the bench named in each row made the figure. Its verdict is SIGNOFF PASS for the VCO core and SIGNOFF OPEN for the whole design: 48 of 52 spec items met, all four faults caught, exit status 0. The rows that are not met and the parts that are not built are listed with their reasons and best figures in `signoff/pending`, and in words at the end of this sheet.
 
 ## Operating conditions
 
@@ -57,8 +57,8 @@ The pump scales its 400 µA by 0.5, 0.75, 1 and 1.5 with icp. The filter is an r
 | Smallest adjacent band overlap | ≥ 30 % | 56.5 | 49.4 | 61.9 | extracted | vco_tune |
 | Largest thin-oxide stress in the VCO | ≤ 1.3 V | 1.222 | 1.156 | 1.286 | extracted | vco_tune |
 | Integrated jitter, 10 kHz to 20 MHz (stretch 1.2 ps) | ≤ 1.5 ps | 314 fs | | | model, an estimate from device noise | model |
-| Spur at 125 MHz, 40 / 60 % reference duty, after trim | ≤ −45 dBc | −83.0 / −88.1 | −84.3 / −88.2 | −79.5 / −86.6 | schematic with the corner's VCO gain | spur |
-| Spur at 62.5 MHz, 40 / 60 % reference duty, after trim | ≤ −40 dBc | −67.8 / −72.7 | −62.8 / −62.7 | −72.2 / −72.3 | schematic with the corner's VCO gain | spur |
+| Spur at 125 MHz, 40 / 60 % reference duty, after trim | ≤ −45 dBc | −81.0 / −84.9 | −81.7 / −89.6 | −83.6 / −89.2 | schematic with the corner's VCO gain | spur |
+| Spur at 62.5 MHz, 40 / 60 % reference duty, after trim | ≤ −40 dBc | −73.0 / −74.8 | −64.9 / −68.9 | −82.5 / −69.2 | schematic with the corner's VCO gain | spur |
 | Static phase error, no trim, worst of vc at 0.35, 0.5 and 0.65 VDD | ≤ 50 ps | 13.2 | 16.0 | 17.2 | schematic | pfd_cp |
 | Static phase error, worst of 20 mismatch samples | ≤ 50 ps | 28.0 | | | schematic | pfd_cp |
 | Closed-loop bandwidth | 1.2 to 2.8 MHz | 2.29 | 2.50 | 2.14 | model with the corner's filter | model |
@@ -67,13 +67,13 @@ The pump scales its 400 µA by 0.5, 0.75, 1 and 1.5 with icp. The filter is an r
 | Relock after 100 µs standby, from the wake request (stretch 0.5 µs) | ≤ 2 µs | 1.128 | 1.976 | 1.216 | model from the latest and earliest first errors of the whole-cycle sweep, with the corner's block figures | realign_phases |
 | Power of the loop with the output buffer | ≤ 36 mW | 20.55 | | | transistors | loop |
 | Phase error at the first comparison | ≥ 1000 ps | 1030 | | | transistors | loop |
-| Largest error, last 16 comparisons | ≤ 100 ps | 62.5 | | | transistors | loop |
-| Pair-mean drift, last 8 pairs | ≤ 10 ps | 8.54 | | | transistors | loop |
-| Model against transistors, phase step | ≤ 20 % | 7.85 | | | model and transistors | loop |
-| Phase error at the first comparison, settling run | ≥ 1000 ps | 1103 | 1109 | 1102 | schematic, behavioural VCO and dividers fitted to the lock search | settle |
-| Largest error, last 16 comparisons, settling run | ≤ 100 ps | 52.7 | 75.9 | 30.3 | as above | settle |
-| Pair-mean drift, settling run | ≤ 10 ps | 7.40 | 6.85 | 5.58 | as above | settle |
-| Model against the settling run | ≤ 20 % | 2.78 | 3.57 | 1.97 | model and schematic | settle |
+| Largest error, last 16 comparisons | ≤ 100 ps | 58.1 | | | transistors | loop |
+| Pair-mean drift, last 8 pairs | ≤ 10 ps | 9.01 | | | transistors | loop |
+| Model against transistors, phase step | ≤ 20 % | 7.66 | | | model and transistors | loop |
+| Phase error at the first comparison, settling run | ≥ 1000 ps | 1099 | 1099 | 1100 | schematic, behavioural VCO and dividers fitted to the lock search | settle |
+| Largest error, last 16 comparisons, settling run | ≤ 100 ps | 48.8 | 75.4 | 44.3 | as above | settle |
+| Pair-mean drift, settling run | ≤ 10 ps | 7.31 | 7.09 | 5.66 | as above | settle |
+| Model against the settling run | ≤ 20 % | 2.76 | 3.66 | 2.07 | model and schematic | settle |
 | VCO periods per feedback period, ten cycles | 31.99 to 32.01 | 32.000 | 32.000 | 32.000 | transistors | cycles |
 | Correction sign from early and late edges | 1 | 1 | 1 | 1 | transistors | cycles |
 | Logic cases, failures, unknown outputs after reset | ≥ 6, 0, 0 | 42, 0, 0 | | | RTL | logic |
@@ -94,20 +94,20 @@ The doubler's in-band gain at 100 kHz against the same loop at 62.5 MHz and N = 
 | Replica loop phase margin, worst of vc 0.35, 0.5, 0.65 VDD | ≥ 60° | 86.8 | 85.2 | 85.8 | schematic | cp_loop |
 | Dummy buffer phase margin, same points | ≥ 60° | 71.6 | 73.8 | 69.6 | schematic | cp_loop |
 | Sink amplifier loop phase margin, same points | ≥ 60° | 116.2 | 110.0 | 124.7 | schematic | cp_loop |
-| Hold after a lost reference | ≤ 8 ns | 4.59 | 4.86 | 4.42 | transistors | ref_loss |
+| Hold after a lost reference | ≤ 8 ns | 4.59 | 4.84 | 4.41 | transistors | ref_loss |
 | C1 move after a lost reference | ≤ 3 mV | 1.42 | 0.86 | 2.31 | transistors | ref_loss |
 | Release step error, each code against one VCO cycle | ≤ 20 ps | 4.6 | 6.5 | 3.7 | schematic | divider_release |
 | Pump sign at the loop level | 1 | 1 | 1 | 1 | transistors | pump_sign |
 | Pump source current, code 2, vc 0.6 V, ideal 50 µA bias | 380 to 420 µA | 400.8 | 396.2 | 405.8 | schematic | cp |
 | Pump sink current, same point | 380 to 420 µA | 400.5 | 396.1 | 405.1 | schematic | cp |
 | Pump source-sink match over vc 0.3 V to VDD − 0.3 V | ≤ 5 % | 0.42 | 0.22 | 0.87 | schematic | cp |
-| Largest deterministic tone of the settled whole transistor loop | ≤ −60 dBc | −67.41 at 4.03 MHz (fb edges; vtune −79.45) | | | transistors | loop |
-| Largest deterministic tone of the settling run | ≤ −60 dBc | −72.6 at 11.1 MHz | −70.7 at 8.8 MHz | −73.5 at 10.7 MHz | schematic, behavioural VCO | settle |
+| Largest deterministic tone of the settled whole transistor loop | ≤ −60 dBc | −65.27 at 5.00 MHz (fb edges; vtune −72.38) | | | transistors | loop |
+| Largest deterministic tone of the settling run | ≤ −60 dBc | −72.5 at 11.0 MHz | −70.8 at 9.0 MHz | −73.5 at 10.5 MHz | schematic, behavioural VCO | settle |
 | vco_drift, smallest distance of a window-end lock moved between −40 and 105 C from the ends of the control range | ≥ 0 mV | −70.0 | −364.2 | 70.7 | extracted, coil winding at its temperature coefficient, CI run | vco_drift |
 | vco_drift_stress, thin-oxide stress at the rails of bands 0 and 15 at −40 and 105 C, same coil | ≤ 1.3 V | 1.2696 | 1.2183 | 1.3277 | as above | vco_drift |
-| vbp sampled once a comparison, peak to peak | ≤ 1 mV | 0.25 (loop), 0.24 (settle) | 0.30 (settle) | 0.40 (settle) | transistors and schematic | loop and settle |
+| vbp sampled once a comparison, peak to peak | ≤ 1 mV | 0.20 (loop), 0.19 (settle) | 0.29 (settle) | 0.51 (settle) | transistors and schematic | loop and settle |
 
-A tone of the loop bench is read over the last 512 ns of a noiseless run, so it is deterministic and is not random jitter; the loop and settle benches print the deterministic jitter that it implies (24 fs for the loop at tt).
+A tone of the loop bench is read over the last 512 ns of a noiseless run, so it is deterministic and is not random jitter; the loop and settle benches print the deterministic jitter that it implies (31 fs for the loop at tt).
 
 ## Wake and realignment
 
@@ -125,8 +125,8 @@ On a wake the logic releases div16_tspc and div2_cml on the rising ref2x edge af
 | Runt window of div2_core against the release, source phase | 263.0 to 275.6° | 146.2 to 237.7° | 42.2 to 45.0° | schematic, CI run, realign_phases |
 | Wake request to the first comparison | 0.288 µs | 0.288 µs | 0.288 µs | RTL waits, CI run, model |
 | VCO start from en, and its margin to the wake wait | 54 ns, 58 ns | 85 ns, 27 ns | 37 ns, 75 ns | extracted, CI run, model |
-| First comparison after a reference return, at the calibrated code 4 | 2.6 ps | | | transistors, CI run, ref_return |
-| Hold release after the reference returns | 124.1 ns | | | transistors, CI run, ref_return |
+| First comparison after a reference return, at the calibrated code 4 | −6.4 ps | | | transistors, CI run, ref_return |
+| Hold release after the reference returns | 124.2 ns | | | transistors, CI run, ref_return |
 
 The wake bench runs the whole pll subcircuit and realign from standby at the RTL's waits and restarts the tank at four phases. It runs outside CI (`signoff sim` on commit 7bca034, whose circuits and waits are those of the CI run). At ss the VCO started 89 ns after en and the pump's bias settled within 5 mV 60 ns after the hold release, against waits of 112 and 80 ns; at ff 37 and 28 ns. Those runs used duty code 0, and their first fb edges came about 160 ps (ss) and 75 ps (ff) later than the block runs at the same codes. Single runs at one start phase (`doc/failures/wake-first-edge-offset.md`) trace 147.0 and 59.8 ps of that to the untrimmed alternation of ref2x, which the wake bench now removes by presetting the trimmed code, and the rest (+25.3 ps at ss, +6.9 ps at ff) to the doubler's ref2x edge and the PFD's load on fb, the delay that realign_phases now carries.
 
@@ -152,7 +152,7 @@ Each block bench ran with `signoff sim signoff/kalsampleclock.toml BENCH --corne
 |---|---|---|---|---|
 | Bias output current, each port | 50.3 µA | 42.6 µA | 59.5 µA | bias |
 | Bias start-up to 90 %, and wake to 90 % | 908 ns, 607 ns | 912 ns, 662 ns | 906 ns, 592 ns | bias |
-| Trim step per LSB, ref_clk delay | 19.0 ps, 140 ps | 23.8 ps, 182 ps | 14.9 ps, 110 ps | refbuf_trim |
+| Trim step per LSB, ref_clk delay (bank of 608a733, see below) | 19.3 ps, 140 ps | 24.2 ps, 182 ps | 15.1 ps, 110 ps | refbuf_trim |
 | Doubler delay (ref2x pulse width) | 1.40 ns | 1.94 ns | 1.03 ns | doubler |
 | PFD reset pulse, design target 150 to 250 ps | 282 ps | 386 ps | 203 ps | pfd |
 | R1 branch at 1 MHz, total C | 3875 Ω, 138.6 pF | 4458 Ω, 152.4 pF | 3479 Ω, 124.9 pF | lpf |
@@ -164,7 +164,7 @@ Each block bench ran with `signoff sim signoff/kalsampleclock.toml BENCH --corne
 | Window comparator trip points, fraction of VDD | 0.349 / 0.647 | 0.348 / 0.646 | 0.349 / 0.647 | vtune_window |
 | realign release of the dividers after its ref2x edge | 78.5 ps | 109.0 ps | 58.2 ps | realign |
 
-The PFD block bench drives the PFD alone from ideal edges, so its reset pulse differs from the model bench's, which runs it from the doubler.
+The trim step row comes from the refbuf_trim bench run with `signoff sim` in a scratch copy whose refbuf_trim equals that of commit 608a733, after the bank's off capacitors were shorted to the ramp node (failure note "The trim bank's off capacitors floated"); its smaller range is 2.39, 2.96 and 1.89 ns at tt, ss and ff. The PFD block bench drives the PFD alone from ideal edges, so its reset pulse differs from the model bench's, which runs it from the doubler.
 
 ## Supply current at tt
 
@@ -183,9 +183,9 @@ div2_retime dumps div2_core's reset current to vdd while it runs, which raised t
 ## Plots
 
 - `doc/vco_layout.png`: the drawn VCO core, written by `make layout` (`layout/snapshot.py`) in the CI run.
-- `doc/tuning_curves.png`: the 16 bands at tt, ss and ff (extracted, the tuning tables of vco_tune in the CI run).
-- `doc/lock_transient.png`: the whole transistor loop at tt with the pump's vbp and replica drain (loop bench in the CI run; the run does not save the sink amplifier's bias).
-- `doc/phase_noise.png`: output phase noise by source at tt with the integrated jitter (model in the CI run, an estimate from device noise).
+- `doc/tuning_curves.png`: the 16 bands at tt, ss and ff (extracted, the tuning tables of vco_tune in the clean-clone CI run of 94158c0; not redrawn since).
+- `doc/lock_transient.png`: the whole transistor loop at tt with the pump's vbp and replica drain (loop bench in the CI run, drawn by `doc/plots.py lock` from its record; the run does not save the sink amplifier's bias).
+- `doc/phase_noise.png`: output phase noise by source at tt with the integrated jitter (model in the clean-clone CI run of 94158c0, an estimate from device noise; not redrawn since).
 
 ## Rows not met
 
@@ -196,4 +196,4 @@ Four rows are not met, and each stands in `signoff/pending` with its best figure
 - vco_drift reads −70.0 mV at tt and −364.2 mV at ss against at least 0 (+70.7 mV at ff). Three attempts are recorded (a tail current proportional to absolute temperature, varactor taps that fall as the die heats, and those taps with a lower top tap), and none met it at ss.
 - vco_drift_stress reads 1.3277 V at ff against at most 1.3 V. Three attempts are recorded, and each one that met it cost a row that is met now (vco_drift at ff, or band_lock_step at ss).
 
-The stretch row relock_stretch (0.5 µs) is missed at every corner (1.128 to 1.976 µs), and the jitter stretch row (1.2 ps) is met at tt (314 fs). The PFD reset pulse runs past its design target at tt and ss. The coil model keeps its 27 C resistance outside the vco_drift bench. The extracted VCO core's floating rppd bodies are tied to ground by signoff (a tool item with a check that stands in), and the realign and div2_release_runt items stand behind the two release rows. At the crossings the block benches and realign_phases ran at all four corners, where release_margin reads 70.3, 40.8, 0 and 25.3° and realign_error 589.7, 388.6, 382.7 and 225.6 ps at slow and cold, fast and hot with low supply, ss devices with bcs passives and ff devices with wcs passives (`doc/crossings.md`), and the CI run would be over its 100 min aim on a machine 1.8 times slower than that of the CI run of 4115903.
+The stretch row relock_stretch (0.5 µs) is missed at every corner (1.128 to 1.976 µs), and the jitter stretch row (1.2 ps) is met at tt (314 fs). The PFD reset pulse runs past its design target at tt and ss. The coil model keeps its 27 C resistance outside the vco_drift bench. The extracted VCO core's floating rppd bodies are tied to ground by signoff (a tool item with a check that stands in), and the realign and div2_release_runt items stand behind the two release rows. At the crossings the block benches and realign_phases ran at all four corners, where release_margin reads 70.3, 40.8, 0 and 25.3° and realign_error 589.7, 388.6, 382.7 and 225.6 ps at slow and cold, fast and hot with low supply, ss devices with bcs passives and ff devices with wcs passives (`doc/crossings.md`), and the CI run would take about 100 min, at its aim, on a machine 1.8 times slower than that of the CI run of 4115903.

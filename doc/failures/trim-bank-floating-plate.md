@@ -26,4 +26,6 @@ Tried on the way, each with `signoff sim` of the refbuf_trim bench in scratch co
 
 In the transmission gates the PMOS halves added to each small group's off residual, so the small groups' steps fell short and the step at bit 2 was 1.4 units. Without them, the kept bank at ss moves the duty difference by 44.8, 50.1 and 44.8 ps for codes 0 to 3. The scratch bench of the symptom, run on the kept bank, reads the same difference in the second period and 480 ns later within 0.1 ps at ss (codes 0 and 1), and the fixed group's plate of the rising-edge bank at ss runs from +0.111 to +1.126 V in every period from 22 ns to 480 ns. The trim searches at tt, ss and ff reach codes 2, 2 and 1.
 
-Not run: the whole loop, wake and spur benches on the kept bank before its CI run, and a sweep of all 256 codes.
+A second scratch bench read the duty difference at all 128 magnitudes with the sign at 0, at tt, on the kept bank: it rises with every code, by 40.1 ps a code on average, 35.1 ps at its smallest (code 6 to 7) and 54.0 ps at its largest (code 111 to 112).
+
+Not run: the whole loop, wake and spur benches on the kept bank before its CI run (the CI run of commit 608a733 ran them after), the other sign and the other corners of the code sweep.
