@@ -25,14 +25,21 @@ unit: venv
 # back into devices, which both configurations simulate
 LAYOUT_PYTHON ?= $(PYTHON_EXE)
 
-gds:
-	mkdir -p build/layout
-	$(LAYOUT_PYTHON) layout/vco_core.py build/layout/vco.gds
+VCO_GDS := build/layout/vco.gds
+VCO_NETLIST := build/layout/vco.spice
 
-layout: venv gds
+$(VCO_GDS): layout/vco_core.py
+	mkdir -p build/layout
+	$(LAYOUT_PYTHON) layout/vco_core.py $@
+
+$(VCO_NETLIST): $(VCO_GDS) layout/merge_fingers.py signoff/vco_core.toml $(VENV)/ready
 	$(SIGNOFF) extract signoff/vco_core.toml vco -D folded=
-	$(PYTHON) layout/merge_fingers.py build/extracted/vco.spice build/layout/vco.spice
-	$(LAYOUT_PYTHON) layout/snapshot.py build/layout/vco.gds doc/vco_layout.png
+	$(PYTHON) layout/merge_fingers.py build/extracted/vco.spice $@
+	$(LAYOUT_PYTHON) layout/snapshot.py $(VCO_GDS) doc/vco_layout.png
+
+gds: $(VCO_GDS)
+
+layout: $(VCO_NETLIST)
 
 signoff: layout
 	$(SIGNOFF) run -j 3 -v signoff/vco_core.toml
@@ -49,14 +56,14 @@ bench: layout
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # the whole transistor loop at typical, run until settled (about 1.1 h of CPU), and its lock transient
-loop: venv
+loop: layout
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt
 	$(PYTHON) doc/plots.py lock build/signoff/kalsampleclock.sim.loop/spec/loop/tt/loop/run.raw doc/lock_transient.png
 
 # each sim clears the bench's run folder, so every corner's table is copied out first
 TUNE_RUNS := build/signoff/kalsampleclock.sim.vco_tune/spec/vco_tune
 
-plots: venv
+plots: layout
 	for corner in tt ss ff; do \
 		$(SIGNOFF) sim $(CONFIG) vco_tune --corner $$corner || exit 1; \
 		mkdir -p build/tuning/$$corner && cp $(TUNE_RUNS)/$$corner/tuning.csv build/tuning/$$corner/ || exit 1; \
