@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had only the specification, the locked limits and the plan, and each finding was worked through as a concrete failing case. The first nine findings (R1 to R9) were fixed in the plan before any circuit was drawn. The cases C1 to C5 came from a second reading of the plan and are being run against the circuits as they are built. D1 to D9 came from reading the first transistor loop against the parts still to come, hunting faults between blocks in mode changes and at limits. E1 to E13 came from a third reading of the signed-off design, in which the pump and filter were also simulated alone. G1 to G7, H1 and H2 came from a fourth reading, of the wake and holdover design, with a logic bench that the project had not seen. J1 to J5 came from a fifth reading, of the retimed release and the logic's new paths, with the CI run's records and small decks of the dividers at three corners. A finding stays open until the test or run in its last column exists and passes. Where that run is not built yet, the row in ``signoff/pending`` that stands for it is named.
+The plan was reviewed before design work by readers who had only the specification, the locked limits and the plan, and each finding was worked through as a concrete failing case. The first nine findings (R1 to R9) were fixed in the plan before any circuit was drawn. The cases C1 to C5 came from a second reading of the plan and are being run against the circuits as they are built. D1 to D9 came from reading the first transistor loop against the parts still to come, hunting faults between blocks in mode changes and at limits. E1 to E13 came from a third reading of the signed-off design, in which the pump and filter were also simulated alone. G1 to G7, H1 and H2 came from a fourth reading, of the wake and holdover design, with a logic bench that the project had not seen. J1 to J5 came from a fifth reading, of the retimed release and the logic's new paths, with the CI run's records and small decks of the dividers at three corners. K1 to K6 came from a sixth reading, of the planned redesign of div2_cml's release (tail sources under the clock pairs, a reset current steered by rel[0], two retime pairs, reset_en and a 16-step release code), with the netlists, the sequencer and realign_phases as landed. It ran no simulation, and its figures marked as estimates are hand calculations. K3 and K4 were checked with the model's relock code on the block figures that realign_phases printed in the clean-clone CI run of 97602fd. The redesign is not built, so K1 to K6 are open. A finding stays open until the test or run in its last column exists and passes. Where that run is not built yet, the row in ``signoff/pending`` that stands for it is named.
 
 .. list-table::
    :header-rows: 1
@@ -56,7 +56,7 @@ The plan was reviewed before design work by readers who had only the specificati
      - The bench list undercounted CI time (40 to 45 min against 30).
      - minor
      - Lean block runs per bench, the loop bench timed on a 20 ns slice before it is fixed, faults aimed at short benches.
-     - CI run with each bench's wall time recorded in the README.
+     - CI run with each bench's CPU time recorded in the design manual (``doc/manual.md``, benches and run time).
    * - C1
      - A window flag of "up and dn both low 300 ps after ref2x" passes a 3 ns early feedback edge and fails a good lock when the reset pulse is 250 ps.
      - serious
@@ -211,7 +211,7 @@ The plan was reviewed before design work by readers who had only the specificati
      - No circuit fault moved a row of the model. The pump current fault had been re-aimed at the pump current row of the ``cp`` bench.
      - serious
      - The pump current fault, three times the always-on leg of the pump's input mirror, is aimed at the ``bandwidth`` row of the ``model`` bench again, and that bench is kept short for it (H2).
-     - The fault stage of CI. On a patched copy of commit 52ba5bb the model bench at tt reads 778 µA of pump current and a bandwidth of 4.40 MHz against 1.2 to 2.8 MHz, and the row fails (README, model fault).
+     - The fault stage of CI. On a patched copy of commit 52ba5bb the model bench at tt reads 778 µA of pump current and a bandwidth of 4.40 MHz against 1.2 to 2.8 MHz, and the row fails (design manual, benches and run time).
    * - G5
      - The wake bench could write a table that the model refused: a run starting at code 1 that moved wrote four rows at each code, and the model's rule for the calibrated code failed on the tie, at tt too, since tt pooled every corner.
      - minor
@@ -236,7 +236,7 @@ The plan was reviewed before design work by readers who had only the specificati
      - A phase sweep in the model bench, 16 phases refined at 1° near the wrap of the cycle, is about 37 releases a corner. As the pump current fault reruns that bench at three corners after the rows, it would put CI at 110 to 135 minutes.
      - serious for CI
      - The model bench takes four tank phases and the one-cycle bound, and each code that the search visits costs four release runs, four at a time. The fine sweeps belong to a bench of their own (``realign_phases``). Since J1 the model bench runs no release trials at all.
-     - ``cpu_s`` and ``realign_cpu_s`` printed by the ``model`` bench: 113 to 124 s of CPU for the release runs and 357 to 425 s for the bench at the three corners in ``signoff sim`` on commit 52ba5bb (README, relock and cold lock in the model). The fault stage has not been timed in CI since.
+     - ``cpu_s`` and ``realign_cpu_s`` printed by the ``model`` bench: 113 to 124 s of CPU for the release runs and 357 to 425 s for the bench at the three corners in ``signoff sim`` on commit 52ba5bb (design manual, cold lock). The fault stage has not been timed in CI since.
    * - J1
      - The relock row read met at ss from a bound that the project's own sweep refutes. The model bench bounded the first error by one VCO cycle around four tank phases (+146.1 and −166.2 ps at code 5) and read 1.304 µs, while realign_phases at ss puts it between −127.8 and +609.6 ps over the cycle, because a runt window of about 17° of the 360 remains. From +609.6 ps the model's relock gives 1.960 µs, and with the 160 ps by which the whole-pll wake bench led the block runs at ss, 2.07 µs.
      - serious
@@ -262,3 +262,33 @@ The plan was reviewed before design work by readers who had only the specificati
      - serious at the crossing
      - realign_phases runs the sampler bench's own window search at its corner for the calibration's tie rule, and its record runs to the last first edge that its measurement accepts, half a ref2x period past the compared edge. The code range at slow and cold goes with the release redesign (J2).
      - realign_phases at every corner of the sign-off (``sampler_window_ps`` printed). Item ``crossings`` in ``signoff/pending``: the block benches have run at the crossing corners (``doc/crossings.md``), realign_phases has not.
+   * - K1
+     - A tail source under div2_core's clock pairs, with the clock gates biased from the mirror diode as today, has no headroom at ss, 1.14 V, −40 C. At the clock crossing the tail node sits a few tens of mV to 0.1 V where the tail needs about 0.15 V, so the latch runs at about half current, as the first div2_core with a tail did (``doc/failures``, div2 headroom). Raising the bias alone leaves about 90 mV between the tail's and the clock device's saturation, and the stack takes 1.03 to 1.14 V before any clock swing (estimate).
+     - serious
+     - Not built. The clock gates are biased from a replica of a clock device stacked on a tail replica, the tails are sized for about 0.1 V, and the swing is set near 0.33 V.
+     - Open. A reset_hold deck at ss, 1.14 V, −40 C and at ff, 1.26 V, reporting each tail's voltage, and the ``div2_cml`` block bench at the four crossing corners, once the redesign is built. Neither has run.
+   * - K2
+     - A reset current of twice the tail into the 780 Ω loads collapses the held node and brings back a first crossing that moves with the corner. Held at ss, 1.14 V, −40 C in the master's transparent half, the output must sit at VDD − 2S, 0.14 to 0.36 V, against about 0.45 V that the reset stack needs, so the mirror delivers 1.4 to 1.8 times the tail and the held differential at S = 0.5 V is 0.2 V, under half the swing. In the opaque half, where the release is placed, the node falls to 0.1 to 0.2 V, and the master's first crossing after the release takes 70 to 115 ps against a 122.5 ps half cycle at 4.08 GHz (estimate).
+     - serious
+     - Not built. The reset current goes into the master alone, since the slave follows a held master, its outputs are clamped no lower than VDD − 2S with S near 0.33 V, and the reset source is switched at its mirror gate.
+     - Open. A reset_hold deck reading the delivered reset current and the held node's minimum, and the master's first crossing against its clock edge at every corner in ``realign_phases``, once the redesign is built. Neither has run.
+   * - K3
+     - The release code is calibrated once, at cold lock, while the dividers' latency from the release moves by about 1 ns with temperature. At ss, a cold lock at −40 C picks a code for about 10.0 ns of latency, and at 105 C ``realign_phases`` reads +0.87 to +1.11 ns at code 1 against about +2.09 ns at −40 C. After 100 µs of standby the first fb edge of a wake at 105 C then comes about 1 ns early, and relock from 1 ns takes 2.19 µs by the model's relock code at ss, past 2 µs. The design as built has the same fault. The relock figures were computed with the model's relock code on the block figures that ``realign_phases`` printed in the clean-clone CI run of 97602fd.
+     - serious
+     - Not built. The sequencer keeps the code centred as the temperature moves: it steps the stored code by one at each wake where the first comparisons after the release agree on their sign, with trial releases at standby entry where a step per wake is too slow. Until then the relock row holds only for a code calibrated at the temperature of the wake, as the datasheet states.
+     - Open. A run that calibrates at ss, −40 C and releases at ss, 105 C, and the reverse, with relock read from that first error, and a logic case in which the first comparisons stay late over several wakes and the code follows. Neither exists yet.
+   * - K4
+     - The relock budget of 1.1 to 1.3 µs does not follow from its own terms. At the realign_error limit of 300 ps the model's relock code gives 1.62 µs at ss, 1.42 µs at tt and 1.31 µs at ff, and 1.3 µs at every corner needs the first error within about ±150 ps (1.29 µs at ss), on the block figures of the CI run of 97602fd.
+     - moderate
+     - Not built. The budget is restated with these figures, and relock is read from the measured worst errors of ``realign_phases`` at the tracked code of K3.
+     - Open. Rows ``relock`` and ``relock_stretch`` of ``realign_phases`` at three corners in CI on the tracked code, after the redesign and K3's change.
+   * - K5
+     - ``realign_phases`` will not fall to its planned 15 to 25 min a corner after the redesign. With no runt window the delay sweep still takes about 20 runs and the offset pairs 4, and a binary search over 16 codes at 8 phases each adds 32 to 40 runs, 56 to 64 in all, at about 50 s a run at ff, so 45 to 60 min a corner, while div2_core now switches through the 13 ns before each release.
+     - moderate, CI time
+     - Not built. The search's intermediate codes run at two phases 180° apart and only its last two codes at every phase, each run ends at its first fb edge, the release comes near 5 ns into the run, and the bench prints its run count beside its CPU time.
+     - Open. The CI run's wall time in README and ``realign_phases``' CPU time and run count in the design manual's bench table, from the first CI run after the change.
+   * - K6
+     - A second retime pair loads the tank where the tuning margin is least. Each femtofarad on each tank node lowers the top of the range by about 0.75 MHz, the least margin found at the crossings is 36 MHz at the top with ff devices and wcs passives, and a second pair with clock coupling of its own adds about 12 fF, 9 MHz.
+     - minor
+     - Not built. The second pair shares the first pair's clock coupling.
+     - Open. ``vco_tune`` at the four crossing corners after the change.

@@ -10,14 +10,14 @@ Every figure names its corner, its source and the run that made it. The VCO core
 |---|---|
 | extracted | the drawn VCO core's extracted netlist (capacitance only) |
 | schematic | ngspice on the hand-written netlists of the other blocks, with junction areas and estimated wire loads |
-| transistors | every block as transistors, the VCO core extracted |
+| transistors | every block as transistors, the VCO core extracted and the other blocks schematic |
 | model | the phase-domain model in `model/`, with the parameters that the same bench measures on the same blocks at that corner |
 | RTL | the SystemVerilog of `pll_ctrl` in Icarus |
 | flow | `pll_ctrl` placed and routed by the stock OpenROAD flow |
 
 The corners are tt (1.2 V, 27 C), ss (1.14 V, 105 C, slow devices, worst-case resistors and capacitors) and ff (1.26 V, −40 C, fast devices, best-case resistors and capacitors).
 
-"CI run" is the clean-clone run of `.ci/run` on commit 608a733 with an empty HOME (8 cores, 62.3 min of wall time and 425 CPU minutes, spec stage 3336 s, fault stage 352 s). The figures that the trimmed reference feeds (spur, loop, settle, ref_loss_hold at ss and ff, ref_return) come from that run; every other figure equals that of the CI run of b55866c. It runs `make test`, which signs off the VCO core with `signoff/vco_core.toml` and then the whole design with `signoff run -v signoff/kalsampleclock.toml`, and the bench named in each row made the figure. Its verdict is SIGNOFF PASS for the VCO core and SIGNOFF OPEN for the whole design: 48 of 52 spec items met, all four faults caught, exit status 0. The rows that are not met and the parts that are not built are listed with their reasons and best figures in `signoff/pending`, and in words at the end of this sheet.
+"CI run" is the clean-clone run of `.ci/run` on commit 97602fd with an empty HOME and a copy of the shared documents beside the clone (8 cores, 57.6 min of wall time and 405 CPU minutes, spec stage 3076 s, fault stage 334 s). It runs `make test`, which signs off the VCO core with `signoff/vco_core.toml` and then the whole design with `signoff run -v signoff/kalsampleclock.toml`, and the bench named in each row made the figure. Its verdict is SIGNOFF PASS for the VCO core and SIGNOFF OPEN for the whole design: 48 of 52 spec items met, all four faults caught, exit status 0. Its row values equal those of the clean-clone CI run of 608a733 row for row, and 97602fd changed no circuit or bench after 608a733. The figures that the benches print beside the rows (the loop, wake and realignment tables below) are those of the CI run of 608a733 where the trimmed reference feeds them, and otherwise equal those of the CI run of b55866c. The rows that are not met and the parts that are not built are listed with their reasons and best figures in `signoff/pending`, and in words at the end of this sheet.
 
 ## Operating conditions
 
@@ -49,6 +49,8 @@ The corners are tt (1.2 V, 27 C), ss (1.14 V, 105 C, slow devices, worst-case re
 The pump scales its 400 µA by 0.5, 0.75, 1 and 1.5 with icp. The filter is an rppd R1 in series with the hold switch, cap_cmim C1 and C2, and an R3–C3 ripple pole. The VCO has 16 bands, band 0 lowest, in a binary cap_cmim bank. The duty trim has a sign and a 7-bit magnitude; duty7 = 1 delays the rising edges of the trimmed reference and advances the falling edges.
 
 ## Specification rows
+
+Every figure in this table is from the CI run.
 
 | Row | Limit | tt | ss | ff | Source | Bench |
 |---|---|---|---|---|---|---|
@@ -83,20 +85,22 @@ The doubler's in-band gain at 100 kHz against the same loop at 62.5 MHz and N = 
 
 ## Project rows
 
+Every figure in this table is from the CI run.
+
 | Row | Limit | tt | ss | ff | Source | Bench |
 |---|---|---|---|---|---|---|
 | release_margin, tank phase from the retimed release to div2_core's runt window | ≥ 90° | 83.0 | 120.9 | 40.8 | schematic, tank-like source | realign_phases |
 | realign_error, worst first fb error over the source phase at the calibrated code | ≤ 300 ps | 133.0 (code 4) | 635.7 (code 5) | 201.3 (code 3) | schematic, tank-like source | realign_phases |
-| PFD pulses before the hold release on a reference return | 0 | 0 | | | transistors | ref_return |
-| Pump settle margin before the first comparison after a return | ≥ 0 ns | 68 | | | transistors | ref_return |
+| PFD pulses before the hold release on a reference return | 0 | 0 | | | schematic, dividers as a delay at the calibrated code | ref_return |
+| Pump settle margin before the first comparison after a return | ≥ 0 ns | 68 | | | as above | ref_return |
 | Lock voltage step between adjacent bands | ≤ 0.32 V | 0.287 | 0.305 | 0.252 | extracted | vco_tune |
 | Trim polarity, 40 / 60 % duty | 1 | 1 / 1 | 1 / 1 | 1 / 1 | schematic | spur |
 | Replica loop phase margin, worst of vc 0.35, 0.5, 0.65 VDD | ≥ 60° | 86.8 | 85.2 | 85.8 | schematic | cp_loop |
 | Dummy buffer phase margin, same points | ≥ 60° | 71.6 | 73.8 | 69.6 | schematic | cp_loop |
 | Sink amplifier loop phase margin, same points | ≥ 60° | 116.2 | 110.0 | 124.7 | schematic | cp_loop |
-| Hold after a lost reference | ≤ 8 ns | 4.59 | 4.84 | 4.41 | transistors | ref_loss |
-| C1 move after a lost reference | ≤ 3 mV | 1.42 | 0.86 | 2.31 | transistors | ref_loss |
-| Release step error, each code against one VCO cycle | ≤ 20 ps | 4.6 | 6.5 | 3.7 | schematic | divider_release |
+| Hold after a lost reference | ≤ 8 ns | 4.59 | 4.84 | 4.41 | schematic | ref_loss |
+| C1 move after a lost reference | ≤ 3 mV | 1.42 | 0.86 | 2.31 | schematic | ref_loss |
+| Release step error, each code against one VCO cycle | ≤ 20 ps | 4.6 | 6.5 | 3.7 | schematic, ideal tank | divider_release |
 | Pump sign at the loop level | 1 | 1 | 1 | 1 | transistors | pump_sign |
 | Pump source current, code 2, vc 0.6 V, ideal 50 µA bias | 380 to 420 µA | 400.8 | 396.2 | 405.8 | schematic | cp |
 | Pump sink current, same point | 380 to 420 µA | 400.5 | 396.1 | 405.1 | schematic | cp |
@@ -108,6 +112,32 @@ The doubler's in-band gain at 100 kHz against the same loop at 62.5 MHz and N = 
 | vbp sampled once a comparison, peak to peak | ≤ 1 mV | 0.20 (loop), 0.19 (settle) | 0.29 (settle) | 0.51 (settle) | transistors and schematic | loop and settle |
 
 A tone of the loop bench is read over the last 512 ns of a noiseless run, so it is deterministic and is not random jitter; the loop and settle benches print the deterministic jitter that it implies (31 fs for the loop at tt).
+
+## Lock and relock
+
+| Figure | tt | ss | ff | Source, run |
+|---|---|---|---|---|
+| Cold lock with band search, release calibration and duty trim | 27.14 µs | 27.14 µs | 27.14 µs | model with the logic's step times, CI run, model |
+| Relock after 100 µs of standby, from the wake request to within 10 ps, release code calibrated at the temperature of the wake | 1.128 µs | 1.976 µs | 1.216 µs | model, CI run, realign_phases |
+| Relock from a first error of 150 ps, 300 ps and 1 ns | 1.18, 1.42 and 1.85 µs | 1.29, 1.62 and 2.19 µs | 1.14, 1.31 and 1.57 µs | model, relock code on the block figures that realign_phases printed in the CI run of 97602fd ([Design review](design_review.rst), K3 and K4) |
+
+The relock figure holds for a release code calibrated at the same temperature as the wake. The logic calibrates the code once, at cold lock, and the dividers' latency from the release moves by about 1 ns from −40 to 105 C at ss. A code calibrated at −40 C therefore puts the first fb edge of a wake at 105 C about 1 ns early, and from that error the model's relock code gives 2.19 µs at ss, past the 2 µs limit (design review, K3). This stays so until the release code tracks temperature. No run has yet calibrated at one temperature and released at the other.
+
+## Phase noise
+
+Phase noise is an estimate from device noise and simulated sensitivities (model), because ngspice devices are silent in transient. The model bench computes the output phase noise by source at every corner and prints the jitter integrated from 10 kHz to 20 MHz and each source's share of it. It writes the spectrum to `phase_noise.json` in its run folder but prints no density at a given offset, so the densities below have not yet been read from any run. `make bench BENCH=model CORNER=tt` (and `ss`, `ff`) writes the spectrum from which they would be read. The normalised in-band floor is the in-band density less 20 log N and 10 log of the 125 MHz comparison rate.
+
+| Figure | tt | ss | ff | Source, run |
+|---|---|---|---|---|
+| Phase noise at 10 kHz, 100 kHz, 1 MHz and 10 MHz offset | not yet read | not yet read | not yet read | model, model bench's spectrum |
+| Normalised in-band floor | not yet read | not yet read | not yet read | model, model bench's spectrum |
+| Integrated jitter, 10 kHz to 20 MHz | 314 fs | not recorded | not recorded | model, CI run, model |
+
+`doc/phase_noise.png` draws the spectrum by source at tt from the CI run of 94158c0.
+
+## Output
+
+The output buffer drives 300 fF a side. Its swing into that load is the cmlbuf row of the block bench table below (schematic, block bench on 94158c0, at tt, ss and ff). The cmlbuf bench drives the buffer from a 4 GHz sine of 0.7 V peak to peak differential through 150 Ω a side, and prints the swing, the output common mode, the 20 to 80 % rise time, the supply current and the current with en low. It measures no duty cycle, and no other bench measures the duty cycle at clk_out, so the output duty cycle has not been measured at any corner.
 
 ## Wake and realignment
 
@@ -125,10 +155,10 @@ On a wake the logic releases div16_tspc and div2_cml on the rising ref2x edge af
 | Runt window of div2_core against the release, source phase | 263.0 to 275.6° | 146.2 to 237.7° | 42.2 to 45.0° | schematic, CI run, realign_phases |
 | Wake request to the first comparison | 0.288 µs | 0.288 µs | 0.288 µs | RTL waits, CI run, model |
 | VCO start from en, and its margin to the wake wait | 54 ns, 58 ns | 85 ns, 27 ns | 37 ns, 75 ns | extracted, CI run, model |
-| First comparison after a reference return, at the calibrated code 4 | −6.4 ps | | | transistors, CI run, ref_return |
-| Hold release after the reference returns | 124.2 ns | | | transistors, CI run, ref_return |
+| First comparison after a reference return, at the calibrated code 4 | −6.4 ps | | | schematic, CI run, ref_return |
+| Hold release after the reference returns | 124.2 ns | | | schematic, CI run, ref_return |
 
-The wake bench runs the whole pll subcircuit and realign from standby at the RTL's waits and restarts the tank at four phases. It runs outside CI (`signoff sim` on commit 7bca034, whose circuits and waits are those of the CI run). At ss the VCO started 89 ns after en and the pump's bias settled within 5 mV 60 ns after the hold release, against waits of 112 and 80 ns; at ff 37 and 28 ns. Those runs used duty code 0, and their first fb edges came about 160 ps (ss) and 75 ps (ff) later than the block runs at the same codes. Single runs at one start phase (`doc/failures/wake-first-edge-offset.md`) trace 147.0 and 59.8 ps of that to the untrimmed alternation of ref2x, which the wake bench now removes by presetting the trimmed code, and the rest (+25.3 ps at ss, +6.9 ps at ff) to the doubler's ref2x edge and the PFD's load on fb, the delay that realign_phases now carries.
+The wake bench runs the whole pll subcircuit and realign from standby at the RTL's waits and restarts the tank at four phases. It runs outside CI (`signoff sim` on commit 7bca034, whose circuits and waits are those of the CI run except refbuf_trim's trim bank, changed at 608a733). At ss the VCO started 89 ns after en and the pump's bias settled within 5 mV 60 ns after the hold release, against waits of 112 and 80 ns; at ff 37 and 28 ns. Those runs used duty code 0, and their first fb edges came about 160 ps (ss) and 75 ps (ff) later than the block runs at the same codes. Single runs at one start phase (`doc/failures/wake-first-edge-offset.md`) trace 147.0 and 59.8 ps of that to the untrimmed alternation of ref2x, which the wake bench now removes by presetting the trimmed code, and the rest (+25.3 ps at ss, +6.9 ps at ff) to the doubler's ref2x edge and the PFD's load on fb, the delay that realign_phases now carries.
 
 ## VCO over temperature
 
@@ -144,7 +174,7 @@ The logic picks the band once, at cold lock. The vco_drift bench runs the extrac
 
 At ss the band tops out at 3.9858 GHz hot, 22.9 MHz short of a cold lock at the window's top, so the −364.2 mV reads the move along the curve's end segment. The stress at −40 C comes from the coil's lower loss: its Q rises to about 13 and the tank's swing by about a fifth.
 
-### Block benches
+## Block benches
 
 Each block bench ran with `signoff sim signoff/kalsampleclock.toml BENCH --corner C` on commit 94158c0, outside CI (schematic).
 
@@ -166,25 +196,27 @@ Each block bench ran with `signoff sim signoff/kalsampleclock.toml BENCH --corne
 
 The trim step row comes from the refbuf_trim bench run with `signoff sim` in a scratch copy whose refbuf_trim equals that of commit 608a733, after the bank's off capacitors were shorted to the ramp node (failure note "The trim bank's off capacitors floated"); its smaller range is 2.39, 2.96 and 1.89 ns at tt, ss and ff. The PFD block bench drives the PFD alone from ideal edges, so its reset pulse differs from the model bench's, which runs it from the doubler.
 
-## Supply current at tt
+## Supply current
 
-| Block | Current | Run |
+The supply current in lock was measured at tt only, because the loop bench runs at tt alone. No run measures the supply current in standby. In standby bias_en stays high, so the bias block, the pump's amplifier loops and dummy buffer, the preset switch and the window comparators stay biased, while the VCO, the dividers and the output buffer are off.
+
+| Block | Locked, tt | Run |
 |---|---|---|
-| div2_cml (div2_retime and div2_core) and cml2cmos | 4.37 and 0.47 mA | block benches div2_cml and cml2cmos on 94158c0 |
-| div16_tspc | 0.27 mA | block bench div16_tspc on 94158c0 |
-| cmlbuf | 5.75 mA | block bench cmlbuf on 94158c0 |
-| bias | 0.32 mA | block bench bias on 94158c0 |
-| refbuf_trim and doubler | 0.07 and 0.03 mA | block benches refbuf_trim and doubler on 94158c0 |
-| PFD | 0.15 mA | block bench pfd on 94158c0 |
-| Whole loop, 20.55 mW at 1.2 V | 17.1 mA | CI run, loop |
+| div2_cml (div2_retime and div2_core) and cml2cmos | 4.37 and 0.47 mA | schematic, block benches div2_cml and cml2cmos on 94158c0 |
+| div16_tspc | 0.27 mA | schematic, block bench div16_tspc on 94158c0 |
+| cmlbuf | 5.75 mA | schematic, block bench cmlbuf on 94158c0 |
+| bias | 0.32 mA | schematic, block bench bias on 94158c0 |
+| refbuf_trim and doubler | 0.07 and 0.03 mA | schematic, block benches refbuf_trim and doubler on 94158c0 |
+| PFD | 0.15 mA | schematic, block bench pfd on 94158c0 |
+| Whole loop, 20.55 mW at 1.2 V | 17.1 mA | transistors, CI run, loop |
 
-div2_retime dumps div2_core's reset current to vdd while it runs, which raised the loop's power from 17.26 to 20.55 mW.
+div2_retime dumps div2_core's reset current to vdd while it runs, which raised the loop's power from 17.26 to 20.55 mW. The only standby figure measured is the output buffer's current with en low, at the crossing corners (`make crossings` on 0a9b29c, schematic): 0.0006 µA at slow and cold, 23.7 µA at fast and hot with low supply, 1.9 µA with ss devices and bcs passives and 0.04 µA with ff devices and wcs passives. The cmlbuf bench prints it at tt, ss and ff as well, but those figures have not been recorded.
 
 ## Plots
 
 - `doc/vco_layout.png`: the drawn VCO core, written by `make layout` (`layout/snapshot.py`) in the CI run.
 - `doc/tuning_curves.png`: the 16 bands at tt, ss and ff (extracted, the tuning tables of vco_tune in the clean-clone CI run of 94158c0; not redrawn since).
-- `doc/lock_transient.png`: the whole transistor loop at tt with the pump's vbp and replica drain (loop bench in the CI run, drawn by `doc/plots.py lock` from its record; the run does not save the sink amplifier's bias).
+- `doc/lock_transient.png`: the whole transistor loop at tt with the pump's vbp and replica drain (loop bench in the CI run of 608a733, drawn by `doc/plots.py lock` from its record; the run does not save the sink amplifier's bias).
 - `doc/phase_noise.png`: output phase noise by source at tt with the integrated jitter (model in the clean-clone CI run of 94158c0, an estimate from device noise; not redrawn since).
 
 ## Rows not met
@@ -196,4 +228,4 @@ Four rows are not met, and each stands in `signoff/pending` with its best figure
 - vco_drift reads −70.0 mV at tt and −364.2 mV at ss against at least 0 (+70.7 mV at ff). Three attempts are recorded (a tail current proportional to absolute temperature, varactor taps that fall as the die heats, and those taps with a lower top tap), and none met it at ss.
 - vco_drift_stress reads 1.3277 V at ff against at most 1.3 V. Three attempts are recorded, and each one that met it cost a row that is met now (vco_drift at ff, or band_lock_step at ss).
 
-The stretch row relock_stretch (0.5 µs) is missed at every corner (1.128 to 1.976 µs), and the jitter stretch row (1.2 ps) is met at tt (314 fs). The PFD reset pulse runs past its design target at tt and ss. The coil model keeps its 27 C resistance outside the vco_drift bench. The extracted VCO core's floating rppd bodies are tied to ground by signoff (a tool item with a check that stands in), and the realign and div2_release_runt items stand behind the two release rows. At the crossings the block benches and realign_phases ran at all four corners, where release_margin reads 70.3, 40.8, 0 and 25.3° and realign_error 589.7, 388.6, 382.7 and 225.6 ps at slow and cold, fast and hot with low supply, ss devices with bcs passives and ff devices with wcs passives (`doc/crossings.md`), and the CI run would take about 100 min, at its aim, on a machine 1.8 times slower than that of the CI run of 4115903.
+Not measured by any run: the phase noise at given offsets and the normalised in-band floor (not yet read from the model bench's spectrum), the output duty cycle, the supply current in standby, and the supply current in lock at ss and ff. The stretch row relock_stretch (0.5 µs) is missed at every corner (1.128 to 1.976 µs), and the jitter stretch row (1.2 ps) is met at tt (314 fs). The PFD reset pulse runs past its design target at tt and ss. The coil model keeps its 27 C resistance outside the vco_drift bench. The extracted VCO core's floating rppd bodies are tied to ground by signoff (a tool item with a check that stands in), and the realign and div2_release_runt items stand behind the two release rows. At the crossings the block benches and realign_phases ran at all four corners, where release_margin reads 70.3, 40.8, 0 and 25.3° and realign_error 589.7, 388.6, 382.7 and 225.6 ps at slow and cold, fast and hot with low supply, ss devices with bcs passives and ff devices with wcs passives (`doc/crossings.md`), and the CI run of 608a733 would take about 100 min, at its aim, on a machine 1.8 times slower than that of the CI run of 4115903.

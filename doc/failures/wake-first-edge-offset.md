@@ -45,6 +45,6 @@ The wake bench now runs the trim search at its corner beside the lock search and
 | 180° | 61.5° | +85.8 ps | +43.1 ps | +103.9 ps |
 | 270° | 330.4° | −101.3 ps | +43.1 ps | −83.3 ps |
 
-The product needs no change for the alternation. The 25 ps at ss was then split by single release runs of the realign_phases deck at ss, code 5, with the tank at 151.2° at the release (scratch bench, `signoff sim` in a scratch copy of commit 3976a37). Driving realign's ref2x from the doubler on a trimmed ideal reference, with the pll's loads on ref2x, delayed the release by 16.3 ps, because the doubler's edge rises in 59.3 ps against the ideal edge's 30.4 ps. An ideal edge of the same rise time gave only 11.5 ps of it. Loading fb as the pll does (the PFD, 15 fF of wire and 3 fF of sampler input, against 20 fF alone) delayed the first fb edge by 11.0 ps after the release. The tank's swing (0.312 V a side) and the bias cell in place of the ideal 50 µA sources added 3.7 and 2.0 ps alone and 1.5 ps together, and the wake run's own tank waveform as a stiff source changed the tank's zero crossings by 0.03 ps. With the doubler and the fb load together the deck read the wake run's first error within 3.3 ps, and within 1.5 ps with the tank swing and the bias cell as well. realign_phases now measures this delay at its corner with a pair of runs at 0 and 180° of tank phase, its own deck against one with the doubler and the pll's loads, and adds it to every first error of its sweep. Its figures are given in README. The tank swing and the bias cell are not carried.
+The product needs no change for the alternation. The 25 ps at ss was then split by single release runs of the realign_phases deck at ss, code 5, with the tank at 151.2° at the release (scratch bench, `signoff sim` in a scratch copy of commit 3976a37). Driving realign's ref2x from the doubler on a trimmed ideal reference, with the pll's loads on ref2x, delayed the release by 16.3 ps, because the doubler's edge rises in 59.3 ps against the ideal edge's 30.4 ps. An ideal edge of the same rise time gave only 11.5 ps of it. Loading fb as the pll does (the PFD, 15 fF of wire and 3 fF of sampler input, against 20 fF alone) delayed the first fb edge by 11.0 ps after the release. The tank's swing (0.312 V a side) and the bias cell in place of the ideal 50 µA sources added 3.7 and 2.0 ps alone and 1.5 ps together, and the wake run's own tank waveform as a stiff source changed the tank's zero crossings by 0.03 ps. With the doubler and the fb load together the deck read the wake run's first error within 3.3 ps, and within 1.5 ps with the tank swing and the bias cell as well. realign_phases now measures this delay at its corner with a pair of runs at 0 and 180° of tank phase, its own deck against one with the doubler and the pll's loads, and adds it to every first error of its sweep. Its figures are given in the datasheet (Wake and realignment). The tank swing and the bias cell are not carried.
 
 Not run: the pair at the other three start phases, any run at tt, a wake run with the path settled before the trim search, and runs that separate the 11 ps of the dividers' added delay.
