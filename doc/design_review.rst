@@ -176,7 +176,7 @@ The plan was reviewed before design work by readers who had only the specificati
      - The relock budget left out part of the wait: the standby synchroniser, the registered outputs and realign add 3 to 4 ref_clk cycles, so the first comparison comes about 0.40 µs after the wake request.
      - serious
      - Relock is counted from the wake request with the RTL's cycles (E1). The wake bench places en, the hold release and wake at the RTL's waits and fails where the VCO start or the pump bias needs longer than its wait.
-     - Row ``relock`` of the ``model`` bench at three corners, and the ``wake`` bench. The waits are cut to 7 and 5 cycles from the wake bench's needs at ss and ff, and the wake bench has not been run at the cut waits (item ``wake_waits`` in ``signoff/pending``).
+     - Row ``relock`` of the ``model`` bench at three corners, and the ``wake`` bench. The waits are cut to 7 and 5 cycles from the wake bench's needs at ss and ff, and the wake bench was then run at the cut waits outside CI with ``signoff sim`` on commit 7bca034. The VCO started 89 ns after en at ss and 37 ns at ff against 112 ns, and the pump recovered 60 and 28 ns after the hold release against 80 ns (datasheet, Wake and realignment).
    * - E11
      - A reference lost in lock and back at 48 % duty left the kept trim's rising and falling comparisons 160 ps either side of their mean against a window of about 100 ps, and one back 1.5 % high needed vtune beyond VDD − 0.3 V. Neither relock reached 64 in-window comparisons, and the two time-outs ended in cal_fail.
      - serious
@@ -261,34 +261,34 @@ The plan was reviewed before design work by readers who had only the specificati
      - realign_phases could run at tt, ss and ff alone, because it read the sampler window from a table, and its record ended about 10.4 ns after the release, before the first fb edge at slow and cold (9.99 ns at code 1, later in the runt band). The eight release codes span 1.75 ns, so at slow and cold code 7 still leaves about +0.5 ns.
      - serious at the crossing
      - realign_phases runs the sampler bench's own window search at its corner for the calibration's tie rule, and its record runs to the last first edge that its measurement accepts, half a ref2x period past the compared edge. The code range at slow and cold goes with the release redesign (J2).
-     - realign_phases at every corner of the sign-off (``sampler_window_ps`` printed). Item ``crossings`` in ``signoff/pending``: the block benches have run at the crossing corners (``doc/crossings.md``), realign_phases has not.
+     - realign_phases at every corner of the sign-off (``sampler_window_ps`` printed). Item ``crossings`` in ``signoff/pending``. The block benches and realign_phases have run at the four crossing corners (``doc/crossings.md``), where realign_error misses at slow and cold, at fast and hot with low supply and with ss devices and bcs passives, and relock was not read at slow and cold.
    * - K1
      - A tail source under div2_core's clock pairs, with the clock gates biased from the mirror diode as today, has no headroom at ss, 1.14 V, −40 C. At the clock crossing the tail node sits a few tens of mV to 0.1 V where the tail needs about 0.15 V, so the latch runs at about half current, as the first div2_core with a tail did (``doc/failures``, div2 headroom). Raising the bias alone leaves about 90 mV between the tail's and the clock device's saturation, and the stack takes 1.03 to 1.14 V before any clock swing (estimate).
      - serious
      - Not built. The clock gates are biased from a replica of a clock device stacked on a tail replica, the tails are sized for about 0.1 V, and the swing is set near 0.33 V.
-     - Open. A reset_hold deck at ss, 1.14 V, −40 C and at ff, 1.26 V, reporting each tail's voltage, and the ``div2_cml`` block bench at the four crossing corners, once the redesign is built. Neither has run.
+     - Open. A reset_hold deck at ss, 1.14 V, −40 C and at ff, 1.26 V, reporting each tail's voltage, and the ``div2_cml`` block bench at the four crossing corners, once the redesign is built. Neither has run. Item ``div2_release_runt`` in ``signoff/pending`` stands for the redesign.
    * - K2
      - A reset current of twice the tail into the 780 Ω loads collapses the held node and brings back a first crossing that moves with the corner. Held at ss, 1.14 V, −40 C in the master's transparent half, the output must sit at VDD − 2S, 0.14 to 0.36 V, against about 0.45 V that the reset stack needs, so the mirror delivers 1.4 to 1.8 times the tail and the held differential at S = 0.5 V is 0.2 V, under half the swing. In the opaque half, where the release is placed, the node falls to 0.1 to 0.2 V, and the master's first crossing after the release takes 70 to 115 ps against a 122.5 ps half cycle at 4.08 GHz (estimate).
      - serious
      - Not built. The reset current goes into the master alone, since the slave follows a held master, its outputs are clamped no lower than VDD − 2S with S near 0.33 V, and the reset source is switched at its mirror gate.
-     - Open. A reset_hold deck reading the delivered reset current and the held node's minimum, and the master's first crossing against its clock edge at every corner in ``realign_phases``, once the redesign is built. Neither has run.
+     - Open. A reset_hold deck reading the delivered reset current and the held node's minimum, and the master's first crossing against its clock edge at every corner in ``realign_phases``, once the redesign is built. Neither has run. Item ``div2_release_runt`` in ``signoff/pending`` stands for the redesign.
    * - K3
      - The release code is calibrated once, at cold lock, while the dividers' latency from the release moves by about 1 ns with temperature. At ss, a cold lock at −40 C picks a code for about 10.0 ns of latency, and at 105 C ``realign_phases`` reads +0.87 to +1.11 ns at code 1 against about +2.09 ns at −40 C. After 100 µs of standby the first fb edge of a wake at 105 C then comes about 1 ns early, and relock from 1 ns takes 2.19 µs by the model's relock code at ss, past 2 µs. The design as built has the same fault. The relock figures were computed with the model's relock code on the block figures that ``realign_phases`` printed in the clean-clone CI run of 97602fd.
      - serious
      - Not built. The sequencer keeps the code centred as the temperature moves: it steps the stored code by one at each wake where the first comparisons after the release agree on their sign, with trial releases at standby entry where a step per wake is too slow. Until then the relock row holds only for a code calibrated at the temperature of the wake, as the datasheet states.
-     - Open. A run that calibrates at ss, −40 C and releases at ss, 105 C, and the reverse, with relock read from that first error, and a logic case in which the first comparisons stay late over several wakes and the code follows. Neither exists yet.
+     - Open. A run that calibrates at ss, −40 C and releases at ss, 105 C, and the reverse, with relock read from that first error, and a logic case in which the first comparisons stay late over several wakes and the code follows. Neither exists yet, and no item in ``signoff/pending`` names the finding.
    * - K4
      - The relock budget of 1.1 to 1.3 µs does not follow from its own terms. At the realign_error limit of 300 ps the model's relock code gives 1.62 µs at ss, 1.42 µs at tt and 1.31 µs at ff, and 1.3 µs at every corner needs the first error within about ±150 ps (1.29 µs at ss), on the block figures of the CI run of 97602fd.
      - moderate
      - Not built. The budget is restated with these figures, and relock is read from the measured worst errors of ``realign_phases`` at the tracked code of K3.
-     - Open. Rows ``relock`` and ``relock_stretch`` of ``realign_phases`` at three corners in CI on the tracked code, after the redesign and K3's change.
+     - Open. Rows ``relock`` and ``relock_stretch`` of ``realign_phases`` at three corners in CI on the tracked code, after the redesign and K3's change. No item in ``signoff/pending`` names the finding.
    * - K5
      - ``realign_phases`` will not fall to its planned 15 to 25 min a corner after the redesign. With no runt window the delay sweep still takes about 20 runs and the offset pairs 4, and a binary search over 16 codes at 8 phases each adds 32 to 40 runs, 56 to 64 in all, at about 50 s a run at ff, so 45 to 60 min a corner, while div2_core now switches through the 13 ns before each release.
      - moderate, CI time
      - Not built. The search's intermediate codes run at two phases 180° apart and only its last two codes at every phase, each run ends at its first fb edge, the release comes near 5 ns into the run, and the bench prints its run count beside its CPU time.
-     - Open. The CI run's wall time in README and ``realign_phases``' CPU time and run count in the design manual's bench table, from the first CI run after the change.
+     - Open. The CI run's wall time in README and ``realign_phases``' CPU time and run count in the design manual's bench table, from the first CI run after the change. Item ``ci_time`` in ``signoff/pending`` stands for the CI time.
    * - K6
      - A second retime pair loads the tank where the tuning margin is least. Each femtofarad on each tank node lowers the top of the range by about 0.75 MHz, the least margin found at the crossings is 36 MHz at the top with ff devices and wcs passives, and a second pair with clock coupling of its own adds about 12 fF, 9 MHz.
      - minor
      - Not built. The second pair shares the first pair's clock coupling.
-     - Open. ``vco_tune`` at the four crossing corners after the change.
+     - Open. ``vco_tune`` at the four crossing corners after the change. Item ``div2_release_runt`` in ``signoff/pending`` stands for the redesign.

@@ -4,7 +4,7 @@ kalsampleclock is a 4.0 GHz integer-N charge-pump PLL for an ADC sampling clock 
 
 ## Sources and corners
 
-Every figure names its corner, its source and the run that made it. The VCO core with its bank is drawn (`doc/vco_layout.png`), and every figure that involves the VCO comes from its extracted netlist. The sources are:
+Every figure names its corner, its source and the run that made it. The VCO core with its bank is drawn (`doc/vco_layout.png`), and every figure that involves the VCO comes from its extracted netlist, except the settle bench's, whose behavioural oscillator is fitted to runs of it. The sources are:
 
 | Source | Meaning |
 |---|---|
