@@ -20,6 +20,8 @@ from model import loop, noise, sequence  # noqa: E402
 FREF = 125e6
 N = 32
 F_OUT = 4.0e9
+SPOT_OFFSETS = {"10k": 10e3, "100k": 100e3, "1m": 1e6, "10m": 10e6}
+IN_BAND = 100e3
 ICP_CODE = 2
 KICKS = 20
 KICK_CHARGE = 50e-15
@@ -783,6 +785,11 @@ def figures(corner, waits=None):
     for name, density in parts.items():
         out[f"jitter_{name}_fs"] = noise.jitter(f, density) * 1e15
     out["doubler_gain_db"] = doubler_gain(corner)
+
+    # spot noise and the in-band floor, read where every source but the vco is flat
+    for label, at in SPOT_OFFSETS.items():
+        out[f"phase_noise_{label}_dbc_hz"] = noise.spot(f, total, at)
+    out["floor_normalised_dbc_hz"] = noise.normalised_floor(noise.spot(f, total, IN_BAND), N, FREF)
 
     mid = corner.vdd / 2
     total_time, band, steps = sequence.cold_lock(

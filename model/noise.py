@@ -97,3 +97,22 @@ def jitter(f, density, f_low=10e3, f_high=20e6, f_out=4.0e9):
     grid = np.logspace(np.log10(f_low), np.log10(f_high), 4000)
     values = np.exp(np.interp(np.log(grid), np.log(f), np.log(np.maximum(density, 1e-300))))
     return np.sqrt(trapezoid(values, grid)) / (2 * np.pi * f_out)
+
+
+def spot(f, density, at):
+    """Single-sideband phase noise L (dBc/Hz) of a one-sided phase density at the offset at."""
+    f = np.asarray(f, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if f.shape != density.shape or f.size < 2 or np.any(np.diff(f) <= 0):
+        raise ValueError("frequency and density must be equal rising arrays")
+    if not f[0] <= at <= f[-1]:
+        raise ValueError(f"the grid does not reach {at:g} Hz")
+    if not np.all(np.isfinite(density)) or np.any(density <= 0):
+        raise ValueError("density holds a non-positive or non-finite value")
+    value = np.exp(np.interp(np.log(at), np.log(f), np.log(density)))
+    return 10 * np.log10(value / 2)
+
+
+def normalised_floor(in_band, n, rate):
+    """In-band phase noise (dBc/Hz) with the divider's gain and the comparison rate taken out, dBc/Hz."""
+    return in_band - 20 * np.log10(n) - 10 * np.log10(rate)

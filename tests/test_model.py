@@ -166,3 +166,31 @@ def test_bandwidth_and_zero_follow_r1():
     high = loop.bandwidth(400e-6, 150e6, 32, 125e6, {**filt, "r1": 4.65e3})
     # well above the zero the loop gain at crossover goes with r1 alone
     assert high / low == pytest.approx(4.65 / 3.5, rel=0.05)
+
+
+def test_spot_noise_of_a_known_density():
+    f = np.logspace(3, 7, 50)
+    density = 2e-12 * (1e5 / f) ** 2
+    assert noise.spot(f, density, 1e5) == pytest.approx(-120.0, abs=1e-6)
+    assert noise.spot(f, density, 1e6) == pytest.approx(-140.0, abs=1e-3)
+    assert noise.spot(f, 2 * density, 1e5) == pytest.approx(-120.0 + 10 * np.log10(2), abs=1e-6)
+
+
+def test_spot_noise_refuses_bad_input():
+    f = np.logspace(3, 7, 50)
+    density = np.full_like(f, 1e-12)
+    with pytest.raises(ValueError):
+        noise.spot(f, density, 1e8)
+    with pytest.raises(ValueError):
+        noise.spot(f[::-1], density, 1e5)
+    with pytest.raises(ValueError):
+        noise.spot(f, density[:-1], 1e5)
+    bad = density.copy()
+    bad[10] = np.nan
+    with pytest.raises(ValueError):
+        noise.spot(f, bad, 1e5)
+
+
+def test_normalised_floor_takes_out_n_and_the_rate():
+    assert noise.normalised_floor(-100.0, 32, 125e6) == pytest.approx(-100 - 30.103 - 80.969, abs=1e-3)
+    assert noise.normalised_floor(-100.0, 64, 62.5e6) < noise.normalised_floor(-100.0, 32, 125e6)

@@ -235,6 +235,7 @@ def test_every_figure_uses_the_corners_measured_filter(monkeypatch):
     assert len(seen) > 10
     assert all(filt == expected for filt in seen)
     assert "relock_us" not in out and "bandwidth_mhz" in out
+    assert all(f"phase_noise_{label}_dbc_hz" in out for label in ("10k", "100k", "1m", "10m"))
     assert relock["relock_late_us"] > relock["relock_early_us"]
     assert relock["relock_us"] == max(relock["relock_late_us"], relock["relock_early_us"])
 
