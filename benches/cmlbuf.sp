@@ -42,10 +42,22 @@ meas tran t20 when diff=$&low rise=last from=3n to=5n
 meas tran t80 when diff=$&high rise=last from=3n to=5n
 let rise = 1e12*(t80-t20)
 let supply = -1000*(isup+iref)
+
+* duty of the differential output at its zero crossings
+meas tran tr1 when diff=0 rise=1 from=3n
+meas tran tr2 when diff=0 rise=2 from=3n
+meas tran tf1 when diff=0 fall=1 from=3n
+meas tran tf2 when diff=0 fall=2 from=3n
+let high = tf1-tr1
+if high < 0
+  let high = tf2-tr1
+end
+let duty = 100*high/(tr2-tr1)
 echo "swing_mv = $&swing"
 echo "out_cm_v = $&cm_avg"
 echo "supply_ma = $&supply"
 echo "rise_ps = $&rise"
+echo "duty_pct = $&duty"
 
 * disabled
 alter ven dc 0
