@@ -276,12 +276,12 @@ The plan was reviewed before design work by readers who had only the specificati
      - The release code is calibrated once, at cold lock, while the dividers' latency from the release moves by about 1 ns with temperature. At ss, a cold lock at −40 C picks a code for about 10.0 ns of latency, and at 105 C ``realign_phases`` reads +0.87 to +1.11 ns at code 1 against about +2.09 ns at −40 C. After 100 µs of standby the first fb edge of a wake at 105 C then comes about 1 ns early, and relock from 1 ns takes 2.19 µs by the model's relock code at ss, past 2 µs. The design as built has the same fault. The relock figures were computed with the model's relock code on the block figures that ``realign_phases`` printed in the clean-clone CI run of 97602fd.
      - serious
      - Not built. The sequencer keeps the code centred as the temperature moves: it steps the stored code by one at each wake where the first comparisons after the release agree on their sign, with trial releases at standby entry where a step per wake is too slow. Until then the relock row holds only for a code calibrated at the temperature of the wake, as the datasheet states.
-     - Open. A run that calibrates at ss, −40 C and releases at ss, 105 C, and the reverse, with relock read from that first error, and a logic case in which the first comparisons stay late over several wakes and the code follows. Neither exists yet, and no item in ``signoff/pending`` names the finding.
+     - Open. A run that calibrates at ss, −40 C and releases at ss, 105 C, and the reverse, with relock read from that first error, and a logic case in which the first comparisons stay late over several wakes and the code follows. Neither exists yet. Item ``release_code_temperature`` in ``signoff/pending`` stands for the finding.
    * - K4
      - The relock budget of 1.1 to 1.3 µs does not follow from its own terms. At the realign_error limit of 300 ps the model's relock code gives 1.62 µs at ss, 1.42 µs at tt and 1.31 µs at ff, and 1.3 µs at every corner needs the first error within about ±150 ps (1.29 µs at ss), on the block figures of the CI run of 97602fd.
      - moderate
      - Not built. The budget is restated with these figures, and relock is read from the measured worst errors of ``realign_phases`` at the tracked code of K3.
-     - Open. Rows ``relock`` and ``relock_stretch`` of ``realign_phases`` at three corners in CI on the tracked code, after the redesign and K3's change. No item in ``signoff/pending`` names the finding.
+     - Open. Rows ``relock`` and ``relock_stretch`` of ``realign_phases`` at three corners in CI on the tracked code, after the redesign and K3's change. Item ``release_code_temperature`` in ``signoff/pending`` stands for the finding.
    * - K5
      - ``realign_phases`` will not fall to its planned 15 to 25 min a corner after the redesign. With no runt window the delay sweep still takes about 20 runs and the offset pairs 4, and a binary search over 16 codes at 8 phases each adds 32 to 40 runs, 56 to 64 in all, at about 50 s a run at ff, so 45 to 60 min a corner, while div2_core now switches through the 13 ns before each release.
      - moderate, CI time
