@@ -27,6 +27,7 @@ KICK_WIDTH = 4e-12
 KICK_SPACING = 3
 ISF_STEP = 2.5e-12
 VCO_STEP = 4e-12
+FLOP_RELEASE = 0.2e-9
 START_STEP = 10e-12
 NOISE_PHASES = 8
 # first comparison of the settling run with the behavioural oscillator
@@ -77,7 +78,7 @@ xcoil outp outn vdd 0 coil
 * next stages: divider chain and output buffer
 xdiv2 outp outn en en en ibias_cml0 q2p q2n vdd 0 div2_cml
 xc2c q2p q2n en ibias_cml1 clk2g vdd 0 cml2cmos
-xdiv16 clk2g en 0 0 fb vdd 0 div16_tspc
+xdiv16 clk2g rstb_div 0 0 fb vdd 0 div16_tspc
 cw_clk2g clk2g 0 10f
 cw_fb fb 0 15f
 xbuf outp outn en ibias_cml2 clk_outp clk_outn vdd 0 cmlbuf
@@ -91,6 +92,9 @@ cpump ibias_cp 0 1f
 vsup vdd 0 {{vdd}}
 vbias bias_en 0 {{vdd}}
 {enable}
+* the divider's dynamic nodes float at rest, which leaves no operating point at slow and cold,
+* so it is held in reset through the operating point as in the loop and released just after
+vrstb rstb_div 0 pwl(0 0 {release:.3e} 0 {release_end:.3e} {{vdd}})
 vctl vtune 0 {vtune}
 {bands}
 {extra}
@@ -114,8 +118,8 @@ def band_sources(band):
 def vco_deck(env, title, band, vtune, stop, step, save, extra="", enable=None):
     return VCO_DECK.format(title=title, header=env["header"], netlist=env["netlist"], band=band,
                            vtune=vtune, bands=band_sources(band), extra=extra, step=f"{step:.3g}",
-                           stop=f"{stop:.4g}", save=" ".join(save),
-                           enable=enable or "ven en 0 {vdd}")
+                           stop=f"{stop:.4g}", save=" ".join(save), release=FLOP_RELEASE,
+                           release_end=FLOP_RELEASE + 50e-12, enable=enable or "ven en 0 {vdd}")
 
 
 def vco_frequency(env, folder, band, vtune):
@@ -374,7 +378,8 @@ cw_ref2x ref2x 0 10f
 vfb fbs 0 pulse(0 {{vdd}} 4n 50p 50p 3.95n 8n)
 rfb fbs fb 200
 cw_fb fb 0 15f
-vrst rstb 0 {{vdd}}
+* the detector's flops are held in reset through the operating point, as for the divider
+vrst rstb 0 pwl(0 0 {release:.3e} 0 {release_end:.3e} {{vdd}})
 xpfd ref2x fb rstb up upb dn dnb vdd 0 pfd
 cw_up up 0 20f
 cw_dn dn 0 20f
@@ -520,6 +525,25 @@ def filter_values(folder, points=len(LPF_WINDOW), frequency=LPF_FREQUENCY):
 
 # the block runs
 
+CURVE_POINTS = 5
+
+
+def window_points(vdd):
+    """Control voltages across the vtune window, mid-range among them."""
+    low, high = (edge * vdd for edge in sequence.WINDOW)
+    return np.linspace(low, high, CURVE_POINTS)
+
+
+def local_gain(points, freqs, v, span=0.02):
+    """Slope over v +- span of the parabola through the three points nearest v."""
+    points = np.asarray(points, dtype=float)
+    freqs = np.asarray(freqs, dtype=float)
+    if points.ndim != 1 or points.shape != freqs.shape or points.size < 3:
+        raise ValueError("need three or more points with a frequency each")
+    nearest = np.sort(np.argsort(np.abs(points - v), kind="stable")[:3])
+    return bench.kvco(points[nearest], freqs[nearest], v - span, v + span)
+
+
 class Corner:
     """Everything the model takes from the corner's block runs."""
 
@@ -538,32 +562,36 @@ class Corner:
         return self.frequencies[key]
 
     def curve(self, band):
-        """Three points around vpreset and the lock voltage of a band."""
+        """CURVE_POINTS points across the vtune window and the lock voltage of a band, None where
+        4.0 GHz lies outside the window."""
         if band not in self.curves:
-            mid = self.vdd / 2
-            points = (mid - 0.1, mid, mid + 0.1)
+            points = tuple(window_points(self.vdd))
             with ThreadPoolExecutor(max_workers=WORKERS) as pool:
                 freqs = list(pool.map(lambda v: self.frequency(band, v), points))
             self.curves[band] = (points, freqs, bench.lock_voltage(points, freqs, F_OUT))
         return self.curves[band]
 
     def oscillator(self):
-        """Band search on the measured bands, then the lock point, its gain and the window's lowest gain."""
+        """Band search on the measured bands, then the lock point, its gain and the window's lowest
+        and highest gain. A band whose 4.0 GHz lies outside the window is stepped toward it, as the
+        window check does."""
         mid = self.vdd / 2
         self.band, self.trials = sequence.band_search(lambda band: self.frequency(band, mid))
         points, freqs, vlock = self.curve(self.band)
-        low, high = (edge * self.vdd for edge in sequence.WINDOW)
         step = 0
-        while (vlock is None or not low <= vlock <= high) and step < sequence.built_waits().resteps:
-            self.band += 1 if vlock is None or vlock > high else -1
+        while vlock is None and step < sequence.built_waits().resteps:
+            toward = 1 if max(freqs) < F_OUT else -1
+            if not 0 <= self.band + toward <= 15:
+                break
+            self.band += toward
             points, freqs, vlock = self.curve(self.band)
             step += 1
         if vlock is None:
-            raise bench.BenchError(f"band {self.band} does not reach 4.0 GHz within 0.1 V of vpreset")
+            raise bench.BenchError(f"band {self.band} does not reach 4.0 GHz inside the vtune window")
         self.vlock = vlock
-        self.kvco = bench.kvco(points, freqs, vlock - 0.02, vlock + 0.02)
-        window = np.linspace(low, high, 7)
-        slopes = [bench.kvco(points, freqs, v - 0.02, v + 0.02) for v in window]
+        self.kvco = local_gain(points, freqs, vlock)
+        low, high = points[0], points[-1]
+        slopes = [local_gain(points, freqs, v) for v in np.linspace(low, high, 7)]
         self.kvco_low = min(slopes)
         self.kvco_high = max(slopes)
 
@@ -583,8 +611,9 @@ class Corner:
 
     def edges(self):
         duty = "\n".join(f"vduty{i} duty{i} 0 0" for i in range(8))
-        data = run(self.workdir / "edges", EDGE_DECK.format(header=self.env["header"],
-                                                                 netlist=self.env["netlist"], duty=duty))
+        data = run(self.workdir / "edges", EDGE_DECK.format(header=self.env["header"], netlist=self.env["netlist"],
+                                                            duty=duty, release=FLOP_RELEASE,
+                                                            release_end=FLOP_RELEASE + 50e-12))
         t = data["time"]
         keep = t > 10e-9
         self.slews = {}
@@ -769,6 +798,18 @@ def note(text):
     print(f"note: {text}")
 
 
+def window_figures(icp, gains, filt):
+    """Bandwidth and phase margin at the lowest and the highest VCO gain over the vtune window."""
+    gains = np.asarray(gains, dtype=float)
+    if gains.ndim != 1 or gains.size < 2 or not np.all(np.isfinite(gains)) or np.any(gains <= 0):
+        raise bench.MeasureError(f"window gains {gains} are not two or more positive values")
+    out = {}
+    for end, gain in (("low", gains.min()), ("high", gains.max())):
+        out[f"bandwidth_window_{end}_mhz"] = loop.bandwidth(icp, gain, N, FREF, filt) / 1e6
+        out[f"phase_margin_window_{end}_deg"] = loop.phase_margin(icp, gain, N, FREF, filt)
+    return out
+
+
 def figures(corner, waits=None):
     waits = waits or sequence.built_waits()
     filt = filter_of(corner)
@@ -777,6 +818,7 @@ def figures(corner, waits=None):
     margins = [loop.phase_margin(corner.icp, k, N, FREF, filt)
                for k in (corner.kvco, corner.kvco_low, corner.kvco_high)]
     out["phase_margin_deg"] = min(margins)
+    out.update(window_figures(corner.icp, [corner.kvco_low, corner.kvco_high], filt))
     f, parts = phase_noise(corner)
     total = sum(parts.values())
     out["jitter_fs"] = noise.jitter(f, total) * 1e15

@@ -262,3 +262,85 @@ def test_relock_times_follow_the_error_and_its_sign():
     assert swapped["relock_us"] == swapped["relock_early_us"] > swapped["relock_late_us"]
     # within 10 ps from the start, relock is the wake path alone
     assert model_bench.relock_times(Measured(), 5e-12, -5e-12, waits)["relock_us"] == pytest.approx(wake, abs=0.01)
+
+
+def test_window_figures_of_the_planned_loop():
+    # the loop table: 150 MHz/V and 400 uA give 1.82 MHz of bandwidth and 60 degrees at tt
+    out = model_bench.window_figures(400e-6, [150e6, 150e6], FILTER)
+    assert out["bandwidth_window_low_mhz"] == pytest.approx(1.82, abs=0.1)
+    assert out["bandwidth_window_high_mhz"] == pytest.approx(out["bandwidth_window_low_mhz"])
+    assert out["phase_margin_window_low_deg"] == pytest.approx(60, abs=3)
+
+
+@pytest.mark.parametrize("gains", [[120e6, 190e6], [190e6, 150e6, 120e6]])
+def test_window_figures_take_the_lowest_and_highest_gain_in_either_order(gains):
+    out = model_bench.window_figures(400e-6, gains, FILTER)
+    assert out["bandwidth_window_low_mhz"] == pytest.approx(loop.bandwidth(400e-6, 120e6, 32, 125e6, FILTER) / 1e6)
+    assert out["bandwidth_window_high_mhz"] == pytest.approx(loop.bandwidth(400e-6, 190e6, 32, 125e6, FILTER) / 1e6)
+    assert out["phase_margin_window_high_deg"] == pytest.approx(loop.phase_margin(400e-6, 190e6, 32, 125e6, FILTER))
+    assert out["bandwidth_window_high_mhz"] > 1.3 * out["bandwidth_window_low_mhz"]
+
+
+@pytest.mark.parametrize("gains", [[150e6], [], [np.nan, 150e6], [-150e6, 150e6], [0.0, 150e6], [[1e8, 2e8]]])
+def test_window_figures_refuse_missing_or_garbled_gains(gains):
+    with pytest.raises(pllbench.MeasureError):
+        model_bench.window_figures(400e-6, gains, FILTER)
+
+
+def test_local_gain_reads_the_three_points_nearest():
+    # 100 MHz/V up to 0.6 V and 300 MHz/V above, so each end has its own slope
+    points = np.array([0.4, 0.5, 0.6, 0.7, 0.8])
+    freqs = 4.0e9 + np.where(points < 0.6, 100e6 * (points - 0.6), 300e6 * (points - 0.6))
+    assert model_bench.local_gain(points, freqs, 0.42) == pytest.approx(100e6, rel=1e-6)
+    assert model_bench.local_gain(points, freqs, 0.79) == pytest.approx(300e6, rel=1e-6)
+    assert model_bench.local_gain(points[::-1], freqs[::-1], 0.79) == pytest.approx(300e6, rel=1e-6)
+    with pytest.raises(ValueError):
+        model_bench.local_gain(points[:2], freqs[:2], 0.45)
+    with pytest.raises(ValueError):
+        model_bench.local_gain(points, freqs[:4], 0.45)
+
+
+def test_local_gain_of_a_parabola():
+    points = model_bench.window_points(1.14)
+    freqs = 4.0e9 + 200e6 * (points - 0.57) - 150e6 * (points - 0.57) ** 2
+    assert points[0] == pytest.approx(0.399) and points[-1] == pytest.approx(0.741)
+    assert 0.57 in np.round(points, 4)
+    assert model_bench.local_gain(points, freqs, 0.70) == pytest.approx(200e6 - 300e6 * 0.13, rel=1e-6)
+
+
+def oscillator_corner(monkeypatch, tmp_path, frequency):
+    corner = model_bench.Corner({"vdd": 1.14}, tmp_path)
+    monkeypatch.setattr(corner, "frequency", lambda band, vtune: frequency(band, vtune))
+    return corner
+
+
+def test_lock_high_in_the_window_keeps_the_band(monkeypatch, tmp_path):
+    # band 12 reaches 4.0 GHz at 0.73 V, beyond 0.1 V from mid-range but inside the window
+    corner = oscillator_corner(monkeypatch, tmp_path, lambda b, v: 3.4e9 + 48e6 * b + 150e6 * (v - 0.57))
+    corner.oscillator()
+    assert corner.band == 12
+    assert corner.vlock == pytest.approx(0.73, abs=1e-6)
+    assert corner.kvco == pytest.approx(150e6, rel=1e-6)
+    assert corner.kvco_low == pytest.approx(150e6, rel=1e-6) and corner.kvco_high == pytest.approx(150e6, rel=1e-6)
+
+
+def test_lock_outside_the_window_steps_toward_it(monkeypatch, tmp_path):
+    # band 12 never reaches 4.0 GHz, so the window check steps to band 13, which locks low in
+    # the window with its gain falling from 250 to 150 MHz/V across it
+    def frequency(band, v):
+        if band == 12:
+            return 3.96e9 + 1e3 * v
+        return 4.02e9 + 40e6 * (band - 13) + 200e6 * (v - 0.57) - 146.2e6 * (v - 0.57) ** 2
+
+    corner = oscillator_corner(monkeypatch, tmp_path, frequency)
+    corner.oscillator()
+    assert corner.band == 13
+    assert 0.399 < corner.vlock < 0.50
+    assert corner.kvco_high == pytest.approx(200e6 + 2 * 146.2e6 * 0.171, rel=1e-3)
+    assert corner.kvco_low == pytest.approx(200e6 - 2 * 146.2e6 * 0.171, rel=1e-3)
+
+
+def test_no_band_in_reach_fails(monkeypatch, tmp_path):
+    corner = oscillator_corner(monkeypatch, tmp_path, lambda b, v: 3.0e9 + 10e6 * b + 100e6 * v)
+    with pytest.raises(pllbench.BenchError):
+        corner.oscillator()

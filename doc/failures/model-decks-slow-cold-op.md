@@ -1,0 +1,7 @@
+# Model bench decks without an operating point at slow and cold
+
+At ss devices, −40 C and 1.14 V with worst-case passives (ss_cold), the model bench stopped before its first figure. The oscillator run of band 8 at mid-range failed its operating point ("timestep too small" after gmin stepping, source stepping and the transient operating point had each failed), and the same oscillator deck stopped the relock block runs of realign_phases there. Once that deck ran, the reference path's edge deck failed in the same way.
+
+Both decks ran their flops out of reset from the first instant. The oscillator deck tied div16_tspc's rstb to en, and the edge deck tied the PFD's rstb to VDD. A TSPC flop's output floats while its clock rests, and at slow and cold the leakage that otherwise ties such a node is too small for the solver, so the operating point has no well-conditioned solution. The same deck without div16_tspc converged, and holding the flops in reset converged with plain gmin stepping. Forcing clk2g to either rail, or a start tilt on div2_cml's outputs, did not help.
+
+Both decks now hold their flops in reset through the operating point, as the loop's sequencer does, and release them 0.2 ns into the run, long before any figure is read. The circuit is unchanged. The divider's first fb edge then comes about 8.5 ns into the run, which leaves the impulse-sensitivity run two fb rising edges for its slew. The oscillator frequencies at ff devices with worst-case passives were unchanged by the reset (2.688 MHz of bandwidth at the lock point, as before).
