@@ -590,10 +590,10 @@ class Corner:
             raise bench.BenchError(f"band {self.band} does not reach 4.0 GHz inside the vtune window")
         self.vlock = vlock
         self.kvco = local_gain(points, freqs, vlock)
-        low, high = points[0], points[-1]
-        slopes = [local_gain(points, freqs, v) for v in np.linspace(low, high, 7)]
-        self.kvco_low = min(slopes)
-        self.kvco_high = max(slopes)
+        # each parabola holds between two points, so the window is read finely and at the lock point
+        slopes = [local_gain(points, freqs, v) for v in np.linspace(points[0], points[-1], 4 * CURVE_POINTS - 3)]
+        self.kvco_low = min(slopes + [self.kvco])
+        self.kvco_high = max(slopes + [self.kvco])
 
     def pump(self):
         offset = 0.5e-9

@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -344,3 +345,25 @@ def test_no_band_in_reach_fails(monkeypatch, tmp_path):
     corner = oscillator_corner(monkeypatch, tmp_path, lambda b, v: 3.0e9 + 10e6 * b + 100e6 * v)
     with pytest.raises(pllbench.BenchError):
         corner.oscillator()
+
+
+def test_flops_are_held_in_reset_through_the_operating_point():
+    env = {"header": "h.spice", "netlist": "n.spice"}
+    text = model_bench.vco_deck(env, "t", 8, "0.6", 6e-9, 4e-12, ["v(outp)"])
+    assert "xdiv16 clk2g rstb_div 0 0 fb vdd 0 div16_tspc" in text
+    release = re.search(r"^vrstb rstb_div 0 pwl\(0 0 (\S+) 0 (\S+) \{vdd\}\)$", text, re.M)
+    assert release and 0 < float(release.group(1)) < float(release.group(2)) < 1e-9
+    edges = model_bench.EDGE_DECK.format(header="h", netlist="n", duty="", release=2e-10, release_end=2.5e-10)
+    assert re.search(r"^vrst rstb 0 pwl\(0 0 2\.000e-10 0 2\.500e-10 \{vdd\}\)$", edges, re.M)
+
+
+def test_window_gains_hold_the_lock_points_gain(monkeypatch, tmp_path):
+    # a cubic, so the parabolas through neighbouring points differ and the lock gain may stand alone
+    def frequency(band, v):
+        x = v - 0.57
+        return 3.5e9 + 40e6 * band + 180e6 * x - 900e6 * x ** 3 + 400e6 * x ** 2
+
+    corner = oscillator_corner(monkeypatch, tmp_path, frequency)
+    corner.oscillator()
+    assert corner.kvco_low <= corner.kvco <= corner.kvco_high
+    assert corner.kvco_low < 0.8 * corner.kvco_high
