@@ -12,6 +12,6 @@ The bandwidth row is read at the lock point that the band search leaves, but the
 | ss_bcs | 85.1 / 156.0 / 169.4 | **1.13** / 2.00 / 2.18 | 56.8° |
 | ff_wcs | 118.9 / 194.2 / 204.5 | 1.53 / 2.55 / 2.69 | 58.0° |
 
-These are `signoff sim` runs of the model bench on commit fa8b88e. Cause: the tuning curve of each band is S-shaped across the window. Its gain peaks near mid-range and falls to about half at the window's top, where the varactors near the end of their swing, and at slow and cold it also falls from 213 MHz/V at the window's bottom to 74 MHz/V at its top. The loop table's 120 to 190 MHz/V assumed a linearised varactor over the whole window.
+These are `signoff sim` runs of the model bench on commit fa8b88e. Cause: the tuning curve of each band is S-shaped across the window. Its gain peaks inside the window and falls toward both ends, to 0.45 to 0.75 of the peak. The lowest gain lies at the window's top at tt and with ss devices, and at its bottom with ff devices. At slow and cold the peak sits at the window's bottom (213 MHz/V) and the gain falls to 74 MHz/V at its top. The loop table's 120 to 190 MHz/V assumed a linearised varactor over the whole window.
 
-The pump's scale register cannot hold both ends. At ss_cold the gain spans 2.9 to 1 over the window, more than the 2.33 to 1 between the row's limits, so no pump current puts both ends inside 1.2 to 2.8 MHz (scale 0.75 gives 0.79 and 2.27 MHz). At ss and ss_bcs the spans of 2.2 and 2.0 to 1 would fit, but they need a scale between 1.07 and 1.1 (ss) or 1.07 and 1.28 (ss_bcs), and the register's steps are 0.5, 0.75, 1 and 1.5. The band search counts the frequency at vpreset alone, so the logic has no reading of the gain on which to choose a scale. The fix lies in the varactor's bias split, which must flatten the gain over the window to less than about 2 to 1 at every corner. It has not been made.
+The pump's scale register cannot hold both ends. At ss_cold the gain spans 2.9 to 1 over the window, more than the 2.33 to 1 between the row's limits, so no pump current puts both ends inside 1.2 to 2.8 MHz (scale 0.75 gives 0.79 and 2.27 MHz). Elsewhere the pump current that holds both ends lies within 1.065 to 1.117 of the reset current at ss, 1.076 to 1.269 at ss_bcs and 0.784 to 1.042 at ff_wcs, so no one scale serves every corner, and the register's steps are 0.5, 0.75, 1 and 1.5. A scale chosen per part would need a reading of the gain, and the band search counts the frequency at vpreset alone. The fix lies in the varactor's bias split, which must flatten the gain over the window to less than about 2 to 1 at every corner. It has not been made.
