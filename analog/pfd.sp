@@ -2,45 +2,55 @@
 .subckt pfd ref2x fb rstb up upb dn dnb vdd vss
 
 * ref flop
-XF1 ref2x rst rstn bref vdd vss pfd_flop
+XF1 ref2x rst rstn rdn qref bref vdd vss pfd_flop
 XO1 bref up upb vdd vss pfd_out
 
 * fb flop
-XF2 fb rst rstn bfb vdd vss pfd_flop
+XF2 fb rst rstn rdn qfb bfb vdd vss pfd_flop
 XO2 bfb dn dnb vdd vss pfd_out
 
 * both flops set
-* taken from the inverted states so that the output stages stay out of the reset loop
-XMP1 both_s bref vdd vdd sg13_lv_pmos w=4u l=0.13u $ series pair, fast rise starts the reset
-XMP2 both bfb both_s vdd sg13_lv_pmos w=4u l=0.13u $ series pair, fast rise starts the reset
-XMN1 both bref vss vss sg13_lv_nmos w=1u l=0.13u $ fast fall ends the reset
-XMN2 both bfb vss vss sg13_lv_nmos w=1u l=0.13u $ fast fall ends the reset
+* taken from the states themselves, one inverter ahead of b, so that the ramp starts as b falls
+XMP1 bothb qref vdd vdd sg13_lv_pmos w=1u l=0.13u $ restores the ramp once a state clears
+XMP2 bothb qfb vdd vdd sg13_lv_pmos w=1u l=0.13u $ restores the ramp once a state clears
+XMN1 bothb qref both_s vss sg13_lv_nmos w=6u l=0.13u $ wide, well below xr1 so the resistor sets the ramp
+XMN2 both_s qfb vss vss sg13_lv_nmos w=6u l=0.13u $ wide, well below xr1 so the resistor sets the ramp
 
 * reset delay
-* most of the delay sits in the rppd and mim network because its corner spread is well below that of a gate chain
-XR1 both rst vss rppd w=0.5u l=1u $ about 0.6 kohm, trims the reset pulse width
-XC1 rst vss cap_cmim w=1.2u l=1.2u $ small, the gate delays of the loop already give most of the pulse
+* the pulse is mostly the ramp on dly, an rppd into gate oxide, and the gates after it add little.
+* gate oxide is thinner where the devices are fast, so the ramp runs against the gate delays
+XR1 bothb dly vss rppd w=0.5u l=10.5u $ about 5.6 kohm, sets the reset pulse width
+XMC vss dly vss vss sg13_lv_nmos w=1u l=1u $ oxide capacitor, inverted over the whole ramp
+XMP4 rd dly vdd vdd sg13_lv_pmos w=4u l=0.13u $ high threshold, reads the ramp where it is steep
+XMN4 rd dly vss vss sg13_lv_nmos w=1u l=0.13u $ high threshold, reads the ramp where it is steep
+XMP5 rdn rd vdd vdd sg13_lv_pmos w=2u l=0.13u $ release only, not timed
+XMN5 rdn rd vss vss sg13_lv_nmos w=10u l=0.13u $ fast fall ends both output pulses
+XMP6 rst rdn vdd vdd sg13_lv_pmos w=2u l=0.13u $ clears the states after the outputs, not timed
+XMN6 rst rdn vss vss sg13_lv_nmos w=0.5u l=0.13u $ clears the states after the outputs, not timed
 
 * standby reset
 XMP3 rstn rstb vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ minimum inverter, static control
 XMN3 rstn rstb vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum inverter, static control
 
 * wire
-CW1 both vss 3f
+CW1 bothb vss 3f
 CW2 rst vss 3f
 CW3 rstn vss 2f
 CW4 both_s vss 1f
+CW5 dly vss 2f
+CW6 rd vss 2f
+CW7 rdn vss 3f
 .ends pfd
 
-* tspc flop with d tied high; b is the inverted state
-.subckt pfd_flop clk rst rstn b vdd vss
+* tspc flop with d tied high; b is the inverted state, forced high while rdn is low
+.subckt pfd_flop clk rst rstn rdn q b vdd vss
 
 * armed node
 * a is precharged while clk is low and only floats for one clk high phase, so no keeper is needed at 125 mhz
 XMP1 a_s1 rstn vdd vdd sg13_lv_pmos w=1.5u l=0.13u $ blocks precharge in standby
 XMP2 a_s2 rst a_s1 vdd sg13_lv_pmos w=1u l=0.13u $ blocks precharge during reset
 XMP3 a clk a_s2 vdd sg13_lv_pmos w=1u l=0.13u $ precharge while clk is low
-XMN1 a rst vss vss sg13_lv_nmos w=4u l=0.13u $ fast discharge sets part of the reset delay
+XMN1 a rst vss vss sg13_lv_nmos w=4u l=0.13u $ discharges a well within the reset
 XMN2 a rstn vss vss sg13_lv_nmos w=0.3u l=0.13u $ standby only, not timed
 
 * evaluate node, nand of clk and a
@@ -57,8 +67,12 @@ XMN5 q clk q_s vss sg13_lv_nmos w=1u l=0.13u $ clears only while clk is high
 XMN6 q_s e vss vss sg13_lv_nmos w=1u l=0.13u $ stacked with mn5
 XMN7 q rst vss vss sg13_lv_nmos w=2u l=0.13u $ clears the state in reset
 XMN8 q rstn vss vss sg13_lv_nmos w=0.3u l=0.13u $ standby only, not timed
-XMP7 b q vdd vdd sg13_lv_pmos w=2u l=0.13u $ inverted state for the outputs and the reset gate
-XMN9 b q vss vss sg13_lv_nmos w=1u l=0.13u $ inverted state for the outputs and the reset gate
+* output nand of q and rdn
+* rdn ends the output pulse directly, and q is cleared behind it
+XMP7 b q vdd vdd sg13_lv_pmos w=2u l=0.13u $ inverted state for the outputs
+XMP9 b rdn vdd vdd sg13_lv_pmos w=8u l=0.13u $ wide, fast rise ends the output pulse
+XMN9 b q b_s vss sg13_lv_nmos w=3u l=0.13u $ stacked pair, sets the fall of b
+XMN10 b_s rdn vss vss sg13_lv_nmos w=3u l=0.13u $ stacked pair, sets the fall of b
 
 * wire
 CW1 a vss 2f
@@ -70,6 +84,7 @@ CW6 q vss 2f
 CW7 q_s vss 1f
 CW9 q_p vss 1f
 CW8 b vss 3f
+CW10 b_s vss 1f
 .ends pfd_flop
 
 * complementary outputs; the always-on transmission gate matches the extra inverter of the other side
