@@ -17,8 +17,8 @@ XMN1 bothb qref both_s vss sg13_lv_nmos w=6u l=0.13u $ wide, well below xr1 so t
 XMN2 both_s qfb vss vss sg13_lv_nmos w=6u l=0.13u $ wide, well below xr1 so the resistor sets the ramp
 
 * reset delay
-* the pulse is mostly the ramp on dly, an rppd into gate oxide, and the gates after it add little.
-* gate oxide is thinner where the devices are fast, so the ramp runs against the gate delays
+* most of the pulse is the ramp on dly, an rppd into gate oxide, read by one inverter
+* the oxide is thinner where the devices are fast, which holds the ramp nearly level over the corners
 XR1 bothb dly vss rppd w=0.5u l=10.5u $ about 5.6 kohm, sets the reset pulse width
 XMC vss dly vss vss sg13_lv_nmos w=1u l=1u $ oxide capacitor, inverted over the whole ramp
 XMP4 rd dly vdd vdd sg13_lv_pmos w=4u l=0.13u $ high threshold, reads the ramp where it is steep
