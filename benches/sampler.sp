@@ -54,7 +54,9 @@ bfb fb_src 0 v = v(fb_raw) * {1 - trim}
 rfb fb_src fb 200
 
 * pfd and pump switch gates as the other loads
-vrst rstb 0 {vdd}
+* the pfd's state node is dynamic and has no dc value while the pfd runs, so the pfd starts in its
+* standby reset, as realign holds it, and is freed at once
+vrst rstb 0 pwl(0 0 50p {vdd})
 xpfd ref2x fb rstb up upb dn dnb vdd 0 pfd
 cup up 0 15f
 cupb upb 0 15f
