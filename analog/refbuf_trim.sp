@@ -15,11 +15,13 @@ xmn_drv ref_x in_b vss vss sg13_lv_nmos w=2u l=0.13u $ drives the 16 um input pa
 cw_x ref_x vss 3f $ wire
 
 * stage a, slows rising edges
-* The falling ramp runs through a kit resistor rather than a mirrored current,
-* so each unit of delay follows r times c alone and no bias current flows.
+* The falling ramp runs through a kit resistor rather than a mirrored current, and the switch
+* sits below the resistor at full gate drive, so each unit of delay follows r times c alone and no
+* bias current flows. With the switch above it, the ramp current followed vdd less the switch's
+* threshold and the step spread 1.74 times over the corners.
 xmp_a node_a ref_x vdd vdd sg13_lv_pmos w=8u l=0.13u $ fast reset of a full bank
-xmn_a node_a ref_x tail_a vss sg13_lv_nmos w=8u l=0.13u $ on resistance well below the ramp resistor
-xr_a tail_a vss vss rppd w=0.5u l=14.7u $ about 8 kohm, sets the step with the bank unit
+xr_a node_a tail_a vss rppd w=0.5u l=20u $ about 10 kohm, sets the step with the bank unit
+xmn_a tail_a ref_x vss vss sg13_lv_nmos w=8u l=0.13u $ on resistance well below the ramp resistor
 cw_a node_a vss 5f $ wire
 cw_ta tail_a vss 2f $ wire
 xbank_a node_a rise_fix rise0 rise1 rise2 rise3 rise4 rise5 rise6 fall_fix fall0 fall1 fall2 fall3 fall4 fall5 fall6 vss trim_bank
@@ -34,8 +36,8 @@ cw_ab ref_ab vss 3f $ wire
 
 * stage b, slows falling edges
 xmp_b node_b ref_ab vdd vdd sg13_lv_pmos w=8u l=0.13u $ copy of stage a
-xmn_b node_b ref_ab tail_b vss sg13_lv_nmos w=8u l=0.13u $ copy of stage a
-xr_b tail_b vss vss rppd w=0.5u l=14.7u $ copy of stage a
+xr_b node_b tail_b vss rppd w=0.5u l=20u $ copy of stage a
+xmn_b tail_b ref_ab vss vss sg13_lv_nmos w=8u l=0.13u $ copy of stage a
 cw_b node_b vss 5f $ wire
 cw_tb tail_b vss 2f $ wire
 xbank_b node_b fall_fix fall0 fall1 fall2 fall3 fall4 fall5 fall6 rise_fix rise0 rise1 rise2 rise3 rise4 rise5 rise6 vss trim_bank
