@@ -61,7 +61,7 @@ xmp0 in_b in vdd vdd sg13_lv_pmos w=1u l=0.13u $ light load on fb and ref2x
 xmn0 in_b in vss vss sg13_lv_nmos w=0.5u l=0.13u $ light load on fb and ref2x
 xmp1 out_s in_b vdd vdd sg13_lv_pmos w=2u l=0.13u $ drives one flop data or clock input
 xmn1 out_s in_b vss vss sg13_lv_nmos w=1u l=0.13u $ drives one flop data or clock input
-xr0 in_b ramp vss rppd w=0.5u l=6u $ about 3 kohm, sets w near 110 ps with the ramp capacitor
+xr0 in_b ramp vss rppd w=0.5u l=8u $ about 4 kohm, sets w near 140 ps at tt and above 100 ps at bcs with the ramp capacitor
 xc0 ramp vss cap_cmim w=4u l=4u $ about 25 fF
 xmp2 out_w ramp vdd vdd sg13_lv_pmos w=2u l=0.13u $ as the out_s driver
 xmn2 out_w ramp vss vss sg13_lv_nmos w=1u l=0.13u $ as the out_s driver

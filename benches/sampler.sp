@@ -103,13 +103,14 @@ let dxf = misc[3]
 alterparam dxr = $&dxr
 alterparam dxf = $&dxf
 
-* window edges and sampling point on the first comparison
+* window edges and sampling point on the first comparison, eight halvings of 600 ps
+* the late edge reaches about 200 ps at ss, so the search spans 300 ps either side
 let n = 0
 while n lt 3
-  let st[0] = -200e-12
-  let st[1] = 200e-12
+  let st[0] = -300e-12
+  let st[1] = 300e-12
   let it = 0
-  while it lt 7
+  while it lt 8
     let st[2] = (st[0] + st[1]) / 2
     let o = st[2]
     alterparam o0 = $&o
