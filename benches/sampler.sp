@@ -54,7 +54,9 @@ bfb fb_src 0 v = v(fb_raw) * {1 - trim}
 rfb fb_src fb 200
 
 * pfd and pump switch gates as the other loads
-vrst rstb 0 {vdd}
+* the pfd's state node is dynamic and has no dc value while the pfd runs, so the pfd starts in its
+* standby reset, as realign holds it, and is freed at once
+vrst rstb 0 pwl(0 0 50p {vdd})
 xpfd ref2x fb rstb up upb dn dnb vdd 0 pfd
 cup up 0 15f
 cupb upb 0 15f
@@ -101,13 +103,14 @@ let dxf = misc[3]
 alterparam dxr = $&dxr
 alterparam dxf = $&dxf
 
-* window edges and sampling point on the first comparison
+* window edges and sampling point on the first comparison, eight halvings of 600 ps
+* the late edge reaches about 200 ps at ss, so the search spans 300 ps either side
 let n = 0
 while n lt 3
-  let st[0] = -200e-12
-  let st[1] = 200e-12
+  let st[0] = -300e-12
+  let st[1] = 300e-12
   let it = 0
-  while it lt 7
+  while it lt 8
     let st[2] = (st[0] + st[1]) / 2
     let o = st[2]
     alterparam o0 = $&o
