@@ -24,4 +24,6 @@ Window search of the bench in scratch decks on the changed sampler, ±300 ps in 
 | ss_bcs | 83.2 ps | 139.5 ps | 111.3 ps |
 | ff_wcs | 162.9 ps | 167.6 ps | 165.2 ps |
 
+The sampler bench itself, with `signoff sim`, read the same W at tt, ff, ss_cold and ss_bcs, with every early, late and in-window decision right and dn_late reacting to a missed edge.
+
 The offset of the window is not mended, so its early edge at ss_bcs stays at 83.2 ps. Balancing the two buffers' loads and the window flops' clock and data edges would centre it.
