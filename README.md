@@ -15,7 +15,7 @@ The blocks and their ports are in [Blocks](doc/blocks.md), the logic in [pll_ctr
 
 ## Results
 
-The figures are those of the clean-clone CI run of 97602fd (`.ci/run` with an empty HOME on 8 cores), whose values equal those of the CI run of 608a733 row for row. The VCO core's sign-off ended SIGNOFF PASS. The main sign-off met 48 of its 52 spec items and caught all four faults, and the four misses (in bold) stand in `signoff/pending`, so it ended SIGNOFF OPEN and is not signed off. `.ci/run` exited 0. The corners are tt (1.2 V, 27 C), ss (1.14 V, 105 C, slow devices, worst-case passives) and ff (1.26 V, −40 C, fast devices, best-case passives). Rows marked (own) are the project's, and the others are the specification's.
+The figures are those of the clean-clone CI run of 4f97a77 (`.ci/run` with an empty HOME on 8 cores). The VCO core's sign-off ended SIGNOFF PASS. The main sign-off met 47 of its 52 spec items and caught all four faults. The five misses are relock at ss, release_margin at tt and ff, realign_error at ss, vco_drift at tt and ss and vco_drift_stress at ff (in bold), and each stands in `signoff/pending`, so the sign-off ended SIGNOFF OPEN and the design is not signed off. `.ci/run` exited 0. The corners are tt (1.2 V, 27 C), ss (1.14 V, 105 C, slow devices, worst-case passives) and ff (1.26 V, −40 C, fast devices, best-case passives). Rows marked (own) are the project's, and the others are the specification's.
 
 | Source | Meaning |
 |---|---|
@@ -29,60 +29,60 @@ The figures are those of the clean-clone CI run of 97602fd (`.ci/run` with an em
 <!-- results table: figures of one CI run, replaced as a whole -->
 | Row | Limit | tt | ss | ff | Source | Bench |
 |---|---|---|---|---|---|---|
-| lock_typical_start | ≥ 1000 ps | 1029.9 | | | transistors | loop |
-| lock_typical_final | ≤ 100 ps | 58.1 | | | transistors | loop |
-| lock_typical_held | ≤ 10 ps | 9.01 | | | transistors | loop |
-| agreement_typical | ≤ 20 % | 7.66 | | | model against transistors | loop |
-| power | ≤ 36 mW | 20.55 | | | transistors | loop |
-| static_phase_error | ≤ 50 ps | 13.2 | 16.0 | 17.2 | schematic | pfd_cp |
-| static_phase_error_mismatch | ≤ 50 ps | 28.0 | | | schematic, 20 samples | pfd_cp |
+| lock_typical_start | ≥ 1000 ps | 1030.1 | | | transistors | loop |
+| lock_typical_final | ≤ 100 ps | 49.3 | | | transistors | loop |
+| lock_typical_held | ≤ 10 ps | 8.43 | | | transistors | loop |
+| agreement_typical | ≤ 20 % | 7.30 | | | model against transistors | loop |
+| power | ≤ 36 mW | 20.58 | | | transistors | loop |
+| static_phase_error | ≤ 50 ps | 10.6 | 7.4 | 6.6 | schematic | pfd_cp |
+| static_phase_error_mismatch | ≤ 50 ps | 23.5 | | | schematic, 20 samples | pfd_cp |
 | tune_low | ≤ 3.92 GHz | 3.688 | 3.542 | 3.840 | extracted | vco_tune |
 | tune_high | ≥ 4.08 GHz | 4.273 | 4.131 | 4.410 | extracted | vco_tune |
 | band_overlap | ≥ 30 % | 56.5 | 49.4 | 61.9 | extracted | vco_tune |
 | vco_stress | ≤ 1.3 V | 1.222 | 1.156 | 1.286 | extracted | vco_tune |
-| jitter (stretch 1200 fs, met) | ≤ 1500 fs | 314 | | | model, device noise | model |
-| doubler_gain (stretch) | ≥ 2 dB | 2.56 | | | model | model |
-| spur_125m, 40 / 60 % duty | ≤ −45 dBc | −81.0 / −84.9 | −81.7 / −89.6 | −83.6 / −89.2 | schematic | spur |
-| spur_62m5, 40 / 60 % duty | ≤ −40 dBc | −73.0 / −74.8 | −64.9 / −68.9 | −82.5 / −69.2 | schematic | spur |
-| bandwidth | 1.2 to 2.8 MHz | 2.29 | 2.50 | 2.14 | model | model |
-| phase_margin | ≥ 50° | 59.5 | 56.8 | 59.8 | model | model |
+| jitter (stretch 1200 fs, met) | ≤ 1500 fs | 273 | | | model, device noise | model |
+| doubler_gain (stretch) | ≥ 2 dB | 2.72 | | | model | model |
+| spur_125m, 40 / 60 % duty | ≤ −45 dBc | −84.1 / −93.7 | −89.1 / −92.3 | −84.2 / −94.9 | schematic | spur |
+| spur_62m5, 40 / 60 % duty | ≤ −40 dBc | −73.8 / −75.1 | −92.7 / −66.3 | −82.2 / −66.1 | schematic | spur |
+| bandwidth | 1.2 to 2.8 MHz | 2.34 | 2.48 | 2.12 | model | model |
+| phase_margin | ≥ 50° | 59.2 | 57.9 | 57.0 | model | model |
 | cold_lock | ≤ 40 µs | 27.14 | 27.14 | 27.14 | model | model |
-| relock (stretch 0.5 µs, missed) | ≤ 2 µs | 1.128 | 1.976 | 1.216 | model | realign_phases |
-| lock_start | ≥ 1000 ps | 1099.4 | 1099.2 | 1099.6 | schematic, fitted VCO | settle |
-| lock_final | ≤ 100 ps | 48.8 | 75.4 | 44.3 | schematic, fitted VCO | settle |
-| lock_held | ≤ 10 ps | 7.31 | 7.09 | 5.66 | schematic, fitted VCO | settle |
-| agreement | ≤ 20 % | 2.76 | 3.66 | 2.07 | model against settle | settle |
+| relock (stretch 0.5 µs, missed) | ≤ 2 µs | 1.472 | **2.216** | 1.472 | model | realign_phases |
+| lock_start | ≥ 1000 ps | 1099.4 | 1109.1 | 1099.5 | schematic, fitted VCO | settle |
+| lock_final | ≤ 100 ps | 38.6 | 61.5 | 37.9 | schematic, fitted VCO | settle |
+| lock_held | ≤ 10 ps | 7.13 | 6.73 | 5.63 | schematic, fitted VCO | settle |
+| agreement | ≤ 20 % | 2.30 | 3.25 | 1.80 | model against settle | settle |
 | cycles_count | 31.99 to 32.01 | 32.000 | 32.000 | 32.000 | transistors | cycles |
 | cycles_sign | 1 | 1 | 1 | 1 | transistors | cycles |
 | logic_cases, _failures, _reset_unknown | ≥ 6, 0, 0 | 42, 0, 0 | | | RTL | logic |
 | flow_violations, _setup_slack, _hold_slack | 0, ≥ 0, ≥ 0 ns | 0, 0.2291, 0.0985 | | | routed | flow |
 | release_margin (own) | ≥ 90° | **83.0** | 120.9 | **40.8** | schematic | realign_phases |
-| realign_error (own) | ≤ 300 ps | 133.0 | **635.7** | 201.3 | schematic | realign_phases |
+| realign_error (own) | ≤ 300 ps | 132.8 | **635.6** | 201.3 | schematic | realign_phases |
 | ref_return_pfd_pulses (own) | 0 | 0 | | | schematic | ref_return |
-| ref_return_pump_settled (own) | ≥ 0 ns | 68 | | | schematic | ref_return |
+| ref_return_pump_settled (own) | ≥ 0 ns | 67.7 | | | schematic | ref_return |
 | band_lock_step (own) | ≤ 0.32 V | 0.287 | 0.305 | 0.252 | extracted | vco_tune |
 | trim_sign (own), 40 / 60 % | 1 | 1 / 1 | 1 / 1 | 1 / 1 | schematic | spur |
 | replica_margin (own) | ≥ 60° | 86.8 | 85.2 | 85.8 | schematic | cp_loop |
 | dummy_margin (own) | ≥ 60° | 71.6 | 73.8 | 69.6 | schematic | cp_loop |
 | sink_margin (own) | ≥ 60° | 116.2 | 110.0 | 124.7 | schematic | cp_loop |
-| ref_loss_hold (own) | ≤ 8 ns | 4.59 | 4.84 | 4.41 | schematic | ref_loss |
-| ref_loss_droop (own) | ≤ 3 mV | 1.42 | 0.86 | 2.31 | schematic | ref_loss |
+| ref_loss_hold (own) | ≤ 8 ns | 4.57 | 4.83 | 4.40 | schematic | ref_loss |
+| ref_loss_droop (own) | ≤ 3 mV | 1.40 | 0.84 | 2.30 | schematic | ref_loss |
 | release_step (own) | ≤ 20 ps | 4.6 | 6.5 | 3.7 | schematic | divider_release |
 | pump_sign (own) | 1 | 1 | 1 | 1 | transistors | pump_sign |
 | pump_current_up (own) | 380 to 420 µA | 400.8 | 396.2 | 405.8 | schematic | cp |
 | pump_current_down (own) | 380 to 420 µA | 400.5 | 396.1 | 405.1 | schematic | cp |
 | pump_match (own) | ≤ 5 % | 0.42 | 0.22 | 0.87 | schematic | cp |
-| loop_tone (own) | ≤ −60 dBc | −65.27 | | | transistors | loop |
-| loop_vbp_ripple (own) | ≤ 1 mV | 0.20 | | | transistors | loop |
-| settle_tone (own) | ≤ −60 dBc | −72.5 | −70.8 | −73.5 | schematic, fitted VCO | settle |
-| vbp_ripple (own) | ≤ 1 mV | 0.19 | 0.29 | 0.51 | schematic, fitted VCO | settle |
+| loop_tone (own) | ≤ −60 dBc | −71.47 | | | transistors | loop |
+| loop_vbp_ripple (own) | ≤ 1 mV | 0.21 | | | transistors | loop |
+| settle_tone (own) | ≤ −60 dBc | −73.2 | −71.1 | −72.8 | schematic, fitted VCO | settle |
+| vbp_ripple (own) | ≤ 1 mV | 0.20 | 0.31 | 0.51 | schematic, fitted VCO | settle |
 | vco_drift (own) | ≥ 0 mV | **−70.0** | **−364.2** | 70.7 | extracted | vco_drift |
 | vco_drift_stress (own) | ≤ 1.3 V | 1.2696 | 1.2183 | **1.3277** | extracted | vco_drift |
 <!-- end of results table -->
 
-The jitter, doubler, power and typical-lock rows are judged at tt by the specification, and the ref_return rows at tt by the project. The relock row holds for a release code calibrated at the temperature of the wake (datasheet, Lock and relock).
+The jitter, doubler, power and typical-lock rows are judged at tt by the specification, and the ref_return rows at tt by the project. The relock row is read for a release code calibrated at the temperature of the wake. It misses at ss since the model bench reads the VCO's lowest gain across the whole vtune window, 94.4 MHz/V at ss in this run (datasheet, Lock and relock).
 
-The CI run of 97602fd took 57.6 min of wall time and 405 CPU minutes (702 % of a core) on 8 cores at a mean 1-minute load of 7.6, with the spec stage 3076 s and the fault stage 334 s. The time of each bench is in the [design manual](doc/manual.md#benches-and-run-time).
+The CI run of 4f97a77 took 54.8 min of wall time and 379 CPU minutes (692 % of a core) on 8 cores at a mean 1-minute load of 7.48, with the spec stage 2882 s and the fault stage 360 s. The time of each bench is in the [design manual](doc/manual.md#benches-and-run-time).
 
 ## Commands
 
