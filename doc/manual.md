@@ -58,20 +58,20 @@ After lock a flop on the falling fb edge samples dn (dn_late) and raises hold th
 
 ## Benches and run time
 
-The CI run is `.ci/run` in a clean clone with an empty HOME and a copy of the shared documents beside the clone. It runs `make test`: the unit tests, the VCO core's own sign-off, then `signoff run -j 8 -v signoff/kalsampleclock.toml` on an 8-core machine. Each bench writes its own decks and runs ngspice with one thread a run and one folder a run. Every bench takes its ngspice runs from one pool of slots, held as file locks in `build/ngspice_slots`, one core each less one, so the runs at once over all jobs never exceed the cores. signoff starts the loop bench first, and its whole transistor run keeps the last core outside the pool while the other benches share the rest. After the rows, the fault stage applies each planted bug to a copy and reruns its row at every corner, one corner after another. The pump_current_model fault is caught by the bandwidth row (4.17 to 4.29 MHz in the CI runs of b55866c and 608a733).
+The CI run is `.ci/run` in a clean clone with an empty HOME and a copy of the shared documents beside the clone. It runs `make test`: the unit tests, the VCO core's own sign-off, then `signoff run -j 8 -v signoff/kalsampleclock.toml` on an 8-core machine. Each bench writes its own decks and runs ngspice with one thread a run and one folder a run. Every bench takes its ngspice runs from one pool of slots, held as file locks in `build/ngspice_slots`, one core each less one, so the runs at once over all jobs never exceed the cores. signoff starts the loop bench first, and its whole transistor run keeps the last core outside the pool while the other benches share the rest. After the rows, the fault stage applies each planted bug to a copy and reruns its row at every corner, one corner after another. The pump_current_model fault is caught by the bandwidth row (4.13 to 4.38 MHz in the CI run of 4f97a77).
 
-The CPU times below are those of the clean-clone CI run of 2581629, on a machine of the slower kind, whose loop bench took 1.65 times the CPU of that of the CI run of 4115903.
+The CPU times below are those of the clean-clone CI run of 4f97a77, whose loop bench took 0.95 times the CPU of that of the CI run of 4115903.
 
-| Bench | What it runs | CPU a corner, CI run of 2581629 |
+| Bench | What it runs | CPU a corner, CI run of 4f97a77 |
 |---|---|---|
-| loop | whole transistor loop at tt, 1.35 µs from 1.03 ns late, with its block runs, step comparison and tones | 3867 s, tt only |
-| realign_phases | delay sweep and tank-phase sweep of realign and the dividers, four runs at once, the drive offset pair, the sampler window and the block runs for relock | 4316, 7361 and 3941 s (wall 3523, 4352 and 2206 s) |
-| ref_return | ref_loss deck run on through the return, with the release code search, tt only | 1314 s, tt only |
-| settle | loop with the fitted behavioural oscillator and dividers | 1319 to 1414 s |
-| cycles | ten comparison cycles early and late on transistors | 735 to 821 s |
-| model | block runs, then the model | 424 to 540 s |
-| vco_tune, ref_loss, spur, divider_release, pump_sign | extracted VCO bands, reference loss, steady lock per duty, release codes, one-edge pump sign | 480 to 532, 385 to 417, 249 to 295, 259 to 308 and 80 to 130 s |
-| vco_drift | the band found cold at −40 and 105 C, and the rails of bands 0 and 15 | 243 to 261 s |
+| loop | whole transistor loop at tt, 1.35 µs from 1.03 ns late, with its block runs, step comparison and tones | 2229 s, tt only |
+| realign_phases | delay sweep and tank-phase sweep of realign and the dividers, four runs at once, the drive offset pair, the sampler window and the block runs for relock | 2296, 3991 and 2000 s (wall 1799, 2322 and 1925 s) |
+| ref_return | ref_loss deck run on through the return, with the release code search, tt only | 852 s, tt only |
+| settle | loop with the fitted behavioural oscillator and dividers | 735 to 807 s |
+| cycles | ten comparison cycles early and late on transistors | 457 to 559 s |
+| model | block runs, with each band read at five points across the vtune window, then the model | 230 to 281 s |
+| vco_tune, ref_loss, spur, divider_release, pump_sign | extracted VCO bands, reference loss, steady lock per duty, release codes, one-edge pump sign | 256 to 280, 262 to 270, 149 to 182 a duty, 156 to 165 and 45 to 63 s |
+| vco_drift | the band found cold at −40 and 105 C, and the rails of bands 0 and 15 | 115 to 134 s |
 | pfd_cp, cp, cp_loop, logic, flow | deck benches of the PFD and pump, RTL cases, OpenROAD flow | not recorded |
 
-In the clean-clone CI run of 608a733 the run took 62.3 min of wall time and 425 CPU minutes (682 % of a core), the spec stage 3336 s and the fault stage 352 s. The 1-minute load average, sampled every minute over the run, averaged 8.6 on the 8 cores, and the machine also ran a scratch sweep of 128 short refbuf_trim runs at lowered priority (at nice 19 over 30 minutes of it, and at nice 5 over its last 6 minutes). The loop bench took 2639 s of CPU against 2343 s in the CI run of 4115903, 1.13 times as much, so on a machine 1.8 times slower than that of 4115903 the run would take about 100 min, at the 100 min aim and inside the 120 min bound. The CI run of b55866c took 99.1 min on a machine whose loop bench took 1.66 times that of 4115903. realign_phases took 157 of the 425 CPU minutes (2715, 4362 and 2336 s at tt, ss and ff), and at ss its sweep of four release codes, 2855 s of wall time, is the longest path (`signoff/pending`, ci_time). The trim bank's change at 608a733 moved the rows that the trimmed reference feeds: the spur rows, the loop bench's final error, drift and agreement, its tone and vbp ripple, the settle bench's rows, ref_loss_hold at ss and ff, and ref_return's first comparison. Every other figure of that run equals that of the CI run of b55866c. The history of the CI time is in the failure note [CI past its time](failures/ci-over-time.md).
+In the clean-clone CI run of 4f97a77 the run took 54.8 min of wall time (3287 s) and 379 CPU minutes (22656 s user and 103 s system, 692 % of a core), the spec stage 2882 s and the fault stage 360 s. The 1-minute load average, sampled every minute over the run (54 samples), averaged 7.48 on the 8 cores. The loop bench took 2229 s of CPU against 2343 s in the CI run of 4115903, 0.95 times as much, so on a machine 1.8 times slower than that of 4115903 the run would take about 104 min, past the 100 min aim and inside the 120 min bound (`signoff/pending`, ci_time). The CI run of b55866c took 99.1 min on a machine whose loop bench took 1.66 times that of 4115903. realign_phases took 138 of the 379 CPU minutes (2296, 3991 and 2000 s at tt, ss and ff), and at ss its sweep of four release codes took 2322 s of wall time. Against the CI run of 97602fd, four changes moved the figures: the PFD's reset timed by an rppd ramp into NMOS gate oxide, refbuf_trim's ramp switches placed below their resistors, the sampler's window ramp resistor widened from 6 to 8 µm, and the model bench's reading of each band at five points across the vtune window. They moved the rows that the PFD, the trimmed reference, the sampler's window and the VCO gain feed, and the relock row at ss now misses (datasheet, Lock and relock). The history of the CI time is in the failure note [CI past its time](failures/ci-over-time.md).
