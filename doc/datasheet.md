@@ -234,7 +234,7 @@ The supply current in lock was measured at tt only, because the loop bench runs 
 | PFD | 0.15 mA | schematic, block bench pfd on 94158c0 |
 | Whole loop, 20.58 mW at 1.2 V | 17.2 mA | transistors, CI run, loop |
 
-div2_retime dumps div2_core's reset current to vdd while it runs, which raised the loop's power from 17.26 to 20.55 mW. The only standby figure measured is the output buffer's current with en low, at the crossing corners (`make crossings` on 0a9b29c, schematic): 0.0006 µA at slow and cold, 23.7 µA at fast and hot with low supply, 1.9 µA with ss devices and bcs passives and 0.04 µA with ff devices and wcs passives. The cmlbuf bench prints it at tt, ss and ff as well, but those figures have not been recorded.
+div2_retime dumps div2_core's reset current to vdd while it runs, which raised the loop's power from 17.26 to 20.55 mW when div2_retime was added. The only standby figure measured is the output buffer's current with en low, at the crossing corners (`make crossings` on 0a9b29c, schematic): 0.0006 µA at slow and cold, 23.7 µA at fast and hot with low supply, 1.9 µA with ss devices and bcs passives and 0.04 µA with ff devices and wcs passives. The cmlbuf bench prints it at tt, ss and ff as well, but those figures have not been recorded.
 
 ## Plots
 
