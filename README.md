@@ -100,6 +100,10 @@ The whole transistor loop at tt, run until settled, and its lock transient in `d
 
 The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog and Yosys with `read_slang`, OpenROAD with the stock flow scripts under `$FLOW_HOME`, Python 3 with NumPy, SciPy, matplotlib, pytest and cocotb (installed into `build/venv` by the Makefile), and a Python with KLayout's `klayout` module named by `$PYTHON_EXE`. `signoff` is the project's sign-off command, a tool that the project needs and does not contain. It runs the benches at every corner, the kit's KLayout DRC deck, and Magic and netgen for extraction and LVS, and holds every figure to the specification's limits. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
+## Release run
+
+`signoff run --release` was run once on each configuration of commit 4f97a77, the commit of the CI run above, in a clone beside the shared documents. The VCO core ended SIGNOFF PASS (lock, DRC, LVS, extraction, its two spec items and its fault). The whole design ended SIGNOFF FAIL with exit status 1 after 63.2 min: 47 of its 52 spec items passed and all four faults were caught, and the release refused the five spec items that `signoff/pending` holds open (relock at ss, release_margin at tt and ff, realign_error at ss, vco_drift at tt and ss, vco_drift_stress at ff), because at a release a pending row no longer counts as open and none of them carries the three attempts' records of an out-of-reach row. Its figures equal those of the CI run.
+
 ## Open items
 
 `signoff/pending` lists every figure not met and every part not built, and CI prints it after the sign-off. It holds:
