@@ -88,14 +88,16 @@ flow:
 
 .PHONY: flow
 
-# each block's shortest bench at the crossing corners of benches/crossings.toml, and realign_phases
+# each block's shortest bench at the crossing corners of benches/crossings.toml, the benches that
+# run the PFD, the pump and the trimmed reference beside the other blocks (pfd_cp, pump_sign, spur,
+# cycles and the transistor loop), and realign_phases
 # at slow and cold and at fast and hot with low supply, run once outside CI, a corner a job
 # (make -k -j 4 crossings); every corner's printout is kept in build/crossings/CORNER.log and
 # recorded in doc/crossings.md
 CROSS_CORNERS := ss_cold ff_hot_low ss_bcs ff_wcs
 CROSS_RELEASE_CORNERS := ss_cold ff_hot_low
 CROSS_BENCHES := bias refbuf_trim doubler pfd cp cp_loop lpf div2_cml cml2cmos div16_tspc cmlbuf \
-	sampler vtune_window realign vco_range divider_release
+	sampler vtune_window realign vco_range divider_release pfd_cp pump_sign spur cycles loop
 
 crossings: layout
 	$(MAKE) $(CROSS_CORNERS:%=build/crossings/%.log)
