@@ -30,6 +30,7 @@ KICK_SPACING = 3
 ISF_STEP = 2.5e-12
 VCO_STEP = 4e-12
 FLOP_RELEASE = 0.2e-9
+FLOP_RELEASE_END = FLOP_RELEASE + 50e-12
 START_STEP = 10e-12
 NOISE_PHASES = 8
 # first comparison of the settling run with the behavioural oscillator
@@ -121,7 +122,7 @@ def vco_deck(env, title, band, vtune, stop, step, save, extra="", enable=None):
     return VCO_DECK.format(title=title, header=env["header"], netlist=env["netlist"], band=band,
                            vtune=vtune, bands=band_sources(band), extra=extra, step=f"{step:.3g}",
                            stop=f"{stop:.4g}", save=" ".join(save), release=FLOP_RELEASE,
-                           release_end=FLOP_RELEASE + 50e-12, enable=enable or "ven en 0 {vdd}")
+                           release_end=FLOP_RELEASE_END, enable=enable or "ven en 0 {vdd}")
 
 
 def vco_frequency(env, folder, band, vtune):
@@ -615,7 +616,7 @@ class Corner:
         duty = "\n".join(f"vduty{i} duty{i} 0 0" for i in range(8))
         data = run(self.workdir / "edges", EDGE_DECK.format(header=self.env["header"], netlist=self.env["netlist"],
                                                             duty=duty, release=FLOP_RELEASE,
-                                                            release_end=FLOP_RELEASE + 50e-12))
+                                                            release_end=FLOP_RELEASE_END))
         t = data["time"]
         keep = t > 10e-9
         self.slews = {}
@@ -817,10 +818,10 @@ def figures(corner, waits=None):
     filt = filter_of(corner)
     out = {}
     out["bandwidth_mhz"] = loop.bandwidth(corner.icp, corner.kvco, N, FREF, filt) / 1e6
-    margins = [loop.phase_margin(corner.icp, k, N, FREF, filt)
-               for k in (corner.kvco, corner.kvco_low, corner.kvco_high)]
-    out["phase_margin_deg"] = min(margins)
-    out.update(window_figures(corner.icp, [corner.kvco_low, corner.kvco_high], filt))
+    ends = window_figures(corner.icp, [corner.kvco_low, corner.kvco_high], filt)
+    out["phase_margin_deg"] = min(loop.phase_margin(corner.icp, corner.kvco, N, FREF, filt),
+                                  ends["phase_margin_window_low_deg"], ends["phase_margin_window_high_deg"])
+    out.update(ends)
     f, parts = phase_noise(corner)
     total = sum(parts.values())
     out["jitter_fs"] = noise.jitter(f, total) * 1e15
