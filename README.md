@@ -110,7 +110,7 @@ The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Veril
 
 - release_margin and realign_error, each with three recorded attempts at the release
 - vco_drift and vco_drift_stress, each with three recorded attempts at the VCO over temperature
-- relock at ss, missed since the window's lowest VCO gain is read across the window, behind the realign_error miss
+- relock at ss, with three recorded trials on the model, missed since the window's lowest VCO gain is read across the window, behind the realign_error miss
 - realign and div2_release_runt, behind the release rows, which wait on div2_cml's release redesign
 - release_code_temperature, the release code calibrated once while the dividers' latency moves with temperature
 - bandwidth_window, the loop bandwidth outside its limits at the vtune window's ends with ss devices

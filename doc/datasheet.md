@@ -129,11 +129,12 @@ A tone of the loop bench is read over the last 512 ns of a noiseless run, so it 
 | Cold lock with band search, release calibration and duty trim | 27.14 µs | 27.14 µs | 27.14 µs | model with the logic's step times, CI run, model |
 | Relock after 100 µs of standby, from the wake request to within 10 ps, release code calibrated at the temperature of the wake | 1.472 µs | 2.216 µs (missed) | 1.472 µs | model, CI run, realign_phases |
 | Relock from the latest / the earliest first error of the whole-cycle sweep | 1.472 / 1.320 µs | 2.216 / 1.528 µs | 0.384 / 1.472 µs | model, CI run, realign_phases |
-| Relock from a first error of 150 ps, 300 ps and 1 ns, on the window's gains read near vpreset | 1.18, 1.42 and 1.85 µs | 1.29, 1.62 and 2.19 µs | 1.14, 1.31 and 1.57 µs | model, relock code on the block figures that realign_phases printed in the CI run of 97602fd ([Design review](design_review.rst), K3 and K4) |
+| Relock from a late first error of 150 ps, 300 ps and 1 ns, at the window's lowest gain | 1.504, 1.704 and 1.952 µs | 1.720, 1.976 and 2.344 µs | 1.408, 1.544 and 1.688 µs | model, the relock code of `model/sequence.py` on the block figures that realign_phases printed in the CI run of 4f97a77 ([Design review](design_review.rst), K3 and K4) |
+| Relock from an early first error of 150 ps, 300 ps and 1 ns, at the window's lowest gain | 1.512, 1.704 and 1.952 µs | 1.704, 1.968 and 2.336 µs | 1.416, 1.544 and 1.688 µs | as above |
 
-The relock row misses at ss: 2.216 µs from the latest first error of +635.6 ps, against at most 2 µs. The relock code takes the lowest VCO gain in the vtune window, and the model bench now reads each band at five points across the whole window. In the CI run that gain is 94.4 MHz/V at ss, where the CI run of 97602fd read 156 MHz/V from three points within 0.1 V of vpreset. The third row of the table was computed on those earlier gains and is kept for its trend. With the gain read across the window, the relock code gives 1.984 µs at ss from a first error of 300 ps and 1.736 µs from 150 ps (model, relock block runs of realign_phases at ss with `signoff sim` on commit fa8b88e), so the relock row at ss follows the realign_error miss there.
+The relock row misses at ss: 2.216 µs from the latest first error of +635.6 ps, against at most 2 µs. The relock code takes the lowest VCO gain in the vtune window, and the model bench reads each band at five points across the whole window. In the CI run that gain is 94.4 MHz/V at ss (103.0 and 98.9 MHz/V at tt and ff), where the CI run of 97602fd read 156 MHz/V at ss from three points within 0.1 V of vpreset. On the gains read across the window, 2 µs at ss needs the first error within about ±300 ps (1.976 µs from +300 ps), the realign_error limit, and 1.3 µs (design review, K4) is out of reach at ss even from 150 ps (1.720 µs). So the relock row at ss follows the realign_error miss there. Three trials of the loop's settings for the relock, run on the model with the same block figures, are recorded with the relock row in `signoff/pending`: the release codes beside the calibrated one, the pump at its largest current scale through the relock, and that scale with R1 partly shorted through the relock (met on the model at 1.880 µs, not built).
 
-The relock figure holds for a release code calibrated at the same temperature as the wake. The logic calibrates the code once, at cold lock, and the dividers' latency from the release moves by about 1 ns from −40 to 105 C at ss. A code calibrated at −40 C therefore puts the first fb edge of a wake at 105 C about 1 ns early, and from that error the model's relock code gives 2.19 µs at ss on the gains read near vpreset, past the 2 µs limit (design review, K3). This stays so until the release code tracks temperature. No run has yet calibrated at one temperature and released at the other.
+The relock figure holds for a release code calibrated at the same temperature as the wake. The logic calibrates the code once, at cold lock, and the dividers' latency from the release moves by about 1 ns from −40 to 105 C at ss. A code calibrated at −40 C therefore puts the first fb edge of a wake at 105 C about 1 ns early, and from that error the model's relock code gives 2.336 µs at ss at the window's lowest gain (table above), past the 2 µs limit (design review, K3). This stays so until the release code tracks temperature. No run has yet calibrated at one temperature and released at the other.
 
 ## Phase noise
 
@@ -247,7 +248,7 @@ div2_retime dumps div2_core's reset current to vdd while it runs, which raised t
 
 Five rows are not met, and each stands in `signoff/pending` with its best figure:
 
-- relock reads 2.216 µs at ss against at most 2 µs (1.472 µs at tt and ff), from the first error of +635.6 ps that realign_error reads at ss and the window's lowest VCO gain of 94.4 MHz/V. It is missed since the model bench reads the gain across the whole window, and no attempt at it is recorded.
+- relock reads 2.216 µs at ss against at most 2 µs (1.472 µs at tt and ff), from the first error of +635.6 ps that realign_error reads at ss and the window's lowest VCO gain of 94.4 MHz/V. It is missed since the model bench reads the gain across the whole window. Three trials on the model (other release codes, the pump's largest current scale through the relock, and that scale with R1 partly shorted) are recorded with the row; the third meets at 1.880 µs on the model and is not built.
 - release_margin reads 83.0, 120.9 and 40.8° at tt, ss and ff against at least 90°, because div2_core's runt window moves round the cycle against the retimed release over corners. Three attempts are recorded.
 - realign_error reads 635.6 ps at ss against at most 300 ps (132.8 ps at tt, 201.3 ps at ff), from a late capture in div2_retime's master. Three attempts are recorded.
 - vco_drift reads −70.0 mV at tt and −364.2 mV at ss against at least 0 (+70.7 mV at ff). Three attempts are recorded (a tail current proportional to absolute temperature, varactor taps that fall as the die heats, and those taps with a lower top tap), and none met it at ss.
