@@ -539,12 +539,12 @@ def bits(prefix, value, width):
 
 
 def deck(env, title, stop, step, band, vtune, *, release_div=None, release_pfd=None,
-         enable=True, icp=2, duty=0, save=(), behavioural=None, ref_delay=REF_DELAY):
+         enable=True, hold=False, icp=2, duty=0, save=(), behavioural=None, ref_delay=REF_DELAY):
     """One run of the top level with its controls, preset filter voltage and releases; ref_delay
     is the reference source's first rising edge."""
     vdd = env["vdd"]
     controls = {**bits("band", band, 4), **bits("icp", icp, 2), **bits("duty", duty, 8), **bits("rel", 1, 3),
-                "bias_en": 1, "en": int(enable), "hold": 0, "preset": 0}
+                "bias_en": 1, "en": int(enable), "hold": int(hold), "preset": 0}
     lines = [title, f".include {env['header']}", f".include {env['netlist']}",
              f".include {ROOT / 'analog' / 'pll.sp'}", f".include {ROOT / 'benches' / 'pll_behavioural.sp'}",
              "vdd vdd 0 {vdd}"]
