@@ -158,10 +158,11 @@ The output buffer drives 300 fF a side. The cmlbuf bench drives the buffer from 
 
 | Figure | tt | ss | ff | Source, run |
 |---|---|---|---|---|
-| Output duty cycle | 50 % | not read | not read | schematic, `signoff sim` of cmlbuf on commit e387f82 |
-| Output swing into 300 fF, differential p-p | 810.48 mV | not read | not read | schematic, `signoff sim` of cmlbuf on commit e387f82 |
-
-The swing at ss and ff is the cmlbuf row of the block bench table below, from the older run named there.
+| Output duty cycle | 50 % | 50 % | 50 % | schematic, `signoff sim` of cmlbuf on commit f1257d4 |
+| Output swing into 300 fF, differential p-p | 810.5 mV | 714.1 mV | 862.7 mV | as above |
+| Output common mode | 0.802 V | 0.728 V | 0.878 V | as above |
+| 20 to 80 % rise time | 51.4 ps | 51.7 ps | 51.0 ps | as above |
+| Buffer supply current, running and with en low | 5.75 mA and 0.31 µA | 5.38 mA and 1.91 µA | 6.12 mA and 0.04 µA | as above |
 
 ## Wake and realignment
 
@@ -223,7 +224,12 @@ The ref_clk delay row comes from the refbuf_trim bench run with `signoff sim` in
 
 ## Supply current
 
-The supply current in lock was measured at tt only, because the loop bench runs at tt alone. No run measures the supply current in standby. In standby bias_en stays high, so the bias block, the pump's amplifier loops and dummy buffer, the preset switch and the window comparators stay biased, while the VCO, the dividers and the output buffer are off.
+The supply current in lock was measured at tt only in CI, because the loop bench runs at tt alone there. In standby bias_en stays high, so the bias block, the pump's amplifier loops and dummy buffer, the preset switch and the window comparators stay biased, while the VCO, the dividers and the output buffer are off. The standby bench runs the pll subcircuit with en low, hold high, the dividers and the PFD in reset and the 62.5 MHz reference running, and reads the mean supply current over the last eight reference periods of 258 ns, after the current had settled to within 0.1 % from period to period. Like the power row it leaves out the sampler, realign, the window comparators and the logic.
+
+| Figure | tt | ss | ff | Source, run |
+|---|---|---|---|---|
+| Supply current in standby | 0.764 mA (0.916 mW) | 0.650 mA (0.741 mW) | 0.908 mA (1.144 mW) | schematic, `signoff sim` of standby on commit f5c6795 |
+
 
 | Block | Locked, tt | Run |
 |---|---|---|
@@ -235,7 +241,7 @@ The supply current in lock was measured at tt only, because the loop bench runs 
 | PFD | 0.15 mA | schematic, block bench pfd on 94158c0 |
 | Whole loop, 20.58 mW at 1.2 V | 17.2 mA | transistors, CI run, loop |
 
-div2_retime dumps div2_core's reset current to vdd while it runs, which raised the loop's power from 17.26 to 20.55 mW when div2_retime was added. The only standby figure measured is the output buffer's current with en low, at the crossing corners (`make crossings` on 0a9b29c, schematic): 0.0006 µA at slow and cold, 23.7 µA at fast and hot with low supply, 1.9 µA with ss devices and bcs passives and 0.04 µA with ff devices and wcs passives. The cmlbuf bench prints it at tt, ss and ff as well, but those figures have not been recorded.
+div2_retime dumps div2_core's reset current to vdd while it runs, which raised the loop's power from 17.26 to 20.55 mW when div2_retime was added. The output buffer's current with en low is 0.31, 1.91 and 0.04 µA at tt, ss and ff (Output), and 0.0006 µA at slow and cold, 23.7 µA at fast and hot with low supply, 1.9 µA with ss devices and bcs passives and 0.04 µA with ff devices and wcs passives (`make crossings` on 0a9b29c, schematic).
 
 ## Plots
 
@@ -254,4 +260,4 @@ Five rows are not met, and each stands in `signoff/pending` with its best figure
 - vco_drift reads −70.0 mV at tt and −364.2 mV at ss against at least 0 (+70.7 mV at ff). Three attempts are recorded (a tail current proportional to absolute temperature, varactor taps that fall as the die heats, and those taps with a lower top tap), and none met it at ss.
 - vco_drift_stress reads 1.3277 V at ff against at most 1.3 V. Three attempts are recorded, and each one that met it cost a row that is met now (vco_drift at ff, or band_lock_step at ss).
 
-Not measured by any run: the output duty cycle at ss and ff, the supply current in standby, and the supply current in lock at ss and ff. The stretch row relock_stretch (0.5 µs) is missed at every corner (1.472 to 2.216 µs), and the jitter stretch row (1.2 ps) is met at tt (273 fs). The bandwidth at the vtune window's lowest gain, 1.15 MHz at ss, lies below the bandwidth row's 1.2 MHz limit, which the row reads at the lock point, and stands in `signoff/pending` as bandwidth_window (Loop). The coil model keeps its 27 C resistance outside the vco_drift bench. The extracted VCO core's floating rppd bodies are tied to ground by signoff (a tool item with a check that stands in), and the realign and div2_release_runt items stand behind the two release rows. At the crossings the block benches and realign_phases ran at all four corners on the circuits before the PFD, trim bank and sampler changes, and release_margin read 70.3, 40.8, 0 and 25.3° and realign_error 589.7, 388.6, 382.7 and 225.6 ps at slow and cold, fast and hot with low supply, ss devices with bcs passives and ff devices with wcs passives (`doc/crossings.md`). The CI run would take about 104 min on a machine 1.8 times slower than that of the CI run of 4115903, past the 100 min aim and inside the 120 min bound (ci_time).
+Not measured in CI: the supply current in lock at ss and ff (the loop bench at the crossings is in `doc/crossings.md`). The stretch row relock_stretch (0.5 µs) is missed at every corner (1.472 to 2.216 µs), and the jitter stretch row (1.2 ps) is met at tt (273 fs). The bandwidth at the vtune window's lowest gain, 1.15 MHz at ss, lies below the bandwidth row's 1.2 MHz limit, which the row reads at the lock point, and stands in `signoff/pending` as bandwidth_window (Loop). The coil model keeps its 27 C resistance outside the vco_drift bench. The extracted VCO core's floating rppd bodies are tied to ground by signoff (a tool item with a check that stands in), and the realign and div2_release_runt items stand behind the two release rows. At the crossings the block benches and realign_phases ran at all four corners on the circuits before the PFD, trim bank and sampler changes, and release_margin read 70.3, 40.8, 0 and 25.3° and realign_error 589.7, 388.6, 382.7 and 225.6 ps at slow and cold, fast and hot with low supply, ss devices with bcs passives and ff devices with wcs passives (`doc/crossings.md`). The CI run would take about 104 min on a machine 1.8 times slower than that of the CI run of 4115903, past the 100 min aim and inside the 120 min bound (ci_time).
