@@ -260,4 +260,4 @@ Five rows are not met, and each stands in `signoff/pending` with its best figure
 - vco_drift reads −70.0 mV at tt and −364.2 mV at ss against at least 0 (+70.7 mV at ff). Three attempts are recorded (a tail current proportional to absolute temperature, varactor taps that fall as the die heats, and those taps with a lower top tap), and none met it at ss.
 - vco_drift_stress reads 1.3277 V at ff against at most 1.3 V. Three attempts are recorded, and each one that met it cost a row that is met now (vco_drift at ff, or band_lock_step at ss).
 
-Not measured in CI: the supply current in lock at ss and ff (the loop bench at the crossings is in `doc/crossings.md`). The stretch row relock_stretch (0.5 µs) is missed at every corner (1.472 to 2.216 µs), and the jitter stretch row (1.2 ps) is met at tt (273 fs). The bandwidth at the vtune window's lowest gain, 1.15 MHz at ss, lies below the bandwidth row's 1.2 MHz limit, which the row reads at the lock point, and stands in `signoff/pending` as bandwidth_window (Loop). The coil model keeps its 27 C resistance outside the vco_drift bench. The extracted VCO core's floating rppd bodies are tied to ground by signoff (a tool item with a check that stands in), and the realign and div2_release_runt items stand behind the two release rows. At the crossings the block benches and realign_phases ran at all four corners on the circuits before the PFD, trim bank and sampler changes, and release_margin read 70.3, 40.8, 0 and 25.3° and realign_error 589.7, 388.6, 382.7 and 225.6 ps at slow and cold, fast and hot with low supply, ss devices with bcs passives and ff devices with wcs passives (`doc/crossings.md`). The CI run would take about 104 min on a machine 1.8 times slower than that of the CI run of 4115903, past the 100 min aim and inside the 120 min bound (ci_time).
+Not measured in CI: the supply current in lock at ss and ff (the loop bench at the crossings is in `doc/crossings.md`). The stretch row relock_stretch (0.5 µs) is missed at every corner (1.472 to 2.216 µs), and the jitter stretch row (1.2 ps) is met at tt (273 fs). The bandwidth at the vtune window's lowest gain, 1.15 MHz at ss, lies below the bandwidth row's 1.2 MHz limit, which the row reads at the lock point, and stands in `signoff/pending` as bandwidth_window (Loop). The coil model keeps its 27 C resistance outside the vco_drift bench. The extracted VCO core's floating rppd bodies are tied to ground by signoff (a tool item with a check that stands in), and the realign and div2_release_runt items stand behind the two release rows. At the crossings the block benches and realign_phases ran at all four corners on the circuits before the PFD, trim bank and sampler changes, and release_margin read 70.3, 40.8, 0 and 25.3° and realign_error 589.7, 388.6, 382.7 and 225.6 ps at slow and cold, fast and hot with low supply, ss devices with bcs passives and ff devices with wcs passives (`doc/crossings.md`). The PFD with the pump, the pump sign, the spurs with the trim, ten cycles early and late and the whole transistor loop ran at the four crossings on commit a87f2a4, all inside their limits except the loop's tone on the fb edges at slow and cold, −49.6 dBc at 4.9 MHz against the project's −60 dBc, whose source has not been found, and those benches need a solver shunt to find the whole pll's operating point at slow and cold. The CI run would take about 104 min on a machine 1.8 times slower than that of the CI run of 4115903, past the 100 min aim and inside the 120 min bound (ci_time).
