@@ -94,7 +94,7 @@ The whole transistor loop at tt, run until settled, and its lock transient in `d
 
     make loop
 
-`make plots` redraws the tuning curves at tt, ss and ff in `doc/tuning_curves.png`. `make -k -j 4 crossings` runs each block's shortest bench, and realign_phases at two of the corners, at the four crossing corners outside CI ([Crossing corners](doc/crossings.md)). `make bench BENCH=vco_tune CORNER=ss` runs one bench at one corner while designing. `make layout` draws, checks and extracts the VCO core, `make logic` synthesises `pll_ctrl` and runs its testbench, and `make flow` places and routes it.
+`make plots` redraws the tuning curves at tt, ss and ff in `doc/tuning_curves.png`. `make -k -j 4 crossings` runs each block's shortest bench, the benches of the PFD, pump and trimmed reference inside the loop, the whole transistor loop, and realign_phases at two of the corners, at the four crossing corners outside CI ([Crossing corners](doc/crossings.md)). `make bench BENCH=standby CORNER=tt` reads the supply current in standby. `make bench BENCH=vco_tune CORNER=ss` runs one bench at one corner while designing. `make layout` draws, checks and extracts the VCO core, `make logic` synthesises `pll_ctrl` and runs its testbench, and `make flow` places and routes it.
 
 ## Tools
 
