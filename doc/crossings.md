@@ -79,7 +79,7 @@ The tt, ss and ff figures of rows whose run is older than the last circuit chang
 - **VCO range and the loop over the vtune window.** vco_range leaves at least 51.9 MHz below 3.92 GHz (ss_bcs) and 36.0 MHz above 4.08 GHz (ff_wcs). The model bench now runs at every crossing. It had stopped at ss_cold on the VCO deck's operating point, and its lock search read only 0.1 V either side of vpreset (failure notes "Model bench decks without an operating point at slow and cold" and "Model bench lock search reached only 0.1 V from mid-range"). Read at five points across the window, each band's gain falls from its peak to 0.45 to 0.75 of it at the window's ends. The bandwidth at the lock point meets 1.2 to 2.8 MHz at every corner and crossing, and at the window's ends it reads 1.13 MHz at ss and ss_bcs and 1.03 and 3.00 MHz at ss_cold (`signoff/pending`, bandwidth_window). The 2.69 MHz that the earlier extrapolated gain gave at ff_wcs at the lock point reads 2.55 MHz there now.
 - **The whole pll at slow and cold.** At ss_cold the loop bench stopped on its first run of the pll subcircuit: dynamic gmin stepping, true gmin stepping, source stepping and the transient operating point each failed ("timestep too small", every node voltage not a number), although the dividers and the PFD were held in reset through the operating point as in the model bench's decks. The same deck with `.option rshunt=1e12`, a 1 TΩ shunt from every node to ground, found its operating point in 6 s against 7 min for the failure. The nodes that lack a DC path were not found. With that option in a scratch copy of the deck writer, pfd_cp, pump_sign, spur, cycles and the loop ran at ss_cold. The committed deck writer has no such option, so `make crossings` stops at ss_cold on the benches that run the whole pll, and the item is listed in `signoff/pending` (crossings).
 - **Trim residual at slow and cold.** With a 40 % reference at ss_cold the duty trim ended at code 37 with a residual of 47.3 ps, two steps of 23.3 ps, where the other corners end within about one step. The spur at 62.5 MHz there reads −61.7 dBc, inside −40 dBc. The cause has not been looked for.
-- **Loop at the crossings.** The loop locks from 1.03 ns late at every crossing, with the final error, the held drift, the power and the pump bias ripple inside the limits that the specification and the project set at tt. The largest tone on the fb edges over the settled 64 comparisons reads −64.4 dBc at 5.0 MHz at ff_hot_low and −64.6 dBc at 8.3 MHz at ff_wcs, against −71.5 dBc at tt, and at ss_cold it misses the project's −60 dBc with −49.6 dBc at 4.9 MHz (185 fs of jitter). Read from the same run's records after the bench's own fit of the settling tail and the two-comparison pattern, the fb edges at ss_cold keep a wobble of 0.78 ps peak to peak (0.18 ps rms) with a period of about 25 comparisons, against 0.18 ps at tt. The ref2x edges stay within 0.19 ps peak to peak, and the tone that vtune's own spectrum gives through the oscillator gain is −63.3 dBc, 13.6 dB below the edges' tone, so the wobble enters between the tank and fb or in the oscillator's bias rather than through vtune. Its source has not been found; a run of the same deck that records the dividers' and the bias's internal nodes is listed in `signoff/pending` (crossings).
+- **Loop at the crossings.** The loop locks from 1.03 ns late at every crossing, with the final error, the held drift, the power and the pump bias ripple inside the limits that the specification and the project set at tt. The largest tone on the fb edges over the settled 64 comparisons reads −64.4 dBc at 5.0 MHz at ff_hot_low and −64.6 dBc at 8.3 MHz at ff_wcs, against −71.5 dBc at tt, and at ss_cold it misses the project's −60 dBc with −49.6 dBc at 4.9 MHz (185 fs of jitter). Read from the same run's records after the bench's own fit of the settling tail and the two-comparison pattern, the fb edges at ss_cold keep a wobble of 0.78 ps peak to peak (0.18 ps rms) with a period of about 25 comparisons, against 0.18 ps at tt. The ref2x edges stay within 0.19 ps peak to peak, and the tone that vtune's own spectrum gives through the oscillator gain is −63.3 dBc, 13.6 dB below the edges' tone, so the wobble enters between the tank and fb or in the oscillator's bias rather than through vtune. A second run of the same deck outside the bench, recording div2_core's run gate and common sources, clk2g, the three bias outputs and the filter's nodes, gave the same edges. Averaged over each comparison and fitted alike, the wobble correlates with vcap (−0.77, 4.9 µV peak to peak), vc (0.47) and vtune (0.38, 86 µV) and not with the run gate, the common sources, clk2g or the VCO's and the dividers' bias (|r| ≤ 0.17). In each 64-comparison window from the 40th comparison on, a tail fit of degree six or eight still leaves 0.5 to 0.6 ps peak to peak, and the spectrum's peak moves between 3.9, 5.0 and 8.4 MHz from window to window, so the residue is steady but not one tone. Its source has not been found, and whether the 10 ps time step sets part of it has not been tried (failure note [Edge wobble on fb at slow and cold](failures/loop-tone-ss-cold.md)).
 - **Output buffer in standby at ff_hot_low** draws 23.7 µA against under 2 µA at the other corners run, the leakage of fast devices when hot. No row bounds the standby current.
 - The tuning range, the pump currents and match, the three amplifier loops' margins, the window comparators, div16_tspc and div2_cml's division hold at every crossing run.
 
