@@ -15,7 +15,7 @@ The blocks and their ports are in [Blocks](doc/blocks.md), the logic in [pll_ctr
 
 ## Results
 
-The figures are those of the clean-clone CI run of 4f97a77 (`.ci/run` with an empty HOME on 8 cores). The VCO core's sign-off ended SIGNOFF PASS. The main sign-off met 47 of its 52 spec items and caught all four faults. The five misses are relock at ss, release_margin at tt and ff, realign_error at ss, vco_drift at tt and ss and vco_drift_stress at ff (in bold), and each stands in `signoff/pending`, so the sign-off ended SIGNOFF OPEN and the design is not signed off. `.ci/run` exited 0. The corners are tt (1.2 V, 27 C), ss (1.14 V, 105 C, slow devices, worst-case passives) and ff (1.26 V, −40 C, fast devices, best-case passives). Rows marked (own) are the project's, and the others are the specification's.
+The figures are those of the clean-clone CI run of 4f97a77 (`.ci/run` with an empty HOME on 8 cores), repeated by that of d22a8ce. The VCO core's sign-off ended SIGNOFF PASS. The main sign-off met 47 of its 52 spec items and caught all four faults. The five misses are relock at ss, release_margin at tt and ff, realign_error at ss, vco_drift at tt and ss and vco_drift_stress at ff (in bold), and each stands in `signoff/pending`, so the sign-off ended SIGNOFF OPEN and the design is not signed off. `.ci/run` exited 0. The corners are tt (1.2 V, 27 C), ss (1.14 V, 105 C, slow devices, worst-case passives) and ff (1.26 V, −40 C, fast devices, best-case passives). Rows marked (own) are the project's, and the others are the specification's.
 
 | Source | Meaning |
 |---|---|
@@ -82,7 +82,7 @@ The figures are those of the clean-clone CI run of 4f97a77 (`.ci/run` with an em
 
 The jitter, doubler, power and typical-lock rows are judged at tt by the specification, and the ref_return rows at tt by the project. The relock row is read for a release code calibrated at the temperature of the wake. It misses at ss since the model bench reads the VCO's lowest gain across the whole vtune window, 94.4 MHz/V at ss in this run (datasheet, Lock and relock).
 
-The CI run of 4f97a77 took 54.8 min of wall time and 379 CPU minutes (692 % of a core) on 8 cores at a mean 1-minute load of 7.48, with the spec stage 2882 s and the fault stage 360 s. The time of each bench is in the [design manual](doc/manual.md#benches-and-run-time).
+The final CI run, on d22a8ce, gave the same 55 figures and took 53.2 min of wall time and 357 CPU minutes (670 %) on 8 cores at a mean 1-minute load of 7.20, spec stage 2795 s, faults 356 s. It would take about 105 min on a machine 1.8 times slower (ci_time). The time of each bench is in the [design manual](doc/manual.md#benches-and-run-time).
 
 ## Commands
 

@@ -74,4 +74,4 @@ The CPU times below are those of the clean-clone CI run of 4f97a77, whose loop b
 | vco_drift | the band found cold at −40 and 105 C, and the rails of bands 0 and 15 | 115 to 134 s |
 | pfd_cp, cp, cp_loop, logic, flow | deck benches of the PFD and pump, RTL cases, OpenROAD flow | not recorded |
 
-In the clean-clone CI run of 4f97a77 the run took 54.8 min of wall time (3287 s) and 379 CPU minutes (22656 s user and 103 s system, 692 % of a core), the spec stage 2882 s and the fault stage 360 s. The 1-minute load average, sampled every minute over the run (54 samples), averaged 7.48 on the 8 cores. The loop bench took 2229 s of CPU against 2343 s in the CI run of 4115903, 0.95 times as much, so on a machine 1.8 times slower than that of 4115903 the run would take about 104 min, past the 100 min aim and inside the 120 min bound (`signoff/pending`, ci_time). The CI run of b55866c took 99.1 min on a machine whose loop bench took 1.66 times that of 4115903. realign_phases took 138 of the 379 CPU minutes (2296, 3991 and 2000 s at tt, ss and ff), and at ss its sweep of four release codes took 2322 s of wall time. Against the CI run of 97602fd, four changes moved the figures: the PFD's reset timed by an rppd ramp into NMOS gate oxide, refbuf_trim's ramp switches placed below their resistors, the sampler's window ramp resistor widened from 6 to 8 µm, and the model bench's reading of each band at five points across the vtune window. They moved the rows that the PFD, the trimmed reference, the sampler's window and the VCO gain feed, and the relock row at ss now misses (datasheet, Lock and relock). The history of the CI time is in the failure note [CI past its time](failures/ci-over-time.md).
+The clean-clone CI run of d22a8ce, whose circuits and row benches are those of 4f97a77, gave the same 55 figures. It took 53.2 min of wall time (3193 s) and 357 CPU minutes (21322 s user and 98 s system, 670 % of a core), the spec stage 2795 s and the fault stage 356 s, at a mean 1-minute load of 7.20 over 53 samples on the 8 cores. Its loop bench took 2141 s of CPU, 0.91 times that of the CI run of 4115903, so on a machine 1.8 times slower than that one the run would take about 105 min, past the 100 min aim and inside the 120 min bound (`signoff/pending`, ci_time). realign_phases took 132 of the 357 CPU minutes (2220, 3783 and 1914 s at tt, ss and ff), and at ss its sweep took 2216 s of wall time. In the clean-clone CI run of 4f97a77 the run had taken 54.8 min of wall time and 379 CPU minutes at a mean load of 7.48, with a loop bench of 2229 s. The CI run of b55866c took 99.1 min on a machine whose loop bench took 1.66 times that of 4115903. Against the CI run of 97602fd, four changes moved the figures: the PFD's reset timed by an rppd ramp into NMOS gate oxide, refbuf_trim's ramp switches placed below their resistors, the sampler's window ramp resistor widened from 6 to 8 µm, and the model bench's reading of each band at five points across the vtune window. They moved the rows that the PFD, the trimmed reference, the sampler's window and the VCO gain feed, and the relock row at ss now misses (datasheet, Lock and relock). The history of the CI time is in the failure note [CI past its time](failures/ci-over-time.md).
