@@ -2,8 +2,6 @@
 
 import sys
 
-import numpy as np
-
 import pllbench as bench
 
 
@@ -24,10 +22,7 @@ def supply_current(data, vdd, periods=MEAN_PERIODS):
     window = periods * bench.REF_PERIOD
     if t[-1] - t[0] < window:
         raise bench.MeasureError(f"the run spans {t[-1] - t[0]:.3g} s, less than the {window:.3g} s mean")
-    current = bench.supply_power(data, vdd, window) / vdd
-    if not np.isfinite(current):
-        raise bench.MeasureError("the supply current is not finite")
-    return current
+    return bench.supply_power(data, vdd, window) / vdd
 
 
 def main():

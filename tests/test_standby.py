@@ -38,3 +38,7 @@ def test_missing_or_short_input_fails():
         standby.supply_current(record(1e-3, 1e-3, stop=50e-9), VDD)
     with pytest.raises(standby.bench.MeasureError):
         standby.supply_current({"i(vdd)": np.zeros(10)}, VDD)
+    garbled = record(1e-3, 1e-3)
+    garbled["i(vdd)"][-5] = np.nan
+    with pytest.raises(standby.bench.MeasureError):
+        standby.supply_current(garbled, VDD)
