@@ -82,6 +82,8 @@ The figures are those of the clean-clone CI run of 4f97a77 (`.ci/run` with an em
 
 The jitter, doubler, power and typical-lock rows are judged at tt by the specification, and the ref_return rows at tt by the project. The relock row is read for a release code calibrated at the temperature of the wake. It misses at ss since the model bench reads the VCO's lowest gain across the whole vtune window, 94.4 MHz/V at ss in this run (datasheet, Lock and relock).
 
+The static_phase_error rows are those of the PFD and pump alone: pfd_cp drives the PFD from equal 50 ps edges through 100 Ω with an ideal 50 µA pump bias. The pll's own ref2x and fb drivers and the top level's loads on ref2x, fb, up and dn, which it leaves out, add to the offset. The spur rows are read at exactly 40 and 60 % duty with the bench's reference of 100 ps edges through 50 Ω. The 62.5 MHz spur after trim follows the residue of the trim's last step, from zero to one step, so at other duty cycles or edges it can lie up to about 30 dB above these figures. The worst case over the 40 to 60 % range has not been read.
+
 The final CI run, on d22a8ce, gave the same 55 figures and took 53.2 min of wall time and 357 CPU minutes (670 %) on 8 cores at a mean 1-minute load of 7.20, spec stage 2795 s, faults 356 s. It would take about 105 min on a machine 1.8 times slower (ci_time). The time of each bench is in the [design manual](doc/manual.md#benches-and-run-time).
 
 ## Commands

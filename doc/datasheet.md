@@ -90,6 +90,8 @@ Every figure in this table is from the CI run.
 | Logic cases, failures, unknown outputs after reset | ≥ 6, 0, 0 | 42, 0, 0 | | | RTL | logic |
 | Routing violations, worst setup and hold slack, slow and fast corners with 5 % derate | 0, ≥ 0 ns, ≥ 0 ns | 0, 0.2291 ns, 0.0985 ns | | | flow | flow |
 
+The static phase error rows are those of the PFD and pump alone: pfd_cp drives the PFD from equal 50 ps edges through 100 Ω with an ideal 50 µA pump bias. The pll's own ref2x and fb drivers and the top level's loads on ref2x, fb, up and dn, which it leaves out, add to the offset. The spur rows are read at exactly 40 and 60 % duty with the bench's reference of 100 ps edges through 50 Ω. The 62.5 MHz spur after trim follows the residue of the trim's last step, from zero to one step, so at other duty cycles or edges it can lie up to about 30 dB above these figures. The worst case over the 40 to 60 % range has not been read.
+
 The doubler's in-band gain at 100 kHz against the same loop at 62.5 MHz and N = 64 is 2.72 dB at tt (CI run, model, stretch row ≥ 2 dB), and the same bench reads 2.81 dB at ss and 2.66 dB at ff. The jitter, power and whole-loop rows are set at tt only. The logic's placement and routing are described in `doc/flow.md`.
 
 ## Project rows
@@ -154,7 +156,7 @@ The pump's current noise dominates the jitter at every corner. `doc/phase_noise.
 
 ## Output
 
-The output buffer drives 300 fF a side. The cmlbuf bench drives the buffer from a balanced ideal 4 GHz sine of 0.7 V peak to peak differential through 150 Ω a side, so the duty cycle that it reads reflects the buffer alone. It prints the swing, the duty cycle at the differential output's zero crossings, the output common mode, the 20 to 80 % rise time, the supply current and the current with en low. The cmlbuf bench is not a CI bench.
+The output buffer drives 300 fF a side. The cmlbuf bench drives the buffer from a balanced ideal 4 GHz sine of 0.7 V peak to peak differential through 150 Ω a side. It prints the swing, the duty cycle at the differential output's zero crossings, the output common mode, the 20 to 80 % rise time, the supply current and the current with en low. The cmlbuf bench is not a CI bench. These figures, the duty cycle among them, are of the buffer alone, driven from a 0.7 V p-p sine. In the pll the tank drives it harder, so the output swing in use is larger and has not been read in a recorded run.
 
 | Figure | tt | ss | ff | Source, run |
 |---|---|---|---|---|
@@ -215,7 +217,7 @@ Each block bench ran with `signoff sim signoff/kalsampleclock.toml BENCH --corne
 | div2_cml output swing, differential p-p | 1101 mV | 1055 mV | 1089 mV | div2_cml | 94158c0 |
 | cml2cmos duty cycle | 49.6 % | 47.2 % | 51.1 % | cml2cmos | 94158c0 |
 | div16_tspc clock to fb | 202 ps | 282 ps | 153 ps | div16_tspc | 94158c0 |
-| Output buffer swing into 300 fF, differential p-p | 810 mV | 714 mV | 863 mV | cmlbuf | 94158c0 |
+| Output buffer swing into 300 fF, differential p-p, buffer alone from a 0.7 V p-p sine (Output) | 810 mV | 714 mV | 863 mV | cmlbuf | 94158c0 |
 | Sampler window W, 8 µm ramp resistor | 143.0 ps | 165.2 ps | 118.4 ps | sampler | d31d8cd |
 | Window comparator trip points, fraction of VDD | 0.349 / 0.647 | 0.348 / 0.646 | 0.349 / 0.647 | vtune_window | 94158c0 |
 | realign release of the dividers after its ref2x edge | 78.5 ps | 109.0 ps | 58.2 ps | realign | 94158c0 |
