@@ -84,7 +84,7 @@ The jitter, doubler, power and typical-lock rows are judged at tt by the specifi
 
 The static_phase_error rows are those of the PFD and pump alone: pfd_cp drives the PFD from equal 50 ps edges through 100 Ω with an ideal 50 µA pump bias. The pll's own ref2x and fb drivers and the top level's loads on ref2x, fb, up and dn, which it leaves out, add to the offset. The spur rows are read at exactly 40 and 60 % duty with the bench's reference of 100 ps edges through 50 Ω. The 62.5 MHz spur after trim follows the residue of the trim's last step, from zero to one step, so at other duty cycles or edges it can lie up to about 30 dB above these figures. The worst case over the 40 to 60 % range has not been read.
 
-The final CI run, on d22a8ce, gave the same 55 figures and took 53.2 min of wall time and 357 CPU minutes (670 %) on 8 cores at a mean 1-minute load of 7.20, spec stage 2795 s, faults 356 s. It would take about 105 min on a machine 1.8 times slower (ci_time). The time of each bench is in the [design manual](doc/manual.md#benches-and-run-time).
+The clean-clone CI run of d22a8ce gave the same 55 figures and took 53.2 min of wall time and 357 CPU minutes (670 %) on 8 cores at a mean 1-minute load of 7.20, spec stage 2795 s, faults 356 s. The clean-clone CI run of b9828ff, whose circuits, benches and logic equal those of 336c21f, ran on a machine of the slower kind (Xeon at 2.00 GHz, 8 cores): exit 0, 102.4 min of wall time and 735 CPU minutes (717 %) at a mean 1-minute load of 7.63, spec stage 5502 s, faults 544 s, the loop bench 4611 s of CPU. That is past the 100 min aim and inside the 120 min bound (ci_time). Every other row's worst figure equals that of the run of 4f97a77; the settle rows moved on that machine inside their limits (start 1109.35 / 1099.14 / 1099.53 ps, final 38.82 / 61.16 / 37.87 ps, held 7.21 / 6.66 / 5.63 ps at tt / ss / ff); the cause was not looked for. The time of each bench is in the [design manual](doc/manual.md#benches-and-run-time).
 
 ## Commands
 
