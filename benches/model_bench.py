@@ -997,8 +997,18 @@ def main():
                                     behavioural=model)
             filt = filter_of(corner)
         else:
-            result = bench.loop_run(env, env["dir"], args.settle, start_error=bench.LOOP_START_ERROR, duty=code,
-                                    lock=lock)
+            # the vtune load at the lock point and the filter beside the loop run, which keeps a core of
+            # its own; the loop runs at the band and vtune of the lock search
+            corner.band, corner.vlock = lock[0], lock[1]
+
+            def passives():
+                corner.load()
+                return filter_of(corner)
+
+            with ThreadPoolExecutor(max_workers=1) as side:
+                measured = side.submit(passives)
+                result = bench.loop_run(env, env["dir"], args.settle, start_error=bench.LOOP_START_ERROR,
+                                        duty=code, lock=lock)
         errors, paired = result["errors"], result["paired"]
         values = {
             "duty_code": code,
@@ -1017,9 +1027,9 @@ def main():
         # unprinted, so its row reads as not measured
         try:
             if args.mode == "loop":
-                corner.band, corner.vlock = result["band"], result["vlock"]
-                corner.load()
-                filt = filter_of(corner)
+                if (corner.band, corner.vlock) != (result["band"], result["vlock"]):
+                    raise bench.BenchError("the loop ran away from the lock search's band and vtune")
+                filt = measured.result()
             tail, model_drift = tail_error(errors, paired, corner.icp, result["kvco"], filt)
             report({"step_error_pct": step_error(errors, paired, corner.icp, result["kvco"], filt),
                     "tail_error_ps": tail * 1e12, "model_drift_ps": model_drift * 1e12})

@@ -602,17 +602,27 @@ def transient_stop(text):
     return spice_number(stops[0]) if len(stops) == 1 else None
 
 
+def ended_on_breakpoint(text, log):
+    """Whether a deck that sets a 'stop when' breakpoint was paused by it, as its log says."""
+    return (re.search(r"^\s*stop\s+when\s", text, re.M | re.I) is not None
+            and re.search(r"^\s*\d+\s*:\s*condition met: stop\s+when\s", log, re.M) is not None)
+
+
 def timed_run(folder, text, own_core=False):
     """Run one deck in its own folder and return its waveforms and the run's CPU seconds. A deck
-    with one transient analysis must reach its stop time."""
+    with one transient analysis must reach its stop time, unless its own breakpoint paused it."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(text)
     cpu = run_deck(folder, own_core)
     data = read_raw(folder / "run.raw")
     stop = transient_stop(text)
-    if stop is not None and ("time" not in data or data["time"][-1] < 0.999 * stop):
-        raise BenchError(f"run in {folder} ended before its stop time {stop:.4g} s")
+    if "time" not in data and stop is not None:
+        raise BenchError(f"run in {folder} wrote no time")
+    if stop is not None and data["time"][-1] < 0.999 * stop:
+        log = folder / "run.log"
+        if not (log.exists() and ended_on_breakpoint(text, log.read_text())):
+            raise BenchError(f"run in {folder} ended before its stop time {stop:.4g} s")
     return data, cpu
 
 

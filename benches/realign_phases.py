@@ -38,16 +38,22 @@ CORE_LOAD = 25e-15
 RETIME_LOAD = 13e-15
 
 # ref2x starts high and falls at 1 ns, so wake at 0.3 ns is taken on the falling edges at 1 and
-# 9 ns and realign releases on the rising edge near 13 ns
+# 9 ns and realign releases on the rising edge near 13 ns. A release near 5 ns, on a short ref2x
+# pulse for the synchroniser, gave the same first fb errors but moved the runt window's edge by about
+# 4 ps of retime delay at tt, where a release near 21 ns agreed with this one, so the dividers are
+# held in reset with the tank running for 13 ns.
 REF2X_FALL = 1e-9
 WAKE = 0.3e-9
 EDGE = 50e-12
 REF_EDGE = 100e-12
+RELEASE_EDGE = REF2X_FALL + REF2X_PERIOD / 2 + REF2X_PERIOD + EDGE / 2
 # tank phases of the pair of runs that measures the delay of the pll's ref2x drive and fb load
 OFFSET_PHASES = (0.0, 180.0)
-# the record runs to the last fb edge that first_error accepts, half a period past its ref2x edge,
+# a run ends at its first fb edge once the ref2x edge one period after the release has passed, and
+# at the latest at the last fb edge that first_error accepts, half a period past that ref2x edge,
 # because the dividers' latency reaches 10 ns at slow and cold and a runt adds up to 0.75 ns
 FIRST_WITHIN = 1.5 * REF2X_PERIOD + 0.2e-9
+TARGET_PASSED = 0.1e-9
 
 # delay sweep of the retime clock
 DELAY_STEPS = 16
@@ -64,8 +70,10 @@ DELAY_SOURCE_PHASE = 290
 JUMP = 100e-12
 MARGIN_MIN_DEG = 90
 
-# phase sweep
-PHASES = tuple(range(0, 360, 45))
+# phase sweep: the search's codes at two phases half a cycle apart, its last two codes at eight,
+# and the calibrated code refined where neighbouring phases differ
+COARSE_PHASES = (0.0, 180.0)
+PHASES = tuple(float(phase) for phase in range(0, 360, 45))
 PHASE_FINEST = 2.0
 PHASE_ROUNDS = 3
 PHASE_NEIGHBOUR = 50e-12
@@ -289,9 +297,10 @@ def phase_deck(env, code, phase, delay=None, doubler=None):
     """realign and the dividers, released once after wake with the tank at phase (degrees) at the
     release edge. With a delay, div2_core is driven by a div2_retime of the bench on a clock delayed
     by that much, in place of div2_cml's own. With the doubler's delays, ref2x comes from the doubler
-    and ref2x and fb carry the pll's loads."""
+    and ref2x and fb carry the pll's loads. The run ends at the first fb edge after the ref2x edge
+    that it is compared with, or half a period after that edge."""
     vdd = env["vdd"]
-    release_edge = REF2X_FALL + REF2X_PERIOD / 2 + REF2X_PERIOD + EDGE / 2
+    release_edge = RELEASE_EDGE
     start = (phase - 360 * F_VCO * release_edge) % 360
     title = f"realign phases, code {code}, phase {phase:g}" + ("" if delay is None else f", delay {delay * 1e12:.2f} ps")
     lines = [title, f".include {env['header']}", f".include {env['netlist']}", f"vdd vdd 0 {vdd}", f"ven en 0 {vdd}"]
@@ -344,6 +353,7 @@ def phase_deck(env, code, phase, delay=None, doubler=None):
         "set num_threads=1",
         "set filetype=binary",
         f"save {saved}",
+        f"stop when v(fb) > {vdd / 2:.6g} when time > {release_edge + REF2X_PERIOD + TARGET_PASSED:.6g}",
         f"tran {STEP / 2:.3g} {stop:.6g} 0 {STEP:.3g}",
         f"write run.raw {saved}",
         "quit",
@@ -510,27 +520,42 @@ def delay_sweep(env):
     return asked, lags, edges
 
 
-def phase_sweep(env, code, phases):
-    """First fb errors at the code over the phases, refined where neighbours differ."""
+def phase_errors(env, code, phases, known):
+    """First fb errors at the code over the phases, running those not yet in known, a dict of
+    (code, phase) to error that it extends."""
     vdd = env["vdd"]
-    errors = {}
+    wanted = [phase for phase in phases if (code, phase) not in known]
+    jobs = [(env["dir"] / f"code{code}_phase{phase:07.3f}", phase_deck(env, code, phase)) for phase in wanted]
+    for phase, data in zip(wanted, bench.run_all(jobs, PARALLEL_RUNS)):
+        known[(code, phase)] = first_error(data["time"], record(data, "v(ref2x)"), record(data, "v(rstb_div)"),
+                                           record(data, "v(fb)"), vdd)["error"]
+    return np.array([known[(code, phase)] for phase in phases])
 
-    def run_phases(wanted):
-        jobs = [(env["dir"] / f"code{code}_phase{phase:07.3f}", phase_deck(env, code, phase)) for phase in wanted]
-        for phase, data in zip(wanted, bench.run_all(jobs, PARALLEL_RUNS)):
-            errors[phase] = first_error(data["time"], record(data, "v(ref2x)"), record(data, "v(rstb_div)"),
-                                        record(data, "v(fb)"), vdd)["error"]
 
-    run_phases(sorted(phases))
+def staged_search(errors_at, start, steps, window):
+    """The logic's release code search (search.calibrate), first on errors_at(code, COARSE_PHASES),
+    then again on errors_at(code, PHASES) from the code before the coarse search's last, with the
+    moves left. So only the last two codes are read at every phase; a code before them is taken to
+    score with the sign of its two phases. Returns the code and both searches' trials."""
+    _, coarse = search.calibrate(lambda code: errors_at(code, COARSE_PHASES), start, steps, window=window)
+    index = max(len(coarse) - 2, 0)
+    code, full = search.calibrate(lambda code: errors_at(code, PHASES), coarse[index].code, steps - index,
+                                  window=window)
+    return code, coarse, full
+
+
+def refined_sweep(env, code, known):
+    """First fb errors at the code over PHASES, refined where neighbouring phases differ."""
+    phase_errors(env, code, PHASES, known)
     for _ in range(PHASE_ROUNDS):
-        asked = sorted(errors)
-        more = [phase for phase in to_refine([errors[p] for p in asked], asked, 360.0, PHASE_FINEST, phase_needs)
-                if phase not in errors]
+        asked = sorted(phase for run_code, phase in known if run_code == code)
+        more = [phase for phase in to_refine([known[(code, p)] for p in asked], asked, 360.0, PHASE_FINEST, phase_needs)
+                if (code, phase) not in known]
         if not more:
             break
-        run_phases(more)
-    asked = sorted(errors)
-    return asked, np.array([errors[phase] for phase in asked])
+        phase_errors(env, code, more, known)
+    asked = sorted(phase for run_code, phase in known if run_code == code)
+    return asked, np.array([known[(code, phase)] for phase in asked])
 
 
 def main():
@@ -544,23 +569,12 @@ def main():
         window, doubler = sampler_window(env, env["dir"] / "sampler")
         return window, doubler, measured_offset(env, start, doubler)
 
-    side = ThreadPoolExecutor(max_workers=2)
+    # the delay sweep beside the code search, which waits for the offset
+    side = ThreadPoolExecutor(max_workers=3)
     blocks = side.submit(relock_corner, env, env["dir"] / "blocks")
     measuring = side.submit(sampler_and_offset)
+    sweeping = side.submit(delay_sweep, env)
     side.shutdown(wait=False)
-
-    asked, lags, edges = delay_sweep(env)
-    for delay, lag, edge in zip(asked, lags, edges):
-        print(f"delay{delay * 1e12:.2f}ps_lag_ps = {lag * 1e12:.2f}")
-        print(f"delay{delay * 1e12:.2f}ps_error_ps = {edge * 1e12:.1f}")
-    inside = runt_points(asked, edges)
-    print(f"delay_points = {asked.size}")
-    print(f"runt_points = {inside.size}")
-    if inside.size:
-        print(f"runt_from_deg = {360 * asked[inside].min() / CYCLE:.1f}")
-        print(f"runt_to_deg = {360 * asked[inside].max() / CYCLE:.1f}")
-    margin = release_margin(asked, edges)
-    print(f"release_margin_deg = {margin:.1f}")
 
     # the ideal ref2x and the light fb load of the sweep leave out a delay of the pll, which the
     # offset pair measures at the corner and every sweep error carries
@@ -573,28 +587,39 @@ def main():
     print(f"drive_offset_ps = {offset * 1e12:.1f}")
     print(f"drive_offset_spread_ps = {spread * 1e12:.1f}")
 
-    # the logic's own search from CAL_START_CODE of pll_seq, each code tried at every phase
-    sweeps = {}
-    phases = PHASES
-
-    def errors_at(code):
-        nonlocal phases
-        phases, errors = phase_sweep(env, code, phases)
-        errors = errors + offset
-        sweeps[code] = (phases, errors)
-        for phase, error in zip(phases, errors):
-            print(f"code{code}_phase{phase:.1f}_error_ps = {error * 1e12:.1f}")
-        return errors
-
-    code, trials = search.calibrate(errors_at, start, steps, window=window)
-    for trial in trials:
+    # the logic's own search from CAL_START_CODE of pll_seq, its last two codes tried at every phase;
+    # every error carries the drive offset
+    known = {}
+    code, coarse, full = staged_search(lambda code, wanted: phase_errors(env, code, wanted, known) + offset,
+                                       start, steps, window)
+    chosen_phases, chosen = refined_sweep(env, code, known)
+    chosen = chosen + offset
+    for (run_code, phase), error in sorted(known.items()):
+        print(f"code{run_code}_phase{phase:.1f}_error_ps = {(error + offset) * 1e12:.1f}")
+    for trial in coarse:
+        print(f"code{trial.code}_coarse_score = {trial.score}")
+    for trial in full:
         print(f"code{trial.code}_score = {trial.score}")
-    chosen_phases, chosen = sweeps[code]
     print(f"calibrated_code = {code}")
     print(f"phase_points = {len(chosen_phases)}")
     print(f"realign_error_max_ps = {chosen.max() * 1e12:.1f}")
     print(f"realign_error_min_ps = {chosen.min() * 1e12:.1f}")
     print(f"realign_error_ps = {worst_magnitude(chosen) * 1e12:.1f}")
+    sys.stdout.flush()
+
+    asked, lags, edges = sweeping.result()
+    for delay, lag, edge in zip(asked, lags, edges):
+        print(f"delay{delay * 1e12:.2f}ps_lag_ps = {lag * 1e12:.2f}")
+        print(f"delay{delay * 1e12:.2f}ps_error_ps = {edge * 1e12:.1f}")
+    inside = runt_points(asked, edges)
+    print(f"delay_points = {asked.size}")
+    print(f"runt_points = {inside.size}")
+    if inside.size:
+        print(f"runt_from_deg = {360 * asked[inside].min() / CYCLE:.1f}")
+        print(f"runt_to_deg = {360 * asked[inside].max() / CYCLE:.1f}")
+    print(f"release_margin_deg = {release_margin(asked, edges):.1f}")
+    print(f"phase_runs = {len(known)}")
+    print(f"release_runs = {asked.size + 2 * len(OFFSET_PHASES) + len(known)}")
     sys.stdout.flush()
 
     corner = blocks.result()

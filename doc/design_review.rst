@@ -285,7 +285,7 @@ The plan was reviewed before design work by readers who had only the specificati
    * - K5
      - ``realign_phases`` will not fall to its planned 15 to 25 min a corner after the redesign. With no runt window the delay sweep still takes about 20 runs and the offset pairs 4, and a binary search over 16 codes at 8 phases each adds 32 to 40 runs, 56 to 64 in all, at about 50 s a run at ff, so 45 to 60 min a corner, while div2_core now switches through the 13 ns before each release.
      - moderate, CI time
-     - Not built. The search's intermediate codes run at two phases 180° apart and only its last two codes at every phase, each run ends at its first fb edge, the release comes near 5 ns into the run, and the bench prints its run count beside its CPU time.
+     - Built on the present release, ahead of the redesign: the search's codes on the way run at two phases 180° apart and only its last two codes at every phase, only the calibrated code is refined, each run ends at its first fb edge, the delay sweep runs beside the search, and the bench prints its run count beside its CPU time. The release stays near 13 ns, because near 5 ns it moved the runt window's edge by about 4 ps of retime delay at tt.
      - Open. The CI run's wall time in README and ``realign_phases``' CPU time and run count in the design manual's bench table, from the first CI run after the change. Item ``ci_time`` in ``signoff/pending`` stands for the CI time.
    * - K6
      - A second retime pair loads the tank where the tuning margin is least. Each femtofarad on each tank node lowers the top of the range by about 0.75 MHz, the least margin found at the crossings is 36 MHz at the top with ff devices and wcs passives, and a second pair with clock coupling of its own adds about 12 fF, 9 MHz.

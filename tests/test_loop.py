@@ -111,6 +111,27 @@ def test_run_fails_when_the_record_ends_early(tmp_path, monkeypatch):
     assert pllbench.run(tmp_path / "full", ".tran 10p 20n 0 10p\n")["time"][-1] == pytest.approx(20e-9)
 
 
+BREAKPOINT = "stop when v(fb) > 0.6 when time > 13.1n\ntran 1.5p 34n 0 3p\n"
+MET = "8 : condition met: stop  when v(fb) > 0.6 when time > 1.31e-08\ntran simulation interrupted\n"
+
+
+def test_a_run_may_end_early_only_on_its_own_breakpoint(tmp_path, monkeypatch):
+    def writes(log):
+        return lambda folder, own_core=False: (folder / "run.log").write_text(log)
+    monkeypatch.setattr(pllbench, "read_raw", lambda path: {"time": np.linspace(0, 20e-9, 50)})
+    monkeypatch.setattr(pllbench, "run_deck", writes(MET))
+    assert pllbench.run(tmp_path / "met", BREAKPOINT)["time"][-1] == pytest.approx(20e-9)
+    # a deck without the breakpoint, or a log that does not say it was met, must reach its stop time
+    with pytest.raises(pllbench.BenchError):
+        pllbench.run(tmp_path / "no_breakpoint", ".tran 10p 34n 0 10p\n")
+    monkeypatch.setattr(pllbench, "run_deck", writes("tran simulation interrupted\n"))
+    with pytest.raises(pllbench.BenchError):
+        pllbench.run(tmp_path / "not_met", BREAKPOINT)
+    monkeypatch.setattr(pllbench, "run_deck", lambda folder, own_core=False: None)
+    with pytest.raises(pllbench.BenchError):
+        pllbench.run(tmp_path / "no_log", BREAKPOINT)
+
+
 def aim_record(feedback, vdd=1.2, step=1e-12):
     """ref2x every 8 ns from 2.3 ns, and fb pulses at the given times."""
     reference = 2.3e-9 + np.arange(6) * pllbench.REF_PERIOD / 2

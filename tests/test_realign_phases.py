@@ -359,3 +359,67 @@ def test_first_crossing_takes_either_direction_after_the_time():
     assert phases.first_crossing(t, rising, 1e-9) == pytest.approx(2.05e-9, abs=2e-12)
     with pytest.raises(pllbench.MeasureError):
         phases.first_crossing(t, falling, 3e-9)
+
+
+# the end of a run
+
+@pytest.mark.parametrize("delay", [None, 30 * PS])
+def test_a_run_stops_at_its_first_fb_edge_after_the_compared_ref2x_edge(delay):
+    deck = phases.phase_deck({"vdd": 1.14, "header": "h", "netlist": "n"}, 3, 90.0, delay)
+    assert phases.RELEASE_EDGE == pytest.approx(13.025e-9)
+    stop = next(line for line in deck.splitlines() if line.startswith("stop when"))
+    words = stop.split()
+    assert words[2:5] == ["v(fb)", ">", "0.57"]
+    # after the ref2x edge one period after the release, the edge that the first fb edge is compared with
+    assert float(words[-1]) == pytest.approx(13.025e-9 + 8e-9 + 0.1e-9)
+    tran = next(line for line in deck.splitlines() if line.startswith("tran "))
+    assert float(tran.split()[2]) == pytest.approx(13.025e-9 + 12.2e-9)
+    assert deck.index(stop) < deck.index(tran)
+
+
+# the staged code search
+
+def linear_errors(centre, cycle=CYCLE):
+    """First errors that fall one cycle over the tank phase, with the code's centre at phase 0 and
+    one cycle (250 ps) a code."""
+    def errors_at(code, wanted):
+        return [centre - code * cycle - phase / 360 * cycle for phase in wanted]
+    return errors_at
+
+
+def counted(errors_at):
+    calls = []
+
+    def wrapped(code, wanted):
+        calls.append((code, tuple(wanted)))
+        return errors_at(code, wanted)
+    return wrapped, calls
+
+
+@pytest.mark.parametrize("centre", [1183 * PS, 1290 * PS, 60 * PS, 1900 * PS, 380 * PS])
+def test_staged_search_picks_the_code_of_the_search_on_every_phase(centre):
+    from model import realign as search
+    errors_at, calls = counted(linear_errors(centre))
+    code, coarse, full = phases.staged_search(errors_at, 3, 4, 110 * PS)
+    whole, _ = search.calibrate(lambda c: linear_errors(centre)(c, phases.PHASES), 3, 4, window=110 * PS)
+    assert code == whole
+    # only the last two codes of the coarse search are read at every phase
+    assert {c for c, wanted in calls if wanted == phases.PHASES} <= {t.code for t in coarse[-2:]} | {t.code for t in full}
+    assert len({c for c, wanted in calls if wanted == phases.PHASES}) <= 3
+
+
+def test_staged_search_reads_a_long_walk_at_two_phases():
+    errors_at, calls = counted(linear_errors(1290 * PS + 3 * 250 * PS))
+    code, coarse, full = phases.staged_search(errors_at, 0, 7, 110 * PS)
+    assert [t.code for t in coarse] == [0, 1, 2, 3, 4, 5, 6, 7][:len(coarse)]
+    assert len(coarse) >= 4
+    assert all(wanted == phases.COARSE_PHASES for c, wanted in calls[:len(coarse)])
+    assert [t.code for t in full][0] == coarse[-2].code
+
+
+def test_staged_search_keeps_the_search_limits():
+    # late at every code: the search runs to its move limit and stops there in both stages
+    errors_at, _ = counted(lambda code, wanted: [1e-9] * len(wanted))
+    code, coarse, full = phases.staged_search(errors_at, 3, 2, 110 * PS)
+    assert [t.code for t in coarse] == [3, 4, 5]
+    assert [t.code for t in full] == [4, 5] and code == 5

@@ -59,7 +59,7 @@ runp and runn drive div2_core without a logic gate between. Each latch of div2_c
 
 The realign_phases bench runs realign, div2_cml (or div2_retime and div2_core apart), cml2cmos and div16_tspc with the pll's wire loads. The tank is modelled on each side as a sine source of 0.175 V around VDD through the coil's parallel loss resistance (151 Ω, from 0.6 nH and a Q of 10 at 4 GHz) into the coil and the capacitance that resonates it at 4 GHz (2.64 pF less the divider's own input load), so the source sees the tank's impedance at the fundamental and at its harmonics. ref2x is an ideal 125 MHz source and wake rises once, and realign releases on the rising ref2x edge after the second falling one.
 
-The bench makes two sweeps. In the first, div2_retime is driven from its own copy of the tank while div2_core's tank is advanced by an added delay, in 16 steps over one VCO cycle and in steps down to 1 ps wherever the first fb edge jumps by more than 100 ps. The retime clock keeps its phase against ref2x, so rstb meets the retime master at the same point in every run. A runt window is where the first fb edge is later than a neighbour by more than one VCO cycle plus 100 ps, and release_margin is the tank phase from zero added delay to the last point outside it, the short way round. In the second sweep the tank phase at the release edge is stepped in 45° steps and refined wherever neighbours differ by more than 50 ps from zero and from one VCO cycle. From the logic's first code, CAL_START_CODE (3), the mean sign of the errors moves the code one step until the sign flips, the logic's rule picks between the last two codes, and realign_error is the largest magnitude at that code.
+The bench makes two sweeps. In the first, div2_retime is driven from its own copy of the tank while div2_core's tank is advanced by an added delay, in 16 steps over one VCO cycle and in steps down to 1 ps wherever the first fb edge jumps by more than 100 ps. The retime clock keeps its phase against ref2x, so rstb meets the retime master at the same point in every run. A runt window is where the first fb edge is later than a neighbour by more than one VCO cycle plus 100 ps, and release_margin is the tank phase from zero added delay to the last point outside it, the short way round. In the second sweep the tank phase at the release edge is stepped in 45° steps and refined wherever neighbours differ by more than 50 ps from zero and from one VCO cycle. From the logic's first code, CAL_START_CODE (3), the mean sign of the errors moves the code one step until the sign flips, the logic's rule picks between the last two codes, and realign_error is the largest magnitude at that code. To save runs, the bench reads the codes on the way at 0 and 180° only, reads the last two at every 45° step and repeats the search from the code before the last, and refines the phase at the calibrated code alone; each run ends at its first fb edge.
 
 The figures below are from `signoff sim` runs of the realign_phases bench. ss was run on commit c6b5f5e at a 4 ps largest step, and tt and ff on commits 3cae2a7 and 70e80a0 at 3 ps, after a first ff run had stopped on too small a time step at 4 ps. Both ff runs gave the same release_margin.
 

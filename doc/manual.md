@@ -20,9 +20,9 @@ On a wake the sequencer raises en, waits WAKE_WAIT_CYCLES (7 ref_clk cycles, 112
 
 Relock is counted from the wake request. The standby synchroniser, the two waits, the registered wake output and realign's three ref2x periods bring the first comparison 0.288 µs after the request, and the model reads every count from `rtl/`. The release code is calibrated once, at cold lock, and the dividers' latency moves with temperature, so the relock figures hold for a code calibrated at the temperature of the wake ([Design review](design_review.rst), K3, and [datasheet, Lock and relock](datasheet.md#lock-and-relock)).
 
-The realign_phases bench runs realign and the dividers from a tank-like source. A bench-only delay on div2_retime's clock, swept over one VCO cycle, finds div2_core's runt window, where a narrowed first pulse is swallowed and the first fb edge comes 500 to 750 ps late (release_margin). The tank phase at the release is then stepped over the cycle at the code that the model's copy of the logic's search picks (realign_error), with the sampler window W for the search's tie rule measured at the corner by the sampler bench's own window search. The window moves round the cycle against the release over corners, and at ss a late capture in div2_retime's master reaches it ([div2_retime: late capture puts the release in the runt window](failures/div2-retime-capture.md)). The same bench measures, with the model bench's block decks at its own corner, the lock point and the lowest gain inside the vtune window, the pump current, the vtune load, the filter at the lock voltage and the standby droops, and settles relock from the latest and from the earliest first error of its sweep at the calibrated code. The relock rows read the larger.
+The realign_phases bench runs realign and the dividers from a tank-like source. A bench-only delay on div2_retime's clock, swept over one VCO cycle, finds div2_core's runt window, where a narrowed first pulse is swallowed and the first fb edge comes 500 to 750 ps late (release_margin). The tank phase at the release is then stepped over the cycle at the code that the model's copy of the logic's search picks (realign_error), with the sampler window W for the search's tie rule measured at the corner by the sampler bench's own window search. The search reads each code it visits at two tank phases 180° apart; where it stops, it reads its last two codes at every 45° step and runs again from the code before its last with the moves left, so a code before those two is taken to score with the sign of its two phases. Only the calibrated code is refined. Each run ends at its first fb edge once the ref2x edge it is compared with has passed, and the delay sweep runs beside the search. The window moves round the cycle against the release over corners, and at ss a late capture in div2_retime's master reaches it ([div2_retime: late capture puts the release in the runt window](failures/div2-retime-capture.md)). The same bench measures, with the model bench's block decks at its own corner, the lock point and the lowest gain inside the vtune window, the pump current, the vtune load, the filter at the lock voltage and the standby droops, and settles relock from the latest and from the earliest first error of its sweep at the calibrated code. The relock rows read the larger.
 
-The sweep's ideal ref2x edge and light fb load leave out a delay of the pll. A pair of runs at 0 and 180° of tank phase therefore compares the sweep's deck with one whose ref2x comes from the doubler on a trimmed reference and whose ref2x and fb carry the PFD, the sampler's inputs and wire. The difference in release delay plus that in the time from the retimed release to the first fb edge is added to every error of the sweep before the code search, so realign_error and relock carry it. The carried delay, the calibrated codes and the errors that relock starts from are given in the [datasheet, Wake and realignment](datasheet.md#wake-and-realignment). The refinement of the two sweeps is capped at four halvings of the delay step and three of the 45° phase step, so a runt costs a bounded number of runs. No committed result enters a row.
+The sweep's ideal ref2x edge and light fb load leave out a delay of the pll. A pair of runs at 0 and 180° of tank phase therefore compares the sweep's deck with one whose ref2x comes from the doubler on a trimmed reference and whose ref2x and fb carry the PFD, the sampler's inputs and wire. The difference in release delay plus that in the time from the retimed release to the first fb edge is added to every error of the sweep before the code search, so realign_error and relock carry it. The carried delay, the calibrated codes and the errors that relock starts from are given in the [datasheet, Wake and realignment](datasheet.md#wake-and-realignment). The refinement of the two sweeps is capped at four halvings of the delay step and three of the 45° phase step, so a runt costs a bounded number of runs. The release comes on the rising ref2x edge near 13 ns: with the dividers held in reset for 5 ns instead, on a short ref2x pulse for the synchroniser, the first fb errors outside the runt window were the same to 0.1 ps, but the window's lower edge moved from between 181.6 and 182.6 ps of retime delay to between 185.5 and 186.5 ps at tt (a `signoff sim` run of the bench at tt with that release, not committed), while a release near 21 ns put 182.1 ps inside the window, as near 13 ns (three delay runs outside CI). No committed result enters a row.
 
 The wake bench runs the whole pll subcircuit and realign from standby at the RTL's waits, with the trimmed duty code preset, restarts the tank at four phases, and fails where a wait is outlasted. It runs outside CI. Its runs at the cut waits, the offset of their first fb edges against the block runs and the trace of that offset to the untrimmed ref2x alternation and to product delay are given in the datasheet (Wake and realignment) and in the failure note [Wake bench first edge late against the block runs](failures/wake-first-edge-offset.md).
 
