@@ -84,7 +84,7 @@ The jitter, doubler, power and typical-lock rows are judged at tt by the specifi
 
 The static_phase_error rows are those of the PFD and pump alone: pfd_cp drives the PFD from equal 50 ps edges through 100 Ω with an ideal 50 µA pump bias. The pll's own ref2x and fb drivers and the top level's loads on ref2x, fb, up and dn, which it leaves out, add to the offset. The spur rows are read at exactly 40 and 60 % duty with the bench's reference of 100 ps edges through 50 Ω. The 62.5 MHz spur after trim follows the residue of the trim's last step, from zero to one step, so at other duty cycles or edges it can lie up to about 30 dB above these figures. The worst case over the 40 to 60 % range has not been read.
 
-The clean-clone CI run of d22a8ce gave the same 55 figures and took 53.2 min of wall time and 357 CPU minutes (670 %) on 8 cores at a mean 1-minute load of 7.20, spec stage 2795 s, faults 356 s. The clean-clone CI run of b9828ff, whose circuits, benches and logic equal those of 336c21f, ran on a machine of the slower kind (Xeon at 2.00 GHz, 8 cores): exit 0, 102.4 min of wall time and 735 CPU minutes (717 %) at a mean 1-minute load of 7.63, spec stage 5502 s, faults 544 s, the loop bench 4611 s of CPU. That is past the 100 min aim and inside the 120 min bound (ci_time). Every other row's worst figure equals that of the run of 4f97a77; the settle rows moved on that machine inside their limits (start 1109.35 / 1099.14 / 1099.53 ps, final 38.82 / 61.16 / 37.87 ps, held 7.21 / 6.66 / 5.63 ps at tt / ss / ff); the cause was not looked for. The time of each bench is in the [design manual](doc/manual.md#benches-and-run-time).
+The clean-clone CI run of d22a8ce gave the same 55 figures and took 53.2 min of wall time and 357 CPU minutes (670 %) on 8 cores at a mean 1-minute load of 7.20, spec stage 2795 s, faults 356 s. The clean-clone CI run of b9828ff, whose circuits, benches and logic equal those of 336c21f, ran on a machine of the slower kind (Xeon at 2.00 GHz, 8 cores): exit 0, 102.4 min of wall time and 735 CPU minutes (717 %) at a mean 1-minute load of 7.63, spec stage 5502 s, faults 544 s, the loop bench 4611 s of CPU. That is past the 100 min aim and inside the 120 min bound (ci_time). Every other row's worst figure equals that of the run of 4f97a77; the settle rows moved on that machine inside their limits (start 1109.35 / 1099.14 / 1099.53 ps, final 38.82 / 61.16 / 37.87 ps, held 7.21 / 6.66 / 5.63 ps at tt / ss / ff); the cause was not looked for. The clean-clone CI run of 8bb863a, which makes realign_phases cheaper, ran on the same machine kind: exit 0, 117.3 min of wall time (1:57:16) and 786 CPU minutes (46961 s user, 221 s system, 670 %) at a mean 1-minute load of 7.26 (106 samples from the 11th minute on), spec stage 6138 s, faults 804 s, 47 of 52 spec items and all four faults as before. realign_phases took 46, 63 and 44 release runs and 4012, 5418 and 3945 s of CPU (wall 2589, 3699 and 2902 s) at tt, ss and ff, with the same codes and figures. The other benches took from 7 % less to 45 % more CPU than in the run of b9828ff for unchanged decks, most of them 12 to 35 % more (loop 5191 s against 4611 s, settle 1746 to 1914 s against 1445 to 1563 s, vco_tune 734 to 813 s against 545 to 637 s), so the host ran slower that day, and the run kept only 2.7 min inside the bound. The time of each bench is in the [design manual](doc/manual.md#benches-and-run-time).
 
 ## Commands
 

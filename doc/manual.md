@@ -65,7 +65,7 @@ The CPU times below are those of the clean-clone CI run of 4f97a77, whose loop b
 | Bench | What it runs | CPU a corner, CI run of 4f97a77 |
 |---|---|---|
 | loop | whole transistor loop at tt, 1.35 µs from 1.03 ns late, with its block runs, step comparison and tones | 2229 s, tt only |
-| realign_phases | delay sweep and tank-phase sweep of realign and the dividers, four runs at once, the drive offset pair, the sampler window and the block runs for relock | 2296, 3991 and 2000 s (wall 1799, 2322 and 1925 s) |
+| realign_phases | delay sweep and tank-phase sweep of realign and the dividers, four runs at once, the drive offset pair, the sampler window and the block runs for relock | 2296, 3991 and 2000 s (wall 1799, 2322 and 1925 s); in the CI run of 8bb863a, after the change of design review K5, 46, 63 and 44 release runs, 4012, 5418 and 3945 s (wall 2589, 3699 and 2902 s) on a slower host |
 | ref_return | ref_loss deck run on through the return, with the release code search, tt only | 852 s, tt only |
 | settle | loop with the fitted behavioural oscillator and dividers | 735 to 807 s |
 | cycles | ten comparison cycles early and late on transistors | 457 to 559 s |
